@@ -1,0 +1,45 @@
+# PIGRAM
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all setup lock test pytest signoff tables plots clean
+
+all: lock
+
+# Set up the Python environment
+$(VENV)/.ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.ready
+
+# Run the typical-corner lock and plot it
+lock: setup
+	signoff sim signoff/pigram.toml loop --corner tt
+	$(PYTHON) -m pigram.plots lock build/signoff/pigram.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# Run every test: measurement code, then each sign-off configuration whole
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -v tests
+
+signoff: setup
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Regenerate the sizing tables
+tables: setup
+	$(PYTHON) -m pigram.tables
+
+# Plot the tuning curves at the typical corner
+plots: setup
+	$(PYTHON) -m pigram.bands --plot doc/plots/tuning_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,107 @@
+Design review
+=============
+
+PIGRAM multiplies a 100 MHz reference to 800 or 600 MHz with a four-stage differential ring, and to
+200 MHz with the same ring spliced to fourteen stages, while its controller keeps one band code for each
+rate so that a relock skips the band search. Before any circuit was designed, the plan was examined for
+faults that could be shown with a concrete case. Each fault found is listed below with the change it made
+to the design and the bench or run that checks it. No limit of the specification was eased.
+
+Severity names the rows of the specification that the fault would fail outright (blocks) or would leave
+with less margin (erodes). The last column tells you whether the covering bench or run is in the project
+yet. A row that says no stays open until its figure can be pointed to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 26 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Exists
+   * - R1
+     - A 2.5 ns phase step leaves charge on C1 that drains through the closed-loop pole next to the zero,
+       with a time constant of about 8 reference cycles. With Icp 50 uA, R 27 kOhm, C1 4.2 pF and
+       C2 0.28 pF the error is still 87 ps at cycle 25, and comes within 50 ps only at cycle 28 (tt) or
+       34 (ss_hot).
+     - Blocks ``lock_typical`` and ``lock_settle``.
+     - The controller asserts ``int_hold`` for 6 reference cycles each time the pump is turned on. C1 is
+       then disconnected and a follower of its voltage drives the far end of R, so only the proportional
+       path acts. The follower offset must stay under 5 mV.
+     - Model phase steps of both signs at tt, ss_hot and ff_cold, with and without the hold. The ``loop``
+       bench prints ``settle_cycles``.
+     - ``loop`` yes, model no.
+   * - R2
+     - ``win`` was defined from UP or DN pulses wider than 200 ps. In lock both pulses last the reset
+       path (0.23 to 0.95 ns over the corners), so ``win`` would be high every cycle and lock never
+       flagged.
+     - Blocks ``lock_flag``.
+     - ``win`` is high when the rising edges of REF and FB lie more than 200 ps apart, sensed from the
+       edges and never from pulse width.
+     - The ``pfd`` bench at skews of 0, 150 and 250 ps of either sign, at three corners (expect ``win``
+       low, low, high). The ``loop`` bench prints ``flag_cycles`` once the controller runs in it.
+     - ``pfd`` yes, ``flag_cycles`` no.
+   * - R3
+     - The binary search stops on the band at or below the target, up to a whole band step plus one count
+       away. At ff_cold and 600 MHz code 1 counts 32.16, reads 33 and is dropped, and code 0 tops out at
+       590 MHz with bands of 10% either side. A code 0 that is already fast ended with ``cal_done`` and no
+       ``cal_fail``.
+     - Blocks ``cold_lock`` and the calibration failure case.
+     - Bands are widened to 20% either side, with Icp halved to 25 uA to keep the dynamics (kick 0.22 V).
+       The search keeps the nearer of codes c and c+1 from counts already taken, counts code 0 or 15 at
+       the ends, raises ``cal_fail`` at either end, and reads zero from a count window that never closes.
+     - Controller bench in cocotb against the loop model, with the target 0.5 and 1 count above f(c+1), at
+       1.12 f(0), with f(0) above the target (expect ``cal_fail``) and with ``fbc`` stopped. Model
+       ``cold_lock`` at ff_cold.
+     - No.
+   * - R4
+     - While the dividers are held in reset for self-refresh or a rate change, REF keeps running and the
+       PFD stores a REF edge. At pump-on it fires an UP pulse of about 10 ns, which kicks vctrl by 0.7 to
+       1.0 V and stretches the relock from 8 to 36 cycles.
+     - Blocks ``relock_self_refresh`` and costs margin on every relock.
+     - ``div_rst`` also clears the PFD, and the PFD and pump are enabled one REF edge after the dividers
+       are released. A self-refresh longer than a register count leaves through the rate-change path
+       with a vctrl preset.
+     - Controller bench in cocotb with a model that keeps the PFD state: self-refresh exit and the rate
+       sequence 800, 600, 200 and back to 800, counting relock cycles.
+     - No.
+   * - R5
+     - A sub-ring stage drives one input while a core stage drives four, so it runs 0.6 to 0.9 times the
+       core stage delay. The fourteen-stage ring then runs fast, and at ff_cold 200 MHz lies below band 0.
+     - Blocks ``band_200_fourteen_low`` at ff_cold.
+     - The sub-ring stage delay matches the core stage delay within 5% at the same band code, set by its
+       load or scaling. The four phases are specified in quadrature at 800 and 600 MHz only.
+     - The ``bands`` bench in fourteen-stage mode at ff_cold, code 0 at 0.5 V, printing both stage delays.
+     - Yes.
+   * - R6
+     - The idle input pair of the splice cell loads stage 1 alone, so stage 1 is 5 to 9% slower and each
+       quadrature spacing is off by 1.1 to 2.0 degrees. Added to 2.5 degrees of mismatch this passes the
+       4 degree limit.
+     - Cuts margin on ``quadrature``.
+     - All four core stages are the same two-input splice cell, and the second pair is idle in stages 2
+       to 4.
+     - The ``bands`` bench prints each quadrature spacing and stage delay without mismatch at three
+       corners. The mismatch bench for ``quadrature`` follows.
+     - ``bands`` yes, mismatch bench no.
+   * - R7
+     - The pump compliance was set around ``vmid``, but a lock point near the top of the window plus a
+       0.4 V kick reaches 1.5 V at 1.71 V, where the UP source collapses. With 0.95 ns of pulse overlap
+       at ss, 80 ps of static phase error leaves room for only 8% UP to DN mismatch.
+     - Cuts margin on ``lock_settle``, ``model_agreement`` and ``static_phase_error``.
+     - After the R3 changes the lock point stays within 0.17 V of ``vmid`` and the kick is 0.22 V. The
+       pump keeps UP and DN within 5% of each other from 0.4 to 1.3 V at 1.71 V, and the model uses the
+       measured current against output voltage.
+     - The ``pump`` bench at ss_hot, UP and DN current from 0.3 to 1.6 V. The ``loop`` bench prints
+       ``static_phase_error_ps``.
+     - Yes.
+   * - R8
+     - The CPU time estimates of the plan did not agree with each other. At the step rate of the loop run,
+       64 long band transients would take about an hour per corner.
+     - Cuts margin on the 30 minute aim for CI.
+     - Band runs are kept short (2 periods to settle, 4 to measure) and their step counts are fixed. The
+       time per step is taken from the first runs. Past 30 minutes per corner, the two-run fallback of
+       the specification is used.
+     - The CPU time of one band run and one loop run at tt, recorded with the first landing.
+     - Partly. The ``loop`` bench prints ``cpu_s``, and no record is kept yet.

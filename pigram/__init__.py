@@ -1,0 +1,1 @@
+"""PIGRAM benches, measurements and loop model."""

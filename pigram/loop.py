@@ -1,0 +1,190 @@
+"""Whole-loop bench"""
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+REF_PERIOD = 10e-9
+RATIO = 8
+TARGET_HZ = 800e6
+COUNT_WINDOW = 32
+CYCLES = 45
+HOLD_CYCLES = 6
+STEP_ERROR = 2.5e-9
+WARMUP = 20e-9
+SETTLE_TOLERANCE = 50e-12
+FINAL_CYCLES = 5
+EDGE = 100e-12
+MAX_STEP = 20e-12
+
+# Controls the loop bench drives, with their levels in the 800 MHz mode
+STATIC = {"ring_en": 1, "sel14": 0, "div3": 0, "bypass34": 0}
+
+
+def count(frequency):
+    """Feedback cycles in the search window, counted as the controller does."""
+    return int(np.floor(COUNT_WINDOW * frequency / (RATIO / REF_PERIOD)))
+
+
+def search(at_vmid):
+    """Binary band search on counts at vmid, then the nearer of codes c and c+1."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if count(at_vmid[code | bit]) <= COUNT_WINDOW:
+            code |= bit
+    if code < 15 and abs(count(at_vmid[code + 1]) - COUNT_WINDOW) < abs(count(at_vmid[code]) - COUNT_WINDOW):
+        code += 1
+    return code
+
+
+def lock_voltage(curve):
+    """vctrl at which a band's tuning curve crosses the target, by linear interpolation."""
+    volts = np.array(sorted(curve))
+    hertz = np.array([curve[v] for v in volts])
+    if np.any(np.diff(hertz) <= 0):
+        raise measure.MeasurementError(f"tuning curve is not monotonic: {dict(zip(volts, hertz))}")
+    if not hertz[0] <= TARGET_HZ <= hertz[-1]:
+        raise measure.MeasurementError(f"the band spans {hertz[0] / 1e6:.1f} to {hertz[-1] / 1e6:.1f} MHz, not {TARGET_HZ / 1e6:.0f} MHz")
+    return float(np.interp(TARGET_HZ, hertz, volts))
+
+
+def driven(name, source, level_or_wave, bench_supply="vbench"):
+    """A control through a kit buffer, so the core sees a real edge."""
+    return [f"v{name} {name}_src 0 {level_or_wave}",
+            f"xb_{name} {name}_src 0 0 {bench_supply} {bench_supply} {name} sky130_fd_sc_hd__buf_2"]
+
+
+def pulse_window(start, stop, vdd):
+    return f"pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} {vdd} {stop:.4e} {vdd} {stop + EDGE:.4e} 0)"
+
+
+def step_high(start, vdd):
+    return f"pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} {vdd})"
+
+
+PARENTS = [ROOT / "cells" / "vco.sp", ROOT / "cells" / "pll_core.sp"]
+
+
+def deck(header, netlist, vdd, code, vctrl, release, first_ref, stop, pump, kick, output, parents=PARENTS):
+    """The whole transistor loop, preset to a band and vctrl, dividers released at release."""
+    lines = [f"* PIGRAM loop, band {code}, vctrl {vctrl:.4f} V",
+             f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents),
+             f"vip vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
+
+    # reference with real edges through a source resistance
+    lines += [f"vref ref_src 0 pulse(0 {vdd} {first_ref - EDGE / 2:.4e} 150p 150p {REF_PERIOD / 2 - 150e-12:.4e} {REF_PERIOD:.4e})",
+              "rref ref_src ref 200"]
+
+    # controls through kit buffers
+    bits = [(code >> index) & 1 for index in range(4)]
+    for index, bit in enumerate(bits):
+        lines += driven(f"b{index}", "", f"dc {bit * vdd}")
+    for name, level in STATIC.items():
+        lines += driven(name, "", f"dc {level * vdd}")
+    lines += driven("vc_preset", "", "dc 0")
+    lines += driven("div_rst", "", f"pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)")
+    if pump:
+        lines += driven("cp_en", "", step_high(release, vdd))
+        lines += driven("int_hold", "", pulse_window(release, first_ref + (HOLD_CYCLES - 0.5) * REF_PERIOD, vdd))
+    else:
+        lines += driven("cp_en", "", "dc 0")
+        lines += driven("int_hold", "", "dc 0")
+
+    # core and its output loads
+    lines += ["xpll ref b0 b1 b2 b3 ring_en sel14 div3 bypass34 cp_en vc_preset int_hold div_rst",
+              "+ clk0 clk90 clk180 clk270 fb fbc win vctrl vdd 0 pll_core"]
+    lines += [f"cl_{name} {name} 0 30f" for name in ("clk0", "clk90", "clk180", "clk270")]
+    lines += ["cl_fbc fbc 0 5f", "cl_win win 0 5f"]
+
+    # preset filter and kick the ring
+    lines += [f".ic v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}", *kick]
+    lines += [".options method=trap", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    from . import bands
+
+    started = time.process_time()
+    header, netlist = ngspice.signoff_files()
+    folder = ngspice.run_folder()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"loop bench at {corner}, vdd {vdd} V", flush=True)
+
+    # choose the band as the controller does
+    vmid = bands.VMID if hasattr(bands, "VMID") else 0.85
+    at_vmid = bands.tuning(folder, "four", range(16), [vmid])
+    code = search({key[0]: hertz for key, hertz in at_vmid.items()})
+    print(f"search keeps band {code}", flush=True)
+    curve = bands.tuning(folder, "four", [code], [0.5, 0.65, vmid, 1.0, 1.2])
+    vctrl = lock_voltage({key[1]: hertz for key, hertz in curve.items()})
+    print(f"band {code} reaches {TARGET_HZ / 1e6:.0f} MHz at vctrl {vctrl:.3f} V", flush=True)
+    print(f"stored_band = {code}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+
+    # find the feedback latency with the pump off
+    kick = bands.kick_lines("xpll.xvco", vdd) if hasattr(bands, "kick_lines") else []
+    probe_release = WARMUP
+    text = deck(header, netlist, vdd, code, vctrl, probe_release, probe_release + 100e-9, probe_release + 3 * REF_PERIOD,
+                False, kick, "latency.txt")
+    ngspice.run(text, folder, "latency")
+    table = ngspice.read_table(folder / "latency.txt")
+    fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
+    if fb_edges.size == 0:
+        raise measure.MeasurementError("no feedback edge after the dividers were released: the ring or the dividers did not start")
+    latency = fb_edges[0] - probe_release
+    print(f"first feedback edge {latency * 1e9:.3f} ns after release", flush=True)
+
+    # place the first compared reference edge STEP_ERROR ahead of the first feedback edge
+    first_ref = WARMUP + REF_PERIOD
+    release = first_ref + STEP_ERROR - latency
+    if not first_ref - REF_PERIOD + 1e-9 < release < first_ref:
+        raise measure.MeasurementError(f"feedback latency {latency * 1e9:.2f} ns leaves no release time inside one reference period")
+    stop = first_ref + (CYCLES - 0.5) * REF_PERIOD
+    text = deck(header, netlist, vdd, code, vctrl, release, first_ref, stop, True, kick, "loop.txt")
+    ngspice.run(text, folder, "loop", minutes=120)
+    table = ngspice.read_table(folder / "loop.txt")
+
+    # phase error per reference cycle at the detector's inputs
+    ref_edges = measure.crossings(table["time"], table["v(xpll.refi)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > release]
+    fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    for cycle, error in enumerate(errors):
+        print(f"cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
+    # A run that has not settled by its end reports the whole run, so the row fails with a figure
+    try:
+        settle = measure.settle_cycles(errors, SETTLE_TOLERANCE, FINAL_CYCLES)
+    except measure.MeasurementError as error:
+        print(f"not settled: {error}", flush=True)
+        settle = errors.size
+    static = measure.static_phase_error(errors, FINAL_CYCLES)
+    window = (ref_edges[-FINAL_CYCLES - 1], ref_edges[-1])
+    power = measure.average_power(table["time"], table["i(vip)"], vdd, *window)
+    final_vctrl = float(np.interp(ref_edges[-1], table["time"], table["v(vctrl)"]))
+
+    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"settle_cycles = {settle}")
+    print(f"static_phase_error_ps = {abs(static) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"final_vctrl_v = {final_vctrl:.4f}")
+    print(f"preset_error_mv = {(vctrl - final_vctrl) * 1e3:.1f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+    np.savez_compressed(folder / "loop_summary.npz", errors=errors, time=table["time"], vctrl=table["v(vctrl)"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+"""wrdata table reader"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pigram import measure
+from pigram.ngspice import SimulationError, read_table
+
+CASES = Path(__file__).parent / "cases"
+
+
+# Read a good table
+
+def test_columns_by_name():
+    table = read_table(CASES / "triangle.txt")
+    assert list(table) == ["time", "v(clk)", "i(vdd)"]
+    assert all(column.size == 13 for column in table.values())
+    assert np.allclose(np.diff(table["time"]), 2.5e-9, rtol=0, atol=1e-18)
+    assert list(table["v(clk)"][:5]) == [0.0, 0.9, 1.8, 0.9, 0.0]
+    assert np.all(table["i(vdd)"] == -2e-3)
+
+
+def test_table_feeds_measurements():
+    table = read_table(CASES / "triangle.txt")
+    assert measure.frequency(table["time"], table["v(clk)"], 1.0) == pytest.approx(100e6, rel=1e-9)
+    assert measure.average_power(table["time"], table["i(vdd)"], 1.8, 5e-9, 25e-9) == pytest.approx(3.6e-3)
+
+
+# Refuse bad files
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.txt", "missing"),
+    ("header_only.txt", "fewer than two"),
+    ("short_row.txt", "line 7: 2 values for 3 names"),
+    ("garbled.txt", "line 8: not a number"),
+    ("nan.txt", "line 6: NaN"),
+    ("truncated.txt", "truncated"),
+])
+def test_bad_case_files(name, message):
+    with pytest.raises(SimulationError, match=message):
+        read_table(CASES / name)
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(SimulationError, match="no data"):
+        read_table(tmp_path / "empty.txt")
+
+
+def test_one_row(tmp_path):
+    (tmp_path / "one.txt").write_text(" time  v(a) \n 0.0  1.0 \n")
+    with pytest.raises(SimulationError, match="1 data rows"):
+        read_table(tmp_path / "one.txt")
+
+
+def test_repeated_names(tmp_path):
+    # Check the layout that wrdata gives without wr_singlescale
+    (tmp_path / "scales.txt").write_text(" time  v(a)  time  v(b) \n 0 1 0 2 \n 1 1 1 2 \n")
+    with pytest.raises(SimulationError, match="repeated column names"):
+        read_table(tmp_path / "scales.txt")
+
+
+def test_binary_file(tmp_path):
+    (tmp_path / "raw.txt").write_bytes(b"\xff\xfe\x00binary\n")
+    with pytest.raises(SimulationError, match="not a text table"):
+        read_table(tmp_path / "raw.txt")
