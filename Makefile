@@ -39,7 +39,8 @@ tables: setup
 
 # Plot the tuning curves at the typical corner
 plots: setup
-	$(PYTHON) -m pigram.bands --plot doc/plots/tuning_tt.png
+	signoff sim signoff/pigram.toml bands --corner tt
+	$(PYTHON) -m pigram.bands --plot build/signoff/pigram.sim.bands/spec/bands/tt doc/plots/tuning_tt.png
 
 clean:
 	rm -rf build

@@ -105,3 +105,68 @@ yet. A row that says no stays open until its figure can be pointed to.
        the specification is used.
      - The CPU time of one band run and one loop run at tt, recorded with the first landing.
      - Partly. The ``loop`` bench prints ``cpu_s``, and no record is kept yet.
+
+Second review
+-------------
+
+A second reading of the plan, again without simulation, raised six more cases. Each was checked with
+the shortest run that shows it, or carried to the part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 20 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Exists
+   * - S1
+     - A rate change restarts from the stored band with vctrl preset to ``vmid``, up to 0.17 V (10%) from
+       the lock point. The hold keeps C1 still, so the frequency error is integrated only after it. The
+       behavioural loop settles in 35 cycles from a 0.17 V preset error and in 33 from 0.06 V, against 6
+       from the lock voltage.
+     - Blocks ``lock_settle`` for every real restart.
+     - A preset-voltage code is stored with each band and restored on a rate change. The whole-loop run
+       presets vctrl and C1 to the lock voltage read from the stored band's tuning curve and prints its
+       distance from the settled vctrl (``preset_error_mv``).
+     - Behavioural loop runs in the loop development notes. Controller bench once the controller exists.
+     - Partly.
+   * - S2
+     - A rate written while in self-refresh is not applied at the exit, so the loop relocks at the old
+       rate while CTRL reads the new one, and the count check cannot see it.
+     - Blocks the rate change in self-refresh.
+     - The controller records the rate at self-refresh entry and leaves through the rate-change path
+       when CTRL asks for another rate, with a band search if that rate has no valid band.
+     - Controller bench with both write orders.
+     - No.
+   * - S3
+     - The band rows are met on the schematic ring, while the specification holds them after extraction.
+     - Blocks the band rows once the layout exists.
+     - The drawn ring core gets its ``layout`` key, and the band, quadrature and loop benches then run
+       the extracted core through the sign-off netlist.
+     - ``bands`` and ``loop`` on the extracted core.
+     - No.
+   * - S4
+     - A fast die whose code 0 counts 34 at ``vmid`` raises ``cal_fail`` although it could lock 0.11 V
+       below ``vmid``, and so can a slow die at code 15.
+     - Blocks ``cold_lock`` at the corners.
+     - ``cal_fail`` is raised at code 0 or 15 only when the count lies more than 3 from the target.
+     - Controller bench, and the ``bands`` figures at ``vmid``.
+     - No.
+   * - S5
+     - Presetting vctrl leaves C1 behind R, with a time constant of 11 reference cycles, and the hold's
+       follower then drives vctrl back towards C1.
+     - Blocks every restart that presets vctrl.
+     - The loop filter has a second preset switch on C1's top plate. A preset of 160 ns brings vctrl and
+       C1 within 5 mV of ``vmid`` from either end of the window at every corner.
+     - The ``filter`` bench, preset from 0.5 V and from 1.2 V.
+     - Yes.
+   * - S6
+     - The static phase error is judged with matched devices, though UP and DN mismatch sets most of it.
+     - Cuts margin on ``static_phase_error``.
+     - A fixed-seed mismatch run of the detector, the pump and the hold follower adds its worst phase
+       offset to the static phase error.
+     - Mismatch samples of the ``pump``, ``pfd`` and ``filter`` benches.
+     - No.

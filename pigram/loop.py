@@ -19,9 +19,12 @@ CYCLES = 45
 HOLD_CYCLES = 6
 STEP_ERROR = 2.5e-9
 WARMUP = 20e-9
+PROBE_TIME = 8e-9
+REFINE_SPAN = 0.02
 SETTLE_TOLERANCE = 50e-12
 FINAL_CYCLES = 5
 EDGE = 100e-12
+REF_EDGE = 150e-12
 MAX_STEP = 20e-12
 
 # Controls the loop bench drives, with their levels in the 800 MHz mode
@@ -55,7 +58,7 @@ def lock_voltage(curve):
     return float(np.interp(TARGET_HZ, hertz, volts))
 
 
-def driven(name, source, level_or_wave, bench_supply="vbench"):
+def driven(name, level_or_wave, bench_supply="vbench"):
     """A control through a kit buffer, so the core sees a real edge."""
     return [f"v{name} {name}_src 0 {level_or_wave}",
             f"xb_{name} {name}_src 0 0 {bench_supply} {bench_supply} {name} sky130_fd_sc_hd__buf_2"]
@@ -69,33 +72,33 @@ def step_high(start, vdd):
     return f"pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} {vdd})"
 
 
-PARENTS = [ROOT / "cells" / "vco.sp", ROOT / "cells" / "pll_core.sp"]
+PARENTS = [ROOT / "cells" / name for name in ("ring_core.sp", "subring.sp", "vco.sp", "pll_core.sp")]
 
 
-def deck(header, netlist, vdd, code, vctrl, release, first_ref, stop, pump, kick, output, parents=PARENTS):
+def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick, output, parents=PARENTS):
     """The whole transistor loop, preset to a band and vctrl, dividers released at release."""
     lines = [f"* PIGRAM loop, band {code}, vctrl {vctrl:.4f} V",
              f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents),
              f"vip vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
 
     # reference with real edges through a source resistance
-    lines += [f"vref ref_src 0 pulse(0 {vdd} {first_ref - EDGE / 2:.4e} 150p 150p {REF_PERIOD / 2 - 150e-12:.4e} {REF_PERIOD:.4e})",
+    lines += [f"vref ref_src 0 pulse(0 {vdd} {ref_start - REF_EDGE / 2:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} {REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
               "rref ref_src ref 200"]
 
     # controls through kit buffers
     bits = [(code >> index) & 1 for index in range(4)]
     for index, bit in enumerate(bits):
-        lines += driven(f"b{index}", "", f"dc {bit * vdd}")
+        lines += driven(f"b{index}", f"dc {bit * vdd}")
     for name, level in STATIC.items():
-        lines += driven(name, "", f"dc {level * vdd}")
-    lines += driven("vc_preset", "", "dc 0")
-    lines += driven("div_rst", "", f"pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)")
+        lines += driven(name, f"dc {level * vdd}")
+    lines += driven("vc_preset", "dc 0")
+    lines += driven("div_rst", f"pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)")
     if pump:
-        lines += driven("cp_en", "", step_high(release, vdd))
-        lines += driven("int_hold", "", pulse_window(release, first_ref + (HOLD_CYCLES - 0.5) * REF_PERIOD, vdd))
+        lines += driven("cp_en", step_high(release, vdd))
+        lines += driven("int_hold", pulse_window(release, ref_start + (HOLD_CYCLES - 0.5) * REF_PERIOD, vdd))
     else:
-        lines += driven("cp_en", "", "dc 0")
-        lines += driven("int_hold", "", "dc 0")
+        lines += driven("cp_en", "dc 0")
+        lines += driven("int_hold", "dc 0")
 
     # core and its output loads
     lines += ["xpll ref b0 b1 b2 b3 ring_en sel14 div3 bypass34 cp_en vc_preset int_hold div_rst",
@@ -105,7 +108,7 @@ def deck(header, netlist, vdd, code, vctrl, release, first_ref, stop, pump, kick
 
     # preset filter and kick the ring
     lines += [f".ic v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}", *kick]
-    lines += [".options method=trap", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
+    lines += [".options method=trap reltol=3e-4", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc)",
               "quit", ".endc", ".end"]
@@ -123,36 +126,38 @@ def main():
     print(f"loop bench at {corner}, vdd {vdd} V", flush=True)
 
     # choose the band as the controller does
-    vmid = bands.VMID if hasattr(bands, "VMID") else 0.85
+    vmid = bands.VMID
     at_vmid = bands.tuning(folder, "four", range(16), [vmid])
     code = search({key[0]: hertz for key, hertz in at_vmid.items()})
     print(f"search keeps band {code}", flush=True)
     curve = bands.tuning(folder, "four", [code], [0.5, 0.65, vmid, 1.0, 1.2])
     vctrl = lock_voltage({key[1]: hertz for key, hertz in curve.items()})
+
+    # refine the lock voltage on a short span of the curve
+    near = bands.tuning(folder, "four", [code], [vctrl - REFINE_SPAN, vctrl + REFINE_SPAN])
+    vctrl = lock_voltage({key[1]: hertz for key, hertz in near.items()} | {key[1]: hertz for key, hertz in curve.items()})
     print(f"band {code} reaches {TARGET_HZ / 1e6:.0f} MHz at vctrl {vctrl:.3f} V", flush=True)
     print(f"stored_band = {code}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
 
-    # find the feedback latency with the pump off
-    kick = bands.kick_lines("xpll.xvco", vdd) if hasattr(bands, "kick_lines") else []
-    probe_release = WARMUP
-    text = deck(header, netlist, vdd, code, vctrl, probe_release, probe_release + 100e-9, probe_release + 3 * REF_PERIOD,
-                False, kick, "latency.txt")
-    ngspice.run(text, folder, "latency")
-    table = ngspice.read_table(folder / "latency.txt")
+    # find the first feedback edge and the reference path delay with the pump off
+    kick = bands.kick_lines("xpll.xvco", vdd)
+    release = WARMUP
+    text = deck(header, netlist, vdd, code, vctrl, release, release + 1e-9, release + PROBE_TIME, False, kick, "probe.txt")
+    ngspice.run(text, folder, "probe")
+    table = ngspice.read_table(folder / "probe.txt")
     fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
-    if fb_edges.size == 0:
-        raise measure.MeasurementError("no feedback edge after the dividers were released: the ring or the dividers did not start")
-    latency = fb_edges[0] - probe_release
-    print(f"first feedback edge {latency * 1e9:.3f} ns after release", flush=True)
+    ref_edges = measure.crossings(table["time"], table["v(xpll.refi)"], vdd / 2)
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise measure.MeasurementError("no feedback or reference edge in the probe run: the ring, the dividers or the reference buffer did not start")
+    ref_delay = ref_edges[0] - (release + 1e-9)
+    print(f"first feedback edge {(fb_edges[0] - release) * 1e9:.3f} ns after release, "
+          f"reference buffer delay {ref_delay * 1e12:.0f} ps", flush=True)
 
-    # place the first compared reference edge STEP_ERROR ahead of the first feedback edge
-    first_ref = WARMUP + REF_PERIOD
-    release = first_ref + STEP_ERROR - latency
-    if not first_ref - REF_PERIOD + 1e-9 < release < first_ref:
-        raise measure.MeasurementError(f"feedback latency {latency * 1e9:.2f} ns leaves no release time inside one reference period")
-    stop = first_ref + (CYCLES - 0.5) * REF_PERIOD
-    text = deck(header, netlist, vdd, code, vctrl, release, first_ref, stop, True, kick, "loop.txt")
+    # place the reference STEP_ERROR after the first feedback edge, so the loop starts with fb leading
+    ref_start = fb_edges[0] + STEP_ERROR - ref_delay
+    stop = ref_start + (CYCLES - 0.5) * REF_PERIOD
+    text = deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, True, kick, "loop.txt")
     ngspice.run(text, folder, "loop", minutes=120)
     table = ngspice.read_table(folder / "loop.txt")
 

@@ -1,0 +1,144 @@
+* Bias generator
+.subckt bias_gen vctrl b0 b1 b2 b3 ring_en vbn vbp vmid icp vdd vss
+
+* Preset level
+* 0.472 of vdd with 3.9 kOhm Thevenin at tt, under 5 kOhm with high resistors at 125 C
+XR1 vdd vmid vss sky130_fd_pr__res_high_po w=1 l=24.4
+XR2 vmid vss vss sky130_fd_pr__res_high_po w=1 l=21.85
+
+* Swing target
+* vdd - 0.6 V at 1.8 V (ratio 2/3), about 5 uA, loaded only by an amplifier gate
+XR3 vdd target vss sky130_fd_pr__res_high_po w=0.35 l=127
+XR4 target vss vss sky130_fd_pr__res_high_po w=0.35 l=253
+
+* Constant part of I_unit
+* 5.4 uA at tt from vdd minus one Vgs, about 200 kOhm
+XR5 vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=259
+* L 1 for matching, moderate inversion at 2.8 uA/um
+XM1 nref nref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1:1 copy of XM1 into the summing node
+XM2 sum nref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Linear part of I_unit
+* wide for a low Vgs (0.55 V at 0.1 uA/um, tt), so the source follows vctrl down to about 0.6 V
+XM3 sum vctrl nv vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* sets the slope, I_unit changes by about 57 %/V of its value at 0.85 V
+XR6 nv vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* Unit mirror
+* always-on switch, copies the drop of the DAC switches so the unit ratio holds
+XM4 sum_src vss vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* four 2 um fingers, gm/ID about 14 at 0.9 uA/um (table pfet_01v8 L=0.3), one finger per unit
+XM5 sum sum sum_src vdd sky130_fd_pr__pfet_01v8 W=8 L=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* Band DAC, offset of 8 units
+* Every unit is a 2 um finger of XM5 in series with 1 um of switch.
+* switch and mirror, 8 units
+XM6 off8 vss vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XM7 vbn_on sum off8 vdd sky130_fd_pr__pfet_01v8 W=16 L=0.3 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+
+* Band DAC, b0
+* minimum inverter, drives one switch gate
+XM8 bit0_off b0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 bit0_off b0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* switch and mirror, 1 unit
+XM10 src0 bit0_off vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11 vbn_on sum src0 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Band DAC, b1
+* as b0
+XM12 bit1_off b1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM13 bit1_off b1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* switch and mirror, 2 units
+XM14 src1 bit1_off vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM15 vbn_on sum src1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* Band DAC, b2
+* as b0
+XM16 bit2_off b2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM17 bit2_off b2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* switch and mirror, 4 units
+XM18 src2 bit2_off vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM19 vbn_on sum src2 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* Band DAC, b3
+* as b0
+XM20 bit3_off b3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM21 bit3_off b3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* switch and mirror, 8 units
+XM22 src3 bit3_off vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XM23 vbn_on sum src3 vdd sky130_fd_pr__pfet_01v8 W=16 L=0.3 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+
+* Tail diode
+* A quarter of the ring's steering switch and tail by width, which keeps the DAC inside the power
+* budget. Narrow-width effects in the models make every ring tail carry 4.6 to 5.0 times the DAC
+* current, which the resistors of I_unit absorb.
+* steering switch, held on
+XM24 vbn_on vdd diode_tail vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail, diode-connected through the switch
+XM25 diode_tail vbn_on vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Ring enable
+* The replica keeps running on vbn_on while vbn is held low, so vbp needs no restart.
+* minimum inverter
+XM26 ring_off ring_en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM27 ring_off ring_en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pass gate, both halves because vbn sits near 0.85 V where either alone is weak
+XM28 vbn ring_en vbn_on vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM29 vbn ring_off vbn_on vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pulls the 21 ring tail gates to vss within a few ns
+XM30 vbn ring_off vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Replica half stage
+* An exact copy of one side of the splice cell with its input fully on. No device is scaled,
+* because narrow-width effects in the models make a quarter-width tail carry about 18% less than
+* its share and a quarter-width load about 12% more, which put the ring's low level 0.65 V below
+* the replica's.
+* diode load
+XM31 rep rep vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* current-source load
+XM32 rep vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input device, gate at vdd
+XM33 rep vdd rep_top vss sky130_fd_pr__nfet_01v8 W=12 L=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* steering switch, held on
+XM34 rep_top vdd rep_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail
+XM35 rep_tail vbn_on vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Replica amplifier
+* 0.36 uA tail, a long copy of XM1, slow enough with XC1 that the trim loop settles without ringing
+XM36 amp_tail nref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* weak inversion (0.05 uA/um), gm/ID about 25, so the tail keeps headroom at 1.71 V
+XM37 amp_mirror target amp_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM38 amp rep amp_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L 1 mirror load for gain
+XM39 amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM40 amp amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dominant pole of the trim loop, 1.8 pF
+XC1 amp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* vbp driver
+* The diode is a master of the ring's current-source loads. XM42 feeds it about an eighth of the
+* tail current, and the amplifier adds the rest through XM43, so vbp moves at once with vctrl and
+* the band code while the slow trim loop finishes the move.
+* 1.1/8 of a ring load, a tenth more than the feed-forward ratio, so the trim never runs out
+XM41 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.1 L=0.3 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* an eighth of the ring tail by width
+XM42 vbp vbn_on vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.3 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* Trim, long for a gate voltage of 0.7 to 1.4 V. Its source is at vss, because vbp must reach
+* 0.16 V at code 15, vctrl = 1.2 V, ss and -40 C.
+XM43 vbp amp vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Pump reference
+* The current is (vdd - Vsg)/R with R drawn at 1 um like the filter resistor, so Icp x R holds
+* over the resistor corners. The 0.52 V across R moves under 10% over the corners.
+* L 1 diode, 6.2 uA
+XM44 pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR7 pref vss vss sky130_fd_pr__res_high_po w=1 l=256
+* four times XM44, 25 uA out of icp, saturated with the pin up to 1.0 V
+XM45 icp pref vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* Wire loads, 1 fF per 10 um
+Cw_sum sum vss 5f
+Cw_vbn_on vbn_on vss 5f
+.ends bias_gen

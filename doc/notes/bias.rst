@@ -1,0 +1,67 @@
+Bias generator design failures
+==============================
+
+These failures were met while the bias generator (``bias_gen``) and its testbench were designed. Every
+figure is from schematic simulation, at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The unit current stopped rising above vctrl = 1.0 V, so the range at tt was -15% and +10%
+       instead of plus and minus 20%.
+     - The summing node sat at 0.73 V under an L = 0.5 um PMOS diode, whose gate-source voltage is
+       about 1.07 V at 1 uA/um, and the vctrl input device left saturation.
+     - The unit mirror uses L = 0.3 um and the input device is 20 um wide, which keeps it saturated up
+       to 1.2 V at every corner.
+   * - With NMOS switches between the DAC units and ``vbn``, the tail range shrank to -3% and +2%, and
+       to -8% and +8% with 4 um switches.
+     - The switches had their gates at vdd and their sources near 0.95 V, below threshold with body
+       effect, so they dropped 0.6 to 0.7 V and pushed the units into triode.
+     - Each bit group has a PMOS switch at its source, driven from a minimum inverter, with the gate at
+       vss when the bit is set.
+   * - The DAC units carried 17% less than a finger of the unit-mirror diode.
+     - The 11 mV drop of the source switches lowered the units' gate-source voltage in moderate
+       inversion.
+     - An always-on switch of the same width per finger sits in the diode's source.
+   * - A quarter-width replica held its own output at vdd - 0.6 V while a static splice cell on the same
+       ``vbn`` and ``vbp`` sat 1.25 V below vdd.
+     - Narrow-width effects in the models: a 1.5 um tail carries 18% less than a quarter of the 6 um
+       ring tail, and a 2 um load 12% more than a quarter of the 8 um load.
+     - The replica is an exact copy of one side of the splice cell. Its 107 uA at code 7 is counted
+       with the ring, as in the architecture's power budget (section Budgets).
+   * - With the feed-forward device and the vbp diode in the same ratio, the replica missed its target
+       by 90 mV at ss_hot, code 0 and vctrl = 0.5 V.
+     - The feed-forward alone already set vbp too low there, and the trim device can only add current.
+     - The vbp diode is sized so that the feed-forward supplies less than the whole diode current at
+       every corner, and the trim covers the rest (amplifier output 0.72 to 1.42 V over the corners and the crossings).
+   * - A replica amplifier with a 2.5 uA tail and a 0.8 pF pole capacitor rang after a 1 uA kick into
+       the replica output, with 118% overshoot and 290 ns to settle.
+     - The replica output has about 190 kOhm to ground, so the loop gain through it is high and the
+       vbp and replica poles sat inside the unity-gain frequency.
+     - The amplifier tail was cut to 0.7 uA and the capacitor raised to 1.8 pF.
+   * - At the crossing of ss with -40 C, 1.71 V and low resistors, the replica missed its target by
+       548 mV at code 15 and vctrl = 1.2 V.
+     - The ring loads need vbp at 0.16 V there, and the trim device had a degeneration resistor whose
+       top sat near 0.4 V, so vbp could not go below it.
+     - The trim device is a long NMOS (1/2 um) with its source at vss. The error is now under 9 mV at
+       that crossing.
+   * - At the crossing of ff with 125 C, 1.71 V and high resistors, ``vmid`` had 5.04 kOhm.
+     - The divider was sized for 5 kOhm at ss_hot, and the resistor is higher still at that crossing.
+     - The divider is 5% shorter (3.9 kOhm at tt).
+   * - Once the trim device lost its degeneration, a 0.1 uA kick overshot by 21% at ff_cold.
+     - The trim device's transconductance rose several times, and the loop gain with it.
+     - The amplifier tail is 0.36 uA (L = 4 um).
+   * - Static splice cells in the bench with both splice-pair inputs at vdd drew 24 uA from ``outn`` to
+       ``outp``.
+     - With both gates of the idle pair high, its two devices connect the outputs through their common
+       source, even with the steering switch off. The ring core ties the idle inputs of stages 2 to 4
+       to vdd in the same way.
+     - The bench holds the idle inputs at vss. The ring core needs the same change.
+   * - The band codes of the first bench runs did not change, and ngspice reported "no such vector
+       supply".
+     - A vector made with ``let`` belongs to the plot of the analysis that was current, and the next
+       ``dc`` starts a new plot.
+     - The supply voltage is copied into a shell variable with ``set`` and read back with ``$``.

@@ -1,0 +1,37 @@
+Loop development notes
+======================
+
+The loop was first closed on behavioural stand-ins (``dev/behavioural/blocks.sp``): an ideal phase
+integrator for the oscillator with the plan's gain (460 MHz/V at 800 MHz), digital flip-flops for the
+detector and dividers, a controlled current for the pump, and the plan's R, C1 and C2 with ideal hold and
+preset switches. No signed-off deck includes these blocks. The transistor blocks then replaced them one
+at a time, since ngspice keeps the first definition of a subcircuit and the transistor netlist is
+included ahead of the stand-ins.
+
+Settling against the preset voltage
+-----------------------------------
+
+The behavioural loop (``python -m dev.behavioural.run``, typical models for the kit buffers) settles a
+2.5 ns step within 50 ps in 6 reference cycles when vctrl and C1 are preset to the lock voltage. Preset
+away from the lock point it takes far longer, because the hold keeps C1 still and the frequency error
+must then be integrated after the hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preset error
+     - Frequency error
+     - Settled at cycle
+   * - 0 V
+     - 0
+     - 6
+   * - -0.06 V
+     - 3.4%
+     - 33
+   * - -0.17 V
+     - 10%
+     - 35
+
+A restart that presets vctrl to ``vmid`` therefore cannot meet 25 cycles. The loop bench presets vctrl and
+C1 to the lock voltage read from the stored band's tuning curve, which is the voltage a stored preset code
+would restore, and prints the difference from the voltage the loop settles at (``preset_error_mv``).

@@ -1,0 +1,54 @@
+Ring design failures
+====================
+
+These failures were met while the splice cell, the delay cell, the ring parents and the band bench were
+designed. Every figure is from schematic simulation at tt. Until ``bias_gen`` was written, a stand-in
+(an ideal reference current into a copy of the tail and a behavioural replica amplifier) took its place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A first four-stage ring with a 4/0.15 um input pair and a 4/0.3 um load did not oscillate. Its
+       outputs settled at the balance point.
+     - With the replica swing fixed, the current-source PMOS works in triode and behaves as a resistor of
+       about swing / I, so the DC stage gain is about the pair's gm/ID times a quarter of the swing. The
+       narrow pair had too little gm/ID for the gain of 1.4 that a four-stage ring needs.
+     - The pairs were widened to 12/0.3 um (gm/ID about 16) and the diode shrunk to 1/0.3 um. The DC
+       stage gain is now about 2.
+   * - With the gain of about 2, the ring's outputs swing about 0.2 to 0.35 V, not the 0.6 V that the
+       replica sets. The ring is nearly sinusoidal and its frequency rises as about the 0.7 power of the tail
+       current, not in proportion.
+     - The amplitude settles where the pair's large-signal gain falls to the value that the ring needs,
+       before the pair switches fully.
+     - Not fixed. The bands still cover and overlap (see the band bench figures). The buffers must
+       accept the smaller swing.
+   * - The first scratch transient took 6 minutes for four points and showed outputs above vdd.
+     - The replica amplifier was an unfiltered behavioural source with a gain of 200, and the run started
+       with ``uic``.
+     - The scratch amplifier got an RC output and the runs start from an operating point with ``.ic``.
+   * - The ring started late (up to 6 ns) in the band bench, and code 15 gave too few edges.
+     - The ``.ic`` kick named ``xvco.xcore.out1p``, but a net that leaves a subcircuit through a port
+       takes the parent's name (``xvco.out1p``), so ngspice ignored the kick with a warning.
+     - The kick names the nets at the ``vco`` level. Use ``kick_lines()`` from the band bench to get them.
+   * - A band run sized from one fixed guess of the tuning ran 1,200 steps, four times the planned 300.
+     - The stop time had to cover the slowest corner and the step the fastest.
+     - The bench first runs one point of each mode with a long window and scales its guess from it, so
+       every other point runs about seven periods.
+   * - At code 7 and 0.85 V the fourteen-stage ring ran at 162 MHz, not the 239 MHz that four fourteenths
+       of the four-stage 836 MHz would give, and a sub-ring delay derived from the two periods read 77%
+       above the core delay.
+     - The four-stage ring runs at small amplitude, but the fourteen-stage ring needs far less gain per
+       stage and switches fully, so every stage is slower in that mode. Measured inside the fourteen-stage
+       run, the core and sub-ring stages differ by only 2 to 5%.
+     - The bench measures both delays inside the fourteen-stage run. The bands still reach 200 MHz
+       (code 15 at 1.2 V gives 232 MHz at ss_hot), but at tt and 0.85 V 200 MHz lies in the upper half
+       of the codes, not in the middle.
+   * - With the transistor ``bias_gen``, code 0 at 0.5 V runs at 597.3 MHz at ff_cold, against the limit
+       of 600 MHz.
+     - The tuning rises only as the 0.7 power of the tail current, so 16 codes and the vctrl window span
+       2.4 to 1 in frequency, not the 4.3 to 1 of the plan, and the corners use nearly all of it.
+     - Not fixed. A unit current about 5% lower would give both ends margin (ss_hot still reaches
+       984 MHz in four-stage mode and 232 MHz in fourteen-stage mode).
