@@ -106,25 +106,26 @@ XM34 rep_top vdd rep_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as
 XM35 rep_tail vbn_on vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Replica amplifier
-* 0.36 uA tail, a long copy of XM1, slow enough with XC1 that the trim loop settles without ringing
-XM36 amp_tail nref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Tail 5 uA, a copy of XM1. With XC1 the trim loop follows a vctrl step within a few ns, and
+* a slower loop put the oscillator's response a few reference cycles behind vctrl.
+XM36 amp_tail nref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak inversion (0.05 uA/um), gm/ID about 25, so the tail keeps headroom at 1.71 V
 XM37 amp_mirror target amp_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM38 amp rep amp_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * L 1 mirror load for gain
 XM39 amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM40 amp amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dominant pole of the trim loop, 1.8 pF
-XC1 amp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* dominant pole of the trim loop, 0.45 pF; 0.2 pF left the loop ringing
+XC1 amp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * vbp driver
-* The diode is a master of the ring's current-source loads. XM42 feeds it about an eighth of the
-* tail current, and the amplifier adds the rest through XM43, so vbp moves at once with vctrl and
-* the band code while the slow trim loop finishes the move.
-* 1.1/8 of a ring load, a tenth more than the feed-forward ratio, so the trim never runs out
-XM41 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.1 L=0.3 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-* an eighth of the ring tail by width
-XM42 vbp vbn_on vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.3 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* The diode is a master of the ring's current-source loads. XM42 feeds it half the tail current
+* and the amplifier trims it through XM43, so vbp moves at once with vctrl and the band code
+* while the trim loop finishes the move.
+* 4.4/8 of a ring load, a tenth more than the feed-forward ratio, so the trim never runs out
+XM41 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.4 L=0.3 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+* half the ring tail by width, four times the first cut to move vbp faster
+XM42 vbp vbn_on vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Trim, long for a gate voltage of 0.7 to 1.4 V. Its source is at vss, because vbp must reach
 * 0.16 V at code 15, vctrl = 1.2 V, ss and -40 C.
 XM43 vbp amp vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -292,7 +292,7 @@ def plot(folder, output):
         axis.set_xlabel("vctrl (V)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("frequency (MHz)")
-    figure.suptitle(f"Band tuning, schematic, {data['corner']}, codes 0 (dark) to 15", fontsize=9)
+    figure.suptitle(f"Band tuning, bands bench at {data['corner']}, schematic, codes 0 (dark) to 15", fontsize=9)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=80)

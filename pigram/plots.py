@@ -26,7 +26,7 @@ def lock(folder, output):
     lower.set_xlabel("time (ns)")
     lower.set_ylabel("vctrl (V)")
     lower.grid(alpha=0.3)
-    figure.suptitle(str(data["title"]) if "title" in data else "Whole-loop lock, schematic, typical corner", fontsize=10)
+    figure.suptitle(f"Whole-loop lock, loop bench at {Path(folder).name}, schematic", fontsize=10)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)

@@ -25,6 +25,9 @@ must then be integrated after the hold:
    * - 0 V
      - 0
      - 6
+   * - -0.01 V
+     - 0.6%
+     - 21
    * - -0.06 V
      - 3.4%
      - 33
@@ -35,3 +38,26 @@ must then be integrated after the hold:
 A restart that presets vctrl to ``vmid`` therefore cannot meet 25 cycles. The loop bench presets vctrl and
 C1 to the lock voltage read from the stored band's tuning curve, which is the voltage a stored preset code
 would restore, and prints the difference from the voltage the loop settles at (``preset_error_mv``).
+
+Failures on transistors
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first transistor loop stopped at 130 ns with "Timestep too small".
+     - Many nodes switch together there (a feedback edge, the ``win`` samplers and the counting divider),
+       and with the default tolerance trap integration found no step that converged.
+     - The loop deck runs trap with ``reltol=3e-4``, which passes the same point.
+   * - At tt the loop rang with a period of about 22 reference cycles and settled only at cycle 39.
+     - The ring's frequency follows ``vbp``, which sets the load resistance, more than the tail current.
+       ``vbp`` came from a feed-forward of an eighth of the tail current and a trim amplifier with a
+       0.36 uA tail and 1.8 pF, so a 100 mV, 8 ns step of vctrl moved the frequency only after 10 to
+       40 ns. The proportional path then acted several cycles late.
+     - The feed-forward was made four times stronger and the trim amplifier got a 5 uA tail and
+       0.45 pF. The same step now moves the frequency within about 8 ns, and the loop settles at
+       cycle 11. With 0.2 pF the trim loop rang, which showed as 30 ps of cycle-to-cycle phase
+       error in lock.

@@ -50,5 +50,12 @@ designed. Every figure is from schematic simulation at tt. Until ``bias_gen`` wa
        of 600 MHz.
      - The tuning rises only as the 0.7 power of the tail current, so 16 codes and the vctrl window span
        2.4 to 1 in frequency, not the 4.3 to 1 of the plan, and the corners use nearly all of it.
-     - Not fixed. A unit current about 5% lower would give both ends margin (ss_hot still reaches
-       984 MHz in four-stage mode and 232 MHz in fourteen-stage mode).
+     - The two resistors of ``I_unit`` in ``bias_gen`` were lengthened by 5%. Code 0 at 0.5 V then runs
+       at 579 MHz at ff_cold, and ss_hot still reaches 967 MHz in four-stage mode and 224 MHz in
+       fourteen-stage mode (``bands`` bench).
+   * - A static bench of the bias generator drew 24 uA between ``outp`` and ``outn`` of a splice cell.
+     - The idle pair of a splice cell has its gates high (at ``vdd`` in stages 2 to 4, and at the idle
+       sub-ring's outputs in stage 1). With its tail switch off its common source floated, so its two
+       transistors joined the outputs. The delay cell's idle pair and disabled main pair did the same.
+     - A 0.5/0.15 um PMOS lifts each deselected pair's common source to ``vdd``, so the pair is off. The
+       band figures at tt moved by less than 0.1%.
