@@ -104,7 +104,7 @@ yet. A row that says no stays open until its figure can be pointed to.
        time per step is taken from the first runs. Past 30 minutes per corner, the two-run fallback of
        the specification is used.
      - The CPU time of one band run and one loop run at tt, recorded with the first landing.
-     - Partly. The ``loop`` bench prints ``cpu_s``, and no record is kept yet.
+     - Yes, in the bench CPU time record.
 
 Second review
 -------------

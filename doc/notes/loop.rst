@@ -61,3 +61,15 @@ Failures on transistors
        0.45 pF. The same step now moves the frequency within about 8 ns, and the loop settles at
        cycle 11. With 0.2 pF the trim loop rang, which showed as 30 ps of cycle-to-cycle phase
        error in lock.
+   * - At ss_hot the whole-loop run stopped with "Timestep too small" at 142 ns, with trap and
+       ``reltol=3e-4``.
+     - Not found yet. The failure again names the ``int_hold`` source, which is idle at that time,
+       while the detector's ``win`` samplers and the dividers switch together.
+     - Open. Gear integration runs through at every corner, but it damps the nearly sinusoidal ring and
+       changes its response to vctrl: at tt the loop then overshoots by 227 ps and settles at cycle 20,
+       against cycle 11 with trap. The bench keeps trap, and the row stays open at ss_hot.
+   * - At ff_cold the phase error keeps a ripple of about 50 ps peak with a period of five reference
+       cycles, so it never stays within 50 ps of its final value (``settle_cycles`` 45).
+     - Probably the faster trim loop of ``vbp``, which has more gain at ff_cold. With 0.2 pF in place
+       of 0.45 pF the same ripple showed at tt.
+     - Open. A larger trim capacitor trades it against the response at tt.

@@ -1,0 +1,44 @@
+Bench CPU time
+==============
+
+Every ngspice run here is single-threaded. The times below were measured on this project's machine
+(8 cores) with several benches running side by side, so a quiet machine is somewhat faster. All runs
+are of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - CPU time
+     - Work
+   * - One band point, four-stage ring
+     - tt
+     - about 7.5 s
+     - about 6 periods at 50 steps a cycle, in a shared ngspice process
+   * - One band point, fourteen-stage ring
+     - tt
+     - about 12 s
+     - as above
+   * - ``bands`` bench, whole
+     - tt
+     - 930 s
+     - 96 band points, reruns and one quadrature run
+   * - ``bands`` bench, whole
+     - ss_hot
+     - 1,002 s
+     - as above
+   * - ``bands`` bench, whole
+     - ff_cold
+     - 2,006 s
+     - as above, with more points rerun at a finer step
+   * - ``loop`` bench, whole
+     - tt
+     - 1,368 s
+     - three tuning sweeps, a probe run and 475 ns of the whole loop (about 40,000 steps)
+
+The whole-loop run stays under 30 minutes a corner, so the loop rows come from the whole transistor
+loop and the two-run fallback of the specification is not used. The band bench at ff_cold takes about
+33 minutes, which sets the length of the sign-off run. The plan's estimate of 300 steps a band point was
+low, because each point also runs the eight buffers and the sub-ring, and the four-stage ring is
+nearly sinusoidal at its small swing.
