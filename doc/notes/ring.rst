@@ -59,3 +59,10 @@ designed. Every figure is from schematic simulation at tt. Until ``bias_gen`` wa
        transistors joined the outputs. The delay cell's idle pair and disabled main pair did the same.
      - A 0.5/0.15 um PMOS lifts each deselected pair's common source to ``vdd``, so the pair is off. The
        band figures at tt moved by less than 0.1%.
+   * - After the faster ``vbp`` drive went into ``bias_gen``, the fourteen-stage ring at ss_hot reached
+       only 189.8 MHz at code 15 (``bands`` bench in the sign-off run), against 223.8 MHz before, and ran
+       slower at 1.2 V than at 0.85 V.
+     - At code 15 and 1.2 V the trim amplifier's output sits near ``vdd`` already at tt (1.68 V in the
+       ``bias`` bench), so at ss_hot it runs out of range and ``vbp`` is left too high.
+     - Open, listed. The trim device (XM43) needs more strength, or the feed-forward a slightly larger
+       ratio, so the trim works inside its range at every code and corner.
