@@ -1,9 +1,9 @@
 Bench CPU time
 ==============
 
-Every ngspice run here is single-threaded. The times below were measured on this project's machine
-(8 cores) with several benches running side by side, so a quiet machine is somewhat faster. All runs
-are of the schematic.
+Every ngspice run here is single-threaded. The figures come from the CI run of this revision on the
+project's machine (8 cores), in which the six bench runs of the sign-off went side by side, and from
+single band points timed by hand. All runs are of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -22,23 +22,28 @@ are of the schematic.
      - as above
    * - ``bands`` bench, whole
      - tt
-     - 930 s
+     - 988 s
      - 96 band points, reruns and one quadrature run
    * - ``bands`` bench, whole
      - ss_hot
-     - 1,002 s
+     - 960 s
      - as above
    * - ``bands`` bench, whole
      - ff_cold
-     - 2,006 s
+     - 2,311 s
      - as above, with more points rerun at a finer step
    * - ``loop`` bench, whole
      - tt
-     - 1,368 s
+     - 1,403 s
      - three tuning sweeps, a probe run and 475 ns of the whole loop (about 40,000 steps)
+   * - ``loop`` bench, whole
+     - ff_cold
+     - 1,873 s
+     - as above
 
 The whole-loop run stays under 30 minutes a corner, so the loop rows come from the whole transistor
 loop and the two-run fallback of the specification is not used. The band bench at ff_cold takes about
-33 minutes, which sets the length of the sign-off run. The plan's estimate of 300 steps a band point was
-low, because each point also runs the eight buffers and the sub-ring, and the four-stage ring is
-nearly sinusoidal at its small swing.
+39 minutes and sets the length of the sign-off run: the spec check took 2,381 s of wall time and the
+whole CI run about 41 minutes, against the aim of 30 minutes. The plan's estimate of 300 steps a band
+point was low, because each point also runs the eight buffers and the sub-ring, and the four-stage
+ring is nearly sinusoidal at its small swing.

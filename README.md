@@ -27,7 +27,48 @@ corners, and the splice stage is part of every band.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic, with junction areas on every transistor and estimated
+wire loads. No block is drawn yet. The rows were measured by `signoff run signoff/pigram.toml` in the
+CI run of this revision (the `bands` and `loop` benches, at tt, ss_hot and ff_cold).
+
+| Row of the specification | Limit | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|
+| Lowest four-stage band (`band_600_four_stage`) | at most 600 MHz | 488 | 404 | 580 | met |
+| Highest four-stage band (`band_800_four_stage`) | at least 800 MHz | 1189 | 923 | 1442 | met |
+| Lowest fourteen-stage band (`band_200_fourteen_low`) | at most 200 MHz | 82.5 | 72.6 | 93.8 | met |
+| Highest fourteen-stage band (`band_200_fourteen_high`) | at least 200 MHz | 263 | 189.8 | 310 | open at ss_hot |
+| Least band overlap (`band_overlap`) | at least 5% | 22.3 | 12.3 | 21.6 | met |
+| Whole-loop settling, typical (`lock_typical`) | at most 25 cycles | 11 | | | met |
+| Whole-loop settling (`lock_settle`) | at most 25 cycles | 11 | run stops | 45 | open |
+| Static phase error (`static_phase_error`) | at most 80 ps | 15.5 | run stops | 14.4 | open at ss_hot |
+| Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 3.46 | | | met |
+
+The whole-loop run starts from the stored band (code 6 at tt, 12 at ss_hot, 3 at ff_cold) with vctrl and
+C1 preset to the band's lock voltage and fb 2.5 ns ahead of REF, with `int_hold` for the first 6 cycles.
+At ss_hot the transient stops with "Timestep too small" at 142 ns, and at ff_cold a ripple of about
+50 ps keeps the error from settling within 50 ps. Without mismatch the four phases lie within 0.07
+degrees of quadrature at tt (`bands` bench). The loop model, the controller, the quadrature bench with
+mismatch, the layout and the flow are not built yet, and every row that needs them is open.
+`signoff/pending` lists every open row and part with its reason.
+
+![Lock at tt](doc/plots/lock_tt.png)
+
+![Tuning at tt](doc/plots/tuning_tt.png)
+
+Block benches were run once by hand at the three corners with `signoff sim`. Their figures are in
+the bench pages under `doc/benches/`, for example:
+
+| Block bench | Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| `pfd` | `win` at 0, 150, 250 ps of skew, both signs | low, low, high | low, low, high | low, low, high |
+| `pump` | worst UP to DN mismatch, 0.4 to 1.3 V | 0.90% | 1.62% | 0.53% |
+| `filter` | follower offset, C1 at 0.5 to 1.2 V | 2.3 mV | 1.8 mV | 2.3 mV |
+| `filter` | preset within 5 mV from either window end | 127 ns | 150 ns | 99 ns |
+| `dividers` | fb and fbc in the 800, 600 and 200 MHz modes | 100 and 50 MHz | 100 and 50 MHz | 100 and 50 MHz |
+| `buffers` | duty cycle at 800 MHz | 50.4% | 50.5% | 50.2% |
+
+The loop model's rows, random jitter, the stretch rows (reference spur and relock after self-refresh)
+and the model's agreement with the transistors are not measured yet.
 
 ## Commands
 
