@@ -57,9 +57,9 @@ and ``kick_lines(prefix, vdd)`` for the kick. You draw the tuning curves of a fi
 Results
 -------
 
-All figures come from the schematic, with junction areas and estimated wire loads. The full bench was
-run at tt and ff_cold. At ss_hot only the points that set the band rows were run by hand, with the
-bench's deck and netlists and the corner's models.
+All figures come from the schematic, with junction areas and estimated wire loads, in the CI run of
+this revision (``signoff run signoff/pigram.toml``). At ss_hot the fourteen-stage ring misses 200 MHz
+at code 15 (see the ring design notes).
 
 .. list-table:: Band bench, schematic
    :header-rows: 1
@@ -70,62 +70,61 @@ bench's deck and netlists and the corner's models.
      - ff_cold
      - Limit
    * - ``f4_lowest_mhz``
-     - 502
-     - not run
-     - 597.3
+     - 488
+     - 404
+     - 580
      - at most 600
    * - ``f4_highest_mhz``
-     - 1222
-     - 984
-     - 1480
+     - 1189
+     - 923
+     - 1442
      - at least 800
    * - ``f14_lowest_mhz``
-     - 87.5
-     - not run
-     - 98.1
+     - 82.5
+     - 72.6
+     - 93.8
      - at most 200
    * - ``f14_highest_mhz``
-     - 275.2
-     - 232.4
-     - 320.7
+     - 263
+     - 189.8
+     - 310
      - at least 200
    * - ``overlap_min_pct``
      - 22.3
-     - not run
-     - 21.7
+     - 12.3
+     - 21.6
      - at least 5
    * - ``core_delay_ps``
-     - 145.7
-     - not run
-     - 121.5
-     -
+     - 149.8
+     - 183.0
+     - 125.0
+     - 
    * - ``core_delay_fourteen_ps``
-     - 201.1
-     - not run
-     - 174.4
-     -
+     - 209.5
+     - 245.7
+     - 181.8
+     - 
    * - ``subring_delay_ps``
-     - 205.4
-     - not run
-     - 179.5
-     -
+     - 213.8
+     - 250.5
+     - 187.3
+     - 
    * - ``subring_mismatch_pct``
-     - 2.2
-     - not run
-     - 2.9
+     - 2.1
+     - 1.9
+     - 3.0
      - within 5
    * - ``quad_error_deg``
-     - 0.04
-     - not run
-     - 0.09
-     -
+     - 0.07
+     - 0.02
+     - 0.18
+     - 
 
-At tt the band nearest 800 MHz at 0.85 V is code 5 (800 MHz at 0.891 V). Code 0 reaches 600 MHz at
-about 0.93 V, and code 3 starts at 618 MHz at 0.5 V, so 600 MHz sits lower in the bands than the plan's
-code 3. The ff_cold figure of 597.3 MHz meets its limit by less than 0.5%, so the band rows have no
-margin at that corner. A run of that one point with a shorter settling window read 599.8 MHz, so you
-should expect the figure to move by a few tenths of a percent with the step and window. At tt the
-four-stage overlap (22.3%) is the smaller of the two modes, and the fourteen-stage overlap is 28.8%.
+
+At tt the band search of the loop bench keeps code 6 for 800 MHz, which locks at 0.84 V. Code 0 at
+0.5 V runs at 580 MHz at ff_cold, so 600 MHz is covered there with a margin of 3%. The four-stage
+overlap is the smaller of the two modes at tt and ff_cold, and the fourteen-stage overlap at ss_hot,
+where the top codes are cut short.
 
 The tuning curves at tt are in ``doc/plots/tuning_tt.png``.
 
@@ -134,9 +133,7 @@ The tuning curves at tt are in ``doc/plots/tuning_tt.png``.
 CPU time
 --------
 
-At tt the whole bench took 957 s of CPU time on one thread: 360 s for the 48 four-stage points,
-581 s for the 48 fourteen-stage points, and the rest for the quadrature run and model loading. One band
-run at one code and one voltage takes about 7.5 s in four-stage mode (about 340 steps) and 12 s in
-fourteen-stage mode (about 570 steps, because the full-swing edges force shorter steps). At ff_cold the
-four-stage sweep took 583 s and a fourteen-stage point about 28 s, and the whole bench took 2,229 s (37 minutes),
-just within the bench's 40 minutes but well above the plan's estimate.
+One band run at one code and one voltage takes about 7.5 s in four-stage mode (about 340 steps) and
+12 s in fourteen-stage mode (about 570 steps, because the full-swing edges force shorter steps). The
+whole bench took 988 s at tt and 2,311 s at ff_cold in the CI run, as listed in the bench CPU time
+record.
