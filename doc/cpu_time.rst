@@ -43,7 +43,8 @@ single band points timed by hand. All runs are of the schematic.
 
 The whole-loop run stays under 30 minutes a corner, so the loop rows come from the whole transistor
 loop and the two-run fallback of the specification is not used. The band bench at ff_cold takes about
-39 minutes and sets the length of the sign-off run: the spec check took 2,381 s of wall time and the
-whole CI run about 41 minutes, against the aim of 30 minutes. The plan's estimate of 300 steps a band
+32 to 39 minutes and sets the length of the sign-off run. A CI run on a clean clone took 1,931 s
+(32 minutes) of wall time, of which the spec check took 1,903 s, against the aim of 30 minutes. With
+other simulations running beside it, the same run took about 41 minutes. The plan's estimate of 300 steps a band
 point was low, because each point also runs the eight buffers and the sub-ring, and the four-stage
 ring is nearly sinusoidal at its small swing.
