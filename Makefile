@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup lock test pytest signoff tables plots clean
+.PHONY: all setup lock test pytest signoff logic tables plots clean
 
 all: lock
 
@@ -32,6 +32,10 @@ pytest: setup
 
 signoff: setup
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Run the controller's reset test and closed-loop bench
+logic: setup
+	$(PYTHON) -m dv.logic
 
 # Regenerate the sizing tables
 tables: setup

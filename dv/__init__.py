@@ -1,0 +1,1 @@
+"""Controller verification: reset test and closed-loop bench against the loop model"""
