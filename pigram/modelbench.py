@@ -1,0 +1,591 @@
+"""Loop model bench"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import scipy.optimize
+import scipy.signal
+
+from . import bands, loop, measure, model, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+VMID = bands.VMID
+TARGET_HZ = loop.TARGET_HZ
+NEAR_SPAN = 0.01
+SETTLE_TIME = 20e-9
+SPREAD_START = 100e-9
+RUN_STOP = 150e-9
+STEP_AT = 150e-9
+STEP_MV = 20
+STEP_STOP = 200e-9
+OSC_STEPS_PER_CYCLE = 50
+FIT_BEFORE = 10e-9
+STEP_FIT_CYCLES = 0.01
+SWEEP_STEP = 0.02
+RAMP_START = 100e-9
+RAMP_TIME = 1e-6
+RAMP_STEP = 10e-9
+AC_HZ = 1e6
+PFD_CYCLES = 4
+
+
+# Corner and netlists
+
+def corner_inputs():
+    header, netlist = ngspice.signoff_files()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    return header, netlist, vdd
+
+
+def deck_head(title, header, netlist, parents=()):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    return lines + [f".include {ROOT / parent}" for parent in parents]
+
+
+def control_lines():
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
+# Band search at vmid, counted as the controller counts
+
+def band_point(folder, code, vctrl, guess_hz, name):
+    """Frequency of the four-stage ring at one code and vctrl, over its last periods after SETTLE_TIME.
+
+    The ring starts fast from its kick and reaches its frequency only as the bias generator's trim loop
+    settles, which took about 15 ns at ss_hot (879 MHz falling to 781 MHz), so a band point of six
+    periods reads up to 2.5% high. A run that was too short or too coarse is run again. The frequency
+    is taken at the ring's stage 1 outputs, because at ss, 1.71 V and -40 C the ring ran while clk0
+    never switched.
+    """
+    header, netlist, vdd = corner_inputs()
+    step = bands.GUESS_MARGIN / (bands.STEPS_PER_CYCLE * guess_hz)
+    stop = SETTLE_TIME + bands.MEASURE_PERIODS / (bands.GUESS_PROBE_MARGIN * guess_hz)
+    for attempt in range(3):
+        run = f"{name}_{attempt}" if attempt else name
+        text = bands.deck(header, netlist, vdd, "four", [(code, vctrl, step, stop)], run)
+        probes = f"wrdata {run}_0.txt v(clk0)"
+        if probes not in text:
+            raise measure.MeasurementError(f"the band deck no longer writes {probes!r}")
+        ngspice.run(text.replace(probes, f"{probes} v(xvco.out1p) v(xvco.out1n)"), folder, run)
+        try:
+            table = ngspice.read_table(Path(folder) / f"{run}_0.txt")
+            hertz = measure.frequency(table["time"], table["v(xvco.out1p)"] - table["v(xvco.out1n)"], 0.0,
+                                      periods=bands.MEASURE_PERIODS)
+        except measure.MeasurementError:
+            stop *= 2
+            continue
+        if hertz * step * bands.STEPS_PER_CYCLE <= 1.001 and hertz * (stop - SETTLE_TIME) >= bands.MEASURE_PERIODS:
+            print(f"code {code:2d} at {vctrl:.3f} V: {hertz / 1e6:7.1f} MHz", flush=True)
+            return hertz
+        step = 1 / (bands.STEPS_PER_CYCLE * hertz)
+        stop = SETTLE_TIME + (bands.MEASURE_PERIODS + 0.5) / hertz
+    raise measure.MeasurementError(f"code {code} at {vctrl:.3f} V gave no steady frequency in three runs")
+
+
+def search_band(folder):
+    """Binary search on counts at vmid, keeping the nearer of codes c and c+1, in at most five runs."""
+    scale = 1.0
+    found = {}
+
+    def at_vmid(code):
+        nonlocal scale
+        if code not in found:
+            guess = scale * bands.guess_hz("four", code, VMID)
+            found[code] = band_point(folder, code, VMID, guess, f"search_{code}")
+            scale = found[code] / bands.guess_hz("four", code, VMID)
+        return found[code]
+
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if loop.count(at_vmid(code | bit)) <= loop.COUNT_WINDOW:
+            code |= bit
+    if code == 0:
+        at_vmid(0)
+    if code < 15 and abs(loop.count(at_vmid(code + 1)) - loop.COUNT_WINDOW) < abs(loop.count(found[code]) - loop.COUNT_WINDOW):
+        code += 1
+    return code, found
+
+
+def lock_point(folder, code, found):
+    """Lock voltage of the chosen band from two or three points about 10 mV either side of it.
+
+    Each point is placed 10 mV past the latest estimate, away from the previous point, so the second
+    point lands on the other side of the target from the first whether or not the first overshot.
+    A third point is run only when the first two do not straddle the target.
+    """
+    curve = {VMID: found[code]}
+    last = VMID
+    estimate = VMID + (TARGET_HZ - found[code]) / (0.38 * found[code])
+    for attempt in range(3):
+        vctrl = float(np.clip(estimate + NEAR_SPAN * np.sign(estimate - last or 1.0), 0.4, 1.3))
+        guess = found[code] * (1 + 0.38 * (vctrl - VMID))
+        curve[vctrl] = band_point(folder, code, vctrl, guess, f"near_{attempt}")
+        volts = np.array(sorted(curve))
+        hertz = np.array([curve[v] for v in volts])
+        if np.any(np.diff(hertz) <= 0):
+            raise measure.MeasurementError(f"band {code} tuning is not monotonic: {dict(zip(volts, hertz))}")
+        if hertz[0] <= TARGET_HZ <= hertz[-1]:
+            estimate = float(np.interp(TARGET_HZ, hertz, volts))
+            if attempt:
+                break
+        else:
+            slope = (curve[vctrl] - curve[last]) / (vctrl - last)
+            estimate = vctrl + (TARGET_HZ - curve[vctrl]) / slope
+        last = vctrl
+    return loop.lock_voltage(curve), curve
+
+
+# Oscillator alone: period spread, gain and response to a vctrl step
+
+def oscillator_deck(header, netlist, vdd, code, vctrl, output):
+    lines = deck_head(f"Oscillator alone, band {code}, vctrl {vctrl:.4f} V", header, netlist, bands.PARENTS)
+    volts = STEP_MV * 1e-3
+    lines += [f"vdd vdd 0 {vdd}", f"ven ring_en 0 {vdd}", "vsel sel14 0 0",
+              f"vctrl vctrl 0 pwl(0 {vctrl:.5f} {STEP_AT:.4e} {vctrl:.5f} {STEP_AT + 100e-12:.4e} {vctrl + volts:.5f})"]
+    lines += [f"vb{bit} b{bit} 0 {vdd * level}" for bit, level in enumerate(bands.bits(code))]
+    lines += ["xvco vctrl b0 b1 b2 b3 ring_en sel14 clk0 clk90 clk180 clk270 clkdiv vmid icp vdd 0 vco"]
+    lines += [f"cl_{clock} {clock} 0 30f" for clock in ("clk0", "clk90", "clk180", "clk270")]
+    lines += ["cl_clkdiv clkdiv 0 5f"]
+    lines += ["xmcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+    lines += bands.kick_lines("xvco", vdd)
+    step = 1 / (OSC_STEPS_PER_CYCLE * TARGET_HZ)
+    lines += [".options method=trap", f".tran {step:.3e} {STEP_STOP:.4e} 0 {step:.3e}"]
+    lines += control_lines() + ["run", f"wrdata {output} v(xvco.out1p) v(xvco.out1n) v(clk0)",
+                                "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_edges(table):
+    difference = table["v(xvco.out1p)"] - table["v(xvco.out1n)"]
+    return measure.crossings(table["time"], difference, 0.0)
+
+
+def period_spread(edges, start=SPREAD_START, stop=RUN_STOP):
+    """Largest less smallest ring period among whole periods between start and stop."""
+    edges = np.asarray(edges, float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise measure.MeasurementError(f"{inside.size} ring edges between {start:.3g} and {stop:.3g} s, "
+                                       f"too few for a period spread")
+    periods = np.diff(inside)
+    return float(periods.max() - periods.min())
+
+
+def settled_integral(natural, damping, times):
+    """Integral of the unit step response of w^2 / (s^2 + 2 z w s + w^2), at times of zero or more."""
+    grid = np.linspace(0.0, max(float(np.max(times)), 1e-12), 4001)
+    omega = 2 * np.pi * natural
+    _, response = scipy.signal.step(([omega ** 2], [1, 2 * damping * omega, omega ** 2]), T=grid)
+    integral = np.concatenate([[0.0], np.cumsum((response[1:] + response[:-1]) / 2 * np.diff(grid))])
+    return np.interp(times, grid, integral)
+
+
+def step_fit(edges, step_at, volts):
+    """Gain and response of the ring to a vctrl step, fitted to the edge times around it.
+
+    The ring's frequency is f0 + K dv h(t - step_at - d), with h the step response of a second-order
+    bias path, and its integral must count exactly one cycle from each edge to the next.
+    """
+    edges = np.asarray(edges, float)
+    edges = edges[edges >= step_at - FIT_BEFORE]
+    if edges.size < 20 or edges[-1] < step_at + 30e-9:
+        raise measure.MeasurementError(f"{edges.size} ring edges around the vctrl step, too few to fit its response")
+    period = float(np.median(np.diff(edges[edges < step_at])))
+
+    def residual(values):
+        start_hz, gain, delay, natural, damping, offset = values
+        after = np.maximum(edges - step_at - delay, 0.0)
+        cycles = start_hz * (edges - edges[0]) + gain * volts * settled_integral(natural, damping, after) + offset
+        return cycles - np.arange(edges.size)
+
+    guess = (1 / period, 0.38 / period, 1e-9, 50e6, 0.4, 0.0)
+    fit = scipy.optimize.least_squares(residual, guess, x_scale=(1e7, 1e7, 1e-9, 1e7, 0.1, 0.01),
+                                       bounds=([0, -np.inf, 0, 1e6, 0.05, -1], [np.inf, np.inf, 10e-9, 2e9, 5, 1]))
+    worst = float(np.max(np.abs(fit.fun)))
+    if not fit.success or worst > STEP_FIT_CYCLES:
+        raise measure.MeasurementError(f"the ring's step response does not fit a delayed second-order path "
+                                       f"(worst residual {worst:.3g} cycles)")
+    start_hz, gain, delay, natural, damping, _ = fit.x
+    return {"f0": start_hz, "kvco": gain, "delay": delay, "natural": natural, "damping": damping,
+            "residual": worst * period}
+
+
+def oscillator(folder, code, vctrl):
+    header, netlist, vdd = corner_inputs()
+    text = oscillator_deck(header, netlist, vdd, code, vctrl, "oscillator.txt")
+    ngspice.run(text, folder, "oscillator")
+    edges = ring_edges(ngspice.read_table(Path(folder) / "oscillator.txt"))
+    spread = period_spread(edges)
+    response = step_fit(edges, STEP_AT, STEP_MV * 1e-3)
+    print(f"oscillator at band {code}, {vctrl:.4f} V: {response['f0'] / 1e6:.2f} MHz, period spread "
+          f"{spread * 1e12:.2f} ps, gain {response['kvco'] / 1e6:.1f} MHz/V, delay {response['delay'] * 1e9:.2f} ns, "
+          f"bias path {response['natural'] / 1e6:.1f} MHz with damping {response['damping']:.2f}", flush=True)
+    return spread, response
+
+
+# Pump current against vctrl, from the bias generator's own reference
+
+def pump_deck(header, netlist, vdd, code, vctrl, output):
+    """Both pumps with the output ramped from 0 V to vdd and back, 1 V/us each way.
+
+    A DC sweep of these pumps needed gmin and source stepping at most points and took two minutes at
+    ss and -40 C, where the slow ramp takes seconds. The two directions are averaged to cancel its lag.
+    """
+    lines = deck_head("Pump current against output voltage", header, netlist)
+    lines += [f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.4f}", f"ven ring_en 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0"]
+    lines += [f"vb{bit} b{bit} 0 {vdd * level}" for bit, level in enumerate(bands.bits(code))]
+    top, end = RAMP_START + vdd * RAMP_TIME, RAMP_START + 2 * vdd * RAMP_TIME
+    lines += [f"vsweep sweep 0 pwl(0 0 {RAMP_START:.4e} 0 {top:.4e} {vdd} {end:.4e} 0)",
+              "vout_up sweep out_up 0", "vout_dn sweep out_dn 0"]
+    for name, up, down in (("up", "high", "low"), ("dn", "low", "high")):
+        lines += [f"xbias_{name} vctrl b0 b1 b2 b3 ring_en vbn_{name} vbp_{name} vmid_{name} icp_{name} vdd 0 bias_gen",
+                  f"cw_vbn_{name} vbn_{name} 0 20f", f"cw_vbp_{name} vbp_{name} 0 20f",
+                  f"xcp_{name} {up} {down} high icp_{name} out_{name} vdd 0 cpump"]
+    lines += [".options method=trap", f".tran {RAMP_STEP:.3e} {end:.4e} 0 {RAMP_STEP:.3e}"]
+    lines += control_lines() + ["run", "let out = v(sweep)", "let up = -i(vout_up)", "let dn = i(vout_dn)",
+                                "let vmid = v(vmid_up)", f"wrdata {output} out up dn vmid", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_average(time, out, values, vdd, grid):
+    """Mean of a quantity on the rising and falling halves of a ramp of out, on a grid of out."""
+    top = RAMP_START + vdd * RAMP_TIME
+    rising = (time >= RAMP_START) & (time <= top)
+    falling = time >= top
+    curves = []
+    for half, order in ((rising, 1), (falling, -1)):
+        x, y = out[half][::order], values[half][::order]
+        if x.size < 10 or np.any(np.diff(x) <= 0) or x[0] > grid[0] + 1e-3 or x[-1] < grid[-1] - 1e-3:
+            raise measure.MeasurementError(f"the pump ramp does not cover {grid[0]:.2f} to {grid[-1]:.2f} V in order")
+        curves.append(np.interp(grid, x, y))
+    return (curves[0] + curves[1]) / 2
+
+
+def pump_currents(folder, code, vctrl):
+    header, netlist, vdd = corner_inputs()
+    ngspice.run(pump_deck(header, netlist, vdd, code, vctrl, "pump.txt"), folder, "pump")
+    table = ngspice.read_table(Path(folder) / "pump.txt")
+    sweep = np.linspace(0.0, vdd, int(round(vdd / SWEEP_STEP)) + 1)
+    up = ramp_average(table["time"], table["out"], table["up"], vdd, sweep)
+    down = ramp_average(table["time"], table["out"], table["dn"], vdd, sweep)
+    vmid = float(np.median(table["vmid"]))
+    icp = (np.interp(vctrl, sweep, up) + np.interp(vctrl, sweep, down)) / 2
+    if not 1e-6 < icp < 1e-3:
+        raise measure.MeasurementError(f"pump current at the lock voltage is {icp * 1e6:.3g} uA")
+    print(f"pump at {vctrl:.3f} V: UP {np.interp(vctrl, sweep, up) * 1e6:.2f} uA, "
+          f"DN {np.interp(vctrl, sweep, down) * 1e6:.2f} uA; vmid {vmid:.4f} V", flush=True)
+    return sweep, up, down, vmid
+
+
+# Detector reset delay, both pulses with REF and fb aligned
+
+def detector_deck(header, netlist, vdd, output):
+    lines = deck_head("Detector pulses with aligned inputs", header, netlist)
+    period = loop.REF_PERIOD
+    lines += [f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0", "vctrl vctrl 0 0.85",
+              f"vref ref_src 0 pulse(0 {vdd} 1n 150p 150p {period / 2 - 150e-12:.4e} {period:.4e})",
+              f"vfb fb_src 0 pulse(0 {vdd} 1n 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
+              "xref_buf ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+              "xfb_buf fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
+              "xpfd ref fb low up dn win vdd 0 pfd",
+              "xbias vctrl low low low low high vbn vbp vmid icp vdd 0 bias_gen",
+              "xcp up dn high icp vctrl_out vdd 0 cpump", "vout vctrl_out 0 0.85"]
+    lines += [".options method=trap", f".tran 5p {PFD_CYCLES * period:.4e}"]
+    lines += control_lines() + ["run", f"wrdata {output} v(up) v(dn) v(ref) v(fb)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_widths(time, value, level, after):
+    """Widths of the pulses that rise after a time, from each rising crossing to the next falling one."""
+    rises = measure.crossings(time, value, level)
+    falls = measure.crossings(time, value, level, rising=False)
+    rises = rises[rises > after]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise measure.MeasurementError(f"no whole pulse after {after:.3g} s")
+    return np.array(widths)
+
+
+def reset_delay(folder):
+    header, netlist, vdd = corner_inputs()
+    ngspice.run(detector_deck(header, netlist, vdd, "detector.txt"), folder, "detector")
+    table = ngspice.read_table(Path(folder) / "detector.txt")
+    after = loop.REF_PERIOD
+    up = pulse_widths(table["time"], table["v(up)"], vdd / 2, after)
+    down = pulse_widths(table["time"], table["v(dn)"], vdd / 2, after)
+    if up.size < PFD_CYCLES - 2 or down.size < PFD_CYCLES - 2:
+        raise measure.MeasurementError(f"{up.size} UP and {down.size} DN pulses, fewer than one a cycle")
+    print(f"detector pulses with aligned inputs: UP {up.mean() * 1e12:.0f} ps, DN {down.mean() * 1e12:.0f} ps", flush=True)
+    return float((up[-1] + down[-1]) / 2), float(up[-1] - down[-1])
+
+
+# R, C1 and C2 from the loop filter's own devices
+
+def filter_devices(netlist):
+    """Instance lines of the filter resistor, C1 and C2 in the loop_filter subcircuit of a netlist."""
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+loop_filter\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise measure.MeasurementError(f"{netlist} holds no loop_filter subcircuit")
+    lines = []
+    for line in found.group(0).split("\n")[1:-1]:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    parts = {"resistance": [], "c1": [], "c2": []}
+    for line in lines:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == "X":
+            model = next((word for word in reversed(words[1:]) if "=" not in word), "")
+            nodes = words[1:words.index(model)]
+            kind = "R" if "res" in model else "C" if "cap" in model else None
+        elif kind in "RC":
+            nodes = words[1:3]
+        else:
+            continue
+        pair = set(nodes[:2])
+        if kind == "R" and "vctrl" in pair:
+            parts["resistance"].append(words)
+        elif kind == "C" and pair == {"c1", "vss"}:
+            parts["c1"].append(words)
+        elif kind == "C" and pair == {"vctrl", "vss"}:
+            parts["c2"].append(words)
+    if len(parts["resistance"]) != 1 or not parts["c1"] or not parts["c2"]:
+        raise measure.MeasurementError(f"loop_filter in {netlist}: expected one resistor at vctrl and capacitors "
+                                       f"at c1 and vctrl, found {[len(part) for part in parts.values()]}")
+    return parts
+
+
+def passives_deck(header, netlist, parts):
+    """Each filter device alone at 0.85 V with a 1 V AC source, so its current gives R or C."""
+    lines = deck_head("Loop filter devices", header, netlist)
+    probes = []
+    for name, devices in parts.items():
+        for index, words in enumerate(devices):
+            node = f"{name}_{index}"
+            far = f"{node}_far" if name == "resistance" else "0"
+            if words[0][0].upper() == "X":
+                model_at = max(place for place, word in enumerate(words) if "=" not in word)
+                body = " 0" if model_at == 4 else ""
+                lines.append(f"x{node} {node} {far}{body} {' '.join(words[model_at:])}")
+            else:
+                lines.append(f"{words[0][0]}{node} {node} {far} {' '.join(words[3:])}")
+            lines.append(f"v{node} {node} 0 dc 0.85 ac 1")
+            if name == "resistance":
+                lines.append(f"v{node}_far {node}_far 0 dc 0.85")
+            probes.append(f"v{node}")
+    lines += control_lines() + [f"ac lin 1 {AC_HZ:.3e} {AC_HZ:.3e}"]
+    for index, probe in enumerate(probes):
+        lines += [f"let re_{index} = real(i({probe}))", f"let im_{index} = imag(i({probe}))",
+                  f'echo "device {index} = $&re_{index} $&im_{index}"']
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def filter_values(folder):
+    header, netlist, _ = corner_inputs()
+    parts = filter_devices(netlist)
+    text, probes = passives_deck(header, netlist, parts)
+    log = ngspice.run(text, folder, "passives")
+    current = []
+    for index in range(len(probes)):
+        found = re.search(rf"^device {index} = (\S+) (\S+)\s*$", log, re.M)
+        if not found:
+            raise measure.MeasurementError(f"passives run printed no current for device {index}")
+        current.append(complex(float(found.group(1)), float(found.group(2))))
+    values, index = {}, 0
+    for name, devices in parts.items():
+        part = current[index:index + len(devices)]
+        index += len(devices)
+        if name == "resistance":
+            values[name] = 1 / abs(part[0].real)
+        else:
+            values[name] = sum(abs(value.imag) for value in part) / (2 * np.pi * AC_HZ)
+    print(f"filter: R {values['resistance'] / 1e3:.2f} kOhm, C1 {values['c1'] * 1e12:.3f} pF, "
+          f"C2 {values['c2'] * 1e12:.3f} pF", flush=True)
+    return values
+
+
+# Parameters of the loop at this corner
+
+def fitted_tables(found, code, vctrl, kvco, grid, lock_hz=TARGET_HZ):
+    """Tuning tables of every band, the typical shape fitted to this corner's measured points.
+
+    The code law (8 + code)^a and its scale come from the search points at vmid, and the slope in vctrl
+    from the measured gain. The lock band is then scaled to pass through lock_hz at vctrl, which is
+    what the long oscillator run measured at the lock voltage found from the short points. The
+    fourteen-stage table is the typical one scaled like the four-stage ring, since this bench does not
+    run the fourteen-stage ring.
+    """
+    codes = np.array(sorted(found))
+    hertz = np.array([found[code] for code in codes])
+    if codes.size >= 2:
+        exponent, scale = np.polyfit(np.log((8 + codes) / 15), np.log(hertz), 1)
+        scale = np.exp(scale)
+    else:
+        exponent = model.TYPICAL_SHAPE["four"][1]
+        scale = hertz[0] / ((8 + codes[0]) / 15) ** exponent
+    slope = kvco / TARGET_HZ
+    line = np.maximum(1 + slope * (grid - VMID), 0.05)
+    four = np.array([scale * ((8 + band) / 15) ** exponent * line for band in range(model.CODES)])
+    four[code] *= lock_hz / np.interp(vctrl, grid, four[code])
+    corner = scale / model.TYPICAL_SHAPE["four"][0]
+    fourteen = np.array([corner * model.typical_hz("fourteen", band, grid) for band in range(model.CODES)])
+    return four, fourteen, exponent
+
+
+def block_work(folder):
+    """Measure the blocks at the signoff corner and build the loop's parameters.
+
+    Returns the parameters and the bench figures of the blocks, period_spread_ps among them.
+    """
+    folder = Path(folder)
+    header, netlist, vdd = corner_inputs()
+
+    # Find the 800 MHz band and its lock voltage
+    code, found = search_band(folder)
+    vctrl, curve = lock_point(folder, code, found)
+    volts = sorted(curve)
+    near = min(range(len(volts) - 1), key=lambda index: abs((volts[index] + volts[index + 1]) / 2 - vctrl))
+    chord = (curve[volts[near + 1]] - curve[volts[near]]) / (volts[near + 1] - volts[near])
+    print(f"search keeps band {code}, which reaches {TARGET_HZ / 1e6:.0f} MHz at {vctrl:.4f} V", flush=True)
+
+    print(f"ring points: {children_seconds():.1f} s CPU", flush=True)
+
+    # Run the oscillator alone, then the pump, detector and filter
+    spread, response = oscillator(folder, code, vctrl)
+    print(f"oscillator run: {children_seconds():.1f} s CPU so far", flush=True)
+    sweep, up, down, vmid = pump_currents(folder, code, vctrl)
+    delay, difference = reset_delay(folder)
+    passives = filter_values(folder)
+    print(f"pump, detector and filter runs: {children_seconds():.1f} s CPU so far", flush=True)
+
+    grid = np.array(sorted(set(np.round(list(model.TYPICAL_GRID) + [vctrl], 4))))
+    four, fourteen, exponent = fitted_tables(found, code, vctrl, response["kvco"], grid, response["f0"])
+    parameters = model.Parameters(
+        ref_period=loop.REF_PERIOD, vdd=vdd, vmid=vmid, lock_code=code, lock_vctrl=vctrl,
+        kvco=response["kvco"], vco_delay=response["delay"], vco_natural=response["natural"],
+        vco_damping=response["damping"], resistance=passives["resistance"], c1=passives["c1"], c2=passives["c2"],
+        reset_delay=delay, first_edge_delay=model.Parameters.typical().first_edge_delay,
+        preset_tau=model.Parameters.typical().preset_tau, ratio=loop.RATIO,
+        grid=list(grid), four=four.tolist(), fourteen=fourteen.tolist(),
+        pump_vctrl=list(sweep), pump_up=list(up), pump_dn=list(down),
+        source=f"model bench at {os.environ.get('SIGNOFF_CORNER', '?')}, schematic")
+    figures = {
+        "period_spread_ps": spread * 1e12,
+        "lock_band": code,
+        "lock_vctrl_v": vctrl,
+        "oscillator_error_pct": (response["f0"] / TARGET_HZ - 1) * 100,
+        "kvco_mhz_per_v": response["kvco"] / 1e6,
+        "kvco_points_mhz_per_v": chord / 1e6,
+        "bias_delay_ns": response["delay"] * 1e9,
+        "bias_natural_mhz": response["natural"] / 1e6,
+        "bias_damping": response["damping"],
+        "step_fit_residual_ps": response["residual"] * 1e12,
+        "code_exponent": exponent,
+        "icp_ua": parameters.icp * 1e6,
+        "pump_mismatch_pct": 200 * (parameters.pump(vctrl)[0] - parameters.pump(vctrl)[1]) / sum(parameters.pump(vctrl)),
+        "reset_delay_ps": delay * 1e12,
+        "reset_width_difference_ps": difference * 1e12,
+        "resistance_kohm": passives["resistance"] / 1e3,
+        "c1_pf": passives["c1"] * 1e12,
+        "c2_pf": passives["c2"] * 1e12,
+        "vmid_v": vmid,
+    }
+    return parameters, figures
+
+
+# Controller against the model
+
+def controller_run(path):
+    """Cold lock and relock from the controller's bench closed around the model, or an error."""
+    command = [sys.executable, "-m", "dv.run", "cold_lock", "--params", str(path)]
+    print(f"running {' '.join(command[1:])}", flush=True)
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise measure.MeasurementError("the controller's cold-lock run had not finished after 10 minutes") from None
+    log = Path(path).with_name("cold_lock.log")
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        last = (done.stderr.strip() or done.stdout.strip() or "no output").split("\n")[-1]
+        raise measure.MeasurementError(f"the controller's cold-lock run failed (exit {done.returncode}): {last}; see {log}")
+    figures = {}
+    for name in ("cold_lock_us", "relock_cycles"):
+        found = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", done.stdout, re.M)
+        if not found:
+            raise measure.MeasurementError(f"the controller's cold-lock run printed no {name}; see {log}")
+        figures[name] = float(found.group(1))
+    return figures
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    folder = ngspice.run_folder()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"model bench at {corner}", flush=True)
+    started = time.process_time()
+
+    # Measure the blocks and build the model
+    parameters, figures = block_work(folder)
+    path = folder / "parameters.json"
+    parameters.to_json(path)
+    bandwidth, margin = model.loop_figures(parameters)
+    figures["bandwidth_mhz"] = bandwidth / 1e6
+    figures["phase_margin_deg"] = margin
+
+    # Step the model as the transistor loop bench steps the loop
+    errors = model.step_response(parameters, -loop.STEP_ERROR, loop.CYCLES, loop.HOLD_CYCLES)
+    for cycle, error in enumerate(errors):
+        print(f"model cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
+    try:
+        figures["model_settle_cycles"] = measure.settle_cycles(errors, loop.SETTLE_TOLERANCE, loop.FINAL_CYCLES)
+    except measure.MeasurementError as error:
+        print(f"model step not settled: {error}", flush=True)
+        figures["model_settle_cycles"] = errors.size
+    np.save(folder / "model_step.npy", errors)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+    # Close the controller around the model
+    # A missing runner prints no figure, so signoff fails both rows while the model's own rows stand.
+    # A runner that fails is a failed simulation and fails the bench.
+    failed = None
+    if not (ROOT / "dv" / "run.py").is_file():
+        message = "cold_lock_us and relock_cycles NOT MEASURED: the controller's runner dv/run.py is missing"
+        print(message, flush=True)
+        print(message, file=sys.stderr)
+    else:
+        try:
+            for name, value in controller_run(path).items():
+                print(f"{name} = {value:.4g}")
+        except measure.MeasurementError as error:
+            failed = error
+            print(f"cold_lock_us and relock_cycles not measured: {error}", flush=True)
+    print(f"cpu_s = {time.process_time() - started + children_seconds():.1f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

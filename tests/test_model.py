@@ -1,0 +1,323 @@
+"""Loop model"""
+
+import copy
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+import scipy.optimize
+
+from pigram import model
+from pigram.model import ModelError, Parameters, Plant
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 10e-9
+
+
+def with_pump(parameters, current):
+    other = copy.deepcopy(parameters)
+    other.pump_up = np.full_like(other.pump_vctrl, current)
+    other.pump_dn = np.full_like(other.pump_vctrl, current)
+    return other
+
+
+def textbook(icp_scale=1.0):
+    """A loop with zero and pole 16 apart, crossing at their geometric mean, sampled far above it."""
+    parameters = Parameters.typical()
+    parameters.resistance, parameters.c1, parameters.c2 = 40e3, 3.75e-12, 0.25e-12
+    parameters.vco_delay, parameters.vco_natural, parameters.vco_damping = 0.0, 1e11, 0.7
+    parameters.ref_period = 0.1e-9
+    zero = 1 / (parameters.resistance * parameters.c1)
+    crossing = 4 * zero
+    gain = crossing ** 2 / 4
+    icp = gain * parameters.ratio * (parameters.c1 + parameters.c2) / parameters.kvco
+    return with_pump(parameters, icp * icp_scale), crossing
+
+
+def analytic_crossing(parameters):
+    """Unity-gain frequency of Icp Kvco (1 + s/wz) / (N (C1 + C2) s^2 (1 + s/wp)), in Hz."""
+    zero = 1 / (parameters.resistance * parameters.c1)
+    pole = (parameters.c1 + parameters.c2) / (parameters.resistance * parameters.c1 * parameters.c2)
+    gain = parameters.icp * parameters.kvco / (parameters.ratio * (parameters.c1 + parameters.c2))
+    magnitude = lambda w: gain * math.hypot(1, w / zero) / (w ** 2 * math.hypot(1, w / pole)) - 1
+    return scipy.optimize.brentq(magnitude, 1e5, 1e10) / (2 * math.pi)
+
+
+# Open loop
+
+def test_continuous_limit_known_bandwidth_and_margin():
+    print("sampled loop far above its crossing against the textbook figures")
+    parameters, crossing = textbook()
+    bandwidth, margin = model.loop_figures(parameters)
+    assert bandwidth == pytest.approx(crossing / (2 * math.pi), rel=0.01)
+    assert margin == pytest.approx(math.degrees(math.atan(4) - math.atan(0.25)), abs=0.5)
+
+
+def test_double_pump_current_moves_bandwidth():
+    print("twice the pump current against the analytic crossing")
+    single, _ = textbook()
+    double, _ = textbook(icp_scale=2.0)
+    low, high = model.loop_figures(single)[0], model.loop_figures(double)[0]
+    assert high == pytest.approx(analytic_crossing(double), rel=0.01)
+    assert high / low > 1.5
+
+
+def test_typical_sampled_figures_follow_pump_current():
+    print("sampled loop at the typical figures, then with twice and half the pump current")
+    typical = Parameters.typical()
+    bandwidth, margin = model.loop_figures(typical)
+    assert 3e6 < bandwidth < 5e6
+    assert 45 < margin < 62
+    double = model.loop_figures(with_pump(typical, 2 * typical.icp))[0]
+    half = model.loop_figures(with_pump(typical, typical.icp / 2))[0]
+    assert double / bandwidth > 1.4
+    assert bandwidth / half > 1.4
+
+
+def test_delay_costs_margin():
+    print("10 ns more bias-path delay costs 360 degrees times the crossing frequency times 10 ns")
+    typical = Parameters.typical()
+    late = copy.deepcopy(typical)
+    late.vco_delay += 10e-9
+    bandwidth, margin = model.loop_figures(typical)
+    assert model.loop_figures(late)[0] == pytest.approx(bandwidth, rel=0.05)
+    assert margin - model.loop_figures(late)[1] == pytest.approx(360 * bandwidth * 10e-9, rel=0.1)
+
+
+# Plant
+
+def run_plant(parameters, controls, vctrl, cycles, release=True):
+    """Count fbc toggles over cycles REF periods after the dividers are released on a falling edge."""
+    plant = Plant(parameters, vctrl=vctrl)
+    held = dict(controls, div_rst=1)
+    plant.edge(0.0, True, held)
+    controls = controls if release else held
+    toggles = plant.edge(PERIOD / 2, False, controls)["fbc"]
+    for cycle in range(1, cycles + 1):
+        toggles += plant.edge(cycle * PERIOD, True, controls)["fbc"]
+        toggles += plant.edge((cycle + 0.5) * PERIOD, False, controls)["fbc"]
+    return plant, np.array(toggles)
+
+
+def mode_controls(sel14, div3, bypass34, band):
+    return {"band": band, "sel14": sel14, "div3": div3, "bypass34": bypass34, "ring_en": 1,
+            "cp_en": 0, "vc_preset": 0, "int_hold": 0, "div_rst": 0}
+
+
+def vctrl_for(parameters, mode, code, target):
+    return scipy.optimize.brentq(lambda v: parameters.frequency(mode, code, v) - target, 0.0, 2.0)
+
+
+@pytest.mark.parametrize("name, sel14, div3, bypass34, vco_hz, ratio", [
+    ("800", 0, 0, 0, 800e6, 8), ("600", 0, 1, 0, 600e6, 6), ("200", 1, 0, 1, 200e6, 2),
+])
+def test_plant_divider_ratio_and_fbc_rate(name, sel14, div3, bypass34, vco_hz, ratio):
+    print(f"{name} MHz mode: fbc toggles once a fb period, 32 over 32 REF cycles")
+    parameters = Parameters.typical()
+    mode = "fourteen" if sel14 else "four"
+    code = 11 if sel14 else 7
+    vctrl = vctrl_for(parameters, mode, code, vco_hz)
+    plant, toggles = run_plant(parameters, mode_controls(sel14, div3, bypass34, code), vctrl, 34)
+    spacing = np.diff(toggles)
+    assert np.allclose(spacing, ratio / vco_hz, rtol=1e-3)
+    window = (toggles > PERIOD) & (toggles <= 33 * PERIOD)
+    assert np.count_nonzero(window) == 32
+
+
+def test_plant_wrong_ratio_counts_off_target():
+    print("600 MHz ratio with the ring at 800 MHz counts 42 or 43, not 32")
+    parameters = Parameters.typical()
+    vctrl = vctrl_for(parameters, "four", 7, 800e6)
+    _, toggles = run_plant(parameters, mode_controls(0, 1, 0, 7), vctrl, 34)
+    window = (toggles > PERIOD) & (toggles <= 33 * PERIOD)
+    assert np.count_nonzero(window) in (42, 43)
+
+
+def test_plant_stopped_ring_and_held_dividers_give_no_fbc():
+    print("ring_en low, then div_rst high: no fbc edges")
+    parameters = Parameters.typical()
+    vctrl = vctrl_for(parameters, "four", 7, 800e6)
+    stopped = dict(mode_controls(0, 0, 0, 7), ring_en=0)
+    _, toggles = run_plant(parameters, stopped, vctrl, 5)
+    assert toggles.size == 0
+    _, toggles = run_plant(parameters, mode_controls(0, 0, 0, 7), vctrl, 5, release=False)
+    assert toggles.size == 0
+
+
+def test_plant_first_edge_and_window_flag():
+    print("first fb edge 2 ns after a falling-edge release, so fb leads by 3 ns and win is high")
+    parameters = Parameters.typical()
+    vctrl = vctrl_for(parameters, "four", 7, 800e6)
+    plant = Plant(parameters, first_edge_delay=2e-9, vctrl=vctrl)
+    controls = mode_controls(0, 0, 0, 7)
+    plant.edge(0.0, True, dict(controls, div_rst=1))
+    toggles = plant.edge(PERIOD / 2, False, controls)["fbc"]
+    assert toggles[0] == pytest.approx(PERIOD / 2 + 2e-9, abs=1e-15)
+    result = plant.edge(PERIOD, True, controls)
+    plant.edge(1.5 * PERIOD, False, controls)
+    result = plant.edge(2 * PERIOD, True, controls)
+    assert result["phase_error"] == pytest.approx(-3e-9, abs=1e-12)
+    assert result["win"] == 1
+
+
+def test_plant_rising_release_loses_ref_edge():
+    print("release on a rising REF edge: the detector pairs fb with the next REF edge")
+    parameters = Parameters.typical()
+    vctrl = vctrl_for(parameters, "four", 7, 800e6)
+    plant = Plant(parameters, first_edge_delay=4e-9, vctrl=vctrl)
+    controls = mode_controls(0, 0, 0, 7)
+    plant.edge(-PERIOD / 2, False, dict(controls, div_rst=1))
+    plant.edge(0.0, True, controls)
+    plant.edge(PERIOD / 2, False, controls)
+    result = plant.edge(PERIOD, True, controls)
+    assert result["phase_error"] == pytest.approx(4e-9 - PERIOD, abs=1e-12)
+
+
+def test_plant_pump_and_hold_move_vctrl():
+    print("UP for 2 ns with int_hold: vctrl rises, C1 stays; without hold C1 takes charge")
+    parameters = Parameters.typical()
+    vctrl = vctrl_for(parameters, "four", 7, 800e6)
+    moved = {}
+    for hold in (1, 0):
+        plant = Plant(parameters, first_edge_delay=PERIOD / 2 + 2e-9, vctrl=vctrl)
+        controls = dict(mode_controls(0, 0, 0, 7), cp_en=1, int_hold=hold)
+        plant.edge(0.0, True, dict(controls, div_rst=1))
+        plant.edge(PERIOD / 2, False, controls)
+        result = plant.edge(PERIOD, True, controls)
+        moved[hold] = (result["vctrl"] - vctrl, plant.c1 - vctrl)
+    assert moved[1][0] > 0.05
+    assert moved[1][1] == 0.0
+    charge = parameters.icp * 2e-9
+    assert moved[0][1] > 0.2 * charge / parameters.c1
+
+
+def test_plant_refuses_missing_control():
+    plant = Plant(Parameters.typical())
+    controls = mode_controls(0, 0, 0, 7)
+    del controls["int_hold"]
+    with pytest.raises(ModelError):
+        plant.edge(0.0, True, controls)
+
+
+# Step response
+
+@pytest.mark.parametrize("step", [-2.5e-9, 2.5e-9])
+def test_step_response_starts_at_step_and_settles_either_sign(step):
+    print(f"phase step of {step * 1e9:+.1f} ns at the typical figures")
+    errors = model.step_response(Parameters.typical(), step, 45, 6)
+    assert errors.size == 45
+    assert errors[0] == pytest.approx(step, abs=2e-12)
+    assert np.sign(errors[3]) == np.sign(step) and abs(errors[3]) < 0.7 * abs(step)
+    assert np.all(np.abs(errors[-5:]) < 20e-12)
+
+
+def test_step_response_hold_removes_integral_overshoot():
+    print("the same step without int_hold overshoots far more")
+    typical = Parameters.typical()
+    held = model.step_response(typical, -2.5e-9, 45, 6)
+    plain = model.step_response(typical, -2.5e-9, 45, 0)
+    assert np.max(plain) > 3 * np.max(held)
+
+
+def test_step_response_double_pump_differs():
+    print("twice the pump current changes the response by more than 20% of the step")
+    typical = Parameters.typical()
+    single = model.step_response(typical, -2.5e-9, 45, 6)
+    double = model.step_response(with_pump(typical, 2 * typical.icp), -2.5e-9, 45, 6)
+    assert model.agreement_pct(double, single, -2.5e-9) > 20
+
+
+# Agreement
+
+def test_agreement_known_sequences_both_orders():
+    print("agreement of two short responses, either one first")
+    first = np.array([-100.0, -40.0, 10.0, 0.0])
+    second = np.array([-100.0, -55.0, -20.0, 5.0])
+    assert model.agreement_pct(first, second, -100.0) == pytest.approx(30.0)
+    assert model.agreement_pct(second, first, -100.0) == pytest.approx(30.0)
+    assert model.agreement_pct(second, first, 200.0) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("first, second, step", [
+    ([1.0, 2.0], [1.0], 1.0), ([1.0, np.nan], [1.0, 2.0], 1.0), ([], [], 1.0), ([1.0], [2.0], 0.0),
+])
+def test_agreement_refuses_bad_input(first, second, step):
+    with pytest.raises(ValueError):
+        model.agreement_pct(first, second, step)
+
+
+# Parameters files
+
+def test_parameters_round_trip(tmp_path):
+    typical = Parameters.typical()
+    path = tmp_path / "parameters.json"
+    typical.to_json(path)
+    again = Parameters.from_json(path)
+    assert again.to_dict() == typical.to_dict()
+    assert model.loop_figures(again) == model.loop_figures(typical)
+
+
+def test_scaled_multiplies_every_frequency():
+    typical = Parameters.typical()
+    faster = typical.scaled(1.1)
+    assert faster.frequency("fourteen", 3, 0.7) == pytest.approx(1.1 * typical.frequency("fourteen", 3, 0.7))
+    assert faster.kvco == pytest.approx(1.1 * typical.kvco)
+    assert faster.ref_period == PERIOD
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("model_truncated.json", "not a parameters file"), ("model_missing_field.json", "missing .'resistance'"),
+    ("model_text_in_table.json", "not a numeric array"), ("model_short_table.json", "16 rows"),
+    ("model_absent.json", "is missing"),
+])
+def test_garbled_parameters_fail(name, reason):
+    print(f"reading {name}")
+    with pytest.raises(ModelError, match=reason):
+        Parameters.from_json(CASES / name)
+
+
+def test_margin_is_the_worst_crossing():
+    print("integrator at 10 MHz with a 500 MHz resonance that lifts the gain through 1 again")
+    import control
+    crossing, resonance = 2 * math.pi * 10e6, 2 * math.pi * 500e6
+    plain = control.tf([crossing], [1, 0])
+    peaked = plain * control.tf([resonance ** 2], [1, 0.01 * resonance, resonance ** 2])
+    bandwidth, margin = model.loop_figures(None, system=plain)
+    assert bandwidth == pytest.approx(10e6, rel=1e-4)
+    assert margin == pytest.approx(90, abs=0.01)
+    bandwidth, margin = model.loop_figures(None, system=peaked)
+    assert bandwidth == pytest.approx(10e6, rel=0.01)
+    assert margin < 0
+
+
+@pytest.mark.parametrize("delay", [3e-9, 13e-9])
+def test_sampled_loop_samples_the_continuous_impulse_response(delay):
+    print(f"L(z) impulse response against g(kT) of the continuous path, delay {delay * 1e9:.0f} ns")
+    import control
+    import scipy.linalg
+    import scipy.signal
+    parameters = Parameters.typical()
+    parameters.vco_delay = delay
+    continuous = (parameters.icp * parameters.kvco * PERIOD * model.filter_impedance(parameters)
+                  * parameters.bias_path() / (parameters.ratio * control.tf("s")))
+    a, b, c, _ = scipy.signal.tf2ss(np.asarray(continuous.num[0][0]), np.asarray(continuous.den[0][0]))
+    times = np.arange(1, 30) * PERIOD
+    expected = np.array([(c @ scipy.linalg.expm(a * (time - delay)) @ b).item() if time > delay else 0.0
+                         for time in times])
+    # control scales a discrete impulse to unit area, so its samples are 1/T high
+    _, sampled = control.impulse_response(model.sampled_loop(parameters), T=np.arange(30) * PERIOD)
+    assert np.allclose(np.ravel(sampled)[1:] * PERIOD, expected, rtol=1e-4, atol=1e-6 * np.max(np.abs(expected)))
+
+
+def test_plant_refuses_skipped_or_repeated_edge():
+    print("a REF edge a whole period late, then two rising edges in a row")
+    plant = Plant(Parameters.typical())
+    controls = mode_controls(0, 0, 0, 7)
+    plant.edge(0.0, True, controls)
+    with pytest.raises(ModelError):
+        plant.edge(PERIOD, False, controls)
+    plant = Plant(Parameters.typical())
+    plant.edge(0.0, True, controls)
+    with pytest.raises(ModelError):
+        plant.edge(PERIOD / 2, True, controls)

@@ -1,0 +1,228 @@
+"""Loop model bench measurements"""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pigram import loop, model, modelbench
+from pigram.measure import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP_AT = modelbench.STEP_AT
+
+
+def step_edges(start_hz=800e6, gain=300e6, delay=3e-9, natural=50e6, damping=0.3, volts=0.02):
+    """Ring edges of a known step response, found by inverting the cycle count on a fine grid."""
+    time = np.linspace(STEP_AT - 40e-9, STEP_AT + 50e-9, 400001)
+    after = np.maximum(time - STEP_AT - delay, 0.0)
+    cycles = start_hz * (time - time[0]) + gain * volts * modelbench.settled_integral(natural, damping, after)
+    return np.interp(np.arange(1, np.floor(cycles[-1])), cycles, time)
+
+
+# Period spread
+
+def test_period_spread_known_answer():
+    print("periods of 1250 ps with one 1251.5 ps and one 1249 ps after 100 ns")
+    periods = np.full(120, 1250e-12)
+    periods[90], periods[100] = 1251.5e-12, 1249e-12
+    periods[20] = 1300e-12
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert modelbench.period_spread(edges) == pytest.approx(2.5e-12, abs=1e-16)
+
+
+def test_period_spread_needs_edges_after_start():
+    with pytest.raises(MeasurementError):
+        modelbench.period_spread(np.arange(70) * 1.25e-9)
+
+
+# Step response of the ring
+
+def test_step_fit_recovers_known_response():
+    print("edges of a 300 MHz/V ring behind a 3 ns delay and a 50 MHz, 0.3 bias path")
+    fit = modelbench.step_fit(step_edges(), STEP_AT, 0.02)
+    assert fit["kvco"] == pytest.approx(300e6, rel=0.01)
+    assert fit["delay"] == pytest.approx(3e-9, abs=0.1e-9)
+    assert fit["natural"] == pytest.approx(50e6, rel=0.03)
+    assert fit["damping"] == pytest.approx(0.3, abs=0.03)
+    assert fit["f0"] == pytest.approx(800e6, rel=1e-5)
+
+
+def test_step_fit_catches_double_gain_and_sign():
+    print("twice the gain reads twice; a downward step reads the same gain")
+    double = modelbench.step_fit(step_edges(gain=600e6), STEP_AT, 0.02)
+    assert double["kvco"] == pytest.approx(600e6, rel=0.01)
+    down = modelbench.step_fit(step_edges(volts=-0.02), STEP_AT, -0.02)
+    assert down["kvco"] == pytest.approx(300e6, rel=0.01)
+
+
+def test_step_fit_refuses_short_or_wrong_run():
+    edges = step_edges()
+    with pytest.raises(MeasurementError):
+        modelbench.step_fit(edges[edges < STEP_AT + 10e-9], STEP_AT, 0.02)
+    jumpy = edges.copy()
+    jumpy[len(jumpy) // 2:] += 0.3e-9
+    with pytest.raises(MeasurementError):
+        modelbench.step_fit(jumpy, STEP_AT, 0.02)
+
+
+# Detector pulses
+
+def test_pulse_widths_known_answer():
+    print("pulses of 0.5 ns each 10 ns, the last one cut off")
+    time = np.arange(0, 40e-9, 5e-12)
+    value = np.where((time % 10e-9 > 1e-9) & (time % 10e-9 < 1.5e-9), 1.8, 0.0)
+    value[time > 31.2e-9] = 1.8
+    widths = modelbench.pulse_widths(time, value, 0.9, 5e-9)
+    assert widths == pytest.approx([0.5e-9, 0.5e-9], abs=10e-12)
+
+
+def test_pulse_widths_refuses_no_pulse():
+    time = np.arange(0, 40e-9, 5e-12)
+    with pytest.raises(MeasurementError):
+        modelbench.pulse_widths(time, np.zeros_like(time), 0.9, 5e-9)
+
+
+# Loop filter devices
+
+def test_filter_devices_sorted_by_node():
+    print("R at vctrl, C1 at c1, C2 at vctrl, from the loop_filter subcircuit alone")
+    parts = modelbench.filter_devices(CASES / "model_filter.spice")
+    assert [words[0] for words in parts["resistance"]] == ["XR1"]
+    assert "l=82" in parts["resistance"][0]
+    assert [words[0] for words in parts["c1"]] == ["XC1", "XC2", "Cw_c1"]
+    assert [words[0] for words in parts["c2"]] == ["XC4", "Cw_vctrl"]
+    deck, probes = modelbench.passives_deck("header.spice", "cells.spice", parts)
+    assert "xresistance_0 resistance_0 resistance_0_far 0 sky130_fd_pr__res_high_po w=1 l=82" in deck
+    assert "xc1_1 c1_1 0 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3" in deck
+    assert "Cc2_1 c2_1 0 5f" in deck
+    assert len(probes) == 6
+
+
+@pytest.mark.parametrize("name", ["model_filter_two_resistors.spice", "header_only.txt", "model_absent.spice"])
+def test_filter_devices_refuse_other_netlists(name):
+    with pytest.raises((MeasurementError, OSError)):
+        modelbench.filter_devices(CASES / name)
+
+
+def test_filter_values_from_currents(monkeypatch, tmp_path):
+    print("1 V at 1 MHz: 37 uA real into R, 26.4 uA and 1.76 uA imaginary into C1 and C2")
+    parts = modelbench.filter_devices(CASES / "model_filter.spice")
+    currents = [(1 / 27e3, 0.0), (0.0, 13.2e-6), (0.0, 13.2e-6), (0.0, 0.0), (0.0, 1.76e-6), (0.0, 0.0)]
+    log = "\n".join(f"device {index} = {real:.6e} {imaginary:.6e}" for index, (real, imaginary) in enumerate(currents))
+    monkeypatch.setattr(modelbench, "corner_inputs", lambda: ("header.spice", CASES / "model_filter.spice", 1.8))
+    monkeypatch.setattr(modelbench.ngspice, "run", lambda *arguments, **keywords: log + "\n")
+    values = modelbench.filter_values(tmp_path)
+    assert values["resistance"] == pytest.approx(27e3, rel=1e-5)
+    assert values["c1"] == pytest.approx(26.4e-6 / (2 * np.pi * 1e6), rel=1e-5)
+    assert values["c2"] == pytest.approx(1.76e-6 / (2 * np.pi * 1e6), rel=1e-5)
+    monkeypatch.setattr(modelbench.ngspice, "run", lambda *arguments, **keywords: log.rsplit("\n", 1)[0])
+    with pytest.raises(MeasurementError):
+        modelbench.filter_values(tmp_path)
+
+
+# Band search and lock voltage on a known tuning
+
+def fake_ring(monkeypatch, at_vmid, slope=0.38):
+    runs = []
+
+    def band_point(folder, code, vctrl, guess_hz, name):
+        runs.append((code, vctrl))
+        return at_vmid[code] * (1 + slope * (vctrl - modelbench.VMID))
+
+    monkeypatch.setattr(modelbench, "band_point", band_point)
+    return runs
+
+
+def test_search_keeps_the_controller_code(monkeypatch):
+    print("search on a known ladder of bands: the same code as the loop bench's full search")
+    at_vmid = {code: 620e6 * 1.03 ** code for code in range(16)}
+    runs = fake_ring(monkeypatch, at_vmid)
+    code, found = modelbench.search_band("unused")
+    assert code == loop.search(at_vmid)
+    assert len(runs) <= 5
+    assert found[code] == at_vmid[code]
+
+
+@pytest.mark.parametrize("shift, expected", [(-5e6, 8), (-30e6, 9)])
+def test_search_takes_the_nearer_of_c_and_c_plus_one(monkeypatch, shift, expected):
+    print("code 8 counts 31 or 30 and code 9 counts 34 or 33: the nearer one is kept")
+    at_vmid = {code: 800e6 + (code - 8) * 60e6 + shift for code in range(16)}
+    fake_ring(monkeypatch, at_vmid)
+    assert modelbench.search_band("unused")[0] == expected
+
+
+@pytest.mark.parametrize("at_mid, slope", [(780e6, 0.3), (830e6, 0.3), (780e6, 0.5), (830e6, 0.5)])
+def test_lock_point_on_a_straight_tuning(monkeypatch, at_mid, slope):
+    print(f"band at {at_mid / 1e6:.0f} MHz at vmid and {slope} of that per volt")
+    runs = fake_ring(monkeypatch, {6: at_mid}, slope=slope)
+    vctrl, curve = modelbench.lock_point("unused", 6, {6: at_mid})
+    assert vctrl == pytest.approx(modelbench.VMID + (800e6 / at_mid - 1) / slope, abs=1e-6)
+    assert len(runs) == 2
+    assert all(abs(volts - vctrl) < 0.05 for _, volts in runs)
+    assert min(curve.values()) < 800e6 < max(curve.values())
+
+
+# Tables and the controller run
+
+def test_fitted_tables_keep_code_law_and_lock_point():
+    print("exponent 0.6 from four codes at vmid, lock band through 800 MHz")
+    found = {code: 830e6 * ((8 + code) / 14) ** 0.6 for code in (8, 4, 6, 7)}
+    lock = modelbench.VMID + (800e6 / 830e6 - 1) / (300e6 / 800e6) + 0.002
+    grid = np.array(sorted(set(model.TYPICAL_GRID) | {lock}))
+    four, fourteen, exponent = modelbench.fitted_tables(found, 6, lock, 300e6, grid)
+    assert exponent == pytest.approx(0.6, abs=1e-9)
+    assert np.interp(lock, grid, four[6]) == pytest.approx(800e6)
+    assert np.interp(modelbench.VMID, grid, four[8]) == pytest.approx(found[8])
+    assert np.all(np.diff(four, axis=0) > 0) and np.all(np.diff(four, axis=1) > 0)
+    assert np.all(fourteen < four)
+
+
+class Done:
+    def __init__(self, code, stdout, stderr=""):
+        self.returncode, self.stdout, self.stderr = code, stdout, stderr
+
+
+@pytest.mark.parametrize("code, stdout, good", [
+    (0, "cold_lock_us = 2.41\nrelock_cycles = 12\n", True),
+    (0, "cold_lock_us = 2.41\n", False),
+    (0, "cold_lock_us = fast\nrelock_cycles = 12\n", False),
+    (1, "cold_lock_us = 2.41\nrelock_cycles = 12\n", False),
+])
+def test_controller_run_reads_or_fails(monkeypatch, tmp_path, code, stdout, good):
+    monkeypatch.setattr(subprocess, "run", lambda *arguments, **keywords: Done(code, stdout))
+    path = tmp_path / "parameters.json"
+    if good:
+        assert modelbench.controller_run(path) == {"cold_lock_us": 2.41, "relock_cycles": 12.0}
+    else:
+        with pytest.raises(MeasurementError):
+            modelbench.controller_run(path)
+
+
+# Pump ramp
+
+def ramp(vdd=1.8, lag=20e-9, stop=None):
+    top = modelbench.RAMP_START + vdd * modelbench.RAMP_TIME
+    end = modelbench.RAMP_START + 2 * vdd * modelbench.RAMP_TIME
+    time = np.arange(0.0, (end if stop is None else stop) + 1e-12, 5e-9)
+    shape = lambda t: np.interp(t, [0, modelbench.RAMP_START, top, end], [0, 0, vdd, 0])
+    return time, shape(time), 25e-6 + 2e-6 * shape(time - lag)
+
+
+def test_ramp_average_cancels_lag():
+    print("current lagging the ramp by 20 ns: the two directions average to the static curve")
+    time, out, current = ramp()
+    grid = np.linspace(0.0, 1.8, 91)
+    average = modelbench.ramp_average(time, out, current, 1.8, grid)
+    inner = (grid > 0.1) & (grid < 1.7)
+    assert np.allclose(average[inner], 25e-6 + 2e-6 * grid[inner], rtol=0, atol=1e-10)
+    up = time <= modelbench.RAMP_START + 1.8 * modelbench.RAMP_TIME
+    rising_only = np.interp(0.9, out[up][time[up] >= modelbench.RAMP_START], current[up][time[up] >= modelbench.RAMP_START])
+    assert abs(rising_only - (25e-6 + 2e-6 * 0.9)) > 30e-12
+
+
+def test_ramp_average_refuses_cut_ramp():
+    time, out, current = ramp(stop=modelbench.RAMP_START + 2.5e-6)
+    with pytest.raises(MeasurementError):
+        modelbench.ramp_average(time, out, current, 1.8, np.linspace(0.0, 1.8, 91))
