@@ -1,17 +1,19 @@
 Ring and reference buffers
 
 * Ring drive levels
-* The 1 kOhm source stands for a ring stage output (diode load at about 1 mS).
+* The 1 kOhm source stands for a ring stage output (diode load at about 1 mS). At 800 MHz the ring
+* swings 0.22 V peak to peak on each side around vdd - 0.12 V, well short of its DC swing of 0.6 V,
+* and about 0.3 V in its top band.
 .param rsrc=1k
-.param cmnom={vdd-0.3} ampnom=0.3
+.param cmring={vdd-0.12} ampring=0.11 amptop=0.15
 .param cmlow={vdd-0.45} amplow=0.175
-.param cmhigh={vdd-0.15} amphigh=0.175
-.param cmwide={vdd-0.35} ampwide=0.35
+.param cmsmall={vdd-0.12} ampsmall=0.05
+.param cmwide={vdd-0.3} ampwide=0.3
 
-* Nominal swing, 800 MHz, own supply for power
+* Ring swing, 800 MHz, own supply for power
 Vsa vsa 0 {vdd}
-Vpa spa 0 SIN({cmnom} {ampnom} 800e6 0 0 0)
-Vna sna 0 SIN({cmnom} {ampnom} 800e6 0 0 180)
+Vpa spa 0 SIN({cmring} {ampring} 800e6 0 0 0)
+Vna sna 0 SIN({cmring} {ampring} 800e6 0 0 180)
 Rpa spa ipa {rsrc}
 Rna sna ina {rsrc}
 Vipa ipa inpa 0
@@ -19,9 +21,9 @@ Vina ina inna 0
 Xa inpa inna outa vsa 0 buf_d2s
 Cla outa 0 30f
 
-* Nominal swing, 1.2 GHz
-Vpb spb 0 SIN({cmnom} {ampnom} 1200e6 0 0 0)
-Vnb snb 0 SIN({cmnom} {ampnom} 1200e6 0 0 180)
+* Top-band swing, 1.0 GHz
+Vpb spb 0 SIN({cmring} {amptop} 1000e6 0 0 0)
+Vnb snb 0 SIN({cmring} {amptop} 1000e6 0 0 180)
 Rpb spb inpb {rsrc}
 Rnb snb innb {rsrc}
 Xb inpb innb outb vdd 0 buf_d2s
@@ -35,9 +37,9 @@ Rnc snc innc {rsrc}
 Xc inpc innc outc vdd 0 buf_d2s
 Clc outc 0 30f
 
-* High common mode and small swing, 800 MHz
-Vpd spd 0 SIN({cmhigh} {amphigh} 800e6 0 0 0)
-Vnd snd 0 SIN({cmhigh} {amphigh} 800e6 0 0 180)
+* Small swing, 800 MHz
+Vpd spd 0 SIN({cmsmall} {ampsmall} 800e6 0 0 0)
+Vnd snd 0 SIN({cmsmall} {ampsmall} 800e6 0 0 180)
 Rpd spd inpd {rsrc}
 Rnd snd innd {rsrc}
 Xd inpd innd outd vdd 0 buf_d2s
@@ -51,17 +53,17 @@ Rne sne inne {rsrc}
 Xe inpe inne oute vdd 0 buf_d2s
 Cle oute 0 30f
 
-* Nominal swing, 200 MHz
-Vpf spf 0 SIN({cmnom} {ampnom} 200e6 0 0 0)
-Vnf snf 0 SIN({cmnom} {ampnom} 200e6 0 0 180)
+* Wide swing, 200 MHz, as in the fourteen-stage ring
+Vpf spf 0 SIN({cmwide} {ampwide} 200e6 0 0 0)
+Vnf snf 0 SIN({cmwide} {ampwide} 200e6 0 0 180)
 Rpf spf inpf {rsrc}
 Rnf snf innf {rsrc}
 Xf inpf innf outf vdd 0 buf_d2s
 Clf outf 0 30f
 
-* Nominal swing, 800 MHz, into the TSPC divide-by-two
-Vpg spg 0 SIN({cmnom} {ampnom} 800e6 0 0 0)
-Vng sng 0 SIN({cmnom} {ampnom} 800e6 0 0 180)
+* Ring swing, 800 MHz, into the TSPC divide-by-two
+Vpg spg 0 SIN({cmring} {ampring} 800e6 0 0 0)
+Vng sng 0 SIN({cmring} {ampring} 800e6 0 0 180)
 Rpg spg inpg {rsrc}
 Rng sng inng {rsrc}
 Xg inpg inng outg vdd 0 buf_d2s
@@ -82,7 +84,7 @@ Clrs outrs 0 20f
 * Supply and run
 Vdd vdd 0 {vdd}
 .options method=trap
-.tran 5p 16n
+.tran 5p 20n
 
 .control
 set num_threads=1
@@ -94,12 +96,12 @@ meas tran supply find v(vdd) at=1n
 let half = supply/2
 
 * Measure delay and duty cycle of each case
-* The windows open 0.1 period before a whole period after 8 ns, so the delay may reach 0.9 period.
-set cases = ( nom800 nom1200 low1000 high800 wide800 nom200 div800 )
+* Each output edge is the first one after its input edge, so a delay reads modulo one period.
+set cases = ( ring800 top1000 low1000 small800 wide800 wide200 div800 )
 set tags = ( a b c d e f g )
 let freqs = vector(7)
 let freqs[0] = 800e6
-let freqs[1] = 1200e6
+let freqs[1] = 1000e6
 let freqs[2] = 1000e6
 let freqs[3] = 800e6
 let freqs[4] = 800e6
@@ -111,22 +113,25 @@ foreach name $cases
   shift tags
   let f = freqs[index]
   let start = ceil(8e-9*f)/f - 0.1/f
-  let later = start + 0.5/f
   meas tran in_rise when v(inp{$tag})=v(inn{$tag}) rise=1 td=$&start
-  meas tran out_rise when v(out{$tag})=$&half rise=1 td=$&start
-  meas tran out_next when v(out{$tag})=$&half rise=2 td=$&start
-  meas tran in_fall when v(inp{$tag})=v(inn{$tag}) fall=1 td=$&later
-  meas tran out_fall when v(out{$tag})=$&half fall=1 td=$&later
+  meas tran out_rise when v(out{$tag})=$&half rise=1 td=$&in_rise
+  meas tran out_next when v(out{$tag})=$&half rise=2 td=$&in_rise
+  meas tran in_fall when v(inp{$tag})=v(inn{$tag}) fall=1 td=$&in_rise
+  meas tran out_fall when v(out{$tag})=$&half fall=1 td=$&in_fall
   let delay_rise = (out_rise - in_rise)*1e12
   let delay_fall = (out_fall - in_fall)*1e12
-  let duty = 100*(out_fall - out_rise)/(out_next - out_rise)
+  let high = out_fall - out_rise
+  if high < 0
+    let high = high + (out_next - out_rise)
+  end
+  let duty = 100*high/(out_next - out_rise)
   echo "d2s_{$name}_delay_rise_ps = $&delay_rise"
   echo "d2s_{$name}_delay_fall_ps = $&delay_fall"
   echo "d2s_{$name}_duty_pct = $&duty"
   let index = index + 1
 end
 
-* Measure output edges, 800 MHz
+* Measure output edges, ring swing at 800 MHz
 let low = 0.1*supply
 let high = 0.9*supply
 meas tran rise_10 when v(outa)=$&low rise=1 td=10n
@@ -135,8 +140,8 @@ meas tran fall_90 when v(outa)=$&high fall=1 td=10n
 meas tran fall_10 when v(outa)=$&low fall=1 td=$&fall_90
 let edge_rise = (rise_90 - rise_10)*1e12
 let edge_fall = (fall_10 - fall_90)*1e12
-echo "d2s_nom800_edge_rise_ps = $&edge_rise"
-echo "d2s_nom800_edge_fall_ps = $&edge_fall"
+echo "d2s_ring800_edge_rise_ps = $&edge_rise"
+echo "d2s_ring800_edge_fall_ps = $&edge_fall"
 
 * Estimate input capacitance
 * The charge into each pin over one input rise, between the source extremes, over the pin's step.
@@ -156,7 +161,7 @@ echo "d2s_cin_inn_ff = $&cin_n"
 * Measure power over four cycles
 meas tran supply_current avg i(vsa) from=10n to=15n
 let power = -1e6*supply*supply_current
-echo "d2s_nom800_power_uw = $&power"
+echo "d2s_ring800_power_uw = $&power"
 
 * Measure reference buffer delay and edges
 foreach tag rf rs

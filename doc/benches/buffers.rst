@@ -1,30 +1,52 @@
 Ring and reference buffers
 ==========================
 
-The ring buffer (``buf_d2s``) turns one differential ring output into a CMOS clock. An NMOS pair with a
-res_high_po tail and diode-connected PMOS loads feeds two push-pull branches built from 1:1 current
-mirrors. Each branch drives a minimum inverter, a minimum cross-coupled pair ties the two inverter outputs
-into antiphase, and a 2.5/1.25 um inverter drives ``out``. The second branch ends in a dummy driver with an
-open output, so both halves carry the same load. Every edge of ``out`` reaches it through one path with a
-single PMOS mirror and one with a PMOS and an NMOS mirror, and the cross-coupled pair averages the two,
-so the duty cycle stays near 50% without trimming. The cell has no bias port. Its tail current
-(14 uA at tt with the inputs balanced at 1.5 V) follows the input common mode, which all eight buffers on
-the ring share.
+The ring buffer (``buf_d2s``) turns one differential ring output into a CMOS clock. At 800 MHz the ring
+swings only 0.22 V peak to peak on each side, around ``vdd`` - 0.12 V, and its differential slope at the
+crossing is about 1.1 V/ns, so every millivolt of offset in the buffer is close to a picosecond of delay.
+The buffer therefore removes its offsets instead of trying to make them small.
+
+Two resistor-loaded NMOS preamplifiers (a 1/0.3 um pair, then a 2/0.5 um pair, res_high_po loads and
+tails) raise the swing to about 0.65 V on each side. Two 18 fF MIM capacitors couple ``qa`` and ``qb`` to
+two self-biased inverters (10/0.3 um PMOS, 2/0.3 um NMOS), each held at the mean of its own output by a
+40 kOhm resistor. The coupling drops the DC level, and with it the offset of both preamplifiers and most
+of the ring's own stage offsets. A weak latch (0.42/0.5 um) ties the two inverter outputs ``x`` and ``y``
+into antiphase, which holds the duty cycle near 52%, and the 2.5/1.25 um inverter that drives ``out``
+hangs on ``x``. The input pair is small on purpose, so each input loads the ring with only about 2.2 fF.
+Note that the latch also holds each inverter input near the mean of a 50% wave, about vdd/2, and not at
+the inverter's trip point (0.78 V at tt), so the trip-point spread of the inverters is not removed. That
+spread sets the quadrature error below.
 
 The reference buffer (``refbuf``) is two inverters. The input inverter is small, so a 500 Ohm source
 barely slows the edge, and the second inverter drives the PFD clock pins.
 
-Running the bench
------------------
+.. list-table:: Ports of ``buf_d2s``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``inp``, ``inn``
+     - in
+     - Differential ring output. ``out`` rises when ``inp`` rises through ``inn``.
+   * - ``out``
+     - out
+     - CMOS clock, sized for 30 fF
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+Running the buffer bench
+------------------------
 
 You run the testbench at each corner with::
 
     signoff sim signoff/pigram.toml buffers --corner tt
 
 and again with ``ss_hot`` and ``ff_cold``. Each ring-buffer case drives ``inp`` and ``inn`` with
-antiphase sine waves through 1 kOhm each and loads ``out`` with 30 fF, except ``div800``, whose
-``out`` drives the TSPC divide-by-two (``div2``) alone. Each reference case drives ``in``
-with a 100 MHz pulse through its source resistance and loads ``out`` with 20 fF.
+antiphase sine waves through 1 kOhm each and loads ``out`` with 30 fF, except ``div800``, whose ``out``
+drives the TSPC divide-by-two (``div2``) alone. Each reference case drives ``in`` with a 100 MHz pulse
+through its source resistance and loads ``out`` with 20 fF. The run is 20 ns at a 5 ps step.
 
 .. list-table:: Ring-buffer cases
    :header-rows: 1
@@ -33,46 +55,48 @@ with a 100 MHz pulse through its source resistance and loads ``out`` with 20 fF.
      - Frequency
      - Common mode
      - Swing (peak to peak, each input)
-   * - ``nom800``
+   * - ``ring800``
      - 800 MHz
-     - vdd - 0.3 V
-     - 0.6 V
-   * - ``nom1200``
-     - 1.2 GHz
-     - vdd - 0.3 V
-     - 0.6 V
+     - vdd - 0.12 V
+     - 0.22 V
+   * - ``top1000``
+     - 1.0 GHz
+     - vdd - 0.12 V
+     - 0.3 V
    * - ``low1000``
      - 1.0 GHz
      - vdd - 0.45 V
      - 0.35 V
-   * - ``high800``
+   * - ``small800``
      - 800 MHz
-     - vdd - 0.15 V
-     - 0.35 V
+     - vdd - 0.12 V
+     - 0.1 V
    * - ``wide800``
      - 800 MHz
-     - vdd - 0.35 V
-     - 0.7 V
-   * - ``nom200``
+     - vdd - 0.3 V
+     - 0.6 V
+   * - ``wide200``
      - 200 MHz
      - vdd - 0.3 V
      - 0.6 V
    * - ``div800``
      - 800 MHz
-     - vdd - 0.3 V
-     - 0.6 V
+     - vdd - 0.12 V
+     - 0.22 V
 
-The delay runs from the crossing of ``inp`` and ``inn`` at the pins to ``out`` at vdd/2. The duty cycle
-is the high time of ``out`` over its period. The input capacitance is the charge into a pin over one
-input rise, divided by the pin's voltage step, with the other input moving in antiphase. Power is the
-average supply power of the ``nom800`` buffer alone, its 30 fF load included. Edges are 10% to 90%.
+The delay runs from the crossing of ``inp`` and ``inn`` at the pins to the first following crossing of
+``out`` through vdd/2, so it reads modulo one period. The duty cycle is the high time of ``out`` over its
+period. The input capacitance is the charge into a pin over one input rise, divided by the pin's voltage
+step, with the other input moving in antiphase. Power is the average supply power of the ``ring800``
+buffer alone, its 30 fF load included. Edges are 10% to 90%.
 
-Results
--------
+Buffer bench results
+--------------------
 
-All figures below come from schematic simulation of the ``buffers`` bench. Delays and edges are in ps.
+All figures below come from schematic simulation of the ``buffers`` bench, one run at each corner
+without mismatch. Delays and edges are in ps. A run took 4.3 s of CPU at each corner.
 
-.. list-table:: Ring buffer, nominal swing at 800 MHz
+.. list-table:: Ring buffer at the ring's swing, 800 MHz
    :header-rows: 1
 
    * - Figure
@@ -80,107 +104,79 @@ All figures below come from schematic simulation of the ``buffers`` bench. Delay
      - ss_hot
      - ff_cold
    * - Delay, rising ``out``
-     - 480
-     - 609
-     - 376
+     - 606
+     - 739
+     - 435
    * - Delay, falling ``out``
-     - 486
-     - 616
-     - 378
+     - 632
+     - 767
+     - 467
    * - Duty cycle (%)
-     - 50.41
-     - 50.53
-     - 50.18
+     - 52.08
+     - 52.28
+     - 52.53
    * - Edge, rising
-     - 160
-     - 187
-     - 142
+     - 241
+     - 310
+     - 202
    * - Edge, falling
-     - 105
-     - 150
-     - 81
+     - 192
+     - 279
+     - 145
    * - Input capacitance, ``inp`` and ``inn`` (fF)
-     - 1.16
-     - 1.10
-     - 1.24
+     - 2.24
+     - 2.08
+     - 2.44
    * - Power (uW)
-     - 240
-     - 208
-     - 290
+     - 259
+     - 237
+     - 309
 
-``inp`` and ``inn`` load the ring equally (the two figures agree to 0.01 fF at every corner).
+The power includes the 30 fF load. In design runs at tt with the same drive, a buffer with 7 fF on
+``out`` (the divider tap) drew 201 uW and one with 1 fF (a dummy) 187 uW, so the eight buffers of ``vco``
+draw about 1.80 mW at 800 MHz.
 
-.. list-table:: Ring buffer, duty cycle (%) in every case
+.. list-table:: Ring buffer, duty cycle (%) and rising delay (ps) in every case
    :header-rows: 1
 
    * - Case
      - tt
      - ss_hot
      - ff_cold
-   * - ``nom800``
-     - 50.41
-     - 50.53
-     - 50.18
-   * - ``nom1200``
-     - 50.33
-     - 50.35
-     - 50.17
+   * - ``ring800``
+     - 52.08, 606
+     - 52.28, 739
+     - 52.53, 435
+   * - ``top1000``
+     - 52.63, 665
+     - 60.74, 719
+     - 51.71, 497
    * - ``low1000``
-     - 50.04
-     - 49.80
-     - 50.03
-   * - ``high800``
-     - 50.29
-     - 50.43
-     - 50.11
+     - 53.04, 672
+     - 64.01, 706
+     - 51.88, 506
+   * - ``small800``
+     - 52.90, 637
+     - 56.67, 754
+     - 52.52, 455
    * - ``wide800``
-     - 50.43
-     - 50.55
-     - 50.19
-   * - ``nom200``
-     - 50.07
-     - 50.12
-     - 50.02
+     - 52.20, 589
+     - 51.85, 720
+     - 52.53, 425
+   * - ``wide200``
+     - 59.69, 63
+     - 54.63, 418
+     - 80.07, 3938
    * - ``div800``
-     - 51.25
-     - 50.50
-     - 51.24
+     - 52.30, 513
+     - 52.06, 626
+     - 53.17, 357
 
-.. list-table:: Ring buffer, rising delay in every case
-   :header-rows: 1
-
-   * - Case
-     - tt
-     - ss_hot
-     - ff_cold
-   * - ``nom800``
-     - 480
-     - 609
-     - 376
-   * - ``nom1200``
-     - 457
-     - 572
-     - 364
-   * - ``low1000``
-     - 523
-     - 676
-     - 402
-   * - ``high800``
-     - 481
-     - 609
-     - 380
-   * - ``wide800``
-     - 482
-     - 609
-     - 377
-   * - ``nom200``
-     - 561
-     - 724
-     - 442
-   * - ``div800``
-     - 423
-     - 545
-     - 325
+In ``wide200`` the rising edge of ``out`` is not set by the input. Between the slow edges of a 200 MHz
+sine, the 40 kOhm self-bias pulls each inverter input back across its trip point, so ``out`` rises early
+(3.9 ns after the input rise at ff_cold, that is 1.1 ns before the next one) while the falling edge still
+follows the input. There is still exactly one edge of each kind per period. The same holds in the
+fourteen-stage ring (see the band figures below).
 
 .. list-table:: Reference buffer
    :header-rows: 1
@@ -214,45 +210,190 @@ All figures below come from schematic simulation of the ``buffers`` bench. Delay
      - 92
      - 55
 
-Corner crossings
-----------------
+The quadrature bench
+--------------------
 
-The ``div800`` case was added after the crossings below were run, which therefore show no figure for it.
-The bench was also run once at the two crossings of the specification's ranges, through
-``--at temp=-40`` on ``ss_hot`` (slow, 1.71 V, -40 C) and ``--at temp=125 --at vdd=1.71`` on
-``ff_cold`` (fast, 1.71 V, 125 C, res and cap low). These are schematic figures of the ``buffers``
-bench.
+The ``quadrature`` bench holds the specification's quadrature row. It runs the oscillator (``vco`` with
+``ring_core``, ``subring`` and all eight buffers) at 800 MHz with the corner's mismatch sample, loads each
+clock output with 30 fF and ``clkdiv`` with the four clock gates of ``div2`` and 2 fF of wire, and
+measures the four rising-edge spacings CLK0 to CLK90, CLK90 to CLK180, CLK180 to CLK270 and CLK270 to
+CLK0. You run it with::
+
+    signoff sim signoff/pigram.toml quadrature --corner tt --samples 10 -j 2
+
+``signoff`` runs ``python3 -m pigram.quadrature`` once for each sample. The model header that it hands
+over sets ``MC_MM_SWITCH=1`` and ``.option seed=N`` with the sample number, so every device of the kit
+draws its own threshold shift, and a deck that builds the same circuit in the same order draws the same
+shifts. The bench relies on this: each sample is three ngspice runs of one netlist, which differ only in
+the values of the DC sources.
+
+1. A probe at code 7 and ``vctrl`` = 0.85 V measures the ring at the differential output of stage 1. It
+   runs 6 periods of the band bench's guessed frequency, at a step of a fiftieth of a period of a ring 1.3
+   times faster. The code whose frequency at the same ``vctrl`` lies nearest 800 MHz follows from f
+   proportional to (8 + code)^0.7, and ``vctrl`` from a gain of 38% of f per volt.
+2. A probe at that code and ``vctrl`` (6 periods) measures the ring again, and ``vctrl`` is corrected
+   once more with the same gain.
+3. The measured run (100 steps a cycle) settles for 8 ring periods and measures the last 7.
+
+Each spacing is the mean phase of the later clock after the earlier one over every rising edge in the
+last 7 periods, averaged on the circle and referred to the mean ring period. Each clock is taken at
+vdd/2. The bench prints each spacing and ``spacing_error_deg``, the largest deviation of the four from
+90 degrees. A clock with fewer than 6 rising edges in the window fails the sample, because a buffer that
+does not switch has no spacing. The bench also prints:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ss, 1.71 V, -40 C
-     - ff, 1.71 V, 125 C
-   * - Duty cycle, ``nom800`` (%)
-     - 51.67
-     - 50.43
-   * - Duty cycle, ``nom1200`` (%)
-     - 57.03
-     - 50.54
-   * - Duty cycle, ``low1000`` (%)
-     - 55.74
-     - 50.18
-   * - Delay, rising, ``nom800``
-     - 637
-     - 436
-   * - Power, ``nom800`` (uW)
-     - 182
-     - 256
-   * - Reference edge, rising, 500 Ohm source
-     - 95
-     - 80
+     - Content
+   * - ``divider_tap_switches``
+     - 1 when ``clkdiv`` falls below 10% and rises above 90% of vdd in the window and rises once in
+       every ring period (within one), else 0
+   * - ``ring_spacing_error_deg``
+     - as ``spacing_error_deg``, from the zero crossings of the differential outputs of stages 1 and 3
+   * - ``frequency_mhz``, ``code``, ``vctrl_v``
+     - the measured ring frequency and the band and ``vctrl`` that the bench found
+   * - ``vco_power_mw``
+     - average supply power of ``vco`` (bias, rings and eight buffers) in the window
 
-At the slow and cold crossing the duty cycle holds within 50 +- 3% at 800 MHz but not at 1.0 or 1.2 GHz.
-The falling delay grows faster than the rising delay there (645 against 586 ps at 1.2 GHz).
+The buffers settle for 5 to 8 ring periods after the start kick of the ring, because their coupling
+capacitors must charge to the running level. In a run without mismatch at ss_hot (code 15, 1.2 V) the
+spacings were up to 5.5 degrees from 90 over periods 4 to 6, 0.7 over periods 6 to 8 and 0.1 over
+periods 8 to 10.
 
-Not covered
------------
+Quadrature results
+------------------
 
-The bench runs no mismatch samples, so the spread of delay between instances is not measured here. The specification's quadrature row holds
-the buffers together with the ring, with mismatch.
+All figures come from schematic simulation of the ``quadrature`` bench with ten mismatch samples at each
+corner (``signoff sim`` with ``--samples 10 -j 2``). A sample took 11.5 to 22.5 s of CPU (10 samples: 162 s
+at tt, 136 s at ss_hot, 165 s at ff_cold, ``signoff`` included), on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``spacing_error_deg``, worst sample
+     - 8.44
+     - 7.52
+     - 7.15
+   * - ``spacing_error_deg``, best sample
+     - 1.65
+     - 1.54
+     - 2.11
+   * - Samples above the specification's 4 degrees
+     - 4 of 10
+     - 3 of 10
+     - 3 of 10
+   * - ``ring_spacing_error_deg``, worst sample
+     - 5.77
+     - 4.31
+     - 7.48
+   * - ``divider_tap_switches``
+     - 1 in every sample
+     - 1 in every sample
+     - 1 in every sample
+   * - ``vco_power_mw``
+     - 3.08 to 3.40
+     - 3.07 to 3.31
+     - 3.42 to 3.84
+
+The quadrature row is not met. Design runs with the mismatch of one group of buffer devices at a time
+(the others given no spread) put most of the error in the self-biased inverters: in two samples at tt the
+inverters alone gave 3.5 and 7.2 degrees, the latch and driver 1.8 and 2.8, and either preamplifier under
+0.9, which is what the ring alone leaves after the coupling. The latch holds the duty cycle of ``x`` near
+50%, so the self-bias holds ``ga`` at the mean of ``x`` (about vdd/2) and not at the inverter's trip point
+(0.78 V at tt). The input wave therefore crosses the trip point away from its steepest part, and each
+millivolt of trip-point shift moves the edge by about 1.2 ps. The ring's own zero crossings are up to 7.5
+degrees from quadrature, but the coupling removes most of their offset, so ``ring_spacing_error_deg``
+overstates the ring's share.
+
+Band figures with these buffers
+-------------------------------
+
+These figures come from the band bench's own functions (``pigram.bands.tuning``, ``stage_delays`` and
+``overlap_pct``) run through a copy of the configuration, one corner at a time, without mismatch: the
+corner codes at 0.5 and 1.2 V with code 7 at 0.85 V for the stage delays (36 to 44 s of CPU a corner),
+and every code at 0.5 and 1.2 V in both modes for the overlap (135 to 290 s). Frequencies are in MHz and
+delays in ps. The sub-ring needed no added load, because each buffer input grew by only about 1 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Four stages, code 0 at 0.5 V
+     - 475.2
+     - 395.8
+     - 561.8
+   * - Four stages, code 0 at 1.2 V
+     - 632.6
+     - 520.5
+     - 750.4
+   * - Four stages, code 15 at 0.5 V
+     - 924.1
+     - 762.1
+     - 1113
+   * - Four stages, code 15 at 1.2 V
+     - 1213
+     - 972.5
+     - 1441
+   * - Fourteen stages, code 0 at 0.5 V
+     - 82.6
+     - 72.6
+     - 92.1
+   * - Fourteen stages, code 0 at 1.2 V
+     - 119.8
+     - 103.2
+     - 134.4
+   * - Fourteen stages, code 15 at 0.5 V
+     - 195.3
+     - 166.1
+     - 227.2
+   * - Fourteen stages, code 15 at 1.2 V
+     - 264.3
+     - 221.8
+     - 308.4
+   * - Core stage delay, fourteen stages, code 7 at 0.85 V
+     - 212.1
+     - 250.2
+     - 186.7
+   * - Sub-ring stage delay, same run
+     - 213.3
+     - 249.7
+     - 186.5
+   * - Sub-ring against core (%)
+     - 0.53
+     - -0.18
+     - -0.11
+   * - Least overlap of adjacent bands, four stages (%)
+     - 22.8
+     - 21.9
+     - 22.3
+   * - Least overlap of adjacent bands, fourteen stages (%)
+     - 30.7
+     - 28.9
+     - 30.5
+
+The band bench reads frequency at ``clk0`` over periods 2 to 6 after the kick, while the buffers are
+still settling. Against the ring's own differential output over the same periods the reading was off by
+-0.5% at tt (code 7, 0.85 V), +1.2% at ss_hot and +1.0% at ff_cold (code 15, 1.2 V), and -1.7% at
+ff_cold at code 0 and 0.5 V, where the ring itself still runs 1.1% below its settled 579 MHz. After 8
+periods both agree within 0.1%.
+
+In the fourteen-stage ring ``clk0`` falls 420 to 650 ps after the falling crossing of stage 1 at every
+corner. Its rising edge follows the ring only above about 190 MHz at tt and 160 MHz at ss_hot, and not
+at all at ff_cold, where it leads the ring's rising crossing by 25 to 130 degrees. The frequency is
+right, because there is one rising edge per period.
+
+Corner crossings and limits
+---------------------------
+
+The crossings of the specification's ranges were not run with this buffer. Above about 1 GHz the loaded
+clock outputs no longer swing rail to rail: at code 15 and 1.2 V ``clk0`` swings 0.66 to 1.75 V at tt
+(1.18 GHz) and 0.59 to 1.84 V at ff_cold (1.43 GHz), while ``clkdiv`` swings within 0.05 V of both
+rails. These are figures of single runs without mismatch of the same bench deck.

@@ -1,8 +1,12 @@
 Buffer design failures
 ======================
 
-These failures were met while the ring buffer, the reference buffer and their testbench were designed.
-Every figure is from schematic simulation, at tt unless a corner is named.
+These failures were met while the ring buffer, the reference buffer and their testbenches were designed.
+Every figure is from schematic simulation, at tt unless a corner is named. The rows up to the cold slow
+crossing belong to the first buffer (an NMOS pair into mirrored push-pull branches). The later rows
+belong to the redesign for mismatch. Figures named a design run come from scratch decks that drove 12 or
+24 buffers with mismatch from one 800 MHz source of 0.22 V peak to peak on each side through 1 kOhm, and
+from copies of the quadrature bench deck with one buffer netlist swapped in.
 
 .. list-table::
    :header-rows: 1
@@ -42,3 +46,59 @@ Every figure is from schematic simulation, at tt unless a corner is named.
        common mode. At 800 MHz it is 51.7%.
      - The falling delay grows more than the rising delay in the cold slow corner.
      - Not mended. The requirement of 50 +- 3% is at 800 MHz, where it holds, and this case is listed.
+   * - The first buffer left a clock buffer stuck in both of two mismatch samples of the quadrature
+       bench at tt (``clk0`` in one, ``clk180`` in the other), as the design review (L2) found with
+       sine drive. In a design run its delay spread was 118 ps rms with 4 of 12 buffers stuck.
+     - At 800 MHz the ring swings 0.22 V peak to peak on each side, not 0.6 V, so its differential
+       slope is only 1.1 V/ns. The 0.5/0.15 um NMOS mirrors (44 mV of threshold spread) and the
+       high-impedance push-pull nodes turn small current errors into large shifts of the output level.
+     - Redesigned, see the rows below. The quadrature bench now runs the ring with its buffers and ten
+       mismatch samples at every corner.
+   * - A buffer of one 3/0.5 um preamplifier in front of the old mirrored stage, with 1.5/0.3 um PMOS and
+       0.75/0.3 um NMOS mirrors, still had 64 ps rms of delay spread in a design run. With a second
+       preamplifier and mirrors twice as large it had 67 ps.
+     - A design run with one device group at a time showed the mirrors at 33 and 40 ps. Their current
+       error is the mirror's gm/ID times its threshold spread (15 to 20%), and it sets how long the
+       high-impedance output node takes to slew to the inverter threshold.
+     - The mirrored stage was dropped. Only resistor-loaded pairs, coupling capacitors and inverters are
+       left in the timing path.
+   * - Source followers that shifted the preamplifier output down to a fixed inverter threshold gave
+       60 ps rms in a design run and a stuck output at ss_hot.
+     - The inverter compares one side against a fixed level, and the preamplifiers' offset, amplified
+       about 20 times at DC, moves that side's level by some 50 mV.
+     - The level is removed by 18 fF coupling capacitors, so each inverter sees only the swing.
+   * - With 50 fF coupling capacitors and a 150 kOhm self-bias, some clocks started to switch only
+       6.6 ns after the ring's start kick, and the band bench's probe at ss_hot saw 2 edges of
+       ``clk0``.
+     - The kick drives the preamplifiers to one side, and the coupling capacitors hold that level until
+       the self-bias recharges them, with a time constant of about 8 ns.
+     - 18 fF and 40 kOhm. The phases settle within 0.1 degree in 8 ring periods at ss_hot, and the
+       quadrature bench settles 8 periods before it measures.
+   * - Without a latch between ``x`` and ``y`` the duty cycle at 800 MHz was 55 to 60%. A latch of
+       minimum length (0.42/0.15 um) held ``x`` at one level, so ``out`` never switched.
+     - Each self-biased inverter holds its input at the mean of its own output, which moves its duty
+       cycle by the distance from its trip point (0.78 V at tt) to vdd/2. A strong latch outweighs an
+       inverter that is driven by only 0.1 to 0.2 V.
+     - A weak latch, 0.42/0.5 um. The duty cycle is 52.1 to 52.5% at 800 MHz over the corners
+       (``buffers`` bench).
+   * - With a 3/0.5 um input pair the ring ran at 795 MHz at code 15 and 1.2 V at ss_hot (50 fF
+       coupling capacitors) and at 836 MHz (18 fF), against 963 MHz with a 1/0.3 um pair. The
+       specification asks for 800 MHz.
+     - Every ring output drives two buffer inputs, and their gate capacitance adds to the stage load.
+     - The coupling capacitors remove the input pair's offset as well, so it went back to 1/0.3 um
+       (2.2 fF). The delay spread in a design run was 6.9 ps rms, against 7.0 with 3/0.5 um.
+   * - The clocks are still 7.1 to 8.4 degrees from quadrature in the worst of ten samples at each
+       corner (``quadrature`` bench).
+     - The latch holds ``x`` near 50% duty, so the self-bias holds the inverter input at the mean of
+       ``x`` instead of at the trip point, and the trip-point spread of the self-biased inverters
+       (about 1.2 ps per mV) is not removed. A design run with only the inverters' mismatch gave 3.5 and
+       7.2 degrees in two samples.
+     - Not mended. Biasing the inputs from a replica inverter instead of from ``x`` put the trip point in
+       the middle of the swing and fixed the edges at 200 MHz, but left too little swing at 800 MHz to
+       turn the latch over, so every output stuck. A larger 4/0.6 um NMOS in the inverters cut the error
+       by about 30% but delayed the start at ss_hot enough that the band bench read ``clk0`` 7% high.
+   * - At 200 MHz, and in the fourteen-stage ring below about 190 MHz at tt and at every band at
+       ff_cold, the rising edge of ``out`` comes early and is not set by the input.
+     - Between slow input edges the self-bias pulls the inverter input back across its trip point.
+     - Not mended. There is still one rising edge per period, so the divider and the band search count
+       correctly. The fix above (a replica-biased input with more swing) would also mend this.
