@@ -24,7 +24,13 @@ Ivmid 0 vmid dc 0
 Xbias vctrl b0 b1 b2 b3 ring_en vbn vbp vmid icp vdd vss bias_gen
 
 * Replica kick
-Ikick 0 xbias.rep dc 0 pwl(0 0 750n 0 750.1n 0.1u)
+Ikick 0 xbias.rep dc 0 pwl(0 0 650n 0 650.1n 0.1u)
+
+* Trim loop break
+* The loop opens at AC alone. Chold grows to 1 F to hold the replica output still, and the impedance at
+* the amplifier output with and without it gives the return ratio at the operating point.
+Itest 0 xbias.amp dc 0 ac 1
+Chold xbias.rep 0 1e-18
 
 * Core ring load, inputs held
 Xs1 vdd_ring vss vss vss s1p s1n vbn vbp vss vdd_ring vss splice_cell
@@ -132,11 +138,11 @@ let amp_c15_hi_v = v(xbias.amp)[2]
 print tail_c15_lo_ua tail_c15_mid_ua tail_c15_hi_ua ratio_c15_lo ratio_c15_hi replica_error_c15_hi_mv amp_c15_hi_v
 alter vb3 dc = 0
 
-echo "bias: self-refresh from 20 to 120 ns, vctrl step at 450 ns, replica kick at 750 ns"
+echo "bias: self-refresh from 20 to 120 ns, vctrl step at 450 ns, replica kick at 650 ns"
 alter vb0 dc = $supply_v
 alter vb1 dc = $supply_v
 alter vb2 dc = $supply_v
-tran 100p 1000n
+tran 100p 850n
 
 * Restart after self-refresh
 meas tran enable_edge when v(ring_en)=0.9 rise=1
@@ -153,26 +159,80 @@ print vbn_off_mv vbn_settle_ns vbp_settle_ns
 
 * Step of vctrl by 20 mV
 meas tran step_before find v(vbp) at=445n
-meas tran step_after find v(vbp) at=740n
+meas tran step_after find v(vbp) at=640n
 let vbp_step_mv = (step_after - step_before)*1e3
-let step_window = (time gt 450.1e-9)*(time lt 740e-9)
+let step_window = (time gt 450.1e-9)*(time lt 640e-9)
 let step_out = abs(v(vbp) - step_after) gt abs(0.1*(step_after - step_before))
 let vbp_step_settle_ns = (vecmax(time*step_window*step_out) - 450.1e-9)*1e9
 let step_error_mv = vecmax(abs(v(xbias.rep) - v(xbias.target))*step_window)*1e3
-print vbp_step_mv vbp_step_settle_ns step_error_mv
+meas tran step_10ns find v(vbp) at=460.1n
+let vbp_step_10ns_pct = (step_10ns - step_before)/(step_after - step_before)*100
+print vbp_step_mv vbp_step_settle_ns step_error_mv vbp_step_10ns_pct
 
 * Kick of 0.1 uA into the replica output
-meas tran kick_before find v(vbp) at=745n
-meas tran kick_after find v(vbp) at=995n
-meas tran kick_peak max v(vbp) from=750n to=995n
-meas tran kick_rep_before find v(xbias.rep) at=745n
-meas tran kick_rep_peak max v(xbias.rep) from=750n to=995n
+meas tran kick_before find v(vbp) at=645n
+meas tran kick_after find v(vbp) at=845n
+meas tran kick_peak max v(vbp) from=650n to=845n
+meas tran kick_rep_before find v(xbias.rep) at=645n
+meas tran kick_rep_peak max v(xbias.rep) from=650n to=845n
 let kick_rep_mv = (kick_rep_peak - kick_rep_before)*1e3
 let kick_vbp_mv = (kick_after - kick_before)*1e3
 let kick_overshoot_pct = (kick_peak - kick_after)/(kick_after - kick_before)*100
-let kick_window = time gt 750.1e-9
+let kick_window = time gt 650.1e-9
 let kick_out = abs(v(vbp) - kick_after) gt abs(0.1*(kick_after - kick_before))
-let kick_settle_ns = (vecmax(time*kick_window*kick_out) - 750.1e-9)*1e9
+let kick_settle_ns = (vecmax(time*kick_window*kick_out) - 650.1e-9)*1e9
 print kick_rep_mv kick_vbp_mv kick_overshoot_pct kick_settle_ns
+
+echo "bias: trim loop margin at codes 0 and 15 with vctrl 0.5 and 1.2 V"
+set worst = 1000
+set measured = 0
+foreach code 0 15
+  foreach millivolts 500 1200
+
+    * Set the code and vctrl
+    let level = $code/15*$supply_v
+    alter vb0 dc = $&level
+    alter vb1 dc = $&level
+    alter vb2 dc = $&level
+    alter vb3 dc = $&level
+    let volts = $millivolts/1000
+    alter vctrl dc = $&volts
+
+    * Measure the impedance closed, then held
+    alter chold 1e-18
+    ac dec 20 100k 10g
+    let closed_ohm = v(xbias.amp)
+    set closed_plot = $curplot
+    alter chold 1
+    ac dec 20 100k 10g
+    let return_ratio = v(xbias.amp)/{$closed_plot}.closed_ohm - 1
+    let loop_gain = abs(return_ratio)
+    let loop_phase = cph(return_ratio)*180/pi
+    alter chold 1e-18
+
+    * Read the margins at the crossings
+    meas ac unity_hz when loop_gain=1 fall=1
+    meas ac unity_phase find loop_phase when loop_gain=1 fall=1
+    meas ac inverted_gain find loop_gain when loop_phase=-180 cross=1
+    let trim_unity_code{$code}_{$millivolts}mv_mhz = unity_hz/1e6
+    let trim_margin_code{$code}_{$millivolts}mv_deg = 180 + unity_phase
+    let trim_gain_margin_code{$code}_{$millivolts}mv_db = -20*log10(inverted_gain)
+    print trim_unity_code{$code}_{$millivolts}mv_mhz trim_margin_code{$code}_{$millivolts}mv_deg trim_gain_margin_code{$code}_{$millivolts}mv_db
+    let margin = 180 + unity_phase
+    if margin < $worst
+      set worst = "$&margin"
+    end
+    let counted = $measured + 1 + 0*margin
+    set measured = "$&counted"
+  end
+end
+
+* Report the least margin only when all four points were measured
+if $measured = 4
+  let trim_margin_deg = $worst
+  print trim_margin_deg
+else
+  echo "bias: trim loop margin measured at $measured of 4 points"
+end
 .endc
 .end
