@@ -38,8 +38,6 @@ Rmid_0v85 src_0v85 mid_0v85 5k
 Rmid_1v2 src_1v2 mid_1v2 5k
 Vmid_load src_load 0 0.85
 Rmid_load src_load mid_load 5k
-Vmid_pump src_pump 0 0.85
-Rmid_pump src_pump mid_pump 5k
 Vmid_low src_low 0 0.85
 Rmid_low src_low mid_low 5k
 Vmid_high src_high 0 0.85
@@ -52,16 +50,23 @@ Xoffset_0v5 vc_0v5 mid_0v5 preset hold vdd 0 loop_filter
 Xoffset_0v85 vc_0v85 mid_0v85 preset hold vdd 0 loop_filter
 Xoffset_1v2 vc_1v2 mid_1v2 preset hold vdd 0 loop_filter
 
-* Follower with 25 uA through R
-* Both directions from 240 ns, as a pump held on in either sense would draw
-Iload_source 0 vc_source PWL(0 0 240n 0 240.1n 25u)
-Iload_sink vc_sink 0 PWL(0 0 240n 0 240.1n 25u)
+* Follower with 10 uA through R
+* Both directions from 240 ns. 10 uA puts vctrl about 0.4 V from C1, as far as the window allows,
+* and exceeds the peak current of a 2.5 ns pump pulse through R.
+Iload_source 0 vc_source PWL(0 0 240n 0 240.1n 10u)
+Iload_sink vc_sink 0 PWL(0 0 240n 0 240.1n 10u)
 Xload_source vc_source mid_load preset hold vdd 0 loop_filter
 Xload_sink vc_sink mid_load preset hold vdd 0 loop_filter
 
+* Bias generator with the pumped filter
+* Its icp feeds the pump through a zero-volt source that reads Icp, its vmid presets the filter, and
+* vctrl loads its input device as in the loop. Band 7 with the ring enabled, ring outputs unloaded.
+Vhigh high 0 {vdd}
+Xbias vc_pump high high high low high vbn vbp vmid_pump icp_bias vdd 0 bias_gen
+Vicp icp_bias icp 0
+
 * Pump into the filter during hold
 * UP 3 ns and DN 0.5 ns each cycle, as while the loop pulls in, with the pump enabled by hold
-Iref vdd icp 25u
 Vup_in up_in 0 PULSE(0 {vdd} 222n 80p 80p 3n 10n)
 Vdn_in dn_in 0 PULSE(0 {vdd} 222n 80p 80p 0.5n 10n)
 Xdu1 up_in up_mid vdd 0 bench_driver
@@ -69,7 +74,7 @@ Xdu2 up_mid up vdd 0 bench_driver
 Xdd1 dn_in dn_mid vdd 0 bench_driver
 Xdd2 dn_mid dn vdd 0 bench_driver
 Xpump up dn hold icp vc_pump vdd 0 cpump
-Xhold vc_pump mid_pump preset hold vdd 0 loop_filter
+Xhold vc_pump vmid_pump preset hold vdd 0 loop_filter
 
 * Preset from both ends of the window
 * The presets of these two start at 10 ns
@@ -84,7 +89,7 @@ Xrc vc_rc mid_rc preset low vdd 0 loop_filter
 
 .control
 set num_threads=1
-tran 50p 900n
+tran 50p 420n
 
 * Read the follower offset
 meas tran rb_0v5 avg v(xoffset_0v5.rb) from=260n to=270n
@@ -115,15 +120,28 @@ let offset_sink_mv = (rb_sink - c1_sink) * 1e3
 print offset_source_mv
 print offset_sink_mv
 
+* Read the pump reference before the pump is enabled
+meas tran icp_amp avg i(vicp) from=150n to=200n
+let icp_ua = icp_amp * 1e6
+print icp_ua
+
 * Read C1 and vctrl across the pumped hold
 meas tran c1_before find v(xhold.c1) at=219n
 meas tran c1_during find v(xhold.c1) at=279n
 meas tran vc_before find v(vc_pump) at=219n
 meas tran vc_during find v(vc_pump) at=279n
+meas tran vc_peak max v(vc_pump) from=220n to=281n
+meas tran vc_lowest min v(vc_pump) from=220n to=281n
 let hold_c1_step_mv = (c1_during - c1_before) * 1e3
 let hold_vctrl_step_mv = (vc_during - vc_before) * 1e3
+let hold_vctrl_kick_mv = (vc_peak - vc_before) * 1e3
+let hold_vctrl_high_v = vc_peak
+let hold_vctrl_low_v = vc_lowest
 print hold_c1_step_mv
 print hold_vctrl_step_mv
+print hold_vctrl_kick_mv
+print hold_vctrl_high_v
+print hold_vctrl_low_v
 
 * Time the presets to within 5 mV of vmid
 meas tran preset_vctrl_up_end when v(vc_low)=0.845 cross=last
@@ -139,19 +157,39 @@ print preset_c1_from_0v5_ns
 print preset_vctrl_from_1v2_ns
 print preset_c1_from_1v2_ns
 
+* Take the slowest of the four presets
+let preset_up_ns = preset_vctrl_from_0v5_ns
+if preset_c1_from_0v5_ns > preset_up_ns
+  let preset_up_ns = preset_c1_from_0v5_ns
+end
+let preset_down_ns = preset_vctrl_from_1v2_ns
+if preset_c1_from_1v2_ns > preset_down_ns
+  let preset_down_ns = preset_c1_from_1v2_ns
+end
+let preset_ns = preset_up_ns
+if preset_down_ns > preset_ns
+  let preset_ns = preset_down_ns
+end
+print preset_ns
+
 * Derive R, C1 and C2 from the current step
-meas tran drop_end avg v(vc_rc) from=880n to=890n
-meas tran c1_end avg v(xrc.c1) from=880n to=890n
-meas tran c1_mid avg v(xrc.c1) from=580n to=590n
+* The charge settles between C2 and C1 within R C2 (about 7 ns), so C1 ramps linearly from 340 ns.
+* R then carries the share C1/(C1 + C2) of the step, and C2's first 0.3 ns loses a few percent through R.
+meas tran drop_end avg v(vc_rc) from=405n to=415n
+meas tran c1_end avg v(xrc.c1) from=405n to=415n
+meas tran c1_mid avg v(xrc.c1) from=335n to=345n
 meas tran vc_start find v(vc_rc) at=300.15n
 meas tran vc_early find v(vc_rc) at=300.45n
-let total_pf = 2e-6 * 300e-9 / (c1_end - c1_mid) * 1e12
-let c2_pf = 2e-6 * 0.3e-9 / (vc_early - vc_start) * 1e12
+let total_pf = 2e-6 * 70e-9 / (c1_end - c1_mid) * 1e12
+let c2_start_pf = 2e-6 * 0.3e-9 / (vc_early - vc_start) * 1e12
+let r_kohm = (drop_end - c1_end) / 2e-6 / 1e3 * total_pf / (total_pf - c2_start_pf)
+let c2_pf = c2_start_pf * (1 - 0.5e-9 / (2 * r_kohm * 1e3 * c2_start_pf * 1e-12))
 let c1_pf = total_pf - c2_pf
-let r_kohm = (drop_end - c1_end) / 2e-6 / 1e3
+let icp_r_v = icp_ua * r_kohm * 1e-3
 print r_kohm
 print c1_pf
 print c2_pf
+print icp_r_v
 .endc
 
 .end

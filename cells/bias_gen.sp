@@ -106,37 +106,64 @@ XM34 rep_top vdd rep_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as
 XM35 rep_tail vbn_on vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Replica amplifier
-* Tail 5 uA, a copy of XM1. With XC1 the trim loop follows a vctrl step within a few ns, and
-* a slower loop put the oscillator's response a few reference cycles behind vctrl.
+* tail 5 uA, a copy of XM1
 XM36 amp_tail nref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak inversion (0.05 uA/um), gm/ID about 25, so the tail keeps headroom at 1.71 V
-XM37 amp_mirror target amp_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM38 amp rep amp_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM37 amp_mirror target deg_mirror vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM38 amp rep deg_amp vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Degeneration of 70 kOhm each cuts the pair's transconductance about fourfold, so 0.45 pF still sets
+* a slow enough dominant pole, and the corners move it less than the gm of a bare pair.
+XR8 deg_mirror amp_tail vss sky130_fd_pr__res_high_po w=0.35 l=70
+XR9 deg_amp amp_tail vss sky130_fd_pr__res_high_po w=0.35 l=70
 * L 1 mirror load for gain
 XM39 amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM40 amp amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dominant pole of the trim loop, 0.45 pF; 0.2 pF left the loop ringing
-XC1 amp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* Compensation
+* Dominant pole on 0.45 pF, and a zero near 40 MHz from the series resistor that lifts the phase where the
+* vbp and replica poles (50 to 80 MHz) start to act. The trim loop keeps 71 degrees or more at the three
+* corners with the whole ring on vbp.
+XR10 amp amp_zero vss sky130_fd_pr__res_high_po w=1 l=26
+XC1 amp_zero vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * vbp driver
-* The diode is a master of the ring's current-source loads. XM42 feeds it half the tail current
-* and the amplifier trims it through XM43, so vbp moves at once with vctrl and the band code
-* while the trim loop finishes the move.
-* 4.4/8 of a ring load, a tenth more than the feed-forward ratio, so the trim never runs out
+* The diode is a master of the ring's current-source loads. XM42 feeds it most of its current and
+* the amplifier trims the rest through XM43, so vbp follows vctrl and the band code through the DAC,
+* and the trim loop only finishes the last tenth of a move.
+* 4.4/8 of a ring load
 XM41 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.4 L=0.3 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
-* half the ring tail by width, four times the first cut to move vbp faster
-XM42 vbp vbn_on vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* Trim, long for a gate voltage of 0.7 to 1.4 V. Its source is at vss, because vbp must reach
-* 0.16 V at code 15, vctrl = 1.2 V, ss and -40 C.
-XM43 vbp amp vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Feed-forward, 0.63 of the ring tail by width, 87 to 92% of the diode current at the three corners.
+* At 0.5 of the tail the trim had to supply a third and ran out at ss_hot, code 15 and 1.2 V.
+XM42 vbp vbn_on vss vss sky130_fd_pr__nfet_01v8 W=3.8 L=0.3 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+* Trim, 3 to 25 uA with the gate at 0.7 to 1.3 V over the corners and crossings. Its source is at vss,
+* because vbp must reach 0.16 V at code 15, vctrl = 1.2 V, ss and -40 C.
+XM43 vbp amp vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Pump reference
-* The current is (vdd - Vsg)/R with R drawn at 1 um like the filter resistor, so Icp x R holds
-* over the resistor corners. The 0.52 V across R moves under 10% over the corners.
-* L 1 diode, 6.2 uA
-XM44 pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR7 pref vss vss sky130_fd_pr__res_high_po w=1 l=256
-* four times XM44, 25 uA out of icp, saturated with the pin up to 1.0 V
+* Icp is twice Vgs/R of XM62, which runs near the zero-temperature-coefficient density of an L 1
+* NMOS (about 6 uA/um). R is drawn 1 um wide like the filter resistor, so Icp x R tracks the
+* resistor corners and ignores vdd. XM61 closes a positive loop through XM60, which the
+* negative loop through R must outrun, so XC60 makes the error node pref_y slow.
+* diode of the PMOS mirror, 12.5 uA
+XM44 pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* L 4 for a low gm, which keeps the positive loop slow
+XM60 pref pref_y vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copies of the diode into the error node (near 1.0 V) and into R (near 0.8 V)
+XM61 pref_y pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM63 pref_x pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* reference device, 6.25 uA/um at about 0.8 V (table nfet_01v8_L1.00, within 3% over the corners)
+XM62 pref_y pref_x vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR7 pref_x vss vss sky130_fd_pr__res_high_po w=1 l=197
+* 2.5 pF, because with 1.5 pF the loop rang for 30 ns after a kick at ff_cold
+XC60 pref_y vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* Start-up
+* XM66 lifts pref_y while pref_x is low, and is off with its gate near 30 mV once running.
+XM64 pref_start vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM65 pref_start pref_x vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM66 vdd pref_start pref_y vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire loads
+Cw_pref pref vss 3f
+Cw_pref_x pref_x vss 2f
+* twice the diode, 25 uA out of icp, saturated with the pin up to 1.0 V
 XM45 icp pref vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * Wire loads, 1 fF per 10 um

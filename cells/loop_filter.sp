@@ -2,14 +2,16 @@
 .subckt loop_filter vctrl vmid preset hold vdd vss
 
 * Filter network
-* 27 kOhm at 1 um width, the same width as the pump reference resistor in the bias generator
-XR1 vctrl rb vss sky130_fd_pr__res_high_po w=1 l=82
-* C1 as three equal 1.4 pF units
-XC1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
-XC2 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
-XC3 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
-* C2, 0.28 pF
-XC4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
+* Set from the oscillator gain measured at 800 MHz (307 MHz/V at tt) for a unity-gain frequency
+* near 5.7 MHz, with the zero near a quarter of it and the pole near four times it.
+* R, about 38.3 kOhm, is 1 um wide like the pump reference resistor, so Icp x R tracks the kit's corners.
+XR1 vctrl rb vss sky130_fd_pr__res_high_po w=1 l=117
+* C1 as three equal units, about 3.0 pF with the switch and follower gate capacitance
+XC1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XC2 c1 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XC3 c1 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+* C2, about 0.185 pF with the switch and wire capacitance on vctrl
+XC4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
 
 * Control complements
 XM9 hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,9 +20,11 @@ XM11 preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=
 XM12 preset_b preset vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Integrator switch, closed while hold is low
-* About 400 ohm in series with R, and its injection on 4.2 pF stays near 1 mV
-XM13 c1 hold_b rb vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM14 c1 hold rb vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* About 0.7 kOhm in series with R at tt and 1.8 kOhm at ss, 1.71 V, -40 C. A 4/8 um gate added
+* 8 kOhm there and lifted Icp x R by 18%. The PMOS is 4/3 of the NMOS, not twice, so their
+* injections cancel on C1 to about 1 mV at the corners and crossings.
+XM13 c1 hold_b rb vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM14 c1 hold rb vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Follower output switch, closed while hold is high
 * Its drop is near 2 kOhm at 25 uA, so the follower senses rb beyond it while hold is high
@@ -29,18 +33,20 @@ XM16 rb hold_b fout vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 
 
 * Sense selection
 * The follower's inverting input takes rb during hold and its own output otherwise, so its loop
-* never opens. These gates carry no current.
-XM21 sense hold rb vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM22 sense hold_b rb vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM23 sense hold_b fout vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM24 sense hold fout vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* never opens. These gates carry no current. They are 2/4 um, because at 0.5/1 um the follower
+* rang longer after a load step with the larger input gate behind them.
+XM21 sense hold rb vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM22 sense hold_b rb vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM23 sense hold_b fout vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM24 sense hold fout vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Preset switches
-* The vctrl switch is kept small because its injection lands on C2 alone
+* The vctrl switch is kept small because its injection lands on C2 alone. The C1 switch is
+* 8/16 um so C1 settles within 150 ns at ss, 1.71 V, -40 C.
 XM17 vctrl preset vmid vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM18 vctrl preset_b vmid vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM19 c1 preset vmid vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM20 c1 preset_b vmid vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM19 c1 preset vmid vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM20 c1 preset_b vmid vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Follower bias
 * The follower runs while hold is low as well. Starting it at hold would take over 10 ns of slewing
@@ -52,20 +58,26 @@ XM1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 XM2 tail nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Follower input pair
-* LVT in weak inversion so the tail keeps its headroom with c1 at 0.5 V
-XM3 mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XM4 stage c1 tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* Mirror load
-XM5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6 stage mirror vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* LVT in weak inversion so the tail keeps its headroom with c1 at 0.5 V. 80 um2 of gate each,
+* because the offset's spread from mismatch must stay under 5 mV in every sample.
+XM3 mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XM4 stage c1 tail vss sky130_fd_pr__nfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* Mirror load, 16 um2 each for matching. L 0.5 and weak inversion (0.25 uA/um) keep its Vsg near
+* 1.0 V, so the pair stays saturated with c1 at 1.2 V at 1.71 V and at ff_cold.
+XM5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XM6 stage mirror vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * Output stage
-* Width ratio to the load is 2 x 48 uA / 16 uA, which cancels the systematic offset
-XM7 fout stage vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* W/L six times the mirror's (2 x 48 uA / 16 uA), so stage sits at the mirror's voltage. That cancels
+* the systematic offset and gives XM4 the same headroom as XM3.
+XM7 fout stage vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2
 * 48 uA sink, enough to take the 25 uA that R returns
 XM8 fout nbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* Miller capacitor, about 0.25 pF
-XC5 stage fout sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* Miller capacitor, about 0.6 pF, with about 4 kOhm in series
+* The resistor moves the output stage's zero into the left half plane. Without it the phase margin
+* with 10 uA through R was 32 degrees at tt and the follower rang after a load step.
+XC5 stage zc sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XR3 zc fout vss sky130_fd_pr__res_high_po w=1 l=12
 
 * Wire loads
 * 1 fF per 10 um, about 50 um of vctrl and 30 um around C1

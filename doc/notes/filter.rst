@@ -1,0 +1,121 @@
+Loop filter and pump reference notes
+====================================
+
+These are the design failures met on the loop filter and the pump reference, each with its cause and
+its fix. Every figure comes from schematic simulation. Figures named by a bench come from one
+``signoff sim`` run of that bench at the corner named, without mismatch unless samples are given.
+
+Loop gain below the plan
+------------------------
+
+The plan set R, C1 and C2 (27 kOhm, 4.2 pF and 0.28 pF) for an oscillator gain of 460 MHz/V, but the
+loop bench's tuning points give 307 MHz/V at tt, 272 at ss_hot and 333 at ff_cold. The sampled open loop
+then crossed unity near 4.1 MHz at tt, at the bottom of the specification's 4 to 8 MHz (the design
+review, L4). The pump reference was (vdd - Vsg)/R, so Icp moved 2.6% for each 1% of vdd, and Icp x R
+was 27% low at ss, 1.71 V and -40 C.
+
+The fix has two parts. The pump reference is now twice Vgs/R of an L 1 NMOS held near its
+zero-temperature-coefficient density, with R 1 um wide like the filter resistor. The ``filter`` bench
+gives Icp x R of 0.977 V at tt, 0.948 V at ss_hot and 0.987 V at ff_cold, and 1.003, 0.977 and 0.970 V at
+1.71, 1.8 and 1.89 V at tt. Icp itself moves 0.12% over that supply range. R, C1 and C2 were then set
+from the measured gains. The open loop was computed from the ``filter`` bench's Icp, R, C1 and C2 at each
+corner and the measured gain, with the charge of each reference cycle taken as an impulse (the
+continuous open loop sampled at 100 MHz, impulse-invariant, in python-control). The project's loop
+model gives the sign-off rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Icp, R, C1, C2
+     - Zero, pole
+     - Unity gain, phase margin
+   * - tt, 307 MHz/V
+     - 25.0 uA, 39.1 kOhm, 3.01 pF, 0.185 pF
+     - 1.36 MHz, 23.4 MHz
+     - 5.72 MHz, 60.7 degrees
+   * - ss_hot, 272 MHz/V
+     - 20.2 uA, 46.9 kOhm, 3.37 pF, 0.210 pF
+     - 1.01 MHz, 17.2 MHz
+     - 4.81 MHz, 61.1 degrees
+   * - ff_cold, 333 MHz/V
+     - 30.4 uA, 32.5 kOhm, 2.67 pF, 0.162 pF
+     - 1.84 MHz, 32.2 MHz
+     - 6.46 MHz, 59.5 degrees
+
+Note that the 2.5 ns step now kicks ``vctrl`` harder. Icp x 2.5 ns / C2 is 0.34 V at tt, 0.24 V at
+ss_hot and 0.47 V at ff_cold, and the pumped hold of the ``filter`` bench (3 ns UP, 0.5 ns DN) lifts
+``vctrl`` by 298, 264 and 336 mV. For a fixed unity-gain frequency and pole ratio the kick in volts
+grows as the oscillator gain falls, so it cannot be brought back to the plan's 0.22 V without moving the
+pole closer and giving up phase margin.
+
+Self-biased reference that oscillated
+-------------------------------------
+
+The first Vgs/R reference drove R from a source follower above the reference device. At 1.71 V the
+PMOS diode, the follower and 0.8 V across R did not fit, and the circuit settled with the follower in
+triode and Icp at 15.7 uA at ss_hot. The reference now feeds R from a copy of the PMOS mirror, and the
+reference device pulls down an error node that sets the mirror current through a second NMOS.
+
+That loop oscillated between 4 and 50 uA with 0.2 pF on the error node. The mirror copy into the error
+node closes a positive loop, which the negative loop through R must outrun. The error node now has
+2.5 pF and the NMOS that it drives is L 4. After a 4 fC kick into R, Icp is back within 1% in 14 to
+27 ns at tt, ss_hot, ff_cold and the two temperature crossings. With 1.5 pF it still rang at ff_cold. A
+start-up device that pulled the mirror gate low held the circuit in a false state, because its current
+bypassed R. The start-up now lifts the error node instead, and its gate sits near 30 mV once the
+reference runs. From a 200 ns supply ramp, Icp is within 1% of its final value 40 to 200 ns after the
+ramp at the same five conditions. These runs hold the bias generator and a pump, outside the benches.
+
+Follower offset from mismatch
+-----------------------------
+
+With a 10/0.5 um input pair and a 4/0.5 um mirror, the follower's offset had a spread of about
+4.6 mV rms (the design review, L6), while each millivolt holds 15 ps of phase error during the hold. A
+40/1 um pair with a 32/0.5 um mirror gave 1.9 mV rms and 4.18 mV in the worst of ten samples at
+ff_cold (``follower`` bench). From the spreads of two pair sizes the mirror contributed about 1.5 mV rms,
+so the pair was doubled to 80/1 um. The ``follower`` bench with ten samples now gives 3.26, 3.25 and
+3.43 mV at worst at tt, ss_hot and ff_cold, with a spread near 1.7 mV. A 64/0.5 um mirror gave a lower
+spread but moved the centre of the ten samples to about -1.5 mV at ss_hot, because the output stage
+no longer matched it.
+
+Follower ringing with the larger devices
+----------------------------------------
+
+The larger pair and mirror added capacitance at the mirror node and on the sense input, and the
+follower rang after a 10 uA load step for over 30 ns. Its phase margin, from a loop broken at the
+sense input in an AC run outside the benches, was 32 degrees at tt with 10 uA through R. Two changes
+fixed it: a res_high_po of about 4 kOhm in series with the Miller capacitor, which grew from 0.25 to
+0.6 pF, and sense pass gates of 2/4 um instead of 0.5/1 um, which lower the resistance in front of the
+larger input gate. The margin with 10 uA through R is now 66, 65 and 69 degrees at tt, ss_hot and
+ff_cold, and the response of the ``filter`` bench to the load step is overdamped.
+
+Follower headroom at the top of the window
+------------------------------------------
+
+With a 16/1 um mirror and the output device at six times its density, the offset at C1 of 1.2 V was
+59 mV at ff_cold and 13 mV at ss, 1.71 V, -40 C. The pair sat in triode, since its drains (the mirror
+node and the output stage's gate) lay only 10 to 60 mV above its source. The mirror is now 32/0.5 um in
+weak inversion, and the output device is 192/0.5 um at the same density, so both drains sit about 0.1 V
+or more above the source at those conditions. The largest offset without mismatch over 0.5 to 1.2 V is
+now under 0.6 mV at the corners and 0.82 mV at ss, 1.71 V, -40 C (``follower`` deck).
+
+Integrator switch resistance
+----------------------------
+
+The C1 switch of 4/8 um added about 2.2 kOhm to R at tt and 8 kOhm at ss, 1.71 V, -40 C, where both
+halves are near threshold at mid-rail. Icp x R rose 18% there. The switch is now 12/16 um (0.7 kOhm at
+tt, 1.8 kOhm at that crossing), and Icp x R stays within about 7% of tt at every crossing. With twice the
+NMOS width in the PMOS the larger switch injected 2.5 mV onto C1 at ff, 1.71 V, 125 C, and with 4/3 of
+it the C1 step over a pumped hold stays within about 1 mV everywhere.
+
+The C1 preset switch was doubled to 8/16 um, because the preset from 1.2 V took 162 ns at ss, 1.71 V,
+-40 C. It now takes 126 ns there and at most 91 ns at the corners.
+
+Testbench corrections
+---------------------
+
+The old load case drove 25 uA through R, which with the new R puts ``vctrl`` about 1 V from C1, beyond
+the supply. The load is now 10 uA, about the most that keeps ``vctrl`` inside the window. The R figure had
+taken the whole 2 uA step as flowing in R, although C2 takes C2/(C1 + C2) of it, so R read 6% low. C2
+also read about 3.5% high, because R drains part of the step during the first 0.3 ns. The bench now
+corrects both, and recovers an ideal network within 1% (``tests/test_filter_decks.py``).
