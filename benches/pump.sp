@@ -1,113 +1,152 @@
 * Charge pump currents and lock charge
 
-.param period=10n
-.param width=0.5n
+.param level=0.85
 .options method=trap
 
 * Supplies
-* Each instance has its own supply so its current can be read
+* Each part has its own supply so its current can be read
 Vdd vdd 0 {vdd}
 Vdd_lock vdd_lock 0 {vdd}
-Vdd_low vdd_low 0 {vdd}
-Vdd_high vdd_high 0 {vdd}
-
-* Bench drivers
-* A pulse with 80 ps edges through two minimum inverters gives the pump a real edge and source impedance
-.subckt bench_driver in out vdd vss
-XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends bench_driver
+Vdd_detector vdd_detector 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
 
 * Static inputs
 Vhigh high 0 {vdd}
 Vlow low 0 0
 
-* Reference currents
-* The bias generator sources 25 uA into icp, so a bench source from the shared supply stands in for it
-* and its current stays out of the pump power
+* Reference currents of the DC pumps
+* A bench source from the shared supply stands in for the bias generator, so its current stays out
+* of the pump power
 Iref_up vdd icp_up 25u
 Iref_dn vdd icp_dn 25u
-Iref_off vdd icp_off 25u
-Iref_lock vdd icp_lock 25u
-Iref_low vdd icp_low 25u
-Iref_high vdd icp_high 25u
 
-* Output voltage
-Vsweep sweep 0 0.85
+* Output voltage of the DC pumps
+* A staircase of 150 ns steps stands in for a DC sweep, in which every point of this deck fell back
+* on gmin stepping. Each step is read 1 ns before its end, within 0.05 uA of a DC operating point.
+Vsweep sweep 0 dc 0.85 pwl(0 0.3 150n 0.3 152n 0.4 302n 0.4 304n 0.5 454n 0.5 456n 0.6 606n 0.6 608n 0.7 758n 0.7 760n 0.8 910n 0.8 912n 0.9 1062n 0.9 1064n 1.0 1214n 1.0 1216n 1.1 1366n 1.1 1368n 1.2 1518n 1.2 1520n 1.3 1670n 1.3 1672n 1.6)
 Vout_up sweep out_up 0
 Vout_dn sweep out_dn 0
-Vout_off vout_off 0 0.85
-Vout_lock vout_lock 0 0.85
-Vm_off vout_off out_off 0
-Vm_lock vout_lock out_lock 0
-Vout_low vout_low 0 0.5
-Vout_high vout_high 0 1.2
-Vm_low vout_low out_low 0
-Vm_high vout_high out_high 0
 
-* UP alone, DN alone and disabled
-Xup high low high icp_up out_up vdd 0 cpump
+* UP alone and DN alone
+* en of the UP pump is lowered for the leakage
+Ven_up en_up 0 {vdd}
+Xup high low en_up icp_up out_up vdd 0 cpump
 Xdn low high high icp_dn out_dn vdd 0 cpump
-Xoff high high low icp_off out_off vdd 0 cpump
 
-* Lock pulses
-* One driver chain feeds UP and DN of three pumps, held at 0.5, 0.85 and 1.2 V
-Vpulse pulse_in 0 PULSE(0 {vdd} 2n 80p 80p {width} {period})
-Xdrive_up pulse_in pulse_mid vdd_lock 0 bench_driver
-Xdrive_up2 pulse_mid up_lock vdd_lock 0 bench_driver
-Xdrive_dn pulse_in pulse_mid2 vdd_lock 0 bench_driver
-Xdrive_dn2 pulse_mid2 dn_lock vdd_lock 0 bench_driver
-Xlock up_lock dn_lock high icp_lock out_lock vdd_lock 0 cpump
-Xlock_low up_lock dn_lock high icp_low out_low vdd_low 0 cpump
-Xlock_high up_lock dn_lock high icp_high out_high vdd_high 0 cpump
+* Lock cycle
+* REF and FB rise together through kit buffers. rst clears the detector first, so the measured
+* cycle starts from a known state, and the detector's own reset path sets both pulse widths.
+Vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 2u 4u)
+Vfb fb_source 0 pulse(0 {vdd} 1n 100p 100p 2u 4u)
+Vrst rst_source 0 pulse({vdd} 0 0.3n 100p 100p 4u 8u)
+Xref_buffer ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+Xfb_buffer fb_source 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+Xrst_buffer rst_source 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+Xdetector ref fb rst up dn win vdd_detector 0 pfd
+
+* Bias generator for the corner's own Icp
+* Band code 8, ring disabled, vctrl at the pump's level as in the loop
+Xbias level low low low high low vbn vbp vmid icp_bias vdd_bias 0 bias_gen
+* Icp is read across a 1 kOhm sense resistor. A 0 V ammeter in its place sent every operating point
+* into gmin stepping.
+Rsense_icp icp_bias icp_lock 1k
+Vlevel level 0 {level}
+Vm_lock level out_lock 0
+Xlock up dn high icp_lock out_lock vdd_lock 0 cpump
+* Without this nodeset every operating point falls back on gmin stepping
+.nodeset v(xlock.rep)={level}
 
 .control
 set num_threads=1
 
-* Sweep the output
-dc Vsweep 0.3 1.6 0.01
+* Step the output
+tran 5n 1822n
 let up_current = -i(Vout_up) * 1e6
 let dn_current = i(Vout_dn) * 1e6
 let mismatch = abs(200 * (up_current - dn_current) / (up_current + dn_current))
-meas dc up_ua_0v3 find up_current at=0.3
-meas dc up_ua_0v4 find up_current at=0.4
-meas dc up_ua_0v85 find up_current at=0.85
-meas dc up_ua_1v3 find up_current at=1.3
-meas dc up_ua_1v6 find up_current at=1.6
-meas dc dn_ua_0v3 find dn_current at=0.3
-meas dc dn_ua_0v4 find dn_current at=0.4
-meas dc dn_ua_0v85 find dn_current at=0.85
-meas dc dn_ua_1v3 find dn_current at=1.3
-meas dc dn_ua_1v6 find dn_current at=1.6
-let mismatch_pct = vecmax(mismatch[10,100])
-let mismatch_wide_pct = vecmax(mismatch)
-print mismatch_pct
-print mismatch_wide_pct
+meas tran up_ua_0v3 find up_current at=149n
+meas tran up_ua_0v4 find up_current at=301n
+meas tran up_ua_0v8 find up_current at=909n
+meas tran up_ua_0v9 find up_current at=1061n
+meas tran up_ua_1v3 find up_current at=1669n
+meas tran up_ua_1v6 find up_current at=1821n
+meas tran dn_ua_0v3 find dn_current at=149n
+meas tran dn_ua_0v4 find dn_current at=301n
+meas tran dn_ua_0v8 find dn_current at=909n
+meas tran dn_ua_0v9 find dn_current at=1061n
+meas tran dn_ua_1v3 find dn_current at=1669n
+meas tran dn_ua_1v6 find dn_current at=1821n
 
-* Read the disabled pump
+* Take the worst mismatch over the steps
+set inner = 0
+set wide = 0
+foreach step 149n 301n 453n 605n 757n 909n 1061n 1213n 1365n 1517n 1669n 1821n
+  meas tran step_mismatch find mismatch at=$step
+  if step_mismatch > $wide
+    set wide = "$&step_mismatch"
+  end
+end
+foreach step 301n 453n 605n 757n 909n 1061n 1213n 1365n 1517n 1669n
+  meas tran step_mismatch find mismatch at=$step
+  if step_mismatch > $inner
+    set inner = "$&step_mismatch"
+  end
+end
+echo "mismatch_pct = $inner"
+echo "mismatch_wide_pct = $wide"
+
+* Read the disabled pump at 0.85 V
+* Both currents then run through rep, so rep less out is the replica error
+alter Ven_up dc = 0
 op
-let off_na = abs(i(Vm_off)) * 1e9
+let off_na = abs(i(Vout_up)) * 1e9
+let replica_error_mv = (v(xup.rep) - v(out_up)) * 1000
 print off_na
+print replica_error_mv
 
-* Run eight lock cycles and take the last
-* A positive charge leaves the node, as DN does
-tran 5p 80n
-meas tran charge_c integ i(Vm_lock) from=70n to=80n
-meas tran charge_low_c integ i(Vm_low) from=70n to=80n
-meas tran charge_high_c integ i(Vm_high) from=70n to=80n
-meas tran supply_a avg i(Vdd_lock) from=70n to=80n
-let lock_charge_fc = charge_c * 1e15
-let lock_charge_0v5_fc = charge_low_c * 1e15
-let lock_charge_1v2_fc = charge_high_c * 1e15
-let lock_offset_ps = lock_charge_fc / 25e-3
-let pump_power_uw = -supply_a * v(vdd_lock)[0] * 1e6
-print lock_charge_fc
-print lock_charge_0v5_fc
-print lock_charge_1v2_fc
-print lock_offset_ps
+* Run one lock cycle at each level
+* A positive charge leaves out, as DN does. The offset is the net charge over the corner's Icp,
+* so a positive figure pushes vctrl down.
+set worst = 0
+foreach mv 500 600 700 850 1000 1100 1200
+  alterparam level = {$mv * 1e-3}
+  reset
+  tran 5p 2.8n 0 5p
+  meas tran charge integ i(Vm_lock) from=0.6n to=2.8n
+  meas tran bias_v avg v(icp_bias) from=0.6n to=2.8n
+  meas tran pin_v avg v(icp_lock) from=0.6n to=2.8n
+  let icp_a = (bias_v - pin_v) / 1000
+  let offset = charge / icp_a * 1e12
+  echo "lock_offset_{$mv}mv_ps = $&offset"
+  let magnitude = abs(offset)
+  if magnitude > $worst
+    set worst = "$&magnitude"
+  end
+  if $mv = 850
+    let icp_ua = icp_a * 1e6
+    let half = 0.5 * v(vdd_lock)[0]
+    meas tran up_width trig v(up) val=half rise=1 targ v(up) val=half fall=1
+    meas tran dn_width trig v(dn) val=half rise=1 targ v(dn) val=half fall=1
+    let up_width_ps = up_width * 1e12
+    let dn_width_ps = dn_width * 1e12
+    echo "icp_ua = $&icp_ua"
+    echo "up_width_ps = $&up_width_ps"
+    echo "dn_width_ps = $&dn_width_ps"
+  end
+end
+echo "lock_offset_worst_ps = $worst"
+
+* Read power over a whole reference cycle at 0.85 V
+* The bias generator's Icp is not counted
+alterparam level = 0.85
+reset
+tran 20p 10.6n 0 20p
+meas tran pump_a avg i(Vdd_lock) from=0.6n to=10.6n
+meas tran detector_a avg i(Vdd_detector) from=0.6n to=10.6n
+let pump_power_uw = -pump_a * v(vdd_lock)[0] * 1e6
+let detector_power_uw = -detector_a * v(vdd_lock)[0] * 1e6
 print pump_power_uw
+print detector_power_uw
 .endc
 
 .end

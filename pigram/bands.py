@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -14,43 +15,80 @@ from . import measure, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("cells/ring_core.sp", "cells/subring.sp", "cells/vco.sp")
 VMID = 0.85
-VCTRLS = (0.5, VMID, 1.2)
+VCTRLS = (0.5, 1.2)
 CODES = tuple(range(16))
 STAGES = {"four": 4, "fourteen": 14}
 STAGE_NODES = ("out1p", "out1n", "out4p", "out4n", "subp", "subn")
+RING_NODES = ("out1p", "out1n")
 
-# Rough tuning at tt, used only to size the time step and the run length
-GUESS_HZ = 550e6
+# The four-stage ring settles at about 0.3 V of swing. A kick of 0.6 V made its first period up to 2% slow.
+KICK_SWING = {"four": 0.3, "fourteen": 0.6}
+
+# Rough tuning at tt as (Hz at code 8 and vmid, power of the tail current, fraction per volt of vctrl).
+# It plans the first points only, and the rest are planned from those.
+GUESS = {"four": (867e6, 0.63, 0.4), "fourteen": (176e6, 0.82, 0.55)}
+
+# Step and window of a band point
+STEPS_PER_CYCLE = 50
+STEP_TOLERANCE = 0.001
+MEASURE_PERIODS = 4
+LEAD_PERIODS = 2.0
+LEAD_MARGIN = 0.1
+END_PERIODS = 0.1
+
+# Margins of the step and of the stop time, as shares of the estimated frequency. A point planned
+# between the anchors gets a finer step than stop time, because a band faster than its estimate
+# must run again and a slower one only uses up the spare time at the end.
+ANCHOR_MARGIN = (0.8, 0.8)
+MARGIN = (0.96, 0.985)
+MEASURED_MARGIN = (0.995, 0.985)
+RERUN_MARGIN = (0.9, 0.9)
+SLOW_MARGIN = (0.5, 0.5)
+ROUNDS = 3
+REST_SWING = 0.01
+
+# Fixed plan of plan()
+SETTLE_PERIODS = 2
 GUESS_PROBE_MARGIN = 0.6
 GUESS_MARGIN = 0.95
-SETTLE_PERIODS = 2
-MEASURE_PERIODS = 4
-STEPS_PER_CYCLE = 50
+
+# At ff_cold the slow bands took 14 to 20 Newton iterations a time point, against 4 to 6 at tt,
+# because the buffers' open dummy outputs switch within one step and ring. A finer step costs fewer
+# iterations there, so the sweep takes its step from the anchors (see step_cap).
+HARD_ITERATIONS = 10.0
+EASY_ITERATIONS = 6.0
+
+# The step is held to 50 a cycle by its maximum. With the default charge tolerance the simulator adds
+# about 40% more steps on the fourteen-stage edges, which moved the frequencies by less than 0.3%.
+OPTIONS = "method=trap klu vntol=1e-4 abstol=1e-9 chgtol=1e-13"
+QUAD_OPTIONS = "method=trap klu"
+
 QUAD_PERIODS = 10
+QUAD_SETTLE_PERIODS = 2
 QUAD_STEPS_PER_CYCLE = 100
 QUAD_TARGET_HZ = 800e6
-DELAY_CODE = 7
 
 
-def kick_lines(prefix, vdd):
+def kick_lines(prefix, vdd, swing=0.6):
     """Initial conditions that start the core ring in one direction."""
-    high, low = vdd, vdd - 0.6
+    high, low = vdd, vdd - swing
     levels = {"out1p": high, "out1n": low, "out2p": low, "out2n": high,
               "out3p": low, "out3n": high, "out4p": high, "out4n": low}
     return [" ".join([".ic"] + [f"v({prefix}.{node})={level:.3f}" for node, level in levels.items()])]
 
 
 def guess_hz(mode, code, vctrl):
-    """Rough frequency of a band, for the step and the stop time only."""
-    return GUESS_HZ * ((8 + code) / 8) ** 0.7 * (1 + 0.4 * (vctrl - VMID)) * 4 / STAGES[mode]
+    """Rough frequency of a band, for planning the first points only."""
+    hertz, power, slope = GUESS[mode]
+    return hertz * ((8 + code) / 16) ** power * (1 + slope * (vctrl - VMID))
 
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def deck(header, netlist, vdd, mode, points, name, quadrature=False):
-    """One ngspice process that runs every (code, vctrl) point of a mode in turn."""
+def deck(header, netlist, vdd, mode, points, name, quadrature=False, options=OPTIONS):
+    """One ngspice process that runs every (code, vctrl, step, stop) point of a mode in turn."""
     lines = ["* Band sweep", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / parent}" for parent in PARENTS]
 
@@ -62,23 +100,24 @@ def deck(header, netlist, vdd, mode, points, name, quadrature=False):
     lines += [f"cl_{clock} {clock} 0 30f" for clock in ("clk0", "clk90", "clk180", "clk270")]
     lines += ["cl_clkdiv clkdiv 0 5f"]
     lines += ["xmcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
-    lines += kick_lines("xvco", vdd)
-    lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += kick_lines("xvco", vdd, KICK_SWING[mode])
+    lines += [f".options {options}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     # Alter the inputs and run each point
     probes = "v(clk0) v(clk90) v(clk180) v(clk270)" if quadrature else "v(clk0)"
-    if mode == "fourteen":
-        probes += " " + " ".join(f"v(xvco.{node})" for node in STAGE_NODES)
+    nodes = STAGE_NODES if mode == "fourteen" else RING_NODES
+    probes += " " + " ".join(f"v(xvco.{node})" for node in nodes)
     for index, (code, vctrl, step, stop) in enumerate(points):
         lines += [f"alter vctrl dc = {vctrl}"]
         lines += [f"alter vb{bit} dc = {vdd * level}" for bit, level in enumerate(bits(code))]
-        lines += [f"tran {step:.4e} {stop:.4e}", f"wrdata {name}_{index}.txt {probes}", "destroy all"]
+        lines += [f"tran {step:.4e} {stop:.4e}", "rusage traniter tranpoints", f"wrdata {name}_{index}.txt {probes}",
+                  "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def plan(mode, codes, vctrls, scale=1.0, margin=GUESS_MARGIN):
-    """Step and stop time of each point from the guessed tuning times the scale."""
+    """Step and stop time of each point from the guessed tuning times the scale, for a run of 6 periods."""
     points = []
     for code in codes:
         for vctrl in vctrls:
@@ -88,62 +127,209 @@ def plan(mode, codes, vctrls, scale=1.0, margin=GUESS_MARGIN):
     return points
 
 
+def plan_point(code, vctrl, hertz, margin, lead, cap=None):
+    """Step and stop time of a point whose frequency is known to within the (step, stop) margin."""
+    step = margin[0] / (STEPS_PER_CYCLE * hertz)
+    if cap is not None:
+        step = min(step, cap)
+    stop = (lead + MEASURE_PERIODS + END_PERIODS) / (margin[1] * hertz)
+    return code, vctrl, step, stop
+
+
+def judge(time, clk0, ring, vdd, step):
+    """Frequency of one run as (hertz, None, None), or (None, estimate, margin) to run it again.
+
+    The frequency is the mean over the first MEASURE_PERIODS whole periods of clk0. A ring whose stage-1
+    output (ring, differential) stands still over the second half of the run gives 0.
+    """
+    edges = measure.crossings(time, clk0, vdd / 2)
+
+    # Enough whole periods, at 50 steps a cycle or finer
+    if edges.size > MEASURE_PERIODS:
+        hertz = MEASURE_PERIODS / (edges[MEASURE_PERIODS] - edges[0])
+        if hertz * step * STEPS_PER_CYCLE <= 1 + STEP_TOLERANCE:
+            return hertz, None, None
+        return None, hertz, MEASURED_MARGIN
+
+    # Too short, or a ring far slower than planned
+    if edges.size >= 2:
+        return None, (edges.size - 1) / (edges[-1] - edges[0]), RERUN_MARGIN
+    ring = np.asarray(ring, float)
+    if np.ptp(ring[np.asarray(time) >= time[-1] / 2]) < REST_SWING:
+        return 0.0, None, None
+    return None, 1 / (time[-1] - time[0]), SLOW_MARGIN
+
+
+def judge_file(path, vdd, step):
+    """The table of a waveform file written by deck() and judge() of its run."""
+    table = ngspice.read_table(path)
+    missing = [name for name in ("time", "v(clk0)", "v(xvco.out1p)", "v(xvco.out1n)") if name not in table]
+    if missing:
+        raise ngspice.SimulationError(f"{path} lacks {', '.join(missing)}")
+    ring = table["v(xvco.out1p)"] - table["v(xvco.out1n)"]
+    return table, judge(table["time"], table["v(clk0)"], ring, vdd, step)
+
+
+def newton_work(log, runs):
+    """Newton iterations and time points of each transient in a log, from its rusage lines."""
+    counts = []
+    for label in ("Transient iterations", "Transient timepoints"):
+        found = re.findall(rf"^\s*{label}\s*=\s*(\d+)\s*$", log, re.M)
+        if len(found) != runs:
+            raise ngspice.SimulationError(f"the log holds {len(found)} lines of {label!r} for {runs} runs")
+        counts.append(np.diff([0] + [int(value) for value in found]))
+    if np.any(counts[1] < 1) or np.any(counts[0] < counts[1]):
+        raise ngspice.SimulationError("a transient with no time points, or fewer iterations than time points")
+    return list(zip(counts[0].tolist(), counts[1].tolist()))
+
+
+def step_cap(steps, work):
+    """Largest step among runs that converged easily, or else the finest step, once a run needed many iterations a time point."""
+    rates = [iterations / points for iterations, points in work]
+    if max(rates) <= HARD_ITERATIONS:
+        return None
+    easy = [step for step, rate in zip(steps, rates) if rate <= EASY_ITERATIONS]
+    return max(easy) if easy else min(steps)
+
+
+def lead_periods(time, clk0, vdd, hertz):
+    """Periods from the start of a run to the first rising edge of clk0."""
+    edges = measure.crossings(time, clk0, vdd / 2)
+    if edges.size == 0:
+        raise measure.MeasurementError("no rising edge of clk0")
+    return float((edges[0] - time[0]) * hertz)
+
+
+def spread(values):
+    """The least, middle and greatest of a list, without repeats."""
+    ordered = sorted(set(values))
+    return sorted({ordered[0], ordered[len(ordered) // 2], ordered[-1]})
+
+
+def lagrange(nodes, at):
+    """Weights of the polynomial through the nodes, evaluated at a point."""
+    nodes = np.asarray(nodes, float)
+    weights = np.ones(nodes.size)
+    for index, node in enumerate(nodes):
+        for other in np.delete(nodes, index):
+            weights[index] *= (at - other) / (node - other)
+    return weights
+
+
+def estimate_hz(anchors, mode, code, vctrl):
+    """Frequency of a point from the measured anchors, as the guess times a correction interpolated between them.
+
+    The correction is a polynomial in log(8 + code) and in vctrl through the anchors. If an anchor is
+    missing or stands still, the mean correction of the others is used, and with none the guess alone.
+    """
+    codes = sorted({point[0] for point in anchors})
+    vctrls = sorted({point[1] for point in anchors})
+    correction = {point: np.log(hertz / guess_hz(mode, *point)) for point, hertz in anchors.items() if hertz > 0}
+    if not correction:
+        return guess_hz(mode, code, vctrl)
+    if len(correction) < len(codes) * len(vctrls) or any((c, v) not in correction for c in codes for v in vctrls):
+        return guess_hz(mode, code, vctrl) * float(np.exp(np.mean(list(correction.values()))))
+    table = np.array([[correction[(c, v)] for v in vctrls] for c in codes])
+    across = lagrange(np.log(8 + np.array(codes)), np.log(8 + code))
+    along = lagrange(vctrls, vctrl)
+    return guess_hz(mode, code, vctrl) * float(np.exp(across @ table @ along))
+
+
 def corner_inputs():
     header, netlist = ngspice.signoff_files()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     return header, netlist, vdd
 
 
+def run_points(folder, mode, name, estimates, lead, found, files, cap=None):
+    """Run points in rounds until each has a frequency or stands still.
+
+    estimates maps each (code, vctrl) to its (estimated Hz, margin). A point that ran too short or too
+    coarse runs again in the next round, planned from what it showed, and after ROUNDS rounds it fails.
+    """
+    header, netlist, vdd = corner_inputs()
+    leads, steps, work, runs = [], [], [], 0
+    pending = dict(estimates)
+    for attempt in range(ROUNDS):
+        if not pending:
+            break
+        runs += 1
+        if attempt:
+            print(f"{len(pending)} {mode}-stage points run again with a new step or stop time", flush=True)
+
+        # Run every pending point in one process
+        points = [plan_point(code, vctrl, hertz, margin, lead, cap) for (code, vctrl), (hertz, margin) in pending.items()]
+        label = f"{name}{attempt}"
+        log = ngspice.run(deck(header, netlist, vdd, mode, points, label), folder, label)
+        work += newton_work(log, len(points))
+        steps += [point[2] for point in points]
+
+        # Judge each run
+        again = {}
+        for index, (code, vctrl, step, _) in enumerate(points):
+            path = Path(folder) / f"{label}_{index}.txt"
+            table, (hertz, estimate, margin) = judge_file(path, vdd, step)
+            if hertz is None:
+                again[(code, vctrl)] = (estimate, margin)
+                continue
+            found[(code, vctrl)] = hertz
+            if files is not None:
+                files[(code, vctrl)] = path
+            if hertz > 0:
+                leads.append(lead_periods(table["time"], table["v(clk0)"], vdd, hertz))
+            else:
+                print(f"{mode}-stage ring stands still at code {code}, vctrl {vctrl:.2f} V", flush=True)
+        pending = again
+    if pending:
+        missed = ", ".join(f"code {code} at {vctrl:.2f} V" for code, vctrl in pending)
+        raise measure.MeasurementError(f"{mode}-stage points not measured after {ROUNDS} runs: {missed}")
+    iterations, points_run = np.sum(work, axis=0)
+    print(f"{name}: {points_run} time points and {iterations} Newton iterations in {runs} runs", flush=True)
+    return leads, steps, work
+
+
 def tuning(folder, mode, codes, vctrls, files=None):
     """Frequency in Hz of every (code, vctrl) in one ring mode, at the corner that signoff set.
 
-    A dictionary passed as files receives the waveform file of every point.
+    A ring that stands still gives 0. A dictionary passed as files receives the waveform file of
+    every point.
     """
     if mode not in STAGES:
         raise ValueError(f"mode must be one of {sorted(STAGES)}, not {mode!r}")
-    header, netlist, vdd = corner_inputs()
-    folder = Path(folder)
     codes, vctrls = list(codes), list(vctrls)
+    grid = [(code, vctrl) for code in codes for vctrl in vctrls]
+    found = {}
 
-    # Scale the guess from one long point, so the sweep runs only a few periods more than it needs
-    probe = plan(mode, [codes[len(codes) // 2]], [vctrls[len(vctrls) // 2]], margin=GUESS_PROBE_MARGIN)
-    name = f"probe_{mode}"
-    ngspice.run(deck(header, netlist, vdd, mode, probe, name), folder, name)
-    (code, vctrl, _, _), = probe
-    scale = clk0_hz(folder / f"{name}_0.txt", vdd, mode, code, vctrl) / guess_hz(mode, code, vctrl)
-    print(f"{mode}-stage ring runs at {scale:.2f} of the guessed tuning", flush=True)
+    # Run the anchors from the guess, with a wide margin
+    anchors = [(code, vctrl) for code in spread(codes) for vctrl in spread(vctrls)]
+    estimates = {point: (guess_hz(mode, *point), ANCHOR_MARGIN) for point in anchors}
+    leads, steps, work = run_points(folder, mode, f"{mode}_anchors", estimates, LEAD_PERIODS, found, files)
 
-    points = plan(mode, codes, vctrls, scale)
-    name = f"bands_{mode}"
-    ngspice.run(deck(header, netlist, vdd, mode, points, name), folder, name)
+    # Plan the other points from the anchors
+    rest = [point for point in grid if point not in anchors]
+    if rest:
+        measured = {point: found[point] for point in anchors}
+        estimates = {point: (estimate_hz(measured, mode, *point), MARGIN) for point in rest}
+        lead = max(leads) + LEAD_MARGIN if leads else LEAD_PERIODS
+        cap = step_cap(steps, work)
+        if cap is not None:
+            hardest = max(iterations / points for iterations, points in work)
+            print(f"{mode}-stage anchors needed up to {hardest:.1f} Newton iterations a time point, "
+                  f"so the steps are held to {cap * 1e12:.1f} ps", flush=True)
+        run_points(folder, mode, f"{mode}_sweep", estimates, lead, found, files, cap)
 
-    # Measure the last periods at clk0, and rerun a point that ran too short or too coarse
-    found, again = {}, []
-    for index, (code, vctrl, step, stop) in enumerate(points):
-        try:
-            hertz = clk0_hz(folder / f"{name}_{index}.txt", vdd, mode, code, vctrl)
-        except measure.MeasurementError:
-            again.append((code, vctrl, step, 2 * stop))
-            continue
-        if hertz * step * STEPS_PER_CYCLE > 1.001 or hertz * stop < SETTLE_PERIODS + MEASURE_PERIODS:
-            again.append((code, vctrl, 1 / (STEPS_PER_CYCLE * hertz),
-                           (SETTLE_PERIODS + MEASURE_PERIODS + 0.5) / hertz))
-            continue
-        found[(code, vctrl)] = hertz
-        if files is not None:
-            files[(code, vctrl)] = folder / f"{name}_{index}.txt"
-    if again:
-        print(f"{len(again)} {mode}-stage points rerun with a new step or stop time", flush=True)
-        name = f"again_{mode}"
-        ngspice.run(deck(header, netlist, vdd, mode, again, name), folder, name)
-        for index, (code, vctrl, _, _) in enumerate(again):
-            found[(code, vctrl)] = clk0_hz(folder / f"{name}_{index}.txt", vdd, mode, code, vctrl)
-            if files is not None:
-                files[(code, vctrl)] = folder / f"{name}_{index}.txt"
-    for code in codes:
-        for vctrl in vctrls:
-            print(f"{mode:>8} code {code:2d} vctrl {vctrl:.2f} V: {found[(code, vctrl)] / 1e6:8.1f} MHz", flush=True)
+    for code, vctrl in grid:
+        print(f"{mode:>8} code {code:2d} vctrl {vctrl:.2f} V: {found[(code, vctrl)] / 1e6:8.1f} MHz", flush=True)
     return found
+
+
+def clk0_hz(path, vdd, mode, code, vctrl):
+    """Mean frequency over the last MEASURE_PERIODS periods of clk0 in a waveform file."""
+    table = ngspice.read_table(path)
+    try:
+        return measure.frequency(table["time"], table["v(clk0)"], vdd / 2, periods=MEASURE_PERIODS)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"{mode}-stage code {code} at {vctrl} V: {error}") from None
 
 
 def stage_delays(path):
@@ -175,68 +361,98 @@ def following(edges, later):
     return later[index[keep]] - edges[keep]
 
 
-def clk0_hz(path, vdd, mode, code, vctrl):
-    table = ngspice.read_table(path)
-    try:
-        return measure.frequency(table["time"], table["v(clk0)"], vdd / 2, periods=MEASURE_PERIODS)
-    except measure.MeasurementError as error:
-        raise measure.MeasurementError(f"{mode}-stage code {code} at {vctrl} V: {error}") from None
+def worst_mismatch(delays):
+    """The point whose sub-ring stage delay differs most from its core stage delay, as (point, core, sub)."""
+    if not delays:
+        raise measure.MeasurementError("no stage delays to compare")
+    point = max(delays, key=lambda point: abs(delays[point][1] / delays[point][0] - 1))
+    return (point, *delays[point])
 
 
 def overlap_pct(found, codes):
-    """Least overlap of adjacent bands, (f_high(c) - f_low(c + 1)) / f_low(c + 1) in percent."""
+    """Least overlap of adjacent bands, (f_high(c) - f_low(c + 1)) / f_low(c + 1) in percent.
+
+    A band that stands still at either end overlaps nothing, which counts as -100%.
+    """
     low, high = min(VCTRLS), max(VCTRLS)
-    return min((found[(code, high)] - found[(code + 1, low)]) / found[(code + 1, low)] * 100
-               for code in codes[:-1])
+    overlaps = []
+    for code in codes[:-1]:
+        top, bottom = found[(code, high)], found[(code + 1, low)]
+        overlaps.append((top - bottom) / bottom * 100 if top > 0 and bottom > 0 else -100.0)
+    return min(overlaps)
+
+
+def quadrature_point(four):
+    """Band and vctrl nearest 800 MHz, by linear interpolation between the window ends, with its estimated Hz."""
+    low, high = min(VCTRLS), max(VCTRLS)
+    running = [code for code in CODES if four[(code, low)] > 0 and four[(code, high)] > 0]
+    if not running:
+        return None
+    code = min(running, key=lambda code: abs((four[(code, low)] + four[(code, high)]) / 2 - QUAD_TARGET_HZ))
+    ends = np.array([four[(code, low)], four[(code, high)]])
+    if ends[1] > ends[0]:
+        vctrl = float(np.clip(np.interp(QUAD_TARGET_HZ, ends, [low, high]), low, high))
+    else:
+        vctrl = VMID
+    return code, vctrl, float(np.interp(vctrl, [low, high], ends))
 
 
 def quadrature(folder, four):
-    """Rising-edge spacings of the four phases near 800 MHz, without mismatch."""
+    """Rising-edge spacings of the four phases near 800 MHz without mismatch, and the core stage delay there."""
     header, netlist, vdd = corner_inputs()
+    chosen = quadrature_point(four)
+    if chosen is None:
+        print("no four-stage band runs at both window ends, so the quadrature run is left out", flush=True)
+        return {}
+    code, vctrl, hertz = chosen
 
-    # Pick the band nearest the target at vmid, then vctrl by interpolation in that band
-    code = min(CODES, key=lambda code: abs(four[(code, VMID)] - QUAD_TARGET_HZ))
-    curve = np.array([four[(code, vctrl)] for vctrl in VCTRLS])
-    vctrl = float(np.clip(np.interp(QUAD_TARGET_HZ, curve, VCTRLS), min(VCTRLS), max(VCTRLS)))
-    period = 1 / QUAD_TARGET_HZ
-    point = (code, vctrl, period / QUAD_STEPS_PER_CYCLE, (QUAD_PERIODS + SETTLE_PERIODS) * period)
-    ngspice.run(deck(header, netlist, vdd, "four", [point], "quadrature", quadrature=True), folder, "quadrature")
+    # Run long enough for the measured periods even if the estimate is 5% high
+    period = 1 / hertz
+    point = (code, vctrl, period / QUAD_STEPS_PER_CYCLE, (QUAD_PERIODS + QUAD_SETTLE_PERIODS) * period / 0.95)
+    ngspice.run(deck(header, netlist, vdd, "four", [point], "quadrature", quadrature=True, options=QUAD_OPTIONS),
+                folder, "quadrature")
     table = ngspice.read_table(Path(folder) / "quadrature_0.txt")
 
     # Spacings over the last periods
-    start = table["time"][-1] - QUAD_PERIODS * period
+    measured = 1 / measure.frequency(table["time"], table["v(clk0)"], vdd / 2, periods=QUAD_PERIODS - 2)
+    start = table["time"][-1] - QUAD_PERIODS * measured
     edges = {}
     for clock in ("clk0", "clk90", "clk180", "clk270"):
         found = measure.crossings(table["time"], table[f"v({clock})"], vdd / 2)
         edges[clock] = found[found > start]
-    measured = 1 / measure.frequency(table["time"], table["v(clk0)"], vdd / 2, periods=QUAD_PERIODS - 2)
     order = ("clk0", "clk90", "clk180", "clk270", "clk0")
-    spacings = {}
+    figures = {"core_delay_ps": measured / 8 * 1e12}
     for first, second in zip(order[:-1], order[1:]):
-        spacings[f"spacing_{first[3:]}_{second[3:]}_deg"] = measure.spacing_degrees(edges[first], edges[second], measured)
+        figures[f"spacing_{first[3:]}_{second[3:]}_deg"] = measure.spacing_degrees(edges[first], edges[second], measured)
     print(f"quadrature at code {code}, vctrl {vctrl:.3f} V, {1e-6 / measured:.1f} MHz", flush=True)
-    return spacings
+    return figures
 
 
-def summary(four, fourteen, spacings, delays):
-    """Bench figures from the two sweeps and the quadrature run."""
+def summary(four, fourteen, quadrature_figures, mismatch):
+    """Bench figures from the two sweeps, the quadrature run and the worst stage-delay mismatch.
+
+    A band that stands still counts as 0 MHz in the highest frequency and as no overlap, and is left
+    out of the lowest frequency, which is not printed when no band runs.
+    """
     low, high = min(VCTRLS), max(VCTRLS)
-    core, sub = delays
-    figures = {
-        "f4_lowest_mhz": min(four[(code, low)] for code in CODES) / 1e6,
-        "f4_highest_mhz": max(four[(code, high)] for code in CODES) / 1e6,
-        "f14_lowest_mhz": min(fourteen[(code, low)] for code in CODES) / 1e6,
-        "f14_highest_mhz": max(fourteen[(code, high)] for code in CODES) / 1e6,
-        "overlap_four_pct": overlap_pct(four, CODES),
-        "overlap_fourteen_pct": overlap_pct(fourteen, CODES),
-        "core_delay_ps": 1e12 / (8 * four[(DELAY_CODE, VMID)]),
-        "core_delay_fourteen_ps": core * 1e12,
-        "subring_delay_ps": sub * 1e12,
-        "subring_mismatch_pct": (sub / core - 1) * 100,
-    }
+    figures = {}
+    for name, found in (("f4", four), ("f14", fourteen)):
+        running = [found[(code, low)] for code in CODES if found[(code, low)] > 0]
+        if running:
+            figures[f"{name}_lowest_mhz"] = min(running) / 1e6
+        figures[f"{name}_highest_mhz"] = max(found[(code, high)] for code in CODES) / 1e6
+    figures["overlap_four_pct"] = overlap_pct(four, CODES)
+    figures["overlap_fourteen_pct"] = overlap_pct(fourteen, CODES)
     figures["overlap_min_pct"] = min(figures["overlap_four_pct"], figures["overlap_fourteen_pct"])
-    figures.update(spacings)
-    figures["quad_error_deg"] = abs(measure.worst_deviation(list(spacings.values()), 90.0))
+    if mismatch is not None:
+        _, core, sub = mismatch
+        figures["core_delay_fourteen_ps"] = core * 1e12
+        figures["subring_delay_ps"] = sub * 1e12
+        figures["subring_mismatch_pct"] = (sub / core - 1) * 100
+    figures.update(quadrature_figures)
+    spacings = [value for name, value in quadrature_figures.items() if name.startswith("spacing_")]
+    if spacings:
+        figures["quad_error_deg"] = abs(measure.worst_deviation(spacings, 90.0))
     return figures
 
 
@@ -251,7 +467,7 @@ def main():
     print(f"band bench at {corner}", flush=True)
     started = time.perf_counter()
 
-    # Sweep both ring lengths
+    # Sweep both ring lengths at the window ends
     four = tuning(folder, "four", CODES, VCTRLS)
     four_cpu = children_seconds()
     print(f"four-stage sweep: {four_cpu:.1f} s CPU for {len(four)} points", flush=True)
@@ -259,16 +475,29 @@ def main():
     fourteen = tuning(folder, "fourteen", CODES, VCTRLS, files)
     print(f"fourteen-stage sweep: {children_seconds() - four_cpu:.1f} s CPU for {len(fourteen)} points", flush=True)
 
+    # Compare the stage delays at every running fourteen-stage point
+    delays = {point: stage_delays(path) for point, path in files.items() if fourteen[point] > 0}
+    mismatch = None
+    if delays:
+        mismatch = worst_mismatch(delays)
+        (code, vctrl), core, sub = mismatch
+        print(f"largest stage-delay mismatch at code {code}, vctrl {vctrl:.2f} V", flush=True)
+    else:
+        print("no fourteen-stage band runs, so no stage delays are measured", flush=True)
+
     # Check quadrature near 800 MHz
-    spacings = quadrature(folder, four)
-    delays = stage_delays(files[(DELAY_CODE, VMID)])
+    quadrature_figures = quadrature(folder, four)
 
     # Save the curves for the plot
     np.savez(folder / "bands.npz", corner=corner, vctrls=np.array(VCTRLS), codes=np.array(CODES),
              four=np.array([[four[(code, vctrl)] for vctrl in VCTRLS] for code in CODES]),
              fourteen=np.array([[fourteen[(code, vctrl)] for vctrl in VCTRLS] for code in CODES]))
 
-    for name, value in summary(four, fourteen, spacings, delays).items():
+    figures = summary(four, fourteen, quadrature_figures, mismatch)
+    for name in ("f4_lowest_mhz", "f14_lowest_mhz"):
+        if name not in figures:
+            print(f"{name} is not measured: no band of that ring length runs", flush=True)
+    for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"bench CPU time {children_seconds():.1f} s, wall {time.perf_counter() - started:.1f} s", flush=True)
 

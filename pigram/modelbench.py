@@ -70,9 +70,12 @@ def band_point(folder, code, vctrl, guess_hz, name):
         run = f"{name}_{attempt}" if attempt else name
         text = bands.deck(header, netlist, vdd, "four", [(code, vctrl, step, stop)], run)
         probes = f"wrdata {run}_0.txt v(clk0)"
-        if probes not in text:
+        written = next((line for line in text.split("\n") if line.startswith(probes)), None)
+        if written is None:
             raise measure.MeasurementError(f"the band deck no longer writes {probes!r}")
-        ngspice.run(text.replace(probes, f"{probes} v(xvco.out1p) v(xvco.out1n)"), folder, run)
+        if "v(xvco.out1p)" not in written:
+            text = text.replace(probes, f"{probes} v(xvco.out1p) v(xvco.out1n)")
+        ngspice.run(text, folder, run)
         try:
             table = ngspice.read_table(Path(folder) / f"{run}_0.txt")
             hertz = measure.frequency(table["time"], table["v(xvco.out1p)"] - table["v(xvco.out1n)"], 0.0,

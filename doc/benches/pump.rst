@@ -4,10 +4,11 @@ Charge pump and loop filter
 The charge pump (``cpump``) mirrors the 25 uA that the bias generator sources into ``icp`` to a DN sink
 and, through an NMOS-to-PMOS mirror, to an UP source. Every current source is a stacked pair on one
 gate, in which a wide upper device cascodes a long lower one, so the sources keep their current down to
-about 0.3 V of headroom. Each current is steered either to ``out`` or to a replica node that two
-five-transistor amplifiers (an LVT NMOS pair and a PMOS pair in parallel) hold at the voltage of
-``out``. The drive of each steering pair is skewed so that the pair makes before it breaks. With ``en``
-low both currents go to the replica node.
+about 0.3 V of headroom. Each current is steered either to ``out`` or to a replica node, ``rep``, which a
+folded amplifier holds at the voltage of ``out``. The amplifier has an LVT NMOS pair and a PMOS pair in
+parallel, so it follows ``out`` from about 0.45 to 1.3 V at every corner. Each switch gate is driven by
+a skewed inverter, both gates of a pair alike, so the pair makes before it breaks and its two edges move
+together with the level of ``out``. With ``en`` low both currents go to ``rep``.
 
 The loop filter (``loop_filter``) is R (27 kOhm, res_high_po, 1 um wide), C1 (three 1.4 pF MIM units)
 behind a transmission gate, and C2 (0.28 pF) on ``vctrl``. While ``hold`` is high the C1 switch opens
@@ -26,16 +27,25 @@ You run the two testbenches from the project root:
    signoff sim signoff/pigram.toml pump --corner ss_hot
    signoff sim signoff/pigram.toml filter --corner ss_hot
 
-Use ``--corner tt`` and ``--corner ff_cold`` for the other corners. In both testbenches a bench current
-source stands in for the bias generator's 25 uA into ``icp``. Control inputs come from pulse or PWL
-sources with 80 ps edges through two inverters.
+Use ``--corner tt`` and ``--corner ff_cold`` for the other corners. Control inputs come from pulse or
+PWL sources with 80 to 100 ps edges through inverters or kit buffers.
 
-The pump testbench holds ``out`` with a voltage source. It sweeps ``out`` from 0.3 to 1.6 V with UP held
-on and DN off and then the reverse, and it reads the current with ``en`` low at 0.85 V. It then runs
-eight reference cycles with both pulses 0.5 ns wide and integrates the current of the last one at 0.5,
-0.85 and 1.2 V. A positive charge leaves ``out``, as DN does. The power excludes the reference
-current.
+The pump testbench holds ``out`` with a voltage source. Two pumps, one with UP held on and one with DN
+held on, each fed 25 uA from a bench source, step ``out`` from 0.3 to 1.3 V in 0.1 V steps and then to
+1.6 V. Each step lasts 150 ns and is read at its end, because a DC sweep of this deck fell back on gmin
+stepping at every point. The UP pump is then disabled and its current read at 0.85 V.
 
+The lock cycle comes from the detector (``pfd``) itself. ``ref`` and ``fb`` rise together through kit
+buffers after ``rst`` has cleared the detector, so the detector's reset path sets both pulse widths as
+it does in the loop. A bias generator (band code 8, ring disabled) sources the corner's own Icp into the
+pump through a 1 kOhm sense resistor. The charge into ``out`` is integrated over the cycle at seven
+levels from 0.5 to 1.2 V and divided by Icp, which gives the static phase error that the pump and
+detector would hold in lock. A positive figure means more DN than UP charge, so it pushes ``vctrl``
+down. ``lock_offset_worst_ps`` is the largest magnitude over the levels, and the signed figure of each level
+is printed as ``lock_offset_<level>mv_ps``. The power is read over one
+whole reference cycle at 0.85 V. The pump's figure excludes Icp, and the detector's supply is read apart.
+
+In the filter testbench a bench current source stands in for the bias generator's 25 uA into ``icp``.
 The filter testbench presets each filter through a 5 kOhm source resistance and then asserts ``hold``
 for 60 ns. It reads the follower offset (``rb`` less ``c1``) at three C1 levels, with no load and with
 25 uA in either direction through R. A pump with 3 ns UP and 0.5 ns DN pulses feeds one filter during
@@ -45,7 +55,8 @@ gives R, C1 and C2 (C2 includes the switch and wire capacitance on ``vctrl``).
 Pump results
 ------------
 
-All figures come from schematic simulation in the pump testbench. Currents are in uA.
+All figures come from schematic simulation in the pump testbench, one run at each corner without
+mismatch (``signoff sim`` with ``--samples 0``). Currents are in uA.
 
 .. list-table::
    :header-rows: 1
@@ -54,54 +65,120 @@ All figures come from schematic simulation in the pump testbench. Currents are i
      - ss_hot
      - tt
      - ff_cold
-   * - UP at 0.3, 0.4, 0.85 V
+   * - UP at 0.3, 0.4, 0.8 V
      - 24.74, 24.74, 24.73
      - 24.82, 24.82, 24.81
      - 24.95, 24.95, 24.94
-   * - UP at 1.3, 1.6 V
-     - 24.56, 12.40
-     - 24.76, 21.20
-     - 24.91, 24.71
-   * - DN at 0.3, 0.4, 0.85 V
-     - 22.51, 24.46, 24.94
-     - 24.25, 24.78, 24.96
-     - 24.67, 24.82, 24.98
-   * - DN at 1.3, 1.6 V
-     - 24.96, 24.96
-     - 24.98, 24.99
-     - 25.01, 25.02
+   * - UP at 0.9, 1.3, 1.6 V
+     - 24.72, 24.55, 12.35
+     - 24.81, 24.77, 21.21
+     - 24.94, 24.92, 24.67
+   * - DN at 0.3, 0.4, 0.8 V
+     - 22.51, 24.42, 24.92
+     - 24.25, 24.74, 24.93
+     - 24.67, 24.79, 24.96
+   * - DN at 0.9, 1.3, 1.6 V
+     - 24.95, 24.96, 24.99
+     - 24.96, 24.98, 24.96
+     - 24.97, 25.01, 25.06
    * - Worst UP and DN mismatch, 0.4 to 1.3 V (%)
      - 1.62
-     - 0.90
-     - 0.53
+     - 0.83
+     - 0.65
    * - Worst mismatch, 0.3 to 1.6 V (%)
-     - 67.2
-     - 16.4
-     - 1.24
+     - 67.7
+     - 16.3
+     - 1.6
    * - Current with ``en`` low (nA)
-     - 0.008
+     - 0.0077
      - 0.0001
-     - 0.0002
-   * - Net lock charge at 0.85 V (fC)
-     - -0.16
-     - 0.01
-     - -0.23
-   * - Same, as a phase offset at 25 uA (ps)
-     - -6.3
-     - 0.3
-     - -9.3
-   * - Net lock charge at 0.5 V and 1.2 V (fC)
-     - -1.64, 2.94
-     - -1.18, 2.36
-     - -1.18, 1.18
-   * - Pump supply power in lock (uW)
-     - 140
-     - 143
-     - 150
+     - 0.00019
+   * - ``rep`` less ``out`` with ``en`` low at 0.85 V (mV)
+     - -2.61
+     - -1.69
+     - -0.32
+   * - Icp from the bias generator (uA)
+     - 20.20
+     - 25.01
+     - 30.36
+   * - Detector ``up``, ``dn`` width (ps)
+     - 678.1, 686.1
+     - 481.6, 488.4
+     - 359.0, 365.4
+   * - Lock offset at 0.5, 0.6, 0.7 V (ps)
+     - 2.4, 2.9, 0.0
+     - 8.0, 8.8, 7.7
+     - 8.3, 10.0, 9.9
+   * - Lock offset at 0.85, 1.0 V (ps)
+     - -8.0, -11.7
+     - 1.7, -6.7
+     - 6.7, -2.4
+   * - Lock offset at 1.1, 1.2 V (ps)
+     - -8.7, -4.0
+     - -6.6, -4.9
+     - -7.2, -7.5
+   * - Worst lock offset, 0.5 to 1.2 V (ps)
+     - 11.7
+     - 8.8
+     - 10.0
+   * - Pump supply power over a cycle (uW)
+     - 118
+     - 149
+     - 186
+   * - Detector supply power over a cycle (uW)
+     - 49
+     - 48
+     - 49
 
-The specification's pump condition (5% from 0.4 to 1.3 V at 1.71 V) is met at ss_hot with 1.62%. At
-1.6 V and ss_hot the UP source has 0.11 V of headroom and falls to half current. Note that the lock
-charge grows toward the ends of the vctrl window, to about 2.9 fC (120 ps at 25 uA) at 1.2 V and ss_hot.
+The specification's pump condition (5% from 0.4 to 1.3 V at 1.71 V) is met at ss_hot with 1.62%. At 1.6
+V and ss_hot the UP source has 0.11 V of headroom and falls to half current. The lock offset includes
+the detector, whose ``dn`` pulse is 6 to 8 ps longer than ``up``, and stays within 15 ps over 0.5 to
+1.2 V at every corner. Detector and pump draw 197 uW together at tt, just inside their 0.2 mW. Note
+that the detector's figure moved by up to 12 uW between runs of earlier versions of this testbench, so
+treat it as an estimate.
+
+With mismatch the lock offset is far wider. Ten samples at tt (``signoff sim`` with ``--samples 10``,
+seeds 1 to 10) gave these worst offsets over 0.5 to 1.2 V. That run integrated each cycle to 3.2 ns
+instead of 2.8 ns, which moves the figures without mismatch by 0.2 ps at most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - Worst lock offset (ps)
+     - 69.8
+     - 42.7
+     - 31.7
+     - 32.8
+     - 15.4
+     - 11.5
+     - 31.4
+     - 31.1
+     - 7.0
+     - 15.8
+   * - Detector ``dn`` less ``up`` width (ps)
+     - -7.8
+     - 17.9
+     - 9.3
+     - -5.5
+     - 21.4
+     - 7.1
+     - -2.3
+     - 14.9
+     - -0.0
+     - -41.3
+
+The mean of the worst offsets is 29 ps and eight of the ten exceed 15 ps.
 
 Filter results
 --------------

@@ -30,36 +30,73 @@ You run the bench at one corner with::
 
 and again with ``ss_hot`` and ``ff_cold``. It drives ``vctrl`` and the band bits from DC sources, loads
 each clock output with 30 fF, ``clkdiv`` with 5 fF and ``icp`` with a diode-connected 4/1 um nfet_01v8,
-and leaves ``vmid`` open. Every code in each ring length is run at ``vctrl`` = 0.5, 0.85 and 1.2 V in one
-ngspice process, started from an ``.ic`` kick on the core outputs. Frequency is taken at ``clk0`` over
-the last 4 periods of about 6, at 50 steps a cycle or finer. One long point of each mode runs first and
-scales the guessed tuning, so the sweep runs only a little longer than it needs. A point that ran too
-short or too coarse is run again.
+and leaves ``vmid`` open. Every point runs the whole ``vco``: ``bias_gen``, the core, the sub-ring and all
+eight buffers.
+
+Every code of each ring length runs at the two ends of the ``vctrl`` window, 0.5 and 1.2 V, which is all
+that the band rows need, so a corner takes 64 band points and one quadrature run. A point starts from an
+``.ic`` kick on the core outputs and runs until clk0 has risen five times. The kick has 0.3 V of swing in
+four-stage mode, about the swing at which that ring settles, and 0.6 V in fourteen-stage mode, where the
+ring switches fully. The frequency is the mean over the first four whole periods of clk0, which begin
+1.2 to 1.5 periods after the kick. The step is at most a fiftieth of the period.
+
+The step and stop time of each point come from its expected frequency:
+
+1. Each ring length first runs six anchors (codes 0, 8 and 15 at both window ends) in one ngspice
+   process, planned from a rough tuning guess with a margin of 20% either way.
+2. The other 26 points run in a second process, planned from the anchors. Their frequency is estimated
+   as the guess times a correction that is interpolated through the anchors in log(8 + code) and in
+   ``vctrl``. The step has 4% of margin and the stop time 1.5%, because a band faster than its estimate
+   must run again and a slower one only uses the spare time at the end.
+3. A point that ran too short or too coarse runs again in a further process, planned from what it showed.
+   A point that is still not measured after three rounds fails the bench.
+
+A ring whose stage-1 outputs swing less than 10 mV over the second half of its run stands still. It gives
+0 MHz after one run, so a broken ring costs no more than a working one. If some anchors needed more than
+10 Newton iterations a time point, the sweep caps its step at the largest anchor step that needed 6 or
+fewer, or else at the finest anchor step. This happens at ff_cold (see the ring design notes).
 
 The figures are defined as follows:
 
-- ``overlap_min_pct`` is the least of (f(c, 1.2 V) - f(c+1, 0.5 V)) / f(c+1, 0.5 V) over both ring
-  lengths, in percent.
-- ``core_delay_ps`` is an eighth of the four-stage period at code 7 and 0.85 V.
-- ``core_delay_fourteen_ps`` and ``subring_delay_ps`` come from the fourteen-stage run at code 7 and
-  0.85 V, as a third of the time from a stage-1 output crossing to the next stage-4 crossing, and a tenth
-  of the time from there to the next sub-ring output crossing. ``subring_mismatch_pct`` compares these
-  two, so both delays are taken with the same waveform.
-- ``spacing_0_90_deg`` and the three others are the mean spacings of the rising edges of the four clock
-  outputs, at the band nearest 800 MHz with ``vctrl`` interpolated to 800 MHz, at 100 steps a cycle and
-  without mismatch. ``quad_error_deg`` is the largest deviation from 90 degrees.
+.. list-table::
+   :header-rows: 1
 
-The loop bench calls ``tuning(folder, mode, codes, vctrls)`` for frequencies at any band and voltage,
-and ``kick_lines(prefix, vdd)`` for the kick. You draw the tuning curves of a finished run with::
+   * - Figure
+     - Definition
+   * - ``f4_lowest_mhz``, ``f14_lowest_mhz``
+     - Least frequency at 0.5 V over the bands that run. It is not printed when no band of that ring
+       length runs, so its row fails.
+   * - ``f4_highest_mhz``, ``f14_highest_mhz``
+     - Greatest frequency at 1.2 V, 0 when no band runs.
+   * - ``overlap_four_pct``, ``overlap_fourteen_pct``, ``overlap_min_pct``
+     - Least (f(c, 1.2 V) - f(c+1, 0.5 V)) / f(c+1, 0.5 V) in percent in each ring length, and the lesser of
+       the two. A band that stands still overlaps nothing and counts as -100%.
+   * - ``core_delay_fourteen_ps``, ``subring_delay_ps``, ``subring_mismatch_pct``
+     - Stage delays in the fourteen-stage point whose sub-ring stage delay differs most from its core
+       stage delay. The core delay is a third of the time from a stage-1 output crossing to the next
+       stage-4 crossing, and the sub-ring delay a tenth of the time from there to the next sub-ring output
+       crossing, both over the second half of the run. The log names the point.
+   * - ``core_delay_ps``
+     - An eighth of the period in the quadrature run.
+   * - ``spacing_0_90_deg`` and the three others, ``quad_error_deg``
+     - Mean spacings of the rising edges of the four clock outputs in one run near 800 MHz without
+       mismatch, and the largest deviation from 90 degrees. The run takes the four-stage band whose
+       window midpoint lies nearest 800 MHz, with ``vctrl`` interpolated linearly between the window ends,
+       at 100 steps a cycle over 12 periods and with the default tolerances.
+
+The log of a run lists every band, the time points and Newton iterations of each ngspice process, and
+any point that ran again or stood still. ``tuning(folder, mode, codes, vctrls)`` gives the frequencies of
+any set of codes and voltages in the same way, ``deck()`` writes a band deck and ``kick_lines(prefix, vdd,
+swing)`` the kick. You draw the tuning curves of a finished run with::
 
     python -m pigram.bands --plot build/signoff/pigram.sim.bands/spec/bands/tt doc/plots/tuning_tt.png
 
 Results
 -------
 
-All figures come from the schematic, with junction areas and estimated wire loads, in the CI run of
-this revision (``signoff run signoff/pigram.toml``). At ss_hot the fourteen-stage ring misses 200 MHz
-at code 15 (see the ring design notes).
+All figures come from the schematic, with junction areas and estimated wire loads, in the ``bands`` bench
+run by ``signoff sim`` at each corner on the cells of revision ef89b74. The fourteen-stage ring misses
+200 MHz at ss_hot (see the ring design notes).
 
 .. list-table:: Band bench, schematic
    :header-rows: 1
@@ -70,70 +107,195 @@ at code 15 (see the ring design notes).
      - ff_cold
      - Limit
    * - ``f4_lowest_mhz``
-     - 488
-     - 404
-     - 580
+     - 490.5
+     - 406.6
+     - 583
      - at most 600
    * - ``f4_highest_mhz``
-     - 1189
-     - 923
-     - 1442
+     - 1198
+     - 930.3
+     - 1447
      - at least 800
    * - ``f14_lowest_mhz``
-     - 82.5
-     - 72.6
-     - 93.8
+     - 83.06
+     - 72.93
+     - 92.34
      - at most 200
    * - ``f14_highest_mhz``
-     - 263
-     - 189.8
-     - 310
+     - 264
+     - 189.5
+     - 309.4
+     - at least 200
+   * - ``overlap_four_pct``
+     - 22.2
+     - 18.67
+     - 21.42
+     -
+   * - ``overlap_fourteen_pct``
+     - 30.5
+     - 11.91
+     - 29.5
+     -
+   * - ``overlap_min_pct``
+     - 22.2
+     - 11.91
+     - 21.42
+     - at least 5
+   * - ``core_delay_fourteen_ps``
+     - 145.1
+     - 232
+     - 381.2
+     -
+   * - ``subring_delay_ps``
+     - 149.2
+     - 238.6
+     - 394.9
+     -
+   * - ``subring_mismatch_pct``
+     - 2.861
+     - 2.838
+     - 3.611
+     - within 5
+   * - ``core_delay_ps``
+     - 156.9
+     - 155.1
+     - 156.7
+     -
+   * - ``quad_error_deg``
+     - 0.0675
+     - 0.04038
+     - 0.09198
+     -
+   * - Point of the stage delays
+     - code 12, 1.2 V
+     - code 12, 0.5 V
+     - code 0, 0.5 V
+     -
+
+The ``bands`` bench was run again by ``signoff sim`` at each corner after the redesign of ``buf_d2s``
+for mismatch and the compensation of the trim loop in ``bias_gen``, on the cells of the working tree at
+the time. The bands moved by up to 2%, the fourteen-stage ring now reaches 223 MHz at ss_hot, and the
+trim loop no longer rings at code 0.
+
+.. list-table:: Band bench, schematic, redesigned buffer and compensated bias generator
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - ``f4_lowest_mhz``
+     - 482.5
+     - 400.5
+     - 573.1
+     - at most 600
+   * - ``f4_highest_mhz``
+     - 1224
+     - 979.7
+     - 1454
+     - at least 800
+   * - ``f14_lowest_mhz``
+     - 81.98
+     - 72.27
+     - 91.6
+     - at most 200
+   * - ``f14_highest_mhz``
+     - 265.7
+     - 223.1
+     - 308.5
      - at least 200
    * - ``overlap_min_pct``
-     - 22.3
-     - 12.3
-     - 21.6
+     - 22.62
+     - 21.94
+     - 21.88
      - at least 5
-   * - ``core_delay_ps``
-     - 149.8
-     - 183.0
-     - 125.0
-     - 
-   * - ``core_delay_fourteen_ps``
-     - 209.5
-     - 245.7
-     - 181.8
-     - 
-   * - ``subring_delay_ps``
-     - 213.8
-     - 250.5
-     - 187.3
-     - 
    * - ``subring_mismatch_pct``
-     - 2.1
-     - 1.9
-     - 3.0
+     - 1.023
+     - 1.075
+     - -0.944
      - within 5
    * - ``quad_error_deg``
-     - 0.07
-     - 0.02
-     - 0.18
-     - 
+     - 0.1263
+     - 0.5663
+     - 0.03523
+     -
 
-
-At tt the band search of the loop bench keeps code 6 for 800 MHz, which locks at 0.84 V. Code 0 at
-0.5 V runs at 580 MHz at ff_cold, so 600 MHz is covered there with a margin of 3%. The four-stage
+The band search of the loop bench at tt keeps code 6 for 800 MHz, which locks at 0.84 V. The four-stage
 overlap is the smaller of the two modes at tt and ff_cold, and the fourteen-stage overlap at ss_hot,
-where the top codes are cut short.
-
-The tuning curves at tt are in ``doc/plots/tuning_tt.png``.
+where the top codes are cut short. The tuning curves at tt are in ``doc/plots/tuning_tt.png``.
 
 .. image:: ../plots/tuning_tt.png
+
+Accuracy
+--------
+
+The window and the kick were checked against long runs at tt. A 0.6 V kick in four-stage mode left the
+first period of clk0 up to 2% slow (1,170 against 1,196 MHz at code 15 and 1.2 V), so the earlier bench,
+which took that period in, read the four-stage bands 0.1 to 0.7% low. With the 0.3 V kick the four-period
+mean at code 15 and 1.2 V lies within 0.1% of the settled frequency. At 50 steps a cycle trap integration
+reads the four-stage ring about 0.1% low and the fourteen-stage ring up to 1% low against 200 steps a
+cycle and a tenth of the tolerance, as before.
+
+On the cells of revision ef89b74 the trim loop of ``bias_gen`` rings at codes 0 to 4 and 0.5 V, and the
+period wanders by 3% from one period to the next in the fourteen-stage ring and by 1 to 3% in the
+four-stage ring, growing over 100 ns (see the ring design notes). A four-period figure there is good to
+about 1%. With the compensated trim loop and the redesigned buffer the periods settle, but the first
+period after the kick is again slow at code 0 and 0.5 V (477 against 484 MHz at tt), so the four-period
+mean there reads about 0.4% low.
 
 CPU time
 --------
 
-One band run at one code and one voltage takes about 7.5 s in four-stage mode (about 340 steps) and
-12 s in fourteen-stage mode (about 570 steps, because the full-swing edges force shorter steps). The
-whole bench took 988 s at tt and 2,311 s at ff_cold in the CI run, as listed in the bench CPU time
-record.
+.. list-table:: Band bench CPU time, schematic
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Earlier bench, CI run in the bench CPU time record (96 points, probe runs, reruns)
+     - 988 s
+     - 960 s
+     - 2,311 s
+   * - Earlier bench, this machine beside other runs
+     - 354 s
+     -
+     -
+   * - This bench, this machine beside other runs
+     - 135 s
+     - 150 s
+     - 399 s
+   * - This bench, time points
+     - 21,319
+     - 22,325
+     - 35,366
+   * - This bench, Newton iterations
+     - 98,664
+     - 94,807
+     - 349,237
+   * - This bench with ``sel14`` swapped at the splice cell
+     - 84 s
+     - 73 s
+     - 93 s
+   * - This bench on the redesigned buffer, this machine beside other runs
+     - 220 to 267 s
+     - 121 s
+     - 154 s
+   * - This bench on the redesigned buffer, Newton iterations
+     - 82,860
+     - 79,775
+     - 85,445
+
+Every figure above is from ``signoff sim`` of the ``bands`` bench at that corner, with other simulations
+running beside it on the 8 cores, which stretches the CPU time by up to about 40%. The time points and
+Newton iterations, which the bench prints for each ngspice process, do not depend on the load. They
+leave out the quadrature run of about 1,300 time points.
+
+On the cells of revision ef89b74 the bench takes under 2.5 minutes at tt and ss_hot. At ff_cold it needs
+3.5 times the Newton iterations of tt and takes 6.7 minutes, over the 6 minutes allowed, because the
+buffers' open dummy outputs ring at the fast corner (see the ring design notes). The redesigned buffer
+has no such output, and every corner then needs about 80,000 iterations. Its resistors make each
+iteration dearer, and two runs of the same deck at tt took 220 and 267 s. The earlier bench had recorded
+2.8 times the CPU time in the CI run that it took on this machine, so the figures of this bench in CI may
+be higher than these.

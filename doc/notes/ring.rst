@@ -66,3 +66,47 @@ designed. Every figure is from schematic simulation at tt. Until ``bias_gen`` wa
        ``bias`` bench), so at ss_hot it runs out of range and ``vbp`` is left too high.
      - Open, listed. The trim device (XM43) needs more strength, or the feed-forward a slightly larger
        ratio, so the trim works inside its range at every code and corner.
+   * - The band bench took 988 s of CPU at tt, 960 s at ss_hot and 2,311 s at ff_cold in the CI run,
+       against 6 minutes a corner.
+     - It ran 96 points a corner, of which the 32 at 0.85 V fed no row, plus a long probe point for each
+       ring length. Its guessed tuning was off by up to 30% in fourteen-stage mode, so 13 points ran
+       again at tt, and at ff_cold more of them at a finer step (bench CPU time record).
+     - The bench runs the 64 points at the window ends. Six anchors for each ring length plan the other
+       26 points to within 0.4% at tt, and the probe run is gone (see the band bench page). The
+       quadrature run picks its band from the window ends, and the stage delays come from the sweep's
+       own fourteen-stage points. The ``bands`` bench at tt took 354 s of CPU before and 135 s after, on
+       the same machine beside other runs.
+   * - The fourteen-stage sweep needed about 40% more time points than its 50 steps a cycle.
+     - With the default charge tolerance the simulator shortens the step on every stage edge of the
+       fourteen-stage ring. Without those steps the frequencies moved by less than 0.3%.
+     - The band decks set ``chgtol=1e-13``, ``vntol=1e-4`` and ``abstol=1e-9``, checked on single band
+       points at tt. The quadrature run keeps the defaults.
+   * - In four-stage mode the first clk0 period after the 0.6 V kick was up to 2% slow (1,170 against
+       1,196 MHz at code 15 and 1.2 V, in a long band point at tt), and the bench's four-period mean read
+       up to 0.7% low.
+     - The ring settles at about 0.3 V of swing, so it spends its first period shedding the rest.
+     - The band decks kick the four-stage ring with 0.3 V. The four-period mean at code 15 and 1.2 V now
+       lies within 0.1% of the settled frequency, and the first clk0 edge comes 0.2 periods earlier.
+   * - At ff_cold the slow bands took 14 to 20 Newton iterations a time point, against 4 to 6 at tt, and
+       the ``bands`` bench took 399 s of CPU there.
+     - The open output of each buffer's dummy driver (``dum``) and the outputs of the three dummy buffers
+       carry only junction capacitance. At ff_cold they switch within one step, overshoot the rails by
+       up to 0.15 V and ring from step to step. With 5 fF on each of them the iterations of a single
+       four-stage band point at ff_cold, code 0 and 0.5 V, fell from 5,740 to 1,315, and of a
+       fourteen-stage point by 35 to 40%.
+     - The bench caps the sweep's step where the anchors needed more than 10 iterations a time point.
+       The redesigned ``buf_d2s`` has no open dummy driver and slower inner edges, and with it the
+       ``bands`` bench at ff_cold needs 3.4 iterations a time point and 154 s of CPU. The outputs of the
+       three dummy buffers in ``vco`` are still open.
+   * - In long band points at tt, code 0 and 0.5 V, the period of the four-stage ring swings between 480
+       and 505 MHz with a growing envelope over 120 ns, and the fourteen-stage ring alternates between 79
+       and 87 MHz from one period to the next.
+     - The trim loop of ``bias_gen`` rings at the lowest tail currents (design review, L1, seen here at tt).
+     - The trim loop of ``bias_gen`` was compensated. With it the ``bands`` bench at tt shows no
+       ringing at code 0 (82.4 MHz in every fourteen-stage period after the second).
+   * - With the polarity of ``sel14`` swapped at the splice cell, the ring stood still in both modes
+       instead of running fourteen stages in four-stage mode.
+     - Stages 2 to 4 tie ``sel`` low, so the swap hands their tails to the idle pair with both gates at
+       ``vdd``. Stage 1 takes the sub-ring, whose tails are off in four-stage mode.
+     - The bench reports a ring that stands still as 0 MHz after one run, so this fault fails
+       ``band_800_four_stage`` with 0 MHz in 73 to 93 s of CPU a corner.

@@ -1,0 +1,222 @@
+"""Band bench planning and judging"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pigram import bands
+from pigram.measure import MeasurementError
+from pigram.ngspice import SimulationError
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+
+
+def clock(time, phase):
+    """Clock from 0 to VDD that rises through VDD / 2 each time phase passes a whole turn."""
+    return VDD / 2 * (1 + np.tanh(6 * np.sin(2 * np.pi * phase)))
+
+
+def ring(time, hertz, swing=0.3):
+    return swing / 2 * np.sin(2 * np.pi * hertz * time)
+
+
+# Judge a run
+
+def test_judge_takes_the_first_four_periods():
+    # 1 GHz for the first 4.3 ns, then 1.25 GHz; the first four whole periods all lie in the slow part
+    time = np.arange(0, 8e-9, 2e-12)
+    switch = 4.3e-9
+    phase = np.where(time < switch, 1e9 * time, 1e9 * switch + 1.25e9 * (time - switch)) - 0.25
+    hertz, estimate, margin = bands.judge(time, clock(time, phase), ring(time, 1e9), VDD, 2e-12)
+    assert hertz == pytest.approx(1e9, rel=1e-3)
+    assert estimate is None and margin is None
+
+
+def test_judge_asks_again_for_a_step_coarser_than_50_a_cycle():
+    time = np.arange(0, 8e-9, 2e-12)
+    wave = clock(time, 1e9 * time - 0.25)
+    # 20 ps at 1 GHz is exactly 50 a cycle, and 21 ps is too coarse
+    assert bands.judge(time, wave, ring(time, 1e9), VDD, 20e-12)[0] == pytest.approx(1e9, rel=1e-3)
+    hertz, estimate, margin = bands.judge(time, wave, ring(time, 1e9), VDD, 21e-12)
+    assert hertz is None
+    assert estimate == pytest.approx(1e9, rel=1e-3)
+    assert margin == bands.MEASURED_MARGIN
+
+
+def test_judge_estimates_from_a_run_too_short_for_four_periods():
+    time = np.arange(0, 3.2e-9, 2e-12)
+    hertz, estimate, margin = bands.judge(time, clock(time, 1e9 * time - 0.25), ring(time, 1e9), VDD, 2e-12)
+    assert hertz is None
+    assert estimate == pytest.approx(1e9, rel=1e-3)
+    assert margin == bands.RERUN_MARGIN
+
+
+def test_judge_gives_zero_for_a_ring_that_stands_still():
+    time = np.arange(0, 6e-9, 2e-12)
+    # The kick decays within the first half, then the outputs stay balanced
+    still = 0.6 * np.exp(-time / 0.3e-9)
+    hertz, estimate, margin = bands.judge(time, np.full_like(time, VDD), still, VDD, 2e-12)
+    assert hertz == 0.0
+    assert estimate is None
+
+
+def test_judge_runs_a_slow_ring_again_for_longer():
+    time = np.arange(0, 6e-9, 2e-12)
+    # The ring swings, but the clock has not risen twice: a ring far slower than planned
+    hertz, estimate, margin = bands.judge(time, np.full_like(time, VDD), ring(time, 0.1e9), VDD, 2e-12)
+    assert hertz is None
+    assert estimate == pytest.approx(1 / 6e-9, rel=1e-3)
+    assert margin == bands.SLOW_MARGIN
+
+
+def test_lead_counts_periods_to_the_first_rising_edge():
+    time = np.arange(0, 8e-9, 2e-12)
+    assert bands.lead_periods(time, clock(time, 1e9 * time - 0.25), VDD, 1e9) == pytest.approx(0.25, abs=0.01)
+    assert bands.lead_periods(time, clock(time, 1e9 * time - 0.75), VDD, 1e9) == pytest.approx(0.75, abs=0.01)
+    assert bands.lead_periods(time, clock(time, 1e9 * time - 0.75), VDD, 0.5e9) == pytest.approx(0.375, abs=0.01)
+    with pytest.raises(MeasurementError):
+        bands.lead_periods(time, np.zeros_like(time), VDD, 1e9)
+
+
+# Read a waveform file
+
+def test_judge_file_reads_a_good_run():
+    _, (hertz, _, _) = bands.judge_file(CASES / "bands_point.txt", VDD, 20e-12)
+    assert hertz == pytest.approx(1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["bands_truncated.txt", "bands_garbled.txt", "bands_no_ring.txt", "bands_missing.txt"])
+def test_judge_file_refuses_a_bad_file(name):
+    with pytest.raises(SimulationError):
+        bands.judge_file(CASES / name, VDD, 20e-12)
+
+
+# Plan the points
+
+def test_plan_point_sizes_step_and_stop_from_the_margin():
+    code, vctrl, step, stop = bands.plan_point(3, 0.5, 1e9, (0.8, 0.9), 1.5)
+    assert (code, vctrl) == (3, 0.5)
+    assert step == pytest.approx(0.8 / 50e9)
+    assert stop == pytest.approx((1.5 + bands.MEASURE_PERIODS + bands.END_PERIODS) / 0.9e9)
+
+
+def test_spread_keeps_the_ends_and_the_middle():
+    assert bands.spread(range(16)) == [0, 8, 15]
+    assert bands.spread([1.2, 0.5]) == [0.5, 1.2]
+    assert bands.spread([0.85]) == [0.85]
+
+
+def test_estimate_is_exact_for_a_correction_quadratic_in_log_code_and_linear_in_vctrl():
+    def true_hz(code, vctrl):
+        x = np.log(8 + code)
+        return bands.guess_hz("four", code, vctrl) * np.exp(0.3 - 0.2 * x + 0.05 * x ** 2 + 0.4 * vctrl)
+
+    anchors = {(code, vctrl): true_hz(code, vctrl) for code in (0, 8, 15) for vctrl in (0.5, 1.2)}
+    for code, vctrl in ((3, 0.5), (11, 1.2), (5, 0.85)):
+        assert bands.estimate_hz(anchors, "four", code, vctrl) == pytest.approx(true_hz(code, vctrl), rel=1e-9)
+
+
+def test_estimate_falls_back_when_an_anchor_stands_still():
+    anchors = {(code, vctrl): 1.1 * bands.guess_hz("fourteen", code, vctrl) for code in (0, 8, 15) for vctrl in (0.5, 1.2)}
+    anchors[(8, 0.5)] = 0.0
+    assert bands.estimate_hz(anchors, "fourteen", 4, 0.5) == pytest.approx(1.1 * bands.guess_hz("fourteen", 4, 0.5))
+    still = {point: 0.0 for point in anchors}
+    assert bands.estimate_hz(still, "fourteen", 4, 0.5) == pytest.approx(bands.guess_hz("fourteen", 4, 0.5))
+
+
+# Pick and summarize
+
+def test_worst_mismatch_in_either_order_and_sign():
+    delays = {(1, 0.5): (200e-12, 204e-12), (2, 0.5): (200e-12, 190e-12), (3, 0.5): (200e-12, 206e-12)}
+    assert bands.worst_mismatch(delays)[0] == (2, 0.5)
+    assert bands.worst_mismatch(dict(reversed(list(delays.items()))))[0] == (2, 0.5)
+    delays[(2, 0.5)] = (200e-12, 198e-12)
+    assert bands.worst_mismatch(delays) == ((3, 0.5), 200e-12, 206e-12)
+    with pytest.raises(MeasurementError):
+        bands.worst_mismatch({})
+
+
+def test_overlap_counts_a_still_band_as_no_overlap():
+    low, high = min(bands.VCTRLS), max(bands.VCTRLS)
+    found = {(0, low): 100.0, (0, high): 130.0, (1, low): 0.0, (1, high): 0.0, (2, low): 140.0, (2, high): 160.0}
+    assert bands.overlap_pct(found, [0, 1, 2]) == -100.0
+
+
+def sweep(bottom, top):
+    low, high = min(bands.VCTRLS), max(bands.VCTRLS)
+    return {point: hertz for code in bands.CODES
+            for point, hertz in (((code, low), bottom(code)), ((code, high), top(code)))}
+
+
+def test_quadrature_point_picks_the_band_nearest_800_mhz():
+    four = sweep(lambda code: 500e6 + 40e6 * code, lambda code: 650e6 + 40e6 * code)
+    # Code 4 spans 660 to 810 MHz with its middle at 735, code 5 700 to 850 with 775, code 6 740 to 890 with 815
+    code, vctrl, hertz = bands.quadrature_point(four)
+    assert code == 6
+    assert vctrl == pytest.approx(0.5 + 0.7 * 60 / 150)
+    assert hertz == pytest.approx(800e6)
+    four[(6, 0.5)] = 0.0
+    assert bands.quadrature_point(four)[0] == 5
+    assert bands.quadrature_point(sweep(lambda code: 0.0, lambda code: 0.0)) is None
+
+
+def test_summary_leaves_still_bands_out_of_the_lowest():
+    four = sweep(lambda code: 500e6 + 40e6 * code, lambda code: 650e6 + 40e6 * code)
+    fourteen = sweep(lambda code: 0.0, lambda code: 0.0)
+    four[(0, 0.5)] = 0.0
+    figures = bands.summary(four, fourteen, {}, None)
+    assert figures["f4_lowest_mhz"] == pytest.approx(540)
+    assert figures["f4_highest_mhz"] == pytest.approx(1250)
+    assert "f14_lowest_mhz" not in figures
+    assert figures["f14_highest_mhz"] == 0.0
+    assert figures["overlap_min_pct"] == -100.0
+    assert "quad_error_deg" not in figures
+
+
+def test_summary_reports_the_mismatch_with_its_sign():
+    four = sweep(lambda code: 500e6 + 40e6 * code, lambda code: 650e6 + 40e6 * code)
+    fourteen = sweep(lambda code: 80e6 + 8e6 * code, lambda code: 120e6 + 8e6 * code)
+    spacings = {"spacing_0_90_deg": 90.5, "spacing_90_180_deg": 89.0, "spacing_180_270_deg": 90.2,
+                "spacing_270_0_deg": 90.3}
+    figures = bands.summary(four, fourteen, spacings, ((3, 0.5), 200e-12, 190e-12))
+    assert figures["subring_mismatch_pct"] == pytest.approx(-5.0)
+    assert figures["quad_error_deg"] == pytest.approx(1.0)
+    assert figures["f14_lowest_mhz"] == pytest.approx(80)
+    # Codes 14 and 15 overlap least, 232 against 200 MHz
+    assert figures["overlap_fourteen_pct"] == pytest.approx((232 - 200) / 200 * 100)
+
+
+# Count the simulator's work
+
+def rusage_log(pairs):
+    lines = []
+    for iterations, points in pairs:
+        lines += ["No. of Data Rows : 12", f"Transient iterations = {iterations}", f"Transient timepoints = {points}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_newton_work_takes_differences_of_the_running_totals():
+    log = rusage_log([(1200, 300), (2000, 500), (5400, 900)])
+    assert bands.newton_work(log, 3) == [(1200, 300), (800, 200), (3400, 400)]
+
+
+def test_newton_work_refuses_a_missing_or_garbled_count():
+    log = rusage_log([(1200, 300), (2000, 500)])
+    with pytest.raises(SimulationError):
+        bands.newton_work(log, 3)
+    with pytest.raises(SimulationError):
+        bands.newton_work(log.replace("= 2000", "= 2O00"), 2)
+    with pytest.raises(SimulationError):
+        bands.newton_work(rusage_log([(1200, 300), (1250, 500)]), 2)
+
+
+def test_step_cap_is_the_largest_easy_step_once_a_run_is_hard():
+    steps = [30e-12, 20e-12, 15e-12]
+    assert bands.step_cap(steps, [(4000, 1000), (4500, 1000), (5000, 1000)]) is None
+    assert bands.step_cap(steps, [(14000, 1000), (5000, 1000), (4000, 1000)]) == 20e-12
+    assert bands.step_cap(steps[::-1], [(4000, 1000), (5000, 1000), (14000, 1000)]) == 20e-12
+    assert bands.step_cap(steps, [(9000, 1000), (9500, 1000), (10000, 1000)]) is None
+    assert bands.step_cap(steps, [(14000, 1000), (9000, 1000), (12000, 1000)]) == 15e-12
+    assert bands.step_cap(steps[::-1], [(12000, 1000), (9000, 1000), (14000, 1000)]) == 15e-12
