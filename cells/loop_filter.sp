@@ -3,15 +3,17 @@
 
 * Filter network
 * Set from the oscillator gain measured at 800 MHz (307 MHz/V at tt) for a unity-gain frequency
-* near 5.7 MHz, with the zero near a quarter of it and the pole near four times it.
+* near 5.7 MHz, with the pole near four times it.
 * R, about 38.3 kOhm, is 1 um wide like the pump reference resistor, so Icp x R tracks the kit's corners.
 XR1 vctrl rb vss sky130_fd_pr__res_high_po w=1 l=117
-* C1 as three equal units, about 3.0 pF with the switch and follower gate capacitance
-XC1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-XC2 c1 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-XC3 c1 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-* C2, about 0.185 pF with the switch and wire capacitance on vctrl
-XC4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+* C1 as three equal units, about 4.4 pF with the switch and follower gate capacitance
+* The zero sits at a sixth of the unity-gain frequency, not a quarter, because the bias generator's
+* response to vctrl (0.6 ns and a second-order lag near 53 MHz at tt) costs the loop about 7 degrees.
+XC1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+XC2 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+XC3 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+* C2, about 0.165 pF with the switch and wire capacitance on vctrl
+XC4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 
 * Control complements
 XM9 hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,11 +44,11 @@ XM24 sense hold fout vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16
 
 * Preset switches
 * The vctrl switch is kept small because its injection lands on C2 alone. The C1 switch is
-* 8/16 um so C1 settles within 150 ns at ss, 1.71 V, -40 C.
+* 12/24 um so the larger C1 still settles within 150 ns.
 XM17 vctrl preset vmid vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM18 vctrl preset_b vmid vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM19 c1 preset vmid vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM20 c1 preset_b vmid vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM19 c1 preset vmid vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM20 c1 preset_b vmid vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * Follower bias
 * The follower runs while hold is low as well. Starting it at hold would take over 10 ns of slewing
