@@ -16,16 +16,17 @@ XR2 vdd pa vss sky130_fd_pr__res_high_po w=0.35 l=31
 XR3 vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=31
 
 * Second preamplifier
-* 4.2 uA/um and gm/ID 13.6 at tt, table nfet_01v8_L0.50_tt
-XM3 qb pa tb vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 12.5 uA/um and gm/ID 10 at tt, table nfet_01v8_L0.30_tt. Its offset is removed by the coupling.
+XM3 qb pa tb vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * as XM3
-XM4 qa pb tb vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 35 kOhm, 17 uA at tt
-XR4 tb vss vss sky130_fd_pr__res_high_po w=0.35 l=35
-* as XR2
-XR5 vdd qa vss sky130_fd_pr__res_high_po w=0.35 l=31
-* as XR2
-XR6 vdd qb vss sky130_fd_pr__res_high_po w=0.35 l=31
+XM4 qa pb tb vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 12 kOhm, 50 uA at tt. At 17 uA qa swung only 0.2 V peak to peak at 800 MHz, and the inverter
+* inputs were too slow for their trip-point spread. Now qa swings 0.53 V.
+XR4 tb vss vss sky130_fd_pr__res_high_po w=0.35 l=12
+* 20 kOhm, 0.5 V drop and DC gain about 5 at tt
+XR5 vdd qa vss sky130_fd_pr__res_high_po w=0.35 l=20
+* as XR5
+XR6 vdd qb vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * Coupling capacitors
 * About 18 fF each. The coupling removes the DC level of qa and qb, and with it the offset that the
@@ -36,16 +37,17 @@ XC1 qb ga sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC2 qa gb sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Self-biased inverters
-* trip point 0.78 V at tt, 15 uA and gm/ID 13 at balance, tables nfet_01v8_L0.30_tt and pfet_01v8_L0.30_tt
+* trip point 0.77 V at tt, 16 uA at balance, table pfet_01v8_L0.30_tt
 XM5 x ga vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 0.6 um2; 1:5 with XM5 lifts the trip point as far as the pfet threshold allows
-XM6 x ga vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.8 um2 of gate, 0.58 times the threshold spread of a 2/0.3 device of about the same strength,
+* so the trip point stays at 0.77 V at tt (0.80 V at ss_hot)
+XM6 x ga vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 40 kOhm holds ga at the mean of x and sets the restore time near 1 ns with the coupling capacitor
 XR7 x ga vss sky130_fd_pr__res_high_po w=0.35 l=40
 * as XM5, on the other side
 XM7 y gb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * as XM6
-XM8 y gb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8 y gb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * as XR7
 XR8 y gb vss sky130_fd_pr__res_high_po w=0.35 l=40
 

@@ -6,16 +6,18 @@ swings only 0.22 V peak to peak on each side, around ``vdd`` - 0.12 V, and its d
 crossing is about 1.1 V/ns, so every millivolt of offset in the buffer is close to a picosecond of delay.
 The buffer therefore removes its offsets instead of trying to make them small.
 
-Two resistor-loaded NMOS preamplifiers (a 1/0.3 um pair, then a 2/0.5 um pair, res_high_po loads and
-tails) raise the swing to about 0.65 V on each side. Two 18 fF MIM capacitors couple ``qa`` and ``qb`` to
-two self-biased inverters (10/0.3 um PMOS, 2/0.3 um NMOS), each held at the mean of its own output by a
+Two resistor-loaded NMOS preamplifiers (a 1/0.3 um pair at 20 uA, then a 2/0.3 um pair at 50 uA with
+20 kOhm loads, res_high_po loads and tails) raise the swing at 800 MHz to about 0.4 V peak to peak at
+``pa`` and 0.53 V at ``qa`` on each side. Two 18 fF MIM capacitors couple ``qa`` and ``qb`` to two
+self-biased inverters (10/0.3 um PMOS, 3/0.6 um NMOS), each held at the mean of its own output by a
 40 kOhm resistor. The coupling drops the DC level, and with it the offset of both preamplifiers and most
 of the ring's own stage offsets. A weak latch (0.42/0.5 um) ties the two inverter outputs ``x`` and ``y``
 into antiphase, which holds the duty cycle near 52%, and the 2.5/1.25 um inverter that drives ``out``
-hangs on ``x``. The input pair is small on purpose, so each input loads the ring with only about 2.2 fF.
+hangs on ``x``. The input pair is small on purpose, so each input loads the ring with only about 2.3 fF.
 Note that the latch also holds each inverter input near the mean of a 50% wave, about vdd/2, and not at
-the inverter's trip point (0.78 V at tt), so the trip-point spread of the inverters is not removed. That
-spread sets the quadrature error below.
+the inverter's trip point (0.77 V at tt), so the trip-point spread of the inverters is not removed. That
+spread, divided by the slope at the inverter inputs, sets most of the quadrature error below. The large
+NMOS and the strong second preamplifier are there to shrink it.
 
 The reference buffer (``refbuf``) is two inverters. The input inverter is small, so a 500 Ohm source
 barely slows the edge, and the second inverter drives the PFD clock pins.
@@ -94,7 +96,8 @@ Buffer bench results
 --------------------
 
 All figures below come from schematic simulation of the ``buffers`` bench, one run at each corner
-without mismatch. Delays and edges are in ps. A run took 4.3 s of CPU at each corner.
+without mismatch (``signoff sim`` with ``--corner``), with the present cell. Delays and edges are in ps.
+A run took about 4 s of CPU at each corner.
 
 .. list-table:: Ring buffer at the ring's swing, 800 MHz
    :header-rows: 1
@@ -104,37 +107,37 @@ without mismatch. Delays and edges are in ps. A run took 4.3 s of CPU at each co
      - ss_hot
      - ff_cold
    * - Delay, rising ``out``
-     - 606
-     - 739
-     - 435
+     - 601
+     - 732
+     - 448
    * - Delay, falling ``out``
-     - 632
-     - 767
-     - 467
+     - 627
+     - 751
+     - 481
    * - Duty cycle (%)
-     - 52.08
-     - 52.28
-     - 52.53
+     - 52.06
+     - 51.47
+     - 52.72
    * - Edge, rising
-     - 241
-     - 310
-     - 202
+     - 208
+     - 260
+     - 174
    * - Edge, falling
-     - 192
-     - 279
-     - 145
+     - 156
+     - 219
+     - 117
    * - Input capacitance, ``inp`` and ``inn`` (fF)
-     - 2.24
-     - 2.08
-     - 2.44
+     - 2.30
+     - 2.14
+     - 2.50
    * - Power (uW)
-     - 259
-     - 237
-     - 309
+     - 322
+     - 285
+     - 385
 
-The power includes the 30 fF load. In design runs at tt with the same drive, a buffer with 7 fF on
-``out`` (the divider tap) drew 201 uW and one with 1 fF (a dummy) 187 uW, so the eight buffers of ``vco``
-draw about 1.80 mW at 800 MHz.
+The power includes the 30 fF load. The cell with the 17 uA second preamplifier drew 259 uW at tt. In the
+quadrature runs below, ``vco`` draws 0.49 to 0.51 mW more at tt than with that cell, so the eight buffers
+of ``vco`` draw about 2.3 mW at 800 MHz (about 1.8 mW before).
 
 .. list-table:: Ring buffer, duty cycle (%) and rising delay (ps) in every case
    :header-rows: 1
@@ -144,39 +147,39 @@ draw about 1.80 mW at 800 MHz.
      - ss_hot
      - ff_cold
    * - ``ring800``
-     - 52.08, 606
-     - 52.28, 739
-     - 52.53, 435
+     - 52.06, 601
+     - 51.47, 732
+     - 52.72, 448
    * - ``top1000``
-     - 52.63, 665
-     - 60.74, 719
-     - 51.71, 497
+     - 51.56, 628
+     - 52.84, 728
+     - 52.13, 485
    * - ``low1000``
-     - 53.04, 672
-     - 64.01, 706
-     - 51.88, 506
+     - 51.84, 633
+     - 53.83, 733
+     - 52.26, 491
    * - ``small800``
-     - 52.90, 637
-     - 56.67, 754
-     - 52.52, 455
+     - 52.14, 638
+     - 52.78, 775
+     - 52.48, 472
    * - ``wide800``
-     - 52.20, 589
-     - 51.85, 720
-     - 52.53, 425
+     - 52.34, 584
+     - 51.42, 712
+     - 52.83, 436
    * - ``wide200``
-     - 59.69, 63
-     - 54.63, 418
-     - 80.07, 3938
+     - 70.34, 4430
+     - 59.70, 4978
+     - 44.39, 1936
    * - ``div800``
-     - 52.30, 513
-     - 52.06, 626
-     - 53.17, 357
+     - 52.44, 521
+     - 51.51, 634
+     - 53.35, 382
 
 In ``wide200`` the rising edge of ``out`` is not set by the input. Between the slow edges of a 200 MHz
 sine, the 40 kOhm self-bias pulls each inverter input back across its trip point, so ``out`` rises early
-(3.9 ns after the input rise at ff_cold, that is 1.1 ns before the next one) while the falling edge still
-follows the input. There is still exactly one edge of each kind per period. The same holds in the
-fourteen-stage ring (see the band figures below).
+(4.43 ns after the input rise at tt, that is 0.57 ns before the next one, and 1.9 ns after it at ff_cold)
+while the falling edge still follows the input 350 to 460 ps later. There is still exactly one edge of
+each kind per period. The same holds in the fourteen-stage ring (see the band figures below).
 
 .. list-table:: Reference buffer
    :header-rows: 1
@@ -257,7 +260,8 @@ does not switch has no spacing. The bench also prints:
      - average supply power of ``vco`` (bias, rings and eight buffers) in the window
 
 The buffers settle for 5 to 8 ring periods after the start kick of the ring, because their coupling
-capacitors must charge to the running level. In a run without mismatch at ss_hot (code 15, 1.2 V) the
+capacitors must charge to the running level. In a run of the previous cell without mismatch at ss_hot
+(code 15, 1.2 V) the
 spacings were up to 5.5 degrees from 90 over periods 4 to 6, 0.7 over periods 6 to 8 and 0.1 over
 periods 8 to 10.
 
@@ -265,8 +269,11 @@ Quadrature results
 ------------------
 
 All figures come from schematic simulation of the ``quadrature`` bench with ten mismatch samples at each
-corner (``signoff sim`` with ``--samples 10 -j 2``). A sample took 11.5 to 22.5 s of CPU (10 samples: 162 s
-at tt, 136 s at ss_hot, 165 s at ff_cold, ``signoff`` included), on a machine shared with other runs.
+corner (``signoff sim`` with ``--samples 10 -j 2``). The bench's own CPU time was 12.5 to 27.1 s a sample
+at tt (mean 20.9 s), 10.9 to 15.9 s at ss_hot and 12.9 to 21.0 s at ff_cold, on a machine shared with
+other runs. The previous cell (second preamplifier 2/0.5 um at 17 uA, inverter NMOS 2/0.3 um) was run
+again with the same configuration, and because both cells have the same devices in the same order,
+every sample draws the same mismatch in both.
 
 .. list-table::
    :header-rows: 1
@@ -276,44 +283,72 @@ at tt, 136 s at ss_hot, 165 s at ff_cold, ``signoff`` included), on a machine sh
      - ss_hot
      - ff_cold
    * - ``spacing_error_deg``, worst sample
+     - 4.35
+     - 4.88
+     - 5.48
+   * - ``spacing_error_deg``, worst sample, previous cell
      - 8.44
      - 7.52
      - 7.15
-   * - ``spacing_error_deg``, best sample
-     - 1.65
-     - 1.54
-     - 2.11
    * - Samples above the specification's 4 degrees
-     - 4 of 10
-     - 3 of 10
-     - 3 of 10
+     - 1 of 10
+     - 1 of 10
+     - 1 of 10
+   * - Spread of each spacing over the samples (degrees rms)
+     - 1.6 to 2.1
+     - 1.5 to 2.2
+     - 1.6 to 2.5
+   * - Same, previous cell
+     - 3.0 to 3.6
+     - 2.7 to 3.5
+     - 2.7 to 3.2
    * - ``ring_spacing_error_deg``, worst sample
-     - 5.77
-     - 4.31
+     - 5.76
+     - 4.30
      - 7.48
    * - ``divider_tap_switches``
      - 1 in every sample
      - 1 in every sample
      - 1 in every sample
    * - ``vco_power_mw``
-     - 3.08 to 3.40
-     - 3.07 to 3.31
-     - 3.42 to 3.84
+     - 3.57 to 3.91
+     - 3.45 to 3.69
+     - 4.00 to 4.45
 
-The quadrature row is not met. Design runs with the mismatch of one group of buffer devices at a time
-(the others given no spread) put most of the error in the self-biased inverters: in two samples at tt the
-inverters alone gave 3.5 and 7.2 degrees, the latch and driver 1.8 and 2.8, and either preamplifier under
-0.9, which is what the ring alone leaves after the coupling. The latch holds the duty cycle of ``x`` near
-50%, so the self-bias holds ``ga`` at the mean of ``x`` (about vdd/2) and not at the inverter's trip point
-(0.78 V at tt). The input wave therefore crosses the trip point away from its steepest part, and each
-millivolt of trip-point shift moves the edge by about 1.2 ps. The ring's own zero crossings are up to 7.5
-degrees from quadrature, but the coupling removes most of their offset, so ``ring_spacing_error_deg``
-overstates the ring's share.
+The quadrature row is not met. Most of the remaining error is still the trip-point spread of the
+self-biased inverters, which now see about 1.1 V/ns at their inputs at tt (0.8 at ss_hot) instead of
+0.7. In design runs of 16 to 48 buffers driven by 800 MHz sines with mismatch, the delay spread is 3.1
+to 4.2 ps rms, against 6.4 to 7.8 ps with the previous cell. With only one group of devices drawing
+mismatch, the inverters give 2.8 ps, the latch and driver 1.8 ps and both preamplifiers 1.0 ps. Note
+that the worst of ten samples moves by a few degrees with the draws: adding one device to the buffer
+changes the draws of every later device, so compare cells on the spread of the spacings as well.
 
 Band figures with these buffers
 -------------------------------
 
-These figures come from the band bench's own functions (``pigram.bands.tuning``, ``stage_delays`` and
+With the present cell, short runs of the band bench's own ``pigram.bands.tuning`` at ss_hot without
+mismatch (``vco`` with both cells in turn, the rest of the netlist as ``signoff`` builds it for the
+quadrature bench) gave the figures below, in MHz. The frequency is read at ``clk0`` as the band bench
+does, and the ring's own mean frequency over the whole run is given beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point at ss_hot
+     - Present cell
+     - Previous cell
+   * - Four stages, code 15 at 1.2 V
+     - 985.6 (ring 963.5)
+     - 979.7 (ring 964.3)
+   * - Four stages, code 0 at 0.5 V
+     - 399.0 (ring 399.5)
+     - 400.5 (ring 400.4)
+   * - Fourteen stages, code 15 at 1.2 V
+     - 223.2 (ring 223.0)
+     - 223.1 (ring 223.0)
+
+The figures below were measured with the previous cell, whose inputs load the ring with 0.06 fF less
+(2.24 against 2.30 fF at tt). They come from the band bench's own functions (``pigram.bands.tuning``, ``stage_delays`` and
 ``overlap_pct``) run through a copy of the configuration, one corner at a time, without mismatch: the
 corner codes at 0.5 and 1.2 V with code 7 at 0.85 V for the stage delays (36 to 44 s of CPU a corner),
 and every code at 0.5 and 1.2 V in both modes for the overlap (135 to 290 s). Frequencies are in MHz and
@@ -386,9 +421,13 @@ ff_cold at code 0 and 0.5 V, where the ring itself still runs 1.1% below its set
 periods both agree within 0.1%.
 
 In the fourteen-stage ring ``clk0`` falls 420 to 650 ps after the falling crossing of stage 1 at every
-corner. Its rising edge follows the ring only above about 190 MHz at tt and 160 MHz at ss_hot, and not
-at all at ff_cold, where it leads the ring's rising crossing by 25 to 130 degrees. The frequency is
-right, because there is one rising edge per period.
+corner. With the previous cell its rising edge followed the ring only above about 190 MHz at tt and
+160 MHz at ss_hot, and not at all at ff_cold. With the present cell, in short band runs at code 0, 7 and
+15 and 0.85 V, ``clk0`` rises 109, 63 and 22 degrees ahead of the ring's rising crossing at tt (100, 167
+and 229 MHz). The previous cell rose 83 and 22 degrees ahead at 100 and 167 MHz and 20 degrees behind
+at 229 MHz. At ff_cold the
+rising edge is not set by the ring at any of the three codes. The frequency is right, because there is
+one rising edge per period.
 
 Corner crossings and limits
 ---------------------------

@@ -87,18 +87,42 @@ from copies of the quadrature bench deck with one buffer netlist swapped in.
      - Every ring output drives two buffer inputs, and their gate capacitance adds to the stage load.
      - The coupling capacitors remove the input pair's offset as well, so it went back to 1/0.3 um
        (2.2 fF). The delay spread in a design run was 6.9 ps rms, against 7.0 with 3/0.5 um.
-   * - The clocks are still 7.1 to 8.4 degrees from quadrature in the worst of ten samples at each
-       corner (``quadrature`` bench).
+   * - The clocks were 7.1 to 8.4 degrees from quadrature in the worst of ten samples at each corner
+       (``quadrature`` bench).
      - The latch holds ``x`` near 50% duty, so the self-bias holds the inverter input at the mean of
        ``x`` instead of at the trip point, and the trip-point spread of the self-biased inverters
        (about 1.2 ps per mV) is not removed. A design run with only the inverters' mismatch gave 3.5 and
-       7.2 degrees in two samples.
-     - Not mended. Biasing the inputs from a replica inverter instead of from ``x`` put the trip point in
-       the middle of the swing and fixed the edges at 200 MHz, but left too little swing at 800 MHz to
+       7.2 degrees in two samples. The second preamplifier (2/0.5 um at 17 uA) also swung ``qa`` only
+       0.2 V peak to peak at 800 MHz, so the inverter inputs moved at 0.7 V/ns.
+     - Partly mended. Biasing the inputs from a replica inverter instead of from ``x`` put the trip point
+       in the middle of the swing and fixed the edges at 200 MHz, but left too little swing at 800 MHz to
        turn the latch over, so every output stuck. A larger 4/0.6 um NMOS in the inverters cut the error
        by about 30% but delayed the start at ss_hot enough that the band bench read ``clk0`` 7% high.
+       The second preamplifier now runs at 50 uA (2/0.3 um, 20 kOhm loads), so ``qa`` swings 0.53 V,
+       and the inverter NMOS is 3/0.6 um at the strength of the old 2/0.3 um. The worst sample is now
+       4.35, 4.88 and 5.48 degrees at tt, ss_hot and ff_cold, still above 4.
    * - At 200 MHz, and in the fourteen-stage ring below about 190 MHz at tt and at every band at
        ff_cold, the rising edge of ``out`` comes early and is not set by the input.
      - Between slow input edges the self-bias pulls the inverter input back across its trip point.
      - Not mended. There is still one rising edge per period, so the divider and the band search count
-       correctly. The fix above (a replica-biased input with more swing) would also mend this.
+       correctly. The fix above (a replica-biased input with more swing) would also mend this. With the
+       stronger second preamplifier the rising edge at tt leads the ring by 22 degrees at 229 MHz, where
+       it used to follow it.
+   * - A differential comparator after the coupling (a 4/0.5 um NMOS pair with its inputs biased
+       through two 30 kOhm resistors from one divider, a PMOS mirror into the output driver) gave 7 to
+       70 ps rms of delay spread in design runs, and 5.8 to 6.5 ps at best with 360 to 400 uW a
+       buffer, against 6.4 to 7.8 ps at 259 uW for the self-biased inverters.
+     - The mirror output slews about 0.9 V at the tail current before it reaches the driver's trip
+       point, so any mismatch of the mirror or tail current moves the edge by its share of that slew
+       time (an 8/0.5 um mirror gave 7 ps, a 1.5/0.3 um one 4 ps). A short tail resistor (1.5% spread)
+       added 2.6 ps. The preamplifiers must then swing the comparator input hard, and once they limit,
+       their own offset shifts the edges and the coupling no longer removes it. The rising and falling
+       edges moved apart (correlation -0.9), the mark of an offset and not of a delay.
+     - Dropped. The self-biased inverters were kept with a stronger second preamplifier (row above).
+   * - Ten fixed-seed samples of one comparator buffer gave a worst sample of 4.29 degrees at tt. The
+       same circuit with one more device (a MIM capacitor from ``vss`` to ``vss``) gave 7.13.
+     - The kit draws each device's mismatch in netlist order, so a device added to the buffer shifts the
+       draws of every later device. The worst of ten samples follows the draws more than the design.
+     - Candidates are compared in design runs of 48 buffers with mismatch and on the spread of each
+       spacing over the ten samples. The kept cell has the same devices in the same order as before, so
+       its quadrature figures use the same draws as the previous cell's.
