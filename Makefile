@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup lock test pytest signoff logic tables plots clean
+.PHONY: all setup lock lock-ref test pytest signoff logic tables plots clean
 
 all: lock
 
@@ -23,6 +23,12 @@ setup: $(VENV)/.ready
 lock: setup
 	signoff sim signoff/pigram.toml loop --corner tt
 	$(PYTHON) -m pigram.plots lock build/signoff/pigram.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# Run the lock with REF leading at every corner, outside CI
+lock-ref: setup
+	@status=0; for corner in tt ss_hot ff_cold; do \
+		PIGRAM_LOOP_LEAD=ref signoff sim signoff/pigram.toml loop --corner $$corner --out build/signoff/lock_ref_$$corner || status=1; \
+	done; exit $$status
 
 # Run every test: measurement code, then each sign-off configuration whole
 test: pytest signoff

@@ -32,7 +32,7 @@ yet. A row that says no stays open until its figure can be pointed to.
        path acts. The follower offset must stay under 5 mV.
      - Model phase steps of both signs at tt, ss_hot and ff_cold, with and without the hold. The ``loop``
        bench prints ``settle_cycles``.
-     - ``loop`` yes, model no.
+     - Yes (``loop`` bench and ``model`` bench).
    * - R2
      - ``win`` was defined from UP or DN pulses wider than 200 ps. In lock both pulses last the reset
        path (0.23 to 0.95 ns over the corners), so ``win`` would be high every cycle and lock never
@@ -55,7 +55,7 @@ yet. A row that says no stays open until its figure can be pointed to.
      - Controller bench in cocotb against the loop model, with the target 0.5 and 1 count above f(c+1), at
        1.12 f(0), with f(0) above the target (expect ``cal_fail``) and with ``fbc`` stopped. Model
        ``cold_lock`` at ff_cold.
-     - No.
+     - Logic bench yes. Model ``cold_lock`` yes.
    * - R4
      - While the dividers are held in reset for self-refresh or a rate change, REF keeps running and the
        PFD stores a REF edge. At pump-on it fires an UP pulse of about 10 ns, which kicks vctrl by 0.7 to
@@ -66,7 +66,7 @@ yet. A row that says no stays open until its figure can be pointed to.
        with a vctrl preset.
      - Controller bench in cocotb with a model that keeps the PFD state: self-refresh exit and the rate
        sequence 800, 600, 200 and back to 800, counting relock cycles.
-     - No.
+     - Yes (logic bench).
    * - R5
      - A sub-ring stage drives one input while a core stage drives four, so it runs 0.6 to 0.9 times the
        core stage delay. The fourteen-stage ring then runs fast, and at ff_cold 200 MHz lies below band 0.
@@ -83,8 +83,8 @@ yet. A row that says no stays open until its figure can be pointed to.
      - All four core stages are the same two-input splice cell, and the second pair is idle in stages 2
        to 4.
      - The ``bands`` bench prints each quadrature spacing and stage delay without mismatch at three
-       corners. The mismatch bench for ``quadrature`` follows.
-     - ``bands`` yes, mismatch bench no.
+       corners, and the ``quadrature`` bench runs ten mismatch samples a corner.
+     - Yes, row ``quadrature`` open.
    * - R7
      - The pump compliance was set around ``vmid``, but a lock point near the top of the window plus a
        0.4 V kick reaches 1.5 V at 1.71 V, where the UP source collapses. With 0.95 ns of pulse overlap
@@ -140,7 +140,7 @@ the shortest run that shows it, or carried to the part that is not built yet.
      - The controller records the rate at self-refresh entry and leaves through the rate-change path
        when CTRL asks for another rate, with a band search if that rate has no valid band.
      - Controller bench with both write orders.
-     - No.
+     - Yes (logic bench, both write orders).
    * - S3
      - The band rows are met on the schematic ring, while the specification holds them after extraction.
      - Blocks the band rows once the layout exists.
@@ -154,7 +154,7 @@ the shortest run that shows it, or carried to the part that is not built yet.
      - Blocks ``cold_lock`` at the corners.
      - ``cal_fail`` is raised at code 0 or 15 only when the count lies more than 3 from the target.
      - Controller bench, and the ``bands`` figures at ``vmid``.
-     - No.
+     - Controller yes. The ``bands`` check at ``vmid`` no.
    * - S5
      - Presetting vctrl leaves C1 behind R, with a time constant of 11 reference cycles, and the hold's
        follower then drives vctrl back towards C1.
@@ -162,7 +162,7 @@ the shortest run that shows it, or carried to the part that is not built yet.
      - The loop filter has a second preset switch on C1's top plate. A preset of 160 ns brings vctrl and
        C1 within 5 mV of ``vmid`` from either end of the window at every corner.
      - The ``filter`` bench, preset from 0.5 V and from 1.2 V.
-     - Yes.
+     - Yes, row ``filter_preset``.
    * - S6
      - The static phase error is judged with matched devices, though UP and DN mismatch sets most of it.
      - Cuts margin on ``static_phase_error``.
@@ -170,3 +170,99 @@ the shortest run that shows it, or carried to the part that is not built yet.
        offset to the static phase error.
      - Mismatch samples of the ``pump``, ``pfd`` and ``filter`` benches.
      - No.
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was read as a design review, with its netlists, benches and the
+waveforms of its sign-off run. Eight findings followed. Each is repaired in the cells or the benches
+below, and each repair has a bench or a row that shows it at tt, ss_hot and ff_cold. The figures are from
+the schematic. Where a figure names the CI run, it is the sign-off run of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 22 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Exists
+   * - L1
+     - The replica trim loop of ``bias_gen`` oscillated at ff_cold. The oscillator alone (band 3,
+       0.777 V) showed ring periods swinging over 45 ps at about 73 MHz. An AC loop break gave -18
+       degrees of margin at ff_cold and -7 degrees at tt (code 0, 0.5 V).
+     - Blocks ``lock_settle`` at ff_cold.
+     - The amplifier's input pair is degenerated by 70 kOhm, 8.8 kOhm in series with the 0.45 pF
+       compensation adds a zero near 40 MHz, and the feed-forward device carries about nine tenths of
+       the vbp diode current, so the trim supplies only the rest.
+     - ``bias`` bench, row ``trim_margin`` (at least 60 degrees, least of codes 0 and 15 at both window
+       ends); ``model`` bench, row ``ring_period_spread`` (oscillator alone at the 800 MHz band and
+       lock voltage, under 2 ps).
+     - Yes.
+   * - L2
+     - ``buf_d2s`` was too small for mismatch at the ring's swing, which is 0.22 V peak to peak a side
+       at 800 MHz. In ten samples, buffers stuck, and spacings were off by 4 to 60 degrees.
+     - Blocks ``quadrature``, and a stuck divider tap stops the loop.
+     - Two resistor-loaded preamplifiers, coupling capacitors into self-biased inverters, a weak latch
+       and the output driver. No clock and no divider tap stuck in 30 samples. The worst spacing error
+       fell from 38 degrees rms a spacing to 4.35, 4.88 and 5.48 degrees worst of ten, still above
+       the row.
+     - ``quadrature`` bench (ten samples at each corner), rows ``quadrature`` and ``divider_tap``;
+       ``buffers`` bench.
+     - Yes, row open.
+   * - L3
+     - The pump's replica amplifier followed ``out`` only from 0.8 to 1.1 V, so a lock cycle at ss_hot
+       left -63 ps of static error at 0.5 V and +120 ps at 1.2 V.
+     - Blocks ``static_phase_error`` near the window ends.
+     - A folded replica amplifier with an LVT NMOS pair and a PMOS pair, switch gates driven by equal
+       skewed inverters from aligned complements, and the UP NAND balanced against the detector.
+     - ``pump`` bench, the real detector driving the pump at the bias generator's Icp, rows
+       ``pump_lock_offset`` (at most 15 ps from 0.5 to 1.2 V) and ``pump_matching``.
+     - Yes.
+   * - L4
+     - The oscillator gain at the 800 MHz band is 272 to 338 MHz/V, not 460, so the loop crossed
+       unity near 4.1 MHz at tt. Icp was (vdd - Vsg)/R and moved 2.6% for 1% of vdd.
+     - Erodes ``loop_bandwidth`` and ``phase_margin``.
+     - R, C1 and C2 are set from the measured gain (R about 38 kOhm, C1 about 4.4 pF, C2 about
+       0.165 pF). The zero sits at a sixth of the unity-gain frequency, because the bias generator's
+       response to vctrl costs about 7 degrees. Icp is twice an NMOS gate-source voltage over a
+       res_high_po of the filter resistor's width, so Icp x R is 1.003, 0.977 and 0.970 V at 1.71,
+       1.8 and 1.89 V (tt).
+     - ``model`` bench, rows ``loop_bandwidth`` and ``phase_margin``; ``filter`` bench (Icp, R, C1,
+       C2); fault ``filter_resistor``.
+     - Yes.
+   * - L5
+     - Releasing ``div_rst`` on a REF edge lost that edge in the detector, so feedback read 5.3 to
+       6.8 ns early and the hold's DN pulses kicked vctrl down by 0.33 to 0.47 V.
+     - Erodes ``lock_settle``, ``lock_flag``, ``cold_lock`` and ``relock_self_refresh``.
+     - The controller releases ``div_rst`` on REF's falling edge and turns on ``cp_en`` and
+       ``int_hold`` at the next rising edge.
+     - ``logic`` bench: a restart monitor in every case, and restarts with feedback early and late
+       by 1.5 ns; the model's plant loses the REF edge on a rising-edge release.
+     - Yes, except the whole transistor loop with the controller.
+   * - L6
+     - The hold follower's offset had a spread of about 4.6 mV rms against its 5 mV budget.
+     - Erodes ``lock_settle``.
+     - An 80/1 um input pair and a 32/0.5 um mirror, with a resistor in series with the Miller
+       capacitor. The spread is about 1.7 mV rms.
+     - ``follower`` deck, row ``follower_offset`` (ten samples at each corner, at most 5 mV).
+     - Yes.
+   * - L7
+     - At ss_hot the whole-loop transient stopped at 141.7 ns with "Timestep too small".
+     - Blocks ``lock_settle`` and ``static_phase_error`` at ss_hot.
+     - The kit's models add internal body-resistance nodes with tiny time constants, which ring point
+       to point under trap. At a breakpoint of the REF source the step then collapsed. The loop deck
+       runs trap with ``xmu=0.4`` at every corner, and the preset is measured with the same settings.
+     - ``loop`` bench at ss_hot.
+     - Yes.
+   * - L8
+     - The loop bench repeated a sixteen-point band sweep and two tuning sweeps, and the band bench ran
+       96 points a corner (988 to 2,311 CPU seconds).
+     - Erodes the 30 minute aim, and CI stops at 120 minutes.
+     - The band bench runs the 64 window-end points, planned from six anchors. The loop bench runs
+       the model bench's block work (the controller's search in at most five points, and the lock
+       voltage) before its loop.
+     - CPU of every bench in the CI run, in the bench CPU time record.
+     - Yes.

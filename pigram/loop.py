@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice
+from . import bands, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 10e-9
@@ -20,12 +20,17 @@ HOLD_CYCLES = 6
 STEP_ERROR = 2.5e-9
 WARMUP = 20e-9
 PROBE_TIME = 8e-9
-REFINE_SPAN = 0.02
+PROBE_PERIODS = 12
+PRESET_TOLERANCE = 1e-3
 SETTLE_TOLERANCE = 50e-12
 FINAL_CYCLES = 5
 EDGE = 100e-12
 REF_EDGE = 150e-12
 MAX_STEP = 20e-12
+
+# Every corner integrates with trap. xmu below one half damps the point-to-point ringing of the
+# stiff body-resistance nodes of the kit's transistors, which stopped the ss_hot run at a REF breakpoint.
+OPTIONS = "method=trap reltol=3e-4 xmu=0.4 klu"
 
 # Controls the loop bench drives, with their levels in the 800 MHz mode
 STATIC = {"ring_en": 1, "sel14": 0, "div3": 0, "bypass34": 0}
@@ -56,6 +61,25 @@ def lock_voltage(curve):
     if not hertz[0] <= TARGET_HZ <= hertz[-1]:
         raise measure.MeasurementError(f"the band spans {hertz[0] / 1e6:.1f} to {hertz[-1] / 1e6:.1f} MHz, not {TARGET_HZ / 1e6:.0f} MHz")
     return float(np.interp(TARGET_HZ, hertz, volts))
+
+
+def leading_clock():
+    """Clock that leads at the start, fb (the default) or ref, from PIGRAM_LOOP_LEAD."""
+    lead = os.environ.get("PIGRAM_LOOP_LEAD", "fb").strip().lower()
+    if lead not in ("fb", "ref"):
+        raise measure.MeasurementError(f"PIGRAM_LOOP_LEAD must be fb or ref, not {lead!r}")
+    return lead
+
+
+def reference_start(first_fb, ref_delay, lead, release):
+    """Time of the REF source edge that puts the first compared REF edge STEP_ERROR from the first fb edge."""
+    if lead not in ("fb", "ref"):
+        raise measure.MeasurementError(f"the leading clock must be fb or ref, not {lead!r}")
+    start = first_fb + (STEP_ERROR if lead == "fb" else -STEP_ERROR) - ref_delay
+    if start - REF_EDGE < release + EDGE:
+        raise measure.MeasurementError(f"the first reference edge would come {(start - release) * 1e9:.2f} ns after "
+                                       f"the release, inside the detector's reset")
+    return start
 
 
 def driven(name, level_or_wave, bench_supply="vbench"):
@@ -108,15 +132,30 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
 
     # preset filter and kick the ring
     lines += [f".ic v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}", *kick]
-    lines += [".options method=trap reltol=3e-4", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc)",
+    lines += [f".options {OPTIONS}", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+              f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def probe(header, netlist, vdd, code, vctrl, kick, folder, name):
+    """First feedback edge, reference buffer delay and ring frequency of the whole loop with the pump off."""
+    release = WARMUP
+    text = deck(header, netlist, vdd, code, vctrl, release, release + 1e-9, release + PROBE_TIME, False, kick, f"{name}.txt")
+    ngspice.run(text, folder, name)
+    table = ngspice.read_table(Path(folder) / f"{name}.txt")
+    fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
+    ref_edges = measure.crossings(table["time"], table["v(xpll.refi)"], vdd / 2)
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise measure.MeasurementError(f"no feedback or reference edge in the {name} run: the ring, the dividers or "
+                                       f"the reference buffer did not start")
+    hertz = measure.frequency(table["time"], table["v(clk0)"], vdd / 2, periods=PROBE_PERIODS)
+    return float(fb_edges[0]), float(ref_edges[0] - (release + 1e-9)), hertz
+
+
 def main():
-    from . import bands
+    from . import model, modelbench
 
     started = time.process_time()
     header, netlist = ngspice.signoff_files()
@@ -125,40 +164,39 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"loop bench at {corner}, vdd {vdd} V", flush=True)
 
-    # choose the band as the controller does
-    vmid = bands.VMID
-    at_vmid = bands.tuning(folder, "four", range(16), [vmid])
-    code = search({key[0]: hertz for key, hertz in at_vmid.items()})
-    print(f"search keeps band {code}", flush=True)
-    curve = bands.tuning(folder, "four", [code], [0.5, 0.65, vmid, 1.0, 1.2])
-    vctrl = lock_voltage({key[1]: hertz for key, hertz in curve.items()})
-
-    # refine the lock voltage on a short span of the curve
-    near = bands.tuning(folder, "four", [code], [vctrl - REFINE_SPAN, vctrl + REFINE_SPAN])
-    vctrl = lock_voltage({key[1]: hertz for key, hertz in near.items()} | {key[1]: hertz for key, hertz in curve.items()})
-    print(f"band {code} reaches {TARGET_HZ / 1e6:.0f} MHz at vctrl {vctrl:.3f} V", flush=True)
+    # measure the blocks as the model bench does: band search, lock voltage, gains, pump, detector, filter
+    parameters, _ = modelbench.block_work(folder)
+    code, vctrl, gain = parameters.lock_code, parameters.lock_vctrl, parameters.kvco
+    tuned = vctrl
     print(f"stored_band = {code}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"tuned_vctrl_v = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
 
-    # find the first feedback edge and the reference path delay with the pump off
+    # preset vctrl where the ring runs at the target inside the loop, with the pump off
     kick = bands.kick_lines("xpll.xvco", vdd)
     release = WARMUP
-    text = deck(header, netlist, vdd, code, vctrl, release, release + 1e-9, release + PROBE_TIME, False, kick, "probe.txt")
-    ngspice.run(text, folder, "probe")
-    table = ngspice.read_table(folder / "probe.txt")
-    fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
-    ref_edges = measure.crossings(table["time"], table["v(xpll.refi)"], vdd / 2)
-    if fb_edges.size == 0 or ref_edges.size == 0:
-        raise measure.MeasurementError("no feedback or reference edge in the probe run: the ring, the dividers or the reference buffer did not start")
-    ref_delay = ref_edges[0] - (release + 1e-9)
-    print(f"first feedback edge {(fb_edges[0] - release) * 1e9:.3f} ns after release, "
-          f"reference buffer delay {ref_delay * 1e12:.0f} ps", flush=True)
+    first_fb, ref_delay, hertz = probe(header, netlist, vdd, code, vctrl, kick, folder, "probe")
+    shift = (TARGET_HZ - hertz) / gain
+    if abs(shift) > PRESET_TOLERANCE:
+        print(f"ring runs at {hertz / 1e6:.2f} MHz in the loop at {vctrl:.4f} V, preset moved by {shift * 1e3:.1f} mV",
+              flush=True)
+        vctrl += shift
+        first_fb, ref_delay, hertz = probe(header, netlist, vdd, code, vctrl, kick, folder, "probe_again")
+    print(f"ring runs at {hertz / 1e6:.2f} MHz in the loop at the preset; first feedback edge "
+          f"{(first_fb - release) * 1e9:.3f} ns after release, reference buffer delay {ref_delay * 1e12:.0f} ps", flush=True)
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"preset_shift_mv = {(vctrl - tuned) * 1e3:.1f}")
 
-    # place the reference STEP_ERROR after the first feedback edge, so the loop starts with fb leading
-    ref_start = fb_edges[0] + STEP_ERROR - ref_delay
+    # place the first compared reference edge STEP_ERROR from the first feedback edge, on the chosen side
+    lead = leading_clock()
+    ref_start = reference_start(first_fb, ref_delay, lead, release)
+    print(f"loop starts with {lead} leading by {STEP_ERROR * 1e9:.1f} ns", flush=True)
     stop = ref_start + (CYCLES - 0.5) * REF_PERIOD
     text = deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, True, kick, "loop.txt")
-    ngspice.run(text, folder, "loop", minutes=120)
+    log = ngspice.run(text, folder, "loop", minutes=30)
+    work = ngspice.transient_work(log)
+    print(f"loop run: {work['points']} time points, {work['iterations']} iterations, "
+          f"{work['rejected']} rejected", flush=True)
     table = ngspice.read_table(folder / "loop.txt")
 
     # phase error per reference cycle at the detector's inputs
@@ -166,8 +204,7 @@ def main():
     ref_edges = ref_edges[ref_edges > release]
     fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
     errors = measure.phase_errors(ref_edges, fb_edges)
-    for cycle, error in enumerate(errors):
-        print(f"cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
+
     # A run that has not settled by its end reports the whole run, so the row fails with a figure
     try:
         settle = measure.settle_cycles(errors, SETTLE_TOLERANCE, FINAL_CYCLES)
@@ -179,15 +216,32 @@ def main():
     power = measure.average_power(table["time"], table["i(vip)"], vdd, *window)
     final_vctrl = float(np.interp(ref_edges[-1], table["time"], table["v(vctrl)"]))
 
+    for cycle, error in enumerate(errors):
+        print(f"cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     print(f"settle_cycles = {settle}")
     print(f"static_phase_error_ps = {abs(static) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"final_vctrl_v = {final_vctrl:.4f}")
     print(f"preset_error_mv = {(vctrl - final_vctrl) * 1e3:.1f}")
+
+    # compare with the model stepped from this run's own start
+    # A model that cannot run leaves step_error_pct unprinted, so its row fails and the others stand.
+    try:
+        model_errors = model.step_response(parameters, float(errors[0]), errors.size, HOLD_CYCLES)
+        step_error = model.agreement_pct(model_errors, errors, errors[0])
+    except (model.ModelError, measure.MeasurementError) as error:
+        print(f"model comparison failed: {error}", flush=True)
+        model_errors = np.full(errors.size, np.nan)
+    else:
+        for cycle, error in enumerate(model_errors):
+            print(f"model cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
+        print(f"step_error_pct = {step_error:.2f}")
+
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
-    np.savez_compressed(folder / "loop_summary.npz", errors=errors, time=table["time"], vctrl=table["v(vctrl)"])
+    np.savez_compressed(folder / "loop_summary.npz", errors=errors, model_errors=model_errors, time=table["time"],
+                        vctrl=table["v(vctrl)"])
     return 0
 
 

@@ -9,6 +9,7 @@ import numpy as np
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|no such vector", re.M)
+WORK = {"points": "Transient timepoints", "iterations": "Transient iterations", "rejected": "Rejected timepoints"}
 
 
 class SimulationError(RuntimeError):
@@ -91,3 +92,18 @@ def read_table(path):
         rows.append(row)
     data = np.array(rows)
     return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def transient_work(log):
+    """Time points, Newton iterations and rejected points of a transient, from a log written with rusage all."""
+    found = {}
+    for key, label in WORK.items():
+        values = re.findall(rf"^\s*{label}\s*=\s*(\S+)\s*$", log, re.M)
+        if len(values) != 1:
+            raise SimulationError(f"the log holds {len(values)} lines of {label!r}, not one (run rusage all after the transient)")
+        if not values[0].isdigit():
+            raise SimulationError(f"{label} is {values[0]!r}, not a count")
+        found[key] = int(values[0])
+    if found["points"] < 1 or found["iterations"] < found["points"]:
+        raise SimulationError(f"{found['iterations']} iterations for {found['points']} time points")
+    return found

@@ -17,7 +17,10 @@ def lock(folder, output):
         raise SystemExit(f"{path} is missing: run the loop bench first")
     data = np.load(path)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=False)
-    upper.plot(np.arange(data["errors"].size), data["errors"] * 1e12, "o-", markersize=3)
+    upper.plot(np.arange(data["errors"].size), data["errors"] * 1e12, "o-", markersize=3, label="transistors")
+    if "model_errors" in data:
+        upper.plot(np.arange(data["model_errors"].size), data["model_errors"] * 1e12, "--", linewidth=1, label="model")
+        upper.legend(fontsize=8)
     upper.axhspan(data["errors"][-1] * 1e12 - 50, data["errors"][-1] * 1e12 + 50, color="0.85")
     upper.set_xlabel("reference cycle")
     upper.set_ylabel("phase error (ps)")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pigram import measure
-from pigram.ngspice import SimulationError, read_table
+from pigram.ngspice import SimulationError, read_table, transient_work
 
 CASES = Path(__file__).parent / "cases"
 
@@ -66,3 +66,22 @@ def test_binary_file(tmp_path):
     (tmp_path / "raw.txt").write_bytes(b"\xff\xfe\x00binary\n")
     with pytest.raises(SimulationError, match="not a text table"):
         read_table(tmp_path / "raw.txt")
+
+
+# Read the work of a transient
+
+def test_transient_work_from_a_log():
+    work = transient_work((CASES / "rusage.log").read_text())
+    assert work == {"points": 8204, "iterations": 36597, "rejected": 0}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("Transient timepoints = 8204\n", ""), "0 lines of 'Transient timepoints'"),
+    (lambda text: text + "Transient iterations = 5\n", "2 lines of 'Transient iterations'"),
+    (lambda text: text.replace("Rejected timepoints = 0", "Rejected timepoints = many"), "not a count"),
+    (lambda text: text.replace("Transient iterations = 36597", "Transient iterations = 36"), "36 iterations for 8204"),
+    (lambda text: "", "0 lines"),
+])
+def test_transient_work_refuses_a_bad_log(change, message):
+    with pytest.raises(SimulationError, match=message):
+        transient_work(change((CASES / "rusage.log").read_text()))

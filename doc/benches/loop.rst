@@ -9,22 +9,33 @@ through a kit ``sky130_fd_sc_hd__buf_2`` with its own supply, so the core sees r
 a pulse source with 150 ps edges through 200 Ohm into ``refbuf``. Each clock output is loaded with
 30 fF.
 
+Procedure
+---------
+
 The bench works as the controller will on a restart in the 800 MHz mode:
 
-#. It measures the four-stage ring at ``vmid`` for all 16 codes and runs the band search on those
-   frequencies, counted as the controller counts them (32 feedback cycles a window, keep each bit whose
-   count is at most 32, then the nearer of codes c and c+1).
-#. It measures the chosen band at five values of vctrl, interpolates the lock voltage, and refines it
-   from two more points 20 mV either side. This voltage stands in for a stored preset code.
-#. A probe run with the pump off finds the first feedback edge after ``div_rst`` falls and the delay of
-   ``refbuf``.
-#. The whole loop then starts from the stored band, with vctrl and C1 preset to the lock voltage and the
-   first reference edge 2.5 ns after the first feedback edge, so fb leads by 2.5 ns. ``cp_en`` and
-   ``int_hold`` rise with the divider release, and ``int_hold`` falls after the sixth compared
-   reference edge. The run lasts 45 reference cycles.
+#. It measures the blocks exactly as the ``model`` bench does (``pigram.modelbench.block_work``): the
+   band search on the four-stage ring at ``vmid``, counted as the controller counts (at most five short
+   ring runs), the lock voltage from one or two points near it, the oscillator's gain and step
+   response, the pump's current against vctrl, the detector's reset delay, and R, C1 and C2. These
+   give the loop model's parameters at the corner (see the model page).
+#. A probe run of the whole loop with the pump off measures the ring's frequency at that voltage over
+   12 periods, once the ring has run 20 ns, and the first feedback edge after ``div_rst`` falls. When
+   the ring is more than 1 mV of vctrl away from 800 MHz, the preset is moved by the frequency error over
+   the gain and the probe is run again. This preset stands in for the stored preset code, which holds
+   the voltage of the last lock.
+#. The whole loop then starts from the stored band, with vctrl and C1 preset, and the first compared
+   reference edge 2.5 ns after the first feedback edge (fb leading) or 2.5 ns before it (REF leading).
+   ``cp_en`` and ``int_hold`` rise with the divider release, and ``int_hold`` falls after the sixth
+   compared reference edge. The run lasts 45 reference cycles.
 
 The phase error of each cycle is the feedback edge less the reference edge at the detector's inputs
 (``refi`` and ``fb``), crossing ``vdd``/2.
+
+Every transient of the bench uses trap integration with ``reltol=3e-4``, ``xmu=0.4`` and the KLU
+solver, at every corner and in the probe runs too. With ``xmu`` at 0.45 or above the ss_hot run stops
+at a REF breakpoint (see the loop notes). ``xmu=0.4`` makes the ring 0.54% faster at a given vctrl
+than plain trap, which the probe folds into the preset.
 
 .. list-table::
    :header-rows: 1
@@ -38,19 +49,124 @@ The phase error of each cycle is the feedback edge less the reference edge at th
      - magnitude of the final value
    * - ``power_mw``
      - mean power of the core's supply over the last 5 cycles, bench buffers excluded
-   * - ``stored_band``, ``preset_vctrl_v``, ``final_vctrl_v``, ``preset_error_mv``
-     - the chosen band, the preset voltage, the settled vctrl and their difference
+   * - ``stored_band``
+     - the band that the search keeps
+   * - ``tuned_vctrl_v``, ``kvco_mhz_per_v``
+     - lock voltage and oscillator gain from the block runs
+   * - ``preset_vctrl_v``, ``preset_shift_mv``
+     - the preset after the probe runs, and its distance from the tuned voltage
+   * - ``final_vctrl_v``, ``preset_error_mv``
+     - vctrl at the last reference edge, and the preset less that
    * - ``initial_error_ps``
      - phase error of cycle 0
+   * - ``step_error_pct``
+     - largest difference of the model's and the transistors' responses, share of the first error
    * - ``cpu_s``
      - CPU time of the bench, ngspice included
 
-``flag_cycles`` needs the controller's lock detector and ``step_error_pct`` needs the loop model, so
-neither is printed yet.
+The bench also prints the time points, Newton iterations and rejected points of the loop run.
+The loop model is then stepped from the transistor run's own first error, for the same 45 cycles with
+the same hold, and ``step_error_pct`` is the largest difference of the two responses in any cycle, as
+a share of that first error. ``flag_cycles`` needs the controller's lock detector, so it is not
+printed yet.
 
-You run the bench with::
+Running it
+----------
+
+You run the bench with fb leading with::
 
     signoff sim signoff/pigram.toml loop --corner tt
 
 and plot the run with ``python -m pigram.plots lock build/signoff/pigram.sim.loop/spec/loop/tt
-doc/plots/lock_tt.png`` (``make lock`` does both).
+doc/plots/lock_tt.png`` (``make lock`` does both). Set ``PIGRAM_LOOP_LEAD=ref`` to start with REF
+leading. ``make lock-ref`` runs that sign at the three corners, outside CI.
+
+Results
+-------
+
+All figures come from the schematic, from ``signoff sim`` runs of this bench on the blocks as they
+stand in this revision. REF leading was run with ``PIGRAM_LOOP_LEAD=ref``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``settle_cycles``, fb leading
+     - at most 25
+     - 20
+     - 21
+     - 13
+   * - ``settle_cycles``, REF leading
+     - at most 25
+     - 12
+     - 16
+     - 9
+   * - ``static_phase_error_ps``, fb leading
+     - at most 80
+     - 22.8
+     - 37.9
+     - 8.9
+   * - ``static_phase_error_ps``, REF leading
+     - at most 80
+     - 17.8
+     - 29.4
+     - 6.3
+   * - ``power_mw``, fb leading
+     - at most 9 (tt)
+     - 3.57
+     - 3.87
+     - 4.64
+   * - ``step_error_pct``, fb leading
+     - at most 20
+     - 20.01
+     - 20.7
+     - 28.2
+   * - ``step_error_pct``, REF leading
+     - at most 20
+     - 13.3
+     - 15.1
+     - 15.9
+   * - ``stored_band``
+     -
+     - 6
+     - 13
+     - 3
+   * - ``preset_vctrl_v`` (``preset_shift_mv``)
+     -
+     - 0.858 (-15.9)
+     - 0.767 (-17.5)
+     - 0.781 (-15.2)
+   * - ``preset_error_mv``, fb leading
+     -
+     - -0.1
+     - -0.7
+     - -0.4
+   * - loop run: time points, iterations
+     -
+     - 24,101, 106,651
+     - 24,156, 103,230
+     - 25,953, 125,926
+   * - ``cpu_s``, fb leading
+     -
+     - 808
+     - 650
+     - 766
+   * - ``cpu_s``, REF leading
+     -
+     - 795
+     - 530
+     - 668
+
+The loop settles within 25 cycles and 80 ps at every corner with either sign. The model's step
+response is faster than the transistors' in the first cycles of pull-in, which sets ``step_error_pct``
+with fb leading (at tt, cycle 2 reads -1,836 ps on transistors and -1,336 ps in the model), so
+``model_agreement`` is missed at all three corners with fb leading. At ff_cold the loop run rejects
+about 1,370 time points, against 0 to 8 at the other corners.
+
+The CPU times were taken while other simulations shared the machine. The same tt bench, with the same
+number of iterations, took 509 s on a quieter machine, of which 290 s were the loop run. About 95 to
+145 s go to the block runs, 50 s to the two probes and the rest to the loop run.

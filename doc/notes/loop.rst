@@ -61,15 +61,64 @@ Failures on transistors
        0.45 pF. The same step now moves the frequency within about 8 ns, and the loop settles at
        cycle 11. With 0.2 pF the trim loop rang, which showed as 30 ps of cycle-to-cycle phase
        error in lock.
-   * - At ss_hot the whole-loop run stopped with "Timestep too small" at 142 ns, with trap and
-       ``reltol=3e-4``.
-     - Not found yet. The failure again names the ``int_hold`` source, which is idle at that time,
-       while the detector's ``win`` samplers and the dividers switch together.
-     - Open. Gear integration runs through at every corner, but it damps the nearly sinusoidal ring and
-       changes its response to vctrl: at tt the loop then overshoots by 227 ps and settles at cycle 20,
-       against cycle 11 with trap. The bench keeps trap, and the row stays open at ss_hot.
-   * - At ff_cold the phase error keeps a ripple of about 50 ps peak with a period of five reference
-       cycles, so it never stays within 50 ps of its final value (``settle_cycles`` 45).
-     - Probably the faster trim loop of ``vbp``, which has more gain at ff_cold. With 0.2 pF in place
-       of 0.45 pF the same ripple showed at tt.
-     - Open. A larger trim capacitor trades it against the response at tt.
+   * - At ss_hot the whole-loop run stopped with "Timestep too small" at 142 ns (147 ns after the
+       band search was shortened), with trap and ``reltol=3e-4``, naming the branch of the idle
+       ``int_hold`` source with a step of 2.5e-23 s.
+     - Trap integration does not damp stiff nodes, and the kit's transistor models add three internal
+       body-resistance nodes to every transistor (3,246 of the deck's 3,778 nodes). Their junction
+       capacitance sits behind a small resistance, so their time constant is far below the 20 ps step,
+       and they ring point to point by up to 1.5 mV at ss_hot (drain body nodes of ``buf_d2s`` and the
+       ``refbuf`` output PMOS, and the internal nodes of the detector's flip-flops). The digital nodes
+       show the same alternation through their coupling. At a breakpoint of the REF source ngspice cuts
+       the integration order and the step, and from that ringing state the step then collapses. The
+       named source only carries gate charge current, so its check is the last to fail.
+     - The loop deck and its probe runs use ``xmu=0.4`` at every corner, which damps a stiff mode by a
+       third each step. Copies of the ss_hot deck with the KLU solver: ``xmu=0.49`` stopped at 141.7 ns
+       and ``xmu=0.45`` at 196.7 ns (both REF breakpoints), ``xmu=0.4`` ran the whole 470 ns. Gear is not
+       used, because it damps the ring itself. Copies whose REF source had tanh edges and so no
+       breakpoints ran the whole run with plain trap at ss_hot, tt and ff_cold, which confirms the
+       trigger. The bench still damps the ringing itself, because the controller's outputs will bring
+       breakpoints of their own.
+   * - ``xmu=0.4`` moves the ring's frequency at a given vctrl. The ring alone (band 6 at 0.848 V, tt,
+       20 ps step, after 20 ns) runs at 802.97 MHz with trap, 803.42 MHz with ``xmu=0.49``, 805.11 MHz
+       with 0.45, 807.32 MHz with 0.4 and 801.83 MHz with gear. KLU gives 802.965 MHz, as the default
+       solver does.
+     - The shift is a property of the integration, so the preset must be measured with the same
+       settings as the loop run.
+     - The probe run of the whole loop measures the ring at the preset with the loop's own settings and
+       moves the preset to 800 MHz (see below).
+   * - The loop started off frequency: 0.4% at tt with plain trap (preset 9.8 mV above the settled
+       vctrl), and 0.8% at ss_hot with ``xmu=0.4`` (24 mV). After the hold C1 crept towards lock for
+       about 30 cycles, and ss_hot settled at cycle 29 (schematic, copy of the loop deck at ss_hot).
+     - The tuning points are read 2 to 6 ring periods after the kick, while the bias generator's trim
+       loop is still settling, and with plain trap. Band 6 at 0.848 V read 800.0 MHz there and 803.0 MHz
+       after 20 ns at tt, and band 12 at 0.826 V read 800.2 MHz and 802.5 MHz at ss_hot. ``xmu=0.4``
+       adds its 0.54%.
+     - A probe run of the whole loop with the pump off measures the ring's frequency at the preset after
+       20 ns, with the loop's own settings, and moves the preset by the error over the gain, then runs
+       again at the new preset. The preset now lands within 1 mV of the settled vctrl.
+   * - With the preset at the loop's own lock voltage, the loop at tt settled at cycle 21 (fb leading),
+       not at cycle 11 as in the first transistor runs.
+     - The 11 cycles came with a preset 9.8 mV above lock. That frequency error happened to cancel most
+       of the overshoot after pull-in. With an exact preset the error overshoots by about 95 ps and C1
+       takes some 15 cycles to bring it back. Plain trap gave 22 cycles and ``xmu=0.4`` 21 on the same
+       cells, within 10 ps of each other in every cycle (copies of the tt deck).
+     - Not a fault of the bench: the case is a pure phase step, as the specification states it. The
+       response is set by the filter and the pump, whose values have since been retuned.
+   * - At ff_cold the phase error kept a ripple of about 50 ps peak with a period of five reference
+       cycles, so it never stayed within 50 ps of its final value (``settle_cycles`` 45).
+     - The replica trim loop of ``vbp`` in ``bias_gen`` oscillated at ff_cold (the design review, L1).
+     - Fixed in ``bias_gen``. With its compensated trim loop the ripple is gone: the last ten errors of
+       the ff_cold loop run lie within 1.3 ps (loop bench at ff_cold, schematic, fb leading).
+   * - The bench took 23 to 31 CPU minutes a corner.
+     - It swept all 16 bands at ``vmid`` and seven tuning points before the loop, about 30 ring runs.
+       The loop run itself takes about 24,200 time points for 470 ns, nearly all at the 20 ps maximum
+       step, with about 4.5 Newton iterations each, and 70% of its time goes to loading the matrix of
+       some 1,080 transistors.
+     - The bench now measures the blocks with the model bench's own runs (the controller's search in
+       at most five ring runs, one or two points near the lock voltage, the oscillator, pump, detector
+       and filter), which take 93 to 122 s of CPU. The loop deck uses the KLU solver, which takes the
+       time of an iteration from 4.1 to 2.8 ms at ss_hot. The same tt bench took 654 s with plain trap
+       and the default solver, and 433 s with ``xmu=0.4`` and KLU. The run keeps its 45 cycles and
+       20 ps step. The whole bench took 435 to 579 s a corner on a quieter machine, and 650 to 808 s
+       while other simulations shared it (see the bench page).
