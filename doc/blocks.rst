@@ -33,7 +33,9 @@ Leaf blocks
        With ``ring_en`` low ``vbn`` is pulled to ``vss`` and every tail is off.
    * - ``buf_d2s``
      - ``inp inn out vdd vss``
-     - Differential-to-CMOS buffer. ``out`` is high while ``inp`` is above ``inn``.
+     - Differential-to-CMOS buffer. ``out`` is high while ``inp`` is above ``inn``. Two
+       resistor-loaded preamplifiers, coupling capacitors into self-biased inverters, a weak latch and
+       the output driver. About 2.3 fF at each input.
    * - ``refbuf``
      - ``in out vdd vss``
      - Reference input buffer, non-inverting.
@@ -50,8 +52,8 @@ Leaf blocks
        keeps both off.
    * - ``loop_filter``
      - ``vctrl vmid preset hold vdd vss``
-     - R (27 kOhm, res_high_po), C1 (4.2 pF) and C2 (0.28 pF, both cap_mim_m3_1). ``preset``
-       (``vc_preset``) ties ``vctrl`` and the top plate of C1 to ``vmid``. ``hold`` (``int_hold``)
+     - R (about 39 kOhm, res_high_po), C1 (about 4.4 pF) and C2 (about 0.16 pF, both
+       cap_mim_m3_1), at tt. ``preset`` (``vc_preset``) ties ``vctrl`` and the top plate of C1 to ``vmid``. ``hold`` (``int_hold``)
        opens C1 and drives the far end of R from a follower of C1's voltage.
    * - ``div2``
      - ``clk rst out vdd vss``

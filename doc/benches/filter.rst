@@ -2,11 +2,13 @@ Loop filter and pump reference
 ==============================
 
 The loop filter (``loop_filter``) is R (res_high_po, 1 um wide, about 38.3 kOhm), C1 (three MIM
-units, about 3.0 pF with the gate and switch capacitance on ``c1``) behind a transmission gate, and C2
-(about 0.185 pF with the switch and wire capacitance on ``vctrl``). The values are set from the
+units, about 4.4 pF with the gate and switch capacitance on ``c1``) behind a transmission gate, and C2
+(about 0.16 pF with the switch and wire capacitance on ``vctrl``). The values are set from the
 oscillator gain measured at 800 MHz (307, 272 and 333 MHz/V at tt, ss_hot and ff_cold, from the loop
-bench's tuning points), for a unity-gain frequency near 5.7 MHz at tt with the zero near a quarter of it
-and the pole near four times it.
+bench's tuning points), for a unity-gain frequency near 5.6 MHz at tt with the pole near four times it
+and the zero near a sixth of it. The zero sits lower than the usual quarter because the bias
+generator's response to vctrl (0.6 ns and a second-order lag near 53 MHz at tt, measured by the model
+bench) costs the sampled loop about 7 degrees of phase margin.
 
 While ``hold`` is high the C1 switch opens and a two-stage follower of C1's voltage drives the far end
 of R (``rb``) through its own switch. The follower senses ``rb`` beyond that switch, and it runs while
@@ -222,3 +224,39 @@ temperature and supply, without mismatch.
 
 Icp x R stays within about 7% of its tt value at every crossing. The largest rise is at ss, 1.71 V and
 -40 C, where the integrator switch adds about 1.8 kOhm.
+
+Figures with the final C1 and C2
+--------------------------------
+
+The tables above were made with C1 at about 3.0 pF and C2 at about 0.185 pF, before the zero was moved
+down. The ``filter`` testbench with the final values (C1 units of 26.3 um and C2 of 8.4 um, C1 preset
+switch 12/24 um) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - tt
+     - ff_cold
+   * - ``preset_ns`` (at most 150)
+     - 123.0
+     - 107.7
+     - 91.3
+   * - R (kOhm)
+     - 46.81
+     - 38.94
+     - 32.41
+   * - C1, C2 (pF)
+     - 4.920, 0.182
+     - 4.394, 0.160
+     - 3.898, 0.140
+   * - Icp x R (V)
+     - 0.946
+     - 0.975
+     - 0.985
+   * - vctrl kick of a 2.5 ns pulse in the hold (mV)
+     - 262
+     - 302
+     - 345
+

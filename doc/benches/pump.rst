@@ -1,5 +1,5 @@
-Charge pump and loop filter
-===========================
+Charge pump
+===========
 
 The charge pump (``cpump``) mirrors the 25 uA that the bias generator sources into ``icp`` to a DN sink
 and, through an NMOS-to-PMOS mirror, to an UP source. Every current source is a stacked pair on one
@@ -10,22 +10,16 @@ parallel, so it follows ``out`` from about 0.45 to 1.3 V at every corner. Each s
 a skewed inverter, both gates of a pair alike, so the pair makes before it breaks and its two edges move
 together with the level of ``out``. With ``en`` low both currents go to ``rep``.
 
-The loop filter (``loop_filter``) is R (27 kOhm, res_high_po, 1 um wide), C1 (three 1.4 pF MIM units)
-behind a transmission gate, and C2 (0.28 pF) on ``vctrl``. While ``hold`` is high the C1 switch opens
-and a two-stage follower of C1's voltage drives the far end of R through its own switch. The follower
-senses that node beyond its switch, so the switch drop does not add to the offset. The follower runs
-while ``hold`` is low too, with its input taken from its own output, so it is already settled when hold
-rises. While ``preset`` is high, two transmission gates tie ``vctrl`` and C1 to ``vmid``.
+The loop filter and the pump reference have their own page, the loop filter testbench.
 
 Running the testbenches
 -----------------------
 
-You run the two testbenches from the project root:
+You run the testbench from the project root:
 
 .. code-block:: sh
 
    signoff sim signoff/pigram.toml pump --corner ss_hot
-   signoff sim signoff/pigram.toml filter --corner ss_hot
 
 Use ``--corner tt`` and ``--corner ff_cold`` for the other corners. Control inputs come from pulse or
 PWL sources with 80 to 100 ps edges through inverters or kit buffers.
@@ -44,13 +38,6 @@ detector would hold in lock. A positive figure means more DN than UP charge, so 
 down. ``lock_offset_worst_ps`` is the largest magnitude over the levels, and the signed figure of each level
 is printed as ``lock_offset_<level>mv_ps``. The power is read over one
 whole reference cycle at 0.85 V. The pump's figure excludes Icp, and the detector's supply is read apart.
-
-In the filter testbench a bench current source stands in for the bias generator's 25 uA into ``icp``.
-The filter testbench presets each filter through a 5 kOhm source resistance and then asserts ``hold``
-for 60 ns. It reads the follower offset (``rb`` less ``c1``) at three C1 levels, with no load and with
-25 uA in either direction through R. A pump with 3 ns UP and 0.5 ns DN pulses feeds one filter during
-hold. Two filters start at 0.5 and 1.2 V and are preset from 10 ns. A 2 uA step with the switches idle
-gives R, C1 and C2 (C2 includes the switch and wire capacitance on ``vctrl``).
 
 Pump results
 ------------
@@ -179,56 +166,3 @@ instead of 2.8 ns, which moves the figures without mismatch by 0.2 ps at most.
      - -41.3
 
 The mean of the worst offsets is 29 ps and eight of the ten exceed 15 ps.
-
-Filter results
---------------
-
-All figures come from schematic simulation in the filter testbench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss_hot
-     - tt
-     - ff_cold
-   * - Follower offset at C1 0.5, 0.85, 1.2 V (mV)
-     - -1.65, -0.48, -1.77
-     - -1.98, -0.44, -2.25
-     - -2.27, -0.42, -1.31
-   * - Offset with 25 uA sunk, sourced (mV)
-     - 3.61, -3.12
-     - 1.15, -1.60
-     - 0.49, -1.12
-   * - Offset error 3 ns and 10 ns after hold rises (mV)
-     - 0.59, 0.34
-     - 0.03, 0.49
-     - 0.74, 0.41
-   * - C1 step over a pumped hold (mV)
-     - 0.35
-     - 0.21
-     - 0.03
-   * - vctrl step over the same hold (mV)
-     - 184
-     - 156
-     - 129
-   * - Preset time, vctrl from 0.5 V and 1.2 V (ns)
-     - 132, 142
-     - 108, 123
-     - 90, 98
-   * - Preset time, C1 from 0.5 V and 1.2 V (ns)
-     - 140, 150
-     - 112, 127
-     - 91, 99
-   * - R (kOhm)
-     - 31.5
-     - 26.9
-     - 22.9
-   * - C1, C2 (pF)
-     - 4.76, 0.338
-     - 4.24, 0.301
-     - 3.75, 0.267
-
-The preset times are to within 5 mV of ``vmid`` with its 5 kOhm source resistance. A preset pulse of
-at least 160 ns brings both ``vctrl`` and C1 within 5 mV from either end of the window at every corner.
-The follower offset stays under 5 mV at every corner from 0.5 to 1.2 V, loaded or not.
