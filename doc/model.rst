@@ -18,6 +18,11 @@ The pump drives the passive filter, R in series with C1, both beside C2:
 
    Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2) \left(1 + s R \frac{C_1 C_2}{C_1 + C_2}\right)}
 
+C2 is every capacitance on ``vctrl``, not the filter's capacitor alone. The pump's output carries the
+input pairs of its replica amplifier and the switch drains, and the bias generator's input is the gate
+of its V-to-I device. Together they add about 0.09 pF at the loop's bandwidth, three fifths of the
+filter's own C2 at tt.
+
 The ring does not follow ``vctrl`` at once. The bias generator's trim loop sets ``vbp``, so the
 oscillator's control is ``vctrl`` through a delay :math:`d` and a second-order path:
 
@@ -100,8 +105,10 @@ without a simulation, ``Parameters.from_json(path)`` reads the file that the ``m
    * - ``grid``, ``four``, ``fourteen``
      - tuning tables, 16 codes on a ``vctrl`` grid
      - (8 + code)^a fitted to the search points, slope from ``kvco``, the lock band through the
-       oscillator-alone frequency at ``lock_vctrl``; the fourteen-stage table is the typical one
-       scaled like the four-stage ring, because the bench does not run that ring
+       oscillator-alone frequency at ``lock_vctrl``. The lock band follows its measured points from
+       0.3 V below to 0.15 V above ``lock_vctrl``, and the line is moved to join them beyond. The
+       fourteen-stage table is the typical one scaled like the four-stage ring, because the bench does
+       not run that ring
    * - ``pump_vctrl``, ``pump_up``, ``pump_dn``
      - UP and DN current against the output voltage
      - ``cpump`` output ramped from 0 V to vdd and back at 1 V/us, the two directions averaged, each
@@ -112,10 +119,15 @@ without a simulation, ``Parameters.from_json(path)`` reads the file that the ``m
    * - ``reset_delay``
      - width of both pulses in lock
      - ``pfd`` with REF and fb aligned through kit buffers, pump as load, mean of UP and DN
-   * - ``resistance``, ``c1``, ``c2``
-     - filter R, C1, C2
-     - each device of ``loop_filter`` found by its nodes (R at ``vctrl``, C1 at ``c1``, C2 at
-       ``vctrl``), simulated alone at 1 MHz at the corner
+   * - ``resistance``, ``c1``
+     - filter R, C1
+     - each device of ``loop_filter`` found by its nodes (R at ``vctrl``, C1 at ``c1``), simulated
+       alone at 1 MHz at the corner
+   * - ``c2``
+     - all capacitance on ``vctrl``
+     - the devices of ``loop_filter`` at ``vctrl`` (``c2_pf``), simulated alone like R and C1, plus the
+       load of ``cpump`` (enabled, UP and DN low) and ``bias_gen`` at the lock band and lock voltage,
+       from the current of a 1 V AC source on ``vctrl`` at 5 MHz (``vctrl_load_pf``)
    * - ``first_edge_delay``
      - release to first fb edge
      - typical 4 ns, not measured
@@ -179,10 +191,12 @@ You run the bench at one corner with::
 It runs, each in its own ngspice process with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``:
 
 #. the search and lock-voltage points, each a run of the band bench's deck measured at the ring's
-   stage 1 outputs over 4 periods after 20 ns, at 50 steps a cycle,
+   stage 1 outputs over 4 periods after 20 ns, at 50 steps a cycle, and three more points of the lock
+   band at 0.3 V and 0.15 V below and 0.15 V above the lock voltage,
 #. the oscillator alone (``vco`` with all eight buffers, clocks loaded with 30 fF) at the lock band and
    voltage for 150 ns, then 50 ns more after a 20 mV step of ``vctrl``,
-#. the pump ramp, the detector transient (four cycles) and the filter devices at 1 MHz.
+#. the pump ramp, the detector transient (four cycles), the filter devices at 1 MHz and the load of
+   the pump and bias generator on ``vctrl`` at 5 MHz.
 
 A DC sweep of the pumps needed gmin and source stepping at most points at ss and -40 C and took two
 minutes there, so the bench ramps the output instead, which takes a few seconds.
@@ -201,10 +215,8 @@ Results
 -------
 
 Every figure below comes from the model with parameters measured on the schematic, in ``signoff sim``
-runs of the ``model`` bench on 22 December 2026: tt from 01:23, ss_hot from 01:26 and ff_cold from
-01:28 UTC, and ss_hot with the temperature set to -40 C (``--at temp=-40``, ss, 1.71 V, high
-resistors and capacitors) from 01:31 UTC. The ring, buffer, bias and filter cells were being changed
-at the time, so these figures describe the netlists of those runs only.
+runs of the ``model`` bench on 22 December 2026 between 03:04 and 03:12 UTC, with the cells of that
+time. Other cells may have changed since, so these figures describe the netlists of those runs only.
 
 .. list-table::
    :header-rows: 1
@@ -213,97 +225,84 @@ at the time, so these figures describe the netlists of those runs only.
      - tt
      - ss_hot
      - ff_cold
-     - ss, 1.71 V, -40 C
      - Limit
    * - ``bandwidth_mhz``
-     - 5.52
-     - 4.65
-     - 6.36
-     - 6.86
+     - 5.50
+     - 4.54
+     - 6.11
      - 4 to 8
    * - ``phase_margin_deg``
-     - 53.0
-     - 53.0
-     - 52.3
-     - 55.5
+     - 52.7
+     - 53.4
+     - 53.5
      - at least 55
    * - ``cold_lock_us``
-     - 2.13
-     - 2.23
-     - 2.15
-     - 2.05
+     - 2.16
+     - 2.12
+     - 2.18
      - at most 3
    * - ``relock_cycles`` (stretch)
      - 17
-     - 17
-     - 16
+     - 19
      - 16
      - at most 15
    * - ``period_spread_ps``
-     - 0.003
+     - 0.0004
      - 0.006
-     - 0.008
-     - 0.009
+     - 0.002
      - at most 2
    * - lock band, lock voltage
-     - 6, 0.873 V
-     - 13, 0.781 V
-     - 3, 0.790 V
-     - 8, 0.802 V
+     - 7, 0.772 V
+     - 13, 0.785 V
+     - 3, 0.796 V
      -
    * - ``kvco_mhz_per_v``
-     - 307
+     - 316
      - 272
-     - 338
-     - 383
+     - 337
      -
    * - bias path: delay, natural frequency, damping
-     - 0.64 ns, 54 MHz, 0.73
-     - 2.33 ns, 88 MHz, 1.00
-     - 0.52 ns, 47 MHz, 0.58
-     - 0 ns, 61 MHz, 0.48
+     - 1.01 ns, 54 MHz, 0.73
+     - 2.34 ns, 89 MHz, 1.01
+     - 0.50 ns, 47 MHz, 0.58
      -
    * - ``icp_ua``
      - 24.9
      - 20.1
      - 30.3
-     - 23.6
      -
    * - ``reset_delay_ps``
      - 498
      - 694
      - 375
-     - 704
      -
-   * - R, C1, C2
-     - 38.4 kOhm, 2.82 pF, 0.176 pF
-     - 45.9 kOhm, 3.17 pF, 0.200 pF
-     - 32.2 kOhm, 2.48 pF, 0.154 pF
-     - 42.0 kOhm, 3.17 pF, 0.200 pF
+   * - R, C1, filter C2 (``c2_pf``)
+     - 38.4 kOhm, 4.20 pF, 0.151 pF
+     - 45.9 kOhm, 4.72 pF, 0.172 pF
+     - 32.2 kOhm, 3.71 pF, 0.132 pF
+     -
+   * - ``vctrl_load_pf``
+     - 0.091
+     - 0.090
+     - 0.095
      -
    * - ``model_settle_cycles`` (2.5 ns step, 6 cycles of hold)
-     - 6
-     - 11
-     - 5
+     - 10
+     - 13
      - 8
      -
    * - ``cpu_s``
-     - 144
-     - 110
-     - 127
-     - 125
+     - 160
+     - 132
+     - 156
      -
 
-The phase margin misses 55 degrees by 2 to 3 degrees at the three sign-off corners. The same sampled
-loop without the bias path has 59 to 61 degrees, so the delay and the second-order response of the
-trim loop in ``bias_gen`` cost 6 to 8 degrees. In the same model, C2 at 0.7 of its value gives 55.4 to
-56.9 degrees and 4.8 to 6.5 MHz at the three corners (a calculation on the parameters of these runs,
-not a bench run). The fit of the bias path trades its delay against its natural frequency from run to
-run, while the phase it adds near the crossing stays about the same.
-
-Without the hold, the same steps settle in 27 cycles at tt, 31 at ss_hot and 21 at ff_cold, against
-6, 11 and 5 with 6 cycles of hold, for steps of either sign (model runs on the parameters of these
-bench runs, not in the bench).
+The phase margin misses 55 degrees at every corner. The filter's C2 was sized as the whole
+capacitance on ``vctrl``, but the pump and the bias generator add about 0.09 pF to it, which lowers the
+pole of R with C2 and costs 5 to 6 degrees. With the filter's C2 smaller by that load, so that the
+node holds what the filter was sized for, the same model gives 58.3, 58.8 and 59.2 degrees and 5.7,
+4.7 and 6.4 MHz at tt, ss_hot and ff_cold (a calculation on the parameters of these runs, not a bench
+run). The transistor loop shows the same lower damping, as the next section describes.
 
 The ring starts fast from its ``.ic`` kick and reaches its frequency only as the trim loop of
 ``bias_gen`` settles. In a 40 ns run of the band bench's deck at ss_hot, code 15 and 1.098 V, made by
@@ -312,3 +311,76 @@ hand at 01:04 UTC with the cells of that time, it ran at 879 MHz in the first pe
 point of this bench measures its last periods after 20 ns. In the first try of the run at ss, 1.71 V
 and -40 C, the ring ran at 818 MHz at code 8 and 0.85 V while ``clk0`` never switched, so the ring
 points are taken at the ring's own outputs.
+
+Agreement with the transistor loop
+----------------------------------
+
+The ``loop`` bench steps the transistor loop and the model from the same start and prints
+``step_error_pct``, the largest difference of their per-cycle phase errors as a share of the 2.5 ns
+step. Until the changes below, the model pulled in much faster than the transistors with fb leading.
+In the whole-loop run at tt that started at 02:56 UTC (band 7), cycle 2 read -1,845 ps on the
+transistors and -1,207 ps in the model, and the bench printed 25.5%.
+
+The first DN pulse of that run, 2.5 ns at 25 uA, moved ``vctrl`` by 147 mV, where the model's filter
+predicted 0.33 V. A transient of ``cpump``, ``loop_filter`` and ``bias_gen`` alone, with a
+2.5 ns DN pulse during the hold, gave the same 147 mV. Only 15.5 uA of the pump's 25 uA left its
+output pin, and the rest charged the pump's own output node. An AC run of the pump and the bias
+generator on ``vctrl`` shows a load of 0.09 pF at 1 to 5 MHz, rising to 0.13 pF above 30 MHz, of
+which the bias generator is about 0.025 pF. The pump's output carries the input pairs of its replica
+amplifier. Their gates are bootstrapped while the replica follows the output and charge in full when
+the output moves faster, which fits the rise with frequency. The model's C2 had been the filter's
+capacitors alone.
+
+The kick also takes ``vctrl`` well below the lock voltage, where the ring's tuning flattens. Band 7 at
+tt runs at 754.4 MHz 0.15 V below the lock voltage and at 716.6 MHz 0.3 V below it, where the tangent
+at the lock point gives 752.6 and 705.3 MHz.
+
+The model bench therefore adds the load of the pump and the bias generator at 5 MHz to C2, and
+measures the lock band at 0.3 V and 0.15 V below and 0.15 V above the lock voltage. The table below
+gives ``step_error_pct`` before the change, as the loop bench printed it, and after it. The ss_hot and
+ff_cold figures with fb leading after the change were printed by loop bench runs from 03:14 UTC. The
+other figures after the change come from ``step_response`` and ``agreement_pct`` on the per-cycle
+errors of the earlier transistor runs (tt from 02:56, REF leading from 02:43 UTC) with the parameters
+of the model bench runs above. The REF-leading runs had the same lock band, lock voltage and filter
+values as those model bench runs, and the tt run is from the same cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Leading clock
+     - Before (%)
+     - After (%)
+     - Limit (%)
+   * - tt
+     - fb
+     - 25.5
+     - 12.6
+     - at most 20
+   * - ss_hot
+     - fb
+     - 20.7
+     - 13.0
+     - at most 20
+   * - ff_cold
+     - fb
+     - 28.2
+     - 12.8
+     - at most 20
+   * - ss_hot
+     - REF
+     - 15.1
+     - 9.1
+     - at most 20
+   * - ff_cold
+     - REF
+     - 15.9
+     - 6.2
+     - at most 20
+
+The model still pulls in faster in cycles 2 to 4, by up to 13% of the step. During a long pulse the
+node holds about 0.32 pF at tt, against 0.24 pF in the model, because C2 takes the load at 5 MHz, the
+value that sets the loop's margin. With the 0.13 pF load above 30 MHz in the time model, the tt figure
+would be 9.7% (a calculation on the tt parameters, not a bench run). The transistor loop also rings
+more after the hold than the model did before the change (269 ps at cycle 7 at tt, against 41 ps),
+which the larger C2 reproduces in part (142 ps).

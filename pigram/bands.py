@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -456,11 +455,6 @@ def summary(four, fourteen, quadrature_figures, mismatch):
     return figures
 
 
-def children_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     folder = ngspice.run_folder()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -469,11 +463,11 @@ def main():
 
     # Sweep both ring lengths at the window ends
     four = tuning(folder, "four", CODES, VCTRLS)
-    four_cpu = children_seconds()
+    four_cpu = ngspice.children_seconds()
     print(f"four-stage sweep: {four_cpu:.1f} s CPU for {len(four)} points", flush=True)
     files = {}
     fourteen = tuning(folder, "fourteen", CODES, VCTRLS, files)
-    print(f"fourteen-stage sweep: {children_seconds() - four_cpu:.1f} s CPU for {len(fourteen)} points", flush=True)
+    print(f"fourteen-stage sweep: {ngspice.children_seconds() - four_cpu:.1f} s CPU for {len(fourteen)} points", flush=True)
 
     # Compare the stage delays at every running fourteen-stage point
     delays = {point: stage_delays(path) for point, path in files.items() if fourteen[point] > 0}
@@ -499,7 +493,7 @@ def main():
             print(f"{name} is not measured: no band of that ring length runs", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"bench CPU time {children_seconds():.1f} s, wall {time.perf_counter() - started:.1f} s", flush=True)
+    print(f"bench CPU time {ngspice.children_seconds():.1f} s, wall {time.perf_counter() - started:.1f} s", flush=True)
 
 
 def plot(folder, output):

@@ -1,7 +1,6 @@
 """Whole-loop bench"""
 
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -238,8 +237,7 @@ def main():
             print(f"model cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
         print(f"step_error_pct = {step_error:.2f}")
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {time.process_time() - started + ngspice.children_seconds():.1f}")
     np.savez_compressed(folder / "loop_summary.npz", errors=errors, model_errors=model_errors, time=table["time"],
                         vctrl=table["v(vctrl)"])
     return 0

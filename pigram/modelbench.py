@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -18,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VMID = bands.VMID
 TARGET_HZ = loop.TARGET_HZ
 NEAR_SPAN = 0.01
+KICK_SPAN = (-0.3, -0.15, 0.15)
 SETTLE_TIME = 20e-9
 SPREAD_START = 100e-9
 RUN_STOP = 150e-9
@@ -32,6 +32,7 @@ RAMP_START = 100e-9
 RAMP_TIME = 1e-6
 RAMP_STEP = 10e-9
 AC_HZ = 1e6
+LOAD_HZ = 5e6
 PFD_CYCLES = 4
 
 
@@ -421,16 +422,52 @@ def filter_values(folder):
     return values
 
 
+# Load of the pump and bias generator on vctrl
+
+def load_deck(header, netlist, vdd, code, vctrl):
+    """Pump and bias generator at the lock point, vctrl driven with 1 V AC at LOAD_HZ.
+
+    The pump is enabled with UP and DN low, as between pulses in lock. Its output holds the replica
+    amplifier's input pairs, and the bias generator's input is the gate of its V-to-I device.
+    """
+    lines = deck_head("Load on vctrl of pump and bias generator", header, netlist)
+    lines += [f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0"]
+    lines += [f"vb{bit} b{bit} 0 {vdd * level}" for bit, level in enumerate(bands.bits(code))]
+    lines += ["xbias vctrl b0 b1 b2 b3 high vbn vbp vmid icp vdd 0 bias_gen",
+              "cw_vbn vbn 0 20f", "cw_vbp vbp 0 20f",
+              "xcp low low high icp vctrl vdd 0 cpump",
+              f"vload vctrl 0 dc {vctrl:.4f} ac 1"]
+    lines += control_lines() + [f"ac lin 1 {LOAD_HZ:.3e} {LOAD_HZ:.3e}",
+                                "let re_load = real(i(vload))", "let im_load = imag(i(vload))",
+                                'echo "load = $&re_load $&im_load"', "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vctrl_load(folder, code, vctrl):
+    """Capacitance that the pump and the bias generator add to vctrl at LOAD_HZ."""
+    header, netlist, vdd = corner_inputs()
+    log = ngspice.run(load_deck(header, netlist, vdd, code, vctrl), folder, "load")
+    found = re.search(r"^load = (\S+) (\S+)\s*$", log, re.M)
+    if not found:
+        raise measure.MeasurementError("load run printed no current")
+    capacitance = abs(float(found.group(2))) / (2 * np.pi * LOAD_HZ)
+    if not 1e-15 < capacitance < 10e-12:
+        raise measure.MeasurementError(f"load on vctrl of {capacitance * 1e12:.3g} pF")
+    print(f"pump and bias generator load vctrl with {capacitance * 1e12:.3f} pF at {LOAD_HZ / 1e6:.0f} MHz", flush=True)
+    return capacitance
+
+
 # Parameters of the loop at this corner
 
-def fitted_tables(found, code, vctrl, kvco, grid, lock_hz=TARGET_HZ):
+def fitted_tables(found, code, vctrl, kvco, grid, lock_hz=TARGET_HZ, curve=None):
     """Tuning tables of every band, the typical shape fitted to this corner's measured points.
 
     The code law (8 + code)^a and its scale come from the search points at vmid, and the slope in vctrl
     from the measured gain. The lock band is then scaled to pass through lock_hz at vctrl, which is
-    what the long oscillator run measured at the lock voltage found from the short points. The
-    fourteen-stage table is the typical one scaled like the four-stage ring, since this bench does not
-    run the fourteen-stage ring.
+    what the long oscillator run measured at the lock voltage found from the short points. Where the
+    lock band was measured (curve, Hz by vctrl), its row follows those points scaled the same way, and
+    beyond them the straight line is moved to join their ends. The fourteen-stage table is the typical
+    one scaled like the four-stage ring, since this bench does not run the fourteen-stage ring.
     """
     codes = np.array(sorted(found))
     hertz = np.array([found[code] for code in codes])
@@ -444,6 +481,20 @@ def fitted_tables(found, code, vctrl, kvco, grid, lock_hz=TARGET_HZ):
     line = np.maximum(1 + slope * (grid - VMID), 0.05)
     four = np.array([scale * ((8 + band) / 15) ** exponent * line for band in range(model.CODES)])
     four[code] *= lock_hz / np.interp(vctrl, grid, four[code])
+
+    # Follow the measured lock band and join the line at its ends
+    if curve:
+        volts = np.array(sorted(curve))
+        points = np.array([curve[volt] for volt in volts])
+        if not volts[0] <= vctrl <= volts[-1] or np.any(np.diff(points) <= 0):
+            raise measure.MeasurementError(f"band {code} points do not rise through {vctrl:.4f} V: "
+                                           f"{dict(zip(volts, points))}")
+        points = points * lock_hz / np.interp(vctrl, volts, points)
+        line = four[code].copy()
+        below, above = grid < volts[0], grid > volts[-1]
+        four[code] = np.interp(grid, volts, points)
+        four[code][below] = line[below] + points[0] - np.interp(volts[0], grid, line)
+        four[code][above] = line[above] + points[-1] - np.interp(volts[-1], grid, line)
     corner = scale / model.TYPICAL_SHAPE["four"][0]
     fourteen = np.array([corner * model.typical_hz("fourteen", band, grid) for band in range(model.CODES)])
     return four, fourteen, exponent
@@ -465,22 +516,32 @@ def block_work(folder):
     chord = (curve[volts[near + 1]] - curve[volts[near]]) / (volts[near + 1] - volts[near])
     print(f"search keeps band {code}, which reaches {TARGET_HZ / 1e6:.0f} MHz at {vctrl:.4f} V", flush=True)
 
-    print(f"ring points: {children_seconds():.1f} s CPU", flush=True)
+    # Measure the lock band where a phase step's kick takes vctrl
+    for index, offset in enumerate(KICK_SPAN):
+        point = round(float(np.clip(vctrl + offset, 0.4, 1.3)), 4)
+        if point in curve:
+            continue
+        guess = found[code] * (1 + 0.38 * (point - VMID))
+        curve[point] = band_point(folder, code, point, guess, f"kick_{index}")
+
+    print(f"ring points: {ngspice.children_seconds():.1f} s CPU", flush=True)
 
     # Run the oscillator alone, then the pump, detector and filter
     spread, response = oscillator(folder, code, vctrl)
-    print(f"oscillator run: {children_seconds():.1f} s CPU so far", flush=True)
+    print(f"oscillator run: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
     sweep, up, down, vmid = pump_currents(folder, code, vctrl)
     delay, difference = reset_delay(folder)
     passives = filter_values(folder)
-    print(f"pump, detector and filter runs: {children_seconds():.1f} s CPU so far", flush=True)
+    load = vctrl_load(folder, code, vctrl)
+    print(f"pump, detector and filter runs: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
 
-    grid = np.array(sorted(set(np.round(list(model.TYPICAL_GRID) + [vctrl], 4))))
-    four, fourteen, exponent = fitted_tables(found, code, vctrl, response["kvco"], grid, response["f0"])
+    grid = np.array(sorted(set(np.round(list(model.TYPICAL_GRID) + [vctrl] + list(curve), 4))))
+    four, fourteen, exponent = fitted_tables(found, code, vctrl, response["kvco"], grid, response["f0"], curve)
     parameters = model.Parameters(
         ref_period=loop.REF_PERIOD, vdd=vdd, vmid=vmid, lock_code=code, lock_vctrl=vctrl,
         kvco=response["kvco"], vco_delay=response["delay"], vco_natural=response["natural"],
-        vco_damping=response["damping"], resistance=passives["resistance"], c1=passives["c1"], c2=passives["c2"],
+        vco_damping=response["damping"], resistance=passives["resistance"], c1=passives["c1"],
+        c2=passives["c2"] + load,
         reset_delay=delay, first_edge_delay=model.Parameters.typical().first_edge_delay,
         preset_tau=model.Parameters.typical().preset_tau, ratio=loop.RATIO,
         grid=list(grid), four=four.tolist(), fourteen=fourteen.tolist(),
@@ -505,6 +566,7 @@ def block_work(folder):
         "resistance_kohm": passives["resistance"] / 1e3,
         "c1_pf": passives["c1"] * 1e12,
         "c2_pf": passives["c2"] * 1e12,
+        "vctrl_load_pf": load * 1e12,
         "vmid_v": vmid,
     }
     return parameters, figures
@@ -532,11 +594,6 @@ def controller_run(path):
             raise measure.MeasurementError(f"the controller's cold-lock run printed no {name}; see {log}")
         figures[name] = float(found.group(1))
     return figures
-
-
-def children_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -582,7 +639,7 @@ def main():
         except measure.MeasurementError as error:
             failed = error
             print(f"cold_lock_us and relock_cycles not measured: {error}", flush=True)
-    print(f"cpu_s = {time.process_time() - started + children_seconds():.1f}")
+    print(f"cpu_s = {time.process_time() - started + ngspice.children_seconds():.1f}")
     return 1 if failed else 0
 
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -31,6 +32,13 @@ def run_folder():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
     folder.mkdir(parents=True, exist_ok=True)
     return folder
+
+
+
+def children_seconds():
+    """CPU seconds of every finished child process, the ngspice runs included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(deck, folder, name, minutes=60):

@@ -1,7 +1,6 @@
 """Quadrature bench"""
 
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -233,11 +232,6 @@ class Sample:
         return {"code": code, "vctrl_v": vctrl, **figures}, table, period
 
 
-def children_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     folder = ngspice.run_folder()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -256,7 +250,7 @@ def main():
     try:
         found = spacings(table, sample.vdd, period, MEASURE_PERIODS)
     finally:
-        print(f"bench CPU time {children_seconds():.1f} s, wall {time.perf_counter() - started:.1f} s", flush=True)
+        print(f"bench CPU time {ngspice.children_seconds():.1f} s, wall {time.perf_counter() - started:.1f} s", flush=True)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"spacing_error_deg = {spacing_error(found.values()):.6g}")

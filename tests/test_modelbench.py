@@ -122,6 +122,34 @@ def test_filter_values_from_currents(monkeypatch, tmp_path):
         modelbench.filter_values(tmp_path)
 
 
+# Load of pump and bias generator on vctrl
+
+@pytest.mark.parametrize("log, expected", [
+    ("load = 1.0e-07 -3.0473e-06\n", 0.097e-12),
+    ("load = 1.0e-07 -6.0946e-06\n", 0.194e-12),
+    ("load = 1.0e-07\n", None),
+    ("load = 1.0e-07 -3.0e-01\n", None),
+])
+def test_vctrl_load_from_current(monkeypatch, tmp_path, log, expected):
+    print(f"load run printing {log.strip()!r}")
+    monkeypatch.setattr(modelbench, "corner_inputs", lambda: ("header.spice", "cells.spice", 1.8))
+    monkeypatch.setattr(modelbench.ngspice, "run", lambda *arguments, **keywords: log)
+    if expected is None:
+        with pytest.raises(MeasurementError):
+            modelbench.vctrl_load(tmp_path, 6, 0.87)
+    else:
+        assert modelbench.vctrl_load(tmp_path, 6, 0.87) == pytest.approx(expected, rel=1e-3)
+
+
+def test_load_deck_holds_pump_and_bias_on_vctrl():
+    print("load deck: pump enabled and idle, bias generator at the band, vctrl driven at the lock point")
+    deck = modelbench.load_deck("header.spice", "cells.spice", 1.8, 6, 0.8739)
+    assert "xcp low low high icp vctrl vdd 0 cpump" in deck
+    assert "xbias vctrl b0 b1 b2 b3 high vbn vbp vmid icp vdd 0 bias_gen" in deck
+    assert "vload vctrl 0 dc 0.8739 ac 1" in deck
+    assert "vb1 b1 0 1.8" in deck and "vb0 b0 0 0.0" in deck
+
+
 # Band search and lock voltage on a known tuning
 
 def fake_ring(monkeypatch, at_vmid, slope=0.38):
@@ -177,6 +205,27 @@ def test_fitted_tables_keep_code_law_and_lock_point():
     assert np.interp(modelbench.VMID, grid, four[8]) == pytest.approx(found[8])
     assert np.all(np.diff(four, axis=0) > 0) and np.all(np.diff(four, axis=1) > 0)
     assert np.all(fourteen < four)
+
+
+def test_fitted_tables_follow_the_measured_lock_band():
+    print("lock band flattening below its lock voltage: the row takes the points and joins the line beyond them")
+    found = {code: 830e6 * ((8 + code) / 14) ** 0.6 for code in (8, 4, 6, 7)}
+    lock = 0.78
+    curve = {0.48: 730e6, 0.63: 765e6, 0.77: 797e6, 0.79: 803e6, 0.93: 845e6}
+    grid = np.array(sorted(set(model.TYPICAL_GRID) | {lock} | set(curve)))
+    four, _, _ = modelbench.fitted_tables(found, 6, lock, 300e6, grid, 800e6, curve)
+    plain, _, _ = modelbench.fitted_tables(found, 6, lock, 300e6, grid, 800e6)
+    assert np.interp(lock, grid, four[6]) == pytest.approx(800e6)
+    assert np.interp(0.63, grid, four[6]) == pytest.approx(765e6)
+    assert np.interp(0.48, grid, four[6]) == pytest.approx(730e6)
+    assert np.interp(0.48, grid, plain[6]) == pytest.approx(707.6e6, rel=1e-3)
+    assert four[6][0] - plain[6][0] == pytest.approx(730e6 - np.interp(0.48, grid, plain[6]))
+    assert four[6][-1] - plain[6][-1] == pytest.approx(845e6 - np.interp(0.93, grid, plain[6]))
+    assert np.allclose(np.delete(four, 6, axis=0), np.delete(plain, 6, axis=0))
+    doubled = modelbench.fitted_tables(found, 6, lock, 300e6, grid, 800e6, {**curve, 0.93: 2 * 845e6})[0]
+    assert np.interp(0.93, grid, doubled[6]) == pytest.approx(2 * 845e6)
+    with pytest.raises(MeasurementError):
+        modelbench.fitted_tables(found, 6, lock, 300e6, grid, 800e6, {**curve, 0.63: 810e6})
 
 
 class Done:
