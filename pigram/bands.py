@@ -138,10 +138,11 @@ def plan_point(code, vctrl, hertz, margin, lead, cap=None):
 def judge(time, clk0, ring, vdd, step):
     """Frequency of one run as (hertz, None, None), or (None, estimate, margin) to run it again.
 
-    The frequency is the mean over the first MEASURE_PERIODS whole periods of clk0. A ring whose stage-1
-    output (ring, differential) stands still over the second half of the run gives 0.
+    The frequency is the mean over the first MEASURE_PERIODS whole periods of the ring's stage-1 output
+    (ring, differential), because the band is the ring's own. clk0 is judged apart by clock_ratio(). A
+    ring that stands still over the second half of the run gives 0.
     """
-    edges = measure.crossings(time, clk0, vdd / 2)
+    edges = measure.crossings(time, ring, 0.0)
 
     # Enough whole periods, at 50 steps a cycle or finer
     if edges.size > MEASURE_PERIODS:
@@ -191,12 +192,28 @@ def step_cap(steps, work):
     return max(easy) if easy else min(steps)
 
 
-def lead_periods(time, clk0, vdd, hertz):
-    """Periods from the start of a run to the first rising edge of clk0."""
-    edges = measure.crossings(time, clk0, vdd / 2)
+def lead_periods(time, ring, hertz):
+    """Periods from the start of a run to the first rising edge of the ring's stage-1 output."""
+    edges = measure.crossings(time, ring, 0.0)
     if edges.size == 0:
-        raise measure.MeasurementError("no rising edge of clk0")
+        raise measure.MeasurementError("no rising edge of the ring")
     return float((edges[0] - time[0]) * hertz)
+
+
+def clock_ratio(time, clk0, ring, vdd):
+    """clk0's frequency over the ring's, both from rising edges in the second half of a run.
+
+    A buffer that adds or drops edges reads far from 1, and one that never switches there reads 0.
+    """
+    half = np.asarray(time) >= time[-1] / 2
+    ring_edges = measure.crossings(time[half], np.asarray(ring)[half], 0.0)
+    if ring_edges.size < 2:
+        raise measure.MeasurementError("fewer than two ring edges in the second half of the run")
+    ring_hz = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
+    clock_edges = measure.crossings(time[half], np.asarray(clk0)[half], vdd / 2)
+    if clock_edges.size < 2:
+        return 0.0
+    return float((clock_edges.size - 1) / (clock_edges[-1] - clock_edges[0]) / ring_hz)
 
 
 def spread(values):
@@ -240,7 +257,7 @@ def corner_inputs():
     return header, netlist, vdd
 
 
-def run_points(folder, mode, name, estimates, lead, found, files, cap=None):
+def run_points(folder, mode, name, estimates, lead, found, files, cap=None, ratios=None):
     """Run points in rounds until each has a frequency or stands still.
 
     estimates maps each (code, vctrl) to its (estimated Hz, margin). A point that ran too short or too
@@ -275,7 +292,10 @@ def run_points(folder, mode, name, estimates, lead, found, files, cap=None):
             if files is not None:
                 files[(code, vctrl)] = path
             if hertz > 0:
-                leads.append(lead_periods(table["time"], table["v(clk0)"], vdd, hertz))
+                ring = table["v(xvco.out1p)"] - table["v(xvco.out1n)"]
+                leads.append(lead_periods(table["time"], ring, hertz))
+                if ratios is not None:
+                    ratios[(code, vctrl)] = clock_ratio(table["time"], table["v(clk0)"], ring, vdd)
             else:
                 print(f"{mode}-stage ring stands still at code {code}, vctrl {vctrl:.2f} V", flush=True)
         pending = again
@@ -287,11 +307,11 @@ def run_points(folder, mode, name, estimates, lead, found, files, cap=None):
     return leads, steps, work
 
 
-def tuning(folder, mode, codes, vctrls, files=None):
+def tuning(folder, mode, codes, vctrls, files=None, ratios=None):
     """Frequency in Hz of every (code, vctrl) in one ring mode, at the corner that signoff set.
 
     A ring that stands still gives 0. A dictionary passed as files receives the waveform file of
-    every point.
+    every point, and one passed as ratios receives clock_ratio() of every running point.
     """
     if mode not in STAGES:
         raise ValueError(f"mode must be one of {sorted(STAGES)}, not {mode!r}")
@@ -302,7 +322,8 @@ def tuning(folder, mode, codes, vctrls, files=None):
     # Run the anchors from the guess, with a wide margin
     anchors = [(code, vctrl) for code in spread(codes) for vctrl in spread(vctrls)]
     estimates = {point: (guess_hz(mode, *point), ANCHOR_MARGIN) for point in anchors}
-    leads, steps, work = run_points(folder, mode, f"{mode}_anchors", estimates, LEAD_PERIODS, found, files)
+    leads, steps, work = run_points(folder, mode, f"{mode}_anchors", estimates, LEAD_PERIODS, found, files,
+                                    ratios=ratios)
 
     # Plan the other points from the anchors
     rest = [point for point in grid if point not in anchors]
@@ -315,7 +336,7 @@ def tuning(folder, mode, codes, vctrls, files=None):
             hardest = max(iterations / points for iterations, points in work)
             print(f"{mode}-stage anchors needed up to {hardest:.1f} Newton iterations a time point, "
                   f"so the steps are held to {cap * 1e12:.1f} ps", flush=True)
-        run_points(folder, mode, f"{mode}_sweep", estimates, lead, found, files, cap)
+        run_points(folder, mode, f"{mode}_sweep", estimates, lead, found, files, cap, ratios)
 
     for code, vctrl in grid:
         print(f"{mode:>8} code {code:2d} vctrl {vctrl:.2f} V: {found[(code, vctrl)] / 1e6:8.1f} MHz", flush=True)
@@ -427,6 +448,14 @@ def quadrature(folder, four):
     return figures
 
 
+def clock_error(ratios):
+    """The point whose clk0-to-ring frequency ratio lies farthest from 1, and that distance in percent."""
+    if not ratios:
+        raise measure.MeasurementError("no clk0 ratio to judge")
+    point = max(ratios, key=lambda key: abs(ratios[key] - 1))
+    return point, abs(ratios[point] - 1) * 100
+
+
 def summary(four, fourteen, quadrature_figures, mismatch):
     """Bench figures from the two sweeps, the quadrature run and the worst stage-delay mismatch.
 
@@ -462,11 +491,12 @@ def main():
     started = time.perf_counter()
 
     # Sweep both ring lengths at the window ends
-    four = tuning(folder, "four", CODES, VCTRLS)
+    ratios = {"four": {}, "fourteen": {}}
+    four = tuning(folder, "four", CODES, VCTRLS, ratios=ratios["four"])
     four_cpu = ngspice.children_seconds()
     print(f"four-stage sweep: {four_cpu:.1f} s CPU for {len(four)} points", flush=True)
     files = {}
-    fourteen = tuning(folder, "fourteen", CODES, VCTRLS, files)
+    fourteen = tuning(folder, "fourteen", CODES, VCTRLS, files, ratios["fourteen"])
     print(f"fourteen-stage sweep: {ngspice.children_seconds() - four_cpu:.1f} s CPU for {len(fourteen)} points", flush=True)
 
     # Compare the stage delays at every running fourteen-stage point
@@ -488,6 +518,15 @@ def main():
              fourteen=np.array([[fourteen[(code, vctrl)] for vctrl in VCTRLS] for code in CODES]))
 
     figures = summary(four, fourteen, quadrature_figures, mismatch)
+
+    # Hold clk0 to the ring in both ring lengths
+    for mode, found in ratios.items():
+        if found:
+            (code, vctrl), error = clock_error(found)
+            print(f"{mode}-stage clk0 worst at code {code}, vctrl {vctrl:.2f} V", flush=True)
+            figures[f"clk0_error_{mode}_pct"] = error
+    if all(ratios.values()):
+        figures["clk0_error_pct"] = max(figures["clk0_error_four_pct"], figures["clk0_error_fourteen_pct"])
     for name in ("f4_lowest_mhz", "f14_lowest_mhz"):
         if name not in figures:
             print(f"{name} is not measured: no band of that ring length runs", flush=True)

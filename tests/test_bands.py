@@ -73,11 +73,14 @@ def test_judge_runs_a_slow_ring_again_for_longer():
 
 def test_lead_counts_periods_to_the_first_rising_edge():
     time = np.arange(0, 8e-9, 2e-12)
-    assert bands.lead_periods(time, clock(time, 1e9 * time - 0.25), VDD, 1e9) == pytest.approx(0.25, abs=0.01)
-    assert bands.lead_periods(time, clock(time, 1e9 * time - 0.75), VDD, 1e9) == pytest.approx(0.75, abs=0.01)
-    assert bands.lead_periods(time, clock(time, 1e9 * time - 0.75), VDD, 0.5e9) == pytest.approx(0.375, abs=0.01)
+    def shifted(delay):
+        return 0.15 * np.sin(2 * np.pi * (1e9 * time - delay))
+
+    assert bands.lead_periods(time, shifted(0.25), 1e9) == pytest.approx(0.25, abs=0.01)
+    assert bands.lead_periods(time, shifted(0.75), 1e9) == pytest.approx(0.75, abs=0.01)
+    assert bands.lead_periods(time, shifted(0.75), 0.5e9) == pytest.approx(0.375, abs=0.01)
     with pytest.raises(MeasurementError):
-        bands.lead_periods(time, np.zeros_like(time), VDD, 1e9)
+        bands.lead_periods(time, np.zeros_like(time), 1e9)
 
 
 # Read a waveform file
@@ -220,3 +223,40 @@ def test_step_cap_is_the_largest_easy_step_once_a_run_is_hard():
     assert bands.step_cap(steps, [(9000, 1000), (9500, 1000), (10000, 1000)]) is None
     assert bands.step_cap(steps, [(14000, 1000), (9000, 1000), (12000, 1000)]) == 15e-12
     assert bands.step_cap(steps[::-1], [(12000, 1000), (9000, 1000), (14000, 1000)]) == 15e-12
+
+
+def test_clock_ratio_is_one_for_a_buffer_that_follows_the_ring():
+    time = np.linspace(0, 10e-9, 20001)
+    ratio = bands.clock_ratio(time, clock(time, 1e9 * time), ring(time, 1e9), VDD)
+    assert ratio == pytest.approx(1.0, abs=1e-3)
+
+
+def test_clock_ratio_catches_a_buffer_with_two_edges_a_period():
+    time = np.linspace(0, 10e-9, 20001)
+    assert bands.clock_ratio(time, clock(time, 2e9 * time), ring(time, 1e9), VDD) == pytest.approx(2.0, rel=1e-2)
+
+
+def test_clock_ratio_reads_zero_for_a_buffer_that_never_switches():
+    time = np.linspace(0, 10e-9, 20001)
+    assert bands.clock_ratio(time, np.full_like(time, VDD), ring(time, 1e9), VDD) == 0.0
+
+
+def test_clock_ratio_fails_on_a_ring_that_stands_still():
+    time = np.linspace(0, 10e-9, 20001)
+    with pytest.raises(MeasurementError):
+        bands.clock_ratio(time, clock(time, 1e9 * time), np.zeros_like(time), VDD)
+
+
+def test_clock_error_picks_the_worst_point_in_either_order():
+    first = {(0, 0.5): 1.01, (15, 1.2): 0.5}
+    second = {(15, 1.2): 0.5, (0, 0.5): 1.01}
+    for ratios in (first, second):
+        point, error = bands.clock_error(ratios)
+        assert point == (15, 1.2)
+        assert error == pytest.approx(50.0)
+    assert bands.clock_error({(0, 0.5): 2.0, (1, 0.5): 0.99})[1] == pytest.approx(100.0)
+
+
+def test_clock_error_fails_without_ratios():
+    with pytest.raises(MeasurementError):
+        bands.clock_error({})
