@@ -142,6 +142,10 @@ def judge(time, clk0, ring, vdd, step):
     (ring, differential), because the band is the ring's own. clk0 is judged apart by clock_ratio(). A
     ring that stands still over the second half of the run gives 0.
     """
+    # A still ring first, because its differential output wanders about zero and crosses it at random
+    ring = np.asarray(ring, float)
+    if np.ptp(ring[np.asarray(time) >= time[-1] / 2]) < REST_SWING:
+        return 0.0, None, None
     edges = measure.crossings(time, ring, 0.0)
 
     # Enough whole periods, at 50 steps a cycle or finer
@@ -154,9 +158,6 @@ def judge(time, clk0, ring, vdd, step):
     # Too short, or a ring far slower than planned
     if edges.size >= 2:
         return None, (edges.size - 1) / (edges[-1] - edges[0]), RERUN_MARGIN
-    ring = np.asarray(ring, float)
-    if np.ptp(ring[np.asarray(time) >= time[-1] / 2]) < REST_SWING:
-        return 0.0, None, None
     return None, 1 / (time[-1] - time[0]), SLOW_MARGIN
 
 

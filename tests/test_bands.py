@@ -260,3 +260,10 @@ def test_clock_error_picks_the_worst_point_in_either_order():
 def test_clock_error_fails_without_ratios():
     with pytest.raises(MeasurementError):
         bands.clock_error({})
+
+
+def test_judge_gives_zero_for_a_still_ring_that_wanders_about_zero():
+    time = np.arange(0, 8e-9, 2e-12)
+    wander = 1e-4 * np.sin(2 * np.pi * 3e9 * time)
+    hertz, estimate, margin = bands.judge(time, np.full_like(time, VDD), wander, VDD, 2e-12)
+    assert (hertz, estimate, margin) == (0.0, None, None)
