@@ -1,50 +1,53 @@
 Bench CPU time
 ==============
 
-Every ngspice run here is single-threaded. The figures come from the CI run of this revision on the
-project's machine (8 cores), in which the six bench runs of the sign-off went side by side, and from
-single band points timed by hand. All runs are of the schematic.
+Every ngspice run is single-threaded. The figures below come from the CI run of this revision on a clean
+clone, on the project's machine (8 cores), in which signoff ran the benches side by side. All runs are
+of the schematic. The command benches print their own CPU, ngspice included. The deck benches (``bias``,
+``pump``, ``filter`` and ``follower``) print none, so their CPU is not recorded separately and is
+counted only in the total.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Corner
-     - CPU time
-     - Work
-   * - One band point, four-stage ring
+   * - Bench
      - tt
-     - about 7.5 s
-     - about 6 periods at 50 steps a cycle, in a shared ngspice process
-   * - One band point, fourteen-stage ring
-     - tt
-     - about 12 s
-     - as above
-   * - ``bands`` bench, whole
-     - tt
-     - 988 s
-     - 96 band points, reruns and one quadrature run
-   * - ``bands`` bench, whole
      - ss_hot
-     - 960 s
-     - as above
-   * - ``bands`` bench, whole
      - ff_cold
-     - 2,311 s
-     - as above, with more points rerun at a finer step
-   * - ``loop`` bench, whole
-     - tt
-     - 1,403 s
-     - three tuning sweeps, a probe run and 475 ns of the whole loop (about 40,000 steps)
-   * - ``loop`` bench, whole
-     - ff_cold
-     - 1,873 s
-     - as above
+     - Work
+   * - ``bands``
+     - 235 s
+     - 121 s
+     - 206 s
+     - 64 window-end points planned from 6 anchors a ring length, one quadrature run
+   * - ``loop``
+     - 700 s
+     - 591 s
+     - 715 s
+     - the model bench's block work, two probes and 45 reference cycles of the whole loop (about 24,000
+       to 26,000 time points)
+   * - ``model``
+     - 175 s
+     - 153 s
+     - 152 s
+     - the controller's search at vmid, the lock voltage and the tuning near it, 150 ns of the
+       oscillator alone, the pump, detector and vctrl load runs, and the controller's cold lock in Icarus
+   * - ``quadrature``, ten samples
+     - 155 s
+     - 144 s
+     - 186 s
+     - one band probe and about 15 ring periods at 100 steps a cycle in each sample (11 to 24 s a sample)
+   * - ``logic``
+     - 32 s
+     -
+     -
+     - 33 cases of the controller against the model and the reset test, CPU of the simulator
 
-The whole-loop run stays under 30 minutes a corner, so the loop rows come from the whole transistor
-loop and the two-run fallback of the specification is not used. The band bench at ff_cold takes about
-32 to 39 minutes and sets the length of the sign-off run. A CI run on a clean clone took 1,931 s
-(32 minutes) of wall time, of which the spec check took 1,903 s, against the aim of 30 minutes. With
-other simulations running beside it, the same run took about 41 minutes. The plan's estimate of 300 steps a band
-point was low, because each point also runs the eight buffers and the sub-ring, and the four-stage
-ring is nearly sinusoidal at its small swing.
+The command benches took 59 CPU minutes. The planted faults rerun the band bench and the model bench at
+every corner and the logic bench once, and signoff took 323 s of wall time for them. The whole CI run,
+with the Python set-up, the pytest cases, every bench and the faults, took 18 minutes 26 s of wall time
+and 85.5 CPU minutes (83.5 user, 2.0 system), against the 150 CPU minutes that keep a two-core machine
+inside CI's 120 minutes. The same CPU on two cores would take about 43 minutes of wall time.
+
+Design runs outside CI put the deck benches at 22 to 44 s a corner (``bias``), 29 to 63 s (``pump``),
+26 to 33 s (``filter``) and 1.5 to 7 s a sample (``follower``), on a machine shared with other runs.

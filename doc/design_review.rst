@@ -225,8 +225,8 @@ the schematic. Where a figure names the CI run, it is the sign-off run of this r
      - The oscillator gain at the 800 MHz band is 272 to 338 MHz/V, not 460, so the loop crossed
        unity near 4.1 MHz at tt. Icp was (vdd - Vsg)/R and moved 2.6% for 1% of vdd.
      - Erodes ``loop_bandwidth`` and ``phase_margin``.
-     - R, C1 and C2 are set from the measured gain (R about 38 kOhm, C1 about 4.4 pF, C2 about
-       0.165 pF). The zero sits at a sixth of the unity-gain frequency, because the bias generator's
+     - R, C1 and C2 are set from the measured gain (R about 39 kOhm, C1 about 4.4 pF, and C2
+       about 0.07 pF, which the pump and bias generator bring to 0.16 pF on ``vctrl``). The zero sits at a sixth of the unity-gain frequency, because the bias generator's
        response to vctrl costs about 7 degrees. Icp is twice an NMOS gate-source voltage over a
        res_high_po of the filter resistor's width, so Icp x R is 1.003, 0.977 and 0.970 V at 1.71,
        1.8 and 1.89 V (tt).

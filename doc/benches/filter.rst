@@ -3,7 +3,8 @@ Loop filter and pump reference
 
 The loop filter (``loop_filter``) is R (res_high_po, 1 um wide, about 38.3 kOhm), C1 (three MIM
 units, about 4.4 pF with the gate and switch capacitance on ``c1``) behind a transmission gate, and C2
-(about 0.16 pF with the switch and wire capacitance on ``vctrl``). The values are set from the
+(about 0.07 pF with the switch and wire capacitance on ``vctrl``, and about 0.16 pF with the pump and
+the bias generator on the node). The values are set from the
 oscillator gain measured at 800 MHz (307, 272 and 333 MHz/V at tt, ss_hot and ff_cold, from the loop
 bench's tuning points), for a unity-gain frequency near 5.6 MHz at tt with the pole near four times it
 and the zero near a sixth of it. The zero sits lower than the usual quarter because the bias
@@ -229,8 +230,10 @@ Figures with the final C1 and C2
 --------------------------------
 
 The tables above were made with C1 at about 3.0 pF and C2 at about 0.185 pF, before the zero was moved
-down. The ``filter`` testbench with the final values (C1 units of 26.3 um and C2 of 8.4 um, C1 preset
-switch 12/24 um) gives:
+down. The final cell has C1 units of 26.3 um, a C2 of 5 um and a C1 preset switch of 12/24 um. C2 is
+small because the pump's output and the bias generator's input add about 0.09 pF to ``vctrl`` at the
+loop's bandwidth (the model bench measures it), so the node holds about 0.16 pF in all. The ``filter``
+testbench in the CI run of this revision gives:
 
 .. list-table::
    :header-rows: 1
@@ -240,23 +243,22 @@ switch 12/24 um) gives:
      - tt
      - ff_cold
    * - ``preset_ns`` (at most 150)
-     - 123.0
-     - 107.7
-     - 91.3
+     - 120.8
+     - 105.8
+     - 89.5
    * - R (kOhm)
-     - 46.81
-     - 38.94
+     - 46.83
+     - 38.96
      - 32.41
-   * - C1, C2 (pF)
-     - 4.920, 0.182
-     - 4.394, 0.160
-     - 3.898, 0.140
+   * - C1, C2 of the filter alone (pF)
+     - 4.914, 0.077
+     - 4.393, 0.067
+     - 3.898, 0.058
    * - Icp x R (V)
-     - 0.946
+     - 0.947
      - 0.975
      - 0.985
-   * - vctrl kick of a 2.5 ns pulse in the hold (mV)
-     - 262
-     - 302
-     - 345
-
+   * - vctrl kick of a 2.5 ns pulse in the hold, filter alone (mV)
+     - 293
+     - 347
+     - 409

@@ -84,8 +84,9 @@ leading. ``make lock-ref`` runs that sign at the three corners, outside CI.
 Results
 -------
 
-All figures come from the schematic, from ``signoff sim`` runs of this bench on the blocks as they
-stand in this revision. REF leading was run with ``PIGRAM_LOOP_LEAD=ref``.
+All figures come from the schematic. The fb-leading column of each pair is the CI run of this
+revision (``signoff run``). The REF-leading runs are ``signoff sim`` runs of the same cells with
+``PIGRAM_LOOP_LEAD=ref``, outside CI, as ``make lock-ref`` runs them.
 
 .. list-table::
    :header-rows: 1
@@ -97,76 +98,74 @@ stand in this revision. REF leading was run with ``PIGRAM_LOOP_LEAD=ref``.
      - ff_cold
    * - ``settle_cycles``, fb leading
      - at most 25
-     - 20
-     - 21
+     - 9
      - 13
+     - 5
    * - ``settle_cycles``, REF leading
      - at most 25
-     - 12
-     - 16
      - 9
+     - 15
+     - 6
    * - ``static_phase_error_ps``, fb leading
      - at most 80
-     - 22.8
-     - 37.9
-     - 8.9
+     - 17.0
+     - 35.0
+     - 6.9
    * - ``static_phase_error_ps``, REF leading
      - at most 80
-     - 17.8
-     - 29.4
-     - 6.3
+     - 14.8
+     - 31.7
+     - 6.9
    * - ``power_mw``, fb leading
      - at most 9 (tt)
-     - 3.57
+     - 4.08
      - 3.87
      - 4.64
    * - ``step_error_pct``, fb leading
      - at most 20
-     - 20.01
-     - 20.7
-     - 28.2
+     - 15.9
+     - 14.8
+     - 14.8
    * - ``step_error_pct``, REF leading
      - at most 20
-     - 13.3
-     - 15.1
-     - 15.9
+     - 7.4
+     - 10.2
+     - 7.2
    * - ``stored_band``
      -
-     - 6
+     - 7
      - 13
      - 3
    * - ``preset_vctrl_v`` (``preset_shift_mv``)
      -
-     - 0.858 (-15.9)
+     - 0.756 (-15.4)
      - 0.767 (-17.5)
      - 0.781 (-15.2)
    * - ``preset_error_mv``, fb leading
      -
      - -0.1
-     - -0.7
+     - -0.8
      - -0.4
-   * - loop run: time points, iterations
+   * - loop run, fb leading: time points, iterations, rejected points
      -
-     - 24,101, 106,651
-     - 24,156, 103,230
-     - 25,953, 125,926
+     - 24,098, 106,927, 5
+     - 24,156, 103,188, 0
+     - 25,923, 125,518, 1,361
    * - ``cpu_s``, fb leading
      -
-     - 808
-     - 650
-     - 766
+     - 700
+     - 591
+     - 715
    * - ``cpu_s``, REF leading
      -
-     - 795
-     - 530
-     - 668
+     - 704
+     - 613
+     - 749
 
-The loop settles within 25 cycles and 80 ps at every corner with either sign. The model's step
-response is faster than the transistors' in the first cycles of pull-in, which sets ``step_error_pct``
-with fb leading (at tt, cycle 2 reads -1,836 ps on transistors and -1,336 ps in the model), so
-``model_agreement`` is missed at all three corners with fb leading. At ff_cold the loop run rejects
-about 1,370 time points, against 0 to 8 at the other corners.
+The loop settles within 25 cycles and 80 ps at every corner with either sign, and the model follows
+the transistors within 16% of the step. At ff_cold the loop run rejects about 1,360 time points,
+against 0 to 5 at the other corners, which was not looked into.
 
-The CPU times were taken while other simulations shared the machine. The same tt bench, with the same
-number of iterations, took 509 s on a quieter machine, of which 290 s were the loop run. About 95 to
-145 s go to the block runs, 50 s to the two probes and the rest to the loop run.
+The CPU times were taken with the other benches of the sign-off running beside the loop on 8 cores,
+and they move with the load by up to 1.7 times for the same iterations. About 95 to 175 s go to the
+block work, 50 s to the two probes and the rest to the loop run.

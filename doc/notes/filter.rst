@@ -111,6 +111,20 @@ it the C1 step over a pumped hold stays within about 1 mV everywhere.
 The C1 preset switch was doubled to 8/16 um, because the preset from 1.2 V took 162 ns at ss, 1.71 V,
 -40 C. It now takes 126 ns there and at most 91 ns at the corners.
 
+Phase margin with the bias path and the node load
+--------------------------------------------------
+
+With the zero at a quarter and the pole at four times the unity-gain frequency, the model bench gave
+53 degrees of phase margin at all three corners, against the specification's 55. The bias generator's
+response to vctrl (0.6 ns of delay and a second-order lag near 53 MHz at tt) costs the sampled loop 6 to
+8 degrees. C1 was raised to about 4.4 pF (units of 26.3 um), which puts the zero at a sixth of the
+unity-gain frequency, and the C1 preset switch went to 12/24 um so the preset stays within 150 ns.
+
+The model bench then measured the capacitance that the pump's output and the bias generator's input put
+on ``vctrl``, about 0.09 pF at the loop's bandwidth, and the margin fell to 53 degrees again. C2 was cut
+from 8.4 um to 5 um, so the node holds about 0.16 pF in all. The CI run of this revision gives 58.5,
+59.8 and 58.4 degrees at tt, ss_hot and ff_cold, with 5.7, 4.8 and 6.3 MHz of bandwidth.
+
 Testbench corrections
 ---------------------
 
