@@ -92,28 +92,27 @@ def band_point(folder, code, vctrl, guess_hz, name):
     raise measure.MeasurementError(f"code {code} at {vctrl:.3f} V gave no steady frequency in three runs")
 
 
+class SearchPoints(dict):
+    """Frequency of each code at vmid, run the first time the search reads it."""
+
+    def __init__(self, folder):
+        super().__init__()
+        self.folder = folder
+        self.scale = 1.0
+
+    def __missing__(self, code):
+        guess = self.scale * bands.guess_hz("four", code, VMID)
+        hertz = band_point(self.folder, code, VMID, guess, f"search_{code}")
+        self.scale = hertz / bands.guess_hz("four", code, VMID)
+        self[code] = hertz
+        return hertz
+
+
 def search_band(folder):
-    """Binary search on counts at vmid, keeping the nearer of codes c and c+1, in at most five runs."""
-    scale = 1.0
-    found = {}
-
-    def at_vmid(code):
-        nonlocal scale
-        if code not in found:
-            guess = scale * bands.guess_hz("four", code, VMID)
-            found[code] = band_point(folder, code, VMID, guess, f"search_{code}")
-            scale = found[code] / bands.guess_hz("four", code, VMID)
-        return found[code]
-
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if loop.count(at_vmid(code | bit)) <= loop.COUNT_WINDOW:
-            code |= bit
-    if code == 0:
-        at_vmid(0)
-    if code < 15 and abs(loop.count(at_vmid(code + 1)) - loop.COUNT_WINDOW) < abs(loop.count(found[code]) - loop.COUNT_WINDOW):
-        code += 1
-    return code, found
+    """The controller's binary search on counts at vmid (loop.search), run in at most five ring runs."""
+    points = SearchPoints(folder)
+    code = loop.search(points)
+    return code, dict(points)
 
 
 def lock_point(folder, code, found):
