@@ -344,15 +344,6 @@ def tuning(folder, mode, codes, vctrls, files=None, ratios=None):
     return found
 
 
-def clk0_hz(path, vdd, mode, code, vctrl):
-    """Mean frequency over the last MEASURE_PERIODS periods of clk0 in a waveform file."""
-    table = ngspice.read_table(path)
-    try:
-        return measure.frequency(table["time"], table["v(clk0)"], vdd / 2, periods=MEASURE_PERIODS)
-    except measure.MeasurementError as error:
-        raise measure.MeasurementError(f"{mode}-stage code {code} at {vctrl} V: {error}") from None
-
-
 def stage_delays(path):
     """Core and sub-ring stage delays from a fourteen-stage run, out1 to out4 and out4 to the sub-ring output."""
     table = ngspice.read_table(path)
