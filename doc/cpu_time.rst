@@ -44,10 +44,10 @@ counted only in the total.
      - 33 cases of the controller against the model and the reset test, CPU of the simulator
 
 The command benches took 59 CPU minutes. The planted faults rerun the band bench and the model bench at
-every corner and the logic bench once, and signoff took 323 s of wall time for them. The whole CI run,
-with the Python set-up, the pytest cases, every bench and the faults, took 18 minutes 26 s of wall time
-and 85.5 CPU minutes (83.5 user, 2.0 system), against the 150 CPU minutes that keep a two-core machine
-inside CI's 120 minutes. The same CPU on two cores would take about 43 minutes of wall time.
+every corner and the logic bench once, and signoff took 353 s of wall time for them. The whole CI run,
+with the Python set-up, the pytest cases, every bench and the faults, took 18 minutes 35 s of wall time
+and 87.8 CPU minutes (85.8 user, 1.9 system), against the 150 CPU minutes that keep a two-core machine
+inside CI's 120 minutes. The same CPU on two cores would take about 44 minutes of wall time.
 
 Design runs outside CI put the deck benches at 22 to 44 s a corner (``bias``), 29 to 63 s (``pump``),
 26 to 33 s (``filter``) and 1.5 to 7 s a sample (``follower``), on a machine shared with other runs.
