@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup lock lock-ref test pytest signoff logic tables plots clean
+.PHONY: all setup lock lock-ref test pytest signoff logic tables plots phase-noise layout layout-plot clean
 
 all: lock
 
@@ -20,12 +20,12 @@ $(VENV)/.ready: requirements.txt
 setup: $(VENV)/.ready
 
 # Run the typical-corner lock and plot it
-lock: setup
+lock: setup layout
 	signoff sim signoff/pigram.toml loop --corner tt
 	$(PYTHON) -m pigram.plots lock build/signoff/pigram.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 # Run the lock with REF leading at every corner, outside CI
-lock-ref: setup
+lock-ref: setup layout
 	@status=0; for corner in tt ss_hot ff_cold; do \
 		PIGRAM_LOOP_LEAD=ref signoff sim signoff/pigram.toml loop --corner $$corner --out build/signoff/lock_ref_$$corner || status=1; \
 	done; exit $$status
@@ -36,7 +36,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -v tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Run the controller's reset test and closed-loop bench
@@ -48,9 +48,22 @@ tables: setup
 	$(PYTHON) -m pigram.tables
 
 # Plot the tuning curves at the typical corner
-plots: setup
+plots: setup layout
 	signoff sim signoff/pigram.toml bands --corner tt
 	$(PYTHON) -m pigram.bands --plot build/signoff/pigram.sim.bands/spec/bands/tt doc/plots/tuning_tt.png
+
+# Estimate the output phase noise at the slow corner and plot it by source
+phase-noise: setup layout
+	signoff sim signoff/pigram.toml model --corner ss_hot
+	$(PYTHON) -m pigram.plots phase_noise build/signoff/pigram.sim.model/spec/model/ss_hot doc/plots/phase_noise_ss_hot.png
+
+# Draw the four-stage ring core in Magic
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl
+
+# Plot the drawn ring core from its GDS
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/ring_core.gds doc/plots/layout_ring_core.png
 
 clean:
 	rm -rf build

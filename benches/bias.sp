@@ -38,7 +38,7 @@ Xs2 vdd_ring vss vss vss s2p s2n vbn vbp vss vdd_ring vss splice_cell
 Xs3 vdd_ring vss vss vss s3p s3n vbn vbp vss vdd_ring vss splice_cell
 Xs4 vdd_ring vss vss vss s4p s4n vbn vbp vss vdd_ring vss splice_cell
 
-* Dummy and sub-ring load, tails off
+* Sub-ring load, tails off
 Xd1 vdd_ring vss d1p d1n vbn vbp vss vdd_ring vss delay_cell
 Xd2 vdd_ring vss d2p d2n vbn vbp vss vdd_ring vss delay_cell
 Xd3 vdd_ring vss d3p d3n vbn vbp vss vdd_ring vss delay_cell
@@ -49,18 +49,27 @@ Xd7 vdd_ring vss d7p d7n vbn vbp vss vdd_ring vss delay_cell
 Xd8 vdd_ring vss d8p d8n vbn vbp vss vdd_ring vss delay_cell
 Xd9 vdd_ring vss d9p d9n vbn vbp vss vdd_ring vss delay_cell
 Xd10 vdd_ring vss d10p d10n vbn vbp vss vdd_ring vss delay_cell
-Xd11 vdd_ring vss d11p d11n vbn vbp vss vdd_ring vss delay_cell
-Xd12 vdd_ring vss d12p d12n vbn vbp vss vdd_ring vss delay_cell
-Xd13 vdd_ring vss d13p d13n vbn vbp vss vdd_ring vss delay_cell
+
+* Dummy delay-cell inputs of the core, switches off
+XMd1_switch d1top vss d1tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.66 as=1.24 pd=4.66 ps=9.24
+XMd1_tail d1tail vbn vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMd2_switch d2top vss d2tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.66 as=1.24 pd=4.66 ps=9.24
+XMd2_tail d2tail vbn vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMd3_switch d3top vss d3tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.66 as=1.24 pd=4.66 ps=9.24
+XMd3_tail d3tail vbn vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Vdtop1 d1top 0 {vdd}
+Vdtop2 d2top 0 {vdd}
+Vdtop3 d3top 0 {vdd}
 
 * Wire loads, 1 fF per 10 um of bias routing
 Cw_vbn vbn vss 20f
 Cw_vbp vbp vss 20f
 
 * Tail probe, the ring's tail and steering switch with the drain at a mid-swing level
-XMprobe_switch probe_drain vdd probe_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMprobe_tail probe_tail vbn vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMprobe_switch probe_drain vdd probe_tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.66 as=1.24 pd=4.66 ps=9.24
+XMprobe_tail probe_tail vbn vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 Vprobe probe_drain 0 0.8
+Hprobe probe_sense 0 Vprobe 1
 
 .options method=trap
 .control
@@ -71,7 +80,7 @@ let supply = v(vdd)
 set supply_v = "$&supply"
 let tail_ua = -i(vprobe)*1e6
 let power_mw = -i(vdd)*supply*1e3
-let power_less_replica_mw = power_mw - tail_ua*supply*1e-3
+let power_less_replica_mw = power_mw - 2*tail_ua*supply*1e-3
 let vmid_v = v(vmid)
 let replica_v = v(xbias.rep)
 let target_v = v(xbias.target)
@@ -234,5 +243,20 @@ if $measured = 4
 else
   echo "bias: trim loop margin measured at $measured of 4 points"
 end
+
+* Refer the probe tail's noise current to vctrl, code 15 near the ss_hot lock point
+echo "bias: tail noise referred to vctrl, code 15, vctrl 0.9 V"
+alter vb0 dc = $supply_v
+alter vb1 dc = $supply_v
+alter vb2 dc = $supply_v
+alter vb3 dc = $supply_v
+alter vctrl dc = 0.9
+alter vctrl acmag = 1
+noise v(probe_sense) vctrl dec 10 100k 100meg
+setplot previous
+let tail_noise_1mhz_nv = inoise_spectrum[10]*1e9
+let tail_noise_10mhz_nv = inoise_spectrum[20]*1e9
+print frequency[10] frequency[20]
+print tail_noise_1mhz_nv tail_noise_10mhz_nv
 .endc
 .end

@@ -18,7 +18,7 @@ Rpa spa ipa {rsrc}
 Rna sna ina {rsrc}
 Vipa ipa inpa 0
 Vina ina inna 0
-Xa inpa inna outa vsa 0 buf_d2s
+Xa inpa inna 0 outa vsa 0 buf_d2s
 Cla outa 0 30f
 
 * Top-band swing, 1.0 GHz
@@ -26,7 +26,7 @@ Vpb spb 0 SIN({cmring} {amptop} 1000e6 0 0 0)
 Vnb snb 0 SIN({cmring} {amptop} 1000e6 0 0 180)
 Rpb spb inpb {rsrc}
 Rnb snb innb {rsrc}
-Xb inpb innb outb vdd 0 buf_d2s
+Xb inpb innb 0 outb vdd 0 buf_d2s
 Clb outb 0 30f
 
 * Low common mode and small swing, 1.0 GHz
@@ -34,7 +34,7 @@ Vpc spc 0 SIN({cmlow} {amplow} 1000e6 0 0 0)
 Vnc snc 0 SIN({cmlow} {amplow} 1000e6 0 0 180)
 Rpc spc inpc {rsrc}
 Rnc snc innc {rsrc}
-Xc inpc innc outc vdd 0 buf_d2s
+Xc inpc innc 0 outc vdd 0 buf_d2s
 Clc outc 0 30f
 
 * Small swing, 800 MHz
@@ -42,7 +42,7 @@ Vpd spd 0 SIN({cmsmall} {ampsmall} 800e6 0 0 0)
 Vnd snd 0 SIN({cmsmall} {ampsmall} 800e6 0 0 180)
 Rpd spd inpd {rsrc}
 Rnd snd innd {rsrc}
-Xd inpd innd outd vdd 0 buf_d2s
+Xd inpd innd 0 outd vdd 0 buf_d2s
 Cld outd 0 30f
 
 * Wide swing, 800 MHz
@@ -50,15 +50,15 @@ Vpe spe 0 SIN({cmwide} {ampwide} 800e6 0 0 0)
 Vne sne 0 SIN({cmwide} {ampwide} 800e6 0 0 180)
 Rpe spe inpe {rsrc}
 Rne sne inne {rsrc}
-Xe inpe inne oute vdd 0 buf_d2s
+Xe inpe inne 0 oute vdd 0 buf_d2s
 Cle oute 0 30f
 
-* Wide swing, 200 MHz, as in the fourteen-stage ring
+* Wide swing, 200 MHz, as in the fourteen-stage ring, with sel14 high
 Vpf spf 0 SIN({cmwide} {ampwide} 200e6 0 0 0)
 Vnf snf 0 SIN({cmwide} {ampwide} 200e6 0 0 180)
 Rpf spf inpf {rsrc}
 Rnf snf innf {rsrc}
-Xf inpf innf outf vdd 0 buf_d2s
+Xf inpf innf vdd outf vdd 0 buf_d2s
 Clf outf 0 30f
 
 * Ring swing, 800 MHz, into the TSPC divide-by-two
@@ -66,7 +66,7 @@ Vpg spg 0 SIN({cmring} {ampring} 800e6 0 0 0)
 Vng sng 0 SIN({cmring} {ampring} 800e6 0 0 180)
 Rpg spg inpg {rsrc}
 Rng sng inng {rsrc}
-Xg inpg inng outg vdd 0 buf_d2s
+Xg inpg inng 0 outg vdd 0 buf_d2s
 Xdivg outg 0 halfg vdd 0 div2
 Clg halfg 0 5f
 

@@ -17,8 +17,8 @@ Vlow low 0 0
 * Reference currents of the DC pumps
 * A bench source from the shared supply stands in for the bias generator, so its current stays out
 * of the pump power
-Iref_up vdd icp_up 25u
-Iref_dn vdd icp_dn 25u
+Iref_up vdd icp_up 28u
+Iref_dn vdd icp_dn 28u
 
 * Output voltage of the DC pumps
 * A staircase of 150 ns steps stands in for a DC sweep, in which every point of this deck fell back

@@ -1,5 +1,5 @@
 * Ring buffer
-.subckt buf_d2s inp inn out vdd vss
+.subckt buf_d2s inp inn sel14 out vdd vss
 
 * First preamplifier
 * Small, so the ring sees about 2 fF: the coupling capacitors below remove the offset of this pair,
@@ -67,6 +67,32 @@ XM14 x y vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 p
 XM9 out x vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * as XM9
 XM10 out x vss vss sky130_fd_pr__nfet_01v8 W=1.25 L=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+
+* Fourteen-stage slow-down
+* The latch inside the self-bias loop makes a relaxation oscillator (near 290 MHz at ff_cold) that
+* switched between the slow fourteen-stage edges. With sel14 high the switches add 80 fF of coupling and
+* 170 fF to vss at each inverter input, so the loop runs about five times slower at the same coupled swing.
+* With sel14 low every capacitor floats behind its own switch, so qa, qb, ga and gb each carry one junction.
+XC3 ca ga sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* as XC3
+XC4 cb gb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 170 fF
+XC5 da vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* as XC5
+XC6 db vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* PMOS on the qb side, so the floating ca stays near vdd. With the switch on the ga side, ca followed qb
+* below vss after the start kick, and the clock phases drifted for 20 periods at ff_cold.
+XM15 qb sel14n ca vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* as XM15
+XM16 qa sel14n cb vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum size for the least junction on ga when off; da only holds charge, so leakage is harmless
+XM17 ga sel14 da vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* as XM17
+XM18 gb sel14 db vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum inverter for the PMOS switch gates
+XM19 sel14n sel14 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* as XM19
+XM20 sel14n sel14 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire loads, 1 fF per 10 um
 Cw_pa pa vss 1f

@@ -12,10 +12,10 @@ XR1 vctrl rb vss sky130_fd_pr__res_high_po w=1 l=117
 XC1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 XC2 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 XC3 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
-* C2, about 0.07 pF with the switch and wire capacitance on vctrl
-* The pump's output and the bias generator's input add about 0.09 pF at the loop's bandwidth, so the
-* node holds about 0.16 pF in all. A larger C2 cost 5 to 6 degrees of phase margin.
-XC4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* C2, about 0.04 pF with the switch and wire capacitance on vctrl
+* The pump's output and the bias generator's input add about 0.16 pF at the loop's bandwidth, so the
+* node holds about 0.19 pF in all. A larger C2 cost 5 to 6 degrees of phase margin.
+XC4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Control complements
 XM9 hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

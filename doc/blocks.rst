@@ -2,8 +2,10 @@ Blocks and ports
 ================
 
 PIGRAM is built from the leaf blocks below, one hand-written SPICE subcircuit a file under ``cells/``.
-The parents (``ring_core``, ``subring``, ``vco`` and ``pll_core``) only wire leaf blocks together and are
-included by the testbenches. Digital controls are CMOS levels between ``vss`` and ``vdd`` and are active
+The parents (``subring``, ``vco`` and ``pll_core``) only wire leaf blocks together and are included by
+the testbenches. ``ring_core`` holds the four splice cells and three dummy delay-cell inputs, and it is
+the one drawn block: the benches simulate its extracted netlist, built from the Magic layout by
+``make layout``. Digital controls are CMOS levels between ``vss`` and ``vdd`` and are active
 high. Every subcircuit ends its port list with ``vdd vss``.
 
 Leaf blocks
@@ -29,13 +31,14 @@ Leaf blocks
      - ``vctrl b0 b1 b2 b3 ring_en vbn vbp vmid icp vdd vss``
      - V-to-I of ``vctrl`` into ``I_unit``, binary band DAC so that each tail carries
        ``I_unit * (8 + band)``, replica bias for ``vbp``, the preset level ``vmid`` (0.85 V) and the
-       pump reference current ``icp`` (25 uA sourced into the pump), both set through res_high_po.
+       pump reference current ``icp`` (28 uA sourced into the pump), both set through res_high_po.
        With ``ring_en`` low ``vbn`` is pulled to ``vss`` and every tail is off.
    * - ``buf_d2s``
-     - ``inp inn out vdd vss``
+     - ``inp inn sel14 out vdd vss``
      - Differential-to-CMOS buffer. ``out`` is high while ``inp`` is above ``inn``. Two
        resistor-loaded preamplifiers, coupling capacitors into self-biased inverters, a weak latch and
-       the output driver. About 2.3 fF at each input.
+       the output driver. With ``sel14`` high, switched capacitors slow the self-bias for the
+       fourteen-stage ring's slow edges. About 2.3 fF at each input.
    * - ``refbuf``
      - ``in out vdd vss``
      - Reference input buffer, non-inverting.
@@ -74,6 +77,11 @@ Parents
    * - Subcircuit
      - Ports
      - Contents
+   * - ``ring_core``
+     - ``subp subn vbn vbp sel14 out1p out1n out2p out2n out3p out3n out4p out4n vdd vss``
+     - Four ``splice_cell`` stages in ring order and, on ``out1`` to ``out3``, the input pair, switch and
+       tail of a disabled delay cell, so every output drives the load that ``out4`` drives into the
+       sub-ring. Drawn in Magic (``layout/ring_core.tcl``).
    * - ``vco``
      - ``vctrl b0 b1 b2 b3 ring_en sel14 clk0 clk90 clk180 clk270 clkdiv vmid icp vdd vss``
      - ``bias_gen``, the four-stage ``ring_core``, the ten-stage ``subring`` and every ring buffer.

@@ -211,6 +211,177 @@ writes ``parameters.json``, prints the open-loop figures and the model's respons
 measured. If it fails, the bench fails. The loop bench can call ``block_work(folder)`` for the same block
 measurements and ``step_response`` and ``agreement_pct`` for ``step_error_pct``.
 
+Random jitter estimate
+----------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the ``model``
+bench estimates random jitter from simulated sensitivities and device noise. Every jitter and phase
+noise figure below is such an estimate, never the jitter of a noiseless run. ``pigram/jitter.py``
+makes the runs and ``pigram/model.py`` carries the noise through the loop.
+
+The ring's impulse sensitivity comes from one transient of the oscillator alone (``vco`` with its
+loads, as in the oscillator run) at the lock band and voltage, 200 steps a cycle. After 7 ns, a
+current source on the ``out1p`` port puts 20 kicks of 0.5 fC on the node, 3 cycles and 1/20 of a
+cycle apart, so the kicks walk once through the cycle. The differential zero crossings of all four
+stages form eight edge trains. Every edge is fitted to
+:math:`t = a_w + d_m + nT + b n^2`, with one offset :math:`a_w` for each stretch between kicks (less
+1.5 cycles after the kick), one offset :math:`d_m` for each train and a slow drift :math:`b`. The
+shift of kick :math:`k` is :math:`a_{k+1} - a_k`, and :math:`h(x) = \Delta t / q` (s/C) is the
+sensitivity at the kick's share :math:`x` of the cycle after stage 1's rising crossing. In
+Hajimiri's terms :math:`\Gamma(x)/q_{max} = 2\pi f_0 h(x)`. The other seven outputs take the same
+curve, moved by their lag behind ``out1p`` (from the fundamental of each waveform).
+
+The device noise comes from ``.noise`` at 12 points of one steady cycle of the same run. The eight
+outputs are held by sources at their voltages at that point, which breaks the ring, and each source
+takes its node's noise current. The currents are weighted with each node's :math:`h` at that point
+and summed, so the output is the rate :math:`r` of change of the edge time, with every correlation
+between nodes kept. A second run holds ``vbn`` and ``vbp`` as well, which takes the bias generator's
+noise out. Only ports of ``ring_core`` and nets of ``vco`` are used, so the runs work on the
+extracted core. The mean density over the 12 points, :math:`S_r(f)`, is split into
+
+* the white level :math:`W`, the density at 1 GHz, which acts through the whole curve,
+* the bias generator's excess :math:`B(f)`, the first run less the second, and
+* the ring's own excess :math:`E(f)` (mostly flicker), the second run above its 1 GHz value.
+
+Noise near dc acts through the mean of the curve. The bias generator's noise reaches all outputs
+alike, so its summed weight is the same at every point of the cycle and :math:`B(f)` is already
+weighted by the mean. The ring's own excess is scaled by Hajimiri's flicker-corner rule,
+:math:`\rho = (\overline{h}/h_{rms})^2`:
+
+.. math::
+
+   S_r(f) = W + B(f) + \rho\, E(f), \qquad
+   S_\varepsilon(f) = \frac{S_r(f)}{(2\pi f)^2}, \qquad
+   \mathcal{L}(f) = \frac{(2\pi f_0)^2 S_\varepsilon(f)}{2}
+
+where :math:`S_\varepsilon` is the free ring's edge-time density (s²/Hz, one-sided). The same held
+run also takes 1 V AC on ``vctrl`` at 100 kHz, and the mean of its summed output over the cycle must
+equal :math:`K_{vco}/f_0`. ``isf_kvco_ratio`` prints their ratio, which checks the sensitivity's scale
+and the weighting against the oscillator step.
+
+The charge pump's noise comes from ``.noise`` of ``cpump`` with UP and DN both on and its output held
+at the lock voltage, fed by its own ``bias_gen`` at the lock band. Both switches conduct for the reset
+delay :math:`t_r` of every reference period, so with :math:`D = t_r/T` the mean density is
+:math:`D^2 S(f) + (D - D^2)\,\overline{S}_{\ge 1/T}`. The filter's noise comes from ``.noise`` of
+``loop_filter`` with ``vctrl`` held at the lock voltage. That is the kit resistor's thermal noise
+through C1 and the integrator switch, :math:`4kTR/|R + 1/(j\omega C_1)|^2` at the corner's
+temperature, and the bench prints both for comparison.
+
+The loop carries each source to the output edge time (s²/Hz):
+
+.. math::
+
+   L(s) = \frac{I_{cp} K_{vco} Z(s) H(s) e^{-sd}}{N s}, \qquad
+   P(s) = \frac{K_{vco} H(s) e^{-sd} Z(s)}{s f_0}
+
+.. math::
+
+   S_{out}(f) = \frac{S_\varepsilon(f)}{|1 + L|^2}
+   + \frac{|P|^2 \left(S_{cp}(f) + S_R(f)\right)}{|1 + L|^2}
+
+with :math:`s = j 2 \pi f`, and ``jitter_ps`` is :math:`\sqrt{\int S_{out}\, df}` from 100 kHz to
+50 MHz. ``jitter_ring_ps``, ``jitter_pump_ps`` and ``jitter_resistor_ps`` integrate each term alone.
+``jitter_bound_ps`` takes :math:`\rho = 1`, which bounds the ring's own low-frequency noise from
+above. ``ring_noise_dbc_1mhz`` is the free ring's :math:`\mathcal{L}` at 1 MHz and
+``ring_white_dbc_1mhz`` its white part alone.
+
+The estimate counts the ring core's devices, the bias generator, the phase buffers and dummies as
+loads and as gate noise on the ring's outputs, the pump with its bias generator, and the loop
+filter. It does not count the reference clock, ``refbuf``, the detector, the dividers, the buffers'
+own noise at the clock outputs, or supply noise. The loop is taken as continuous, which holds to
+about a fifth of the reference rate, so the top of the band (up to half the reference rate) is
+approximate. The runs are made in the ``model`` bench alone, not in the ``loop`` bench.
+``make phase-noise`` runs the bench at ss_hot and plots its ``jitter.npz`` into
+``doc/plots/phase_noise_ss_hot.png``.
+
+The table gives the estimate from ``signoff sim`` runs of the ``model`` bench on 22 December 2026,
+with the extracted ring core (``ring_core`` from Magic) and the other blocks as schematics. The
+ss_hot run started at 05:50 UTC, before ``buf_d2s`` gained its ``sel14`` pin, and the tt and ff_cold
+runs at about 06:00 UTC, after it. The specification's limit is 10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``jitter_ps``
+     - 46.2
+     - 43.0
+     - 45.9
+   * - ``jitter_ring_ps``, ``jitter_pump_ps``, ``jitter_resistor_ps``
+     - 46.2, 1.44, 0.83
+     - 43.0, 1.78, 0.94
+     - 45.9, 1.15, 0.69
+   * - ``jitter_bound_ps``
+     - 48.2
+     - 45.6
+     - 48.4
+   * - ``ring_noise_dbc_1mhz``, ``ring_white_dbc_1mhz``
+     - -68.1, -88.3
+     - -70.7, -86.7
+     - -67.0, -88.0
+   * - ``isf_rms_ps_per_fc``, ``isf_dc_ratio``
+     - 4.12, -0.230
+     - 4.30, -0.115
+     - 4.77, -0.233
+   * - ``isf_kvco_ratio``, ``isf_residual_ps``
+     - 1.28, 0.26
+     - 1.28, 0.084
+     - 1.15, 0.15
+   * - CPU seconds of the jitter runs, of the whole bench
+     - 93, 332
+     - 68, 219
+     - 140, 360
+
+The row is missed at every corner. The free ring's noise sets it, and most of that is the bias
+generator's noise on ``vbn`` and ``vbp`` below 10 MHz. The white part alone is 7 to 8 dB above the
+plan's -95 dBc/Hz at 1 MHz. ``isf_kvco_ratio`` above 1 says that the summed sensitivity reads 15 to
+28% high against the oscillator step, so the estimate errs high by about that share of the ring's
+part.
+
+The jitter runs cost 68 CPU seconds at ss_hot but 93 at tt and 140 at ff_cold, against the 90 s set aside for them.
+
+With the bias generator redesigned for noise and the shorter impulse and noise runs (20 kicks, 7 ns of
+settling, 12 points), ``signoff sim`` runs of the ``model`` bench on 22 December 2026 (ss_hot from
+07:20 UTC, ff_cold from 07:36 UTC, extracted ring core, the phase buffers before their ``sel14`` pin)
+gave the estimates below. The tt run had not finished when this was written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - ``jitter_ps``
+     - 17.2
+     - 20.1
+   * - ``jitter_ring_ps``, ``jitter_pump_ps``, ``jitter_resistor_ps``
+     - 17.1, 1.70, 0.87
+     - 20.0, 1.10, 0.65
+   * - ``jitter_bound_ps``
+     - 21.8
+     - 25.4
+   * - ``ring_noise_dbc_1mhz``, ``ring_white_dbc_1mhz``
+     - -79.0, -89.0
+     - -74.5, -88.3
+   * - ``isf_kvco_ratio``, ``isf_residual_ps``
+     - 1.48, 0.037
+     - 1.11, 0.058
+   * - CPU seconds of the jitter runs
+     - 54
+     - 83
+
+The row is still missed. The bias generator's tail diode and replica tail remain the largest parts
+of the ring's noise below 10 MHz, and the ring's white part alone (-88 to -89 dBc/Hz at 1 MHz) is 6 to
+7 dB above the plan's -95 dBc/Hz because of the ring's small swing. The larger input device of the
+bias generator loads ``vctrl`` with 0.157 to 0.167 pF at 5 MHz (was 0.09 to 0.095 pF), and
+``phase_margin_deg`` fell by about 0.8 degree (60.0 at ss_hot, 56.2 at ff_cold).
+On the extracted core with the new buffer the impulse run alone takes 82 s at tt and 89 s at
+ff_cold, and at ff_cold the operating point of both held-ring runs still needs gmin stepping at every
+point (51 s).
+
 Results
 -------
 

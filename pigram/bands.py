@@ -12,7 +12,7 @@ import numpy as np
 from . import measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ("cells/ring_core.sp", "cells/subring.sp", "cells/vco.sp")
+PARENTS = ("cells/subring.sp", "cells/vco.sp")
 VMID = 0.85
 VCTRLS = (0.5, 1.2)
 CODES = tuple(range(16))

@@ -30,6 +30,7 @@ MAX_STEP = 20e-12
 # Every corner integrates with trap. xmu below one half damps the point-to-point ringing of the
 # stiff body-resistance nodes of the kit's transistors, which stopped the ss_hot run at a REF breakpoint.
 OPTIONS = "method=trap reltol=3e-4 xmu=0.4 klu"
+PRESET_START_TOLERANCE = 5e-3
 
 # Controls the loop bench drives, with their levels in the 800 MHz mode
 STATIC = {"ring_en": 1, "sel14": 0, "div3": 0, "bypass34": 0}
@@ -95,7 +96,7 @@ def step_high(start, vdd):
     return f"pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} {vdd})"
 
 
-PARENTS = [ROOT / "cells" / name for name in ("ring_core.sp", "subring.sp", "vco.sp", "pll_core.sp")]
+PARENTS = [ROOT / "cells" / name for name in ("subring.sp", "vco.sp", "pll_core.sp")]
 
 
 def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick, output, parents=PARENTS):
@@ -130,7 +131,10 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     lines += ["cl_fbc fbc 0 5f", "cl_win win 0 5f"]
 
     # preset filter and kick the ring
-    lines += [f".ic v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}", *kick]
+    # The nodeset steers the operating point to the preset. At ff_cold the operating point once failed
+    # its gmin stepping, and the fallback dropped the .ic, so the ring started at vctrl = 0.07 V.
+    lines += [f".ic v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}",
+              f".nodeset v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}", *kick]
     lines += [f".options {OPTIONS}", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
@@ -138,12 +142,21 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     return "\n".join(lines) + "\n"
 
 
+def preset_held(table, vctrl):
+    """Refuse a run whose operating point lost the preset of vctrl."""
+    start = float(table["v(vctrl)"][0])
+    if abs(start - vctrl) > PRESET_START_TOLERANCE:
+        raise measure.MeasurementError(f"vctrl starts at {start:.4f} V, not at its preset {vctrl:.4f} V: "
+                                       f"the operating point lost the .ic")
+    return table
+
+
 def probe(header, netlist, vdd, code, vctrl, kick, folder, name):
     """First feedback edge, reference buffer delay and ring frequency of the whole loop with the pump off."""
     release = WARMUP
     text = deck(header, netlist, vdd, code, vctrl, release, release + 1e-9, release + PROBE_TIME, False, kick, f"{name}.txt")
     ngspice.run(text, folder, name)
-    table = ngspice.read_table(Path(folder) / f"{name}.txt")
+    table = preset_held(ngspice.read_table(Path(folder) / f"{name}.txt"), vctrl)
     fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
     ref_edges = measure.crossings(table["time"], table["v(xpll.refi)"], vdd / 2)
     if fb_edges.size == 0 or ref_edges.size == 0:
@@ -196,7 +209,7 @@ def main():
     work = ngspice.transient_work(log)
     print(f"loop run: {work['points']} time points, {work['iterations']} iterations, "
           f"{work['rejected']} rejected", flush=True)
-    table = ngspice.read_table(folder / "loop.txt")
+    table = preset_held(ngspice.read_table(folder / "loop.txt"), vctrl)
 
     # phase error per reference cycle at the detector's inputs
     ref_edges = measure.crossings(table["time"], table["v(xpll.refi)"], vdd / 2)

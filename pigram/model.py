@@ -286,6 +286,74 @@ def loop_figures(parameters, system=None):
     return crossings[0] / (2 * math.pi), min(margins)
 
 
+
+# Noise through the loop
+
+def filter_response(parameters, hertz):
+    """Z(j 2 pi f) of the passive filter, ohms."""
+    s = 2j * np.pi * np.asarray(hertz, float)
+    r, c1, c2 = parameters.resistance, parameters.c1, parameters.c2
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def vctrl_to_timing(parameters, hertz):
+    """Edge time of the ring per ampere into vctrl, Kvco H(s) exp(-s d) Z(s) / (s f0), in s/A."""
+    s = 2j * np.pi * np.asarray(hertz, float)
+    omega = 2 * np.pi * parameters.vco_natural
+    bias = omega ** 2 / (s ** 2 + 2 * parameters.vco_damping * omega * s + omega ** 2)
+    centre = parameters.ratio / parameters.ref_period
+    return parameters.kvco * bias * np.exp(-s * parameters.vco_delay) * filter_response(parameters, hertz) / (s * centre)
+
+
+def open_loop_response(parameters, hertz):
+    """Continuous open loop Icp Kvco Z H exp(-s d) / (N s) at the given frequencies."""
+    return parameters.icp / parameters.ref_period * vctrl_to_timing(parameters, hertz)
+
+
+def output_timing_noise(parameters, hertz, ring, pump, resistor):
+    """One-sided density of the output edge time (s^2/Hz) from each source, and their sum.
+
+    ring is the free ring's edge-time density, which the loop passes through 1 / (1 + L). pump and
+    resistor are current densities into vctrl (A^2/Hz), which reach the ring through the filter and
+    the bias path and are then corrected by the same loop.
+    """
+    hertz = measure._rising(hertz, "frequency", 2)
+    error = 1 / (1 + open_loop_response(parameters, hertz))
+    path = np.abs(vctrl_to_timing(parameters, hertz) * error) ** 2
+    output = {"ring": np.asarray(ring, float) * np.abs(error) ** 2,
+              "pump": np.asarray(pump, float) * path,
+              "resistor": np.asarray(resistor, float) * path}
+    for name, density in output.items():
+        if density.shape != hertz.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise ModelError(f"{name} noise must be {hertz.size} finite densities of zero or more")
+    output["total"] = output["ring"] + output["pump"] + output["resistor"]
+    return output
+
+
+def integrated_jitter(hertz, density, start, stop, points=4000):
+    """RMS of the edge time between start and stop Hz, from a one-sided density in s^2/Hz.
+
+    The density is taken as straight between its points on log-log axes, so steep slopes near the
+    band's ends integrate correctly on a coarse grid.
+    """
+    hertz = measure._rising(hertz, "frequency", 2)
+    density = measure._vector(density, "density", 2)
+    if density.shape != hertz.shape:
+        raise ModelError(f"{hertz.size} frequencies against {density.size} densities")
+    if np.any(density <= 0):
+        raise ModelError("the density must be positive to integrate on log axes")
+    if not hertz[0] <= start < stop <= hertz[-1]:
+        raise ModelError(f"band {start:.4g} to {stop:.4g} Hz is not inside the data, {hertz[0]:.4g} to {hertz[-1]:.4g} Hz")
+    fine = np.logspace(math.log10(start), math.log10(stop), points)
+    values = np.exp(np.interp(np.log(fine), np.log(hertz), np.log(density)))
+    return float(math.sqrt(np.sum((values[1:] + values[:-1]) * np.diff(fine)) / 2))
+
+
+def phase_noise_dbc(timing, centre):
+    """Single-sideband phase noise L(f) in dBc/Hz from a one-sided edge-time density at a carrier of centre Hz."""
+    return 10 * np.log10((2 * np.pi * centre) ** 2 * np.asarray(timing, float) / 2)
+
+
 # Analog core, cycle by cycle
 
 class Plant:

@@ -11,7 +11,7 @@ import numpy as np
 import scipy.optimize
 import scipy.signal
 
-from . import bands, loop, measure, model, ngspice
+from . import bands, jitter, loop, measure, model, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 VMID = bands.VMID
@@ -609,6 +609,15 @@ def main():
     figures["bandwidth_mhz"] = bandwidth / 1e6
     figures["phase_margin_deg"] = margin
 
+    # Estimate random jitter from impulse sensitivity and device noise, in this bench only
+    failed = None
+    try:
+        figures.update(jitter.estimate(folder, parameters))
+        print(f"jitter runs: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
+    except (ngspice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+        failed = error
+        print(f"jitter_ps not measured: {error}", flush=True)
+
     # Step the model as the transistor loop bench steps the loop
     errors = model.step_response(parameters, -loop.STEP_ERROR, loop.CYCLES, loop.HOLD_CYCLES)
     for cycle, error in enumerate(errors):
@@ -626,7 +635,6 @@ def main():
     # Close the controller around the model
     # A missing runner prints no figure, so signoff fails both rows while the model's own rows stand.
     # A runner that fails is a failed simulation and fails the bench.
-    failed = None
     if not (ROOT / "dv" / "run.py").is_file():
         message = "cold_lock_us and relock_cycles NOT MEASURED: the controller's runner dv/run.py is missing"
         print(message, flush=True)

@@ -36,7 +36,40 @@ def lock(folder, output):
     print(f"wrote {output}")
 
 
+def phase_noise(folder, output):
+    """Output phase noise of the locked loop by source, from a model bench run's jitter.npz."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from . import model
+
+    path = Path(folder) / "jitter.npz"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: run the model bench first")
+    data = np.load(path)
+    hertz, centre = data["hertz"], float(data["centre"])
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.semilogx(hertz, model.phase_noise_dbc(data["free"], centre), ":", color="0.5", label="ring, free running")
+    for name, label in (("ring", "ring"), ("pump", "charge pump"), ("resistor", "filter resistor"),
+                        ("total", "total")):
+        style = {"color": "black", "linestyle": "--", "linewidth": 1.5} if name == "total" else {"linewidth": 1}
+        axes.semilogx(hertz, model.phase_noise_dbc(data[name], centre), label=label, **style)
+    axes.axvspan(100e3, 50e6, color="0.93", zorder=0)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz) at 800 MHz")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8)
+    axes.set_title(f"Output phase noise at {data['corner']}, model bench estimate from ISF and .noise, schematic",
+                   fontsize=9)
+    figure.tight_layout()
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output}")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] != "lock":
-        raise SystemExit("usage: python -m pigram.plots lock RUN_FOLDER OUTPUT.png")
-    lock(sys.argv[2], sys.argv[3])
+    plots = {"lock": lock, "phase_noise": phase_noise}
+    if len(sys.argv) != 4 or sys.argv[1] not in plots:
+        raise SystemExit("usage: python -m pigram.plots lock|phase_noise RUN_FOLDER OUTPUT.png")
+    plots[sys.argv[1]](sys.argv[2], sys.argv[3])

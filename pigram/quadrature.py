@@ -23,8 +23,11 @@ MEASURE_PERIODS = 7
 PROBE_STEPS_PER_CYCLE = 50
 PROBE_PERIODS = 6
 PROBE_MEASURED = 3
-# The first probe may run up to this much faster than the band bench's guess
+# The first probe may run up to 1.3 times faster than the band bench's guess, and as slow as 0.6 of it.
+# The drawn core at ss_hot with mismatch ran at 0.7 of the guess, and a probe of six guessed periods
+# then held only three rising crossings.
 PROBE_SPEED_MARGIN = 1.3
+PROBE_SLOW_MARGIN = 0.6
 
 # Band search: f grows about as (8 + code)^0.7, and by about 38% of itself per volt of vctrl near 800 MHz
 FIRST_CODE = 7
@@ -201,9 +204,10 @@ class Sample:
         self.folder = Path(folder)
         self.header, self.netlist, self.vdd = bands.corner_inputs()
 
-    def run(self, name, code, vctrl, hertz, steps, periods):
+    def run(self, name, code, vctrl, hertz, steps, periods, slowest=None):
         step = 1 / (steps * hertz)
-        ngspice.run(deck(self.header, self.netlist, self.vdd, code, vctrl, step, periods / hertz, name),
+        stop = periods / (hertz if slowest is None else slowest)
+        ngspice.run(deck(self.header, self.netlist, self.vdd, code, vctrl, step, stop, name),
                     self.folder, name)
         return require(ngspice.read_table(self.folder / f"{name}.txt"))
 
@@ -211,7 +215,7 @@ class Sample:
         """Band code and vctrl near the target, and the frequency expected there."""
         guess = bands.guess_hz("four", FIRST_CODE, bands.VMID)
         table = self.run("probe_first", FIRST_CODE, bands.VMID, PROBE_SPEED_MARGIN * guess,
-                         PROBE_STEPS_PER_CYCLE, PROBE_PERIODS * PROBE_SPEED_MARGIN)
+                         PROBE_STEPS_PER_CYCLE, PROBE_PERIODS, slowest=PROBE_SLOW_MARGIN * guess)
         first = 1 / ring_period(table, PROBE_MEASURED)
         code = next_code(first, FIRST_CODE)
         vctrl = next_vctrl(scaled(first, FIRST_CODE, code), bands.VMID)

@@ -41,3 +41,16 @@ def test_leading_clock_refuses_other_words(monkeypatch, text):
     monkeypatch.setenv("PIGRAM_LOOP_LEAD", text)
     with pytest.raises(MeasurementError, match="PIGRAM_LOOP_LEAD"):
         loop.leading_clock()
+
+
+# Preset held by the operating point
+
+def test_preset_held_passes_a_run_that_starts_at_its_preset():
+    table = {"v(vctrl)": [0.9081, 0.9079]}
+    assert loop.preset_held(table, 0.908) is table
+
+
+@pytest.mark.parametrize("start", [0.0723, 0.92])
+def test_preset_held_refuses_a_run_that_lost_its_preset(start):
+    with pytest.raises(MeasurementError, match="lost the .ic"):
+        loop.preset_held({"v(vctrl)": [start, 0.908]}, 0.908)

@@ -19,6 +19,16 @@ the inverter's trip point (0.77 V at tt), so the trip-point spread of the invert
 spread, divided by the slope at the inverter inputs, sets most of the quadrature error below. The large
 NMOS and the strong second preamplifier are there to shrink it.
 
+In the fourteen-stage ring (``sel14`` high) the ring swings nearly rail to rail at 80 to 340 MHz, and
+between its slow edges the self-bias would pull each inverter input back across its trip point. With the
+latch inside the self-bias loop the cell is then a relaxation oscillator of its own, near 290 MHz at
+ff_cold. ``sel14`` therefore switches an 80 fF MIM capacitor from each preamplifier output and a 170 fF
+MIM capacitor to ``vss`` onto each inverter input. The self-bias loop then runs about five times slower
+at the same coupled swing, and every edge of ``out`` follows a ring edge. With ``sel14`` low every
+added capacitor floats behind its own switch (a 1/0.15 um PMOS on the preamplifier side, a 0.42/0.15 um
+NMOS on the inverter side), so the four-stage path carries only one junction more on each node. The
+rising delay at 800 MHz grows from 601 to 615 ps at tt, and the input capacitance is unchanged.
+
 The reference buffer (``refbuf``) is two inverters. The input inverter is small, so a 500 Ohm source
 barely slows the edge, and the second inverter drives the PFD clock pins.
 
@@ -31,6 +41,9 @@ barely slows the edge, and the second inverter drives the PFD clock pins.
    * - ``inp``, ``inn``
      - in
      - Differential ring output. ``out`` rises when ``inp`` rises through ``inn``.
+   * - ``sel14``
+     - in
+     - High in the fourteen-stage ring. It slows the self-bias loop, see above.
    * - ``out``
      - out
      - CMOS clock, sized for 30 fF
@@ -47,7 +60,8 @@ You run the testbench at each corner with::
 
 and again with ``ss_hot`` and ``ff_cold``. Each ring-buffer case drives ``inp`` and ``inn`` with
 antiphase sine waves through 1 kOhm each and loads ``out`` with 30 fF, except ``div800``, whose ``out``
-drives the TSPC divide-by-two (``div2``) alone. Each reference case drives ``in`` with a 100 MHz pulse
+drives the TSPC divide-by-two (``div2``) alone. ``sel14`` is high in ``wide200``, as in the
+fourteen-stage ring, and low in every other case. Each reference case drives ``in`` with a 100 MHz pulse
 through its source resistance and loads ``out`` with 20 fF. The run is 20 ns at a 5 ps step.
 
 .. list-table:: Ring-buffer cases
@@ -97,7 +111,7 @@ Buffer bench results
 
 All figures below come from schematic simulation of the ``buffers`` bench, one run at each corner
 without mismatch (``signoff sim`` with ``--corner``), with the present cell. Delays and edges are in ps.
-A run took about 4 s of CPU at each corner.
+A run took about 4 s of CPU at each corner. The reference buffer was not changed.
 
 .. list-table:: Ring buffer at the ring's swing, 800 MHz
    :header-rows: 1
@@ -107,37 +121,36 @@ A run took about 4 s of CPU at each corner.
      - ss_hot
      - ff_cold
    * - Delay, rising ``out``
-     - 601
-     - 732
-     - 448
+     - 615
+     - 748
+     - 458
    * - Delay, falling ``out``
-     - 627
-     - 751
-     - 481
+     - 641
+     - 767
+     - 492
    * - Duty cycle (%)
-     - 52.06
-     - 51.47
-     - 52.72
+     - 52.02
+     - 51.51
+     - 52.70
    * - Edge, rising
-     - 208
-     - 260
-     - 174
+     - 210
+     - 264
+     - 175
    * - Edge, falling
-     - 156
-     - 219
-     - 117
+     - 158
+     - 224
+     - 118
    * - Input capacitance, ``inp`` and ``inn`` (fF)
      - 2.30
      - 2.14
      - 2.50
    * - Power (uW)
-     - 322
+     - 321
      - 285
      - 385
 
-The power includes the 30 fF load. The cell with the 17 uA second preamplifier drew 259 uW at tt. In the
-quadrature runs below, ``vco`` draws 0.49 to 0.51 mW more at tt than with that cell, so the eight buffers
-of ``vco`` draw about 2.3 mW at 800 MHz (about 1.8 mW before).
+The power includes the 30 fF load. The previous cell (no ``sel14`` switches) was 14, 16 and 10 ps
+faster on the rising edge at tt, ss_hot and ff_cold, and within 0.04 points of the same duty cycle.
 
 .. list-table:: Ring buffer, duty cycle (%) and rising delay (ps) in every case
    :header-rows: 1
@@ -147,39 +160,38 @@ of ``vco`` draw about 2.3 mW at 800 MHz (about 1.8 mW before).
      - ss_hot
      - ff_cold
    * - ``ring800``
-     - 52.06, 601
-     - 51.47, 732
-     - 52.72, 448
+     - 52.02, 615
+     - 51.51, 748
+     - 52.70, 458
    * - ``top1000``
-     - 51.56, 628
-     - 52.84, 728
-     - 52.13, 485
+     - 51.64, 642
+     - 53.60, 739
+     - 52.05, 497
    * - ``low1000``
-     - 51.84, 633
-     - 53.83, 733
-     - 52.26, 491
+     - 51.91, 647
+     - 54.88, 740
+     - 52.19, 503
    * - ``small800``
-     - 52.14, 638
-     - 52.78, 775
-     - 52.48, 472
+     - 52.15, 653
+     - 53.00, 792
+     - 52.46, 483
    * - ``wide800``
-     - 52.34, 584
-     - 51.42, 712
-     - 52.83, 436
+     - 52.31, 598
+     - 51.42, 727
+     - 52.83, 446
    * - ``wide200``
-     - 70.34, 4430
-     - 59.70, 4978
-     - 44.39, 1936
+     - 51.24, 579
+     - 50.86, 657
+     - 51.46, 482
    * - ``div800``
-     - 52.44, 521
-     - 51.51, 634
-     - 53.35, 382
+     - 52.37, 535
+     - 51.50, 649
+     - 53.32, 392
 
-In ``wide200`` the rising edge of ``out`` is not set by the input. Between the slow edges of a 200 MHz
-sine, the 40 kOhm self-bias pulls each inverter input back across its trip point, so ``out`` rises early
-(4.43 ns after the input rise at tt, that is 0.57 ns before the next one, and 1.9 ns after it at ff_cold)
-while the falling edge still follows the input 350 to 460 ps later. There is still exactly one edge of
-each kind per period. The same holds in the fourteen-stage ring (see the band figures below).
+In ``wide200`` (``sel14`` high) both edges of ``out`` follow the input, 579 ps after the rising and
+637 ps after the falling crossing at tt, with a duty cycle of 51.2%. With ``sel14`` low the previous cell
+rose 4.43 ns after the input rise at tt, because between the slow edges of a 200 MHz sine the self-bias
+pulled each inverter input back across its trip point.
 
 .. list-table:: Reference buffer
    :header-rows: 1
@@ -268,12 +280,20 @@ periods 8 to 10.
 Quadrature results
 ------------------
 
-All figures come from schematic simulation of the ``quadrature`` bench with ten mismatch samples at each
-corner (``signoff sim`` with ``--samples 10 -j 2``). The bench's own CPU time was 12.5 to 27.1 s a sample
-at tt (mean 20.9 s), 10.9 to 15.9 s at ss_hot and 12.9 to 21.0 s at ff_cold, on a machine shared with
-other runs. The previous cell (second preamplifier 2/0.5 um at 17 uA, inverter NMOS 2/0.3 um) was run
-again with the same configuration, and because both cells have the same devices in the same order,
-every sample draws the same mismatch in both.
+All figures come from the ``quadrature`` bench on the extracted ring core with ten mismatch samples at
+each corner (``signoff sim`` with ``--corner`` and ``-j 1``). The bench's own CPU time was 249 s for the
+ten samples at tt, 116 s for eight at ss_hot and 180 s for ten at ff_cold. At ss_hot the first probe of
+samples 5 and 9 saw only 3 rising crossings of the ring, so those samples gave no figures. The same two
+samples fail in the same way with the previous cell, and the ring's devices draw their mismatch ahead of
+the buffers, so this is a fault of the ring at those draws and not of the buffer.
+
+The present cell has ten more devices than the previous one, and the kit draws mismatch in netlist
+order, so every buffer after the first draws other shifts than before. The previous cell's figures in
+the table come from its last recorded quadrature runs, with its own draws. To compare the cells on the
+same draws at tt, the previous cell was run through the bench's own script with the ten added devices
+present but unconnected, on each sample's netlist and header from the run below (202 s of CPU). Its ten
+samples differ from the present cell's by -0.08 to +0.23 degrees, with a worst sample of 4.96 degrees
+against 5.06 and a spread of each spacing of 1.41 to 1.77 degrees rms against 1.44 to 1.85.
 
 .. list-table::
    :header-rows: 1
@@ -283,48 +303,52 @@ every sample draws the same mismatch in both.
      - ss_hot
      - ff_cold
    * - ``spacing_error_deg``, worst sample
+     - 5.06
+     - 5.29 (8 samples)
+     - 4.52
+   * - Samples above the specification's 4 degrees
+     - 2 of 10
+     - 2 of 8
+     - 2 of 10
+   * - Spread of each spacing over the samples (degrees rms)
+     - 1.44 to 1.85
+     - 1.47 to 1.85
+     - 1.35 to 1.70
+   * - ``spacing_error_deg``, worst sample, previous cell
      - 4.35
      - 4.88
      - 5.48
-   * - ``spacing_error_deg``, worst sample, previous cell
-     - 8.44
-     - 7.52
-     - 7.15
-   * - Samples above the specification's 4 degrees
-     - 1 of 10
-     - 1 of 10
-     - 1 of 10
-   * - Spread of each spacing over the samples (degrees rms)
+   * - Spread of each spacing, previous cell
      - 1.6 to 2.1
      - 1.5 to 2.2
      - 1.6 to 2.5
-   * - Same, previous cell
-     - 3.0 to 3.6
-     - 2.7 to 3.5
-     - 2.7 to 3.2
    * - ``ring_spacing_error_deg``, worst sample
-     - 5.76
-     - 4.30
-     - 7.48
+     - 4.61
+     - 4.05
+     - 5.91
    * - ``divider_tap_switches``
      - 1 in every sample
      - 1 in every sample
      - 1 in every sample
    * - ``vco_power_mw``
-     - 3.57 to 3.91
-     - 3.45 to 3.69
-     - 4.00 to 4.45
+     - 3.91 to 4.17
+     - 3.83 to 4.01
+     - 4.32 to 4.67
 
 The quadrature row is not met. Most of the remaining error is still the trip-point spread of the
-self-biased inverters, which now see about 1.1 V/ns at their inputs at tt (0.8 at ss_hot) instead of
-0.7. In design runs of 16 to 48 buffers driven by 800 MHz sines with mismatch, the delay spread is 3.1
-to 4.2 ps rms, against 6.4 to 7.8 ps with the previous cell. With only one group of devices drawing
-mismatch, the inverters give 2.8 ps, the latch and driver 1.8 ps and both preamplifiers 1.0 ps. Note
-that the worst of ten samples moves by a few degrees with the draws: adding one device to the buffer
-changes the draws of every later device, so compare cells on the spread of the spacings as well.
+self-biased inverters, which see about 1.1 V/ns at their inputs at tt (0.8 at ss_hot). In design runs of
+16 to 48 buffers of the previous cell driven by 800 MHz sines with mismatch, the delay spread was 3.1 to
+4.2 ps rms. With only one group of devices drawing mismatch, the inverters gave 2.8 ps, the latch and
+driver 1.8 ps and both preamplifiers 1.0 ps. Note that the worst of ten samples moves by a few degrees
+with the draws, so compare cells on the spread of the spacings as well.
 
 Band figures with these buffers
 -------------------------------
+
+With the present cell the band bench (extracted core, no mismatch) gives ``clk0_error_pct`` of 0.23% at
+tt, 0.23% at ss_hot and 0.13% at ff_cold, the larger of ``clk0_error_four_pct`` (0.08, 0.19 and 0.03%)
+and ``clk0_error_fourteen_pct`` (0.23, 0.23 and 0.13%). The runs took 282, 120 and 254 s of CPU. The
+rest of this section was measured with earlier cells.
 
 With the present cell, short runs of the band bench's own ``pigram.bands.tuning`` at ss_hot without
 mismatch (``vco`` with both cells in turn, the rest of the netlist as ``signoff`` builds it for the
@@ -420,14 +444,11 @@ still settling. Against the ring's own differential output over the same periods
 ff_cold at code 0 and 0.5 V, where the ring itself still runs 1.1% below its settled 579 MHz. After 8
 periods both agree within 0.1%.
 
-In the fourteen-stage ring ``clk0`` falls 420 to 650 ps after the falling crossing of stage 1 at every
-corner. With the previous cell its rising edge followed the ring only above about 190 MHz at tt and
-160 MHz at ss_hot, and not at all at ff_cold. With the present cell, in short band runs at code 0, 7 and
-15 and 0.85 V, ``clk0`` rises 109, 63 and 22 degrees ahead of the ring's rising crossing at tt (100, 167
-and 229 MHz). The previous cell rose 83 and 22 degrees ahead at 100 and 167 MHz and 20 degrees behind
-at 229 MHz. At ff_cold the
-rising edge is not set by the ring at any of the three codes. The frequency is right, because there is
-one rising edge per period.
+In the fourteen-stage ring, scratch decks of ``vco`` on the extracted core at ff_cold (the band bench's
+deck without mismatch) put every rising edge of ``clk0`` 0.39 ns ahead of the ring's rising crossing at
+code 0 and 0.5 V (101.1 MHz) and 0.55 to 0.7 ns behind it at code 15 and 1.2 V (337 MHz), from the first
+ring period after the start kick. The previous cell ran ``clk0`` at 3.0 times the ring at ff_cold, code 0
+and 0.5 V.
 
 Corner crossings and limits
 ---------------------------

@@ -18,7 +18,7 @@ mirror 32/0.5 um, so the offset from mismatch stays under 5 mV in every sample. 
 a series res_high_po that moves the output stage's zero into the left half plane. While ``preset`` is
 high, two transmission gates tie ``vctrl`` and C1 to ``vmid``.
 
-The pump reference in the bias generator sources ``icp``, 25 uA at tt. It is twice Vgs/R of an L 1
+The pump reference in the bias generator sources ``icp``, 28 uA at tt. It is twice Vgs/R of an L 1
 NMOS that runs near its zero-temperature-coefficient density (about 6 uA/um), with R drawn 1 um wide
 like the filter resistor. Icp therefore follows the resistor corners (20.2 to 30.4 uA) while Icp x R
 stays within 3% of its tt value at the three corners and does not follow vdd. A 2.5 pF capacitor makes

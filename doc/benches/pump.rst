@@ -1,7 +1,7 @@
 Charge pump
 ===========
 
-The charge pump (``cpump``) mirrors the 25 uA that the bias generator sources into ``icp`` to a DN sink
+The charge pump (``cpump``) mirrors the 28 uA that the bias generator sources into ``icp`` to a DN sink
 and, through an NMOS-to-PMOS mirror, to an UP source. Every current source is a stacked pair on one
 gate, in which a wide upper device cascodes a long lower one, so the sources keep their current down to
 about 0.3 V of headroom. Each current is steered either to ``out`` or to a replica node, ``rep``, which a
@@ -25,7 +25,7 @@ Use ``--corner tt`` and ``--corner ff_cold`` for the other corners. Control inpu
 PWL sources with 80 to 100 ps edges through inverters or kit buffers.
 
 The pump testbench holds ``out`` with a voltage source. Two pumps, one with UP held on and one with DN
-held on, each fed 25 uA from a bench source, step ``out`` from 0.3 to 1.3 V in 0.1 V steps and then to
+held on, each fed 28 uA from a bench source, step ``out`` from 0.3 to 1.3 V in 0.1 V steps and then to
 1.6 V. Each step lasts 150 ns and is read at its end, because a DC sweep of this deck fell back on gmin
 stepping at every point. The UP pump is then disabled and its current read at 0.85 V.
 

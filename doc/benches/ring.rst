@@ -9,7 +9,9 @@ second pair takes the output of the ten-stage sub-ring (``subring``, ten ``delay
 so ``sel14`` high makes a fourteen-stage ring. In stages 2 to 4 the second pair is idle, with its gates at
 ``vdd`` as stage 1's are when the sub-ring is off, so all four stages carry the same drains.
 
-Every core output drives the next stage, one more delay-cell input and two ``buf_d2s`` inputs. A sub-ring
+Every core output drives the next stage, one more delay-cell input and two ``buf_d2s`` inputs. On
+stages 1 to 3 that delay-cell input is a dummy in ``ring_core``, a disabled cell's input pair, switch
+and tail, with its drains at ``vdd``. A sub-ring
 output drives one delay-cell input, so each ``delay_cell`` carries its own load on its outputs: an idle
 copy of the input pair and a 2/0.15 um gate for the two buffer inputs. ``vco`` holds ``bias_gen``,
 ``ring_core``, ``subring`` and eight buffers. Stage 1 feeds CLK0 and CLK180, stage 3 CLK90 and CLK270,

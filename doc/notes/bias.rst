@@ -84,3 +84,44 @@ figure is from schematic simulation, at tt unless a corner is named.
      - The feed-forward device is 3.8 um wide and supplies 87 to 92% of the diode current, and the
        trim device is 1.5/2 um. The trim now carries 3 to 12 uA at the three corners and 25 uA at the
        ss, -40 C crossing, with the amplifier output between 0.7 and 1.3 V.
+   * - With the ring devices drawn as two fingers, the replica sat 214 mV above its target at ss_hot
+       (code 7, vctrl 0.85 V) and 91 mV above at ff_cold, and the held splice cells in the bias bench
+       swung only 0.32 V.
+     - The models bin a device by its finger width. The drawn 3 um tail fingers carry less current
+       than one 6 um device, while the unfingered replica and the 3.8 um feed-forward device were sized
+       against the old tail, so the feed-forward alone overdrove the loads and cut the trim device off
+       (amplifier output 0.48 V).
+     - The replica copies the drawn fingers (two fingers in every device of 4 um or more), as do the
+       sub-ring's delay cells and the bench's tail probe. The feed-forward device is 3.2 um, and the
+       amplifier output stays between 0.70 and 1.20 V at the three corners (bias bench, schematic).
+   * - The drawn core ran at 0.73 of its schematic, and with the fingered tails at 0.9 of their old
+       current the top four-stage band at ss_hot fell to 832 MHz (``core`` bench, extracted layout).
+     - The output tracks of the drawn core carry about 20 fF each, against the 6 fF estimate.
+     - The tail diode is a fifth of the ring's tail and switch by width, not a quarter, which raises
+       every ring tail by about a quarter. The top band at ss_hot is 879 MHz (``core`` bench, extracted
+       layout), and the bias bench gives 115 uA a tail at tt, code 7 and vctrl 0.85 V.
+   * - The random jitter estimate of the ``model`` bench was 43.0 to 46.2 ps against 10 ps. A ``.noise``
+       run of the held ring at one point of the cycle (ss_hot, band 13, 0.775 V, cells of the ``model``
+       run of 22 December 2026 at 05:50 UTC), referred to ``vctrl``, gave 1.35 µV/√Hz at 1 MHz from the
+       bias generator, 82% of the noise power. The tail diode gave 0.79, the constant-current pair XM1
+       and XM2 0.65 and 0.71, the unit diode 0.34 and the replica tail 0.32 µV/√Hz. These are estimates
+       from simulated device noise.
+     - Every current of the first cell was small. The constant part ran at 5.4 uA, the unit diode at
+       6 uA and the tail diode, a fifth of a ring tail, at 23 uA, and the replica tail and the ``vbp``
+       feed-forward at one tail current. The noise of each reaches every ring tail or load alike, and
+       the relative noise of a mirror falls only with its current at a fixed density.
+     - The front end runs at four times its current (XR5 and XR6 a quarter, XM1 to XM3 four times as
+       wide) with 0.3 V of source degeneration on XM1 and XM2 and a 160 kHz low-pass on the gate of XM2.
+       The DAC units are five 2 um fingers against fourteen in the unit diode, and the tail diode is an
+       exact copy of a ring tail and switch. The replica, the ``vbp`` diode, the feed-forward and the
+       trim device are twice as wide. The same ``.noise`` run gives 0.46 µV/√Hz at 1 MHz and 0.27 at
+       10 MHz from the bias generator, with the tail diode (0.33) and the replica tail (0.22) left on
+       top. The cell draws 1.29 mW at tt, code 7, against 0.73 mW.
+   * - The first try of that change used 1/1 um DAC fingers (L 1, strong inversion, for low flicker
+       noise) and a tail diode of two ring tails. At ss_hot the held-ring ``.noise`` deck found no
+       operating point (gmin and source stepping failed and every node read NaN), although the bias
+       bench converged.
+     - The L 1 fingers put about 1 pF on ``sum``, which would also have slowed the ``vctrl`` path to
+       about 30 MHz, and the operating point failure followed the L 1 fingers alone.
+     - The DAC keeps L 0.3 and 2 um fingers, so the pole on ``sum`` stays near that of the first cell.
+       The ``model`` bench reads the bias path at 113.9 MHz at ss_hot.

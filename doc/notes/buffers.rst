@@ -126,3 +126,87 @@ from copies of the quadrature bench deck with one buffer netlist swapped in.
      - Candidates are compared in design runs of 48 buffers with mismatch and on the spread of each
        spacing over the ten samples. The kept cell has the same devices in the same order as before, so
        its quadrature figures use the same draws as the previous cell's.
+   * - In the fourteen-stage ring ``clk0`` ran at 3.0 times the ring at ff_cold (code 0, 0.5 V), and the
+       band bench read ``clk0_error_pct`` as 209.8 at ff_cold.
+     - The latch on ``x`` and ``y`` sat inside the 40 kOhm self-bias loop. Hysteresis inside a
+       negative feedback loop makes a relaxation oscillator, here free-running near 290 MHz at ff_cold.
+       At 800 MHz the input locks it, but between slow ring edges the self-bias pulls ``ga`` across
+       the trip point and the cell switches on its own.
+     - Open. Moving the latch behind a second pair of inverters (rows below) made the self-biased
+       stage linear, resting at its own trip point, and in a scratch deck of ``vco`` at ff_cold, code 0
+       and 0.5 V, ``clk0`` then followed the ring at a ratio of 0.9985. That cell lost too much
+       quadrature (last row) and was not kept.
+   * - Inputs biased from a replica inverter through 40 kOhm, with the latch on ``x`` and ``y`` kept at
+       0.42/0.5 um or weakened to 0.42/1, 0.42/2 and 0.42/4 um, left 7 to 20 of 24 buffers stuck at
+       800 MHz in design runs with mismatch.
+     - The large inverters have a gain of only about 2.5 at 800 MHz, so ``x`` swung 0.61 to 1.25 V
+       and never turned the latch over. The old cell switched only because its self-bias ramp helped
+       each edge along.
+     - Dropped. The fourteen-stage edges were right with it (ratio 0.9988 at ff_cold).
+   * - A 4 to 9 fF MIM capacitor from ``x`` to ``ga`` with the replica bias left 23 of 24 buffers stuck.
+       The same capacitor in series with 40 or 80 kOhm gave 23 to 132 ps rms of delay spread.
+     - A capacitor feeds the edge back at once and opposes it. The bounded charge that keeps the slow
+       edges right is too small to help the 800 MHz edges, and a larger one crosses the trip point
+       again.
+     - Dropped.
+   * - A second pair of inverters behind replica-biased inverters left 18 of 24 buffers stuck.
+     - The replica stage has its full DC gain of 20 to 40, so the few millivolts between the replica's
+       trip point and each inverter's moved ``x`` by more than its 800 MHz swing.
+     - The first inverters keep their own self-bias, which holds their DC gain near one.
+   * - With a second pair of 4/0.15 um PMOS and 1.2/0.3 um NMOS, ``clk0`` rose 2.2 ns before the ring
+       in the fourteen-stage ring at ff_cold, although there was one edge per period.
+     - Between slow edges ``x`` rests at the trip point of the first inverter, 0.81 V at ff_cold, and
+       the faster pair tripped some 60 mV lower, so it turned the latch over at rest.
+     - The second pair is the first scaled by 0.4 (4/0.3 and 1.2/0.6 um), so both trip points track.
+   * - The kept cell has more delay spread than the cell before it: 4.7 and 5.4 ps rms in two design
+       runs of 24 buffers at tt, against 3.2 and 3.4 ps.
+     - The self-biased inverters now work as a linear stage, so their current mismatch moves the slope
+       of ``x``, and the second pair adds its own trip-point spread. The 4/0.15 um pair gave 3.0 ps,
+       but could not be used (row above). 40 kOhm self-bias gave 1.3 times the spread of 60 kOhm and
+       80 kOhm started the clocks about one ring period later after the kick. A stronger latch
+       (1/0.3 um) doubled the spread, a weaker one (0.42/2 um) also doubled it.
+     - Not kept. In the quadrature bench the worst sample was 11.24 deg at tt and 5.97 deg at ss_hot
+       (seven and eight of the ten samples ran), against 4.35 and 4.88 deg for the cell before it, and
+       at ff_cold ``clk0`` did not switch at the top four-stage band (1,666 MHz on the schematic ring
+       without wire loads). The cell before it was restored.
+   * - A 360 kOhm res_xhigh_po in series with the 40 kOhm self-bias, shorted by a 1/0.15 um NMOS while
+       ``sel14`` is low, fixed the fourteen-stage ring (``clk0`` at 1.0004 times the ring at ff_cold,
+       code 0 and 0.5 V, and 1.0017 at ss_hot, in scratch decks of ``vco`` on the extracted core). At
+       800 MHz the rising delay grew from 601 to 673 ps (``buffers`` bench, tt) and the worst quadrature
+       sample was 7.44 degrees at tt, with 7 of 10 samples above 4.
+     - The self-bias path sets the delay at 800 MHz. In the ``buffers`` bench 44 kOhm instead of 40 added
+       21 ps, and 1.3 fF more on ``ga`` added 11 ps (21 ps on ``x``). The NMOS has little drive with
+       ``ga`` near 1.1 V, and a 1/0.15 um transmission gate still reads 13.5 kOhm there at tt. A
+       2/0.15 and 4/0.15 um gate gave 708 ps on the ``ga`` side, 721 ps between two 20 kOhm halves and
+       775 ps on the ``x`` side, because its channel adds about 8 fF.
+     - No switch was left in series with the self-bias. The loop is slowed by switched capacitors
+       instead (rows below).
+   * - A 0.8 pF MIM capacitor switched onto the middle of a 20 plus 20 kOhm self-bias in fourteen-stage
+       mode left ``clk0`` at 2.2 times the ring at ff_cold, code 0 and 0.5 V (scratch deck).
+     - ``ga`` still follows the middle node through 20 kOhm within about 1 ns, and the middle node
+       follows ``x`` by several hundred millivolts in one half period, so the cell kept relaxing.
+     - Dropped.
+   * - Switching the latch sources off in fourteen-stage mode left the 800 MHz delay at 599 ps and gave
+       one ``clk0`` edge per ring period (ratio 1.000 at ff_cold and ss_hot), but ``x`` rested at the
+       inverter trip point (0.776 V at ff_cold) between edges, and ``clk0`` rested at 1.76 V of 1.89 V
+       with one 1 ns low pulse a period.
+     - Without the latch the self-biased inverter is linear and settles at its own trip point. The
+       output level at rest then depends on the gap between that trip point and the driver's.
+     - Not kept, because the rest level is within about 0.1 V of the driver's trip point and the
+       inverters draw crowbar current at rest.
+   * - An 80 fF capacitor from ``qb`` and a 170 fF capacitor to ``vss`` on one node, switched onto ``ga``
+       by one NMOS, left ``clk0`` still at the top four-stage band at ff_cold (``clk0_error_four_pct``
+       100, band bench on the extracted core) and gave a worst quadrature sample of 6.52 degrees at tt.
+       With the same mismatch draws (the previous cell with the same devices added but unconnected)
+       five of the first six samples were 0.9 to 2.1 degrees better.
+     - With the switch off, ``qb`` still carried both capacitors in series, 54 fF against about 13 fF.
+     - Each capacitor got its own switch, so with ``sel14`` low it floats behind one junction.
+   * - With the 80 fF capacitor on ``qb`` and its NMOS switch on the ``ga`` side, the clock phases
+       drifted for about 20 periods after the start kick at ff_cold (``clk90`` from 78 to 90.5 degrees
+       after ``clk0``, against 91.2 degrees from the first period with the previous cell), in a copy of
+       the band bench's quadrature deck without mismatch.
+     - The floating node between capacitor and switch followed ``qb`` below ``vss`` at the kick, so the
+       switch and its junction conducted, and the node then recharged only by leakage.
+     - The capacitor hangs on ``ga`` and a 1/0.15 um PMOS switch connects it to ``qb``, so the floating
+       node rests near ``vdd`` and the switch stays off. The phases then matched the previous cell
+       (91.2, 180.0 and 271.2 degrees) from the first period.

@@ -122,3 +122,19 @@ Failures on transistors
        and the default solver, and 433 s with ``xmu=0.4`` and KLU. The run keeps its 45 cycles and
        20 ps step. The whole bench took 435 to 579 s a corner on a quieter machine, and 650 to 808 s
        while other simulations shared it (see the bench page).
+   * - On the drawn core the model bench gave a loop bandwidth of 3.85 MHz at ss_hot (limit 4 MHz),
+       and the loop at ss_hot settled in 26 cycles.
+     - The drawn ring locks at band 15 at ss_hot with a Kvco of 223 MHz/V, against 281 and 304 MHz/V
+       at tt and ff_cold, and the wider input device of the bias generator adds about 0.07 pF to
+       ``vctrl``.
+     - Icp is 28 uA at tt (pump reference resistor 176 um) and C2 is a 3 um MIM. The model bench then
+       gives 5.72, 4.42 and 6.31 MHz with 57.7, 60.8 and 56.8 degrees, and the loop settles in 17
+       cycles at tt and ss_hot (design runs on the extracted core).
+   * - With those values ``model_agreement`` at ss_hot is 22.9% (limit 20%), against 15.5% at tt and
+       11.7% at ff_cold.
+     - The fb-leading step drives ``vctrl`` from 0.80 V down to 0.53 V in the first cycles at ss_hot,
+       and the transistor loop corrects them more slowly than the linear model (cycle 3: -1,274 ps
+       against -701 ps), then overshoots to 325 ps against 103 ps.
+     - Open. Three further design runs at ss_hot did not bring it under 20%: C2 of 4 and 5 um with
+       Icp 28 uA (22.7 and 22.3%), Icp 25 uA with R 1.12 times and C1 1.15 times (22.0%, settling 26
+       cycles), and Icp 26.5 uA with R 1.06 times and C1 1.15 times (22.3%).
