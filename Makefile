@@ -19,10 +19,10 @@ $(VENV)/.ready: requirements.txt
 
 setup: $(VENV)/.ready
 
-# Run the typical-corner lock and plot it
+# Run the typical-corner lock and plot it, even when a row is open
 lock: setup layout
-	signoff sim signoff/pigram.toml loop --corner tt
-	$(PYTHON) -m pigram.plots lock build/signoff/pigram.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	@status=0; signoff sim signoff/pigram.toml loop --corner tt || status=$$?; \
+	$(PYTHON) -m pigram.plots lock build/signoff/pigram.sim.loop/spec/loop/tt doc/plots/lock_tt.png && exit $$status
 
 # Run the lock with REF leading at every corner, outside CI
 lock-ref: setup layout
@@ -49,13 +49,13 @@ tables: setup
 
 # Plot the tuning curves at the typical corner
 plots: setup layout
-	signoff sim signoff/pigram.toml bands --corner tt
-	$(PYTHON) -m pigram.bands --plot build/signoff/pigram.sim.bands/spec/bands/tt doc/plots/tuning_tt.png
+	@status=0; signoff sim signoff/pigram.toml bands --corner tt || status=$$?; \
+	$(PYTHON) -m pigram.bands --plot build/signoff/pigram.sim.bands/spec/bands/tt doc/plots/tuning_tt.png && exit $$status
 
 # Estimate the output phase noise at the slow corner and plot it by source
 phase-noise: setup layout
-	signoff sim signoff/pigram.toml model --corner ss_hot
-	$(PYTHON) -m pigram.plots phase_noise build/signoff/pigram.sim.model/spec/model/ss_hot doc/plots/phase_noise_ss_hot.png
+	@status=0; signoff sim signoff/pigram.toml model --corner ss_hot || status=$$?; \
+	$(PYTHON) -m pigram.plots phase_noise build/signoff/pigram.sim.model/spec/model/ss_hot doc/plots/phase_noise_ss_hot.png && exit $$status
 
 # Draw the four-stage ring core in Magic
 layout:

@@ -83,8 +83,8 @@ XM23 vbn_on sum src3 vdd sky130_fd_pr__pfet_01v8 W=80 L=0.3 nf=40 ad=11.6 as=12.
 * A copy of the ring's steering switch and tail at 0.92 of their width, carrying nearly a ring tail's
 * current. Its noise voltage reaches all 21 ring tails alike, and at a fixed density its noise power
 * falls with its current. The fifth-width diode of the first cell set 28% of the ring's noise at 1 MHz,
-* ss_hot. The 0.92 raises every ring tail by 9%, which puts 800 MHz at band 14 at ss_hot on the drawn
-* core and the loop bandwidth there back above 4 MHz.
+* ss_hot. The 0.92 raises every ring tail by 9%, which keeps 800 MHz inside the bands at ss_hot on the
+* drawn core and the loop bandwidth there above 4 MHz.
 * steering switch, held on
 XM24 vbn_on vdd diode_tail vss sky130_fd_pr__nfet_01v8 W=3.66 L=0.15 nf=2 ad=0.6039 as=1.135 pd=4.49 ps=8.98
 * tail, diode-connected through the switch

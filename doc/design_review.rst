@@ -144,10 +144,12 @@ the shortest run that shows it, or carried to the part that is not built yet.
    * - S3
      - The band rows are met on the schematic ring, while the specification holds them after extraction.
      - Blocks the band rows once the layout exists.
-     - The drawn ring core gets its ``layout`` key, and the band, quadrature and loop benches then run
-       the extracted core through the sign-off netlist.
-     - ``bands`` and ``loop`` on the extracted core.
-     - No.
+     - The drawn ring core gets its ``layout`` key, and the band, quadrature, model and loop benches
+       run the extracted core through the sign-off netlist. The loop was re-centred on the extracted
+       ring's measured gain, and the sub-ring's wire loads were raised to those of a drawn core output.
+     - ``bands``, ``quadrature``, ``model`` and ``loop`` on the extracted core, and the ``core`` bench
+       of the ring core's own configuration (extracted core, band 15, 1.2 V).
+     - Yes.
    * - S4
      - A fast die whose code 0 counts 34 at ``vmid`` raises ``cal_fail`` although it could lock 0.11 V
        below ``vmid``, and so can a slow die at code 15.
@@ -207,8 +209,8 @@ the schematic. Where a figure names the CI run, it is the sign-off run of this r
      - Blocks ``quadrature``, and a stuck divider tap stops the loop.
      - Two resistor-loaded preamplifiers, coupling capacitors into self-biased inverters, a weak latch
        and the output driver. No clock and no divider tap stuck in 30 samples. The worst spacing error
-       fell from 38 degrees rms a spacing to 4.35, 4.88 and 5.48 degrees worst of ten, still above
-       the row.
+       fell from 38 degrees rms a spacing to 3.76, 3.25 and 4.93 degrees worst of ten at tt, ss_hot
+       and ff_cold on the extracted core (CI run), still above the row at ff_cold.
      - ``quadrature`` bench (ten samples at each corner), rows ``quadrature`` and ``divider_tap``;
        ``buffers`` bench.
      - Yes, row open.

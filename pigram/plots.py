@@ -29,7 +29,7 @@ def lock(folder, output):
     lower.set_xlabel("time (ns)")
     lower.set_ylabel("vctrl (V)")
     lower.grid(alpha=0.3)
-    figure.suptitle(f"Whole-loop lock, loop bench at {Path(folder).name}, schematic", fontsize=10)
+    figure.suptitle(f"Whole-loop lock, loop bench at {Path(folder).name}, extracted ring core", fontsize=10)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)
@@ -60,7 +60,7 @@ def phase_noise(folder, output):
     axes.set_ylabel("L(f) (dBc/Hz) at 800 MHz")
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
-    axes.set_title(f"Output phase noise at {data['corner']}, model bench estimate from ISF and .noise, schematic",
+    axes.set_title(f"Output phase noise at {data['corner']}, estimate from ISF and .noise, extracted ring core",
                    fontsize=9)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)

@@ -229,6 +229,66 @@ where the top codes are cut short. The tuning curves at tt are in ``doc/plots/tu
 
 .. image:: ../plots/tuning_tt.png
 
+Extracted core
+--------------
+
+Since the core is drawn, the ``bands`` bench simulates the extracted ``ring_core`` (capacitance only)
+with the schematic sub-ring, bias generator and buffers. Each drawn core output carries 19 to 23 fF of
+wire, so the sub-ring's wire loads are 22 fF a node to keep its stages at the core's delay. The figures
+below are from ``signoff sim`` of the ``bands`` bench at each corner on the cells of this revision.
+
+.. list-table:: Band bench, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - ``f4_lowest_mhz``
+     - 450.3
+     - 364.4
+     - 552.3
+     - at most 600
+   * - ``f4_highest_mhz``
+     - 1119
+     - 908.5
+     - 1368
+     - at least 800
+   * - ``f14_lowest_mhz``
+     - 81.05
+     - 71.94
+     - 89.74
+     - at most 200
+   * - ``f14_highest_mhz``
+     - 264.7
+     - 223.1
+     - 310
+     - at least 200
+   * - ``overlap_min_pct``
+     - 22.51
+     - 22.28
+     - 21.58
+     - at least 5
+   * - ``subring_mismatch_pct``
+     - -3.177
+     - -3.314
+     - -4.175
+     - within 5
+   * - ``quad_error_deg``
+     - 0.3329
+     - 0.6325
+     - 0.2271
+     -
+   * - ``clk0_error_pct``
+     - 0.1738
+     - 0.2058
+     - 0.1357
+     - at most 2
+
+The loop bench's band search now keeps code 8 for 800 MHz at tt, locking at 0.83 V, code 15 at ss_hot
+(0.82 V) and code 3 at ff_cold (0.91 V). The tuning curves at tt are in ``doc/plots/tuning_tt.png``.
+
 Accuracy
 --------
 

@@ -125,3 +125,14 @@ figure is from schematic simulation, at tt unless a corner is named.
        about 30 MHz, and the operating point failure followed the L 1 fingers alone.
      - The DAC keeps L 0.3 and 2 um fingers, so the pole on ``sum`` stays near that of the first cell.
        The ``model`` bench reads the bias path at 113.9 MHz at ss_hot.
+
+Tail diode on the drawn core
+----------------------------
+
+After the noise redesign the tail diode and its switch were an exact copy of a ring tail and switch.
+On the extracted core they are drawn at 0.92 of that width (3.66 um switch, 5.5 um tail), so every ring
+tail carries about 9% more than the diode. In the CI run of the drawn core the 800 MHz band is code 15
+at ss_hot, locking at 0.817 V, the top four-stage band there is 909 MHz (``bands``) and 920 MHz
+(``core``), and the loop's unity-gain frequency at ss_hot is 4.42 MHz, inside the 4 to 8 MHz of the
+specification. The noise of the diode falls little with the 8% smaller width, and the random jitter
+estimate at ss_hot is 15.6 ps in the same run.

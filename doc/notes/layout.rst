@@ -60,25 +60,24 @@ DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matche
 bench runs the extracted core with the bias generator at band 15 and ``vctrl`` 1.2 V, with every
 output loaded by its buffers. Its runs are in ``build/work/layout/``.
 
-.. list-table:: ``core.f4_highest_mhz`` (limit: at least 800 MHz)
+.. list-table:: ``core.f4_highest_mhz`` (limit: at least 800 MHz), extracted layout, CI run of this
+   revision
    :header-rows: 1
 
    * - Corner
      - Extracted layout
-     - Run
    * - tt
-     - 1010.6
-     - ``final_tt``
+     - 1134.2
    * - ss_hot
-     - 832.5
-     - ``final_ss_hot``
+     - 920.4
    * - ff_cold
-     - 1210.2
-     - ``final_ff_cold``
+     - 1386.6
 
-At ss_hot the same bench on the schematic, with the two-finger junctions and its 6 fF wire
-estimates, gives 1146.5 MHz (run ``sch_ss2``), so the drawn core runs at 0.73 of its schematic. The
-margin at ss_hot is 4%.
+Before the bias generator was re-centred on the extracted core, the same bench gave 1010.6, 832.5 and
+1210.2 MHz (runs ``final_tt``, ``final_ss_hot`` and ``final_ff_cold``). At ss_hot the bench on the
+schematic then gave 1146.5 MHz (run ``sch_ss2``), so the drawn core ran at 0.73 of its schematic and
+had 4% of margin. The bias generator's tail diode now carries 0.92 of a ring tail's width, which
+raises every band's current by about 9%, and the margin at ss_hot is 15%.
 
 The planted fault ``ring_contact`` leaves out the via between the ``sel14`` track and stage 1's select
 column. Built in a copy, its layout fails LVS because ``sel14`` reaches no gate, and the clean copy

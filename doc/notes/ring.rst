@@ -110,3 +110,11 @@ designed. Every figure is from schematic simulation at tt. Until ``bias_gen`` wa
        ``vdd``. Stage 1 takes the sub-ring, whose tails are off in four-stage mode.
      - The bench reports a ring that stands still as 0 MHz after one run, so this fault fails
        ``band_800_four_stage`` with 0 MHz in 73 to 93 s of CPU a corner.
+   * - With the extracted core in the band bench, the sub-ring stages ran 21 to 22% faster than the
+       core stages in the fourteen-stage ring (``subring_mismatch_pct`` -21.2 at tt, -21.3 at ss_hot
+       and -21.9 at ff_cold in the CI run of the drawn core), against 5% in the design review (R5).
+     - Each drawn core output carries 19 to 23 fF of wire, and the sub-ring's estimate was still 6 fF a
+       node.
+     - The sub-ring's wire loads were raised to 22 fF, the load of a drawn core output. The ``bands``
+       bench (``signoff sim`` at each corner) then gave -3.2, -3.3 and -4.2% with the fourteen-stage
+       ring from 81.1 to 264.7 MHz at tt, 71.9 to 223.1 MHz at ss_hot and 89.7 to 310.0 MHz at ff_cold.

@@ -28,71 +28,90 @@ detects lock, switches modes and keeps one band code for each rate.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas on every transistor and estimated
-wire loads. No block is drawn yet. The rows were measured by `signoff run signoff/pigram.toml` in the
-CI run of this revision. Rows of the model come from the loop model, whose parameters the model bench
-measures on the transistor blocks at the same corner.
+The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its
+extracted netlist (capacitance only). Every other block is simulated from its schematic, with junction
+areas on every transistor and estimated wire loads. The rows were measured by
+`signoff run signoff/pigram.toml` in the CI run of this revision. Rows of the model come from the loop
+model, whose parameters the model bench measures on the transistor blocks at the same corner.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Lowest four-stage band (`band_600_four_stage`) | at most 600 MHz | 482 | 399 | 574 | met |
-| Highest four-stage band (`band_800_four_stage`) | at least 800 MHz | 1184 | 964 | 1430 | met |
-| Lowest fourteen-stage band (`band_200_fourteen_low`) | at most 200 MHz | 82.5 | 72.6 | 91.8 | met |
-| Highest fourteen-stage band (`band_200_fourteen_high`) | at least 200 MHz | 265 | 223 | 309 | met |
-| Least band overlap (`band_overlap`) | at least 5% | 22.3 | 21.5 | 21.7 | met |
-| Whole-loop settling, typical (`lock_typical`) | at most 25 cycles | 9 | | | met |
-| Whole-loop settling (`lock_settle`) | at most 25 cycles | 9 | 13 | 5 | met |
+| Lowest four-stage band (`band_600_four_stage`) | at most 600 MHz | 450 | 364 | 552 | met |
+| Highest four-stage band (`band_800_four_stage`) | at least 800 MHz | 1119 | 909 | 1368 | met |
+| Lowest fourteen-stage band (`band_200_fourteen_low`) | at most 200 MHz | 81.1 | 71.9 | 89.7 | met |
+| Highest fourteen-stage band (`band_200_fourteen_high`) | at least 200 MHz | 265 | 223 | 310 | met |
+| Least band overlap (`band_overlap`) | at least 5% | 22.5 | 22.3 | 21.6 | met |
+| Whole-loop settling, typical (`lock_typical`) | at most 25 cycles | 17 | | | met |
+| Whole-loop settling (`lock_settle`) | at most 25 cycles | 17 | 17 | 9 | met |
 | Lock flagged on transistors (`lock_flag`) | at most 35 cycles | | | | open |
-| Static phase error (`static_phase_error`) | at most 80 ps | 17.0 | 35.0 | 6.9 | met |
-| Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 4.08 | | | met |
-| Model against transistors (`model_agreement`) | at most 20% | 15.9 | 14.8 | 14.8 | met |
-| Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.16 | 2.17 | 2.19 | met |
-| Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.74 | 4.76 | 6.35 | met |
-| Phase margin, model (`phase_margin`) | at least 55 deg | 58.5 | 59.8 | 58.4 | met |
-| Random jitter estimate, model (`random_jitter`) | at most 10 ps | | | | open |
-| Quadrature with mismatch, worst of 10 (`quadrature`) | at most 4 deg | 4.35 | 4.88 | 5.48 | open |
+| Static phase error (`static_phase_error`) | at most 80 ps | 23.8 | 42.8 | 15.0 | met |
+| Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 5.09 | | | met |
+| Model against transistors (`model_agreement`) | at most 20% | 15.5 | 22.9 | 12.0 | open |
+| Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.31 | 2.08 | 2.06 | met |
+| Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.72 | 4.42 | 6.31 | met |
+| Phase margin, model (`phase_margin`) | at least 55 deg | 57.7 | 60.8 | 56.8 | met |
+| Random jitter estimate, model (`random_jitter`) | at most 10 ps | 16.5 | 15.6 | 18.5 | open |
+| Quadrature with mismatch, worst of 10 (`quadrature`) | at most 4 deg | 3.76 | 3.25 | 4.93 | open |
 | Controller bench failures (`logic_bench`) | 0 | 0 | | | met |
 | Controller outputs unknown after reset (`logic_reset`) | 0 | 0 | | | met |
 | Flow rows (`flow_routed`, `flow_slack_slow`, `flow_slack_fast`) | | | | | open |
 | Reference spur, stretch (`reference_spur`) | at most -30 dBc | | | | not built |
-| Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 18 | 16 | missed |
+| Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 17 | 17 | 16 | missed |
 
-The whole-loop run starts from the band that the controller's own search finds (code 7 at tt, 13 at
+The random jitter is an estimate, integrated by the model from 100 kHz to 50 MHz, from the ring's
+impulse sensitivity (20 charge kicks in one transient of the extracted ring) and the `.noise` of the
+ring, the bias generator, the pump and the filter resistor. The ring and its bias set nearly all of it
+(16.4 ps at tt against 1.4 ps from the pump and 0.8 ps from the resistor).
+
+The whole-loop run starts from the band that the controller's own search finds (code 8 at tt, 15 at
 ss_hot, 3 at ff_cold) with vctrl and C1 preset to its lock voltage, feedback 2.5 ns ahead of REF and
 `int_hold` for the first 6 cycles. It runs 45 reference cycles on transistors, with no behavioural block.
-With REF leading by 2.5 ns instead (`make lock-ref`, run outside CI on this revision's cells) the loop
-settles in 9, 15 and 6 cycles with 14.8, 31.7 and 6.9 ps of static phase error. The controller does not
-yet run inside the transistor loop, so `lock_flag` is open. It flags lock against the loop model in the
-logic bench, and cold lock there takes 2.16 to 2.19 us.
+`make lock-ref` runs the same loop with REF leading by 2.5 ns instead. It is run outside CI and was not
+run on this revision. The controller does not yet run inside the transistor loop, so `lock_flag` is
+open. It flags lock against the loop model in the logic bench, and cold lock there takes 2.06 to
+2.31 us.
+
+The ring core has its own configuration, `signoff/ring_core.toml`. Its layout is clean in the kit's
+KLayout DRC deck and in Magic's full rules, it matches its schematic in LVS, and its `core` bench
+(extracted core, bias generator at band 15 and vctrl 1.2 V, every output loaded by its buffers) gives
+the core's top band.
+
+| Row of the ring core | Limit | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|
+| Top band of the extracted core (`core_top_band`) | at least 800 MHz | 1134 | 920 | 1387 | met |
+| Area of the drawn core | | 2,057 um² | | | |
 
 The project holds its own rows beside the specification's, from the findings of the design review:
 
 | Row of the project | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Trim loop phase margin (`trim_margin`) | at least 60 deg | 76.5 | 84.6 | 71.1 | met |
-| Ring period spread, oscillator alone (`ring_period_spread`) | at most 2 ps | 0.0004 | 0.006 | 0.002 | met |
-| Pump lock-cycle offset (`pump_lock_offset`) | at most 15 ps | 8.8 | 11.8 | 10.0 | met |
-| UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.83 | 1.62 | 0.65 | met |
+| Trim loop phase margin (`trim_margin`) | at least 60 deg | 92.1 | 93.2 | 90.1 | met |
+| Ring period spread, oscillator alone (`ring_period_spread`) | at most 2 ps | 0.002 | 0.007 | 0.003 | met |
+| Pump lock-cycle offset (`pump_lock_offset`) | at most 15 ps | 8.2 | 11.0 | 9.4 | met |
+| UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.89 | 2.14 | 0.60 | met |
 | Hold follower offset, worst of 10 (`follower_offset`) | at most 5 mV | 3.26 | 3.25 | 3.43 | met |
-| Preset of vctrl and C1 (`filter_preset`) | at most 150 ns | 106 | 121 | 90 | met |
+| Preset of vctrl and C1 (`filter_preset`) | at most 150 ns | 105 | 120 | 89 | met |
 | Divider tap switches in every sample (`divider_tap`) | 1 | 1 | | | met |
-| clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 0.47 | 0.28 | 210 | open |
+| clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 0.17 | 0.21 | 0.14 | met |
 
-`divider_tap` is judged on the ten tt samples. The same quadrature runs printed it as 1 in all ten
-samples at ss_hot and at ff_cold too. `clock_follows_ring` fails in the fourteen-stage ring at ff_cold,
-where each buffer's self-bias pulls its input back across the trip point between the ring's slow edges,
-so clk0 and the divider tap show extra edges. The four-stage ring is within 0.5% at every corner.
-`signoff/pending` lists every open row and part with its reason, and the design review page under
-`doc/` gives the test or run that covers each finding.
+`divider_tap` is judged on the ten tt samples. `model_agreement` at ss_hot is open with three recorded
+attempts. On the drawn core the feedback-leading step drives vctrl from 0.80 V down to 0.53 V there,
+and the transistor loop corrects the first cycles more slowly than the linear model. `signoff/pending`
+lists every open row and part with its reason, and the design review page under `doc/` gives the test
+or run that covers each finding.
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
 ![Tuning at tt](doc/plots/tuning_tt.png)
 
+![Phase noise by source at ss_hot, estimate](doc/plots/phase_noise_ss_hot.png)
+
+![Drawn ring core](doc/plots/layout_ring_core.png)
+
 ## Commands
 
-You need the machine's ngspice 45, Icarus Verilog, Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT`
-and the `signoff` command. `signoff` is a tool the project needs: it is the project's sign-off, which
+You need the machine's ngspice 45, Icarus Verilog, Verilator, Yosys, Magic, netgen, KLayout, the SKY130
+PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is a tool the project needs: it is the project's sign-off, which
 runs the benches at every corner and holds each figure to the specification. Only a run whose last line
 is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure on the open list,
 `signoff/pending`.
@@ -100,6 +119,9 @@ is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failur
 Run the main job, the whole transistor loop locking at the typical corner, with its plot:
 
     make lock
+
+It writes `doc/plots/lock_tt.png`, and it exits with an error while a row that it judges is open
+(`lock_flag` until the controller runs in the transistor loop).
 
 Run the tests (the pytest cases of the measurement code, the model and the controller's lint and
 synthesis, then `signoff run` whole on every configuration in `signoff/`):
@@ -114,6 +136,9 @@ Both commands create the Python environment in `.venv` from `requirements.txt` f
 | `make lock-ref` | the whole loop with REF leading by 2.5 ns at tt, ss_hot and ff_cold, outside CI |
 | `make plots` | the band bench at tt, and the tuning curves |
 | `make tables` | the gm/ID and delay tables in `doc/tables/` |
+| `make layout` | the drawn ring core, `build/layout/ring_core.gds` |
+| `make layout-plot` | the plot of the drawn ring core |
+| `make phase-noise` | the model bench at ss_hot and the plot of phase noise by source |
 
 ## Layout of the repository
 
@@ -124,7 +149,8 @@ Both commands create the Python environment in `.venv` from `requirements.txt` f
 | `rtl/` | the controller, SystemVerilog, one module a file |
 | `dv/` | the controller's reset test, its cocotb bench against the loop model and the cold-lock runner |
 | `pigram/` | the band, quadrature, model and loop benches, the loop model, measurement code, sizing tables and plots |
-| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `layout/` | the Magic script that draws the ring core, and its plot script |
+| `signoff/` | the sign-off configurations of PIGRAM and of the ring core, the locked limits and the open list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | block pages, bench figures, design notes, the controller and model pages, the design review and the sizing tables |
 | `dev/behavioural/` | the behavioural stand-ins that closed the loop before the transistor blocks existed |
