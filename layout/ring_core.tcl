@@ -92,21 +92,17 @@ proc gatebar {xd l nf y} {
 }
 
 # Tap rows under the supply rails
-proc ptap {x1 x2 y} {
+proc tap {implant contact x1 x2 y} {
     rect metal1 $x1 [expr {$y-0.24}] $x2 [expr {$y+0.24}]
     rect locali [expr {$x1+0.37}] [expr {$y-0.085}] [expr {$x2-0.37}] [expr {$y+0.085}]
-    rect psd [expr {$x1+0.3}] [expr {$y-0.17}] [expr {$x2-0.3}] [expr {$y+0.17}]
-    rect psc [expr {$x1+0.45}] [expr {$y-0.085}] [expr {$x2-0.45}] [expr {$y+0.085}]
+    rect $implant [expr {$x1+0.3}] [expr {$y-0.17}] [expr {$x2-0.3}] [expr {$y+0.17}]
+    rect $contact [expr {$x1+0.45}] [expr {$y-0.085}] [expr {$x2-0.45}] [expr {$y+0.085}]
     rect mcon [expr {$x1+0.45}] [expr {$y-0.085}] [expr {$x2-0.45}] [expr {$y+0.085}]
 }
 
-proc ntap {x1 x2 y} {
-    rect metal1 $x1 [expr {$y-0.24}] $x2 [expr {$y+0.24}]
-    rect locali [expr {$x1+0.37}] [expr {$y-0.085}] [expr {$x2-0.37}] [expr {$y+0.085}]
-    rect nsd [expr {$x1+0.3}] [expr {$y-0.17}] [expr {$x2-0.3}] [expr {$y+0.17}]
-    rect nsc [expr {$x1+0.45}] [expr {$y-0.085}] [expr {$x2-0.45}] [expr {$y+0.085}]
-    rect mcon [expr {$x1+0.45}] [expr {$y-0.085}] [expr {$x2-0.45}] [expr {$y+0.085}]
-}
+proc ptap {x1 x2 y} { tap psd psc $x1 $x2 $y }
+
+proc ntap {x1 x2 y} { tap nsd nsc $x1 $x2 $y }
 
 # Floorplan of one stage, in um
 set sw 12.0

@@ -529,14 +529,9 @@ def main():
 
 def plot(folder, output):
     """Tuning curves of every band in both ring lengths from a saved bench run."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from .plots import saved_run
 
-    path = Path(folder) / "bands.npz"
-    if not path.is_file():
-        raise SystemExit(f"{path} is missing: run the band bench first")
-    data = np.load(path)
+    plt, data = saved_run(folder, "bands.npz", "band")
     figure, axes = plt.subplots(1, 2, figsize=(7, 3.2))
     for axis, mode, title in zip(axes, ("four", "fourteen"), ("four stages", "fourteen stages")):
         for code, curve in zip(data["codes"], data[mode]):

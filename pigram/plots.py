@@ -6,16 +6,21 @@ from pathlib import Path
 import numpy as np
 
 
-def lock(folder, output):
-    """Phase error per reference cycle and vctrl of a whole-loop run."""
+def saved_run(folder, name, bench):
+    """Pyplot without a display, and the arrays that a bench run saved."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    path = Path(folder) / "loop_summary.npz"
+    path = Path(folder) / name
     if not path.is_file():
-        raise SystemExit(f"{path} is missing: run the loop bench first")
-    data = np.load(path)
+        raise SystemExit(f"{path} is missing: run the {bench} bench first")
+    return plt, np.load(path)
+
+
+def lock(folder, output):
+    """Phase error per reference cycle and vctrl of a whole-loop run."""
+    plt, data = saved_run(folder, "loop_summary.npz", "loop")
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=False)
     upper.plot(np.arange(data["errors"].size), data["errors"] * 1e12, "o-", markersize=3, label="transistors")
     if "model_errors" in data:
@@ -38,16 +43,9 @@ def lock(folder, output):
 
 def phase_noise(folder, output):
     """Output phase noise of the locked loop by source, from a model bench run's jitter.npz."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     from . import model
 
-    path = Path(folder) / "jitter.npz"
-    if not path.is_file():
-        raise SystemExit(f"{path} is missing: run the model bench first")
-    data = np.load(path)
+    plt, data = saved_run(folder, "jitter.npz", "model")
     hertz, centre = data["hertz"], float(data["centre"])
     figure, axes = plt.subplots(figsize=(6, 4))
     axes.semilogx(hertz, model.phase_noise_dbc(data["free"], centre), ":", color="0.5", label="ring, free running")
