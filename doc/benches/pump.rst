@@ -166,3 +166,141 @@ instead of 2.8 ns, which moves the figures without mismatch by 0.2 ps at most.
      - -41.3
 
 The mean of the worst offsets is 29 ps and eight of the ten exceed 15 ps.
+
+Lock offset with mismatch at the lock point
+-------------------------------------------
+
+The loop bench measures its static phase error with matched devices. Mismatch of the detector and
+the pump moves the lock offset far more than the matched figure, so the loop bench adds the worst
+shift of ten fixed-seed samples to it. The run is ``pigram.offset``, and the loop bench calls it at its
+own final vctrl after the loop run.
+
+Each run holds ``vctrl`` at the lock voltage with a source and contains the detector, the pump, a bias
+generator (band 8, ring off) feeding the pump's ``icp`` through a 1 kOhm sense resistor, and the loop
+filter with ``hold`` and ``preset`` low. ``rst`` clears the detector first. ``ref`` and ``fb`` are
+100 ps ramps through 200 Ohm that cross at the same instant, so no bench driver adds skew of its own.
+The charge that leaves ``vctrl`` is integrated over one whole reference cycle, from 0.4 ns before the
+edges to 0.4 ns before the next ones. That charge over Icp, plus the skew of ``fb`` after ``ref`` at the
+detector's inputs, is the lock offset, with the sign of the loop's phase error (positive when ``fb``
+lags). The transient uses trap with a 20 ps maximum step.
+
+The loop filter adds no charge per cycle in lock. ``int_hold`` is low there, so the C1 switch is closed,
+the follower's output switch is open and the follower senses its own output. No filter switch moves, so
+none injects charge, and their leakage is part of the measured current because the filter sits on
+``vctrl``. The follower's offset acts only while ``int_hold`` is high after a restart, so it counts
+towards settling and is held by the follower testbench.
+
+The kit's mismatch is switched on in a copy of the corner's model header (``MC_MM_SWITCH`` set to 1)
+with the seed set to 1 to 10, one ngspice run for each seed after one matched run. The samples are
+therefore the same at every call. ``mismatch_offset_ps`` is the largest distance of a sample's offset
+from the matched offset, because the loop's own static phase error already contains the matched offset.
+The loop bench prints ``static_phase_error_ps`` as its matched magnitude plus ``mismatch_offset_ps``.
+
+You run it alone at a chosen lock voltage with::
+
+    PIGRAM_OFFSET_VCTRL=0.819 signoff sim signoff/pigram.toml offset --corner tt
+
+Without ``PIGRAM_OFFSET_VCTRL`` the run holds ``vctrl`` at 0.85 V. It prints each sample's charge, Icp,
+offset, shift and pulse widths as it goes.
+
+A whole cycle and a 2.8 ns window differ by 0.003 fC in the matched run at tt, a second cycle differs
+from the first by 0.004 fC, and a 5 ps maximum step moves the matched charge by 0.002 fC and the worst
+sample by 1.3 ps. The eleven runs took 42, 45 and 66 CPU seconds at tt, ss_hot and ff_cold. In most
+runs the operating point of the bias generator and the pump falls back on gmin or source stepping,
+which takes about 3 of the 5 seconds of a run.
+
+The figures below come from the schematic, in ``signoff sim`` runs of the ``offset`` bench at the
+final vctrl of the last CI loop run. The static phase error without mismatch is that CI run's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lock voltage (V)
+     - 0.819
+     - 0.802
+     - 0.894
+   * - Icp of the matched run (uA)
+     - 28.49
+     - 23.07
+     - 34.52
+   * - Matched lock offset (ps)
+     - -5.6
+     - -15.5
+     - -3.6
+   * - ``mismatch_offset_ps``, worst of ten (seed 9)
+     - 76.4
+     - 94.1
+     - 63.4
+   * - Standard deviation of the shift over ten samples (ps)
+     - 39.3
+     - 48.8
+     - 34.8
+   * - Static phase error without mismatch, CI loop run (ps)
+     - 23.8
+     - 42.8
+     - 15.0
+   * - Sum, against the specification's 80 ps
+     - 100.2
+     - 136.9
+     - 78.4
+
+The sum exceeds the specification's limit at tt and ss_hot, and meets it at ff_cold by 1.6 ps. The shift
+of each sample from the matched offset, in ps, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - tt
+     - 28.4
+     - -47.4
+     - 49.2
+     - 31.8
+     - 17.3
+     - -18.9
+     - -13.0
+     - 23.4
+     - -76.4
+     - -14.3
+   * - ss_hot
+     - 30.3
+     - -75.1
+     - 55.4
+     - 36.9
+     - 23.8
+     - -16.1
+     - -8.9
+     - 26.1
+     - -94.1
+     - -11.4
+   * - ff_cold
+     - 24.2
+     - -32.4
+     - 47.7
+     - 30.1
+     - 14.1
+     - -24.6
+     - -23.6
+     - 20.4
+     - -63.4
+     - -18.3
+
+The same seed gives the same sign at every corner. Over the ten samples the detector's ``dn`` less
+``up`` width moves by 15.7, 23.5 and 10.6 ps rms at tt, ss_hot and ff_cold, and the shift less that
+width change, which is the pump's share, by 28.8, 32.5 and 29.2 ps rms. A fit to the offset of ``rep``
+(-7.3 to +4.4 mV at tt) lowers the pump's share by less than 0.6 ps rms at any corner. The rest most likely comes from the
+UP and DN current mirrors, although no run has isolated them.

@@ -97,7 +97,16 @@ first folded amplifier sizes, shifted the offset by 40 to 100 ps and did not nar
 was not kept. Doubling the length and width of the long lower device of every stacked source and mirror
 (L 2 to 4 um) narrowed the spread of five pump-alone samples at tt by about a third and moved the
 nominal offset by about -7 ps. It is not in this revision, because the UP NAND would have to be
-balanced again at every corner. The pump's share of the static phase error with mismatch is still open.
+balanced again at every corner.
+
+The offset run at the loop's lock voltage (schematic, seeds 1 to 10, see the charge pump testbench)
+confirms the spread with the detector, the pump and the loop filter together. The worst shift from
+the matched offset is 76.4 ps at tt, 94.1 ps at ss_hot and 63.4 ps at ff_cold, all in seed 9. Added to
+the matched loop's static phase error of the last CI run, that gives 100.2, 136.9 and 78.4 ps against
+the specification's 80 ps. The detector's pulse widths move by 11 to 24 ps rms and the pump's own share
+by 29 to 33 ps rms. Meeting 80 ps at ss_hot needs a spread about 2.5 times smaller, which by the area
+law for threshold mismatch is about six times the gate area in the pump's mirrors and larger cells in
+the detector's pulse path. That is not in this revision, so the static phase error with mismatch is open.
 
 Whole deck in a DC sweep
 ------------------------

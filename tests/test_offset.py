@@ -1,0 +1,188 @@
+"""Lock offset with mismatch"""
+
+import numpy as np
+import pytest
+
+from pigram import ngspice, offset
+from pigram.measure import MeasurementError
+
+VDD = 1.8
+ICP = 28e-6
+
+HEADER = """.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param mismatch_factor=1
+.include /kit/continuous/models_fet.spice
+.option seed=1 reltol=1e-4
+.temp 25
+.param vdd=1.8
+"""
+
+
+def pulse(time, rise, width, edge=50e-12, high=VDD):
+    """A trapezoid from 0 to high whose half-height crossings lie at rise and rise + width."""
+    points = [0.0, rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2, 1.0]
+    return np.interp(time, points, [0, 0, high, high, 0, 0])
+
+
+def cycle(charge=0.5e-15, icp=ICP, up=500e-12, down=520e-12, skew=3e-12, stop=10.6e-9, replica=-2e-3):
+    """A lock cycle with a known net charge, as a triangle of current 100 ps wide at 1.3 ns."""
+    time = np.linspace(0.0, stop, int(round(stop / 2e-12)) + 1)
+    peak = 2 * charge / 100e-12
+    current = np.interp(time, [0, 1.25e-9, 1.3e-9, 1.35e-9, 1], [0, 0, peak, 0, 0])
+    ref_edge = offset.FIRST_EDGE + 50e-12
+    return {"time": time, "v(ref)": pulse(time, ref_edge, 4.9e-9), "v(fb)": pulse(time, ref_edge + skew, 4.9e-9),
+            "v(up)": pulse(time, 1.2e-9, up), "v(dn)": pulse(time, 1.2e-9, down), "i(vsense_vctrl)": current,
+            "v(icp_bias)": np.full_like(time, 0.98), "v(icp_pin)": np.full_like(time, 0.98 - icp * offset.SENSE_OHMS),
+            "v(xcp.rep)": np.full_like(time, 0.85 + replica), "v(vctrl)": np.full_like(time, 0.85)}
+
+
+# Model header
+
+def test_mismatch_header_switches_the_kit_mismatch_on_with_the_seed():
+    print("header of the loop bench, turned into sample 7")
+    text = offset.mismatch_header(HEADER, 7)
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".option seed=7 reltol=1e-4\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+
+
+def test_mismatch_header_keeps_matched_devices_without_a_seed():
+    text = offset.mismatch_header(HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace("seed=1", "seed=4"), None)
+    assert ".param MC_MM_SWITCH=0\n" in text
+    assert ".option seed=1 reltol=1e-4\n" in text
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".param MC_MM_SWITCH=0\n", ""), HEADER.replace(".option seed=1", "* seed"),
+                                  HEADER + ".param MC_MM_SWITCH=0\n", ""])
+def test_mismatch_header_refuses_a_header_without_one_switch_and_one_seed(text):
+    with pytest.raises(ngspice.SimulationError, match="not one of each"):
+        offset.mismatch_header(text, 3)
+
+
+@pytest.mark.parametrize("seed", [0, -2, True, 2.5, "3"])
+def test_mismatch_header_refuses_a_seed_that_is_not_a_count(seed):
+    with pytest.raises(ngspice.SimulationError, match="whole number"):
+        offset.mismatch_header(HEADER, seed)
+
+
+# Deck
+
+def test_deck_holds_every_block_with_hold_and_preset_low():
+    text = offset.deck("header.spice", "cells.spice", VDD, 0.819, "run.txt")
+    lines = text.split("\n")
+    assert lines[0].startswith("* ") and lines[1] == ".include header.spice" and lines[2] == ".include cells.spice"
+    assert "xpfd ref fb rst up dn win vdd 0 pfd" in lines
+    assert "xcp up dn high icp_pin vctrl vdd 0 cpump" in lines
+    assert "xlf vctrl vmid low low vdd 0 loop_filter" in lines
+    assert "vlevel level 0 0.8190" in lines
+    assert "set num_threads=1" in lines
+    assert any(line.startswith("wrdata run.txt ") for line in lines)
+
+
+# Measurements
+
+def test_integral_of_a_triangle():
+    print("triangle of 2 uA peak and 100 ps base, 100 aC")
+    time = np.linspace(0, 1e-9, 1001)
+    current = np.interp(time, [0, 0.4e-9, 0.45e-9, 0.5e-9, 1e-9], [0, 0, 2e-6, 0, 0])
+    assert offset.integral(time, current, 0.1e-9, 0.9e-9) == pytest.approx(100e-18, rel=1e-6)
+    assert offset.integral(time, current, 0.45e-9, 0.9e-9) == pytest.approx(50e-18, rel=1e-6)
+
+
+def test_lock_cycle_known_answer():
+    print("0.5 fC out of vctrl at 28 uA with fb 3 ps late: 17.86 + 3 ps")
+    found = offset.lock_cycle(cycle(), VDD)
+    assert found["charge_c"] == pytest.approx(0.5e-15, rel=1e-3)
+    assert found["icp_a"] == pytest.approx(ICP, rel=1e-9)
+    assert found["skew_s"] == pytest.approx(3e-12, abs=1e-15)
+    assert found["offset_s"] == pytest.approx(0.5e-15 / ICP + 3e-12, rel=1e-3)
+    assert found["up_s"] == pytest.approx(500e-12, abs=1e-15)
+    assert found["dn_s"] == pytest.approx(520e-12, abs=1e-15)
+    assert found["replica_v"] == pytest.approx(-2e-3, abs=1e-9)
+
+
+def test_lock_cycle_follows_the_sign_of_the_charge_and_the_skew():
+    found = offset.lock_cycle(cycle(charge=-0.5e-15, skew=-3e-12), VDD)
+    assert found["offset_s"] == pytest.approx(-0.5e-15 / ICP - 3e-12, rel=1e-3)
+
+
+def test_lock_cycle_divides_by_icp():
+    print("twice Icp halves the offset of the same charge")
+    single = offset.lock_cycle(cycle(skew=0.0), VDD)["offset_s"]
+    double = offset.lock_cycle(cycle(icp=2 * ICP, skew=0.0), VDD)["offset_s"]
+    assert double == pytest.approx(single / 2, rel=1e-6)
+
+
+def test_lock_cycle_tells_up_from_dn():
+    found = offset.lock_cycle(cycle(up=540e-12, down=500e-12), VDD)
+    assert found["up_s"] > found["dn_s"]
+
+
+def test_lock_cycle_refuses_a_truncated_run():
+    with pytest.raises(MeasurementError, match="not the cycle"):
+        offset.lock_cycle(cycle(stop=6e-9), VDD)
+
+
+def test_lock_cycle_refuses_a_missing_column():
+    table = cycle()
+    del table["v(icp_pin)"]
+    with pytest.raises(MeasurementError, match="wrote no v\\(icp_pin\\)"):
+        offset.lock_cycle(table, VDD)
+
+
+def test_lock_cycle_refuses_a_pump_without_current():
+    with pytest.raises(MeasurementError, match="Icp"):
+        offset.lock_cycle(cycle(icp=0.0), VDD)
+
+
+def test_lock_cycle_refuses_a_detector_that_never_fires():
+    table = cycle()
+    table["v(dn)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasurementError, match="0 pulses"):
+        offset.lock_cycle(table, VDD)
+
+
+def test_lock_cycle_reads_a_written_table(tmp_path):
+    print("the same cycle through a wrdata file and back")
+    table = cycle()
+    names = ["time", *offset.COLUMNS]
+    rows = np.column_stack([table[name] for name in names])
+    path = tmp_path / "cycle.txt"
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    found = offset.lock_cycle(ngspice.read_table(path), VDD)
+    assert found["offset_s"] == pytest.approx(0.5e-15 / ICP + 3e-12, rel=1e-3)
+
+    # A cut last row must not parse as a shorter run
+    path.write_text(path.read_text()[:-30])
+    with pytest.raises(ngspice.SimulationError, match="truncated"):
+        ngspice.read_table(path)
+
+
+# Worst sample and the sum
+
+@pytest.mark.parametrize("offsets, index, shift", [([4e-12, -30e-12, 20e-12], 1, -35e-12),
+                                                   ([20e-12, -30e-12, 4e-12], 1, -35e-12),
+                                                   ([-12e-12, 40e-12, 1e-12], 1, 35e-12),
+                                                   ([1e-12, 40e-12, -12e-12], 1, 35e-12)])
+def test_worst_shift_takes_the_largest_distance_from_the_matched_offset(offsets, index, shift):
+    found = offset.worst_shift(offsets, 5e-12)
+    assert found[0] == index
+    assert found[1] == pytest.approx(shift, abs=1e-18)
+
+
+@pytest.mark.parametrize("offsets, nominal", [([], 0.0), ([1e-12, np.nan], 0.0), ([1e-12], np.inf), ([[1e-12]], 0.0)])
+def test_worst_shift_refuses_empty_or_garbled_offsets(offsets, nominal):
+    with pytest.raises(MeasurementError):
+        offset.worst_shift(offsets, nominal)
+
+
+@pytest.mark.parametrize("static", [23.8e-12, -23.8e-12])
+def test_total_adds_the_offset_to_the_magnitude(static):
+    assert offset.total_ps(static, 41.5) == pytest.approx(65.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("static, extra", [(23.8e-12, -1.0), (np.nan, 2.0), (23.8e-12, np.inf)])
+def test_total_refuses_a_negative_or_garbled_figure(static, extra):
+    with pytest.raises(MeasurementError):
+        offset.total_ps(static, extra)
