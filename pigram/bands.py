@@ -67,6 +67,17 @@ QUAD_SETTLE_PERIODS = 2
 QUAD_STEPS_PER_CYCLE = 100
 QUAD_TARGET_HZ = 800e6
 
+# Counts of the band search at vmid
+COUNT_TARGET = 32
+END_COUNT_MARGIN = 3
+END_CODES = (min(CODES), max(CODES))
+
+# The count of a window reads the frequency ratio rounded down or up, as its phase falls. The farthest
+# target that an end code keeps without cal_fail therefore lies one count beyond the margin.
+END_COUNT_REACH = END_COUNT_MARGIN + 1
+
+RATES = {"four": (800e6, 600e6), "fourteen": (200e6,)}
+
 
 def kick_lines(prefix, vdd, swing=0.6):
     """Initial conditions that start the core ring in one direction."""
@@ -308,16 +319,18 @@ def run_points(folder, mode, name, estimates, lead, found, files, cap=None, rati
     return leads, steps, work
 
 
-def tuning(folder, mode, codes, vctrls, files=None, ratios=None):
+def tuning(folder, mode, codes, vctrls, files=None, ratios=None, extra=()):
     """Frequency in Hz of every (code, vctrl) in one ring mode, at the corner that signoff set.
 
     A ring that stands still gives 0. A dictionary passed as files receives the waveform file of
-    every point, and one passed as ratios receives clock_ratio() of every running point.
+    every point, and one passed as ratios receives clock_ratio() of every running point. The
+    (code, vctrl) points in extra run with the rest of the grid, planned from the same anchors.
     """
     if mode not in STAGES:
         raise ValueError(f"mode must be one of {sorted(STAGES)}, not {mode!r}")
     codes, vctrls = list(codes), list(vctrls)
     grid = [(code, vctrl) for code in codes for vctrl in vctrls]
+    grid += [point for point in extra if point not in grid]
     found = {}
 
     # Run the anchors from the guess, with a wide margin
@@ -440,6 +453,44 @@ def quadrature(folder, four):
     return figures
 
 
+def end_code_margin_pct(found, code):
+    """How far inside the window of an end code lies the farthest target that it keeps without cal_fail, in percent.
+
+    Code 0 is kept for targets down to f(0, vmid) * COUNT_TARGET / (COUNT_TARGET + END_COUNT_REACH),
+    and the margin is (target - f(0, 0.5 V)) / target. Code 15 is kept for targets up to
+    f(15, vmid) * COUNT_TARGET / (COUNT_TARGET - END_COUNT_REACH), and the margin is
+    (f(15, 1.2 V) - target) / target. The tuning curve is continuous, so only vmid and the window end on
+    the target's side are needed. A band that stands still at either point reaches nothing and gives -100.
+    """
+    if code not in END_CODES:
+        raise ValueError(f"code must be one of {END_CODES}, not {code}")
+    if code == min(END_CODES):
+        count, end, sign = COUNT_TARGET + END_COUNT_REACH, min(VCTRLS), -1
+    else:
+        count, end, sign = COUNT_TARGET - END_COUNT_REACH, max(VCTRLS), 1
+    middle, edge = found[(code, VMID)], found[(code, end)]
+    if middle <= 0 or edge <= 0:
+        return -100.0
+    target = middle * COUNT_TARGET / count
+    return sign * (edge - target) / target * 100
+
+
+def end_code_figures(four, fourteen):
+    """End-code margins of each ring length and their least, and whether each rate lies in some band's window.
+
+    The count is relative to the target, so the rates of one ring length share its margin.
+    """
+    low, high = min(VCTRLS), max(VCTRLS)
+    figures, reached = {}, True
+    for mode, found in (("four", four), ("fourteen", fourteen)):
+        figures[f"end_code_margin_{mode}_pct"] = min(end_code_margin_pct(found, code) for code in END_CODES)
+        for rate in RATES[mode]:
+            reached &= any(0 < found[(code, low)] <= rate <= found[(code, high)] for code in CODES)
+    figures["end_code_margin_pct"] = min(figures["end_code_margin_four_pct"], figures["end_code_margin_fourteen_pct"])
+    figures["rates_in_window"] = 1 if reached else 0
+    return figures
+
+
 def clock_error(ratios):
     """The point whose clk0-to-ring frequency ratio lies farthest from 1, and that distance in percent."""
     if not ratios:
@@ -484,11 +535,12 @@ def main():
 
     # Sweep both ring lengths at the window ends
     ratios = {"four": {}, "fourteen": {}}
-    four = tuning(folder, "four", CODES, VCTRLS, ratios=ratios["four"])
+    ends = [(code, VMID) for code in END_CODES]
+    four = tuning(folder, "four", CODES, VCTRLS, ratios=ratios["four"], extra=ends)
     four_cpu = ngspice.children_seconds()
     print(f"four-stage sweep: {four_cpu:.1f} s CPU for {len(four)} points", flush=True)
     files = {}
-    fourteen = tuning(folder, "fourteen", CODES, VCTRLS, files, ratios["fourteen"])
+    fourteen = tuning(folder, "fourteen", CODES, VCTRLS, files, ratios["fourteen"], extra=ends)
     print(f"fourteen-stage sweep: {ngspice.children_seconds() - four_cpu:.1f} s CPU for {len(fourteen)} points", flush=True)
 
     # Compare the stage delays at every running fourteen-stage point
@@ -510,6 +562,13 @@ def main():
              fourteen=np.array([[fourteen[(code, vctrl)] for vctrl in VCTRLS] for code in CODES]))
 
     figures = summary(four, fourteen, quadrature_figures, mismatch)
+
+    # Reach of the end codes that the search keeps without cal_fail
+    for mode, found in (("four", four), ("fourteen", fourteen)):
+        for code in END_CODES:
+            print(f"{mode}-stage code {code} at vmid {found[(code, VMID)] / 1e6:.1f} MHz, "
+                  f"end-code margin {end_code_margin_pct(found, code):.2f}%", flush=True)
+    figures.update(end_code_figures(four, fourteen))
 
     # Hold clk0 to the ring in both ring lengths
     for mode, found in ratios.items():

@@ -1,5 +1,6 @@
 """Band bench planning and judging"""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -267,3 +268,73 @@ def test_judge_gives_zero_for_a_still_ring_that_wanders_about_zero():
     wander = 1e-4 * np.sin(2 * np.pi * 3e9 * time)
     hertz, estimate, margin = bands.judge(time, np.full_like(time, VDD), wander, VDD, 2e-12)
     assert (hertz, estimate, margin) == (0.0, None, None)
+
+
+# Reach of the end codes
+
+def with_vmid(found, bottom, top):
+    found = dict(found)
+    found[(0, bands.VMID)] = bottom
+    found[(15, bands.VMID)] = top
+    return found
+
+
+def test_end_code_limits_match_the_band_search():
+    source = (Path(__file__).resolve().parent.parent / "rtl" / "band_search.sv").read_text()
+    limits = {name: int(value) for name, value in re.findall(r"localparam logic \[7:0\] (\w+) = 8'd(\d+);", source)}
+    assert limits["TARGET"] == bands.COUNT_TARGET
+    assert limits["FAST_LIMIT"] == bands.COUNT_TARGET + bands.END_COUNT_MARGIN
+    assert limits["SLOW_LIMIT"] == bands.COUNT_TARGET - bands.END_COUNT_MARGIN
+
+
+def test_end_code_margin_takes_the_farthest_target_one_count_beyond_the_limit():
+    four = with_vmid(sweep(lambda code: 500e6 + 40e6 * code, lambda code: 650e6 + 40e6 * code), 600e6, 900e6)
+    # Code 0 keeps targets down to 600 * 32 / 36 = 533.3 MHz, 6.25% above its 500 MHz floor
+    assert bands.end_code_margin_pct(four, 0) == pytest.approx((600 * 32 / 36 - 500) / (600 * 32 / 36) * 100)
+    assert bands.end_code_margin_pct(four, 0) == pytest.approx(6.25)
+    # Code 15 keeps targets up to 900 * 32 / 28 = 1028.6 MHz, below its 1250 MHz ceiling
+    assert bands.end_code_margin_pct(four, 15) == pytest.approx((1250 - 900 * 32 / 28) / (900 * 32 / 28) * 100)
+
+
+def test_end_code_margin_is_negative_for_a_target_beyond_the_window():
+    four = with_vmid(sweep(lambda code: 500e6 + 40e6 * code, lambda code: 650e6 + 40e6 * code), 520e6, 1200e6)
+    # 520 * 32 / 36 = 462.2 MHz lies below the 500 MHz floor, and 1371 MHz above the 1250 MHz ceiling
+    assert bands.end_code_margin_pct(four, 0) == pytest.approx((520 * 32 / 36 - 500) / (520 * 32 / 36) * 100)
+    assert bands.end_code_margin_pct(four, 0) < 0
+    assert bands.end_code_margin_pct(four, 15) < 0
+
+
+def test_end_code_margin_counts_a_still_band_as_no_reach():
+    four = with_vmid(sweep(lambda code: 500e6 + 40e6 * code, lambda code: 650e6 + 40e6 * code), 0.0, 900e6)
+    assert bands.end_code_margin_pct(four, 0) == -100.0
+    four[(15, max(bands.VCTRLS))] = 0.0
+    assert bands.end_code_margin_pct(four, 15) == -100.0
+
+
+def test_end_code_margin_refuses_an_inner_code():
+    four = with_vmid(sweep(lambda code: 500e6, lambda code: 650e6), 600e6, 600e6)
+    with pytest.raises(ValueError):
+        bands.end_code_margin_pct(four, 7)
+
+
+def test_end_code_figures_take_the_least_and_flag_a_missed_rate():
+    four = with_vmid(sweep(lambda code: 500e6 + 40e6 * code, lambda code: 650e6 + 40e6 * code), 560e6, 1000e6)
+    fourteen = with_vmid(sweep(lambda code: 80e6 + 8e6 * code, lambda code: 120e6 + 8e6 * code), 100e6, 190e6)
+    figures = bands.end_code_figures(four, fourteen)
+    four_least = min(bands.end_code_margin_pct(four, code) for code in bands.END_CODES)
+    fourteen_least = min(bands.end_code_margin_pct(fourteen, code) for code in bands.END_CODES)
+    assert figures["end_code_margin_four_pct"] == pytest.approx(four_least)
+    assert figures["end_code_margin_fourteen_pct"] == pytest.approx(fourteen_least)
+    assert figures["end_code_margin_pct"] == pytest.approx(min(four_least, fourteen_least))
+    # 200 MHz lies in codes 10 to 15 of the fourteen-stage ring, 600 and 800 MHz in four-stage bands
+    assert figures["rates_in_window"] == 1
+
+    # Bands that top out at 195 MHz miss 200 MHz
+    fourteen = with_vmid(sweep(lambda code: 80e6 + 5e6 * code, lambda code: 120e6 + 5e6 * code), 100e6, 160e6)
+    assert bands.end_code_figures(four, fourteen)["rates_in_window"] == 0
+
+    # 600 MHz lies only in codes 0 to 2, so it is missed when they stand still
+    fourteen = with_vmid(sweep(lambda code: 150e6, lambda code: 250e6), 200e6, 200e6)
+    still = {point: (0.0 if point[0] <= 2 else hertz) for point, hertz in four.items()}
+    assert bands.end_code_figures(still, fourteen)["rates_in_window"] == 0
+    assert bands.end_code_figures(four, fourteen)["rates_in_window"] == 1

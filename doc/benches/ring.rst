@@ -36,8 +36,9 @@ and leaves ``vmid`` open. Every point runs the whole ``vco``: ``bias_gen``, the 
 eight buffers.
 
 Every code of each ring length runs at the two ends of the ``vctrl`` window, 0.5 and 1.2 V, which is all
-that the band rows need, so a corner takes 64 band points and one quadrature run. A point starts from an
-``.ic`` kick on the core outputs and runs until clk0 has risen five times. The kick has 0.3 V of swing in
+that the band rows need. Codes 0 and 15 also run at ``vmid`` (0.85 V) for the end-code check, so a
+corner takes 68 band points and one quadrature run. A point starts from an ``.ic`` kick on the core
+outputs and runs until clk0 has risen five times. The kick has 0.3 V of swing in
 four-stage mode, about the swing at which that ring settles, and 0.6 V in fourteen-stage mode, where the
 ring switches fully. The frequency is the mean over the first four whole periods of clk0, which begin
 1.2 to 1.5 periods after the kick. The step is at most a fiftieth of the period.
@@ -46,10 +47,11 @@ The step and stop time of each point come from its expected frequency:
 
 1. Each ring length first runs six anchors (codes 0, 8 and 15 at both window ends) in one ngspice
    process, planned from a rough tuning guess with a margin of 20% either way.
-2. The other 26 points run in a second process, planned from the anchors. Their frequency is estimated
-   as the guess times a correction that is interpolated through the anchors in log(8 + code) and in
-   ``vctrl``. The step has 4% of margin and the stop time 1.5%, because a band faster than its estimate
-   must run again and a slower one only uses the spare time at the end.
+2. The other 28 points, the two at ``vmid`` included, run in a second process, planned from the
+   anchors. Their frequency is estimated as the guess times a correction that is interpolated through
+   the anchors in log(8 + code) and in ``vctrl``. The step has 4% of margin and the stop time 1.5%,
+   because a band faster than its estimate must run again and a slower one only uses the spare time at
+   the end.
 3. A point that ran too short or too coarse runs again in a further process, planned from what it showed.
    A point that is still not measured after three rounds fails the bench.
 
@@ -80,18 +82,57 @@ The figures are defined as follows:
        crossing, both over the second half of the run. The log names the point.
    * - ``core_delay_ps``
      - An eighth of the period in the quadrature run.
+   * - ``end_code_margin_four_pct``, ``end_code_margin_fourteen_pct``, ``end_code_margin_pct``
+     - Least end-code margin of codes 0 and 15 in each ring length, and the lesser of the two (see End
+       codes below).
+   * - ``rates_in_window``
+     - 1 when 800 and 600 MHz each lie between f(c, 0.5 V) and f(c, 1.2 V) of some four-stage band c and
+       200 MHz of some fourteen-stage band, otherwise 0.
    * - ``spacing_0_90_deg`` and the three others, ``quad_error_deg``
      - Mean spacings of the rising edges of the four clock outputs in one run near 800 MHz without
        mismatch, and the largest deviation from 90 degrees. The run takes the four-stage band whose
        window midpoint lies nearest 800 MHz, with ``vctrl`` interpolated linearly between the window ends,
        at 100 steps a cycle over 12 periods and with the default tolerances.
 
-The log of a run lists every band, the time points and Newton iterations of each ngspice process, and
-any point that ran again or stood still. ``tuning(folder, mode, codes, vctrls)`` gives the frequencies of
-any set of codes and voltages in the same way, ``deck()`` writes a band deck and ``kick_lines(prefix, vdd,
-swing)`` the kick. You draw the tuning curves of a finished run with::
+The clock ratio and the stage delays take in the ``vmid`` points as well. The log of a run lists every
+band, the time points and Newton iterations of each ngspice process, and any point that ran again or
+stood still. ``tuning(folder, mode, codes, vctrls)`` gives the frequencies of any set of codes and
+voltages in the same way, ``deck()`` writes a band deck and ``kick_lines(prefix, vdd, swing)`` the kick.
+You draw the tuning curves of a finished run with::
 
     python -m pigram.bands --plot build/signoff/pigram.sim.bands/spec/bands/tt doc/plots/tuning_tt.png
+
+End codes
+---------
+
+The band search keeps code 0 or 15 without ``cal_fail`` while its count at ``vmid`` lies within 3 of 32
+(see the Band search section of the controller). A window's count is the ratio of the feedback frequency
+to the target times 32, rounded down or up as the phase of the window falls. Code 0 is therefore kept for
+every target down to f(0, ``vmid``) times 32/36, and code 15 for every target up to f(15, ``vmid``)
+times 32/28. The end-code margin is how far that farthest target lies inside the window of its code, in
+percent of the target:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Farthest target kept
+     - Margin
+   * - 0
+     - f(0, ``vmid``) times 32/36
+     - (target - f(0, 0.5 V)) / target
+   * - 15
+     - f(15, ``vmid``) times 32/28
+     - (f(15, 1.2 V) - target) / target
+
+A positive margin means that the loop can lock on every target that the end code keeps, with ``vctrl``
+inside the window, because the tuning curve is continuous between ``vmid`` and the window end. The
+margin keeps the shape of the curve at the bench's corner and moves the target, which stands for a die
+that is faster or slower than the corner as a whole. A line through the window ends is not used for
+f(``vmid``), because the curves bend (see Extracted core below). A band that stands still at either
+point gives -100%. The count is relative to the target, so 800 and 600 MHz share the four-stage margin.
+``rates_in_window`` covers the other half of the check, that each rate lies inside some band at the
+corner itself.
 
 Results
 -------
@@ -289,6 +330,84 @@ below are from ``signoff sim`` of the ``bands`` bench at each corner on the cell
 The loop bench's band search now keeps code 8 for 800 MHz at tt, locking at 0.83 V, code 15 at ss_hot
 (0.82 V) and code 3 at ff_cold (0.91 V). The tuning curves at tt are in ``doc/plots/tuning_tt.png``.
 
+The end codes come from ``signoff sim`` of the ``bands`` bench at each corner on the same cells, with the
+two ``vmid`` points added. Every other figure of those runs matches the table above.
+
+.. list-table:: End codes, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Four-stage code 0 at ``vmid``
+     - 520.6 MHz
+     - 421.6 MHz
+     - 634.5 MHz
+     -
+   * - Four-stage code 15 at ``vmid``
+     - 995.0 MHz
+     - 809.9 MHz
+     - 1,216.4 MHz
+     -
+   * - Fourteen-stage code 0 at ``vmid``
+     - 98.5 MHz
+     - 86.6 MHz
+     - 109.2 MHz
+     -
+   * - Fourteen-stage code 15 at ``vmid``
+     - 227.6 MHz
+     - 193.3 MHz
+     - 265.1 MHz
+     -
+   * - Margin of four-stage code 0
+     - 2.69%
+     - 2.77%
+     - 2.08%
+     -
+   * - Margin of fourteen-stage code 0
+     - 7.46%
+     - 6.52%
+     - 7.59%
+     -
+   * - Margin of fourteen-stage code 15
+     - 1.78%
+     - 0.97%
+     - 2.32%
+     -
+   * - ``end_code_margin_four_pct`` (code 15)
+     - -1.571
+     - -1.839
+     - -1.615
+     -
+   * - ``end_code_margin_fourteen_pct``
+     - 1.78
+     - 0.969
+     - 2.323
+     -
+   * - ``end_code_margin_pct``
+     - -1.571
+     - -1.839
+     - -1.615
+     - at least 0
+   * - ``rates_in_window``
+     - 1
+     - 1
+     - 1
+     -
+
+Four-stage code 15 misses at every corner. From ``vmid`` to 1.2 V it rises by only 12.2 to 12.5%, but
+when code 15 reads 29 the target may lie 14.3% above f(15, ``vmid``). If the count could only be read
+down, the farthest target would be 32/29 of f(15, ``vmid``) and the margin 1.9% at tt, 1.7% at ss_hot
+and 1.9% at ff_cold. Of the corners themselves only ss_hot keeps code 15, for 800 MHz, where it counts
+about 32. The die at risk is therefore 10 to 14% slower than ss_hot at code 15 (see the ring design
+notes).
+
+The straight line through the window ends reads f(``vmid``) 0.1 to 1.8% high at the end codes, most in
+the fourteen-stage ring at ff_cold. It would put the margins of code 0 0.3 to 1.6 points too high and
+those of code 15 0.1 to 1.2 points too low.
+
 Accuracy
 --------
 
@@ -361,3 +480,37 @@ has no such output, and every corner then needs about 80,000 iterations. Its res
 iteration dearer, and two runs of the same deck at tt took 220 and 267 s. The earlier bench had recorded
 2.8 times the CPU time in the CI run that it took on this machine, so the figures of this bench in CI may
 be higher than these.
+
+The two ``vmid`` points a ring length add 5.4 to 5.7% to the Newton iterations and 5.5 to 6.2% to the
+time points of the extracted-core bench, without the quadrature run. Each runs about 280 time points,
+like the other band points, and the points of the grid run exactly as before. The CPU time beside other
+runs moved more from the load than from the added points, so the table gives it for runs made one after
+the other.
+
+.. list-table:: Band bench with the end codes, extracted core
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Time points, without and with the ``vmid`` points
+     - 20,666 and 21,808
+     - 20,614 and 21,752
+     - 23,377 and 24,816
+   * - Newton iterations, without and with the ``vmid`` points
+     - 80,966 and 85,548
+     - 77,798 and 82,178
+     - 104,054 and 109,701
+   * - CPU time without the ``vmid`` points, this machine beside other runs
+     - 169.9 and 216.0 s
+     -
+     -
+   * - CPU time with the ``vmid`` points, this machine beside other runs
+     - 190.6 and 235.8 s
+     - 139.6 s
+     - 278.1 s
+
+At tt the runs went without, with, with and without the points. The pairs differ by 12.2% and 9.2% and
+the means by 10.5%, while the same deck without the points took 169.9 s and 216.0 s. The work counts
+at ss_hot and ff_cold without the points are those of the same runs less the four ``vmid`` transients.
