@@ -155,8 +155,10 @@ code c, the band at or below the target, and then keeps whichever of codes c and
 32, with c on a tie. Code c+1 was the last code dropped, so its count is already known unless c is 15.
 When every bit was dropped, code 0 is counted last. Code 15 needs no count of its own, because when
 every bit was kept it was the last code tried. Calibration fails (``cal_fail``) only at the ends:
-when the kept code is 0 and counts more than 35, or is 15 and counts less than 29. A fast die whose
-code 0 counts 34 therefore keeps code 0 and locks with vctrl below ``vmid``.
+when the kept code is 0 and counts more than 35, or is 15 and counts less than 30. A fast die whose
+code 0 counts 34 therefore keeps code 0 and locks with vctrl below ``vmid``. The slow end allows one
+count less because code 15 gains only 12.2 to 12.5% in frequency from ``vmid`` to 1.2 V, while a count
+of 29 could leave the target 14.3% above its frequency at ``vmid`` (band bench, ``end_code_reach``).
 
 A window that never opens, or whose stop is not acknowledged within 15 REF cycles, reads zero. A
 stopped ring therefore reads zero at every step, keeps every bit and ends at code 15 with ``cal_fail``
@@ -292,7 +294,7 @@ Besides the checks of each case, the bench checks throughout:
 
 The limits are 3 us for a cold lock from the release of ``rst_n``, 35 cycles from pump-on to ``lock``
 on a restart from a stored band, and 300 cycles from a write to ``lock`` when a search runs. The results
-below come from one run of the ``logic`` bench through ``signoff sim`` at tt, in which all 33 cases
+below come from one run of the ``logic`` bench through ``signoff sim`` at tt, in which all 34 cases
 passed, ``reset_unknowns`` was 0, and the bench took 24 s of CPU time.
 
 .. list-table::
@@ -369,6 +371,9 @@ passed, ``reset_unknowns`` was 0, and the bench took 24 s of CPU time.
    * - ``code15_slow_4``
      - code 15 4 counts below the target (28): cal_fail
      - code 15 reads 28, cal_fail
+   * - ``code15_slow_3``
+     - code 15 3 counts below the target (29): cal_fail
+     - code 15 reads 29, cal_fail
    * - ``code15_slow_1p5``
      - code 15 1.5 counts below the target (30.5): no cal_fail, lock above ``vmid``
      - code 15 reads 30, lock after 2.30 us with vctrl at 0.980 V

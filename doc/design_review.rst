@@ -154,9 +154,11 @@ the shortest run that shows it, or carried to the part that is not built yet.
      - A fast die whose code 0 counts 34 at ``vmid`` raises ``cal_fail`` although it could lock 0.11 V
        below ``vmid``, and so can a slow die at code 15.
      - Blocks ``cold_lock`` at the corners.
-     - ``cal_fail`` is raised at code 0 or 15 only when the count lies more than 3 from the target.
-     - Controller bench, and the ``bands`` figures at ``vmid``.
-     - Controller yes. The ``bands`` check at ``vmid`` no.
+     - ``cal_fail`` is raised at code 0 only when the count lies more than 3 above the target, and at
+       code 15 when it lies more than 2 below. Code 15 gains only about 12% from ``vmid`` to 1.2 V, so
+       a count of 29 could leave the target out of reach.
+     - Controller bench, and the ``bands`` bench's codes 0 and 15 at ``vmid`` (row ``end_code_reach``).
+     - Yes.
    * - S5
      - Presetting vctrl leaves C1 behind R, with a time constant of 11 reference cycles, and the hold's
        follower then drives vctrl back towards C1.

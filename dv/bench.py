@@ -418,6 +418,7 @@ async def logic(dut):
             ("r3_code0_fast_4p5", 0, 36.5, True, None),
             ("r3_code0_fast_2p5", 0, 34.5, False, "below"),
             ("code15_slow_4", 15, 28.0, True, None),
+            ("code15_slow_3", 15, 29.0, True, None),
             ("code15_slow_1p5", 15, 30.5, False, "above")):
         factor = count / base[code]
         scaled = typical.scaled(factor)

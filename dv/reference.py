@@ -6,7 +6,7 @@ from pathlib import Path
 
 TARGET = 32
 FAST_LIMIT = 35
-SLOW_LIMIT = 29
+SLOW_LIMIT = 30
 CODES = 16
 
 

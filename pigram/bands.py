@@ -69,12 +69,14 @@ QUAD_TARGET_HZ = 800e6
 
 # Counts of the band search at vmid
 COUNT_TARGET = 32
-END_COUNT_MARGIN = 3
+FAST_COUNT_MARGIN = 3
+SLOW_COUNT_MARGIN = 2
 END_CODES = (min(CODES), max(CODES))
 
 # The count of a window reads the frequency ratio rounded down or up, as its phase falls. The farthest
-# target that an end code keeps without cal_fail therefore lies one count beyond the margin.
-END_COUNT_REACH = END_COUNT_MARGIN + 1
+# target that an end code keeps without cal_fail therefore lies one count beyond its margin.
+FAST_COUNT_REACH = FAST_COUNT_MARGIN + 1
+SLOW_COUNT_REACH = SLOW_COUNT_MARGIN + 1
 
 RATES = {"four": (800e6, 600e6), "fourteen": (200e6,)}
 
@@ -456,18 +458,18 @@ def quadrature(folder, four):
 def end_code_margin_pct(found, code):
     """How far inside the window of an end code lies the farthest target that it keeps without cal_fail, in percent.
 
-    Code 0 is kept for targets down to f(0, vmid) * COUNT_TARGET / (COUNT_TARGET + END_COUNT_REACH),
+    Code 0 is kept for targets down to f(0, vmid) * COUNT_TARGET / (COUNT_TARGET + FAST_COUNT_REACH),
     and the margin is (target - f(0, 0.5 V)) / target. Code 15 is kept for targets up to
-    f(15, vmid) * COUNT_TARGET / (COUNT_TARGET - END_COUNT_REACH), and the margin is
+    f(15, vmid) * COUNT_TARGET / (COUNT_TARGET - SLOW_COUNT_REACH), and the margin is
     (f(15, 1.2 V) - target) / target. The tuning curve is continuous, so only vmid and the window end on
     the target's side are needed. A band that stands still at either point reaches nothing and gives -100.
     """
     if code not in END_CODES:
         raise ValueError(f"code must be one of {END_CODES}, not {code}")
     if code == min(END_CODES):
-        count, end, sign = COUNT_TARGET + END_COUNT_REACH, min(VCTRLS), -1
+        count, end, sign = COUNT_TARGET + FAST_COUNT_REACH, min(VCTRLS), -1
     else:
-        count, end, sign = COUNT_TARGET - END_COUNT_REACH, max(VCTRLS), 1
+        count, end, sign = COUNT_TARGET - SLOW_COUNT_REACH, max(VCTRLS), 1
     middle, edge = found[(code, VMID)], found[(code, end)]
     if middle <= 0 or edge <= 0:
         return -100.0

@@ -16,7 +16,8 @@ module band_search (
 
     localparam logic [7:0] TARGET = 8'd32;
     localparam logic [7:0] FAST_LIMIT = 8'd35;
-    localparam logic [7:0] SLOW_LIMIT = 8'd29;
+    // Code 15 gains only 12% from vmid to the window's top, so it fails two counts below the target
+    localparam logic [7:0] SLOW_LIMIT = 8'd30;
     // The window opens two cycles after the settle and counts from the third fbc edge after
     // that, so the ring has at least five REF cycles at each new code before its first count.
     localparam logic [1:0] SETTLE_LAST = 2'd0;

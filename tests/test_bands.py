@@ -283,8 +283,8 @@ def test_end_code_limits_match_the_band_search():
     source = (Path(__file__).resolve().parent.parent / "rtl" / "band_search.sv").read_text()
     limits = {name: int(value) for name, value in re.findall(r"localparam logic \[7:0\] (\w+) = 8'd(\d+);", source)}
     assert limits["TARGET"] == bands.COUNT_TARGET
-    assert limits["FAST_LIMIT"] == bands.COUNT_TARGET + bands.END_COUNT_MARGIN
-    assert limits["SLOW_LIMIT"] == bands.COUNT_TARGET - bands.END_COUNT_MARGIN
+    assert limits["FAST_LIMIT"] == bands.COUNT_TARGET + bands.FAST_COUNT_MARGIN
+    assert limits["SLOW_LIMIT"] == bands.COUNT_TARGET - bands.SLOW_COUNT_MARGIN
 
 
 def test_end_code_margin_takes_the_farthest_target_one_count_beyond_the_limit():
@@ -292,13 +292,13 @@ def test_end_code_margin_takes_the_farthest_target_one_count_beyond_the_limit():
     # Code 0 keeps targets down to 600 * 32 / 36 = 533.3 MHz, 6.25% above its 500 MHz floor
     assert bands.end_code_margin_pct(four, 0) == pytest.approx((600 * 32 / 36 - 500) / (600 * 32 / 36) * 100)
     assert bands.end_code_margin_pct(four, 0) == pytest.approx(6.25)
-    # Code 15 keeps targets up to 900 * 32 / 28 = 1028.6 MHz, below its 1250 MHz ceiling
-    assert bands.end_code_margin_pct(four, 15) == pytest.approx((1250 - 900 * 32 / 28) / (900 * 32 / 28) * 100)
+    # Code 15 keeps targets up to 900 * 32 / 29 = 993.1 MHz, below its 1250 MHz ceiling
+    assert bands.end_code_margin_pct(four, 15) == pytest.approx((1250 - 900 * 32 / 29) / (900 * 32 / 29) * 100)
 
 
 def test_end_code_margin_is_negative_for_a_target_beyond_the_window():
     four = with_vmid(sweep(lambda code: 500e6 + 40e6 * code, lambda code: 650e6 + 40e6 * code), 520e6, 1200e6)
-    # 520 * 32 / 36 = 462.2 MHz lies below the 500 MHz floor, and 1371 MHz above the 1250 MHz ceiling
+    # 520 * 32 / 36 = 462.2 MHz lies below the 500 MHz floor, and 1324 MHz above the 1250 MHz ceiling
     assert bands.end_code_margin_pct(four, 0) == pytest.approx((520 * 32 / 36 - 500) / (520 * 32 / 36) * 100)
     assert bands.end_code_margin_pct(four, 0) < 0
     assert bands.end_code_margin_pct(four, 15) < 0

@@ -105,11 +105,11 @@ You draw the tuning curves of a finished run with::
 End codes
 ---------
 
-The band search keeps code 0 or 15 without ``cal_fail`` while its count at ``vmid`` lies within 3 of 32
-(see the Band search section of the controller). A window's count is the ratio of the feedback frequency
+The band search keeps code 0 without ``cal_fail`` while its count at ``vmid`` is at most 35, and code 15
+while it is at least 30 (see the Band search section of the controller). A window's count is the ratio of the feedback frequency
 to the target times 32, rounded down or up as the phase of the window falls. Code 0 is therefore kept for
 every target down to f(0, ``vmid``) times 32/36, and code 15 for every target up to f(15, ``vmid``)
-times 32/28. The end-code margin is how far that farthest target lies inside the window of its code, in
+times 32/29. The end-code margin is how far that farthest target lies inside the window of its code, in
 percent of the target:
 
 .. list-table::
@@ -122,7 +122,7 @@ percent of the target:
      - f(0, ``vmid``) times 32/36
      - (target - f(0, 0.5 V)) / target
    * - 15
-     - f(15, ``vmid``) times 32/28
+     - f(15, ``vmid``) times 32/29
      - (f(15, 1.2 V) - target) / target
 
 A positive margin means that the loop can lock on every target that the end code keeps, with ``vctrl``
@@ -331,7 +331,11 @@ The loop bench's band search now keeps code 8 for 800 MHz at tt, locking at 0.83
 (0.82 V) and code 3 at ff_cold (0.91 V). The tuning curves at tt are in ``doc/plots/tuning_tt.png``.
 
 The end codes come from ``signoff sim`` of the ``bands`` bench at each corner on the same cells, with the
-two ``vmid`` points added. Every other figure of those runs matches the table above.
+two ``vmid`` points added. Every other figure of those runs matches the table above. Those runs still
+kept code 15 down to a count of 29, and the four-stage code 15 missed (-1.571, -1.839 and -1.615%). With
+the limit of 30 now in the controller, the tt run was made again (``build/end_tt``), and the code-15
+margins at ss_hot and ff_cold below are worked out from the same runs' frequencies at ``vmid`` and
+1.2 V.
 
 .. list-table:: End codes, extracted core
    :header-rows: 1
@@ -366,30 +370,25 @@ two ``vmid`` points added. Every other figure of those runs matches the table ab
      - 2.77%
      - 2.08%
      -
+   * - Margin of four-stage code 15
+     - 1.94%
+     - 1.66% (worked out)
+     - 1.92% (worked out)
+     -
    * - Margin of fourteen-stage code 0
      - 7.46%
      - 6.52%
      - 7.59%
      -
    * - Margin of fourteen-stage code 15
-     - 1.78%
-     - 0.97%
-     - 2.32%
-     -
-   * - ``end_code_margin_four_pct`` (code 15)
-     - -1.571
-     - -1.839
-     - -1.615
-     -
-   * - ``end_code_margin_fourteen_pct``
-     - 1.78
-     - 0.969
-     - 2.323
+     - 5.42%
+     - 4.60% (worked out)
+     - 5.97% (worked out)
      -
    * - ``end_code_margin_pct``
-     - -1.571
-     - -1.839
-     - -1.615
+     - 1.944
+     - 1.66 (worked out)
+     - 1.92 (worked out)
      - at least 0
    * - ``rates_in_window``
      - 1
@@ -397,12 +396,9 @@ two ``vmid`` points added. Every other figure of those runs matches the table ab
      - 1
      -
 
-Four-stage code 15 misses at every corner. From ``vmid`` to 1.2 V it rises by only 12.2 to 12.5%, but
-when code 15 reads 29 the target may lie 14.3% above f(15, ``vmid``). If the count could only be read
-down, the farthest target would be 32/29 of f(15, ``vmid``) and the margin 1.9% at tt, 1.7% at ss_hot
-and 1.9% at ff_cold. Of the corners themselves only ss_hot keeps code 15, for 800 MHz, where it counts
-about 32. The die at risk is therefore 10 to 14% slower than ss_hot at code 15 (see the ring design
-notes).
+Four-stage code 15 sets the figure. From ``vmid`` to 1.2 V it rises by only 12.2 to 12.5%, so a limit
+of 29 counts, which with a count read one high keeps targets up to 14.3% above f(15, ``vmid``), was
+too loose. Of the corners themselves only ss_hot keeps code 15, for 800 MHz, where it counts about 32.
 
 The straight line through the window ends reads f(``vmid``) 0.1 to 1.8% high at the end codes, most in
 the fourteen-stage ring at ff_cold. It would put the margins of code 0 0.3 to 1.6 points too high and

@@ -124,6 +124,6 @@ designed. Every figure is from schematic simulation at tt. Until ``bias_gen`` wa
      - Code 15 is kept down to a count of 29, and a window can read one count high, so the target may
        be 32/28 of f(15, ``vmid``), 14.3% above it. The four-stage ring at code 15 rises by only 12.2 to
        12.5% from ``vmid`` to 1.2 V. Code 0 and the fourteen-stage ring pass (0.97 to 7.59%).
-     - Not fixed. Either the controller raises ``cal_fail`` at code 15 below 30 counts, which gives 1.7
-       to 1.9% at the three corners, or code 15 of the four-stage ring gains about 2% more tuning above
-       ``vmid``.
+     - The controller raises ``cal_fail`` at code 15 below 30 counts. The ``bands`` bench at tt then
+       gives 1.944% (``build/end_tt``), and the same frequencies give about 1.7% at ss_hot and 1.9% at
+       ff_cold.

@@ -1,0 +1,329 @@
+PIGRAM datasheet
+================
+
+PIGRAM is the clock of a DRAM interface on SKY130. A charge-pump PLL multiplies a 100 MHz reference to
+an 800 or 600 MHz memory clock in four phases (0, 90, 180 and 270 degrees), and to 200 MHz for
+initialization and training. It runs from 1.8 V plus or minus 5%, from -40 to 125 C. Its ring keeps one
+band code for each rate, so a rate change or a self-refresh exit restarts near frequency and skips the
+band search.
+
+Block diagram
+-------------
+
+::
+
+   REF --> refbuf --> pfd --up/dn--> cpump --> loop_filter --vctrl--> bias_gen --vbn, vbp--+
+                      ^   \--win------------------------------+                          |
+                      |                                        v                          v
+                      fb <-- div34 <-- div2 <-- buf_d2s     controller    ring core (4 splice cells)
+                      |                   (clkdiv)             ^    \          + 10-stage sub-ring
+                      +--> div2c --> fbc ----------------------+     \--band, mode, restart--> core
+                                                                   buf_d2s x4 --> CLK0, CLK90, CLK180, CLK270
+
+The oscillator is a four-stage differential ring of NMOS pairs with symmetric loads. Every stage is a
+splice cell with a second input pair. In stage 1 that pair takes a ten-stage sub-ring, so ``sel14``
+makes a fourteen-stage ring for the 200 MHz mode. A 4-bit current band covers the process corners, and
+``vctrl`` tunes within the band through a V-to-I converter. A replica bias holds the ring's swing. Four
+differential-to-CMOS buffers bring out the phases, and one more drives the feedback divider.
+
+The controller is synthesisable SystemVerilog clocked by REF. It searches the band by counting the
+feedback clock, restarts the loop, detects lock, switches modes and holds the registers.
+
+.. list-table:: Modes
+   :header-rows: 1
+
+   * - Rate
+     - Ring
+     - Feedback divider
+     - Output
+     - Phases in quadrature
+   * - 800
+     - 4 stages
+     - 8
+     - 800 MHz
+     - yes
+   * - 600
+     - 4 stages
+     - 6
+     - 600 MHz
+     - yes
+   * - 200
+     - 14 stages
+     - 2
+     - 200 MHz
+     - no (CLK0 only is specified)
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``ref``
+     - in
+     - reference clock, 100 MHz, CMOS
+   * - ``rst_n``
+     - in
+     - asynchronous reset of the controller, active low
+   * - ``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_we``
+     - in
+     - register port, sampled at the rising edge of ``ref``
+   * - ``reg_rdata[7:0]``
+     - out
+     - the register at ``reg_addr``, one REF cycle after the address
+   * - ``lock``
+     - out
+     - lock flag
+   * - ``clk0``, ``clk90``, ``clk180``, ``clk270``
+     - out
+     - the four output phases, CMOS, each rated for 30 fF
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.71 to 1.89 V
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0
+     - CTRL
+     - 0 enable, 2:1 rate (0 for 800, 1 for 600, 2 for 200 MHz), 3 self_refresh, 4 recalibrate (reads
+       0), 5 band_override
+     - 0x00
+   * - 1
+     - STATUS (read)
+     - 0 lock, 1 loss_of_lock (write 1 to clear), 2 cal_done, 3 cal_fail, 7:4 current band
+     - 0x00
+   * - 2, 3, 4
+     - BAND_800, BAND_600, BAND_200
+     - 3:0 code, 7 valid
+     - 0x00
+   * - 5
+     - LOCK_CFG
+     - 3:0 clean cycles for lock, 7:4 hold cycles
+     - 0x68
+   * - 6
+     - COUNT (read)
+     - last count of the feedback clock
+     - 0x00
+
+The controller page gives every field's behaviour, the band search and the clock crossings.
+
+Start-up
+--------
+
+You release ``rst_n`` with REF running, write the rate to CTRL and set enable. The controller turns the
+ring and bias on with ``vctrl`` preset to ``vmid`` and waits 20 REF cycles for the bias. With no valid
+band for the rate it searches the band: codes 8, 4, 2 and 1 in turn, each counted over 32 REF cycles,
+then the nearer of the last two codes. It then restarts the loop. The dividers and detector leave reset
+on a falling REF edge, and at the next rising edge the pump turns on with ``int_hold`` for the hold
+cycles of LOCK_CFG, which keeps C1 still while the proportional path removes the phase error.
+``lock`` rises after the clean cycles of LOCK_CFG with ``win`` low. cal_fail is raised when code 0
+counts more than 3 above the target or code 15 more than 3 below it.
+
+Rate change and self-refresh
+----------------------------
+
+A write of another rate drops ``lock``, holds the dividers and detector, switches the ring length and
+divider, loads the stored band of the new rate and presets ``vctrl`` for 16 cycles. A rate with no
+valid band is searched first. The restart then follows.
+
+Setting self_refresh turns the pump and ring off and holds the dividers. The filter keeps ``vctrl``.
+Clearing it turns the ring on with the stored band and restarts after one cycle, without a preset. A
+self-refresh of 1024 REF cycles or more, one entered out of lock, or one during which the rate was
+changed leaves through the rate-change path instead.
+
+Results
+-------
+
+The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its extracted
+netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire
+loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of this revision,
+at tt (1.8 V, 25 C), ss_hot (slow transistors, high resistors and capacitors, 1.71 V, 125 C) and
+ff_cold (fast transistors, low resistors and capacitors, 1.89 V, -40 C). The source column says
+whether a figure comes from the transistors (extracted core with schematic blocks) or from the loop
+model, whose parameters the model bench measures on the same transistors at the same corner. Random
+jitter and phase noise are estimates from simulated impulse sensitivity and device noise, not
+measurements of a noisy transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source
+   * - Lowest four-stage band
+     - at most 600 MHz
+     - 450
+     - 364
+     - 552
+     - transistors, ``bands``
+   * - Highest four-stage band
+     - at least 800 MHz
+     - 1119
+     - 909
+     - 1368
+     - transistors, ``bands``
+   * - Lowest fourteen-stage band
+     - at most 200 MHz
+     - 81.1
+     - 71.9
+     - 89.7
+     - transistors, ``bands``
+   * - Highest fourteen-stage band
+     - at least 200 MHz
+     - 265
+     - 223
+     - 310
+     - transistors, ``bands``
+   * - Least band overlap
+     - at least 5%
+     - 22.5
+     - 22.3
+     - 21.6
+     - transistors, ``bands``
+   * - Phase step settling, 2.5 ns
+     - at most 25 cycles
+     - 17
+     - 17
+     - 9
+     - transistors, ``loop``
+   * - Lock flagged
+     - at most 35 cycles
+     - open
+     - open
+     - open
+     - transistors with the controller, ``loop``
+   * - Static phase error
+     - at most 80 ps
+     - 23.8
+     - 42.8
+     - 15.0
+     - transistors, ``loop``
+   * - Power in lock at 800 MHz
+     - at most 9 mW
+     - 5.09
+     -
+     -
+     - transistors, ``loop``
+   * - Model against transistors, phase step
+     - at most 20%
+     - 15.5
+     - 22.9
+     - 12.0
+     - model and transistors, ``loop``
+   * - Cold lock with band search
+     - at most 3 us
+     - 2.31
+     - 2.08
+     - 2.06
+     - model with the controller, ``model``
+   * - Unity-gain frequency
+     - 4 to 8 MHz
+     - 5.71
+     - 4.42
+     - 6.31
+     - model, ``model``
+   * - Phase margin
+     - at least 55 deg
+     - 57.7
+     - 60.8
+     - 56.8
+     - model, ``model``
+   * - Random jitter, 100 kHz to 50 MHz, estimate
+     - at most 10 ps
+     - 16.5
+     - 15.6
+     - 18.5
+     - model estimate, ``model``
+   * - Quadrature error with mismatch, worst of 10
+     - at most 4 deg
+     - 3.76
+     - 3.25
+     - 4.93
+     - transistors, ``quadrature``
+   * - Relock after self-refresh (stretch)
+     - at most 15 cycles
+     - 17
+     - 17
+     - 16
+     - model with the controller, ``model``
+   * - Reference spur (stretch)
+     - at most -30 dBc
+     - open
+     - open
+     - open
+     - model, ``model``
+
+.. image:: plots/tuning_tt.png
+
+.. image:: plots/lock_tt.png
+
+.. image:: plots/phase_noise_ss_hot.png
+
+.. image:: plots/layout_ring_core.png
+
+Changes from the published design
+---------------------------------
+
+PIGRAM starts from the configurable ring PLL of Gupta, M, V and G M, "Configurable Phase Locked Loop
+using Multi-Oscillator Feedback" (sections 2.1 and 2.2), a 45 nm design whose four-stage ring becomes a
+fourteen-stage ring by inserting a ten-stage sub-ring through a multiplexer. PIGRAM keeps that idea and
+changes the rest for a memory clock on SKY130.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Published design
+     - PIGRAM
+     - Reason
+   * - A multiplexer between the main ring and the sub-ring
+     - The splice is a second input pair inside every core stage, idle in stages 2 to 4
+     - A multiplexer adds delay to one stage only and skews the four phases. Identical stages keep them
+       in quadrature.
+   * - Tuning by ``vctrl`` alone, 1.35 to 1.44 GHz in four stages (section 3, table 2)
+     - A 4-bit current band and a V-to-I converter, each band plus or minus 20% over 0.5 to 1.2 V
+     - SKY130's corners move the ring's frequency by far more than a narrow tuning range covers, and a low
+       gain a band keeps the loop's dynamics and noise in bounds.
+   * - Enable pins En1 and En2 choose the ring length and the division
+     - A controller with registers chooses the rate, searches and stores the band, and restarts the loop
+     - A memory controller changes rate and leaves self-refresh often, so relock must skip the search and
+       start near frequency.
+   * - A plain charge pump and filter
+     - A pump with a replica amplifier matched from 0.4 to 1.3 V, and a filter with a hold follower and a
+       preset
+     - The static phase error and the settling of a 2.5 ns step within 25 cycles need both.
+   * - Division by two with TSPC flip-flops
+     - Dividers by 8, 6 and 2, and a detector with a ``win`` flag sensed from the edges
+     - The three rates come from one 100 MHz reference, and lock is flagged from the phase error.
+   * - A 45 nm process in a commercial tool
+     - SKY130 with ngspice, Magic, netgen and KLayout
+     - The project uses the open kit and tools of this machine.
+
+Known limits
+------------
+
+- ``quadrature`` misses at ff_cold (4.93 degrees worst of ten samples against 4). The buffers'
+  self-biased inverters set most of the spread.
+- ``random_jitter`` is estimated at 15.6 to 18.5 ps against 10 ps. The ring's own noise and the bias
+  generator's set it.
+- ``model_agreement`` misses at ss_hot (22.9% against 20%). The transistor loop corrects the first
+  cycles of the step more slowly than the linear model there.
+- ``relock_self_refresh`` (stretch) takes 16 to 17 cycles in the model against 15.
+- The controller does not yet run inside the transistor loop, so ``lock_flag`` has no figure. The
+  controller's flow through OpenROAD, the reference spur, the stored preset voltage for a return to a
+  rate, the static phase error with mismatch and the crossings of the corners are open.
+
+``signoff/pending`` lists every open row and part with its reason.
