@@ -15,6 +15,7 @@ from . import measure
 CODES = 16
 MODES = ("four", "fourteen")
 WINDOW = 200e-12
+SPUR_HARMONICS = 5
 CONTROLS = ("band", "sel14", "div3", "bypass34", "ring_en", "cp_en", "vc_preset", "int_hold", "div_rst")
 
 # Typical tuning at tt, fitted to the band bench's extremes (four stages: 488 MHz at code 0 and 0.5 V,
@@ -352,6 +353,81 @@ def integrated_jitter(hertz, density, start, stop, points=4000):
 def phase_noise_dbc(timing, centre):
     """Single-sideband phase noise L(f) in dBc/Hz from a one-sided edge-time density at a carrier of centre Hz."""
     return 10 * np.log10((2 * np.pi * centre) ** 2 * np.asarray(timing, float) / 2)
+
+
+# Reference spur
+
+def _lock_period(time, current, edge, period):
+    """Pump current on a fine grid over one period from a quarter period before the REF edge."""
+    time, current = measure._waveform(time, current)
+    edge = measure._number(edge, "edge")
+    period = measure._number(period, "period", positive=True)
+    start, stop = edge - period / 4, edge + 3 * period / 4
+    if time[0] > start or time[-1] < stop:
+        raise ModelError(f"the pump current covers {time[0]:.4g} to {time[-1]:.4g} s, not the period "
+                         f"{start:.4g} to {stop:.4g} s around the edge")
+    inside = time[(time > start) & (time < stop)]
+    grid = np.union1d(np.concatenate([[start, stop], inside]), np.linspace(start, stop, 20001))
+    return grid, np.interp(grid, time, current)
+
+
+def _integral(grid, values):
+    return np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid))
+
+
+def lock_charge(time, current, edge, period):
+    """Net charge of one period of pump current around the REF edge, in coulombs."""
+    grid, values = _lock_period(time, current, edge, period)
+    return float(_integral(grid, values))
+
+
+def lock_harmonics(time, current, edge, period, harmonics=SPUR_HARMONICS):
+    """Peak pump current at each harmonic of the reference in lock, as complex phasors from the edge.
+
+    One period of pump output current, leakage included, is taken from a run with REF and fb aligned.
+    In lock the loop moves fb until the charge of a period is zero, which adds a pulse of -Q at the
+    edge, so
+
+        I_n = (2 / T) * integral of i(t) * (exp(-j n w (t - edge)) - 1) dt,   w = 2 pi / T
+
+    over that period, and the mean current is zero.
+    """
+    grid, values = _lock_period(time, current, edge, period)
+    harmonics = measure._count(harmonics, "harmonics")
+    omega = 2 * np.pi / period
+    return np.array([2 / period * _integral(grid, values * (np.exp(-1j * n * omega * (grid - edge)) - 1))
+                     for n in range(1, harmonics + 1)])
+
+
+def vctrl_ripple(parameters, harmonics):
+    """Peak ripple on vctrl at each reference harmonic, V_n = I_n Z(j n w), as complex phasors."""
+    harmonics = np.asarray(harmonics, complex)
+    hertz = np.arange(1, harmonics.size + 1) / parameters.ref_period
+    return harmonics * filter_response(parameters, hertz)
+
+
+def ring_ripple(parameters, ripple):
+    """The vctrl ripple as the ring sees it, through the bias path H(s) and its delay."""
+    ripple = np.asarray(ripple, complex)
+    s = 2j * np.pi * np.arange(1, ripple.size + 1) / parameters.ref_period
+    omega = 2 * np.pi * parameters.vco_natural
+    bias = omega ** 2 / (s ** 2 + 2 * parameters.vco_damping * omega * s + omega ** 2)
+    return ripple * bias * np.exp(-s * parameters.vco_delay)
+
+
+def spur_dbc(kvco, ripple_peak, offset_hz):
+    """Sideband of a ring frequency-modulated by a sine of ripple_peak volts at offset_hz, in dBc.
+
+    The peak deviation Kvco V gives a modulation index Kvco V / fm, and each first sideband is half of
+    it: spur = 20 log10(Kvco V / (2 fm)), which holds while the index is well below 1.
+    """
+    kvco = measure._number(kvco, "kvco", positive=True)
+    ripple_peak = measure._number(abs(ripple_peak), "ripple", positive=True)
+    offset_hz = measure._number(offset_hz, "offset", positive=True)
+    index = kvco * ripple_peak / offset_hz
+    if index > 0.2:
+        raise ModelError(f"modulation index {index:.3g} is too large for the narrow-band sideband")
+    return 20 * math.log10(index / 2)
 
 
 # Analog core, cycle by cycle

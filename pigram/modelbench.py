@@ -34,6 +34,7 @@ RAMP_STEP = 10e-9
 AC_HZ = 1e6
 LOAD_HZ = 5e6
 PFD_CYCLES = 4
+LOCK_CYCLES = 2
 
 
 # Corner and netlists
@@ -288,19 +289,22 @@ def pump_currents(folder, code, vctrl):
 
 # Detector reset delay, both pulses with REF and fb aligned
 
-def detector_deck(header, netlist, vdd, output):
+def detector_deck(header, netlist, vdd, output, code=0, level=0.85, skew=0.0, cycles=PFD_CYCLES):
+    """Detector and pump, fb skew after REF, the pump's output held at level and biased at code."""
     lines = deck_head("Detector pulses with aligned inputs", header, netlist)
     period = loop.REF_PERIOD
-    lines += [f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0", "vctrl vctrl 0 0.85",
+    band = " ".join("high" if bit else "low" for bit in bands.bits(code))
+    lines += [f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0", f"vctrl vctrl 0 {level:.4f}",
               f"vref ref_src 0 pulse(0 {vdd} 1n 150p 150p {period / 2 - 150e-12:.4e} {period:.4e})",
-              f"vfb fb_src 0 pulse(0 {vdd} 1n 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
+              f"vfb fb_src 0 pulse(0 {vdd} {1e-9 + skew:.4e} 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
               "xref_buf ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
               "xfb_buf fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
               "xpfd ref fb low up dn win vdd 0 pfd",
-              "xbias vctrl low low low low high vbn vbp vmid icp vdd 0 bias_gen",
-              "xcp up dn high icp vctrl_out vdd 0 cpump", "vout vctrl_out 0 0.85"]
-    lines += [".options method=trap", f".tran 5p {PFD_CYCLES * period:.4e}"]
-    lines += control_lines() + ["run", f"wrdata {output} v(up) v(dn) v(ref) v(fb)", "quit", ".endc", ".end"]
+              f"xbias vctrl {band} high vbn vbp vmid icp vdd 0 bias_gen",
+              "xcp up dn high icp vctrl_out vdd 0 cpump", f"vout vctrl_out 0 {level:.4f}"]
+    lines += [".options method=trap", f".tran 5p {cycles * period:.4e}"]
+    lines += control_lines() + ["run", "let pump = i(vout)",
+                                f"wrdata {output} v(up) v(dn) v(ref) v(fb) pump", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -330,6 +334,65 @@ def reset_delay(folder):
         raise measure.MeasurementError(f"{up.size} UP and {down.size} DN pulses, fewer than one a cycle")
     print(f"detector pulses with aligned inputs: UP {up.mean() * 1e12:.0f} ps, DN {down.mean() * 1e12:.0f} ps", flush=True)
     return float((up[-1] + down[-1]) / 2), float(up[-1] - down[-1])
+
+
+# Pump current through a lock cycle at the lock point, for the reference spur
+
+def lock_cycle(folder, code, vctrl, skew, name):
+    """Time, pump output current (into vctrl) and REF edge of the second period of a lock-cycle run.
+
+    The detector deck is run with the pump biased at the lock band and its output held at the lock
+    voltage, so the pulse pair and the leakage are those of lock. The detector's own run keeps its
+    0.85 V and band 0, to leave reset_delay as it was.
+    """
+    header, netlist, vdd = corner_inputs()
+    text = detector_deck(header, netlist, vdd, f"{name}.txt", code, vctrl, skew, LOCK_CYCLES)
+    ngspice.run(text, folder, name)
+    table = ngspice.read_table(Path(folder) / f"{name}.txt")
+    edges = measure.crossings(table["time"], table["v(ref)"], vdd / 2)
+    period = loop.REF_PERIOD
+    whole = edges[(edges >= period) & (edges + 3 * period / 4 <= table["time"][-1])]
+    if whole.size == 0:
+        raise measure.MeasurementError(f"{name} holds no whole period after its first, REF edges at {edges}")
+    return table["time"], table["pump"], float(whole[0])
+
+
+def spur_figures(folder, parameters):
+    """Reference spur at the output from the lock cycle's pump current, the filter and the ring gain.
+
+    A first run with REF and fb aligned gives the net charge of the pulse pair. The loop cancels it
+    by moving fb, so a second run delays fb by that charge over Icp, and its period is the current of
+    lock. What little charge remains is returned at the REF edge by lock_harmonics.
+    """
+    code, vctrl, period = parameters.lock_code, parameters.lock_vctrl, parameters.ref_period
+    time, current, edge = lock_cycle(folder, code, vctrl, 0.0, "lock_aligned")
+    aligned = model.lock_charge(time, current, edge, period)
+    skew = -aligned / parameters.icp
+    if abs(skew) > period / 10:
+        raise measure.MeasurementError(f"a lock cycle with aligned inputs leaves {aligned * 1e15:.3g} fC, "
+                                       f"{skew * 1e12:.0f} ps of fb skew")
+    time, current, edge = lock_cycle(folder, code, vctrl, skew, "lock_cycle")
+    charge = model.lock_charge(time, current, edge, period)
+
+    # Carry the harmonics of the pump current through the filter to the ring
+    harmonics = model.lock_harmonics(time, current, edge, period)
+    ripple = model.vctrl_ripple(parameters, harmonics)
+    sensed = model.ring_ripple(parameters, ripple)
+    quiet = np.linspace(edge + period / 2, edge + 3 * period / 4, 1001)
+    offset = 1 / period
+    figures = {
+        "lock_skew_ps": skew * 1e12,
+        "lock_residual_fc": charge * 1e15,
+        "pump_leakage_na": float(np.mean(np.interp(quiet, time, current))) * 1e9,
+        "ripple_mv": abs(ripple[0]) * 1e3,
+        "spur_dbc": model.spur_dbc(parameters.kvco, abs(ripple[0]), offset),
+        "spur_bias_path_dbc": model.spur_dbc(parameters.kvco, abs(sensed[0]), offset),
+    }
+    print(f"lock cycle at band {code}, {vctrl:.4f} V: {aligned * 1e15:.3f} fC with aligned inputs, "
+          f"{charge * 1e15:.3f} fC with fb {skew * 1e12:.1f} ps late; pump current "
+          + ", ".join(f"{abs(value) * 1e9:.1f}" for value in harmonics) + " nA and vctrl ripple "
+          + ", ".join(f"{abs(value) * 1e6:.0f}" for value in ripple) + " uV at 100 MHz and up", flush=True)
+    return figures
 
 
 # R, C1 and C2 from the loop filter's own devices
@@ -617,6 +680,13 @@ def main():
     except (ngspice.SimulationError, measure.MeasurementError, model.ModelError) as error:
         failed = error
         print(f"jitter_ps not measured: {error}", flush=True)
+
+    # Estimate the reference spur from a lock cycle of the detector and pump
+    try:
+        figures.update(spur_figures(folder, parameters))
+    except (ngspice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+        failed = error
+        print(f"spur_dbc not measured: {error}", flush=True)
 
     # Step the model as the transistor loop bench steps the loop
     errors = model.step_response(parameters, -loop.STEP_ERROR, loop.CYCLES, loop.HOLD_CYCLES)

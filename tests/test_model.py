@@ -321,3 +321,82 @@ def test_plant_refuses_skipped_or_repeated_edge():
     plant.edge(0.0, True, controls)
     with pytest.raises(ModelError):
         plant.edge(PERIOD / 2, True, controls)
+
+
+# Reference spur
+
+def packets(charges, times, period=PERIOD, width=20e-12):
+    """Time and current of narrow triangular charge packets placed inside one period around an edge at 0."""
+    time = np.linspace(-period / 2, period, 150001)
+    current = np.zeros_like(time)
+    for charge, at in zip(charges, times):
+        current += charge / width * np.clip(1 - np.abs(time - at) / width, 0, None)
+    return time, current
+
+
+def test_leakage_gives_twice_its_current_at_every_harmonic():
+    print("a steady 1 nA leak, returned by a pulse at the edge, reads 2 nA at each harmonic")
+    time = np.linspace(-PERIOD / 2, PERIOD, 3001)
+    harmonics = model.lock_harmonics(time, np.full_like(time, 1e-9), 0.0, PERIOD, 3)
+    assert np.allclose(harmonics, -2e-9, atol=1e-13)
+    assert model.lock_charge(time, np.full_like(time, 1e-9), 0.0, PERIOD) == pytest.approx(1e-17, rel=1e-6)
+
+
+def test_charge_pair_known_phasor_and_order():
+    print("+1 fC at 0.2 ns and -1 fC at 0.7 ns, then in the other order")
+    charge, first, second = 1e-15, 0.2e-9, 0.7e-9
+    omega = 2 * np.pi / PERIOD
+    expected = 2 * charge / PERIOD * (np.exp(-1j * omega * first) - np.exp(-1j * omega * second))
+    forward = model.lock_harmonics(*packets([charge, -charge], [first, second]), 0.0, PERIOD, 1)[0]
+    backward = model.lock_harmonics(*packets([-charge, charge], [first, second]), 0.0, PERIOD, 1)[0]
+    assert forward == pytest.approx(expected, rel=1e-3)
+    assert backward == pytest.approx(-expected, rel=1e-3)
+    assert abs(forward) == pytest.approx(4 * charge / PERIOD * np.sin(omega * 0.5e-9 / 2), rel=1e-3)
+
+
+def test_net_charge_is_returned_at_the_edge():
+    print("two packets of the same sign leave a net charge that the edge pulse returns")
+    charge, first, second = 1e-15, 0.2e-9, 0.7e-9
+    omega = 2 * np.pi / PERIOD
+    expected = 2 * charge / PERIOD * (np.exp(-1j * omega * first) + np.exp(-1j * omega * second) - 2)
+    same = model.lock_harmonics(*packets([charge, charge], [first, second]), 0.0, PERIOD, 1)[0]
+    assert same == pytest.approx(expected, rel=1e-3)
+    assert model.lock_charge(*packets([charge, charge], [first, second]), 0.0, PERIOD) == pytest.approx(2 * charge, rel=1e-4)
+
+
+def test_ripple_is_current_times_filter_impedance():
+    parameters = Parameters.typical()
+    ripple = model.vctrl_ripple(parameters, [1e-9, 1e-9])
+    r, c1, c2 = parameters.resistance, parameters.c1, parameters.c2
+    for harmonic, value in enumerate(ripple, start=1):
+        s = 2j * np.pi * harmonic / parameters.ref_period
+        impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+        assert value == pytest.approx(1e-9 * impedance, rel=1e-9)
+    sensed = model.ring_ripple(parameters, ripple)
+    assert abs(sensed[0]) < abs(ripple[0])
+
+
+def test_spur_known_answer_and_factor_of_two():
+    print("300 MHz/V and 1 mV at 100 MHz: index 3e-3, sideband -56.5 dBc")
+    assert model.spur_dbc(300e6, 1e-3, 100e6) == pytest.approx(20 * math.log10(1.5e-3), abs=1e-9)
+    assert model.spur_dbc(300e6, 2e-3, 100e6) - model.spur_dbc(300e6, 1e-3, 100e6) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(ModelError):
+        model.spur_dbc(300e6, 0.1, 100e6)
+
+
+@pytest.mark.parametrize("stop", [0.5e-9, 7e-9])
+def test_lock_harmonics_refuses_short_period(stop):
+    print(f"a run ending {stop * 1e9:.1f} ns after the edge holds no whole period")
+    time = np.linspace(-PERIOD / 2, stop, 1001)
+    with pytest.raises(ModelError):
+        model.lock_harmonics(time, np.zeros_like(time), 0.0, PERIOD)
+
+
+def test_lock_harmonics_refuses_garbled_current():
+    time = np.linspace(-PERIOD / 2, PERIOD, 1001)
+    current = np.zeros_like(time)
+    current[100] = np.nan
+    with pytest.raises(ValueError):
+        model.lock_harmonics(time, current, 0.0, PERIOD)
+    with pytest.raises(ValueError):
+        model.lock_harmonics(time, current[:-1], 0.0, PERIOD)

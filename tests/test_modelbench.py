@@ -275,3 +275,61 @@ def test_ramp_average_refuses_cut_ramp():
     time, out, current = ramp(stop=modelbench.RAMP_START + 2.5e-6)
     with pytest.raises(MeasurementError):
         modelbench.ramp_average(time, out, current, 1.8, np.linspace(0.0, 1.8, 91))
+
+
+# Lock cycle and reference spur
+
+def lock_cycle_table(path, stop, leak=1e-9):
+    """A lock-cycle run of REF edges at 1 ns + k 10 ns and a steady pump leak into vctrl."""
+    time = np.linspace(0.0, stop, int(round(stop / 5e-12)) + 1)
+    ref = np.where(((time - 1e-9) % 10e-9 < 5e-9) & (time >= 1e-9), 1.8, 0.0)
+    rows = ["time v(up) v(dn) v(ref) v(fb) pump"]
+    rows += [f"{t:.6e} 0 0 {r:.3f} {r:.3f} {leak:.6e}" for t, r in zip(time, ref)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_lock_cycle_deck_biases_the_pump_at_the_lock_point():
+    deck = modelbench.detector_deck("header.spice", "cells.spice", 1.8, "lock_cycle.txt", 6, 0.8739)
+    assert "xbias vctrl low high high low high vbn vbp vmid icp vdd 0 bias_gen" in deck
+    assert "vout vctrl_out 0 0.8739" in deck and "vctrl vctrl 0 0.8739" in deck
+    assert "pump" in deck.split("wrdata")[1].split("\n")[0]
+    default = modelbench.detector_deck("header.spice", "cells.spice", 1.8, "detector.txt")
+    assert "xbias vctrl low low low low high vbn" in default and "vout vctrl_out 0 0.8500" in default
+
+
+def fake_lock_runs(monkeypatch, tmp_path, stop, leak=1e-9):
+    """Both lock-cycle runs of the spur estimate answered by the same synthetic table."""
+    decks = {}
+
+    def run(text, folder, name):
+        decks[name] = text
+        lock_cycle_table(Path(folder) / f"{name}.txt", stop, leak)
+        return ""
+    monkeypatch.setattr(modelbench, "corner_inputs", lambda: ("header.spice", "cells.spice", 1.8))
+    monkeypatch.setattr(modelbench.ngspice, "run", run)
+    return decks
+
+
+def test_spur_figures_from_a_steady_leak(monkeypatch, tmp_path):
+    print("a 1 nA leak at tt typical parameters: 2 nA at 100 MHz through Z, fb 0.4 ps early to cancel it")
+    decks = fake_lock_runs(monkeypatch, tmp_path, 20e-9)
+    parameters = model.Parameters.typical()
+    figures = modelbench.spur_figures(tmp_path, parameters)
+    skew = -1e-17 / parameters.icp
+    assert "vfb fb_src 0 pulse(0 1.8 1.0000e-09" in decks["lock_aligned"]
+    assert f"vfb fb_src 0 pulse(0 1.8 {1e-9 + skew:.4e}" in decks["lock_cycle"]
+    ripple = 2e-9 * abs(model.filter_response(parameters, 100e6))
+    assert figures["ripple_mv"] == pytest.approx(ripple * 1e3, rel=1e-3)
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(parameters.kvco * ripple / 200e6), abs=0.01)
+    assert figures["spur_bias_path_dbc"] < figures["spur_dbc"]
+    assert figures["pump_leakage_na"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["lock_skew_ps"] == pytest.approx(skew * 1e12, rel=1e-3)
+    assert figures["lock_residual_fc"] == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("stop, leak", [(15e-9, 1e-9), (20e-9, 5e-6)])
+def test_spur_figures_refuse_a_short_run_or_a_stray_charge(monkeypatch, tmp_path, stop, leak):
+    print(f"a lock-cycle run cut at {stop * 1e9:.0f} ns with {leak * 1e9:.0f} nA into vctrl")
+    fake_lock_runs(monkeypatch, tmp_path, stop, leak)
+    with pytest.raises(MeasurementError):
+        modelbench.spur_figures(tmp_path, model.Parameters.typical())
