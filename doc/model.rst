@@ -382,6 +382,79 @@ On the extracted core with the new buffer the impulse run alone takes 82 s at tt
 ff_cold, and at ff_cold the operating point of both held-ring runs still needs gmin stepping at every
 point (51 s).
 
+Reference spur
+--------------
+
+The ``model`` bench estimates the reference spur at 100 MHz from the output of 800 MHz from a lock
+cycle of the real detector and pump, the filter's impedance and the ring's gain. The estimate comes
+from the model with block figures from the schematic (and the extracted ring core for the gain).
+
+``spur_figures`` runs the detector deck twice more at the lock band, with the bias generator's
+input and the pump's output held at the lock voltage, for two reference periods at 5 ps. The first
+run has REF and fb aligned at their sources. Its net charge :math:`Q_0` in the second period is what
+the loop cancels in lock by moving fb, so the second run delays fb by :math:`-Q_0/I_{cp}`
+(``lock_skew_ps``). The second period of that run, from a quarter period before the REF edge
+:math:`t_e`, is the pump current :math:`i(t)` of lock, with the pulse pair's switching charge and the
+pump's leakage (``pump_leakage_na``, the mean current 5 to 7.5 ns after the edge). Its net charge
+(``lock_residual_fc``) is returned as a pulse at the edge, so the peak current at harmonic
+:math:`n` is
+
+.. math::
+
+   I_n = \frac{2}{T} \int_T i(t) \left(e^{-j n \omega_r (t - t_e)} - 1\right) dt,
+   \qquad \omega_r = \frac{2 \pi}{T}
+
+and the ripple on ``vctrl`` is :math:`V_n = I_n Z(j n \omega_r)`, with :math:`Z` and C2 as above
+(``ripple_mv`` is :math:`|V_1|`). A sine of :math:`V_1` on the ring's control modulates its frequency
+by :math:`K_{vco} |V_1|`, and each first sideband is half the modulation index:
+
+.. math::
+
+   \mathrm{spur} = 20 \log_{10} \frac{K_{vco} |V_1|}{2 f_{ref}}
+
+``spur_dbc`` takes :math:`V_1` at ``vctrl`` itself. ``spur_bias_path_dbc`` takes it through the bias
+path :math:`H(s) e^{-sd}` fitted to the oscillator step, which is an extrapolation at 100 MHz, so the
+row is judged on ``spur_dbc``. The pump's output is held by a source, so C2 and the filter do not
+load the pulse pair, which holds while the ripple is a fraction of a millivolt. The two runs add
+about 35 CPU seconds to the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``spur_dbc`` (at most -30)
+     - -74.8
+     - -86.9
+     - -75.2
+   * - ``spur_bias_path_dbc``
+     - -79.1
+     - -90.0
+     - -77.7
+   * - ``ripple_mv``
+     - 0.130
+     - 0.041
+     - 0.115
+   * - ``lock_skew_ps``, ``lock_residual_fc``
+     - 37.1, -0.003
+     - 29.7, -0.009
+     - 35.7, 0.004
+   * - ``pump_leakage_na``
+     - 0.04
+     - 0.01
+     - -0.01
+
+The figures come from ``signoff sim signoff/pigram.toml model`` runs at each corner with the ring
+core extracted and the other blocks as schematics. The row is met at every corner by more than 40 dB.
+With aligned inputs the pulse pair leaves -0.68 to -1.23 fC, most of it from the detector
+deck's REF source, whose edges are 50 ps slower than fb's, so the loop's static phase error takes it
+and the pump's switching charge sets the ripple. The leakage at the lock voltage is below 0.05 nA.
+A first version took the aligned run alone and returned its charge at the REF edge. It read
+-61.7 dBc at tt, because the 1.05 fC of the source skew then lay 0.3 to 1 ns after its return, so the
+second run with fb delayed was added.
+
 Results
 -------
 
