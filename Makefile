@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup lock lock-ref test pytest signoff logic tables plots phase-noise layout layout-plot clean
+.PHONY: all setup lock lock-ref test pytest signoff logic flow tables plots phase-noise layout layout-plot clean
 
 all: lock
 
@@ -42,6 +42,10 @@ signoff: setup layout
 # Run the controller's reset test and closed-loop bench
 logic: setup
 	$(PYTHON) -m dv.logic
+
+# Run the controller through the stock OpenROAD flow
+flow: setup
+	$(PYTHON) -m flow.bench
 
 # Regenerate the sizing tables
 tables: setup

@@ -1,0 +1,1 @@
+"""Controller through the stock OpenROAD flow"""
