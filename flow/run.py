@@ -12,6 +12,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 KIT_LIB = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib")
 CORNER_LIBS = ["sky130_fd_sc_hd__ss_100C_1v60.lib", "sky130_fd_sc_hd__ff_n40C_1v95.lib"]
 TOOLS = ["make", "openroad", "yosys", "klayout"]
+LAST_STEP = "6_report"
 
 
 class FlowError(RuntimeError):
@@ -61,16 +62,20 @@ def run(work, cores=1):
     print(f"flow: log in {log_path}", flush=True)
 
     # Run the flow and echo each finished step
+    # Every step ends with a one-row table of its run time. The summary table after the last step is not echoed.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, cwd=work, env=environment, stdin=subprocess.DEVNULL,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         step_row = False
+        last_done = False
         for line in process.stdout:
             log.write(line)
-            if step_row and line.strip():
-                print(f"flow: step {line.split()[0]} done", flush=True)
+            if step_row and not last_done and line.strip():
+                step = line.split()[0]
+                print(f"flow: step {step} done", flush=True)
+                last_done = step == LAST_STEP
             step_row = line.startswith("Log ") and "Elapsed/s" in line
         code = process.wait()
     wall = time.monotonic() - started
