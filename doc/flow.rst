@@ -49,9 +49,13 @@ Settings
    * - ``HOLD_SLACK_MARGIN``
      - 0.1 ns
      - hold is repaired on estimated wires, and the extracted layout loses a little of it
-   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
-     - 40%, 0.6
+   * - ``CORE_UTILIZATION``
+     - 40%
      -
+   * - ``PLACE_DENSITY``
+     - 0.45
+     - at 0.6 the detailed router needed six iterations and 270 s to reach no violation, at 0.45 it
+       needs four and 180 s
    * - ``OR_SEED``
      - 1
      - fixed seed of the detailed router
@@ -111,7 +115,8 @@ Results
 -------
 
 The figures below come from one run of the ``flow`` bench through ``signoff sim`` at tt, with the
-layout routed and extracted by the flow. A second run gave exactly the same slack and violations.
+layout routed and extracted by the flow. A run of the same settings straight through the flow's own
+Makefile gave exactly the same slack and violations.
 
 .. list-table::
    :header-rows: 1
@@ -121,16 +126,16 @@ layout routed and extracted by the flow. A second run gave exactly the same slac
      - Fast corner
      - Limit
    * - Worst setup slack
-     - 1.245 ns
-     - 2.352 ns
+     - 1.297 ns
+     - 2.346 ns
      -
    * - Worst hold slack
-     - 0.274 ns
-     - 0.084 ns
+     - 0.328 ns
+     - 0.114 ns
      -
    * - Worst slack (``slow_slack_ns``, ``fast_slack_ns``)
-     - 0.274 ns
-     - 0.084 ns
+     - 0.328 ns
+     - 0.114 ns
      - at least 0
    * - Routing violations (``route_violations``)
      - 0
@@ -141,10 +146,11 @@ layout routed and extracted by the flow. A second run gave exactly the same slac
 after routing (0). The bench checks the router's DRC count against the violations listed in its DRC
 report. The final report also shows no slew, capacitance or fanout violation.
 
-The slow setup path runs from the band search's ``below`` register through 13 gates to its ``fail``
-register. The fast hold path is the removal check of the synchronised reset at a band search register.
-With the derate removed, the same routed design gives 1.382 and 0.358 ns at the slow corner and 2.374 and
-0.113 ns at the fast one, so the derate is active in the final report.
+The slow setup path is ``div_rst``, launched on the falling REF edge, to its output port with the
+2 ns output delay. The band search's path from ``below`` to ``fail`` through 13 gates is close behind
+it. The fast hold path is the removal check of the synchronised reset at a lock detector register. With
+the derate removed, the same routed design gives 1.369 and 0.424 ns at the slow corner and 2.368 and
+0.135 ns at the fast one, so the derate is active in the final report.
 
 .. list-table::
    :header-rows: 1
@@ -152,19 +158,21 @@ With the derate removed, the same routed design gives 1.382 and 0.358 ns at the 
    * - Size
      - Value
    * - Standard cells (fill cells left out)
-     - 1356, of which 319 are tap cells
+     - 1361, of which 319 are tap cells
    * - Flip-flops
      - 175
    * - Cell area
-     - 10,980 um2
+     - 10,977 um2
    * - Core area
      - 23,473 um2 (47% used)
 
-The run took 420 s of CPU time (user and system, every tool included) and 419 s of wall time on one
-core. Global routing (83 s, mostly pin access) and detailed routing (270 s, six iterations to reach no
+The run took 313 s of CPU time (user and system, every tool included) and 312 s of wall time on one
+core. Global routing (71 s, mostly pin access) and detailed routing (180 s, four iterations to reach no
 violation) take most of it.
 
 Design failures
 ---------------
 
-No design failure was met. The first run of the flow met the three rows with the settings above.
+No design failure was met. The first run of the flow, with a placement density of 0.6, already met
+the three rows (0.274 ns at the slow corner, 0.084 ns at the fast one, no violation). The density was
+lowered only to shorten detailed routing.

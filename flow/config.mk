@@ -23,7 +23,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan and placement
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.45
 export OR_SEED = 1
 
 # Port budgets after the tree
