@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup lock lock-ref test pytest signoff logic tables plots phase-noise layout layout-plot clean
+.PHONY: all setup lock lock-ref test pytest signoff logic tables plots phase-noise crossings layout layout-plot clean
 
 all: lock
 
@@ -56,6 +56,10 @@ plots: setup layout
 phase-noise: setup layout
 	@status=0; signoff sim signoff/pigram.toml model --corner ss_hot || status=$$?; \
 	$(PYTHON) -m pigram.plots phase_noise build/signoff/pigram.sim.model/spec/model/ss_hot doc/plots/phase_noise_ss_hot.png && exit $$status
+
+# Run each block's shortest bench at the crossing corners, outside CI
+crossings: setup layout
+	$(PYTHON) -m pigram.crossings --cores 1
 
 # Draw the four-stage ring core in Magic
 layout:
