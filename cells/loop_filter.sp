@@ -47,9 +47,11 @@ XM24 sense hold fout vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16
 * Preset switches
 * The vctrl switch is kept small because its injection lands on C2 alone. The C1 switch is
 * 12/24 um so the larger C1 still settles within 150 ns.
-XM17 vctrl preset vmid vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The NMOS are LVT because near vmid at ss, 1.71 V and -40 C both halves of each switch sit near
+* threshold, and the preset from 1.2 V took 261 ns. Off, their gates are at least 0.5 V below source.
+XM17 vctrl preset vmid vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM18 vctrl preset_b vmid vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM19 c1 preset vmid vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM19 c1 preset vmid vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM20 c1 preset_b vmid vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * Follower bias
