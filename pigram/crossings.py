@@ -285,6 +285,8 @@ def table(records, stretch=frozenset()):
                     netlist = "extracted ring core, other blocks schematic"
                 elif cores:
                     netlist += ", ring core " + " or ".join(sorted(cores))
+                if bench == "model":
+                    netlist = f"model, gains from the {netlist}"
                 figure = f"``{name}``" + (" (stretch)" if name in stretch else "")
             lines += [f"   * - ``{bench}``", f"     - {figure}", f"     - {limit}", f"     - {netlist}"]
             lines += [f"     - {cell(found[crossing], name) if crossing in found else 'not run'}"

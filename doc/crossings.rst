@@ -1,0 +1,379 @@
+Crossing corners
+================
+
+The sign-off corners pair slow transistors with heat and low supply (ss_hot) and fast transistors with
+cold and high supply (ff_cold), with the resistors and MIM capacitors at the extreme that goes with
+them. The specification's ranges (1.71 to 1.89 V, -40 to 125 C) also allow the crossings below, at
+which each block's shortest bench is run once before the corners count as closed. The crossings are
+run outside CI, because the full set takes about 50 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ``ss_cold``
+     - ss
+     - 1.71 V
+     - -40 C
+     - high (as at ss_hot)
+   * - ``ff_hot_low``
+     - ff
+     - 1.71 V
+     - 125 C
+     - low (as at ff_cold)
+   * - ``ss_passives_low``
+     - ss
+     - 1.71 V
+     - 125 C
+     - low
+   * - ``ff_passives_high``
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+
+The last two keep the supply and temperature of ss_hot and ff_cold and turn the passives against the
+transistors. The kit selects the passives through its ``res_*__cap_*`` corner files, so a high
+resistor comes with a high MIM capacitor and a low one with a low capacitor.
+
+Running the crossings
+---------------------
+
+You run every bench at every crossing from the project root:
+
+.. code-block:: sh
+
+   make crossings
+
+The script ``pigram/crossings.py`` writes ``build/crossings/crossings.toml``, which includes
+``signoff/pigram.toml`` and adds the four crossings as corners, and then calls ``signoff sim`` once for
+each bench and crossing, one run at a time. signoff therefore builds the kit header, the netlists (the
+extracted ring core included) and the start-up settings exactly as it does for the sign-off corners, and
+judges each row against its own limit. Each run is kept in ``build/crossings/runs/BENCH_CROSSING/`` with
+its output in ``build/crossings/logs/``. The table below is printed at the end and written to
+``build/crossings/table.rst``. Use ``--bench`` and ``--crossing`` to repeat one run, and ``--table`` to
+print the table of the stored runs without simulating.
+
+The benches are the shortest one of each block: ``pfd``, ``dividers``, ``buffers``, ``filter``,
+``follower`` (ten mismatch samples, as in its row), ``bias``, ``pump``, ``bands`` and ``model``. The
+``loop`` and ``quadrature`` benches are not run at the crossings, because they take 8 to 10 and 3 CPU
+minutes a corner. ``pfd``, ``dividers`` and ``buffers`` have no rows, so the script checks that they
+still work with the levels below, and lists any measure that found nothing, because a failed measure
+keeps its old value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Checks
+   * - ``pfd``
+     - ``win`` low at 0 and at 150 ps of skew either way, high at 250 ps either way, and ``up`` and ``dn``
+       pulses of 100 to 2000 ps at zero skew
+   * - ``dividers``
+     - ``fb`` at 100 MHz and ``fbc`` at 50 MHz (within 1%) in the 800, 600 and 200 MHz modes, 1.3 GHz
+       divided by 8 and 6, and ``fb`` high for at least 2.5 ns in the 600 MHz mode
+   * - ``buffers``
+     - an output that toggles (a duty cycle is measured) in each of the seven ring-buffer cases
+
+Results
+-------
+
+The table comes from one ``make crossings`` run of this revision, with each figure from the
+``signoff sim`` run of its bench at its crossing, kept in ``build/crossings/runs/BENCH_CROSSING/``.
+The ``filter`` figure at ss_cold is from the rerun of that bench after the preset fix below
+(``build/crossings/runs/filter_ss_cold/``), and the other ``filter`` and ``follower`` figures predate
+it. The Netlist column says whether a figure comes from the schematic, from the extracted ring core
+with schematic blocks around it, or from the loop model fitted to those benches. ``follower`` gives the
+worst of its ten samples, and ``function`` is the check of a bench without rows. The stretch rows are
+printed and gate nothing, and ``reference_spur`` is not built yet.
+
+The run took 50.1 CPU minutes for the 36 runs (61 minutes of wall time, one run at a time), of which
+the ``model`` runs took 19.4 minutes and the ``bands`` runs 14.6 minutes. The filter rerun took a
+further 0.8 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - Netlist
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - ``pfd``
+     - function
+     - 7 checks
+     - schematic
+     - stops working: win_fb_late_150 = 1, win_ref_late_150 = 1
+     - works
+     - works
+     - works
+   * - ``dividers``
+     - function
+     - 9 checks
+     - schematic
+     - works
+     - works
+     - works
+     - works
+   * - ``buffers``
+     - function
+     - 7 checks
+     - schematic
+     - stops working: d2s_ring800_duty_pct = none, d2s_top1000_duty_pct = none, d2s_low1000_duty_pct = none, d2s_small800_duty_pct = none, d2s_wide800_duty_pct = none, no value from fall_10, out_fall, out_next, out_rise, rise_10, rise_90
+     - works
+     - works
+     - works
+   * - ``filter``
+     - ``filter_preset``
+     - at most 150
+     - schematic
+     - 142.9 ns, met
+     - 89.77 ns, met
+     - 95.71 ns, met
+     - 111.6 ns, met
+   * - ``follower``
+     - ``follower_offset``
+     - at most 5
+     - schematic
+     - 15.84 mV, missed
+     - 3.143 mV, met
+     - 3.358 mV, met
+     - 3.308 mV, met
+   * - ``bias``
+     - ``trim_margin``
+     - at least 60
+     - schematic
+     - 93.73 deg, met
+     - 90.03 deg, met
+     - not measured
+     - 98.1 deg, met
+   * - ``pump``
+     - ``pump_lock_offset``
+     - at most 15
+     - schematic
+     - 33.63 ps, missed
+     - 14.1 ps, met
+     - 10.6 ps, met
+     - 11.8 ps, met
+   * - ``pump``
+     - ``pump_matching``
+     - at most 5
+     - schematic
+     - 2.159 %, met
+     - 2.093 %, met
+     - 2.137 %, met
+     - 0.6026 %, met
+   * - ``bands``
+     - ``band_600_four_stage``
+     - at most 600
+     - extracted ring core, other blocks schematic
+     - not measured
+     - 442.8 MHz, met
+     - 429.3 MHz, met
+     - 461.5 MHz, met
+   * - ``bands``
+     - ``band_800_four_stage``
+     - at least 800
+     - extracted ring core, other blocks schematic
+     - not measured
+     - 1078 MHz, met
+     - 989.2 MHz, met
+     - 1180 MHz, met
+   * - ``bands``
+     - ``band_200_fourteen_low``
+     - at most 200
+     - extracted ring core, other blocks schematic
+     - not measured
+     - 84.51 MHz, met
+     - 88.75 MHz, met
+     - 69.47 MHz, met
+   * - ``bands``
+     - ``band_200_fourteen_high``
+     - at least 200
+     - extracted ring core, other blocks schematic
+     - not measured
+     - 264 MHz, met
+     - 234 MHz, met
+     - 254.8 MHz, met
+   * - ``bands``
+     - ``band_overlap``
+     - at least 5
+     - extracted ring core, other blocks schematic
+     - not measured
+     - 21.23 %, met
+     - 15.63 %, met
+     - 22.23 %, met
+   * - ``bands``
+     - ``clock_follows_ring``
+     - at most 2
+     - extracted ring core, other blocks schematic
+     - not measured
+     - 0.1008 %, met
+     - 0.08327 %, met
+     - 0.8007 %, met
+   * - ``model``
+     - ``cold_lock``
+     - at most 3
+     - model, gains from the extracted ring core, other blocks schematic
+     - 2.065 us, met
+     - 2.255 us, met
+     - 2.065 us, met
+     - 2.255 us, met
+   * - ``model``
+     - ``loop_bandwidth``
+     - at least 4, at most 8
+     - model, gains from the extracted ring core, other blocks schematic
+     - 8.007 MHz, missed
+     - 5.053 MHz, met
+     - 5.065 MHz, met
+     - 5.874 MHz, met
+   * - ``model``
+     - ``phase_margin``
+     - at least 55
+     - model, gains from the extracted ring core, other blocks schematic
+     - 53.51 deg, missed
+     - 57.03 deg, met
+     - 57.55 deg, met
+     - 56.54 deg, met
+   * - ``model``
+     - ``random_jitter``
+     - at most 10
+     - model, gains from the extracted ring core, other blocks schematic
+     - 14.51 ps, missed
+     - 15.91 ps, missed
+     - 13.93 ps, missed
+     - 20.34 ps, missed
+   * - ``model``
+     - ``reference_spur`` (stretch)
+     - 
+     - model, gains from the extracted ring core, other blocks schematic
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+   * - ``model``
+     - ``relock_self_refresh`` (stretch)
+     - at most 15
+     - model, gains from the extracted ring core, other blocks schematic
+     - 16 cycles, missed
+     - 17 cycles, missed
+     - 17 cycles, missed
+     - 16 cycles, missed
+   * - ``model``
+     - ``ring_period_spread``
+     - at most 2
+     - model, gains from the extracted ring core, other blocks schematic
+     - 0.02997 ps, met
+     - 0.004794 ps, met
+     - 0.005134 ps, met
+     - 0.001046 ps, met
+
+Misses
+------
+
+Every figure in this section comes from the schematic unless it names the extracted ring core or
+the model.
+The probe decks named here are copies of a bench's own run deck (``run.sp`` and ``cells.spice`` from
+its run folder), edited as stated and run with the same start-up settings. They are kept under
+``build/crossings/probe/``, which is not committed, and were run once each.
+
+Ring buffer stops switching at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.71 V and -40 C ``buf_d2s`` gives no output edge in the five 800 MHz and 1 GHz cases of the
+``buffers`` testbench. Only the 200 MHz wide-swing case switches, and the divider case behind an
+800 MHz buffer prints that case's stale values, because its measures found nothing. The ``bands`` testbench fails there
+for the same reason, because ``clk0`` has a single edge in its quadrature run, so none of its rows is
+printed at ss_cold. The extracted ring itself still covers the bands in that run (four stages 400.5 to
+1064.9 MHz and fourteen stages up to 244.4 MHz over codes 0 to 15 and 0.5 to 1.2 V).
+
+The self-biased inverters cause it. Their operating point reads a threshold of 1.09 V for the PMOS
+(XM5) and 0.70 V for the NMOS (XM6), which add up to more than the 1.71 V supply, so both devices sit
+below threshold at the 0.68 V trip point. ``qa`` still swings 0.57 V and ``ga`` 0.30 V, but ``x`` only
+moves from 0.47 to 0.86 V and never crosses the output driver's threshold (probe ``buf_base``).
+
+No fix was made, because the buffer also sets the quadrature row. With LVT devices in both
+self-biased inverters the output swings rail to rail at ss_cold (probe ``buf_lvt``), but the duty
+cycle falls to 29 to 44% at tt, ss_hot and ff_cold (probes ``bufc_lvt_*`` and ``bufc_lvt2_*``, the
+second with an LVT output driver as well), against 51 to 55% now. The inverters need a new size ratio
+with LVT devices, followed by the ``buffers``, ``bands`` and ``quadrature`` benches at every corner.
+
+Detector window narrow at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``win`` reads high at 150 ps of skew either way at ss_cold. A skew sweep with the ``pfd`` deck (probe
+``pfd_ss_cold``) puts the edges between 140 and 150 ps with ``fb`` late and between 115 and 130 ps with
+``ref`` late, below the 150 ps that the detector's window is designed to hold. Which of the two
+strobes sets each edge at ss_cold was not probed. The lock detector is only made stricter, since the static phase error (80 ps at most) stays
+inside the window, but the loop model assumes a 200 ps window. No fix was made.
+
+Follower offset at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold follower's offset reaches 15.8 mV (at most 5) at ss_cold, in every one of the ten samples
+(8.7 to 15.8 mV), always at C1 of 1.2 V. It is systematic. The ``filter`` run at ss_cold shows the
+cause in its operating point at 1.2 V: the PMOS mirror of the follower takes a Vsg of 1.11 V, so the
+mirror node sits at 0.60 V, while the LVT input pair's common source is at 0.57 V. The input pair is
+left with 30 mV across it and falls into triode.
+
+With LVT PMOS in the mirror and the output device (XM5 to XM7, same sizes) sample 5 at ss_cold gives
+1.98 mV instead of 15.8 mV (probe ``fol_lvt_ss_cold``). The same change stopped the deck at tt, ss_hot
+and ff_cold with a BSIM parameter-check error in the pump's XM24, which was not followed up, so the
+change is not made.
+
+Pump lock offset at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock-cycle charge is 22 to 34 ps (at most 15) over 0.5 to 1.2 V at ss_cold, always towards DN.
+The detector gives ``dn`` 10 ps longer than ``up`` there, and the pump adds the rest. A probe that
+reads the steering switches' own currents (``pump_split``) gives, per cycle, 914 ps of Icp through DN
+and 890 ps through UP at 0.85 V at ss_cold, against 764 and 767 ps at ss_passives_low (same transistors
+and supply at 125 C). At cold each switch delivers about 200 ps of Icp beyond its detector pulse, and
+the DN switch about 14 to 24 ps more than UP. Retiming the switch drivers would move every corner, so
+no fix was made.
+
+Bias trim loop out of range at ss_passives_low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With low resistors against slow transistors at 125 C, code 15 at a vctrl of 1.2 V asks for 266 uA in
+the probe tail, as much as at ff_hot_low. The replica loop's amplifier then sits at 1.68 V, near the
+rail, and the replica is 253 mV off its target, so the loop has no gain and its unity crossing is not
+found. The row is therefore not measured. The other three points give 88 to 92 degrees. The loop
+locks at code 10 and 0.81 V there in the ``model`` run, far from this point, and the bands still
+reach 989 MHz. No fix was made.
+
+Loop bandwidth and phase margin at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` run at ss_cold gives 8.007 MHz (at most 8) and 53.5 degrees (at least 55). The loop locks
+at code 11 and 0.79 V, where the extracted ring's gain is 401 MHz/V, against 238 to 300 MHz/V at the
+other crossings and 307 MHz/V at tt, and Icp x R is 26.7 uA x 42.0 kOhm = 1.12 V. Note that the loop
+could not run at ss_cold at all while the ring buffer fails there. No fix was made.
+
+Random jitter
+~~~~~~~~~~~~~
+
+The model's estimate is 13.9 to 20.3 ps (at most 10) at every crossing, as it is at the sign-off
+corners, where the row is already open.
+
+Filter preset at ss_cold (fixed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The preset from 1.2 V took 261 ns (at most 150) at ss_cold in the first run. Near vmid both halves of
+each preset switch sit near threshold there, because the NMOS gate has 0.86 V of drive against its
+source at 0.85 V and the PMOS has only 0.85 V of Vsg. Doubling the C1 switch widths gave 193 ns (probe
+``filter_wide2``). Making the two NMOS preset switches (XM17 and XM19 in ``loop_filter``) LVT gave
+143 ns (probe ``filter_lvt``), and that change was made. Their gates are at least 0.5 V below their
+sources when off, so they add no leakage to C1.
+
+After the change the ``filter`` bench gives 100.1 ns at tt, 115.4 ns at ss_hot and 86.6 ns at ff_cold
+(``signoff sim`` at those corners, ``build/crossings/fix_filter``), and 142.9 ns at ss_cold. The
+``follower`` bench, with its ten samples, gives at most 2.63 mV at tt, ss_hot and ff_cold
+(``build/crossings/fix_follower``). The ``loop`` and ``model`` benches were not rerun after the change.
