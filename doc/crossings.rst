@@ -376,4 +376,7 @@ sources when off, so they add no leakage to C1.
 After the change the ``filter`` bench gives 100.1 ns at tt, 115.4 ns at ss_hot and 86.6 ns at ff_cold
 (``signoff sim`` at those corners, ``build/crossings/fix_filter``), and 142.9 ns at ss_cold. The
 ``follower`` bench, with its ten samples, gives at most 2.63 mV at tt, ss_hot and ff_cold
-(``build/crossings/fix_follower``). The ``loop`` and ``model`` benches were not rerun after the change.
+(``build/crossings/fix_follower``). The ``model`` bench after the change gives a bandwidth of 5.71,
+4.42 and 6.31 MHz and a phase margin of 57.7, 60.8 and 56.8 degrees at tt, ss_hot and ff_cold, with
+random jitter of 16.5, 15.6 and 18.5 ps as before (``build/crossings/fix_model``). The ``loop`` bench
+was not rerun. It holds ``preset`` low throughout, so the switches stay off there.

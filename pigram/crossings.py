@@ -313,7 +313,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run each block's shortest bench at the crossing corners")
     parser.add_argument("--bench", action="append", choices=BENCHES, help="only this bench (repeatable)")
     parser.add_argument("--crossing", action="append", choices=[item["name"] for item in CROSSINGS])
-    parser.add_argument("--cores", type=int, default=1, help="signoff sim -j, one bench at a time")
+    parser.add_argument("--cores", type=int, default=1,
+                        help="cores for each signoff sim call; the runs go one after another")
     parser.add_argument("--table", action="store_true", help="print the table of stored results and run nothing")
     args = parser.parse_args(argv)
     benches = args.bench or BENCHES
