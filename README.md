@@ -110,8 +110,9 @@ or run that covers each finding.
 
 ## Commands
 
-You need the machine's ngspice 45, Icarus Verilog, Verilator, Yosys, Magic, netgen, KLayout, the SKY130
-PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is a tool the project needs: it is the project's sign-off, which
+You need the machine's ngspice 45 (with d_cosim), Icarus Verilog, Verilator, Yosys, Magic, netgen,
+KLayout, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and the
+`signoff` command. `signoff` is a tool the project needs: it is the project's sign-off, which
 runs the benches at every corner and holds each figure to the specification. Only a run whose last line
 is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure on the open list,
 `signoff/pending`.
@@ -136,6 +137,8 @@ Both commands create the Python environment in `.venv` from `requirements.txt` f
 | `make lock-ref` | the whole loop with REF leading by 2.5 ns at tt, ss_hot and ff_cold, outside CI |
 | `make plots` | the band bench at tt, and the tuning curves |
 | `make tables` | the gm/ID and delay tables in `doc/tables/` |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (see `doc/crossings.rst`) |
+| `make flow` | the controller through the stock OpenROAD flow at the slow and fast corners (see `doc/flow.rst`) |
 | `make layout` | the drawn ring core, `build/layout/ring_core.gds` |
 | `make layout-plot` | the plot of the drawn ring core |
 | `make phase-noise` | the model bench at ss_hot and the plot of phase noise by source |
@@ -147,6 +150,7 @@ Both commands create the Python environment in `.venv` from `requirements.txt` f
 | `cells/` | one hand-written SPICE subcircuit for each block, and the parents `ring_core`, `subring`, `vco` and `pll_core` |
 | `benches/` | block testbenches (plain ngspice decks) |
 | `rtl/` | the controller, SystemVerilog, one module a file |
+| `flow/` | the controller's OpenROAD flow script, its constraints and the flow bench |
 | `dv/` | the controller's reset test, its cocotb bench against the loop model and the cold-lock runner |
 | `pigram/` | the band, quadrature, model and loop benches, the loop model, measurement code, sizing tables and plots |
 | `layout/` | the Magic script that draws the ring core, and its plot script |
