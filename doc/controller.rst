@@ -196,10 +196,12 @@ Restart
 ~~~~~~~
 
 Every pump-on (after a search, a rate change and a self-refresh exit) follows the same order. The
-controller holds ``div_rst`` high for at least one REF period, which also clears the detector, and
-releases it on a falling REF edge. At the next rising edge it raises ``cp_en`` and ``int_hold`` and
-drops ``vc_preset``. The detector is out of reset before that rising edge, so it does not lose it, and
-the first compared edges lie within a few nanoseconds. ``int_hold`` lasts the hold cycles of LOCK_CFG.
+controller holds ``div_rst`` high for at least one REF period, which also clears the detector. At a
+rising REF edge it raises ``cp_en`` and ``int_hold`` and drops ``vc_preset``, and at the next falling
+edge it releases ``div_rst``. The detector is out of reset before the following rising edge, so it does
+not lose it, and the first compared edges lie within a few nanoseconds. The pump is already on when the
+first feedback edge arrives, so a leading feedback edge's DN pulse is not lost. ``int_hold`` lasts the
+release cycle and the hold cycles of LOCK_CFG.
 
 Lock and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~
@@ -288,9 +290,9 @@ Besides the checks of each case, the bench checks throughout:
 
 - every band search against the search rules, replayed on the counts that the controller took, and the
   kept band against the plant's own count at ``vmid`` (within 2 counts of the nearest band);
-- that ``div_rst`` changes only on falling edges, that ``cp_en`` rises only at the rising edge after a
-  divider release with ``int_hold`` high and ``vc_preset`` low, that ``int_hold`` lasts exactly the hold
-  cycles, and that ``cp_en`` is never high with ``div_rst``.
+- that ``div_rst`` changes only on falling edges, that ``cp_en`` rises only at the rising edge before a
+  divider release with ``int_hold`` high and ``vc_preset`` low, that ``int_hold`` lasts exactly the
+  release cycle and the hold cycles, and that ``cp_en`` is high with ``div_rst`` for that half cycle only.
 
 The limits are 3 us for a cold lock from the release of ``rst_n``, 35 cycles from pump-on to ``lock``
 on a restart from a stored band, and 300 cycles from a write to ``lock`` when a search runs. The results

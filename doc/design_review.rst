@@ -241,8 +241,10 @@ the schematic. Where a figure names the CI run, it is the sign-off run of this r
      - Releasing ``div_rst`` on a REF edge lost that edge in the detector, so feedback read 5.3 to
        6.8 ns early and the hold's DN pulses kicked vctrl down by 0.33 to 0.47 V.
      - Erodes ``lock_settle``, ``lock_flag``, ``cold_lock`` and ``relock_self_refresh``.
-     - The controller releases ``div_rst`` on REF's falling edge and turns on ``cp_en`` and
-       ``int_hold`` at the next rising edge.
+     - The controller releases ``div_rst`` on REF's falling edge. ``cp_en`` and ``int_hold`` rise at the
+       rising edge before it, because with them at the next rising edge the whole-loop run with the
+       controller lost the first DN pulse of a leading feedback edge (``cp_en`` reached the pump 0.45 ns
+       after the compared REF edge).
      - ``logic`` bench: a restart monitor in every case, and restarts with feedback early and late
        by 1.5 ns; the model's plant loses the REF edge on a rising-edge release.
      - Yes, except the whole transistor loop with the controller.

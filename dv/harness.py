@@ -62,7 +62,7 @@ class Harness:
         self.pump_ons = []
         self.first_errors = {}
         self.div_rst_last = 1
-        self.div_rst_fell = False
+        self.release_due = False
         self.cp_en_last = 0
         self.hold_run = None
         self.searching_last = 0
@@ -93,7 +93,7 @@ class Harness:
         self.writes = []
         self.faults, self.trace, self.searches, self.pump_ons = [], [], [], []
         self.first_errors = {}
-        self.hold_run, self.cp_en_last, self.div_rst_fell, self.searching_last = None, 0, False, 0
+        self.hold_run, self.cp_en_last, self.release_due, self.searching_last = None, 0, False, 0
         self.search_window = self.forcing = False
         self.dut.rst_n.value = 0
         await self.cycles(cycles)
@@ -136,8 +136,9 @@ class Harness:
 
         controls = {name: outputs[name] for name in CONTROLS}
         self.result = self.plant.edge(self.edge_ps * 1e-12, self.rising, controls)
-        if self.rising and self.pump_ons and self.pump_ons[-1] == self.cycle:
-            self.first_errors[self.cycle] = self.result["phase_error"]
+        # The first compared REF edge is the rising edge after the pump-on, past the divider release
+        if self.rising and self.pump_ons and self.pump_ons[-1] == self.cycle - 1:
+            self.first_errors[self.pump_ons[-1]] = self.result["phase_error"]
 
         # win from this edge on, and the register port for the next rising edge
         await Timer(1, "ps")
@@ -258,36 +259,41 @@ class Harness:
             self.searches.append({"trace": list(self.trace), "code": code, "fail": fail, "cycle": self.cycle})
 
     def _watch_restart(self, outputs):
-        """Check the restart order: dividers released on a falling edge, pump and hold at the next rising."""
+        """Check the restart order: pump and hold on at a rising edge, dividers released at the next falling."""
         div_rst, cp_en, int_hold = outputs["div_rst"], outputs["cp_en"], outputs["int_hold"]
         where = f"cycle {self.cycle} ({'rising' if self.rising else 'falling'} edge)"
         if self.rising and div_rst != self.div_rst_last:
             self.faults.append(f"{where}: div_rst changed on a rising edge")
-        if cp_en and div_rst:
-            self.faults.append(f"{where}: cp_en is high while div_rst is high")
         if outputs["lock"] and not cp_en:
             self.faults.append(f"{where}: lock is high while the pump is off")
         if self.rising:
+            if self.release_due:
+                self.faults.append(f"{where}: pump on without a divider release at the falling edge after")
+                self.release_due = False
+            if cp_en and div_rst and self.cp_en_last:
+                self.faults.append(f"{where}: cp_en is high while div_rst is high")
             if cp_en and not self.cp_en_last:
-                if not self.div_rst_fell:
-                    self.faults.append(f"{where}: pump on without a divider release at the falling edge before")
+                if not div_rst:
+                    self.faults.append(f"{where}: pump on after the divider release")
                 if outputs["vc_preset"]:
                     self.faults.append(f"{where}: pump on while vc_preset is high")
+                self.release_due = True
                 self.pump_ons.append(self.cycle)
                 self.hold_run = 0
+
+            # The hold covers the release cycle and hold_cycles compared REF edges
             if self.hold_run is not None:
                 if int_hold and cp_en:
                     self.hold_run += 1
                 else:
-                    if self.hold_run != self.hold_cycles:
+                    if self.hold_run != self.hold_cycles + 1:
                         self.faults.append(f"{where}: int_hold lasted {self.hold_run} cycles, "
-                                           f"not {self.hold_cycles}")
+                                           f"not {self.hold_cycles + 1}")
                     self.hold_run = None
             elif int_hold:
                 self.faults.append(f"{where}: int_hold high outside a pump-on")
             self.cp_en_last = cp_en
-            self.div_rst_fell = False
         elif self.div_rst_last and not div_rst:
-            self.div_rst_fell = True
+            self.release_due = False
         self.div_rst_last = div_rst
 

@@ -227,7 +227,8 @@ module sequencer (
                 hold_left <= hold_cycles;
             else if (hold_left != 4'd0)
                 hold_left <= hold_left - 4'd1;
-            int_hold <= state_next == TRACK && (state != TRACK ? hold_cycles != 4'd0 : hold_left > 4'd1);
+            int_hold <= hold_cycles != 4'd0 && (state_next == RELEASE
+                                                 || (state_next == TRACK && (state != TRACK || hold_left > 4'd1)));
 
             // Track the check window
             if (state != TRACK || count_done) begin
@@ -245,13 +246,17 @@ module sequencer (
                 BIAS, PRESET, SEARCH, CLEAR, RELEASE, TRACK, WAKE: ring_en <= 1'b1;
                 default:                                         ring_en <= 1'b0;
             endcase
-            // Keep the preset through the divider release only on the rate-change path
+            // Keep the preset up to the pump-on only on the rate-change path
             case (state_next)
                 BIAS, PRESET, SEARCH: vc_preset <= 1'b1;
-                CLEAR, RELEASE:       vc_preset <= vc_preset;
+                CLEAR:                vc_preset <= vc_preset;
                 default:              vc_preset <= 1'b0;
             endcase
-            cp_en    <= state_next == TRACK;
+
+            // Turn the pump on half a cycle before the divider release. The detector is still in reset
+            // then, and the pump is already on for the first compared edges: with it turned on at the
+            // compared REF edge, cp_en reached the pump after a leading fb edge's DN pulse had ended.
+            cp_en    <= state_next == RELEASE || state_next == TRACK;
             band     <= (state == SEARCH || state == FAILED) ? search_band : stored_code;
             sel14    <= rate_next == RATE_200;
             bypass34 <= rate_next == RATE_200;
@@ -259,8 +264,7 @@ module sequencer (
         end
     end
 
-    // Release the dividers and detector on a falling REF edge
-    // The pump then comes on at the next rising edge, so the detector keeps its first REF edge.
+    // Release the dividers and detector on a falling REF edge, so the detector keeps the next REF edge
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             div_rst <= 1'b1;
