@@ -138,3 +138,39 @@ Failures on transistors
      - Open. Three further design runs at ss_hot did not bring it under 20%: C2 of 4 and 5 um with
        Icp 28 uA (22.7 and 22.3%), Icp 25 uA with R 1.12 times and C1 1.15 times (22.0%, settling 26
        cycles), and Icp 26.5 uA with R 1.06 times and C1 1.15 times (22.3%).
+
+The controller in the loop
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A REF duty cycle chosen from a probe could not place the exit's first compared edges 2.5 ns
+       apart within 0.2 ns.
+     - The first fb edge after the release falls on one of the restarted ring's edges, 1.25 ns apart,
+       and moving the releasing falling edge moves it from one ring edge to the next.
+     - REF keeps its grid up to the releasing edge and takes one phase step at the exit's pump-on edge.
+       An exit probe replays the stop and restart on the core to find the first fb edge. At tt the first
+       error came out at -2,538 ps for a target of -2,500 ps (design run).
+   * - With fb leading, the exit's first cycle goes uncorrected: cycle 1 is -2,562 ps after -2,538 ps
+       in cycle 0 (design run at tt).
+     - The controller raises ``cp_en`` 300 ps after the REF edge that it compares, plus the bridge and
+       the kit buffer, so the detector's DN pulse, which began 2.5 ns earlier with the fb edge, has
+       been reset before the pump is on.
+     - Open. The model comparison assumes the first correction acts, so this adds to
+       ``step_error_pct`` with fb leading.
+   * - The cold start's lock came 26 cycles after its pump-on, 4 cycles before self-refresh is set.
+     - The restart from ``vmid`` left the error near -250 ps, just above the 200 ps of ``win``, for
+       about 15 cycles.
+     - Not fixed. The bench refuses a run whose cold start has not flagged lock before self-refresh.
+   * - The whole run took 1,535 s of ngspice analysis time at tt, for 107 REF cycles.
+     - With ``d_cosim`` the deck takes 745 accepted points a REF cycle with the ring on, against about
+       515 without it, and rejects 22,844 points. ``d_cosim`` cannot abandon a time step, so ngspice
+       truncates steps at its events. In a 120 ns copy of the deck ``irreversible=0`` took 110 s
+       against 177 s, with 469 rejected points against 1,671, but whether Icarus then sees every input
+       once was not checked.
+     - Open.
+
