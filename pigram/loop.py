@@ -316,7 +316,7 @@ def cosim_deck(header, netlist, vdd, code, vctrl, shift, image, script, output, 
     lines += ["asense [ref fbc win] [ref_d fbc_d win_d] sense_bridge",
               f".model sense_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
               f"ascript [rst_n_d reg_we_d {' '.join(port)}] register_script",
-              f'.model register_script d_source input_file="{script}"']
+              f'.model register_script d_source input_file="{Path(script).resolve()}"']
 
     # controller, its outputs through bridges and kit buffers
     # The bridges switch in BRIDGE_EDGE and d_cosim adds COSIM_DELAY, about a kit flip-flop's clock to output.
