@@ -27,11 +27,19 @@ SETTLE_TOLERANCE = 50e-12
 FINAL_CYCLES = 5
 EDGE = 100e-12
 REF_EDGE = 150e-12
+
+# REF's tanh edges rise from 10% to 90% in the time of a 150 ps linear edge, and the phase step takes 0.1 ns
+SHARPNESS = 2 * np.arctanh(0.8) * REF_PERIOD / (2 * np.pi * 0.8 * REF_EDGE)
+PHASE_TIME = 0.1e-9
 MAX_STEP = 20e-12
 
 # Every corner integrates with trap. xmu below one half damps the point-to-point ringing of the
 # stiff body-resistance nodes of the kit's transistors, which stopped the ss_hot run at a REF breakpoint.
 OPTIONS = "method=trap reltol=3e-4 xmu=0.4 klu"
+
+# ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which halves the step of the running
+# ring and rejects one point in five. xtrtol keeps 7, so the controller's run integrates as its probes do.
+TRUNCATION = 7
 PRESET_START_TOLERANCE = 5e-3
 
 # Controls the loop bench drives, with their levels in the 800 MHz mode
@@ -53,8 +61,12 @@ CTRL = 0
 ENABLE = 0x01
 SELF_REFRESH = 0x08
 VALID = 0x80
+LOCK_CFG = 5
+COLD_LOCK_CFG = 0x62
+DEFAULT_LOCK_CFG = 0x68
 WRITE_BAND = 2
 WRITE_ENABLE = 3
+WRITE_COLD_LOCK_CFG = WRITE_ENABLE + 1
 
 # REF edges of the run: the cold start's pump-on follows 20 bias cycles and the release
 PRELUDE_PUMP_ON = WRITE_ENABLE + 23
@@ -62,8 +74,10 @@ PRELUDE_TRACK = 30
 REFRESH_CYCLES = 3
 REFRESH_ENTRY = PRELUDE_PUMP_ON + PRELUDE_TRACK
 REFRESH_EXIT = REFRESH_ENTRY + REFRESH_CYCLES
+WRITE_DEFAULT_LOCK_CFG = REFRESH_ENTRY - 1
 EXIT_RING_ON = REFRESH_EXIT + 1
 EXIT_PUMP_ON = REFRESH_EXIT + 3
+RUN_EDGES = EXIT_PUMP_ON + CYCLES + 1
 
 # REF edges of the probe's replay of the exit
 PROBE_RING_OFF = 4
@@ -129,20 +143,45 @@ def reference_shift(first_fb, ref_delay, lead):
     return shift
 
 
-def reference_wave(vdd, edges, shift, shifted_from):
-    """PWL of REF with real edges, every edge from shifted_from on moved by shift."""
-    points = [(0.0, 0.0)]
-    for edge in range(edges):
-        rise = edge_time(edge) + (shift if edge >= shifted_from else 0.0)
-        fall = rise + REF_PERIOD / 2
-        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd),
-                   (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
-    return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
+def reference_rises(edges, shift, shifted_from):
+    """Middles of the rising REF edges, every edge from shifted_from on moved by shift."""
+    return [edge_time(edge) + (shift if edge >= shifted_from else 0.0) for edge in range(edges)]
+
+
+def reference_expression(vdd, shift, shifted_from):
+    """REF as a smooth function of time: tanh edges centred on the grid, the phase step between two edges.
+
+    The phase moves by shift halfway between the falling edge before shifted_from and the shifted rising
+    edge, while REF is low, and the wave is held low up to a quarter period before the first edge.
+    """
+    middle = (edge_time(shifted_from - 0.5) + edge_time(shifted_from) + shift) / 2
+    phase = f"{shift:.6e}*0.5*(1+tanh((time-{middle:.6e})/{PHASE_TIME:.1e}))"
+    wave = f"tanh({SHARPNESS:.4f}*sin({2 * np.pi / REF_PERIOD:.9e}*(time-{FIRST_EDGE:.4e}-{phase})))"
+    start = FIRST_EDGE - REF_PERIOD / 4
+    return f"{vdd / 2:g}*(1+{wave})*0.5*(1+tanh((time-{start:.4e})/{PHASE_TIME:.1e}))"
+
+
+def reference_lines(vdd, shift=0.0, shifted_from=0):
+    """REF through its source resistance; a behavioural source, because a PWL corner is a breakpoint."""
+    return [f"bref ref_src 0 v={reference_expression(vdd, shift, shifted_from)}", "rref ref_src ref 200"]
+
+
+def reference_clock(edges, shift, shifted_from):
+    """d_source lines of the controller's clock, switching at the middle of every REF source edge."""
+    lines = ["* time ref_clk", f"{0.0:.5e} 0s"]
+    for rise in reference_rises(edges, shift, shifted_from):
+        lines += [f"{rise:.5e} 1s", f"{rise + REF_PERIOD / 2:.5e} 0s"]
+    return "\n".join(lines) + "\n"
 
 
 def register_script(code):
-    """d_source lines for rst_n and the register port: band, enable, self-refresh set and cleared."""
+    """d_source lines for rst_n and the register port: band, enable, lock settings, self-refresh set and cleared.
+
+    The cold start flags lock after two clean cycles instead of eight, so that it reliably enters self-refresh
+    from lock, and LOCK_CFG is back at its reset value before self-refresh, so the exit is judged with it.
+    """
     writes = {WRITE_BAND: (BAND_800, VALID | code), WRITE_ENABLE: (CTRL, ENABLE),
+              WRITE_COLD_LOCK_CFG: (LOCK_CFG, COLD_LOCK_CFG), WRITE_DEFAULT_LOCK_CFG: (LOCK_CFG, DEFAULT_LOCK_CFG),
               REFRESH_ENTRY: (CTRL, ENABLE | SELF_REFRESH), REFRESH_EXIT: (CTRL, ENABLE)}
 
     def row(time, reset_high, enable, address, data):
@@ -243,7 +282,8 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     lines += [f".ic v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}",
               f".nodeset v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}", *kick]
     lines += [f".options {OPTIONS}", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+              ".control", "set num_threads=1", f"set xtrtol={TRUNCATION}", "set wr_singlescale", "set wr_vecnames",
+              "run", "rusage all",
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -263,8 +303,7 @@ def exit_probe_deck(header, netlist, vdd, code, vctrl, kick, output, parents=PAR
              f"vip vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
 
     # reference on the run's grid
-    lines += [f"vref ref_src 0 pulse(0 {vdd} {FIRST_EDGE - REF_EDGE / 2:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} "
-              f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})", "rref ref_src ref 200"]
+    lines += reference_lines(vdd)
 
     # controls with the controller's self-refresh timing
     _, ring_off = control_edge(PROBE_RING_OFF, vdd, False)
@@ -297,24 +336,28 @@ def core_lines():
 
 def analysis_lines(stop, output, vectors):
     return [f".options {OPTIONS}", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+            ".control", "set num_threads=1", f"set xtrtol={TRUNCATION}", "set wr_singlescale", "set wr_vecnames",
+            "run", "rusage all",
             f"wrdata {output} {' '.join(vectors)}", "quit", ".endc", ".end"]
 
 
-def cosim_deck(header, netlist, vdd, code, vctrl, shift, image, script, output, parents=PARENTS):
+def cosim_deck(header, netlist, vdd, code, vctrl, shift, image, script, clock, output, parents=PARENTS):
     """The whole transistor loop under its controller, from reset to the self-refresh exit and its lock."""
     lines = [f"* PIGRAM loop under the controller, band {code}",
              f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents),
              f"vip vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
 
-    # reference with real edges through a source resistance, stepped at the exit's pump-on edge
-    edges = EXIT_PUMP_ON + CYCLES + 1
-    lines += [f"vref ref_src 0 {reference_wave(vdd, edges, shift, EXIT_PUMP_ON)}", "rref ref_src ref 200"]
+    # reference stepped at the exit's pump-on edge
+    lines += reference_lines(vdd, shift, EXIT_PUMP_ON)
 
-    # controller inputs from REF, the core and the register script
+    # controller inputs from the core, its clock and the register script
+    # The clock file switches at the middle of each edge of the REF source, where ref_src crosses vdd/2, so
+    # the controller takes every REF edge at the instant the detector's source edge crosses, refbuf's delay before it.
     port = ["reg_addr2", "reg_addr1", "reg_addr0"] + [f"reg_wdata{bit}" for bit in range(7, -1, -1)]
-    lines += ["asense [ref fbc win] [ref_d fbc_d win_d] sense_bridge",
+    lines += ["asense [fbc win] [fbc_d win_d] sense_bridge",
               f".model sense_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+              "aclock [ref_d] reference_clock",
+              f'.model reference_clock d_source input_file="{Path(clock).resolve()}"',
               f"ascript [rst_n_d reg_we_d {' '.join(port)}] register_script",
               f'.model register_script d_source input_file="{Path(script).resolve()}"']
 
@@ -336,6 +379,18 @@ def cosim_deck(header, netlist, vdd, code, vctrl, shift, image, script, output, 
     lines += analysis_lines(stop, output, ["v(xpll.refi)", "v(fb)", "v(vctrl)", "v(xpll.xlf.c1)", "i(vip)", "v(win)",
                                            "v(fbc)", "v(clk0)", "v(cp_en)", "v(ring_en)", "v(lock)"])
     return "\n".join(lines) + "\n"
+
+
+def last_at_each_time(table):
+    """The table with one row per instant, the last that ngspice wrote there.
+
+    Around some controller events ngspice restarts from a tiny step and writes several rows at one instant.
+    """
+    time = measure._vector(table["time"], "time")
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasurementError("time runs backwards in the table")
+    keep = np.append(np.diff(time) > 0, True)
+    return {name: np.asarray(values)[keep] for name, values in table.items()}
 
 
 def preset_held(table, vctrl):
@@ -388,6 +443,23 @@ def exit_edges(time, wave, vdd, name, expected):
     if edges.size != expected:
         raise measure.MeasurementError(f"{name} rose {edges.size} times in the run, not {expected}")
     return edges
+
+
+def first_pumped_cycle(ref_edges, errors, pump_on):
+    """First cycle whose detector pulse is still open when the pump comes on.
+
+    A cycle's pulse ends at its later edge, the REF edge plus the error when fb is late, so a pump that
+    comes on after that edge cannot correct the cycle.
+    """
+    ref_edges = measure._vector(ref_edges, "reference edges")
+    errors = measure._vector(errors, "phase errors")
+    if ref_edges.size != errors.size:
+        raise measure.MeasurementError(f"{ref_edges.size} reference edges against {errors.size} phase errors")
+    later = ref_edges + np.maximum(errors, 0.0)
+    pumped = np.flatnonzero(later > pump_on)
+    if pumped.size == 0:
+        raise measure.MeasurementError("the pump came on after every compared cycle")
+    return int(pumped[0])
 
 
 def flag_cycles(ref_edges, pump_on, lock_rises, cycles):
@@ -453,12 +525,14 @@ def main():
           f"at the exit's pump-on edge", flush=True)
 
     # run the controller's cold start, lock, self-refresh and exit in the whole transistor loop
-    text = cosim_deck(header, netlist, vdd, code, vctrl, step, image, script, "loop.txt")
+    clock = folder / "reference.txt"
+    clock.write_text(reference_clock(RUN_EDGES, step, EXIT_PUMP_ON))
+    text = cosim_deck(header, netlist, vdd, code, vctrl, step, image, script, clock, "loop.txt")
     log = ngspice.run(text, folder, "loop", minutes=30)
     work = ngspice.transient_work(log)
     print(f"loop run: {work['points']} time points, {work['iterations']} iterations, "
           f"{work['rejected']} rejected, {EXIT_PUMP_ON + CYCLES} REF cycles", flush=True)
-    table = preset_held(ngspice.read_table(folder / "loop.txt"), vctrl)
+    table = preset_held(last_at_each_time(ngspice.read_table(folder / "loop.txt")), vctrl)
     time_points = table["time"]
 
     # find the two pump-ons and check that the exit started from lock
@@ -516,17 +590,22 @@ def main():
         raise measure.MeasurementError(f"the first compared error is {errors[0] * 1e9:.3f} ns, not within "
                                        f"{PLACEMENT_TOLERANCE * 1e9:.1f} ns of {target * 1e9:.1f} ns")
 
-    # compare with the model stepped from this run's own start
+    # compare with the model stepped from the first cycle that the pump corrects
+    # With fb leading, cp_en reaches the pump after the detector has reset cycle 0's DN pulse, as the
+    # controller times it, so the transistor loop first corrects cycle 1. The model pumps from its own start.
     # A model that cannot run leaves step_error_pct unprinted, so its row fails and the others stand.
+    model_errors = np.full(errors.size, np.nan)
     try:
-        model_errors = model.step_response(parameters, float(errors[0]), errors.size, HOLD_CYCLES)
-        step_error = model.agreement_pct(model_errors, errors, errors[0])
+        first = first_pumped_cycle(ref_edges[:errors.size], errors, pump_on)
+        print(f"the pump first acts in cycle {first}; the model starts there", flush=True)
+        model_errors[first:] = model.step_response(parameters, float(errors[first]), errors.size - first,
+                                                   max(HOLD_CYCLES - first, 0))
+        step_error = model.agreement_pct(model_errors[first:], errors[first:], errors[first])
     except (model.ModelError, measure.MeasurementError) as error:
         print(f"model comparison failed: {error}", flush=True)
-        model_errors = np.full(errors.size, np.nan)
     else:
-        for cycle, error in enumerate(model_errors):
-            print(f"model cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
+        for cycle in range(first, errors.size):
+            print(f"model cycle {cycle:2d}: phase error {model_errors[cycle] * 1e12:8.1f} ps", flush=True)
         print(f"step_error_pct = {step_error:.2f}")
 
     print(f"cpu_s = {time.process_time() - started + ngspice.children_seconds():.1f}")

@@ -5,8 +5,10 @@ The ``loop`` bench runs the whole PLL on transistors at one corner under its own
 ``pfd``, ``cpump``, ``loop_filter``, ``vco`` (``bias_gen``, the four-stage core with its splice, the
 ten-stage sub-ring and eight ``buf_d2s``), ``div2``, ``div34`` and ``div2c``, wired by ``pll_core``. No
 behavioural block is in the core. The controller (``rtl/``, top ``controller``) runs in Icarus inside
-ngspice through the ``d_cosim`` code model. REF comes from a PWL source with 150 ps edges through
-200 Ohm into ``refbuf``, and each clock output is loaded with 30 fF.
+ngspice through the ``d_cosim`` code model. REF comes from a behavioural source with tanh edges
+(10% to 90% in 120 ps, as a 150 ps linear edge) through 200 Ohm into ``refbuf``, and each clock output
+is loaded with 30 fF. A PWL source would put a breakpoint at every corner of every edge, and at one of
+them the tt run stopped (see the loop notes).
 
 Controller in the deck
 ----------------------
@@ -21,9 +23,11 @@ next to ngspice's code models stops the bench with an error.
 
    * - Signal
      - Path
-   * - ``ref_clk``, ``fbc``, ``win``
-     - the core's own nodes (``ref`` after the 200 Ohm), through an ``adc_bridge`` at ``vdd``/2 with
-       1 ps delay
+   * - ``ref_clk``
+     - a ``d_source`` clock written by the bench (``reference.txt``), switching at the middle of every edge
+       of the REF source, phase step included
+   * - ``fbc``, ``win``
+     - the core's own nodes, through an ``adc_bridge`` at ``vdd``/2 with 1 ps delay
    * - ``rst_n``, ``reg_we``, ``reg_addr``, ``reg_wdata``
      - a ``d_source`` script written by the bench (``registers.txt``), changed at falling REF edges
    * - ``band``, ``sel14``, ``div3``, ``bypass34``, ``ring_en``, ``cp_en``, ``vc_preset``, ``int_hold``,
@@ -34,7 +38,10 @@ next to ngspice's code models stops the bench with an error.
      - ``d_cosim``, then a ``dac_bridge`` into 5 fF, recorded only
 
 The 300 ps stands for a kit flip-flop's clock-to-output delay. The bridges replace the XSPICE default
-of 1 ns.
+of 1 ns. REF is an ideal bench source, so the controller takes its clock from the same edge times
+instead of detecting the analog wave. Its edges fall where ``ref_src`` crosses ``vdd``/2, about 1 ps
+before ``ref`` does behind the 200 Ohm and ``refbuf``'s input, and exactly on time, where an
+``adc_bridge`` would add up to one time step.
 
 Procedure
 ---------
@@ -52,12 +59,13 @@ Procedure
    and the dividers are released on the falling REF edge 1.5 cycles later. It gives the first feedback
    edge after that falling edge and the delay of ``refbuf``.
 #. The run itself follows the controller from reset. The register script writes BAND_800 with the
-   stored band and its valid bit at REF edge 2 and enable at edge 3. The controller's cold start waits
-   20 bias cycles with vctrl preset to ``vmid``, releases the dividers and starts the pump at edge 26,
-   and flags lock. Self-refresh is set at edge 56 and cleared at edge 59, so the controller takes the
-   short exit from tracking: ring on at edge 60, dividers released on the falling edge after edge 61,
-   pump on at edge 62. LOCK_CFG keeps its reset value (hold 6, lock after 8 clean cycles). The run ends
-   45 compared REF edges after the exit's pump-on, 107 REF cycles in all.
+   stored band and its valid bit at REF edge 2, enable at edge 3, and LOCK_CFG = 0x62 (hold 6, lock
+   after 2 clean cycles) at edge 4. The controller's cold start waits 20 bias cycles with vctrl preset
+   to ``vmid``, releases the dividers and starts the pump at edge 26, and flags lock. LOCK_CFG goes back
+   to its reset value 0x68 (hold 6, lock after 8 clean cycles) at edge 55, so the exit is judged with
+   it. Self-refresh is set at edge 56 and cleared at edge 59, so the controller takes the short exit
+   from tracking: ring on at edge 60, dividers released on the falling edge after edge 61, pump on at
+   edge 62. The run ends 45 compared REF edges after the exit's pump-on, 107 REF cycles in all.
 
 The controller releases the dividers on a falling REF edge and starts the pump on the next rising
 edge, and the first feedback edge falls on the restarted ring's own edges, so the first phase error is
@@ -76,6 +84,17 @@ Every transient of the bench uses trap integration with ``reltol=3e-4``, ``xmu=0
 solver, at every corner and in the probe runs too. With ``xmu`` at 0.45 or above the ss_hot run stops
 at a REF breakpoint (see the loop notes). ``xmu=0.4`` makes the ring 0.54% faster at a given vctrl
 than plain trap, which the probe folds into the preset.
+
+ngspice lowers the truncation tolerance ``trtol`` from 7 to 1 in any deck that holds an XSPICE device.
+Every deck of the bench therefore sets ``xtrtol=7``, so the run under the controller integrates the
+ring exactly as the probes and the block runs do. With ``trtol`` at 1 the running ring takes steps of
+about 10 ps instead of the 20 ps maximum and one point in five is rejected, and it runs 0.1% slower.
+
+The cold start keeps 30 cycles of tracking before self-refresh, because the exit starts from the vctrl
+that self-refresh holds. The cold start begins at ``vmid``, and C1 approaches the lock voltage slowly
+after the hold (21 mV above its final value 13 cycles after the pump-on, 4 mV at self-refresh, tt
+design run). A shorter cold start would hand the exit a start far from its preset. The two clean cycles
+of the cold start only make sure that lock is flagged before self-refresh at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +129,15 @@ than plain trap, which the probe folds into the preset.
      - CPU time of the bench, ngspice and Icarus included
 
 The bench also prints the time points, Newton iterations and rejected points of the run, the cold
-start's pump-on and lock, and the REF phase step. The loop model is stepped from the run's own first
-error, for the same 45 cycles with the same hold, and ``step_error_pct`` is the largest difference of
-the two responses in any cycle, as a share of that first error.
+start's pump-on and lock, and the REF phase step.
+
+With fb leading, the exit's cycle 0 goes uncorrected. ``cp_en`` reaches the pump about 0.45 ns after the
+REF edge that it is started on, and the detector's DN pulse, which began 2.5 ns earlier with the fb edge,
+has been reset by then. This is the real controller's restart timing (the design review, L5), and the
+bench keeps it. The loop model is therefore stepped from the first cycle whose detector pulse is still
+open when the pump comes on (cycle 1 with fb leading, cycle 0 with REF leading), from the run's own error
+in that cycle, with the rest of the hold and for the remaining cycles. ``step_error_pct`` is the largest
+difference of the two responses in any of those cycles, as a share of the model's first error.
 
 Running it
 ----------
