@@ -117,3 +117,152 @@ The jitter runs took 68 to 140 CPU seconds a corner, against 90 s. The impulse r
 (was 24) after 7 ns of settling (was 10 ns), and the ring's noise is taken at 12 points of the cycle
 (was 16). At ss_hot the jitter runs took 54 CPU seconds (impulse run 47 s). The change was not run
 alone against the old settings on the same cells, so its effect on the figures is not isolated.
+
+Recorded attempts
+-----------------
+
+The random jitter row (at most 10 ps at every corner) is not met. Three design attempts are recorded
+here, each with the figures of the ``model`` bench (``signoff sim signoff/pigram.toml model --corner C``)
+on the extracted ring core with every other block as a schematic. All of them are estimates from
+simulated impulse sensitivity and device noise. The reference runs on the cells of revision 997cfc5
+(22 December 2026, 16:03 UTC at tt, 15:56 UTC at ss_hot and 17:01 UTC at ff_cold) gave the CI figures
+of that revision (16.5, 15.6 and 18.5 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference
+     - Bandwidth raised
+     - Bias sources doubled
+   * - ``jitter_ps``, tt, ss_hot, ff_cold
+     - 16.47, 15.57, 18.50
+     - 14.76, 13.93, 16.53
+     - 14.09, 13.89, 14.95
+   * - ``jitter_ring_ps``, same corners
+     - 16.40, 15.46, 18.46
+     - 14.69, 13.83, 16.49
+     - 14.01, 13.77, 14.90
+   * - ``ring_noise_dbc_1mhz``, same corners
+     - -76.51, -78.81, -74.36
+     - -76.52, -78.81, -74.36
+     - -78.76, -80.55, -76.76
+   * - ``bandwidth_mhz``, same corners
+     - 5.71, 4.42, 6.31
+     - 6.70, 5.19, 7.40
+     - 5.67, 4.39, 6.56
+   * - ``phase_margin_deg``, same corners
+     - 57.7, 60.8, 56.8
+     - 56.4, 59.7, 55.6
+     - 57.7, 60.8, 56.1
+   * - ``icp_ua``, same corners
+     - 28.4, 22.9, 34.5
+     - 39.2, 31.8, 47.6
+     - 28.4, 22.9, 34.5
+
+The runs of the second attempt started at 16:18 (tt), 16:08 (ss_hot) and 16:13 UTC (ff_cold), and those
+of the third at 16:32, 16:25 and 16:37 UTC, all on 22 December 2026.
+
+The first attempt is the bias generator redesign of the section Bias generator noise, which took the
+ss_hot estimate from 39.8 to 17.2 ps.
+
+Loop bandwidth near the top of its window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop takes out the ring's noise below its bandwidth, so this attempt raised the unity-gain frequency
+by 1.18 at every corner, which puts ff_cold near 7.4 MHz. Icp was raised 1.39 times (1.18 squared) and R
+lowered by 1.18, with C1 and C2 kept. The zero at 1/(R C1) and the pole near 1/(R C2) then both move up
+with the bandwidth. C2 is mostly the 0.16 pF that the pump and the bias generator put on ``vctrl``, so it
+cannot follow a larger Icp down, and that is why R falls instead. In the cells, XR7 of the pump reference
+went from 176 to 126.4 um, its devices (XM44, XM45 and XM60 to XM63), its 2.5 pF capacitor and the pump's
+current sources (XM1 to XM10) were made 1.39 times as wide so that every density stayed where it was, and
+the filter resistor XR1 went from 117 to 99.2 um.
+
+The estimate fell by 10 to 11% at every corner and missed the row. Most of the ring's part comes from the
+bias generator's low-frequency noise, which is still above the ring's white level at the bandwidth, and
+the loop's suppression only follows the bandwidth. On the measured parameters of the ff_cold run, the
+model gives 15.7 ps for the ring's part with the bandwidth at 8.0 MHz, the top of the specification's
+window, and 54.9 degrees of phase margin, so the window and the phase margin are used up first.
+
+The bands and the ring did not move, and the search points of the three runs match the reference runs
+exactly. The phase margin fell by 1.1 to 1.3 degrees, to 55.6 degrees at ff_cold. A hand run of the
+oscillator deck of the tt run with separate supplies gave 816.8 uA into the bias generator against 789.5
+uA on the reference cells, and the pump's own increase was not measured. The ``loop``, ``filter``,
+``follower`` and ``pump`` benches were not run on this change. Before you keep a change like it, note
+that the hold follower sinks 48 uA while Icp reaches 47.6 uA at ff_cold, and that the step that the pump
+puts on ``vctrl`` grows with Icp, which bears on the model agreement row at ss_hot.
+
+Remaining noise sources of the bias generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``.noise`` deck of the ring with the bias lines free, from the ss_hot reference run, was run again by
+hand at its 12 points of the cycle with the contribution of every device printed. The mean over the
+points at 1 MHz is 7.40e-14 /Hz, in the bench's units of the rate of edge-time change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Share at 1 MHz
+     - Mostly
+   * - Tail diode (XM25)
+     - 22%
+     - flicker
+   * - Replica tail (XM35)
+     - 13%
+     - flicker
+   * - Unit diode (XM5)
+     - 6%
+     - thermal
+   * - Each of the eight core devices that lead
+     - 2.8 to 2.9%
+     - flicker
+
+The relative noise of a mirror at a fixed density falls only with its current, so this attempt doubled
+both leading devices. The tail diode and its switch (XM24, XM25) and the whole replica half stage (XM31
+to XM35) became two copies, with twice the fingers. The DAC must then feed twice the current into the
+diode. The unit diode XM5 and its switch copy XM4 were halved instead of doubling the DAC, so the gate
+area on ``sum``, which sets the pole of the ``vctrl`` path, did not grow. The same contribution run with
+these cells, at the reference run's points of the cycle, gave 6.00e-14 /Hz, with XM25 and XM35 at half
+their share.
+
+The estimate fell by 11 to 19% and missed the row. The two devices set about a third of the ring's noise
+at 1 MHz, and twice their current takes only half of it away. The loop bandwidth moved by less than 0.05
+MHz at tt and ss_hot and rose to 6.56 MHz at ff_cold, where the search kept band 4 (0.795 V) instead of
+band 3, and the phase margin fell to 56.1 degrees there. The bands are about 1% slower (code 15 at
+``vmid`` at ss_hot gives 800.6 against 809.4 MHz), because the unit diode now runs at twice its density
+and the DAC compresses more. The ``bands`` bench at ss_hot (16:30 UTC) met its rows, with the highest
+four-stage band at 899.6 MHz, an end-code margin of 1.78% and a band overlap of 22.4%. The hand run of
+the oscillator deck of the tt run gave 1181 uA into the bias generator against 789.5 uA, or 0.71 mW more.
+The ``loop`` bench, which gives the power row, was not run.
+
+Both changes together
+~~~~~~~~~~~~~~~~~~~~~
+
+The two changes of the second and third attempts were also run together (22 December 2026, ff_cold at
+16:45, ss_hot at 16:50 and tt at 16:55 UTC). They gave 12.76, 12.54 and 13.51 ps at tt, ss_hot and
+ff_cold, which still misses the row. The bandwidth was 6.65 and 5.15 MHz at tt and ss_hot, with 56.4 and
+59.7 degrees of phase margin. At ff_cold the search kept band 4, whose gain of 316.8 MHz/V put the
+bandwidth at 7.70 MHz and the phase margin at 54.7 degrees, below the specification's 55, so this pair of
+changes also fails the phase margin row there.
+
+What it would take
+~~~~~~~~~~~~~~~~~~
+
+The worst corner is ff_cold, where the ring's part is 18.46 ps in the reference run and the pump and the
+resistor add 1.07 and 0.62 ps. To reach 10 ps the ring's part must fall to 9.92 ps, so the ring's phase
+noise must fall by 5.4 dB at every offset (4.4 dB at tt and 3.9 dB at ss_hot). At a fixed frequency a
+ring's phase noise scales as 1/P, so the ring would need 3.5 times its power. A hand run of the tt
+reference run's oscillator deck with separate supplies gives 0.965 mW for the ring core and 1.42 mW for
+the bias generator, out of 4.68 mW for the oscillator and 5.09 mW for the whole loop in the CI run. The
+ring core alone at 3.5 times adds 2.4 mW, for about 7.5 mW against the specification's 9 mW. That is not
+enough, because most of the noise comes from the bias generator, whose noise also falls only as its
+current rises. Scaling both blocks adds 5.9 mW, for about 11.0 mW.
+
+The ring's own noise is not the limit. On the measured densities, the model gives 7.2 to 7.5 ps for the
+ring's part at the three corners with the bias generator's excess left out. With the reference loop, that
+excess must fall by 8.5 dB at ff_cold (7 dB at tt and 6.5 dB at ss_hot), and still by 5 to 6 dB after the
+third attempt. Doubling the tail diode and the replica cost 0.71 mW for 3 dB on those two devices, so
+seven times their current would cost about 4.3 mW and take the loop to about 9.4 mW. Either way the row
+needs the ring core and the bias generator redesigned together, and the power row leaves little room for
+it.
