@@ -68,17 +68,16 @@ WRITE_BAND = 2
 WRITE_ENABLE = 3
 WRITE_COLD_LOCK_CFG = WRITE_ENABLE + 1
 
-# REF edges of the run: the cold start's first compared edge follows 20 bias cycles and the release.
-# The controller turns the pump on one REF edge before each first compared edge.
-PRELUDE_COMPARED = WRITE_ENABLE + 23
+# REF edges of the run: the cold start's pump-on follows 20 bias cycles and the release
+PRELUDE_PUMP_ON = WRITE_ENABLE + 23
 PRELUDE_TRACK = 30
 REFRESH_CYCLES = 3
-REFRESH_ENTRY = PRELUDE_COMPARED + PRELUDE_TRACK
+REFRESH_ENTRY = PRELUDE_PUMP_ON + PRELUDE_TRACK
 REFRESH_EXIT = REFRESH_ENTRY + REFRESH_CYCLES
 WRITE_DEFAULT_LOCK_CFG = REFRESH_ENTRY - 1
 EXIT_RING_ON = REFRESH_EXIT + 1
-EXIT_COMPARED = REFRESH_EXIT + 3
-RUN_EDGES = EXIT_COMPARED + CYCLES + 1
+EXIT_PUMP_ON = REFRESH_EXIT + 3
+RUN_EDGES = EXIT_PUMP_ON + CYCLES + 1
 
 # REF edges of the probe's replay of the exit
 PROBE_RING_OFF = 4
@@ -126,7 +125,7 @@ def edge_time(edge):
 
 
 def reference_shift(first_fb, ref_delay, lead):
-    """Phase step of REF at the exit's first compared edge that puts the first compared edges STEP_ERROR apart.
+    """Phase step of REF at the exit's pump-on edge that puts the first compared edges STEP_ERROR apart.
 
     first_fb is the first feedback edge after the falling REF edge that releases the dividers, measured
     from that edge.
@@ -137,7 +136,7 @@ def reference_shift(first_fb, ref_delay, lead):
     shift = first_fb - target - ref_delay - REF_PERIOD / 2
     low = REF_PERIOD / 2 + shift
     if low - REF_EDGE < COSIM_DELAY + BRIDGE_EDGE + EDGE:
-        raise measure.MeasurementError(f"the first compared edge would come {low * 1e9:.2f} ns after the releasing edge, "
+        raise measure.MeasurementError(f"the pump-on edge would come {low * 1e9:.2f} ns after the releasing edge, "
                                        f"inside the detector's reset")
     if shift > REF_PERIOD / 2:
         raise measure.MeasurementError(f"a REF phase step of {shift * 1e9:.2f} ns is more than half a period")
@@ -348,8 +347,8 @@ def cosim_deck(header, netlist, vdd, code, vctrl, shift, image, script, clock, o
              f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents),
              f"vip vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
 
-    # reference stepped at the exit's first compared edge
-    lines += reference_lines(vdd, shift, EXIT_COMPARED)
+    # reference stepped at the exit's pump-on edge
+    lines += reference_lines(vdd, shift, EXIT_PUMP_ON)
 
     # controller inputs from the core, its clock and the register script
     # The clock file switches at the middle of each edge of the REF source, where ref_src crosses vdd/2, so
@@ -374,7 +373,7 @@ def cosim_deck(header, netlist, vdd, code, vctrl, shift, image, script, clock, o
     lines += core_lines()
 
     # start from the preset, which the controller's own preset then moves to vmid
-    stop = edge_time(EXIT_COMPARED + CYCLES - 0.5) + shift
+    stop = edge_time(EXIT_PUMP_ON + CYCLES - 0.5) + shift
     lines += [f".ic v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}",
               f".nodeset v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}"]
     lines += analysis_lines(stop, output, ["v(xpll.refi)", "v(fb)", "v(vctrl)", "v(xpll.xlf.c1)", "i(vip)", "v(win)",
@@ -519,20 +518,20 @@ def main():
 
     # The controller releases the dividers on a falling REF edge and starts the pump on the next rising one,
     # and the first fb edge lies on the restarted ring's own edges. A REF duty cycle would move that release
-    # and so snap the first error to the ring's grid, so REF takes one phase step at the first compared edge instead.
+    # and so snap the first error to the ring's grid, so REF takes one phase step at the pump-on edge instead.
     lead = leading_clock()
     step = reference_shift(first_fb, ref_delay, lead)
     print(f"loop starts with {lead} leading by {STEP_ERROR * 1e9:.1f} ns, REF stepped by {step * 1e9:.3f} ns "
-          f"at the exit's first compared edge", flush=True)
+          f"at the exit's pump-on edge", flush=True)
 
     # run the controller's cold start, lock, self-refresh and exit in the whole transistor loop
     clock = folder / "reference.txt"
-    clock.write_text(reference_clock(RUN_EDGES, step, EXIT_COMPARED))
+    clock.write_text(reference_clock(RUN_EDGES, step, EXIT_PUMP_ON))
     text = cosim_deck(header, netlist, vdd, code, vctrl, step, image, script, clock, "loop.txt")
     log = ngspice.run(text, folder, "loop", minutes=30)
     work = ngspice.transient_work(log)
     print(f"loop run: {work['points']} time points, {work['iterations']} iterations, "
-          f"{work['rejected']} rejected, {EXIT_COMPARED + CYCLES} REF cycles", flush=True)
+          f"{work['rejected']} rejected, {EXIT_PUMP_ON + CYCLES} REF cycles", flush=True)
     table = preset_held(last_at_each_time(ngspice.read_table(folder / "loop.txt")), vctrl)
     time_points = table["time"]
 
@@ -541,7 +540,7 @@ def main():
     exit_edges(time_points, table["v(ring_en)"], vdd, "ring_en", 2)
     lock_rises = measure.crossings(time_points, table["v(lock)"], vdd / 2)
     pump_on = float(pump_ons[1])
-    expected = edge_time(EXIT_COMPARED - 1)
+    expected = edge_time(EXIT_PUMP_ON) + step
     if not expected < pump_on < expected + REF_PERIOD / 4:
         raise measure.MeasurementError(f"the exit's pump-on came at {pump_on * 1e9:.2f} ns, not just after the REF edge "
                                        f"at {expected * 1e9:.2f} ns: the controller did not take the short exit")
@@ -553,13 +552,12 @@ def main():
           f"{(before[0] - pump_ons[0]) / REF_PERIOD:.1f} REF cycles, self-refresh from REF edge {REFRESH_ENTRY} "
           f"to {REFRESH_EXIT}", flush=True)
 
-    # phase error per reference cycle at the detector's inputs, from the exit's first compared edge
+    # phase error per reference cycle at the detector's inputs, from the exit's pump-on edge
     ref_edges = measure.crossings(time_points, table["v(xpll.refi)"], vdd / 2)
     ref_edges = ref_edges[ref_edges > pump_on - REF_PERIOD / 2]
-    flag = flag_cycles(ref_edges, pump_on, lock_rises, CYCLES)
-    ref_edges = ref_edges[ref_edges > pump_on]
     fb_edges = measure.crossings(time_points, table["v(fb)"], vdd / 2)
     errors = measure.phase_errors(ref_edges, fb_edges)
+    flag = flag_cycles(ref_edges, pump_on, lock_rises, CYCLES)
 
     # A run that has not settled by its end reports the whole run, so the row fails with a figure
     try:
@@ -593,8 +591,8 @@ def main():
                                        f"{PLACEMENT_TOLERANCE * 1e9:.1f} ns of {target * 1e9:.1f} ns")
 
     # compare with the model stepped from the first cycle that the pump corrects
-    # The pump comes on before the release, so that is cycle 0; a later pump-on would leave cycle 0
-    # uncorrected while the model pumps from its own start.
+    # With fb leading, cp_en reaches the pump after the detector has reset cycle 0's DN pulse, as the
+    # controller times it, so the transistor loop first corrects cycle 1. The model pumps from its own start.
     # A model that cannot run leaves step_error_pct unprinted, so its row fails and the others stand.
     model_errors = np.full(errors.size, np.nan)
     try:

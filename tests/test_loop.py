@@ -195,10 +195,10 @@ def test_controller_cosim_runs_the_register_script(tmp_path):
     script = tmp_path / "registers.txt"
     script.write_text(loop.register_script(11))
     clock = tmp_path / "reference.txt"
-    clock.write_text(loop.reference_clock(loop.RUN_EDGES, 0.0, loop.EXIT_COMPARED))
+    clock.write_text(loop.reference_clock(loop.RUN_EDGES, 0.0, loop.EXIT_PUMP_ON))
     outputs = ["lock"] + loop.CONTROLS
     port = ["a2", "a1", "a0"] + [f"d{bit}" for bit in range(7, -1, -1)]
-    stop = loop.edge_time(loop.EXIT_COMPARED + 12)
+    stop = loop.edge_time(loop.EXIT_PUMP_ON + 12)
     deck = "\n".join([
         "* controller alone",
         "vfbc fbc 0 pulse(0 1.8 1n 50p 50p 9.95n 20n)",
@@ -224,10 +224,10 @@ def test_controller_cosim_runs_the_register_script(tmp_path):
     def rises(name):
         return loop.exit_edges(time, table[f"v({name})"], 1.8, name, 2)
 
-    # pump-ons one edge before the planned compared edges, lock after the release cycle and two, then eight, clean cycles, band bits as written
+    # pump-ons on the planned edges, lock two and then eight clean cycles later, band bits as written
     pump_ons = rises("cp_en")
-    assert pump_ons == pytest.approx([loop.edge_time(loop.PRELUDE_COMPARED - 1) + 0.35e-9,
-                                      loop.edge_time(loop.EXIT_COMPARED - 1) + 0.35e-9], abs=0.1e-9)
+    assert pump_ons == pytest.approx([loop.edge_time(loop.PRELUDE_PUMP_ON) + 0.35e-9,
+                                      loop.edge_time(loop.EXIT_PUMP_ON) + 0.35e-9], abs=0.1e-9)
     assert rises("ring_en")[1] == pytest.approx(loop.edge_time(loop.EXIT_RING_ON) + 0.35e-9, abs=0.1e-9)
-    assert rises("lock") - pump_ons == pytest.approx([30e-9, 90e-9], abs=0.1e-9)
+    assert rises("lock") - pump_ons == pytest.approx([20e-9, 80e-9], abs=0.1e-9)
     assert [table[f"v(b{bit})"][-1] for bit in range(4)] == pytest.approx([1.8, 1.8, 0, 1.8])
