@@ -138,66 +138,3 @@ Failures on transistors
      - Open. Three further design runs at ss_hot did not bring it under 20%: C2 of 4 and 5 um with
        Icp 28 uA (22.7 and 22.3%), Icp 25 uA with R 1.12 times and C1 1.15 times (22.0%, settling 26
        cycles), and Icp 26.5 uA with R 1.06 times and C1 1.15 times (22.3%).
-
-The controller in the loop
---------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Failure
-     - Cause
-     - Fix
-   * - A REF duty cycle chosen from a probe could not place the exit's first compared edges 2.5 ns
-       apart within 0.2 ns.
-     - The first fb edge after the release falls on one of the restarted ring's edges, 1.25 ns apart,
-       and moving the releasing falling edge moves it from one ring edge to the next.
-     - REF keeps its grid up to the releasing edge and takes one phase step at the exit's pump-on edge.
-       An exit probe replays the stop and restart on the core to find the first fb edge. At tt the first
-       error came out at -2,538 ps for a target of -2,500 ps (design run).
-   * - With fb leading, the exit's first cycle goes uncorrected: cycle 1 is -2,562 ps after -2,538 ps
-       in cycle 0 (design run at tt).
-     - The controller raises ``cp_en`` 300 ps after the REF edge that it compares, plus the bridge and
-       the kit buffer, so the detector's DN pulse, which began 2.5 ns earlier with the fb edge, has
-       been reset before the pump is on.
-     - Kept, because it is the controller's own restart (the design review, L5). The model comparison now
-       starts from the first cycle whose detector pulse is still open at the pump-on, cycle 1 with fb
-       leading.
-   * - The cold start's lock came 26 cycles after its pump-on, 4 cycles before self-refresh is set.
-     - The restart from ``vmid`` left the error near -250 ps, just above the 200 ps of ``win``, for
-       about 15 cycles.
-     - The cold start now writes LOCK_CFG = 0x62 (lock after 2 clean cycles) and restores 0x68 before
-       self-refresh, so the exit is judged with the reset value. The bench still refuses a run whose cold
-       start has not flagged lock before self-refresh.
-   * - The whole run took 1,535 s of ngspice analysis time at tt, for 107 REF cycles.
-     - ngspice lowers ``trtol`` from 7 to 1 in any deck with an XSPICE device and ignores ``trtol`` in
-       ``.options`` there. With the ring running, steps fell from 20 ps to about 10 ps, and one point in
-       five was rejected by the truncation check. A 60 ns copy of the earlier loop deck without any
-       XSPICE device behaved the same with ``trtol=1`` (4,258 points, 1,185 rejected, against 3,057 and
-       4), and so did one with a single ``dac_bridge`` (4,235 and 1,198), whether or not ``trtol=7`` was
-       in ``.options``.
-     - Every deck of the bench sets ``xtrtol=7`` in its control block, the only override that ngspice
-       reads. A 120 ns copy of the tt deck took 21,953 iterations, 6,157 points and 1 rejected point,
-       against 33,935, 7,857 and 1,662, with the controller's outputs within 16 ps of the earlier run.
-   * - With ``xtrtol=7`` the tt run stopped with "Timestep too small" at 631.44 ns, the end of the
-       stepped REF edge at the exit's pump-on, naming ``vbench#branch``.
-     - The failure of the ss_hot loop above: with 20 ps steps, trap integration met a PWL corner of REF
-       while the detector, the restarted ring and the dividers switched together. With ``trtol`` at 1
-       the same edge had passed, on steps of about 10 ps.
-     - REF is now a behavioural source of time with tanh edges and a smooth phase step, so it brings no
-       breakpoints. The exit probe uses the same source, and the controller's clock file switches at its
-       crossings of ``vdd``/2.
-   * - In that 120 ns copy, ``irreversible=0`` on ``d_cosim`` seemed to save a third of the time.
-     - The controller never enabled the ring in that run: ``ring_en`` stayed low to the end, so the
-       saving came from a broken run.
-     - ``irreversible`` stays at its default of 1.
-   * - A ``queue_size`` of 1,000 on ``d_cosim``, and a ``d_source`` clock for the controller in place of
-       the ``adc_bridge`` on ``ref``, were tried for speed.
-     - Neither changed the work of the 120 ns copy (33,941 and 33,935 iterations against 33,941).
-     - The queue keeps its default. The ``d_source`` clock is kept, because it gives the controller
-       REF's exact edge times.
-   * - In the controller's unit deck (digital inputs only), ngspice wrote up to four rows at one instant
-       after some ``fbc`` edges, and the edge search refused the table.
-     - ngspice restarted from steps of 1e-22 s there and printed the same time several times.
-     - The bench and the unit test keep the last row written at each instant before measuring.
-
