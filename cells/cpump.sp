@@ -3,28 +3,32 @@
 
 * Reference diode
 * Each current source is a stacked pair on one gate. The wide upper device (L 1) cascodes the
-* lower one (L 2), which sits near 0.2 V, so a source holds 25 uA down to 0.3 V of headroom.
+* lower one (L 4), which sits near 0.2 V, so a source holds 25 uA down to 0.3 V of headroom.
+* The lower devices set the UP to DN current ratio, so they have four times the gate area that
+* the headroom needs, which halves their share of the lock offset with mismatch.
 * icp sits near 0.9 V at 25 uA
 XM1 icp icp nref vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XM2 nref icp vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM2 nref icp vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * DN sink, 1:1 with the reference
 XM3 nsink icp nsinkm vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XM4 nsinkm icp vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM4 nsinkm icp vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * PMOS mirror leg at half scale, 12.5 uA
 XM5 pgate icp nlegm vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM6 nlegm icp vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 nlegm icp vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS five times the NMOS width for a low overdrive, so UP keeps 25 uA to 1.3 V at 1.71 V
 XM7 pgate pgate plegm vdd sky130_fd_pr__pfet_01v8 W=50 L=1 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
-XM8 plegm pgate vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM8 plegm pgate vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * UP source, twice the leg
 XM9 psource pgate psourcem vdd sky130_fd_pr__pfet_01v8 W=100 L=1 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
-XM10 psourcem pgate vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM10 psourcem pgate vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * Steering switches
 * Minimum length, PMOS twice the NMOS width to balance gate feedthrough
+* Keep them this small. At four times the width their channel charge moved the lock offset by
+* about 40 ps at ss_hot.
 XM11 out dn_on nsink vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM12 rep dn_off nsink vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM13 out up_on psource vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -72,52 +76,54 @@ XM34 sink_rep mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.5
 XC1 rep vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * Gate UP and DN with en
+* Every stage from here to the switch gates has four times its first widths, in the same ratios.
+* With the kit's smallest devices their threshold mismatch was the largest timing error of the pump.
 * Balanced NANDs. The UP pull-down is 20% stronger, which starts UP a few ps earlier and centres
 * the lock charge of detector and pump together over the vctrl window.
-XM35 up_gate up vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM36 up_gate en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM37 up_gate up up_stack vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM38 up_stack en vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM39 dn_gate dn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM40 dn_gate en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM41 dn_gate dn dn_stack vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM42 dn_stack en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM35 up_gate up vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
+XM36 up_gate en vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
+XM37 up_gate up up_stack vss sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
+XM38 up_stack en vss vss sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
+XM39 dn_gate dn vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
+XM40 dn_gate en vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
+XM41 dn_gate dn dn_stack vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM42 dn_stack en vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * Split each gate into both polarities
 * An inverter and an always-on pass gate of matching delay
-XM43 up_true up_gate vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM44 up_true up_gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM45 up_false vss up_gate vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM46 up_false vdd up_gate vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM47 dn_true dn_gate vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM48 dn_true dn_gate vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM49 dn_false vss dn_gate vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM50 dn_false vdd dn_gate vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM43 up_true up_gate vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM44 up_true up_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM45 up_false vss up_gate vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM46 up_false vdd up_gate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM47 dn_true dn_gate vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM48 dn_true dn_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM49 dn_false vss dn_gate vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM50 dn_false vdd dn_gate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Align both polarities
 * Weak cross-coupled inverters (L 0.5) make true and false cross at the same instant on both edges.
 * Without them the DN steering moved by 30 ps between 0.5 and 1.2 V.
-XM51 up_true up_false vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM52 up_true up_false vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM53 up_false up_true vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM54 up_false up_true vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM55 dn_true dn_false vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM56 dn_true dn_false vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM57 dn_false dn_true vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM58 dn_false dn_true vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM51 up_true up_false vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM52 up_true up_false vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM53 up_false up_true vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM54 up_false up_true vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM55 dn_true dn_false vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM56 dn_true dn_false vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM57 dn_false dn_true vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM58 dn_false dn_true vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Drive the switch gates
 * Both gates of a pair have the same skewed inverter, so each pair makes before it breaks and its
 * turn-on and turn-off move alike with the level of out. PMOS gates fall fast and rise slowly.
-XM59 up_on up_true vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM60 up_on up_true vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM61 up_off up_false vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM62 up_off up_false vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM59 up_on up_true vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM60 up_on up_true vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM61 up_off up_false vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM62 up_off up_false vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * NMOS gates rise fast and fall slowly
-XM63 dn_on dn_false vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM64 dn_on dn_false vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM65 dn_off dn_true vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM66 dn_off dn_true vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM63 dn_on dn_false vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM64 dn_on dn_false vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM65 dn_off dn_true vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM66 dn_off dn_true vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Wire loads
 * 1 fF per 10 um, about 50 um to the filter and 20 um around the replica

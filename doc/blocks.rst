@@ -44,10 +44,10 @@ Leaf blocks
      - Reference input buffer, non-inverting.
    * - ``pfd``
      - ``ref fb rst up dn win vdd vss``
-     - Reset-DFF phase-frequency detector from kit flip-flops with a delay in the reset path. ``up`` is
-       high while ``ref`` leads. ``rst`` (``div_rst``) clears both flip-flops. ``win`` is sampled once a
-       reference cycle and is high when the rising edges of ``ref`` and ``fb`` lie more than 200 ps
-       apart, sensed from the edges themselves.
+     - Reset-DFF phase-frequency detector with its own precharged flip-flops and a delay in the reset
+       path. ``up`` is high while ``ref`` leads. ``rst`` (``div_rst``) clears both flip-flops. ``win`` is
+       sampled once a reference cycle and is high when the rising edges of ``ref`` and ``fb`` lie more
+       than 200 ps apart, sensed from the edges themselves.
    * - ``cpump``
      - ``up dn en icp out vdd vss``
      - Charge pump. ``up`` sources and ``dn`` sinks the current taken in at ``icp`` (1:1) into ``out``;

@@ -48,6 +48,47 @@ def mismatch_header(text, seed):
     return re.sub(r"(?im)^(\.option\s+seed\s*=\s*)\d+", rf"\g<1>{seed or 1}", text)
 
 
+# Mismatch by device
+
+HELD_MULT = "1e8"
+
+
+def keep_mismatch(text, varied):
+    """The netlist with the kit's mismatch held off in every kit device outside varied.
+
+    varied names subcircuit definitions ("cpump") or single devices in them ("cpump:XM4"), in any case.
+    The kit's transistors, res_high_po and cap_mim_m3_1 divide their mismatch by sqrt(area * mult) and
+    use mult nowhere else, so a mult of 1e8 shrinks a device's mismatch 10^4 times while every device
+    still draws its number in the same order. The varied devices of a seed therefore keep the offsets
+    they have with every device varied.
+    """
+    wanted = {name.strip().lower() for name in varied if name.strip()}
+    if not wanted:
+        raise ngspice.SimulationError("no subcircuit or device is named to keep its mismatch")
+    found, kept, held, lines, cell = set(), 0, 0, [], None
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words and words[0] == ".subckt" and len(words) > 1:
+            cell = words[1]
+        elif words and words[0] == ".ends":
+            cell = None
+        elif words and words[0].startswith("x") and any(word.startswith("sky130_fd_pr__") for word in words[1:]):
+            if any(re.match(r"mult\s*=", word) for word in words):
+                raise ngspice.SimulationError(f"device {words[0]} in {cell} already sets mult")
+            names = {name for name in (cell, f"{cell}:{words[0]}") if name in wanted}
+            if names:
+                found |= names
+                kept += 1
+            else:
+                line += f" mult={HELD_MULT}"
+                held += 1
+        lines.append(line)
+    missing = sorted(wanted - found)
+    if missing:
+        raise ngspice.SimulationError(f"the netlist holds no kit device under {', '.join(missing)}")
+    return "\n".join(lines) + "\n", kept, held
+
+
 # Deck
 
 def deck(header, netlist, vdd, vctrl, output):
@@ -221,6 +262,16 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     vctrl = float(os.environ.get("PIGRAM_OFFSET_VCTRL", VCTRL_DEFAULT))
     print(f"lock offset with mismatch at {os.environ.get('SIGNOFF_CORNER', '?')}, vctrl {vctrl:.4f} V", flush=True)
+
+    # Keep the mismatch in part of the blocks only, when asked
+    varied = os.environ.get("PIGRAM_OFFSET_VARIED", "").split(",")
+    if any(name.strip() for name in varied):
+        text, kept, held = keep_mismatch(netlist.read_text(), varied)
+        netlist = folder / "cells_varied.spice"
+        netlist.write_text(text)
+        print(f"mismatch kept in {kept} kit devices of {', '.join(name.strip() for name in varied)}, "
+              f"held off in {held}", flush=True)
+
     worst, samples = worst_offset_ps(header, netlist, vdd, vctrl, folder)
     print(f"matched_offset_ps = {samples[0]['offset_s'] * 1e12:.3f}")
     print(f"matched_icp_ua = {samples[0]['icp_a'] * 1e6:.3f}")

@@ -1,5 +1,7 @@
 """Lock offset with mismatch"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -186,3 +188,48 @@ def test_total_adds_the_offset_to_the_magnitude(static):
 def test_total_refuses_a_negative_or_garbled_figure(static, extra):
     with pytest.raises(MeasurementError):
         offset.total_ps(static, extra)
+
+
+# Mismatch by device
+
+CELLS = Path(__file__).parent / "cases" / "offset_cells.spice"
+
+
+def held(text):
+    """Names of the devices that carry the held mult, each with its cell."""
+    found, cell = set(), None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+        elif line.endswith(f" mult={offset.HELD_MULT}"):
+            found.add(f"{cell}:{words[0]}")
+    return found
+
+
+def test_keep_mismatch_holds_every_device_outside_the_named_cell():
+    print("mismatch kept in the pump only")
+    text, kept, held_count = offset.keep_mismatch(CELLS.read_text(), ["cpump"])
+    assert (kept, held_count) == (3, 2)
+    assert held(text) == {"sky130_fd_sc_hd__inv_1:X0", "sky130_fd_sc_hd__inv_1:X1"}
+    assert "Cw_out out vss 5f\n" in text
+    assert "Xdrive up vss vss vdd vdd up_b sky130_fd_sc_hd__inv_1\n" in text
+
+
+def test_keep_mismatch_takes_single_devices_and_kit_cells():
+    text, kept, held_count = offset.keep_mismatch(CELLS.read_text(), [" CPUMP:xm2", "sky130_fd_sc_hd__inv_1", ""])
+    assert (kept, held_count) == (3, 2)
+    assert held(text) == {"cpump:XM1", "cpump:XC1"}
+
+
+@pytest.mark.parametrize("varied, message", [(["cpump:XM9"], "no kit device under cpump:xm9"), (["pfd"], "under pfd"),
+                                             ([], "no subcircuit"), ([" ", ""], "no subcircuit")])
+def test_keep_mismatch_refuses_a_name_that_holds_nothing(varied, message):
+    with pytest.raises(ngspice.SimulationError, match=message):
+        offset.keep_mismatch(CELLS.read_text(), varied)
+
+
+def test_keep_mismatch_refuses_a_device_that_sets_mult_already():
+    text = CELLS.read_text().replace("W=8 L=4 nf=2", "W=8 L=4 nf=2 mult=2")
+    with pytest.raises(ngspice.SimulationError, match="already sets mult"):
+        offset.keep_mismatch(text, ["cpump"])

@@ -1,12 +1,21 @@
 Phase-frequency detector
 ========================
 
-The phase-frequency detector (``pfd``) is built from kit standard cells only. Two reset flip-flops
-(dfrtp_1, D tied high) are clocked by ``ref`` and ``fb``. When both outputs are high, an AND gate
-clears them through two dlygate4sd1 cells and a NOR gate, so every cycle both ``up`` and ``dn`` are
-high for the length of this reset path and there is no dead zone. The NOR gate also takes ``rst``
-(``div_rst``), which clears both flip-flops at once and holds them clear, so a ``ref`` edge that
-arrives during reset is lost. A buf_2 drives each pump switch input.
+The phase-frequency detector (``pfd``) has two reset flip-flops of its own (``pfd_flop``, data tied
+high), clocked by ``ref`` and ``fb``, and kit standard cells for the rest. When both outputs are high,
+an AND gate clears them through two dlygate4sd1 cells and an OR gate, so every cycle both ``up`` and
+``dn`` are high for the length of this reset path and there is no dead zone. The OR gate also takes
+``rst`` (``div_rst``), which clears both flip-flops at once and holds them clear, so a ``ref`` edge that
+arrives during reset is lost. Each flip-flop drives its pump input directly.
+
+The flip-flop is precharged. While ``clk`` is low, an internal node (``armed``) is precharged high, and
+the rising ``clk`` edge then pulls ``set_b`` low through a two-device stack, which raises ``q``. A high
+``clear`` discharges ``armed``, which pulls ``set_b`` high again and holds the precharge off, so a
+``clear`` that is released while ``clk`` is still high does not set ``q`` a second time. A weak keeper
+holds ``set_b`` between edges. Its timing devices are three to ten times the gate area of the kit's
+dfrtp_1, because the kit flip-flop and its output buffer set most of the pulse-width mismatch (see the
+detector notes). Note that ``armed`` keeps its level by charge alone while ``clk`` is high, which lasts
+half a reference cycle in normal operation.
 
 .. list-table::
    :header-rows: 1
@@ -92,29 +101,29 @@ or 0 (low).
      - 1, 1
      - 1, 1
    * - ``up``, ``dn`` width at 0 skew (ps)
-     - 667.9, 676.2
-     - 470.8, 477.6
-     - 346.4, 352.9
+     - 712.2, 720.6
+     - 521.6, 528.5
+     - 411.0, 417.6
    * - ``up`` less ``dn`` width at 0 skew (ps)
-     - -8.3
-     - -6.8
-     - -6.5
+     - -8.4
+     - -6.9
+     - -6.6
    * - ``up``, ``dn`` width, ``ref`` 2.5 ns ahead (ps)
-     - 3157.9, 662.0
-     - 2963.2, 466.5
-     - 2839.4, 342.8
+     - 3198.5, 706.6
+     - 3010.8, 517.4
+     - 2903.3, 409.5
    * - highest ``up``, ``dn`` while ``rst`` is high (uV)
-     - 11.9, 0.2
-     - 12.3, 0.2
-     - 8.4, 0.1
+     - 403, 10.8
+     - 422, 3.7
+     - 444, 3.5
    * - highest ``up``, ``dn`` after release, before the next ``ref`` edge (uV)
-     - 3.3, 0.04
-     - 2.9, 0.04
-     - 3.6, 0.05
+     - 996, 611
+     - 937, 476
+     - 901, 173
    * - first ``up`` width after release (ps)
-     - 669.6
-     - 471.8
-     - 346.4
+     - 714.2
+     - 522.5
+     - 412.4
 
 The ``dn`` pulse is about 7 ps longer than ``up`` at every corner. Both clear through the same reset
 line and the testbench drives both inputs alike, so the difference most likely comes from the one
@@ -123,4 +132,9 @@ the loop will offset this with about 7 ps of phase. The window edges themselves 
 run by hand on an earlier version of the gate-chain strobe put them near 208 ps (tt), 156 ps
 (ff_cold) and 200 ps (ss_hot). The present chain is one dlygate4sd2 longer than that version, which
 moves the tt and ff_cold edges later by roughly 20 and 12 ps, and leaves ss_hot to the dlygate4sd3
-strobe.
+strobe. The detector's own flip-flops load ``ref`` and ``fb`` with about three times the gate of a
+dfrtp_1, which moves the edges again. No sliding-skew run has been made since, so the margin at 150 ps
+is not known, only that ``win`` stays low there at every corner.
+
+The ``up`` output rises to about 1 mV while ``rst`` is high and after its release. Each ``ref`` edge
+couples through the set stack into ``set_b`` there, which is far below any gate threshold.

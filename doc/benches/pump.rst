@@ -42,8 +42,8 @@ whole reference cycle at 0.85 V. The pump's figure excludes Icp, and the detecto
 Pump results
 ------------
 
-All figures come from schematic simulation in the pump testbench, one run at each corner without
-mismatch (``signoff sim`` with ``--samples 0``). Currents are in uA.
+All figures come from schematic simulation in the pump testbench, one ``signoff sim`` run at each corner
+without mismatch. Currents are in uA.
 
 .. list-table::
    :header-rows: 1
@@ -53,78 +53,80 @@ mismatch (``signoff sim`` with ``--samples 0``). Currents are in uA.
      - tt
      - ff_cold
    * - UP at 0.3, 0.4, 0.8 V
-     - 24.74, 24.74, 24.73
-     - 24.82, 24.82, 24.81
-     - 24.95, 24.95, 24.94
+     - 27.70, 27.71, 27.70
+     - 27.77, 27.77, 27.76
+     - 27.85, 27.85, 27.84
    * - UP at 0.9, 1.3, 1.6 V
-     - 24.72, 24.55, 12.35
-     - 24.81, 24.77, 21.21
-     - 24.94, 24.92, 24.67
+     - 27.69, 27.43, 13.28
+     - 27.76, 27.72, 23.04
+     - 27.84, 27.83, 27.44
    * - DN at 0.3, 0.4, 0.8 V
-     - 22.51, 24.42, 24.92
-     - 24.25, 24.74, 24.93
-     - 24.67, 24.79, 24.96
+     - 24.81, 27.20, 27.91
+     - 27.06, 27.68, 27.93
+     - 27.58, 27.74, 27.95
    * - DN at 0.9, 1.3, 1.6 V
-     - 24.95, 24.96, 24.99
-     - 24.96, 24.98, 24.96
-     - 24.97, 25.01, 25.06
+     - 27.93, 27.94, 27.98
+     - 27.95, 27.97, 27.95
+     - 27.97, 28.01, 28.06
    * - Worst UP and DN mismatch, 0.4 to 1.3 V (%)
-     - 1.62
-     - 0.83
-     - 0.65
+     - 1.87
+     - 0.90
+     - 0.67
    * - Worst mismatch, 0.3 to 1.6 V (%)
-     - 67.7
-     - 16.3
-     - 1.6
+     - 71.2
+     - 19.3
+     - 2.2
    * - Current with ``en`` low (nA)
      - 0.0077
      - 0.0001
      - 0.00019
    * - ``rep`` less ``out`` with ``en`` low at 0.85 V (mV)
-     - -2.61
-     - -1.69
-     - -0.32
+     - -2.50
+     - -1.85
+     - -1.05
    * - Icp from the bias generator (uA)
-     - 20.20
-     - 25.01
-     - 30.36
+     - 23.09
+     - 28.51
+     - 34.54
    * - Detector ``up``, ``dn`` width (ps)
-     - 678.1, 686.1
-     - 481.6, 488.4
-     - 359.0, 365.4
+     - 703.8, 711.6
+     - 518.7, 525.5
+     - 408.8, 415.2
    * - Lock offset at 0.5, 0.6, 0.7 V (ps)
-     - 2.4, 2.9, 0.0
-     - 8.0, 8.8, 7.7
-     - 8.3, 10.0, 9.9
+     - 0.5, 1.7, -1.0
+     - 8.9, 10.1, 9.0
+     - 12.9, 14.3, 14.5
    * - Lock offset at 0.85, 1.0 V (ps)
-     - -8.0, -11.7
-     - 1.7, -6.7
-     - 6.7, -2.4
+     - -8.8, -11.6
+     - 1.9, -6.5
+     - 11.8, 1.7
    * - Lock offset at 1.1, 1.2 V (ps)
-     - -8.7, -4.0
-     - -6.6, -4.9
-     - -7.2, -7.5
+     - -8.2, -2.7
+     - -6.2, -4.1
+     - -2.9, -2.8
    * - Worst lock offset, 0.5 to 1.2 V (ps)
-     - 11.7
-     - 8.8
-     - 10.0
+     - 11.6
+     - 10.1
+     - 14.5
    * - Pump supply power over a cycle (uW)
-     - 118
-     - 149
-     - 186
+     - 180
+     - 221
+     - 275
    * - Detector supply power over a cycle (uW)
-     - 49
-     - 48
-     - 49
+     - 72
+     - 68
+     - 79
 
-The specification's pump condition (5% from 0.4 to 1.3 V at 1.71 V) is met at ss_hot with 1.62%. At 1.6
-V and ss_hot the UP source has 0.11 V of headroom and falls to half current. The lock offset includes
+The specification's pump condition (5% from 0.4 to 1.3 V at 1.71 V) is met at ss_hot with 1.87%. At 1.6
+V and ss_hot the UP source has about 0.1 V of headroom and falls to half current. The lock offset includes
 the detector, whose ``dn`` pulse is 6 to 8 ps longer than ``up``, and stays within 15 ps over 0.5 to
-1.2 V at every corner. Detector and pump draw 197 uW together at tt, just inside their 0.2 mW. Note
-that the detector's figure moved by up to 12 uW between runs of earlier versions of this testbench, so
-treat it as an estimate.
+1.2 V at every corner, by 0.5 ps at ff_cold. Detector and pump draw 289 uW together at tt, above the
+0.2 mW first planned for them, because the pump's drivers and the detector's flip-flops were made larger
+for matching (see the pump notes). Note that the detector's figure moved by up to 12 uW between runs of
+earlier versions of this testbench, so treat it as an estimate.
 
-With mismatch the lock offset is far wider. Ten samples at tt (``signoff sim`` with ``--samples 10``,
+With mismatch the lock offset of the first design, with kit flip-flops in the detector and drivers a
+quarter of their present width, was far wider. Ten samples at tt (``signoff sim`` with ``--samples 10``,
 seeds 1 to 10) gave these worst offsets over 0.5 to 1.2 V. That run integrated each cycle to 3.2 ns
 instead of 2.8 ns, which moves the figures without mismatch by 0.2 ps at most.
 
@@ -171,9 +173,9 @@ Lock offset with mismatch at the lock point
 -------------------------------------------
 
 The loop bench measures its static phase error with matched devices. Mismatch of the detector and
-the pump moves the lock offset far more than the matched figure, so the loop bench adds the worst
-shift of ten fixed-seed samples to it. The run is ``pigram.offset``, and the loop bench calls it at its
-own final vctrl after the loop run.
+the pump moves the lock offset far more than the matched figure, so the worst shift of ten fixed-seed
+samples is added to it. The run is ``pigram.offset``. The loop bench does not call it yet, so you run it
+by hand at the loop's final vctrl (``final_vctrl_v``).
 
 Each run holds ``vctrl`` at the lock voltage with a source and contains the detector, the pump, a bias
 generator (band 8, ring off) feeding the pump's ``icp`` through a 1 kOhm sense resistor, and the loop
@@ -194,7 +196,8 @@ The kit's mismatch is switched on in a copy of the corner's model header (``MC_M
 with the seed set to 1 to 10, one ngspice run for each seed after one matched run. The samples are
 therefore the same at every call. ``mismatch_offset_ps`` is the largest distance of a sample's offset
 from the matched offset, because the loop's own static phase error already contains the matched offset.
-The loop bench prints ``static_phase_error_ps`` as its matched magnitude plus ``mismatch_offset_ps``.
+The static phase error with mismatch is the loop bench's ``static_phase_error_ps``, which is the
+matched magnitude, plus ``mismatch_offset_ps``.
 
 You run it alone at a chosen lock voltage with::
 
@@ -203,6 +206,21 @@ You run it alone at a chosen lock voltage with::
 Without ``PIGRAM_OFFSET_VCTRL`` the run holds ``vctrl`` at 0.85 V. It prints each sample's charge, Icp,
 offset, shift and pulse widths as it goes.
 
+To find where a spread comes from, you can keep the mismatch in some cells or devices only:
+
+.. code-block:: sh
+
+   PIGRAM_OFFSET_VARIED=cpump:XM2,cpump:XM4 PIGRAM_OFFSET_VCTRL=0.802 \
+       signoff sim signoff/pigram.toml offset --corner ss_hot
+
+``PIGRAM_OFFSET_VARIED`` takes subcircuit names (``cpump``, ``pfd_flop``, ``sky130_fd_sc_hd__and2_1``) and
+devices inside them (``cpump:XM4``), separated by commas. Every other kit device gets ``mult=1e8``,
+which the kit uses only to scale mismatch, so its mismatch becomes 10^4 times smaller. Every device still
+draws its random number, so a seed gives the varied devices the same offsets as in a run with every
+device varied, and the splits of one seed add up to about the whole. The run fails when a name matches
+no kit device. Note that a name covers every instance of that subcircuit, the bench's own kit buffer
+included.
+
 A whole cycle and a 2.8 ns window differ by 0.003 fC in the matched run at tt, a second cycle differs
 from the first by 0.004 fC, and a 5 ps maximum step moves the matched charge by 0.002 fC and the worst
 sample by 1.3 ps. The eleven runs took 42, 45 and 66 CPU seconds at tt, ss_hot and ff_cold. In most
@@ -210,7 +228,9 @@ runs the operating point of the bias generator and the pump falls back on gmin o
 which takes about 3 of the 5 seconds of a run.
 
 The figures below come from the schematic, in ``signoff sim`` runs of the ``offset`` bench at the
-final vctrl of the last CI loop run. The static phase error without mismatch is that CI run's figure.
+final vctrl of the loop runs of this revision. The static phase error without mismatch is the figure of
+the same loop runs (``signoff sim`` of the ``loop`` bench, extracted ring core, other blocks
+schematic). The first design's figures and the attempts that led here are in the pump notes.
 
 .. list-table::
    :header-rows: 1
@@ -224,32 +244,32 @@ final vctrl of the last CI loop run. The static phase error without mismatch is 
      - 0.802
      - 0.894
    * - Icp of the matched run (uA)
-     - 28.49
-     - 23.07
-     - 34.52
+     - 28.51
+     - 23.09
+     - 34.54
    * - Matched lock offset (ps)
-     - -5.6
-     - -15.5
      - -3.6
-   * - ``mismatch_offset_ps``, worst of ten (seed 9)
-     - 76.4
-     - 94.1
-     - 63.4
+     - -14.3
+     - -0.7
+   * - ``mismatch_offset_ps``, worst of ten (seed 1)
+     - 22.8
+     - 28.5
+     - 21.9
    * - Standard deviation of the shift over ten samples (ps)
-     - 39.3
-     - 48.8
-     - 34.8
-   * - Static phase error without mismatch, CI loop run (ps)
-     - 23.8
-     - 42.8
-     - 15.0
+     - 13.4
+     - 14.7
+     - 10.6
+   * - Static phase error without mismatch, loop run (ps)
+     - 21.6
+     - 42.3
+     - 8.5
    * - Sum, against the specification's 80 ps
-     - 100.2
-     - 136.9
-     - 78.4
+     - 44.4
+     - 70.8
+     - 30.4
 
-The sum exceeds the specification's limit at tt and ss_hot, and meets it at ff_cold by 1.6 ps. The shift
-of each sample from the matched offset, in ps, is given below.
+The sum meets the specification's limit at every corner, by 9.2 ps at ss_hot. The shift of each sample
+from the matched offset, in ps, is given below.
 
 .. list-table::
    :header-rows: 1
@@ -266,41 +286,40 @@ of each sample from the matched offset, in ps, is given below.
      - 9
      - 10
    * - tt
-     - 28.4
-     - -47.4
-     - 49.2
-     - 31.8
-     - 17.3
-     - -18.9
+     - -22.8
+     - -4.4
      - -13.0
-     - 23.4
-     - -76.4
-     - -14.3
+     - 4.9
+     - -18.5
+     - -3.2
+     - 18.9
+     - -13.4
+     - 8.2
+     - 7.1
    * - ss_hot
-     - 30.3
-     - -75.1
-     - 55.4
-     - 36.9
-     - 23.8
-     - -16.1
-     - -8.9
-     - 26.1
-     - -94.1
-     - -11.4
+     - -28.5
+     - -9.8
+     - -7.8
+     - 5.9
+     - -23.3
+     - -12.3
+     - 11.0
+     - -22.9
+     - 6.5
+     - 8.7
    * - ff_cold
-     - 24.2
-     - -32.4
-     - 47.7
-     - 30.1
-     - 14.1
-     - -24.6
-     - -23.6
-     - 20.4
-     - -63.4
-     - -18.3
+     - -21.9
+     - -1.4
+     - -6.2
+     - 5.6
+     - -13.6
+     - -1.1
+     - 13.4
+     - -8.2
+     - 6.4
+     - 5.5
 
-The same seed gives the same sign at every corner. Over the ten samples the detector's ``dn`` less
-``up`` width moves by 15.7, 23.5 and 10.6 ps rms at tt, ss_hot and ff_cold, and the shift less that
-width change, which is the pump's share, by 28.8, 32.5 and 29.2 ps rms. A fit to the offset of ``rep``
-(-7.3 to +4.4 mV at tt) lowers the pump's share by less than 0.6 ps rms at any corner. The rest most likely comes from the
-UP and DN current mirrors, although no run has isolated them.
+The same seed gives the same sign at every corner. The detector's ``dn`` less ``up`` width moves by 3.6,
+5.8 and 3.0 ps rms at tt, ss_hot and ff_cold, so the pump sets most of the spread. At ss_hot its four
+switches alone give 11.2 ps rms, its ten mirror devices 5.6 ps and the detector's flip-flops 4.8 ps
+(``PIGRAM_OFFSET_VARIED`` runs, see the pump notes).

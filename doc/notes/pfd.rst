@@ -39,3 +39,23 @@ Reset pulse too short at the fast corner
 
 With one dlygate4sd1 in the reset path the pulses lasted 259 ps at ff_cold (355 ps at tt and 502 ps at
 ss_hot), under the 0.3 ns floor. A second dlygate4sd1 was added in series.
+
+Pulse-width mismatch of the kit flip-flops
+------------------------------------------
+
+The first detector used two dfrtp_1 flip-flops with a buf_2 behind each. In the lock offset run with
+mismatch (schematic, ss_hot, seeds 1 to 10), the mismatch of the kit cells alone moved the ``dn`` less
+``up`` width by 22.8 ps rms, and the lock offset by 23.0 ps rms. The flip-flops gave 15.1 ps rms (7.2 ps
+of it from their output stage) and the buffers 16.4 ps rms. The reset path gave 0.1 ps, because it is
+shared by both pulses.
+
+Every kit flip-flop has the same internal devices, 0.36 to 0.84 um wide at 0.15 um, and dfrtp_2 and
+dfrtp_4 only add output devices. A detector with dfrtp_4 driving the pump directly, without the
+buffers, still moved the width by 30.0 ps rms over the same ten seeds, and its pulses grew from 678
+to 880 ps at ss_hot, because the larger output stage slows the internal node that drives it.
+
+The fix is a flip-flop of the detector's own (``pfd_flop``), a precharged stage whose timing devices
+have three to ten times the gate area of the kit's. The width difference now moves by 5.8 ps rms at
+ss_hot, 3.6 ps at tt and 3.0 ps at ff_cold in the same run. Its ``clk`` input first had 8 um of gate,
+and the slower ``ref`` edge then raised ``win`` at a skew of 150 ps at ff_cold in the detector
+testbench. With 3 um of gate ``win`` stays low at 150 ps at every corner.

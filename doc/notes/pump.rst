@@ -96,17 +96,202 @@ length and width of every driver and latch device, tried on the pump alone with 
 first folded amplifier sizes, shifted the offset by 40 to 100 ps and did not narrow its spread, so it
 was not kept. Doubling the length and width of the long lower device of every stacked source and mirror
 (L 2 to 4 um) narrowed the spread of five pump-alone samples at tt by about a third and moved the
-nominal offset by about -7 ps. It is not in this revision, because the UP NAND would have to be
-balanced again at every corner.
+nominal offset by about -7 ps. It was left out at first, because the UP NAND would have had to be
+balanced again at every corner, and is part of attempt 3 below.
 
 The offset run at the loop's lock voltage (schematic, seeds 1 to 10, see the charge pump testbench)
 confirms the spread with the detector, the pump and the loop filter together. The worst shift from
 the matched offset is 76.4 ps at tt, 94.1 ps at ss_hot and 63.4 ps at ff_cold, all in seed 9. Added to
 the matched loop's static phase error of the last CI run, that gives 100.2, 136.9 and 78.4 ps against
 the specification's 80 ps. The detector's pulse widths move by 11 to 24 ps rms and the pump's own share
-by 29 to 33 ps rms. Meeting 80 ps at ss_hot needs a spread about 2.5 times smaller, which by the area
-law for threshold mismatch is about six times the gate area in the pump's mirrors and larger cells in
-the detector's pulse path. That is not in this revision, so the static phase error with mismatch is open.
+by 29 to 33 ps rms. Meeting 80 ps at ss_hot needed a spread about 2.5 times smaller. The next section
+traces the spread to its devices and records the attempts that brought it down.
+
+Static phase error with mismatch
+--------------------------------
+
+Every figure in this section comes from the schematic, in ``signoff sim`` runs of the ``offset`` bench
+(seeds 1 to 10) at the loop's lock voltage of the corner (0.819 V at tt, 0.802 V at ss_hot and 0.894 V
+at ff_cold). "rms" is the root mean square of the ten shifts from the matched offset, and "worst" is
+``mismatch_offset_ps``.
+
+Sources of the spread
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit's mismatch can be held off device by device (``PIGRAM_OFFSET_VARIED``, see the charge pump
+testbench), and each seed keeps the same offsets in the devices that stay varied. The first split below
+was made on the first design at ss_hot, with the same hold applied by hand to a copy of the netlist
+before the option was added to the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch, first design, ss_hot
+     - rms (ps)
+     - worst (ps)
+   * - All
+     - 46.5
+     - 94.1
+   * - Pump
+     - 31.5
+     - 59.6
+   * - Pump mirrors (XM1 to XM10)
+     - 5.9
+     - 9.5
+   * - Pump switches (XM11 to XM14)
+     - 10.8
+     - 25.8
+   * - Replica amplifier (XM15 to XM34)
+     - 2.9
+     - 4.6
+   * - Pump gating and drivers (XM35 to XM66)
+     - 22.0
+     - 33.1
+   * - Detector's kit cells
+     - 23.0
+     - 34.8
+   * - Detector's dfrtp_1 flip-flops
+     - 15.1
+     - 26.5
+   * - Detector's buf_2 drivers
+     - 16.4
+     - 33.1
+   * - Detector's reset path
+     - 0.1
+     - 0.2
+
+Within the drivers, the NAND gates gave 6.3 ps rms, the split into both polarities with its
+cross-coupled inverters 17.4 ps and the switch gate inverters 10.5 ps. The mirrors were not the main
+source, so the spread was mostly a timing spread of minimum-size logic on both sides of the pump input.
+
+Attempt 1, pump drivers and switches four times wider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every device from the NAND gates to the switches (XM11 to XM14, XM35 to XM66) was made four times wider
+at the same length and ratios. At ss_hot the worst shift fell from 94.1 to 59.0 ps (rms 32.2 ps), but the
+matched offset moved from -15.5 to +27.8 ps. With the detector of attempt 3 the pump testbench then
+gave a lock offset of 13.7 to 39.6 ps over 0.5 to 1.2 V at ss_hot, against 15 ps. The four-times switches
+carry four times the channel charge, and the share of it that each edge leaves in ``out`` no longer
+cancelled between the UP and DN pulses. The drivers were kept four times wider and the switches went
+back to their first size.
+
+Attempt 2, dfrtp_4 flip-flops without buffers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pump of attempt 1, the detector's dfrtp_1 and buf_2 pairs were replaced by dfrtp_4 flip-flops
+that drive the pump directly. At ss_hot the worst shift fell to 44.8 ps (rms 26.4 ps), but the pulses
+grew from 678 to 880 ps, and the detector's width difference still moved by 30.0 ps rms. The dfrtp_4
+shares the internal devices of the dfrtp_1, which set most of the flip-flop's share. This was not kept.
+Note that the sample set changed here, because the number of devices drawn before the pump changed.
+
+Attempt 3, own flip-flops, four-times drivers and larger mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector has its own precharged flip-flop (see the detector notes), the pump drivers are four times
+wider as in attempt 1 and the switches keep their first size. At ss_hot this gave a worst shift of 36.0
+ps (rms 15.7 ps) with a matched offset of -12.9 ps. The split of that run put the pump mirrors first
+(12.2 ps rms, of which the long lower devices gave 12.5 ps and the upper devices 2.5 ps), then the
+switches (11.4 ps), the detector's flip-flops (4.6 ps), the drivers (3.9 ps) and the amplifier (2.6 ps).
+The mirrors had grown because the pulses were longer (816 ps at ss_hot) and because the new devices
+drew other samples.
+
+The lower device of every current source and mirror (XM2, XM4, XM6, XM8 and XM10) was then made twice as
+wide and twice as long (L 4), four times the gate area at the same W/L, which gave 29.0 ps at ss_hot.
+Last, the flip-flop's ``clk`` input was cut from 8 to 3 um of gate for the edge window (see the detector
+notes), which also shortened the pulses. The final figures are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Matched lock offset (ps)
+     - -3.6
+     - -14.3
+     - -0.7
+   * - ``mismatch_offset_ps``, worst of ten
+     - 22.8 (seed 1)
+     - 28.5 (seed 1)
+     - 21.9 (seed 1)
+   * - rms of the ten shifts (ps)
+     - 13.2
+     - 15.7
+     - 10.3
+   * - Detector width difference, rms over the samples (ps)
+     - 3.6
+     - 5.8
+     - 3.0
+   * - Matched ``up`` width (ps)
+     - 531
+     - 703
+     - 420
+
+A split of the final design at ss_hot, made with ``PIGRAM_OFFSET_VARIED``, gives 12.0 ps rms (worst
+23.5 ps) for the whole pump, 11.2 ps (20.4 ps) for the four switches XM11 to XM14, 5.6 ps (11.2 ps) for
+the ten mirror devices and 4.8 ps (8.6 ps) for the detector's flip-flops. The switches now set most of
+what is left. A threshold difference between the two switches of a pair most likely moves the voltage of
+their common source node between the two states, and that node's capacitance then leaves its charge in
+``out`` once a cycle. No run has confirmed this.
+
+The loop bench was rerun at each corner on this design (``signoff sim``, extracted ring core, other
+blocks schematic). Its final vctrl lies within 0.4 mV of the voltages of the offset runs. Added to its
+matched static phase error, the worst shift gives the static phase error with mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Loop's final vctrl (V)
+     - 0.8188
+     - 0.8022
+     - 0.8939
+   * - Static phase error without mismatch, loop run (ps)
+     - 21.6
+     - 42.3
+     - 8.5
+   * - Sum with ``mismatch_offset_ps`` (ps), against 80 ps
+     - 44.4
+     - 70.8
+     - 30.4
+   * - Settling, loop run (cycles)
+     - 17
+     - 17
+     - 9
+   * - Power in lock, loop run (mW)
+     - 5.17
+     - 5.07
+     - 5.69
+   * - Model against transistors, loop run (%)
+     - 14.7
+     - 22.0
+     - 11.2
+
+The last CI run, on the first design, gave 23.8, 42.8 and 15.0 ps without mismatch, 17, 17 and 9
+cycles, 5.09 mW at tt and 15.5, 22.9 and 12.0% against the model.
+
+What else moved
+~~~~~~~~~~~~~~~
+
+The pump testbench (schematic, no mismatch) gives a worst lock offset over 0.5 to 1.2 V of 10.1 ps at
+tt, 11.6 ps at ss_hot and 14.5 ps at ff_cold, against 15 ps, where the first design gave 8.8, 11.7 and
+10.0 ps. The range at ff_cold moved up by about 4.5 ps and now lies from -2.9 to +14.5 ps. The UP to DN
+current difference from 0.4 to 1.3 V is 0.90, 1.87 and 0.67%. Detector and pump draw 289 uW at tt
+instead of 197 uW, because the four-times drivers switch more gate.
+
+The detector testbench keeps ``win`` low at 0 and 150 ps and high at 250 ps in both directions at every
+corner. Its pulses last 522 ps at tt, 712 ps at ss_hot and 411 ps at ff_cold (the first design gave 471,
+668 and 346 ps), so they stay above the 0.3 ns floor, and ``dn`` stays 6.6 to 8.4 ps longer than ``up``.
+
+The model bench, run at each corner with the blocks as in the loop run, gives ``reset_delay_ps`` of
+536.9, 727.4 and 425.4 at tt, ss_hot and ff_cold (498, 694 and 375 before). Its unity-gain frequency
+(5.72, 4.43 and 6.31 MHz), phase margin (57.7, 60.8 and 56.9 degrees), cold lock (2.31, 2.08 and 2.06
+us), jitter estimate (16.5, 15.6 and 18.5 ps) and relock count (17, 17 and 16 cycles) are those of the
+last CI run within rounding, because the longer reset pulse hardly changes the loop gain.
 
 Whole deck in a DC sweep
 ------------------------
