@@ -167,7 +167,7 @@ def probe(header, netlist, vdd, code, vctrl, kick, folder, name):
 
 
 def main():
-    from . import model, modelbench
+    from . import model, modelbench, offset
 
     started = time.process_time()
     header, netlist = ngspice.signoff_files()
@@ -232,10 +232,20 @@ def main():
         print(f"cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     print(f"settle_cycles = {settle}")
-    print(f"static_phase_error_ps = {abs(static) * 1e12:.2f}")
+    print(f"matched_static_phase_error_ps = {abs(static) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"final_vctrl_v = {final_vctrl:.4f}")
     print(f"preset_error_mv = {(vctrl - final_vctrl) * 1e3:.1f}")
+
+    # add the worst shift of the lock offset that mismatch of detector, pump and filter gives at the final vctrl
+    # A run that fails leaves static_phase_error_ps unprinted, so its row fails and the others stand.
+    try:
+        worst, _ = offset.worst_offset_ps(header, netlist, vdd, final_vctrl, folder)
+    except (ngspice.SimulationError, measure.MeasurementError) as error:
+        print(f"mismatch offset failed: {error}", flush=True)
+    else:
+        print(f"mismatch_offset_ps = {worst:.2f}")
+        print(f"static_phase_error_ps = {offset.total_ps(static, worst):.2f}")
 
     # compare with the model stepped from this run's own start
     # A model that cannot run leaves step_error_pct unprinted, so its row fails and the others stand.

@@ -45,8 +45,13 @@ than plain trap, which the probe folds into the preset.
    * - ``settle_cycles``
      - first cycle (the first compared edge is cycle 0) from which every error stays within 50 ps of the
        final value, the mean of the last 5 cycles; a run that has not settled reports 45
+   * - ``matched_static_phase_error_ps``
+     - magnitude of the final value, with matched devices
+   * - ``mismatch_offset_ps``
+     - the largest shift of the lock offset over ten fixed-seed mismatch samples of the detector, pump and
+       filter at the final vctrl (the offset run of the pump page, seeds 1 to 10)
    * - ``static_phase_error_ps``
-     - magnitude of the final value
+     - the sum of the two, which the row ``static_phase_error`` judges
    * - ``power_mw``
      - mean power of the core's supply over the last 5 cycles, bench buffers excluded
    * - ``stored_band``
