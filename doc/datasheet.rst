@@ -124,11 +124,13 @@ Start-up
 You release ``rst_n`` with REF running, write the rate to CTRL and set enable. The controller turns the
 ring and bias on with ``vctrl`` preset to ``vmid`` and waits 20 REF cycles for the bias. With no valid
 band for the rate it searches the band: codes 8, 4, 2 and 1 in turn, each counted over 32 REF cycles,
-then the nearer of the last two codes. It then restarts the loop. The dividers and detector leave reset
-on a falling REF edge, and at the next rising edge the pump turns on with ``int_hold`` for the hold
-cycles of LOCK_CFG, which keeps C1 still while the proportional path removes the phase error.
-``lock`` rises after the clean cycles of LOCK_CFG with ``win`` low. cal_fail is raised when code 0
-counts more than 3 above the target or code 15 more than 3 below it.
+then the nearer of the last two codes. It then restarts the loop. The pump turns on with ``int_hold`` at
+a rising REF edge, and the dividers and detector leave reset at the next falling edge, so the first
+compared edges follow half a cycle later with the pump already on. ``int_hold`` lasts the release cycle
+and the hold cycles of LOCK_CFG, which keeps C1 still while the proportional path removes the phase
+error. ``lock`` rises after the clean cycles of LOCK_CFG with ``win`` low. cal_fail is raised when code
+0 counts more than 3 above the target or code 15 more than 2 below it, because code 15 gains only about
+12% from ``vmid`` to the top of the ``vctrl`` window.
 
 Rate change and self-refresh
 ----------------------------
@@ -306,8 +308,10 @@ changes the rest for a memory clock on SKY130.
        preset
      - The static phase error and the settling of a 2.5 ns step within 25 cycles need both.
    * - Division by two with TSPC flip-flops
-     - Dividers by 8, 6 and 2, and a detector with a ``win`` flag sensed from the edges
-     - The three rates come from one 100 MHz reference, and lock is flagged from the phase error.
+     - Dividers by 8, 6 and 2, and a detector with its own precharged flip-flops and a ``win`` flag
+       sensed from the edges
+     - The three rates come from one 100 MHz reference, lock is flagged from the phase error, and the
+       kit's minimum-size flip-flops spread the detector's timing too much under mismatch.
    * - A 45 nm process in a commercial tool
      - SKY130 with ngspice, Magic, netgen and KLayout
      - The project uses the open kit and tools of this machine.

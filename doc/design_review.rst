@@ -170,10 +170,13 @@ the shortest run that shows it, or carried to the part that is not built yet.
    * - S6
      - The static phase error is judged with matched devices, though UP and DN mismatch sets most of it.
      - Cuts margin on ``static_phase_error``.
-     - A fixed-seed mismatch run of the detector, the pump and the hold follower adds its worst phase
-       offset to the static phase error.
-     - Mismatch samples of the ``pump``, ``pfd`` and ``filter`` benches.
-     - No.
+     - A fixed-seed mismatch run of the detector, the pump and the filter adds its worst shift of the lock
+       offset to the static phase error. In lock the hold follower is switched out, so its offset acts
+       on settling only. Timing mismatch of minimum-size logic set most of the spread, so the detector
+       has its own flip-flops and the pump four times wider drivers.
+     - The ``loop`` bench runs the offset run (ten seeds) at its final vctrl and prints the sum as
+       ``static_phase_error_ps``.
+     - Yes.
 
 Review of the first loop
 ------------------------
@@ -235,8 +238,10 @@ the schematic. Where a figure names the CI run, it is the sign-off run of this r
        res_high_po of the filter resistor's width, so Icp x R is 1.003, 0.977 and 0.970 V at 1.71,
        1.8 and 1.89 V (tt).
      - ``model`` bench, rows ``loop_bandwidth`` and ``phase_margin``; ``filter`` bench (Icp, R, C1,
-       C2); fault ``filter_resistor``.
-     - Yes.
+       C2); fault ``filter_resistor``; ``make crossings``, where ss at 1.71 V and -40 C gives 8.007 MHz
+       and 53.5 degrees (Kvco 401 MHz/V at code 11, Icp x R 1.12 V) and the other crossings 5.05 to
+       5.87 MHz and 56.5 to 57.6 degrees.
+     - Yes at the corners; the slow and cold crossing misses both rows and is listed.
    * - L5
      - Releasing ``div_rst`` on a REF edge lost that edge in the detector, so feedback read 5.3 to
        6.8 ns early and the hold's DN pulses kicked vctrl down by 0.33 to 0.47 V.

@@ -138,3 +138,53 @@ Failures on transistors
      - Open. Three further design runs at ss_hot did not bring it under 20%: C2 of 4 and 5 um with
        Icp 28 uA (22.7 and 22.3%), Icp 25 uA with R 1.12 times and C1 1.15 times (22.0%, settling 26
        cycles), and Icp 26.5 uA with R 1.06 times and C1 1.15 times (22.3%).
+
+The controller in the transistor loop
+-------------------------------------
+
+The controller was run inside the whole transistor loop through ngspice's d_cosim (Icarus), each of its
+outputs entering the core through a kit buffer, with ``lock`` brought out of the co-simulation. The run
+was the controller's own sequence: the band and enable written through the register port, the cold
+start and its lock, self-refresh for 3 REF cycles and the short exit, with REF taking one phase step at
+the exit's first compared edge so that the first compared edges lay 2.5 ns apart. A probe of the exit
+found the first feedback edge 3.96 ns after the releasing REF edge at tt. These were design runs with
+``signoff sim`` on schematic blocks and the extracted ring core, fb leading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ``flag_cycles``
+     - ``settle_cycles``
+     - Static phase error (matched)
+     - CPU of the bench
+   * - tt, pump on at the first compared edge
+     - 15
+     - 20
+     - 28.1 ps
+     - 1,216 s
+   * - ss_hot, pump on at the first compared edge
+     - 23
+     - 27
+     - 52.9 ps
+     - 1,136 s
+   * - ss_hot, pump on half a cycle before the release
+     - 22
+     - 27
+     - 57.4 ps
+     - 1,228 s
+
+The first runs lost the first correction. ``cp_en`` rose at the first compared REF edge and reached the
+pump about 0.45 ns after it, when the detector had already ended the DN pulse of the leading feedback
+edge, so the error went from -2,538 to -2,562 ps in the first cycle. The controller now raises ``cp_en``
+and ``int_hold`` at the rising edge before the release, and the first cycle then corrects (-2,546 to
+-2,407 ps at ss_hot).
+
+At ss_hot the exit still settles in 27 cycles, against 17 for the bench's own restart from a preset
+vctrl with the ring running. After the overshoot (+232 ps at cycle 9) the error swings to -132 ps at
+cycle 21 and returns slowly, to -57 ps at cycle 44. The ring is off during self-refresh and comes on two
+REF cycles before the first compared edge, and the slow tail points to the bias generator still settling
+after the ring's restart. That is not yet shown by a run. The co-simulation also costs about 745 accepted
+time points a REF cycle against 515 without it, and the whole bench about 1,200 CPU s a corner against
+423 to 523 s. The loop bench therefore keeps its restart from a preset band and vctrl, and ``lock_flag``
+is open.
