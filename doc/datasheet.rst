@@ -79,7 +79,7 @@ Ports
      - lock flag
    * - ``clk0``, ``clk90``, ``clk180``, ``clk270``
      - out
-     - the four output phases, CMOS, each rated for 30 fF
+     - the four output phases, CMOS (the loop bench loads each with 30 fF)
    * - ``vdd``, ``vss``
      - supply
      - 1.71 to 1.89 V
@@ -207,42 +207,42 @@ measurements of a noisy transient.
      - open
      - open
      - open
-     - transistors with the controller, ``loop``
-   * - Static phase error
+     - transistors with the controller
+   * - Static phase error with mismatch
      - at most 80 ps
-     - 23.8
-     - 42.8
-     - 15.0
+     - 44.4
+     - 70.8
+     - 30.3
      - transistors, ``loop``
    * - Power in lock at 800 MHz
      - at most 9 mW
-     - 5.09
+     - 5.17
      -
      -
      - transistors, ``loop``
    * - Model against transistors, phase step
      - at most 20%
-     - 15.5
-     - 22.9
-     - 12.0
+     - 14.6
+     - 22.0
+     - 11.2
      - model and transistors, ``loop``
    * - Cold lock with band search
      - at most 3 us
      - 2.31
-     - 2.08
-     - 2.06
+     - 2.07
+     - 2.05
      - model with the controller, ``model``
    * - Unity-gain frequency
      - 4 to 8 MHz
-     - 5.71
-     - 4.42
+     - 5.72
+     - 4.43
      - 6.31
      - model, ``model``
    * - Phase margin
      - at least 55 deg
      - 57.7
      - 60.8
-     - 56.8
+     - 56.9
      - model, ``model``
    * - Random jitter, 100 kHz to 50 MHz, estimate
      - at most 10 ps
@@ -256,18 +256,36 @@ measurements of a noisy transient.
      - 3.25
      - 4.93
      - transistors, ``quadrature``
-   * - Relock after self-refresh (stretch)
-     - at most 15 cycles
-     - 17
-     - 17
-     - 16
-     - model with the controller, ``model``
    * - Reference spur (stretch)
      - at most -30 dBc
-     - open
-     - open
-     - open
-     - model, ``model``
+     - -71.1
+     - -74.3
+     - -70.8
+     - model from the pump and ring gain, ``model``
+   * - Relock after self-refresh (stretch)
+     - at most 15 cycles
+     - 16
+     - 16
+     - 15
+     - model with the controller, ``model``
+   * - Controller routed, violations
+     - 0
+     - 0
+     -
+     -
+     - stock OpenROAD flow, ``flow``
+   * - Controller worst slack, 5% derate, slow and fast
+     - at least 0 ns
+     - 0.299 and 0.100
+     -
+     -
+     - stock OpenROAD flow, ``flow``
+   * - Top band of the drawn core alone
+     - at least 800 MHz
+     - 1134
+     - 920
+     - 1387
+     - extracted layout, ``core``
 
 .. image:: plots/tuning_tt.png
 
@@ -321,13 +339,19 @@ Known limits
 
 - ``quadrature`` misses at ff_cold (4.93 degrees worst of ten samples against 4). The buffers'
   self-biased inverters set most of the spread.
-- ``random_jitter`` is estimated at 15.6 to 18.5 ps against 10 ps. The ring's own noise and the bias
-  generator's set it.
-- ``model_agreement`` misses at ss_hot (22.9% against 20%). The transistor loop corrects the first
+- ``random_jitter`` is estimated at 15.6 to 18.5 ps against 10 ps. The bias generator's low-frequency
+  noise sets most of it, and reaching 10 ps would take about 11 mW of ring and bias power against the
+  9 mW limit.
+- ``model_agreement`` misses at ss_hot (22.0% against 20%). The transistor loop corrects the first
   cycles of the step more slowly than the linear model there.
-- ``relock_self_refresh`` (stretch) takes 16 to 17 cycles in the model against 15.
-- The controller does not yet run inside the transistor loop, so ``lock_flag`` has no figure. The
-  controller's flow through OpenROAD, the reference spur, the stored preset voltage for a return to a
-  rate, the static phase error with mismatch and the crossings of the corners are open.
+- ``relock_self_refresh`` (stretch) takes 16 cycles at tt and ss_hot in the model against 15.
+- The controller does not run inside the transistor loop bench, so ``lock_flag`` has no figure there.
+  A design run with it through d_cosim flagged lock 15 cycles after a self-refresh exit at tt and 22 at
+  ss_hot, but settled in 27 cycles at ss_hot.
+- A return to a rate locked before presets ``vctrl`` to ``vmid`` and relocks in 39 to 51 cycles after
+  the write in the logic bench. A held voltage for each rate is not built.
+- At the slow and cold crossing (ss, 1.71 V, -40 C) the buffers stop switching, and the follower, pump,
+  detector window and loop bandwidth miss their rows (crossings page). The trim margin is not measured
+  at ss with low passives and 125 C.
 
 ``signoff/pending`` lists every open row and part with its reason.

@@ -110,3 +110,12 @@ loop's bandwidth, held to 4 to 8 MHz with 55 degrees of margin, corrects about h
 at best. Only a restart error below the window (about 12 cycles in the model) or fewer clean cycles
 meets the row, and fewer clean cycles flag lock before the phase has settled to the specification's
 50 ps. The best figures are those of the baseline: 17, 17 and 16 cycles at tt, ss_hot and ff_cold.
+
+Pump on before the release
+--------------------------
+
+The controller now turns the pump and hold on at the rising REF edge before the divider release, so
+the first compared edges are corrected (see the Restart section of the controller page). The model
+bench in the CI run of that change gives 16, 16 and 15 cycles at tt, ss_hot and ff_cold, one cycle
+fewer at each corner. The row is met at ff_cold and still missed by one cycle at tt and ss_hot, for the
+reasons above. These are now the best figures.

@@ -33,6 +33,7 @@ extracted netlist (capacitance only). Every other block is simulated from its sc
 areas on every transistor and estimated wire loads. The rows were measured by
 `signoff run signoff/pigram.toml` in the CI run of this revision. Rows of the model come from the loop
 model, whose parameters the model bench measures on the transistor blocks at the same corner.
+`doc/datasheet.rst` gives the same results as a user guide.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -44,31 +45,38 @@ model, whose parameters the model bench measures on the transistor blocks at the
 | Whole-loop settling, typical (`lock_typical`) | at most 25 cycles | 17 | | | met |
 | Whole-loop settling (`lock_settle`) | at most 25 cycles | 17 | 17 | 9 | met |
 | Lock flagged on transistors (`lock_flag`) | at most 35 cycles | | | | open |
-| Static phase error (`static_phase_error`) | at most 80 ps | 23.8 | 42.8 | 15.0 | met |
-| Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 5.09 | | | met |
-| Model against transistors (`model_agreement`) | at most 20% | 15.5 | 22.9 | 12.0 | open |
-| Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.31 | 2.08 | 2.06 | met |
-| Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.72 | 4.42 | 6.31 | met |
-| Phase margin, model (`phase_margin`) | at least 55 deg | 57.7 | 60.8 | 56.8 | met |
+| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 44.4 | 70.8 | 30.3 | met |
+| Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 5.17 | | | met |
+| Model against transistors (`model_agreement`) | at most 20% | 14.6 | 22.0 | 11.2 | open |
+| Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.31 | 2.07 | 2.05 | met |
+| Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.72 | 4.43 | 6.31 | met |
+| Phase margin, model (`phase_margin`) | at least 55 deg | 57.7 | 60.8 | 56.9 | met |
 | Random jitter estimate, model (`random_jitter`) | at most 10 ps | 16.5 | 15.6 | 18.5 | open |
 | Quadrature with mismatch, worst of 10 (`quadrature`) | at most 4 deg | 3.76 | 3.25 | 4.93 | open |
 | Controller bench failures (`logic_bench`) | 0 | 0 | | | met |
 | Controller outputs unknown after reset (`logic_reset`) | 0 | 0 | | | met |
-| Flow rows (`flow_routed`, `flow_slack_slow`, `flow_slack_fast`) | | | | | open |
-| Reference spur, stretch (`reference_spur`) | at most -30 dBc | | | | not built |
-| Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 17 | 17 | 16 | missed |
+| Controller routed through the stock flow, violations (`flow_routed`) | 0 | 0 | | | met |
+| Worst slack at the slow corner, 5% derate (`flow_slack_slow`) | at least 0 ns | 0.299 | | | met |
+| Worst slack at the fast corner, 5% derate (`flow_slack_fast`) | at least 0 ns | 0.100 | | | met |
+| Reference spur, model, stretch (`reference_spur`) | at most -30 dBc | -71.1 | -74.3 | -70.8 | met |
+| Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 16 | 15 | missed |
 
-The random jitter is an estimate, integrated by the model from 100 kHz to 50 MHz, from the ring's
-impulse sensitivity (20 charge kicks in one transient of the extracted ring) and the `.noise` of the
-ring, the bias generator, the pump and the filter resistor. The ring and its bias set nearly all of it
-(16.4 ps at tt against 1.4 ps from the pump and 0.8 ps from the resistor).
+The static phase error is the whole loop's own, with matched devices (21.7, 42.3 and 8.5 ps), plus the
+largest shift of the lock offset over ten fixed-seed mismatch samples of the detector, pump and filter
+at the loop's final vctrl (22.8, 28.5 and 21.8 ps). The random jitter is an estimate, integrated by the
+model from 100 kHz to 50 MHz, from the ring's impulse sensitivity (20 charge kicks in one transient of
+the extracted ring) and the `.noise` of the ring, the bias generator, the pump and the filter resistor.
+The ring and its bias set nearly all of it. The flow rows come from the controller routed by the stock
+OpenROAD flow at sky130hd's slow and fast Liberty corners (`doc/flow.rst`).
 
 The whole-loop run starts from the band that the controller's own search finds (code 8 at tt, 15 at
 ss_hot, 3 at ff_cold) with vctrl and C1 preset to its lock voltage, feedback 2.5 ns ahead of REF and
 `int_hold` for the first 6 cycles. It runs 45 reference cycles on transistors, with no behavioural block.
 `make lock-ref` runs the same loop with REF leading by 2.5 ns instead. It is run outside CI and was not
-run on this revision. The controller does not yet run inside the transistor loop, so `lock_flag` is
-open. It flags lock against the loop model in the logic bench, and cold lock there takes 2.06 to
+run on this revision. The controller does not run inside the transistor loop bench, so `lock_flag` is
+open. A design run with the controller in the loop through d_cosim flagged lock 15 cycles after a
+self-refresh exit at tt and 22 at ss_hot, but settled too slowly at ss_hot (see the loop notes). The
+controller flags lock against the loop model in the logic bench, and cold lock there takes 2.05 to
 2.31 us.
 
 The ring core has its own configuration, `signoff/ring_core.toml`. Its layout is clean in the kit's
@@ -87,18 +95,20 @@ The project holds its own rows beside the specification's, from the findings of 
 |---|---|---|---|---|---|
 | Trim loop phase margin (`trim_margin`) | at least 60 deg | 92.1 | 93.2 | 90.1 | met |
 | Ring period spread, oscillator alone (`ring_period_spread`) | at most 2 ps | 0.002 | 0.007 | 0.003 | met |
-| Pump lock-cycle offset (`pump_lock_offset`) | at most 15 ps | 8.2 | 11.0 | 9.4 | met |
-| UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.89 | 2.14 | 0.60 | met |
-| Hold follower offset, worst of 10 (`follower_offset`) | at most 5 mV | 3.26 | 3.25 | 3.43 | met |
-| Preset of vctrl and C1 (`filter_preset`) | at most 150 ns | 105 | 120 | 89 | met |
+| Pump lock-cycle offset (`pump_lock_offset`) | at most 15 ps | 10.1 | 11.6 | 14.5 | met |
+| UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.90 | 1.87 | 0.67 | met |
+| Hold follower offset, worst of 10 (`follower_offset`) | at most 5 mV | 2.37 | 2.40 | 2.63 | met |
+| Preset of vctrl and C1 (`filter_preset`) | at most 150 ns | 100 | 115 | 87 | met |
 | Divider tap switches in every sample (`divider_tap`) | 1 | 1 | | | met |
 | clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 0.17 | 0.21 | 0.14 | met |
+| End codes reach what they keep (`end_code_reach`) | at least 0% | 1.94 | 1.67 | 1.90 | met |
 
-`divider_tap` is judged on the ten tt samples. `model_agreement` at ss_hot is open with three recorded
-attempts. On the drawn core the feedback-leading step drives vctrl from 0.80 V down to 0.53 V there,
-and the transistor loop corrects the first cycles more slowly than the linear model. `signoff/pending`
-lists every open row and part with its reason, and the design review page under `doc/` gives the test
-or run that covers each finding.
+`divider_tap` is judged on the ten tt samples. `model_agreement`, `random_jitter` and `quadrature` are
+open with three recorded attempts each, and `relock_self_refresh` is a stretch row that is missed.
+`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and
+passive ranges. At ss, 1.71 V and -40 C several blocks miss (the buffers stop switching), and the
+crossings page lists them. `signoff/pending` lists every open row and part with its reason, and the
+design review page under `doc/` gives the test or run that covers each finding.
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
