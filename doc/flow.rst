@@ -114,9 +114,10 @@ against ``ref_clk``:
 Results
 -------
 
-The figures below come from one run of the ``flow`` bench through ``signoff sim`` at tt, with the
-layout routed and extracted by the flow. A run of the same settings straight through the flow's own
-Makefile gave exactly the same slack and violations.
+The figures below come from the ``flow`` bench in the CI run of this revision, with the layout routed
+and extracted by the flow. The analysis of the paths and of the derate, and the flip-flop count, come
+from an earlier ``signoff sim`` run of the bench on the controller before its pump-on moved half a cycle
+earlier, which gave 1.297 and 0.328 ns at the slow corner and 2.346 and 0.114 ns at the fast one.
 
 .. list-table::
    :header-rows: 1
@@ -126,16 +127,16 @@ Makefile gave exactly the same slack and violations.
      - Fast corner
      - Limit
    * - Worst setup slack
-     - 1.297 ns
-     - 2.346 ns
+     - 1.304 ns
+     - 2.349 ns
      -
    * - Worst hold slack
-     - 0.328 ns
-     - 0.114 ns
+     - 0.299 ns
+     - 0.100 ns
      -
    * - Worst slack (``slow_slack_ns``, ``fast_slack_ns``)
-     - 0.328 ns
-     - 0.114 ns
+     - 0.299 ns
+     - 0.100 ns
      - at least 0
    * - Routing violations (``route_violations``)
      - 0
@@ -158,16 +159,16 @@ the derate removed, the same routed design gives 1.369 and 0.424 ns at the slow 
    * - Size
      - Value
    * - Standard cells (fill cells left out)
-     - 1361, of which 319 are tap cells
+     - 1339 (1361, of which 319 tap cells, in the earlier run)
    * - Flip-flops
      - 175
    * - Cell area
-     - 10,977 um2
+     - 10,923 um2
    * - Core area
-     - 23,473 um2 (47% used)
+     - 22,916 um2 (48% used)
 
-The run took 313 s of CPU time (user and system, every tool included) and 312 s of wall time on one
-core. Global routing (71 s, mostly pin access) and detailed routing (180 s, four iterations to reach no
+The run took 281 s of CPU time (user and system, every tool included) and 317 s of wall time on one
+core, on a machine shared with the other benches. Global routing (71 s, mostly pin access) and detailed routing (180 s, four iterations to reach no
 violation) take most of it.
 
 Design failures
