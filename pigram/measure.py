@@ -178,6 +178,15 @@ def worst_deviation(values, target):
     return float(deviation[np.argmax(np.abs(deviation))])
 
 
+def window_integral(time, value, start, stop):
+    """Trapezoidal integral of a waveform between start and stop, with the ends interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
+
+
 def average_power(time, current, vdd, start, stop):
     """Mean power delivered by a supply source between start and stop.
 
@@ -197,11 +206,7 @@ def average_power(time, current, vdd, start, stop):
         if supply.shape != time.shape:
             raise MeasurementError(f"time has {time.size} points but vdd has {supply.size}")
 
-    # Add the window ends by interpolation, then integrate
-    inside = (time > start) & (time < stop)
-    window = np.concatenate(([start], time[inside], [stop]))
-    power = -np.interp(window, time, supply) * np.interp(window, time, current)
-    mean = float(np.sum((power[1:] + power[:-1]) * np.diff(window)) / 2 / (stop - start))
+    mean = window_integral(time, -supply * current, start, stop) / (stop - start)
     if mean < 0:
         raise MeasurementError(f"supply takes in {-mean:.4g} W on average (pass its current as ngspice writes it)")
     return mean

@@ -140,15 +140,6 @@ def window(table, period=REF_PERIOD, lead=WINDOW_LEAD, first=FIRST_EDGE):
     return start, min(stop, end)
 
 
-def integral(time, value, start, stop):
-    """Trapezoidal integral of a waveform between start and stop, with the ends interpolated."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, value)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
-
-
 def pulse_width(time, value, level, start, stop):
     """Width of the one pulse that rises between start and stop."""
     rises = measure.crossings(time, value, level)
@@ -183,10 +174,10 @@ def lock_cycle(table, vdd):
         raise measure.MeasurementError(f"the run wrote no {', '.join(missing)}")
     start, stop = window(table)
     time = table["time"]
-    charge = integral(time, table["i(vsense_vctrl)"], start, stop)
+    charge = measure.window_integral(time, table["i(vsense_vctrl)"], start, stop)
     if not np.isfinite(charge):
         raise measure.MeasurementError("the charge of the cycle is not a finite number")
-    icp = integral(time, table["v(icp_bias)"] - table["v(icp_pin)"], start, stop) / (stop - start) / SENSE_OHMS
+    icp = measure.window_integral(time, table["v(icp_bias)"] - table["v(icp_pin)"], start, stop) / (stop - start) / SENSE_OHMS
     if not 1e-6 < icp < 1e-3:
         raise measure.MeasurementError(f"Icp is {icp * 1e6:.4g} uA, outside 1 uA to 1 mA")
     up = pulse_width(time, table["v(up)"], vdd / 2, start, stop)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pigram import ngspice, offset
+from pigram import measure, ngspice, offset
 from pigram.measure import MeasurementError
 
 VDD = 1.8
@@ -88,8 +88,8 @@ def test_integral_of_a_triangle():
     print("triangle of 2 uA peak and 100 ps base, 100 aC")
     time = np.linspace(0, 1e-9, 1001)
     current = np.interp(time, [0, 0.4e-9, 0.45e-9, 0.5e-9, 1e-9], [0, 0, 2e-6, 0, 0])
-    assert offset.integral(time, current, 0.1e-9, 0.9e-9) == pytest.approx(100e-18, rel=1e-6)
-    assert offset.integral(time, current, 0.45e-9, 0.9e-9) == pytest.approx(50e-18, rel=1e-6)
+    assert measure.window_integral(time, current, 0.1e-9, 0.9e-9) == pytest.approx(100e-18, rel=1e-6)
+    assert measure.window_integral(time, current, 0.45e-9, 0.9e-9) == pytest.approx(50e-18, rel=1e-6)
 
 
 def test_lock_cycle_known_answer():
