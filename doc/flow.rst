@@ -167,7 +167,7 @@ the derate removed, the same routed design gives 1.369 and 0.424 ns at the slow 
    * - Core area
      - 22,916 um2 (48% used)
 
-The run took 281 s of CPU time (user and system, every tool included) and 317 s of wall time on one
+The run took 292 s of CPU time (user and system, every tool included) and 293 s of wall time on one
 core, on a machine shared with the other benches. In the earlier run global routing (71 s, mostly pin
 access) and detailed routing (180 s, four iterations to reach no violation) took most of the time.
 
