@@ -16,8 +16,8 @@ CONFIG = "signoff/pigram.toml"
 FOLDER = Path("build/crossings")
 
 # Transistors, supply, temperature and passives of each crossing
+# ss, 1.71 V, -40 C was a crossing until it became the sign-off corner ss_cold, so it is left out here.
 CROSSINGS = [
-    {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
     {"name": "ff_hot_low", "process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     {"name": "ss_passives_low", "process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     {"name": "ff_passives_high", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},

@@ -26,8 +26,8 @@ def test_config_holds_every_crossing_once():
     text = crossings.config_text()
     print(text)
     assert text.startswith('include = "signoff/pigram.toml"')
-    assert text.count("[[corner]]") == 4
-    assert 'name = "ss_cold"\nprocess = "ss"\nvdd = 1.71\ntemp = -40' in text
+    assert text.count("[[corner]]") == 3
+    assert 'name = "ss_cold"' not in text
     assert 'name = "ff_hot_low"\nprocess = "ff"\nvdd = 1.71\ntemp = 125\nres = "low"' in text
     assert 'name = "ss_passives_low"\nprocess = "ss"\nvdd = 1.71\ntemp = 125\nres = "low"\ncap = "low"' in text
     assert 'name = "ff_passives_high"\nprocess = "ff"\nvdd = 1.89\ntemp = -40\nres = "high"\ncap = "high"' in text
