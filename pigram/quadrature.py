@@ -150,6 +150,26 @@ def spacings(table, vdd, period, periods):
             for first, second in zip(ORDER[:-1], ORDER[1:])}
 
 
+def duties(table, vdd, period, periods):
+    """Duty cycle of each clock in percent, at vdd/2 over the whole periods in the last periods."""
+    start = window_start(table, period, periods)
+    inside = table["time"] > start
+    found = {}
+    for clock in CLOCKS:
+        rises = measure.crossings(table["time"][inside], table[f"v({clock})"][inside], vdd / 2)
+        if rises.size < periods - 1:
+            raise measure.MeasurementError(f"{clock} has {rises.size} rising edges in the last {periods} "
+                                           f"ring periods, too few for its duty cycle")
+        found[f"duty_{clock[3:]}_pct"] = 100 * measure.duty_cycle(table["time"][inside],
+                                                                  table[f"v({clock})"][inside], vdd / 2)
+    return found
+
+
+def duty_error(values):
+    """Largest distance of a duty cycle from 50%, in percent."""
+    return abs(measure.worst_deviation(list(values), 50.0))
+
+
 def ring_spacings(table, period, periods):
     """Spacings of the ring outputs that feed the four clock buffers, rising and falling zero crossings."""
     start = window_start(table, period, periods)
@@ -250,14 +270,18 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 
-    # Measure the clock spacings, which fail when a buffer never switches
+    # Measure the clock spacings and duty cycles, which fail when a buffer never switches
     try:
         found = spacings(table, sample.vdd, period, MEASURE_PERIODS)
+        duty = duties(table, sample.vdd, period, MEASURE_PERIODS)
     finally:
         print(f"bench CPU time {ngspice.children_seconds():.1f} s, wall {time.perf_counter() - started:.1f} s", flush=True)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"spacing_error_deg = {spacing_error(found.values()):.6g}")
+    for name, value in duty.items():
+        print(f"{name} = {value:.6g}")
+    print(f"duty_error_pct = {duty_error(duty.values()):.6g}")
 
 
 if __name__ == "__main__":

@@ -194,3 +194,56 @@ def test_case_file_gives_the_known_spacings():
 def test_bad_case_files_fail(name):
     with pytest.raises(ngspice.SimulationError):
         ngspice.read_table(CASES / name)
+
+
+# Duty cycles
+
+def test_duties_of_clocks_with_known_duty():
+    print("duty cycles of four clocks at 50 and 47%")
+    found = quadrature.duties(table(), VDD, PERIOD, PERIODS)
+    assert list(found) == ["duty_0_pct", "duty_90_pct", "duty_180_pct", "duty_270_pct"]
+    assert list(found.values()) == pytest.approx([50.0] * 4, abs=1e-3)
+    assert quadrature.duties(table(duty=0.47), VDD, PERIOD, PERIODS)["duty_90_pct"] == pytest.approx(47.0, abs=1e-3)
+
+
+def test_duty_of_one_clock_apart():
+    run = table()
+    run["v(clk180)"] = clock(run["time"], 180, duty=0.535)
+    found = quadrature.duties(run, VDD, PERIOD, PERIODS)
+    assert found["duty_180_pct"] == pytest.approx(53.5, abs=1e-3)
+    assert found["duty_0_pct"] == pytest.approx(50.0, abs=1e-3)
+    assert quadrature.duty_error(found.values()) == pytest.approx(3.5, abs=1e-3)
+
+
+def test_an_inverted_clock_reads_the_other_duty():
+    # A swapped edge pair turns 40% high into 60% high
+    run = table()
+    run["v(clk90)"] = VDD - clock(run["time"], 90, duty=0.4)
+    assert quadrature.duties(run, VDD, PERIOD, PERIODS)["duty_90_pct"] == pytest.approx(60.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("values, worst", [([50.5, 48.0, 51.0, 50.0], 2.0), ([50.0, 51.0, 48.0, 50.5], 2.0),
+                                           ([47.5, 52.0, 50.0, 50.0], 2.5), ([50.0, 50.0, 52.0, 47.5], 2.5)])
+def test_duty_error_takes_the_worst_in_either_order(values, worst):
+    assert quadrature.duty_error(values) == pytest.approx(worst)
+
+
+def test_a_stuck_clock_has_no_duty():
+    run = table()
+    run["v(clk270)"] = np.full_like(run["time"], 0.0)
+    with pytest.raises(MeasurementError, match="clk270"):
+        quadrature.duties(run, VDD, PERIOD, PERIODS)
+
+
+def test_a_run_cut_short_has_no_duty():
+    run = table(periods=10)
+    inside = run["time"] < 3.5 * PERIOD
+    with pytest.raises(MeasurementError):
+        quadrature.duties({name: values[inside] for name, values in run.items()}, VDD, PERIOD, PERIODS)
+
+
+def test_case_file_gives_the_known_duty():
+    run = quadrature.require(ngspice.read_table(CASES / "quadrature_run.txt"))
+    figures, period = quadrature.run_figures(run, VDD, PERIODS)
+    found = quadrature.duties(run, VDD, period, PERIODS)
+    assert list(found.values()) == pytest.approx([50.0] * 4, abs=0.05)
