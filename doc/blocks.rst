@@ -36,9 +36,10 @@ Leaf blocks
    * - ``buf_d2s``
      - ``inp inn sel14 out vdd vss``
      - Differential-to-CMOS buffer. ``out`` is high while ``inp`` is above ``inn``. Two
-       resistor-loaded preamplifiers, coupling capacitors into self-biased inverters, a weak latch and
-       the output driver. With ``sel14`` high, switched capacitors slow the self-bias for the
-       fourteen-stage ring's slow edges. About 2.3 fF at each input.
+       resistor-loaded preamplifiers, coupling capacitors into a replica-biased resistor-loaded pair, a
+       second coupling into a self-biased inverter and the output driver. With ``sel14`` high, switched
+       capacitors hold the coupled levels through the fourteen-stage ring's slow edges. About 2.3 fF at
+       each input.
    * - ``refbuf``
      - ``in out vdd vss``
      - Reference input buffer, non-inverting.

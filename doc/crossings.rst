@@ -299,11 +299,16 @@ The self-biased inverters cause it. Their operating point reads a threshold of 1
 below threshold at the 0.68 V trip point. ``qa`` still swings 0.57 V and ``ga`` 0.30 V, but ``x`` only
 moves from 0.47 to 0.86 V and never crosses the output driver's threshold (probe ``buf_base``).
 
-No fix was made, because the buffer also sets the quadrature row. With LVT devices in both
-self-biased inverters the output swings rail to rail at ss_cold (probe ``buf_lvt``), but the duty
-cycle falls to 29 to 44% at tt, ss_hot and ff_cold (probes ``bufc_lvt_*`` and ``bufc_lvt2_*``, the
-second with an LVT output driver as well), against 51 to 55% now. The inverters need a new size ratio
-with LVT devices, followed by the ``buffers``, ``bands`` and ``quadrature`` benches at every corner.
+With LVT devices in both self-biased inverters the output swung rail to rail at ss_cold (probe
+``buf_lvt``), but the duty cycle fell to 29 to 44% at tt, ss_hot and ff_cold (probes ``bufc_lvt_*`` and
+``bufc_lvt2_*``, the second with an LVT output driver as well). The buffer was redesigned instead (see
+the buffer design notes): a replica-biased resistor-loaded pair behind the coupling capacitors, a second
+coupling into a self-biased inverter with a low-threshold PMOS, and a driver with a low-threshold PMOS.
+ss_cold is now a sign-off corner. There the ``buffers`` testbench switches in all seven cases with a
+duty cycle of 49.6 to 53.6% (run ``buf2_ss_cold`` under ``build/buffer/``), and the ``bands``
+testbench prints every row, with ``clock_follows_ring`` missed at 3.47% (run ``b2_ss_cold``). The
+``buffers`` rows of the three crossings in the table above were rerun with the new cell and still work
+(runs ``buffers_*`` under ``build/crossings/runs/``).
 
 Detector window narrow at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -3,10 +3,14 @@ Buffer design failures
 
 These failures were met while the ring buffer, the reference buffer and their testbenches were designed.
 Every figure is from schematic simulation, at tt unless a corner is named. The rows up to the cold slow
-crossing belong to the first buffer (an NMOS pair into mirrored push-pull branches). The later rows
-belong to the redesign for mismatch. Figures named a design run come from scratch decks that drove 12 or
-24 buffers with mismatch from one 800 MHz source of 0.22 V peak to peak on each side through 1 kOhm, and
-from copies of the quadrature bench deck with one buffer netlist swapped in.
+crossing belong to the first buffer (an NMOS pair into mirrored push-pull branches). The next rows
+belong to the redesign for mismatch, and the last table to the replica-biased buffer that replaced the
+self-biased inverters for ss_cold. Figures named a design run come from scratch decks that drove 12 to
+48 buffers with mismatch from one 800 MHz source of 0.22 V peak to peak on each side through 1 kOhm, and
+from copies of the quadrature bench deck with one buffer netlist swapped in. The design runs of the
+replica-biased buffer all used seed 1 and a common mode of vdd - 0.15 V. A group run gives the kit's
+mismatch to one group of devices only, through a wrapper subcircuit that sets ``MC_MM_SWITCH`` to 0 for
+every other device.
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +214,183 @@ from copies of the quadrature bench deck with one buffer netlist swapped in.
      - The capacitor hangs on ``ga`` and a 1/0.15 um PMOS switch connects it to ``qb``, so the floating
        node rests near ``vdd`` and the switch stays off. The phases then matched the previous cell
        (91.2, 180.0 and 271.2 degrees) from the first period.
+
+Replica-biased buffer
+---------------------
+
+At ss_cold (ss, 1.71 V, -40 C) the self-biased inverters of the previous cell read thresholds of 1.09 V
+(PMOS) and 0.70 V (NMOS) at their operating point. The sum exceeds the supply, so both devices sit below
+threshold at the trip point, the inverter has no gain and the buffer gives no edge at 800 MHz. The
+kept cell puts a resistor-loaded NMOS pair behind the coupling capacitors, biased from a replica diode,
+so its gain is gm x R at every corner. A second coupling and a self-biased inverter turn its output into
+a CMOS edge. The rows below are in the order the candidates were tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the third pair's outputs (resting near 1.1 V) driving standard inverters and the weak latch
+       directly, the duty cycle was 76% at tt and the buffer stuck at ss_cold (design run, 24 buffers).
+     - The inverters compare one side against their trip point, 0.75 V at tt and 0.68 V at ss_cold,
+       far below the rest level of ``xa``. At ss_cold ``xa`` falls only to 0.49 V, and a standard PMOS
+       needs less than 0.62 V to conduct.
+     - Low-threshold PMOS in the inverters (row below).
+   * - With low-threshold PMOS (2/0.35 um) in those inverters the buffer switched at every corner, but the
+       delay spread was 9.0, 14.0, 7.9 and 12.0 ps rms at tt, ss_hot, ff_cold and ss_cold, and the duty
+       cycle reached 57.8% at ss_cold (design run, 24 buffers).
+     - A single-ended comparison after a DC-coupled stage. The tail resistor (2.2 kOhm, 2.3% spread),
+       the 17 kOhm loads and the replica move the rest level of ``xa``, and the inverter's trip point
+       falls 0.08 V from tt to ss_cold while that rest level does not. A group run gave 6.7 ps to the
+       resistors, 4.0 ps to the pair and 3.5 ps to the inverters. Wider resistors or a PMOS diode in the
+       loads moved the duty cycle by 3 to 9 points and did not lower the spread.
+     - Dropped.
+   * - An NMOS pair with a low-threshold PMOS mirror (4/0.5 um) at the coupled node, feeding a
+       low-threshold inverter and two inverters, held the mean duty cycle within 49.2 to 51.5% at tt,
+       ff_cold and ss_cold, but gave 5.6, 10.2 and 4.4 ps rms at tt, ss_hot and ff_cold and 55.3% duty at
+       ss_hot (design run, 48 buffers).
+     - The gate-drain capacitance of the output device is multiplied by the comparator's gain, so ``ga``
+       swung 0.17 V peak to peak against 0.37 V at ``gb``. The output slews about 0.8 V at the tail
+       current before the inverter trips, and the tail current, the mirror and the inverters each added
+       about 3.6 ps (group runs). An NMOS cascode on the output (gate at ``vdd``) gave 7.7 ps, a 2 fF
+       neutralizing capacitor from the inverter output to ``ga`` 8.5 ps, and a third preamplifier 8.8 ps.
+     - Dropped.
+   * - A second coupling from ``xa`` into an inverter biased from a replica inverter's trip point gave
+       17 ps rms (standard devices, 24 buffers), and 5.4 to 12.2 ps at 745 uW a buffer with
+       low-threshold PMOS.
+     - The inverter and its replica differ by their own trip-point spread, which the coupling does not
+       remove.
+     - The inverter holds its own input at its trip point through 40 kOhm from its output, which
+       removes its trip-point spread as well.
+   * - With a standard PMOS in that self-biased inverter one buffer of 48 stuck at ss_cold and the duty
+       cycle was 68%.
+     - Its current at the trip point is 0.33 uA at ss_cold, so the inverter relies on the sum of the
+       thresholds there, as the previous cell did.
+     - A low-threshold PMOS (2/0.35 um), which carries 16 uA at the trip point at ss_cold. The inverter is
+       driven by the third pair's swing of about 0.55 V either side, not by the small coupled ring swing.
+   * - The self-biased inverter with the standard 2.5/1.25 um driver gave a duty cycle of 45.0, 43.6 and
+       44.1% at tt, ss_hot and ss_cold (design run, 48 buffers).
+     - ``x`` rests at the inverter's trip point, 0.95 V at tt, and the standard driver trips near
+       0.75 V, so ``out`` stays low for longer.
+     - A low-threshold driver PMOS (3.75/0.35 um), which trips near the rest level of ``x``: 50.3, 48.9
+       and 51.4% (design run of the kept cell, 46.5 to 52.6% over the 48 buffers).
+   * - In the fourteen-stage ring ``out`` fell early, with a duty cycle of 27% at 200 MHz and 11% at
+       80 MHz at ff_cold (design run, 8 buffers, ``sel14`` high, 0.6 V swing), although there was one
+       rising edge a period.
+     - Between slow edges the self-bias pulls ``ia`` back to the trip point within about 1 ns.
+     - ``sel14`` switches an 80 fF capacitor from ``xa`` and 170 fF to ``vss`` onto ``ia``, as at ``ga``
+       and ``gb``. The duty cycle is then 48.9% at 100 MHz (tt), 49.5% at 200 MHz (ss_hot) and 48.6% at
+       80 MHz (ff_cold), with one edge a period.
+   * - With 34 fF coupling capacitors and 40 kOhm from ``vb``, ``clk0`` skipped one or two ring periods
+       after the start kick, and the band bench read ``clk0_error_pct`` as 8.7% at tt and 100% at ss_hot
+       (extracted ring core, runs ``b_tt`` and ``b_ss_hot``). Its quadrature run read 9.2 degrees at
+       ss_hot without mismatch.
+     - The kick drives the preamplifiers to one side, and the coupling holds ``ga`` and ``gb`` there for
+       about 2.4 ns.
+     - 18 fF and 20 kOhm (about 0.8 ns). 20 kOhm alone left one band point at 3.5%. The band bench then
+       reads 1.17, 1.88 and 1.02% at tt, ss_hot and ff_cold, and 3.47% at ss_cold (row below).
+   * - At ss_cold the band bench reads ``clk0_error_pct`` as 3.47% (at most 2) at code 15 and 1.2 V,
+       1,064 MHz (run ``b2_ss_cold``).
+     - No edge is lost. The buffer's delay still grows by 20 to 50 ps a period while the ring settles
+       after the kick, and the bench counts only the two clock periods in the second half of a 6 ns run.
+       The ring's common mode moves while its swing builds up, the resistor tail of the third pair passes
+       that to the rest level of ``xa``, and the single-ended second coupling passes it to the inverter.
+       In copies of the band bench's anchor deck at ss_cold, 12 kOhm from ``vb`` gave 2.82%, and 20 or
+       80 kOhm of self-bias 4.5 and 10.0%.
+     - Open. A current-source tail on the third pair would hold the rest level of ``xa``.
+   * - The kept cell misses the quadrature row (table below), and its delay spread is 5.4, 6.4 and
+       6.6 ps rms at tt, ss_hot and ss_cold (design run, 48 buffers), against 3.8, 4.4 and 3.0 ps for
+       the previous cell at tt, ss_hot and ff_cold.
+     - Group runs at ss_hot (with the 34 fF coupling) put 3.7 ps in the output inverter and 2.4 ps in the
+       driver, both with low-threshold PMOS, whose threshold spread in the kit is 10.9 mV um against
+       5.9 mV um for the standard PMOS. The pair and its loads give 1.3 ps, because the second coupling
+       removes their DC errors. A 4/0.7 um inverter cut the spread at tt to 3.4 ps but not at ss_hot
+       (5.8 ps), and moved the duty cycle to 54 to 56%.
+     - Open.
+
+Input ceilings at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every DC-coupled input was checked at ss_cold against its ceiling, the highest input level at which the
+pair stays in saturation. For a resistor-loaded pair the ceiling is the drain level plus the NMOS
+threshold, vdd - I x R + Vth(n). The output inverter and the driver are driven rail to rail and are not
+pairs.
+
+.. list-table:: Operating point at ss_cold, inputs at vdd - 0.15 V
+   :header-rows: 1
+
+   * - Input
+     - Level
+     - Drain
+     - Vth(n) with body effect
+     - Ceiling
+     - Margin
+   * - First preamplifier (``inp``, ``inn``)
+     - 1.56 V
+     - 1.45 V
+     - 0.88 V
+     - 2.33 V
+     - 0.77 V
+   * - Second preamplifier (``pa``, ``pb``)
+     - 1.45 V
+     - 1.30 V
+     - 0.85 V
+     - 2.15 V
+     - 0.70 V
+   * - Third pair (``ga``, ``gb`` at ``vb``)
+     - 1.07 V
+     - 1.05 V
+     - 0.76 V
+     - 1.81 V
+     - 0.74 V
+
+The output inverter rests at 0.91 V at ss_cold with 16 uA, where its PMOS reads a threshold of 0.55 V and
+its NMOS 0.74 V, 1.29 V together against the 1.71 V supply (operating point deck of one buffer,
+schematic).
+
+Quadrature attempts with the replica-biased buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The count of attempts starts again with this topology, because the earlier ones all kept the
+self-biased inverters.
+
+Each figure below is the worst of the ten fixed-seed samples of the ``quadrature`` bench (extracted
+ring core, schematic buffers), in degrees for the spacing and in points of duty cycle. The first two
+attempts did not reach that bench, because their design runs were already worse than the previous cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What
+     - Figures
+     - Run
+   * - 1
+     - Third pair DC-coupled into inverters with low-threshold PMOS, weak latch and driver
+     - delay spread 9.0, 14.0, 7.9 and 12.0 ps rms at tt, ss_hot, ff_cold and ss_cold, duty cycle up to
+       57.8% at ss_cold
+     - design run, 24 buffers
+   * - 2
+     - Mirror comparator at the coupled node, low-threshold inverter and two inverters
+     - delay spread 5.6, 10.2 and 4.4 ps rms at tt, ss_hot and ff_cold, duty cycle 55.3% at ss_hot
+     - design run, 48 buffers
+   * - 3a
+     - Third pair, second coupling into a self-biased inverter and driver with low-threshold PMOS, 34 fF
+       and 40 kOhm at the first coupling
+     - quadrature 6.10, 6.73, 5.19 and 9.84 at tt, ss_hot, ff_cold and ss_cold, duty error 2.01, 2.05,
+       2.27 and 3.87; the band bench missed ``clock_follows_ring`` (row above)
+     - ``quadrature`` bench, runs ``q_tt``, ``q_ss_hot``, ``q_ff_cold``, ``q_ss_cold``
+   * - 3b (kept)
+     - as 3a, 18 fF and 20 kOhm at the first coupling
+     - quadrature 6.01, 7.31, 5.65 and 10.25, duty error 1.43, 2.42, 2.09 and 2.90; 1, 1, 4 and 2 of the
+       ten samples above 4 degrees
+     - ``quadrature`` bench, runs ``q2_tt``, ``q2_ss_hot``, ``q2_ff_cold``, ``q2_ss_cold``
+
+The quadrature row is missed at every corner, by more than the previous cell at tt and ss_hot (3.76 and
+3.25 degrees in the CI run), and the three attempts on this topology are spent. Sample 6 is the worst at
+every corner, with CLK270 late: its spacing from CLK180 is 96.0, 97.3, 95.7 and 100.3 degrees. The
+spread of the delay, not a systematic error, sets the figure. The buffers' output stage sets most of it
+(row above), so the next step is an output stage whose threshold spread does not come from low-threshold
+PMOS: a larger swing at ``ia`` or a standard-threshold inverter biased from the third pair's own rest
+level. The run folders are under ``build/buffer/``, which is not committed.
