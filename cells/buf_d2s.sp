@@ -54,7 +54,7 @@ XM22 xb ga tc vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58
 XM23 xa gb tc vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 * 2.2 kOhm, 85 uA at tt with the tail near 0.27 V
 XR23 tc vss vss sky130_fd_pr__res_high_po w=0.35 l=2.2
-* 17 kOhm, xa rests at 1.04 V at tt and swings 0.55 to 1.4 V at 800 MHz
+* 17 kOhm, xa rests at 1.04 V at tt and swings 0.66 to 1.32 V at 800 MHz
 XR24 vdd xa vss sky130_fd_pr__res_high_po w=0.35 l=17
 * as XR24
 XR25 vdd xb vss sky130_fd_pr__res_high_po w=0.35 l=17

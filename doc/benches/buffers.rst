@@ -12,7 +12,7 @@ Two resistor-loaded NMOS preamplifiers (a 1/0.3 um pair at 20 uA, then a 2/0.3 u
 capacitors couple ``qa`` and ``qb`` to the third pair, an 8/0.5 um NMOS pair with 17 kOhm loads and a
 2.2 kOhm tail. Its gates are held through 20 kOhm at ``vb``, the gate of a diode-connected replica of the
 same kind plus its own tail drop, so the pair carries its 85 uA (tt) at every corner and its gain is
-gm x R. Its output ``xa`` rests at 1.04 V and swings 0.55 to 1.4 V at 800 MHz. An 18 fF capacitor
+gm x R. Its output ``xa`` rests at 1.04 V and swings 0.66 to 1.32 V at 800 MHz (tt). An 18 fF capacitor
 couples ``xa`` to the output inverter, whose input ``ia`` is held at the inverter's own trip point by
 40 kOhm from its output ``x``. The first coupling removes the DC level of the preamplifiers and most of
 the ring's own stage offsets, and the second removes the DC errors of the third pair, its loads and its

@@ -268,10 +268,11 @@ a CMOS edge. The rows below are in the order the candidates were tried.
      - Its current at the trip point is 0.33 uA at ss_cold, so the inverter relies on the sum of the
        thresholds there, as the previous cell did.
      - A low-threshold PMOS (2/0.35 um), which carries 16 uA at the trip point at ss_cold. The inverter is
-       driven by the third pair's swing of about 0.55 V either side, not by the small coupled ring swing.
+       driven by the third pair's swing of about 0.3 V either side (0.23 V at ia), not by the small coupled
+       ring swing.
    * - The self-biased inverter with the standard 2.5/1.25 um driver gave a duty cycle of 45.0, 43.6 and
        44.1% at tt, ss_hot and ss_cold (design run, 48 buffers).
-     - ``x`` rests at the inverter's trip point, 0.95 V at tt, and the standard driver trips near
+     - ``x`` rests at the inverter's trip point, 0.99 V at tt, and the standard driver trips near
        0.75 V, so ``out`` stays low for longer.
      - A low-threshold driver PMOS (3.75/0.35 um), which trips near the rest level of ``x``: 50.3, 48.9
        and 51.4% (design run of the kept cell, 46.5 to 52.6% over the 48 buffers).
@@ -286,9 +287,10 @@ a CMOS edge. The rows below are in the order the candidates were tried.
        after the start kick, and the band bench read ``clk0_error_pct`` as 8.7% at tt and 100% at ss_hot
        (extracted ring core, runs ``b_tt`` and ``b_ss_hot``). Its quadrature run read 9.2 degrees at
        ss_hot without mismatch.
-     - The kick drives the preamplifiers to one side, and the coupling holds ``ga`` and ``gb`` there for
-       about 2.4 ns.
-     - 18 fF and 20 kOhm (about 0.8 ns). 20 kOhm alone left one band point at 3.5%. The band bench then
+     - The kick drives the preamplifiers to one side, and the coupling holds ``ga`` and ``gb`` there with
+       a time constant of about 2.4 ns.
+     - 18 fF and 20 kOhm (about 0.8 ns). 20 kOhm alone left one band point at 3.5% in a copy of the band
+       bench's sweep deck at ss_hot. The band bench then
        reads 1.17, 1.88 and 1.02% at tt, ss_hot and ff_cold, and 3.47% at ss_cold (row below).
    * - At ss_cold the band bench reads ``clk0_error_pct`` as 3.47% (at most 2) at code 15 and 1.2 V,
        1,064 MHz (run ``b2_ss_cold``).
