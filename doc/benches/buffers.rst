@@ -323,9 +323,11 @@ The quadrature row is not met, and the duty-cycle row is met at all four corners
 at every corner, with CLK270 late (96.0 to 100.3 degrees from CLK180). The spread of the buffers' delay
 sets the figure, 5.4 to 6.6 ps rms in design runs of 48 buffers against 3.0 to 4.4 ps for the previous
 cell, and most of it comes from the low-threshold PMOS of the output inverter and driver (see the buffer
-design notes). The ``vco`` power at tt is about 1.9 mW above the previous cell's 3.91 to 4.17 mW, which
-puts the whole loop near 7.1 mW against the 7.5 mW allowed (estimate from the 5.17 mW of the drawn-core
-loop run, not run).
+design notes). The ``vco`` power at tt is about 1.9 mW above the previous cell's 3.91 to 4.17 mW. The
+``loop`` bench at tt with this cell (run ``loop_tt`` under ``build/buffer/``, 562 s of CPU) reads
+``power_typical`` as 6.49 mW, against 5.17 mW with the previous cell and the 7.5 mW allowed for the
+loop, and settles in 17 cycles with a static phase error of 44.4 ps and a model agreement of 14.2%, as
+before.
 
 Band figures with these buffers
 -------------------------------

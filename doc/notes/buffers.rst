@@ -268,7 +268,7 @@ a CMOS edge. The rows below are in the order the candidates were tried.
      - Its current at the trip point is 0.33 uA at ss_cold, so the inverter relies on the sum of the
        thresholds there, as the previous cell did.
      - A low-threshold PMOS (2/0.35 um), which carries 16 uA at the trip point at ss_cold. The inverter is
-       driven by the third pair's swing of about 0.3 V either side (0.23 V at ia), not by the small coupled
+       driven by the third pair's swing of about 0.3 V either side (0.23 V at ``ia``), not by the small coupled
        ring swing.
    * - The self-biased inverter with the standard 2.5/1.25 um driver gave a duty cycle of 45.0, 43.6 and
        44.1% at tt, ss_hot and ss_cold (design run, 48 buffers).
