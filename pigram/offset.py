@@ -15,18 +15,27 @@ SEEDS = tuple(range(1, 11))
 VCTRL_DEFAULT = 0.85
 
 # Edge timing of the lock cycle
-FIRST_EDGE = 1e-9
+# The detector and the dividers leave reset together, as on div_rst, and div34 counts by four in the
+# 800 MHz mode, so fb first rises on the second clock edge after the release.
+RELEASE = 0.3e-9
+CLOCK_PERIOD = REF_PERIOD / 4
+CLOCK_FIRST = 0.8e-9
+REF_START = 3.9e-9
 EDGE = 100e-12
+REF_EDGE = 150e-12
 SOURCE_OHMS = 200
 MAX_STEP = 20e-12
 SENSE_OHMS = 1e3
 WINDOW_LEAD = 0.4e-9
+RUN_AFTER = 0.3e-9
+ALIGN_TOLERANCE = 1e-12
+DRIVES = ("loop", "ramp")
 
 # Inside the loop the filter's switches never move, so in lock hold and preset are tied low here.
 # The follower then senses its own output behind the open output switch, and its offset only
 # acts while hold is high after a restart, so it counts towards settling, not the static error.
-CORE_LOADS = ["cw_up up 0 2f", "cw_dn dn 0 2f", "cw_ref ref 0 2f", "cw_fb fb 0 3f", "cw_icp icp_pin 0 3f",
-              "cw_vmid vmid 0 5f", "cw_vctrl vctrl 0 5f"]
+CORE_LOADS = ["cw_up up 0 2f", "cw_dn dn 0 2f", "cw_ref ref 0 2f", "cw_fb fb 0 3f", "cw_d2 d2 0 1f",
+              "cw_icp icp_pin 0 3f", "cw_vmid vmid 0 5f", "cw_vctrl vctrl 0 5f"]
 COLUMNS = ("v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vsense_vctrl)", "v(icp_bias)", "v(icp_pin)", "v(xcp.rep)", "v(vctrl)")
 
 
@@ -91,36 +100,60 @@ def keep_mismatch(text, varied):
 
 # Deck
 
-def deck(header, netlist, vdd, vctrl, output):
-    """Detector, pump, bias generator and loop filter for lock cycles with REF and fb aligned at the detector.
+def ramp(name, node, start, vdd, edge=EDGE):
+    """A 100 MHz clock with linear edges through the bench's source resistance."""
+    high = REF_PERIOD / 2 - edge
+    return [f"v{name} {name}_src 0 pulse(0 {vdd} {start - edge / 2:.4e} {edge:.1e} {edge:.1e} {high:.4e} {REF_PERIOD:.4e})",
+            f"r{name} {name}_src {node} {SOURCE_OHMS}"]
+
+
+def deck(header, netlist, vdd, vctrl, output, ref_start=REF_START, ref_drive="loop", fb_drive="loop", pump=True):
+    """Detector, pump, bias generator and loop filter for one lock cycle, driven as in the loop.
 
     vctrl is held by a source, and the charge that leaves it through vsense_vctrl is the pump's and the
-    filter's net charge. REF and fb come from 100 ps ramps through 200 Ohm, not kit buffers, so the
-    mismatch of a bench driver adds no skew.
+    filter's net charge. With the loop drive REF reaches the detector through refbuf and fb comes from
+    div34 with div2c and the wires on it, as in pll_core. The ramp drive puts equal 100 ps ramps through
+    200 Ohm on both inputs instead, with fb's ramp where the divider's edge lands. ref_start places the
+    REF source's edge, and pump False holds the pump's enable low.
     """
-    period = REF_PERIOD
-    high = period / 2 - EDGE
+    for drive in (ref_drive, fb_drive):
+        if drive not in DRIVES:
+            raise ngspice.SimulationError(f"a detector input is driven by {' or '.join(DRIVES)}, not {drive!r}")
     lines = ["* Lock cycle with mismatch", f".include {header}", f".include {netlist}",
              f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0", f"vlevel level 0 {vctrl:.4f}",
              "vsense_vctrl level vctrl 0"]
 
-    # Clear the detector, then align REF and fb
-    lines += [f"vrst rst_src 0 pulse({vdd} 0 0.3n {EDGE:.1e} {EDGE:.1e} {2 * period:.4e} {4 * period:.4e})",
+    # Release detector and dividers together
+    lines += [f"vrst rst_src 0 pulse({vdd} 0 {RELEASE:.1e} {EDGE:.1e} {EDGE:.1e} {4 * REF_PERIOD:.4e} {8 * REF_PERIOD:.4e})",
               "xrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2"]
-    for name in ("ref", "fb"):
-        lines += [f"v{name} {name}_src 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {EDGE:.1e} {EDGE:.1e} {high:.4e} {period:.4e})",
-                  f"r{name} {name}_src {name} {SOURCE_OHMS}"]
+
+    # Drive REF
+    if ref_drive == "loop":
+        lines += ramp("ref", "ref_pin", ref_start, vdd, REF_EDGE) + ["xrefbuf ref_pin ref vdd 0 refbuf"]
+    else:
+        lines += ramp("ref", "ref", ref_start, vdd)
+
+    # Drive fb from div34 in the 800 MHz mode, clocked through a kit buffer
+    lines += [f"vclock clock_src 0 pulse(0 {vdd} {CLOCK_FIRST:.4e} {EDGE:.1e} {EDGE:.1e} "
+              f"{CLOCK_PERIOD / 2 - EDGE:.4e} {CLOCK_PERIOD:.4e})",
+              "xclock clock_src 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2"]
+    if fb_drive == "loop":
+        lines += ["xd34 d2 rst low low fb vdd 0 div34"]
+    else:
+        lines += ["xd34 d2 rst low low fb_divider vdd 0 div34", "cl_divider fb_divider 0 3f"]
+        lines += ramp("fb", "fb", REF_START, vdd)
+    lines += ["xd2c fb rst fbc vdd 0 div2c", "cl_fbc fbc 0 5f"]
     lines += ["xpfd ref fb rst up dn win vdd 0 pfd", "cl_win win 0 5f"]
 
     # Bias the pump from the bias generator (band 8, ring off) through a sense resistor
     lines += ["xbias level low low low high low vbn vbp vmid icp_bias vdd 0 bias_gen",
               f"rsense_icp icp_bias icp_pin {SENSE_OHMS:g}",
-              "xcp up dn high icp_pin vctrl vdd 0 cpump",
+              f"xcp up dn {'high' if pump else 'low'} icp_pin vctrl vdd 0 cpump",
               "xlf vctrl vmid low low vdd 0 loop_filter", *CORE_LOADS]
 
     # Steer the replica and C1 to the level
     lines += [f".nodeset v(xcp.rep)={vctrl:.4f} v(xlf.c1)={vctrl:.4f}"]
-    stop = FIRST_EDGE + period - WINDOW_LEAD
+    stop = ref_start + REF_PERIOD - WINDOW_LEAD + RUN_AFTER
     lines += [".options method=trap klu", f".tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {output} {' '.join(COLUMNS)}", "quit", ".endc", ".end"]
@@ -129,9 +162,12 @@ def deck(header, netlist, vdd, vctrl, output):
 
 # Measurements
 
-def window(table, period=REF_PERIOD, lead=WINDOW_LEAD, first=FIRST_EDGE):
-    """One whole reference cycle, from lead before the REF edge to lead before the next one."""
-    start = first - lead
+def window(table, vdd, period=REF_PERIOD, lead=WINDOW_LEAD):
+    """One whole reference cycle, from lead before the first REF edge to lead before the next one."""
+    rises = measure.crossings(table["time"], table["v(ref)"], vdd / 2)
+    if rises.size == 0:
+        raise measure.MeasurementError("REF never rises at the detector")
+    start = float(rises[0]) - lead
     stop = start + period
     end = float(table["time"][-1])
     if not table["time"][0] < start or end < stop * (1 - 1e-9):
@@ -153,13 +189,22 @@ def pulse_width(time, value, level, start, stop):
     return float(later[0] - rises[0])
 
 
-def edge(time, value, vdd, start, stop):
-    """The one rising crossing of half the supply between start and stop."""
-    found = measure.crossings(time, value, vdd / 2)
+def edge(time, value, vdd, start, stop, share=0.5):
+    """The one rising crossing of share of the supply (half unless told) between start and stop."""
+    found = measure.crossings(time, value, share * vdd)
     found = found[(found > start) & (found < stop)]
     if found.size != 1:
         raise measure.MeasurementError(f"{found.size} rising edges in the cycle, not one")
     return float(found[0])
+
+
+def rise_time(time, value, vdd, start, stop):
+    """10 to 90% rise time of the one rising edge between start and stop."""
+    low = edge(time, value, vdd, start, stop, 0.1)
+    high = edge(time, value, vdd, start, stop, 0.9)
+    if high <= low:
+        raise measure.MeasurementError("the edge reaches 90% before 10%")
+    return high - low
 
 
 def lock_cycle(table, vdd):
@@ -172,7 +217,7 @@ def lock_cycle(table, vdd):
     missing = [name for name in ("time",) + COLUMNS if name not in table]
     if missing:
         raise measure.MeasurementError(f"the run wrote no {', '.join(missing)}")
-    start, stop = window(table)
+    start, stop = window(table, vdd)
     time = table["time"]
     charge = measure.window_integral(time, table["i(vsense_vctrl)"], start, stop)
     if not np.isfinite(charge):
@@ -183,10 +228,11 @@ def lock_cycle(table, vdd):
     up = pulse_width(time, table["v(up)"], vdd / 2, start, stop)
     down = pulse_width(time, table["v(dn)"], vdd / 2, start, stop)
     skew = edge(time, table["v(fb)"], vdd, start, stop) - edge(time, table["v(ref)"], vdd, start, stop)
+    rises = {f"{name}_rise_s": rise_time(time, table[f"v({name})"], vdd, start, stop) for name in ("ref", "fb")}
     before = time <= start
     replica = float(np.mean(table["v(xcp.rep)"][before] - table["v(vctrl)"][before]))
     return {"charge_c": charge, "icp_a": icp, "skew_s": skew, "offset_s": charge / icp + skew, "up_s": up, "dn_s": down,
-            "replica_v": replica}
+            "replica_v": replica, **rises}
 
 
 def worst_shift(offsets, nominal):
@@ -201,13 +247,28 @@ def worst_shift(offsets, nominal):
 
 # Runs
 
-def run_cycle(header, netlist, vdd, vctrl, folder, seed):
+def run_cycle(header, netlist, vdd, vctrl, folder, seed, ref_start=REF_START, name=None, **drive):
     folder = Path(folder)
-    name = "offset_matched" if seed is None else f"offset_seed{seed}"
+    name = name or ("offset_matched" if seed is None else f"offset_seed{seed}")
     header_path = folder / f"{name}_header.spice"
     header_path.write_text(mismatch_header(Path(header).read_text(), seed))
-    ngspice.run(deck(header_path, netlist, vdd, vctrl, f"{name}.txt"), folder, name)
+    ngspice.run(deck(header_path, netlist, vdd, vctrl, f"{name}.txt", ref_start, **drive), folder, name)
     return lock_cycle(ngspice.read_table(folder / f"{name}.txt"), vdd)
+
+
+def aligned_cycle(header, netlist, vdd, vctrl, folder, name="offset_matched", tries=3, **drive):
+    """Matched lock cycle with REF moved until both detector inputs cross half the supply together.
+
+    Returns the REF source's start and the aligned cycle. Moving REF leaves the divider's timing alone,
+    so one correction normally aligns the edges within a fraction of a ps.
+    """
+    start = REF_START
+    for attempt in range(tries):
+        sample = run_cycle(header, netlist, vdd, vctrl, folder, None, start, name, **drive)
+        if abs(sample["skew_s"]) <= ALIGN_TOLERANCE:
+            return start, sample
+        start += sample["skew_s"]
+    raise measure.MeasurementError(f"REF and fb still lie {sample['skew_s'] * 1e12:+.2f} ps apart after {tries} runs")
 
 
 def describe(label, sample, nominal=None):
@@ -216,7 +277,8 @@ def describe(label, sample, nominal=None):
     if nominal is not None:
         text += f", shift {(sample['offset_s'] - nominal['offset_s']) * 1e12:+.2f} ps"
     return text + (f", up {sample['up_s'] * 1e12:.1f} ps, dn {sample['dn_s'] * 1e12:.1f} ps, "
-                   f"rep less vctrl {sample['replica_v'] * 1e3:+.2f} mV")
+                   f"rep less vctrl {sample['replica_v'] * 1e3:+.2f} mV, REF and fb rise in "
+                   f"{sample['ref_rise_s'] * 1e12:.1f} and {sample['fb_rise_s'] * 1e12:.1f} ps")
 
 
 def total_ps(static_s, offset_ps):
@@ -230,20 +292,66 @@ def total_ps(static_s, offset_ps):
 def worst_offset_ps(header, netlist, vdd, vctrl, folder, seeds=SEEDS):
     """Largest shift of the lock offset from mismatch at vctrl, in ps, and every sample's figures.
 
-    The matched run comes first, then one ngspice run for each seed. The shift from the matched offset is
-    what mismatch adds, because the loop's own static phase error already holds the matched offset.
+    The aligned matched run comes first, then one ngspice run for each seed with the same REF timing. The
+    shift from the matched offset is what mismatch adds, because the loop's own static phase error already
+    holds the matched offset.
     """
-    matched = run_cycle(header, netlist, vdd, vctrl, folder, None)
+    start, matched = aligned_cycle(header, netlist, vdd, vctrl, folder)
     print(describe(f"matched at {vctrl:.4f} V", matched), flush=True)
     samples = []
     for seed in seeds:
-        sample = run_cycle(header, netlist, vdd, vctrl, folder, seed)
+        sample = run_cycle(header, netlist, vdd, vctrl, folder, seed, start)
         sample["seed"] = seed
         samples.append(sample)
         print(describe(f"seed {seed}", sample, matched), flush=True)
     index, shift = worst_shift([sample["offset_s"] for sample in samples], matched["offset_s"])
     print(f"largest shift {shift * 1e12:+.2f} ps at seed {samples[index]['seed']}", flush=True)
     return abs(shift) * 1e12, [matched] + samples
+
+
+# Parts of the matched offset
+
+PARTS = ("detector", "pump", "filter", "reference_edge", "feedback_edge", "edges_together")
+
+
+def split(ramps, ref_loop, fb_loop, both, idle):
+    """The matched lock offset of the loop drive, in s, split into its parts.
+
+    ramps, ref_loop, fb_loop and both are aligned cycles with ramps on both inputs, refbuf on REF alone,
+    the divider on fb alone and the loop drive on both. idle is the ramp cycle with the pump disabled. The
+    detector's part is its dn less up width, the filter's the charge of the idle cycle over Icp, and the
+    pump's the rest of the ramp cycle. Each edge's part is the move from the ramp cycle when that input
+    takes its loop drive, and edges_together is what the two moves leave unexplained together.
+    """
+    cycles = (ramps, ref_loop, fb_loop, both, idle)
+    for sample in cycles:
+        if not all(np.isfinite(sample.get(key, np.nan)) for key in ("offset_s", "charge_c", "icp_a", "up_s", "dn_s")):
+            raise measure.MeasurementError("a lock cycle of the split lacks a finite offset, charge, Icp or width")
+    detector = ramps["dn_s"] - ramps["up_s"]
+    filtered = idle["charge_c"] / ramps["icp_a"]
+    reference = ref_loop["offset_s"] - ramps["offset_s"]
+    feedback = fb_loop["offset_s"] - ramps["offset_s"]
+    found = {"detector": detector, "pump": ramps["offset_s"] - detector - filtered, "filter": filtered,
+             "reference_edge": reference, "feedback_edge": feedback,
+             "edges_together": both["offset_s"] - ramps["offset_s"] - reference - feedback}
+    found["total"] = both["offset_s"]
+    return found
+
+
+def offset_parts(header, netlist, vdd, vctrl, folder):
+    """Aligned matched lock cycles for every drive, the idle cycle, and the split of the offset in s."""
+    cycles = {}
+    for ref_drive, fb_drive in (("ramp", "ramp"), ("loop", "ramp"), ("ramp", "loop"), ("loop", "loop")):
+        name = f"parts_ref_{ref_drive}_fb_{fb_drive}"
+        start, cycles[name] = aligned_cycle(header, netlist, vdd, vctrl, folder, name, ref_drive=ref_drive,
+                                            fb_drive=fb_drive)
+        if ref_drive == fb_drive == "ramp":
+            ramp_start = start
+        print(describe(f"REF {ref_drive}, fb {fb_drive}", cycles[name]), flush=True)
+    cycles["parts_idle"] = run_cycle(header, netlist, vdd, vctrl, folder, None, ramp_start, "parts_idle",
+                                     ref_drive="ramp", fb_drive="ramp", pump=False)
+    print(describe("pump disabled", cycles["parts_idle"]), flush=True)
+    return split(*cycles.values()), cycles
 
 
 def main():
@@ -262,6 +370,16 @@ def main():
         netlist.write_text(text)
         print(f"mismatch kept in {kept} kit devices of {', '.join(name.strip() for name in varied)}, "
               f"held off in {held}", flush=True)
+
+    # Split the matched offset by its sources instead, when asked
+    if os.environ.get("PIGRAM_OFFSET_PARTS", "").strip() not in ("", "0"):
+        found, cycles = offset_parts(header, netlist, vdd, vctrl, folder)
+        for name in PARTS + ("total",):
+            print(f"part_{name}_ps = {found[name] * 1e12:.3f}")
+        print(f"loop_drive_up_ps = {cycles['parts_ref_loop_fb_loop']['up_s'] * 1e12:.2f}")
+        print(f"loop_drive_dn_ps = {cycles['parts_ref_loop_fb_loop']['dn_s'] * 1e12:.2f}")
+        print(f"offset CPU time {ngspice.children_seconds():.1f} s, wall {time.perf_counter() - started:.1f} s", flush=True)
+        return 0
 
     worst, samples = worst_offset_ps(header, netlist, vdd, vctrl, folder)
     print(f"matched_offset_ps = {samples[0]['offset_s'] * 1e12:.3f}")

@@ -27,14 +27,18 @@ def pulse(time, rise, width, edge=50e-12, high=VDD):
     return np.interp(time, points, [0, 0, high, high, 0, 0])
 
 
-def cycle(charge=0.5e-15, icp=ICP, up=500e-12, down=520e-12, skew=3e-12, stop=10.6e-9, replica=-2e-3):
-    """A lock cycle with a known net charge, as a triangle of current 100 ps wide at 1.3 ns."""
+def cycle(charge=0.5e-15, icp=ICP, up=500e-12, down=520e-12, skew=3e-12, stop=offset.REF_START + 10e-9, replica=-2e-3,
+          ref_rise=80e-12, fb_rise=120e-12):
+    """A lock cycle with a known net charge, as a triangle of current 100 ps wide 0.3 ns after REF."""
     time = np.linspace(0.0, stop, int(round(stop / 2e-12)) + 1)
     peak = 2 * charge / 100e-12
-    current = np.interp(time, [0, 1.25e-9, 1.3e-9, 1.35e-9, 1], [0, 0, peak, 0, 0])
-    ref_edge = offset.FIRST_EDGE + 50e-12
-    return {"time": time, "v(ref)": pulse(time, ref_edge, 4.9e-9), "v(fb)": pulse(time, ref_edge + skew, 4.9e-9),
-            "v(up)": pulse(time, 1.2e-9, up), "v(dn)": pulse(time, 1.2e-9, down), "i(vsense_vctrl)": current,
+    ref_edge = offset.REF_START + 50e-12
+    middle = ref_edge + 0.3e-9
+    current = np.interp(time, [0, middle - 50e-12, middle, middle + 50e-12, 1], [0, 0, peak, 0, 0])
+    return {"time": time, "v(ref)": pulse(time, ref_edge, 4.9e-9, ref_rise / 0.8),
+            "v(fb)": pulse(time, ref_edge + skew, 4.9e-9, fb_rise / 0.8),
+            "v(up)": pulse(time, ref_edge + 0.2e-9, up), "v(dn)": pulse(time, ref_edge + 0.2e-9, down),
+            "i(vsense_vctrl)": current,
             "v(icp_bias)": np.full_like(time, 0.98), "v(icp_pin)": np.full_like(time, 0.98 - icp * offset.SENSE_OHMS),
             "v(xcp.rep)": np.full_like(time, 0.85 + replica), "v(vctrl)": np.full_like(time, 0.85)}
 
@@ -123,7 +127,7 @@ def test_lock_cycle_tells_up_from_dn():
 
 def test_lock_cycle_refuses_a_truncated_run():
     with pytest.raises(MeasurementError, match="not the cycle"):
-        offset.lock_cycle(cycle(stop=6e-9), VDD)
+        offset.lock_cycle(cycle(stop=offset.REF_START + 6e-9), VDD)
 
 
 def test_lock_cycle_refuses_a_missing_column():
@@ -233,3 +237,4 @@ def test_keep_mismatch_refuses_a_device_that_sets_mult_already():
     text = CELLS.read_text().replace("W=8 L=4 nf=2", "W=8 L=4 nf=2 mult=2")
     with pytest.raises(ngspice.SimulationError, match="already sets mult"):
         offset.keep_mismatch(text, ["cpump"])
+
