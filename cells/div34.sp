@@ -18,7 +18,7 @@ xbit1 clk q0 count_en vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
 xnext q0 div3 q1 vss vss vdd vdd next0 sky130_fd_sc_hd__a21oi_1
 
 * Output select
-* a31o_2 forms q1 | clk & bypass & run and drives five PFD gates, div2c and the fb wire
+* a31o_2 forms q1 | clk & bypass & run and drives the feedback buffer, div2c and the wire to them
 xout clk bypass run q1 vss vss vdd vdd out sky130_fd_sc_hd__a31o_2
 
 .ends div34

@@ -34,7 +34,8 @@ DRIVES = ("loop", "ramp")
 # Inside the loop the filter's switches never move, so in lock hold and preset are tied low here.
 # The follower then senses its own output behind the open output switch, and its offset only
 # acts while hold is high after a restart, so it counts towards settling, not the static error.
-CORE_LOADS = ["cw_up up 0 2f", "cw_dn dn 0 2f", "cw_ref ref 0 2f", "cw_fb fb 0 3f", "cw_d2 d2 0 1f",
+CORE_LOADS = ["cw_up up 0 2f", "cw_dn dn 0 2f", "cw_ref ref 0 2f", "cw_fb_div fb_div 0 3f", "cw_fb fb 0 2f",
+              "cw_d2 d2 0 1f",
               "cw_icp icp_pin 0 3f", "cw_vmid vmid 0 5f", "cw_vctrl vctrl 0 5f"]
 COLUMNS = ("v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vsense_vctrl)", "v(icp_bias)", "v(icp_pin)", "v(xcp.rep)", "v(vctrl)")
 
@@ -111,10 +112,10 @@ def deck(header, netlist, vdd, vctrl, output, ref_start=REF_START, ref_drive="lo
     """Detector, pump, bias generator and loop filter for one lock cycle, driven as in the loop.
 
     vctrl is held by a source, and the charge that leaves it through vsense_vctrl is the pump's and the
-    filter's net charge. With the loop drive REF reaches the detector through refbuf and fb comes from
-    div34 with div2c and the wires on it, as in pll_core. The ramp drive puts equal 100 ps ramps through
-    200 Ohm on both inputs instead, with fb's ramp where the divider's edge lands. ref_start places the
-    REF source's edge, and pump False holds the pump's enable low.
+    filter's net charge. With the loop drive REF and fb reach the detector through refbuf cells, fb's
+    from div34 with div2c and the wires on it, as in pll_core. The ramp drive puts equal 100 ps ramps
+    through 200 Ohm on the detector's inputs instead, with fb's ramp where the divider's edge lands.
+    ref_start places the REF source's edge, and pump False holds the pump's enable low.
     """
     for drive in (ref_drive, fb_drive):
         if drive not in DRIVES:
@@ -137,12 +138,11 @@ def deck(header, netlist, vdd, vctrl, output, ref_start=REF_START, ref_drive="lo
     lines += [f"vclock clock_src 0 pulse(0 {vdd} {CLOCK_FIRST:.4e} {EDGE:.1e} {EDGE:.1e} "
               f"{CLOCK_PERIOD / 2 - EDGE:.4e} {CLOCK_PERIOD:.4e})",
               "xclock clock_src 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2"]
+    lines += ["xd34 d2 rst low low fb_div vdd 0 div34", "xd2c fb_div rst fbc vdd 0 div2c", "cl_fbc fbc 0 5f"]
     if fb_drive == "loop":
-        lines += ["xd34 d2 rst low low fb vdd 0 div34"]
+        lines += ["xfbbuf fb_div fb vdd 0 refbuf"]
     else:
-        lines += ["xd34 d2 rst low low fb_divider vdd 0 div34", "cl_divider fb_divider 0 3f"]
         lines += ramp("fb", "fb", REF_START, vdd)
-    lines += ["xd2c fb rst fbc vdd 0 div2c", "cl_fbc fbc 0 5f"]
     lines += ["xpfd ref fb rst up dn win vdd 0 pfd", "cl_win win 0 5f"]
 
     # Bias the pump from the bias generator (band 8, ring off) through a sense resistor

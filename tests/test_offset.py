@@ -238,3 +238,110 @@ def test_keep_mismatch_refuses_a_device_that_sets_mult_already():
     with pytest.raises(ngspice.SimulationError, match="already sets mult"):
         offset.keep_mismatch(text, ["cpump"])
 
+
+
+# Drives of the detector inputs
+
+def test_deck_drives_both_inputs_as_in_the_loop():
+    print("REF through refbuf, fb from div34 through the same buffer")
+    lines = offset.deck("header.spice", "cells.spice", VDD, 0.819, "run.txt").split("\n")
+    assert "xrefbuf ref_pin ref vdd 0 refbuf" in lines
+    assert "xd34 d2 rst low low fb_div vdd 0 div34" in lines
+    assert "xfbbuf fb_div fb vdd 0 refbuf" in lines
+    assert "xd2c fb_div rst fbc vdd 0 div2c" in lines
+    assert "xcp up dn high icp_pin vctrl vdd 0 cpump" in lines
+
+
+def test_deck_puts_ramps_on_the_detector_inputs():
+    lines = offset.deck("header.spice", "cells.spice", VDD, 0.819, "run.txt", ref_drive="ramp", fb_drive="ramp",
+                        pump=False).split("\n")
+    assert not any(line.startswith(("xrefbuf", "xfbbuf")) for line in lines)
+    assert "rref ref_src ref 200" in lines and "rfb fb_src fb 200" in lines
+    assert "xd34 d2 rst low low fb_div vdd 0 div34" in lines
+    assert "xcp up dn low icp_pin vctrl vdd 0 cpump" in lines
+
+
+def test_deck_moves_the_reference_edge():
+    early = offset.deck("h", "c", VDD, 0.8, "run.txt", ref_start=3.9e-9)
+    late = offset.deck("h", "c", VDD, 0.8, "run.txt", ref_start=4.0e-9)
+    assert "pulse(0 1.8 3.8250e-09 1.5e-10" in early and "pulse(0 1.8 3.9250e-09 1.5e-10" in late
+
+
+def test_deck_refuses_an_unknown_drive():
+    with pytest.raises(ngspice.SimulationError, match="not 'buffer'"):
+        offset.deck("h", "c", VDD, 0.8, "run.txt", fb_drive="buffer")
+
+
+def test_lock_cycle_reads_both_rise_times():
+    print("REF in 80 ps and fb in 120 ps, then swapped")
+    found = offset.lock_cycle(cycle(), VDD)
+    assert found["ref_rise_s"] == pytest.approx(80e-12, abs=0.5e-12)
+    assert found["fb_rise_s"] == pytest.approx(120e-12, abs=0.5e-12)
+    found = offset.lock_cycle(cycle(ref_rise=120e-12, fb_rise=80e-12), VDD)
+    assert found["ref_rise_s"] == pytest.approx(120e-12, abs=0.5e-12)
+    assert found["fb_rise_s"] == pytest.approx(80e-12, abs=0.5e-12)
+
+
+def test_lock_cycle_refuses_a_reference_that_never_rises():
+    table = cycle()
+    table["v(ref)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasurementError, match="REF never rises"):
+        offset.lock_cycle(table, VDD)
+
+
+# Parts of the matched offset
+
+def sample(offset_s, charge=0.0, up=500e-12, down=500e-12, icp=ICP):
+    return {"offset_s": offset_s, "charge_c": charge, "icp_a": icp, "up_s": up, "dn_s": down}
+
+
+def test_split_known_answer():
+    print("ramps -4 ps with dn 2 ps long and 0.028 fC idle, REF part -6, fb part -10, together +1")
+    ramps = sample(-4e-12, up=500e-12, down=502e-12)
+    found = offset.split(ramps, sample(-10e-12), sample(-14e-12), sample(-19e-12), sample(0.0, charge=0.028e-15))
+    assert found["detector"] == pytest.approx(2e-12, abs=1e-16)
+    assert found["filter"] == pytest.approx(1e-12, abs=1e-16)
+    assert found["pump"] == pytest.approx(-7e-12, abs=1e-16)
+    assert found["reference_edge"] == pytest.approx(-6e-12, abs=1e-16)
+    assert found["feedback_edge"] == pytest.approx(-10e-12, abs=1e-16)
+    assert found["edges_together"] == pytest.approx(1e-12, abs=1e-16)
+    assert found["total"] == pytest.approx(-19e-12, abs=1e-16)
+    assert sum(found[name] for name in offset.PARTS) == pytest.approx(found["total"], abs=1e-16)
+
+
+def test_split_tells_the_reference_edge_from_the_feedback_edge():
+    found = offset.split(sample(0.0), sample(-3e-12), sample(+8e-12), sample(5e-12), sample(0.0))
+    assert found["reference_edge"] == pytest.approx(-3e-12, abs=1e-16)
+    assert found["feedback_edge"] == pytest.approx(8e-12, abs=1e-16)
+
+
+def test_split_refuses_a_garbled_cycle():
+    broken = sample(0.0)
+    del broken["up_s"]
+    with pytest.raises(MeasurementError, match="lacks"):
+        offset.split(sample(0.0), sample(0.0), broken, sample(0.0), sample(0.0))
+    with pytest.raises(MeasurementError, match="lacks"):
+        offset.split(sample(np.nan), sample(0.0), sample(0.0), sample(0.0), sample(0.0))
+
+
+# Alignment
+
+def test_aligned_cycle_moves_ref_by_the_skew(monkeypatch, tmp_path):
+    print("fb crosses 37 ps after a REF that starts at REF_START")
+    starts = []
+
+    def fake(header, netlist, vdd, vctrl, folder, seed, ref_start, name, **drive):
+        starts.append(ref_start)
+        return {"skew_s": offset.REF_START + 37e-12 - ref_start}
+
+    monkeypatch.setattr(offset, "run_cycle", fake)
+    start, found = offset.aligned_cycle("h", "c", VDD, 0.8, tmp_path)
+    assert start == pytest.approx(offset.REF_START + 37e-12, abs=1e-18)
+    assert starts == [offset.REF_START, start]
+    assert abs(found["skew_s"]) < 1e-15
+
+
+def test_aligned_cycle_fails_when_the_edges_do_not_meet(monkeypatch, tmp_path):
+    monkeypatch.setattr(offset, "run_cycle", lambda *args, **drive: {"skew_s": 20e-12})
+    with pytest.raises(MeasurementError, match="after 3 runs"):
+        offset.aligned_cycle("h", "c", VDD, 0.8, tmp_path)
