@@ -34,15 +34,31 @@ Xup high low en_up icp_up out_up vdd 0 cpump
 Xdn low high high icp_dn out_dn vdd 0 cpump
 
 * Lock cycle
-* REF and FB rise together through kit buffers. rst clears the detector first, so the measured
-* cycle starts from a known state, and the detector's own reset path sets both pulse widths.
-Vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 2u 4u)
-Vfb fb_source 0 pulse(0 {vdd} 1n 100p 100p 2u 4u)
+* REF reaches the detector through refbuf and fb comes from div34 through its own refbuf, with div2c and
+* the wires of pll_core. rst clears the detector and the dividers together. div34 counts by four, so fb
+* first rises on the second clock edge after the release, near 4 ns. Every source gives one cycle only,
+* so the staircase run stays quiet, and align moves REF onto fb at half the supply (see below).
+.param align=0
+Vref ref_source 0 pulse(0 {vdd} {3.825n + align} 150p 150p 4.85n 4u)
+Rref ref_source ref_pin 200
+Xref_buffer ref_pin ref vdd 0 refbuf
+Vclock clock_source 0 pwl(0 0 0.75n 0 0.85n {vdd} 1.95n {vdd} 2.05n 0 3.25n 0 3.35n {vdd} 4.45n {vdd} 4.55n 0
++ 5.75n 0 5.85n {vdd} 6.95n {vdd} 7.05n 0)
+Xclock_buffer clock_source 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
+Xdivider d2 rst low low fb_div vdd 0 div34
+Xcounter fb_div rst fbc vdd 0 div2c
+Xfb_buffer fb_div fb vdd 0 refbuf
 Vrst rst_source 0 pulse({vdd} 0 0.3n 100p 100p 4u 8u)
-Xref_buffer ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-Xfb_buffer fb_source 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 Xrst_buffer rst_source 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 Xdetector ref fb rst up dn win vdd_detector 0 pfd
+Cw_refi ref 0 2f
+Cw_fb_div fb_div 0 3f
+Cw_fb fb 0 2f
+Cw_d2 d2 0 1f
+Cw_up up 0 2f
+Cw_dn dn 0 2f
+Cl_fbc fbc 0 5f
+Cl_win win 0 5f
 
 * Bias generator for the corner's own Icp
 * Band code 8, ring disabled, vctrl at the pump's level as in the loop
@@ -104,19 +120,30 @@ let replica_error_mv = (v(xup.rep) - v(out_up)) * 1000
 print off_na
 print replica_error_mv
 
+* Align REF with fb at half the supply at the detector's inputs
+alterparam level = 0.85
+reset
+tran 5p 6.4n 0 5p
+let half = 0.5 * v(vdd_lock)[0]
+meas tran fb_lag trig v(ref) val=half rise=1 targ v(fb) val=half rise=1
+let align_s = fb_lag
+alterparam align = {$&align_s}
+
 * Run one lock cycle at each level
-* A positive charge leaves out, as DN does. The offset is the net charge over the corner's Icp,
-* so a positive figure pushes vctrl down.
+* A positive charge leaves out, as DN does. The offset is the net charge over the corner's Icp plus
+* fb's lag after REF, so a positive figure is the lag that fb needs in lock.
 set worst = 0
 foreach mv 500 600 700 850 1000 1100 1200
   alterparam level = {$mv * 1e-3}
   reset
-  tran 5p 2.8n 0 5p
-  meas tran charge integ i(Vm_lock) from=0.6n to=2.8n
-  meas tran bias_v avg v(icp_bias) from=0.6n to=2.8n
-  meas tran pin_v avg v(icp_lock) from=0.6n to=2.8n
+  tran 5p 6.4n 0 5p
+  let half = 0.5 * v(vdd_lock)[0]
+  meas tran charge integ i(Vm_lock) from=3n to=6.4n
+  meas tran bias_v avg v(icp_bias) from=3n to=6.4n
+  meas tran pin_v avg v(icp_lock) from=3n to=6.4n
+  meas tran lag trig v(ref) val=half rise=1 targ v(fb) val=half rise=1
   let icp_a = (bias_v - pin_v) / 1000
-  let offset = charge / icp_a * 1e12
+  let offset = charge / icp_a * 1e12 + lag * 1e12
   echo "lock_offset_{$mv}mv_ps = $&offset"
   let magnitude = abs(offset)
   if magnitude > $worst
@@ -124,12 +151,13 @@ foreach mv 500 600 700 850 1000 1100 1200
   end
   if $mv = 850
     let icp_ua = icp_a * 1e6
-    let half = 0.5 * v(vdd_lock)[0]
+    let lag_ps = lag * 1e12
     meas tran up_width trig v(up) val=half rise=1 targ v(up) val=half fall=1
     meas tran dn_width trig v(dn) val=half rise=1 targ v(dn) val=half fall=1
     let up_width_ps = up_width * 1e12
     let dn_width_ps = dn_width * 1e12
     echo "icp_ua = $&icp_ua"
+    echo "lock_lag_ps = $&lag_ps"
     echo "up_width_ps = $&up_width_ps"
     echo "dn_width_ps = $&dn_width_ps"
   end
