@@ -78,12 +78,12 @@ XC1 rep vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * Gate UP and DN with en
 * Every stage from here to the switch gates has four times its first widths, in the same ratios.
 * With the kit's smallest devices their threshold mismatch was the largest timing error of the pump.
-* Balanced NANDs. The UP pull-down is 20% stronger, which starts UP a few ps earlier and centres
-* the lock charge of detector and pump together over the vctrl window.
+* Balanced NANDs. The UP pull-down is 7.5% stronger, which starts UP a few ps earlier and centres
+* the lock charge over the vctrl window with both detector inputs driven as in the loop.
 XM35 up_gate up vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
 XM36 up_gate en vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-XM37 up_gate up up_stack vss sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
-XM38 up_stack en vss vss sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
+XM37 up_gate up up_stack vss sky130_fd_pr__nfet_01v8 W=4.3 L=0.15 nf=2 ad=0.6235 as=1.247 pd=4.88 ps=9.76
+XM38 up_stack en vss vss sky130_fd_pr__nfet_01v8 W=4.3 L=0.15 nf=2 ad=0.6235 as=1.247 pd=4.88 ps=9.76
 XM39 dn_gate dn vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
 XM40 dn_gate en vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
 XM41 dn_gate dn dn_stack vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
