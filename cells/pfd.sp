@@ -29,6 +29,10 @@ Xref_check_gate fb_gate ref vss vss vdd vdd ref_ok_gate sky130_fd_sc_hd__dfxtp_1
 * edge window, long-channel strobes
 Xref_long ref vss vss vdd vdd ref_long sky130_fd_sc_hd__dlygate4sd3_1
 Xfb_long fb vss vss vdd vdd fb_long sky130_fd_sc_hd__dlygate4sd3_1
+* An inv_1 input on each strobe adds about 32 ps at ss_cold and ss_hot alike. Without it the window
+* closed at 144 to 148 ps at ss_cold.
+Xref_long_load ref_long vss vss vdd vdd ref_long_spare sky130_fd_sc_hd__inv_1
+Xfb_long_load fb_long vss vss vdd vdd fb_long_spare sky130_fd_sc_hd__inv_1
 Xref_data ref vss vss vdd vdd ref_slow sky130_fd_sc_hd__buf_1
 Xfb_data fb vss vss vdd vdd fb_slow sky130_fd_sc_hd__buf_1
 Xfb_check_long ref_long fb_slow vss vss vdd vdd fb_ok_long sky130_fd_sc_hd__dfxtp_1
