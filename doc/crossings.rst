@@ -312,7 +312,12 @@ Detector window narrow at ss_cold
 ``pfd_ss_cold``) puts the edges between 140 and 150 ps with ``fb`` late and between 115 and 130 ps with
 ``ref`` late, below the 150 ps that the detector's window is designed to hold. Which of the two
 strobes sets each edge at ss_cold was not probed. The lock detector is only made stricter, since the static phase error (80 ps at most) stays
-inside the window, but the loop model assumes a 200 ps window. No fix was made.
+inside the window, but the loop model assumes a 200 ps window.
+
+ss_cold has since become a sign-off corner, and the window is now held there (see the detector notes,
+"Window too narrow at ss_cold"). The dlygate4sd3 strobe set the edge at 144 to 148 ps, and one inv_1
+load on each strobe output moved it to 176 to 180 ps. The ``pfd`` testbench, now driven as in the loop,
+reads ``win`` low at 0 and 150 ps either way and high at 250 ps either way at ss_cold.
 
 Follower offset at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -338,6 +343,11 @@ and 890 ps through UP at 0.85 V at ss_cold, against 764 and 767 ps at ss_passive
 and supply at 125 C). At cold each switch delivers about 200 ps of Icp beyond its detector pulse, and
 the DN switch about 14 to 24 ps more than UP. Retiming the switch drivers would move every corner, so
 no fix was made.
+
+With the detector driven as in the loop and the UP NAND pull-down recentred for it (see the pump notes,
+"Lock charge centred on the testbench's own edges"), the pump testbench at ss_cold gives a worst lock
+offset of 27.4 ps, still towards DN at every level. The attempts on it are in the pump notes, "Lock
+offset at ss_cold".
 
 Bias trim loop out of range at ss_passives_low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -46,7 +46,9 @@ than plain trap, which the probe folds into the preset.
      - first cycle (the first compared edge is cycle 0) from which every error stays within 50 ps of the
        final value, the mean of the last 5 cycles; a run that has not settled reports 45
    * - ``matched_static_phase_error_ps``
-     - magnitude of the final value, with matched devices
+     - magnitude of the final value, with matched devices, which the project row
+       ``matched_static_phase_error`` holds under 25 ps so that mismatch keeps at least 30% of the 80 ps
+       (its parts are split in the detector notes)
    * - ``mismatch_offset_ps``
      - the largest shift of the lock offset over ten fixed-seed mismatch samples of the detector, pump and
        filter at the final vctrl (the offset run of the pump page, seeds 1 to 10)

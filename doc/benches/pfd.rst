@@ -28,7 +28,7 @@ half a reference cycle in normal operation.
      - reference clock from ``refbuf``
    * - ``fb``
      - in
-     - feedback clock from the dividers
+     - feedback clock from ``div34`` through its own ``refbuf``
    * - ``rst``
      - in
      - ``div_rst``, high clears both flip-flops
@@ -52,7 +52,8 @@ Edge window
 the other input a little after its own edge, and a low sample means that the other edge came late.
 Two strobes are used in each direction. One is a chain of two dlygate4sd2 cells, whose delay grows by
 about 1.8 times from ff_cold to ss_hot like any gate. The other is a dlygate4sd3, whose long-channel
-HVT stages keep its delay at ss_hot close to that at ff_cold, with a buf_1 in its data input. A NAND
+HVT stages keep its delay at ss_hot close to that at ff_cold, with a buf_1 in its data input and one
+inv_1 input as extra load on its output, without which the window closed below 150 ps at ss_cold. A NAND
 of the four samples is high when any of them reads low, so the window is the smaller of the two
 strobe delays: the gate chain sets it at ff_cold and tt and the dlygate4sd3 sets it at ss_hot. A
 dfxtp_1 clocked by ``ref`` registers the NAND output, so ``win`` changes just after a rising edge of
@@ -70,20 +71,29 @@ You run the testbench from the project root:
 
    signoff sim signoff/pigram.toml pfd --corner tt
 
-Use ``--corner ss_hot`` and ``--corner ff_cold`` for the other corners. A run takes about 3 minutes at
-tt. ``ref`` and ``fb`` are 100 MHz pulse sources with 100 ps edges through buf_2 cells, ``fb`` with a
-high time of 3.3 ns, and each of ``up`` and ``dn`` is loaded with 10 fF for the pump switch. The
-testbench runs five reference cycles at each skew of 0, +150, -150, +250 and -250 ps (positive when
-``fb`` is later) and reads ``win`` at the end of each. The widths at zero skew are taken on the fourth
-cycle. A further run places ``ref`` 2.5 ns ahead of ``fb``. The last run lets ``ref`` set ``up``
-with ``fb`` stopped, raises ``rst`` at 5 ns across the ``ref`` edges at 11 and 21 ns, releases it at
-25 ns and starts ``fb`` at 31 ns, level with ``ref``.
+Use ``--corner ss_hot``, ``--corner ff_cold`` and ``--corner ss_cold`` for the other corners. A run takes
+about a minute. The detector is driven as in ``pll_core``: ``ref`` from a 100 MHz source with 150 ps
+edges through 200 Ohm into ``refbuf``, and ``fb`` from ``div34`` in the 800 MHz mode, clocked at
+400 MHz through a kit buffer, through its own ``refbuf``, with ``div2c`` and the wire loads on it. Each
+of ``up`` and ``dn`` is loaded with 10 fF for the pump and its wire. ``rst`` clears the detector and the
+dividers together, so ``fb`` first rises on the second clock edge after the release.
+
+A first run measures how far ``fb`` lies from ``ref`` at half the supply at the detector's inputs, and
+``ref`` is moved by that much, so that zero skew means both inputs cross half the supply together
+(``aligned_skew_ps`` gives what is left). The testbench then runs five reference cycles at each skew of
+0, +150, -150, +250 and -250 ps (positive when ``fb`` is later) and reads ``win`` at the end of each,
+with the samples of both strobes of that direction (``gate_strobe_ok_*`` and ``long_strobe_ok_*``, 0 when
+the strobe flagged the skew). The widths at zero skew are taken on the fourth cycle. A further run
+places ``ref`` 2.5 ns ahead of ``fb``. The last run lets ``ref`` set ``up`` while ``rst`` has stopped the
+dividers, raises ``rst`` again at 5 ns across the ``ref`` edges near 14 and 24 ns, releases it at 29.5 ns,
+and ``fb`` then first rises level with ``ref`` near 34 ns (``fb_after_reset_ps``).
 
 Results
 -------
 
-All figures come from schematic simulation in the ``pfd`` testbench. ``win`` is printed as 1 (high)
-or 0 (low).
+All figures come from schematic simulation in the ``pfd`` testbench, one ``signoff sim`` run at each
+corner. ``win`` is printed as 1 (high) or 0 (low), and rise times are from 10 to 90% at the detector's
+inputs.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +102,19 @@ or 0 (low).
      - ss_hot
      - tt
      - ff_cold
+     - ss_cold
+   * - ``fb`` less ``ref`` after alignment (ps)
+     - 0.05
+     - 0.02
+     - -0.40
+     - 0.48
+   * - ``ref``, ``fb`` rise time (ps)
+     - 68.9, 66.0
+     - 55.8, 52.4
+     - 47.8, 44.3
+     - 64.4, 60.1
    * - ``win`` at 0, +150, -150 ps
+     - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
@@ -100,41 +122,48 @@ or 0 (low).
      - 1, 1
      - 1, 1
      - 1, 1
+     - 1, 1
    * - ``up``, ``dn`` width at 0 skew (ps)
-     - 712.2, 720.6
-     - 521.6, 528.5
-     - 411.0, 417.6
+     - 719.0, 719.9
+     - 526.9, 527.7
+     - 416.2, 417.2
+     - 738.6, 739.3
    * - ``up`` less ``dn`` width at 0 skew (ps)
-     - -8.4
-     - -6.9
-     - -6.6
+     - -0.9
+     - -0.8
+     - -1.0
+     - -0.7
    * - ``up``, ``dn`` width, ``ref`` 2.5 ns ahead (ps)
-     - 3198.5, 706.6
-     - 3010.8, 517.4
-     - 2903.3, 409.5
+     - 3209.0, 709.7
+     - 3018.9, 519.4
+     - 2910.9, 412.1
+     - 3228.0, 728.6
    * - highest ``up``, ``dn`` while ``rst`` is high (uV)
-     - 403, 10.8
-     - 422, 3.7
-     - 444, 3.5
+     - 553, 9.7
+     - 555, 2.2
+     - 490, 2.4
+     - 416, 1.6
    * - highest ``up``, ``dn`` after release, before the next ``ref`` edge (uV)
-     - 996, 611
-     - 937, 476
-     - 901, 173
+     - 619, 613
+     - 515, 471
+     - 438, 316
+     - 439, 439
    * - first ``up`` width after release (ps)
-     - 714.2
-     - 522.5
-     - 412.4
+     - 722.1
+     - 528.3
+     - 416.6
+     - 739.9
+   * - first ``fb`` less ``ref`` after release (ps)
+     - 0.5
+     - 0.3
+     - -0.2
+     - 1.0
 
-The ``dn`` pulse is about 7 ps longer than ``up`` at every corner. Both clear through the same reset
-line and the testbench drives both inputs alike, so the difference most likely comes from the one
-extra load on ``ref`` inside the detector (the ``win`` register), which delays the ``ref`` edge. In lock
-the loop will offset this with about 7 ps of phase. The window edges themselves are not printed by the testbench. A sliding-skew
-run by hand on an earlier version of the gate-chain strobe put them near 208 ps (tt), 156 ps
-(ff_cold) and 200 ps (ss_hot). The present chain is one dlygate4sd2 longer than that version, which
-moves the tt and ff_cold edges later by roughly 20 and 12 ps, and leaves ss_hot to the dlygate4sd3
-strobe. The detector's own flip-flops load ``ref`` and ``fb`` with about three times the gate of a
-dfrtp_1, which moves the edges again. No sliding-skew run has been made since, so the margin at 150 ps
-is not known, only that ``win`` stays low there at every corner.
+Driven as in the loop, ``up`` and ``dn`` agree within 1 ps at every corner. The 7 ps by which ``dn``
+was longer in the earlier testbench, with both inputs through kit buf_2 cells, came from that stimulus.
+At 150 ps of skew both strobes of each direction read the skew as inside the window at every corner,
+and at 250 ps the dlygate4sd3 strobe flags it at ss_cold, so the window lies between 150 and 250 ps
+there (the detector notes give its edges at ss_cold and ss_hot).
 
-The ``up`` output rises to about 1 mV while ``rst`` is high and after its release. Each ``ref`` edge
+The ``up`` output rises to about 0.5 mV while ``rst`` is high and after its release. Each ``ref`` edge
 couples through the set stack into ``set_b`` there, which is far below any gate threshold.

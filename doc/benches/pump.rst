@@ -21,20 +21,26 @@ You run the testbench from the project root:
 
    signoff sim signoff/pigram.toml pump --corner ss_hot
 
-Use ``--corner tt`` and ``--corner ff_cold`` for the other corners. Control inputs come from pulse or
-PWL sources with 80 to 100 ps edges through inverters or kit buffers.
+Use ``--corner tt``, ``--corner ff_cold`` and ``--corner ss_cold`` for the other corners. Control
+inputs come from pulse or PWL sources with 80 to 150 ps edges through inverters, kit buffers or
+``refbuf``.
 
 The pump testbench holds ``out`` with a voltage source. Two pumps, one with UP held on and one with DN
 held on, each fed 28 uA from a bench source, step ``out`` from 0.3 to 1.3 V in 0.1 V steps and then to
 1.6 V. Each step lasts 150 ns and is read at its end, because a DC sweep of this deck fell back on gmin
 stepping at every point. The UP pump is then disabled and its current read at 0.85 V.
 
-The lock cycle comes from the detector (``pfd``) itself. ``ref`` and ``fb`` rise together through kit
-buffers after ``rst`` has cleared the detector, so the detector's reset path sets both pulse widths as
-it does in the loop. A bias generator (band code 8, ring disabled) sources the corner's own Icp into the
+The lock cycle comes from the detector (``pfd``) itself, driven as in ``pll_core``: ``ref`` through
+``refbuf`` from a 150 ps source behind 200 Ohm, and ``fb`` from ``div34`` in the 800 MHz mode through its
+own ``refbuf``, with ``div2c`` and the wire loads on it. ``rst`` clears the detector and the dividers
+together, and ``fb`` first rises on the second divider clock edge after the release, near 4 ns. A
+first run at 0.85 V measures ``fb``'s lag behind ``ref`` at half the supply at the detector's inputs and
+moves ``ref`` by it, so both inputs cross half the supply together, and the detector's reset path sets
+both pulse widths as it does in the loop. A bias generator (band code 8, ring disabled) sources the corner's own Icp into the
 pump through a 1 kOhm sense resistor. The charge into ``out`` is integrated over the cycle at seven
-levels from 0.5 to 1.2 V and divided by Icp, which gives the static phase error that the pump and
-detector would hold in lock. A positive figure means more DN than UP charge, so it pushes ``vctrl``
+levels from 0.5 to 1.2 V and divided by Icp, and ``fb``'s remaining lag (``lock_lag_ps`` at 0.85 V,
+below 0.1 ps) is added, which gives the static phase error that the pump and detector would hold in
+lock. A positive figure means more DN than UP charge, so it pushes ``vctrl``
 down. ``lock_offset_worst_ps`` is the largest magnitude over the levels, and the signed figure of each level
 is printed as ``lock_offset_<level>mv_ps``. The power is read over one
 whole reference cycle at 0.85 V. The pump's figure excludes Icp, and the detector's supply is read apart.
@@ -52,78 +58,98 @@ without mismatch. Currents are in uA.
      - ss_hot
      - tt
      - ff_cold
+     - ss_cold
    * - UP at 0.3, 0.4, 0.8 V
      - 27.70, 27.71, 27.70
      - 27.77, 27.77, 27.76
      - 27.85, 27.85, 27.84
+     - 27.44, 27.44, 27.44
    * - UP at 0.9, 1.3, 1.6 V
      - 27.69, 27.43, 13.28
      - 27.76, 27.72, 23.04
      - 27.84, 27.83, 27.44
+     - 27.43, 27.38, 15.93
    * - DN at 0.3, 0.4, 0.8 V
      - 24.81, 27.20, 27.91
      - 27.06, 27.68, 27.93
      - 27.58, 27.74, 27.95
+     - 27.53, 27.71, 27.89
    * - DN at 0.9, 1.3, 1.6 V
      - 27.93, 27.94, 27.98
      - 27.95, 27.97, 27.95
      - 27.97, 28.01, 28.06
+     - 27.91, 27.92, 27.95
    * - Worst UP and DN mismatch, 0.4 to 1.3 V (%)
      - 1.87
      - 0.90
      - 0.67
+     - 1.96
    * - Worst mismatch, 0.3 to 1.6 V (%)
      - 71.2
      - 19.3
      - 2.2
+     - 54.8
    * - Current with ``en`` low (nA)
      - 0.0077
      - 0.0001
      - 0.00019
+     - 4.6e+03
    * - ``rep`` less ``out`` with ``en`` low at 0.85 V (mV)
      - -2.50
      - -1.85
      - -1.05
+     - 4.70
    * - Icp from the bias generator (uA)
      - 23.09
      - 28.51
      - 34.54
+     - 27.05
    * - Detector ``up``, ``dn`` width (ps)
-     - 703.8, 711.6
-     - 518.7, 525.5
-     - 408.8, 415.2
+     - 717.1, 717.9
+     - 524.5, 525.2
+     - 412.8, 413.5
+     - 735.3, 736.4
    * - Lock offset at 0.5, 0.6, 0.7 V (ps)
-     - 0.5, 1.7, -1.0
-     - 8.9, 10.1, 9.0
-     - 12.9, 14.3, 14.5
+     - -0.8, 0.9, -1.9
+     - 7.4, 8.3, 7.0
+     - 5.4, 7.4, 8.4
+     - 27.4, 25.6, 23.3
    * - Lock offset at 0.85, 1.0 V (ps)
-     - -8.8, -11.6
-     - 1.9, -6.5
-     - 11.8, 1.7
+     - -9.8, -12.9
+     - 0.1, -8.2
+     - 6.1, -3.8
+     - 13.8, 10.8
    * - Lock offset at 1.1, 1.2 V (ps)
-     - -8.2, -2.7
-     - -6.2, -4.1
-     - -2.9, -2.8
+     - -10.0, -4.5
+     - -7.7, -6.2
+     - -9.1, -10.0
+     - 12.2, 15.9
    * - Worst lock offset, 0.5 to 1.2 V (ps)
-     - 11.6
-     - 10.1
-     - 14.5
+     - 12.9
+     - 8.3
+     - 10.0
+     - 27.4
    * - Pump supply power over a cycle (uW)
      - 180
-     - 221
-     - 275
+     - 220
+     - 274
+     - 201
    * - Detector supply power over a cycle (uW)
-     - 72
-     - 68
-     - 79
+     - 89
+     - 89
+     - 96
+     - 73
 
-The specification's pump condition (5% from 0.4 to 1.3 V at 1.71 V) is met at ss_hot with 1.87%. At 1.6
-V and ss_hot the UP source has about 0.1 V of headroom and falls to half current. The lock offset includes
-the detector, whose ``dn`` pulse is 6 to 8 ps longer than ``up``, and stays within 15 ps over 0.5 to
-1.2 V at every corner, by 0.5 ps at ff_cold. Detector and pump draw 289 uW together at tt, above the
-0.2 mW first planned for them, because the pump's drivers and the detector's flip-flops were made larger
-for matching (see the pump notes). Note that the detector's figure moved by up to 12 uW between runs of
-earlier versions of this testbench, so treat it as an estimate.
+The specification's pump condition (5% from 0.4 to 1.3 V at 1.71 V) is met at ss_hot with 1.87% and at
+ss_cold with 1.96%. At 1.6 V and ss_hot the UP source has about 0.1 V of headroom and falls to half
+current. The detector's ``up`` and ``dn`` agree within 1.2 ps with both inputs driven as in the loop.
+The lock offset stays within 15 ps over 0.5 to 1.2 V at tt, ss_hot and ff_cold (8.3, 12.9 and 10.0 ps),
+and misses at ss_cold with 27.4 ps, towards DN at every level (see the pump notes, "Lock offset at
+ss_cold"). Detector and pump draw about 309 uW together at tt, above the 0.2 mW first planned for them,
+because the pump's drivers and the detector's flip-flops were made larger for matching (see the pump
+notes). The detector's supply now also feeds the window strobes' extra inv_1 loads. Note that the
+detector's figure moved by up to 12 uW between runs of earlier versions of this testbench, so treat it
+as an estimate.
 
 With mismatch the lock offset of the first design, with kit flip-flops in the detector and drivers a
 quarter of their present width, was far wider. Ten samples at tt (``signoff sim`` with ``--samples 10``,
@@ -179,10 +205,12 @@ by hand at the loop's final vctrl (``final_vctrl_v``).
 
 Each run holds ``vctrl`` at the lock voltage with a source and contains the detector, the pump, a bias
 generator (band 8, ring off) feeding the pump's ``icp`` through a 1 kOhm sense resistor, and the loop
-filter with ``hold`` and ``preset`` low. ``rst`` clears the detector first. ``ref`` and ``fb`` are
-100 ps ramps through 200 Ohm that cross at the same instant, so no bench driver adds skew of its own.
-The charge that leaves ``vctrl`` is integrated over one whole reference cycle, from 0.4 ns before the
-edges to 0.4 ns before the next ones. That charge over Icp, plus the skew of ``fb`` after ``ref`` at the
+filter with ``hold`` and ``preset`` low. ``ref`` and ``fb`` are driven as in the pump testbench above,
+through ``refbuf`` cells and from ``div34``, and ``rst`` clears the detector and the dividers together. A
+first matched run measures ``fb``'s lag at half the supply at the detector's inputs, REF is moved by
+it and the run is repeated until the lag is below 1 ps, and every seed then keeps that REF timing. The
+charge that leaves ``vctrl`` is integrated over one whole reference cycle, from 0.4 ns before the
+REF edge to 0.4 ns before the next one. That charge over Icp, plus the skew of ``fb`` after ``ref`` at the
 detector's inputs, is the lock offset, with the sign of the loop's phase error (positive when ``fb``
 lags). The transient uses trap with a 20 ps maximum step.
 
@@ -220,6 +248,15 @@ draws its random number, so a seed gives the varied devices the same offsets as 
 device varied, and the splits of one seed add up to about the whole. The run fails when a name matches
 no kit device. Note that a name covers every instance of that subcircuit, the bench's own kit buffer
 included.
+
+To split the matched lock offset by its sources instead, set ``PIGRAM_OFFSET_PARTS=1``. The bench then
+runs aligned matched cycles with equal 100 ps ramps on both detector inputs, with ``refbuf`` on REF
+alone, with the divider and its buffer on ``fb`` alone and with both, and one ramp cycle with the pump
+disabled, and prints ``part_detector_ps`` (``dn`` less ``up`` width of the ramp cycle),
+``part_filter_ps`` (the disabled cycle's charge over Icp), ``part_pump_ps`` (the rest of the ramp
+cycle), ``part_reference_edge_ps`` and ``part_feedback_edge_ps`` (the move when that input takes its
+loop drive), ``part_edges_together_ps`` (what the two moves leave unexplained together) and
+``part_total_ps``, with the rise time of both inputs in each cycle. The split is in the detector notes.
 
 A whole cycle and a 2.8 ns window differ by 0.003 fC in the matched run at tt, a second cycle differs
 from the first by 0.004 fC, and a 5 ps maximum step moves the matched charge by 0.002 fC and the worst

@@ -39,6 +39,15 @@ In a transient, ``{vdd}`` written inside ``.control`` was read as the vector of 
 power figure came out as a column over time instead of one number. The pump bench reads the supply
 as ``v(vdd_lock)[0]`` instead.
 
+Vector lost after a new analysis
+--------------------------------
+
+A vector made with ``let`` belongs to the plot of the analysis that was current, and every ``tran``
+opens a new plot. The first run of the pump testbench with its alignment step computed ``half`` once,
+after the alignment run, and every later ``meas`` then failed to read it, so no lock offset was
+printed. The testbench now sets ``half`` again after every transient, and so does the detector
+testbench.
+
 Replica out of range at the ends of the vctrl window
 ----------------------------------------------------
 
@@ -302,3 +311,88 @@ Two changes cured the operating points: a 1 kOhm sense resistor in place of a 0 
 bias generator's ``icp`` and the pump, and a nodeset of ``rep`` to the level of ``out``. The DC pumps
 still did not converge point to point, so the bench now steps their ``out`` in a transient staircase of
 150 ns steps. Each step is read at its end, within 0.05 uA of a DC operating point at tt.
+
+Lock charge centred on the testbench's own edges
+------------------------------------------------
+
+The 20% stronger UP NAND pull-down had centred the lock charge in a testbench whose ``ref`` and ``fb``
+came through kit buf_2 cells, where ``dn`` was 6 to 8 ps longer than ``up``. With both detector inputs
+driven as in the loop (see the detector notes) the widths agree within 1 ps, and the pump testbench
+gave a worst lock offset of 16.2 ps at tt and 18.4 ps at ss_hot (at most 15), all of it towards UP at
+1.0 to 1.1 V. The pull-down was then tried at three widths (``signoff sim`` runs of the pump bench,
+schematic, with the feedback buffer in place):
+
+.. list-table::
+   :header-rows: 1
+
+   * - UP pull-down (XM37, XM38)
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - 4.8 um, as before
+     - 16.2
+     - 18.4
+     - 12.9
+     - 23.6
+   * - 4.0 um, equal to DN
+     - 13.4
+     - 6.9
+     - 16.1
+     - 32.0
+   * - 4.4 um
+     - 9.9
+     - 14.1
+     - 10.9
+     - 26.8
+   * - 4.3 um, kept
+     - 8.3
+     - 12.9
+     - 12.1
+     - 27.4
+
+Each figure is the worst lock offset in ps over 0.5 to 1.2 V. The final runs, with the detector's
+window loads in place as well, give 8.3, 12.9, 10.0 and 27.4 ps, from +8.3 to -8.2 ps at tt, +0.9 to
+-12.9 ps at ss_hot and +8.4 to -10.0 ps at ff_cold. Note that the ff_cold levels moved by up to 5 ps
+with the window loads, which touch neither ``up`` nor ``dn`` (the pulse widths agree within 0.1 ps), so
+a lock-cycle figure at ff_cold carries a few ps of numerical spread. The loop runs with this pump are in
+the detector notes, "Loop settled with fb early": matched static phase error 2.2, 16.4 and 5.3 ps and,
+with the worst mismatch shift of the offset run added, 27.1, 39.3 and 26.7 ps at tt, ss_hot and
+ff_cold.
+
+Lock offset at ss_cold
+----------------------
+
+At ss_cold (ss, 1.71 V, -40 C) the pump testbench gives a worst lock offset of 27.4 ps (at most 15),
+from +27.4 ps at 0.5 V to +10.8 ps at 1.0 V, towards DN at every level. At ss_hot, the same process and
+supply at 125 C, the range is +0.9 to -12.9 ps, so the two corners together span about 40 ps and no
+shift of the UP NAND (previous section) can bring both within 15 ps. Part of it is the DC current: at
+0.8 V DN exceeds UP by 1.6% at ss_cold and 0.8% at ss_hot, which is about 12 and 5.5 ps over a 736 and
+718 ps pulse. The rest is timing at cold that the attempts below did not locate.
+
+Each attempt was a ``signoff sim`` run of the pump testbench at ss_cold and ss_hot (schematic, detector
+driven as in the loop, UP NAND at 4.3 um) on a copy of the pump, which was then left unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst at ss_cold (ps)
+     - Worst at ss_hot (ps)
+   * - None (the kept design)
+     - 27.4
+     - 12.9
+   * - 1. UP switches XM13 and XM14 1.5 times wider (4.5 um), for more PMOS channel charge
+     - 26.5
+     - 11.7
+   * - 2. DN switches XM11 and XM12 as LVT devices, for more overdrive at cold
+     - 29.8
+     - 7.4
+   * - 3. Slow-edge driver devices XM59, XM61, XM64 and XM66 twice as wide, for faster make-before-break
+     - 26.8
+     - 21.3
+
+No attempt moved the ss_cold figure by more than 2.4 ps, so the switches and their drivers are not what
+changes between 125 and -40 C. The next step is to read the UP and DN charge of single pulses of
+several widths at both temperatures, which separates a current difference from a timing difference at
+each edge. The pump's current matching stays within 1.96% at ss_cold.
