@@ -11,11 +11,11 @@ import numpy as np
 import scipy.optimize
 import scipy.signal
 
-from . import bands, jitter, loop, measure, model, ngspice
+from . import bands, jitter, measure, model, ngspice, restart
 
 ROOT = Path(__file__).resolve().parent.parent
 VMID = bands.VMID
-TARGET_HZ = loop.TARGET_HZ
+TARGET_HZ = restart.TARGET_HZ
 NEAR_SPAN = 0.01
 KICK_SPAN = (-0.3, -0.15, 0.15)
 SETTLE_TIME = 20e-9
@@ -110,9 +110,9 @@ class SearchPoints(dict):
 
 
 def search_band(folder):
-    """The controller's binary search on counts at vmid (loop.search), run in at most five ring runs."""
+    """The controller's binary search on counts at vmid (restart.search), run in at most five ring runs."""
     points = SearchPoints(folder)
-    code = loop.search(points)
+    code = restart.search(points)
     return code, dict(points)
 
 
@@ -142,7 +142,7 @@ def lock_point(folder, code, found):
             slope = (curve[vctrl] - curve[last]) / (vctrl - last)
             estimate = vctrl + (TARGET_HZ - curve[vctrl]) / slope
         last = vctrl
-    return loop.lock_voltage(curve), curve
+    return restart.lock_voltage(curve), curve
 
 
 # Oscillator alone: period spread, gain and response to a vctrl step
@@ -292,7 +292,7 @@ def pump_currents(folder, code, vctrl):
 def detector_deck(header, netlist, vdd, output, code=0, level=0.85, skew=0.0, cycles=PFD_CYCLES):
     """Detector and pump, fb skew after REF, the pump's output held at level and biased at code."""
     lines = deck_head("Detector pulses with aligned inputs", header, netlist)
-    period = loop.REF_PERIOD
+    period = restart.REF_PERIOD
     band = " ".join("high" if bit else "low" for bit in bands.bits(code))
     lines += [f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0", f"vctrl vctrl 0 {level:.4f}",
               f"vref ref_src 0 pulse(0 {vdd} 1n 150p 150p {period / 2 - 150e-12:.4e} {period:.4e})",
@@ -327,7 +327,7 @@ def reset_delay(folder):
     header, netlist, vdd = corner_inputs()
     ngspice.run(detector_deck(header, netlist, vdd, "detector.txt"), folder, "detector")
     table = ngspice.read_table(Path(folder) / "detector.txt")
-    after = loop.REF_PERIOD
+    after = restart.REF_PERIOD
     up = pulse_widths(table["time"], table["v(up)"], vdd / 2, after)
     down = pulse_widths(table["time"], table["v(dn)"], vdd / 2, after)
     if up.size < PFD_CYCLES - 2 or down.size < PFD_CYCLES - 2:
@@ -350,7 +350,7 @@ def lock_cycle(folder, code, vctrl, skew, name):
     ngspice.run(text, folder, name)
     table = ngspice.read_table(Path(folder) / f"{name}.txt")
     edges = measure.crossings(table["time"], table["v(ref)"], vdd / 2)
-    period = loop.REF_PERIOD
+    period = restart.REF_PERIOD
     whole = edges[(edges >= period) & (edges + 3 * period / 4 <= table["time"][-1])]
     if whole.size == 0:
         raise measure.MeasurementError(f"{name} holds no whole period after its first, REF edges at {edges}")
@@ -600,12 +600,12 @@ def block_work(folder):
     grid = np.array(sorted(set(np.round(list(model.TYPICAL_GRID) + [vctrl] + list(curve), 4))))
     four, fourteen, exponent = fitted_tables(found, code, vctrl, response["kvco"], grid, response["f0"], curve)
     parameters = model.Parameters(
-        ref_period=loop.REF_PERIOD, vdd=vdd, vmid=vmid, lock_code=code, lock_vctrl=vctrl,
+        ref_period=restart.REF_PERIOD, vdd=vdd, vmid=vmid, lock_code=code, lock_vctrl=vctrl,
         kvco=response["kvco"], vco_delay=response["delay"], vco_natural=response["natural"],
         vco_damping=response["damping"], resistance=passives["resistance"], c1=passives["c1"],
         c2=passives["c2"] + load,
         reset_delay=delay, first_edge_delay=model.Parameters.typical().first_edge_delay,
-        preset_tau=model.Parameters.typical().preset_tau, ratio=loop.RATIO,
+        preset_tau=model.Parameters.typical().preset_tau, ratio=restart.RATIO,
         grid=list(grid), four=four.tolist(), fourteen=fourteen.tolist(),
         pump_vctrl=list(sweep), pump_up=list(up), pump_dn=list(down),
         source=f"model bench at {os.environ.get('SIGNOFF_CORNER', '?')}, schematic")
@@ -689,11 +689,11 @@ def main():
         print(f"spur_dbc not measured: {error}", flush=True)
 
     # Step the model as the transistor loop bench steps the loop
-    errors = model.step_response(parameters, -loop.STEP_ERROR, loop.CYCLES, loop.HOLD_CYCLES)
+    errors = model.step_response(parameters, -restart.STEP_ERROR, restart.CYCLES, restart.HOLD_CYCLES)
     for cycle, error in enumerate(errors):
         print(f"model cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
     try:
-        figures["model_settle_cycles"] = measure.settle_cycles(errors, loop.SETTLE_TOLERANCE, loop.FINAL_CYCLES)
+        figures["model_settle_cycles"] = measure.settle_cycles(errors, restart.SETTLE_TOLERANCE, restart.FINAL_CYCLES)
     except measure.MeasurementError as error:
         print(f"model step not settled: {error}", flush=True)
         figures["model_settle_cycles"] = errors.size

@@ -3,10 +3,10 @@
 import numpy as np
 import pytest
 
-from pigram import bands, loop
+from pigram import bands, restart
 from pigram.measure import MeasurementError
 
-TARGET = loop.TARGET_HZ
+TARGET = restart.TARGET_HZ
 
 
 def ladder(step=0.045, start=0.8):
@@ -17,18 +17,18 @@ def ladder(step=0.045, start=0.8):
 # Band search
 
 def test_count_is_floor_of_feedback_cycles():
-    assert loop.count(TARGET) == 32
-    assert loop.count(TARGET * 1.02) == 32
-    assert loop.count(TARGET * 1.04) == 33
-    assert loop.count(TARGET * 0.99) == 31
-    assert loop.count(TARGET / 2) == 16
+    assert restart.count(TARGET) == 32
+    assert restart.count(TARGET * 1.02) == 32
+    assert restart.count(TARGET * 1.04) == 33
+    assert restart.count(TARGET * 0.99) == 31
+    assert restart.count(TARGET / 2) == 16
 
 
 def test_search_keeps_code_at_or_below_target_then_nearer():
     frequencies = ladder()
-    code = loop.search(frequencies)
+    code = restart.search(frequencies)
     assert frequencies[code] <= TARGET * 33 / 32
-    counts = {c: loop.count(f) for c, f in frequencies.items()}
+    counts = {c: restart.count(f) for c, f in frequencies.items()}
     neighbours = [c for c in (code - 1, code, code + 1) if c in counts]
     assert abs(counts[code] - 32) == min(abs(counts[c] - 32) for c in neighbours)
 
@@ -36,19 +36,19 @@ def test_search_keeps_code_at_or_below_target_then_nearer():
 @pytest.mark.parametrize("wanted", [0, 3, 7, 12, 15])
 def test_search_finds_the_band_that_counts_the_target(wanted):
     frequencies = {code: TARGET * (1 + 0.06 * (code - wanted)) for code in range(16)}
-    assert loop.search(frequencies) == wanted
+    assert restart.search(frequencies) == wanted
 
 
 def test_search_prefers_the_upper_code_when_it_counts_nearer():
     # Code 5 counts 30, code 6 counts exactly 32
     frequencies = {code: TARGET * (1 + 0.06 * (code - 6)) for code in range(16)}
     frequencies[5] = TARGET * 30.5 / 32
-    assert loop.search(frequencies) == 6
+    assert restart.search(frequencies) == 6
 
 
 def test_search_stays_at_the_ends():
-    assert loop.search({code: TARGET * 1.5 for code in range(16)}) == 0
-    assert loop.search({code: TARGET * 0.5 + code for code in range(16)}) == 15
+    assert restart.search({code: TARGET * 1.5 for code in range(16)}) == 0
+    assert restart.search({code: TARGET * 0.5 + code for code in range(16)}) == 15
 
 
 # Lock voltage
@@ -56,20 +56,20 @@ def test_search_stays_at_the_ends():
 def test_lock_voltage_interpolates_a_rising_curve():
     curve = {0.5: 700e6, 0.85: 780e6, 1.2: 900e6}
     expected = 0.85 + (800e6 - 780e6) / (900e6 - 780e6) * 0.35
-    assert loop.lock_voltage(curve) == pytest.approx(expected, abs=1e-9)
-    assert loop.lock_voltage(dict(reversed(list(curve.items())))) == pytest.approx(expected, abs=1e-9)
+    assert restart.lock_voltage(curve) == pytest.approx(expected, abs=1e-9)
+    assert restart.lock_voltage(dict(reversed(list(curve.items())))) == pytest.approx(expected, abs=1e-9)
 
 
 def test_lock_voltage_refuses_a_band_that_misses_the_target():
     with pytest.raises(MeasurementError, match="not 800 MHz"):
-        loop.lock_voltage({0.5: 810e6, 1.2: 900e6})
+        restart.lock_voltage({0.5: 810e6, 1.2: 900e6})
     with pytest.raises(MeasurementError, match="not 800 MHz"):
-        loop.lock_voltage({0.5: 600e6, 1.2: 790e6})
+        restart.lock_voltage({0.5: 600e6, 1.2: 790e6})
 
 
 def test_lock_voltage_refuses_a_falling_curve():
     with pytest.raises(MeasurementError, match="not monotonic"):
-        loop.lock_voltage({0.5: 900e6, 1.2: 700e6})
+        restart.lock_voltage({0.5: 900e6, 1.2: 700e6})
 
 
 # Band overlap

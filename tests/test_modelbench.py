@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pigram import loop, model, modelbench
+from pigram import model, modelbench, restart
 from pigram.measure import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -168,7 +168,7 @@ def test_search_keeps_the_controller_code(monkeypatch):
     at_vmid = {code: 620e6 * 1.03 ** code for code in range(16)}
     runs = fake_ring(monkeypatch, at_vmid)
     code, found = modelbench.search_band("unused")
-    assert code == loop.search(at_vmid)
+    assert code == restart.search(at_vmid)
     assert len(runs) <= 5
     assert found[code] == at_vmid[code]
 
