@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,9 @@ SEEDS = tuple(range(1, 11))
 VCTRL_DEFAULT = 0.85
 
 # Edge timing of the lock cycle
-FIRST_EDGE = 1e-9
+# The detector leaves reset through kit gates that are slowest at ss_cold, where a first edge at 1 ns
+# came while clear was still high and gave no pulse at all
+FIRST_EDGE = 2e-9
 EDGE = 100e-12
 SOURCE_OHMS = 200
 MAX_STEP = 20e-12
@@ -227,19 +230,20 @@ def total_ps(static_s, offset_ps):
     return abs(static_s) * 1e12 + offset_ps
 
 
-def worst_offset_ps(header, netlist, vdd, vctrl, folder, seeds=SEEDS):
+def worst_offset_ps(header, netlist, vdd, vctrl, folder, seeds=SEEDS, workers=2):
     """Largest shift of the lock offset from mismatch at vctrl, in ps, and every sample's figures.
 
-    The matched run comes first, then one ngspice run for each seed. The shift from the matched offset is
-    what mismatch adds, because the loop's own static phase error already holds the matched offset.
+    The matched run comes first, then one ngspice run for each seed, workers at a time. The shift from
+    the matched offset is what mismatch adds, because the loop's own static phase error already holds
+    the matched offset.
     """
     matched = run_cycle(header, netlist, vdd, vctrl, folder, None)
     print(describe(f"matched at {vctrl:.4f} V", matched), flush=True)
-    samples = []
-    for seed in seeds:
-        sample = run_cycle(header, netlist, vdd, vctrl, folder, seed)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = [pool.submit(run_cycle, header, netlist, vdd, vctrl, folder, seed) for seed in seeds]
+        samples = [run.result() for run in runs]
+    for seed, sample in zip(seeds, samples):
         sample["seed"] = seed
-        samples.append(sample)
         print(describe(f"seed {seed}", sample, matched), flush=True)
     index, shift = worst_shift([sample["offset_s"] for sample in samples], matched["offset_s"])
     print(f"largest shift {shift * 1e12:+.2f} ps at seed {samples[index]['seed']}", flush=True)

@@ -27,14 +27,19 @@ def pulse(time, rise, width, edge=50e-12, high=VDD):
     return np.interp(time, points, [0, 0, high, high, 0, 0])
 
 
-def cycle(charge=0.5e-15, icp=ICP, up=500e-12, down=520e-12, skew=3e-12, stop=10.6e-9, replica=-2e-3):
-    """A lock cycle with a known net charge, as a triangle of current 100 ps wide at 1.3 ns."""
+def cycle(charge=0.5e-15, icp=ICP, up=500e-12, down=520e-12, skew=3e-12, stop=9.6e-9, replica=-2e-3):
+    """A lock cycle with a known net charge, as a triangle of current 100 ps wide 0.3 ns after the first edge.
+
+    stop counts from the first edge.
+    """
+    first = offset.FIRST_EDGE
+    stop += first
     time = np.linspace(0.0, stop, int(round(stop / 2e-12)) + 1)
     peak = 2 * charge / 100e-12
-    current = np.interp(time, [0, 1.25e-9, 1.3e-9, 1.35e-9, 1], [0, 0, peak, 0, 0])
-    ref_edge = offset.FIRST_EDGE + 50e-12
+    current = np.interp(time, [0, first + 0.25e-9, first + 0.3e-9, first + 0.35e-9, 1], [0, 0, peak, 0, 0])
+    ref_edge = first + 50e-12
     return {"time": time, "v(ref)": pulse(time, ref_edge, 4.9e-9), "v(fb)": pulse(time, ref_edge + skew, 4.9e-9),
-            "v(up)": pulse(time, 1.2e-9, up), "v(dn)": pulse(time, 1.2e-9, down), "i(vsense_vctrl)": current,
+            "v(up)": pulse(time, first + 0.2e-9, up), "v(dn)": pulse(time, first + 0.2e-9, down), "i(vsense_vctrl)": current,
             "v(icp_bias)": np.full_like(time, 0.98), "v(icp_pin)": np.full_like(time, 0.98 - icp * offset.SENSE_OHMS),
             "v(xcp.rep)": np.full_like(time, 0.85 + replica), "v(vctrl)": np.full_like(time, 0.85)}
 
@@ -123,7 +128,7 @@ def test_lock_cycle_tells_up_from_dn():
 
 def test_lock_cycle_refuses_a_truncated_run():
     with pytest.raises(MeasurementError, match="not the cycle"):
-        offset.lock_cycle(cycle(stop=6e-9), VDD)
+        offset.lock_cycle(cycle(stop=5e-9), VDD)
 
 
 def test_lock_cycle_refuses_a_missing_column():
