@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup lock lock-ref test pytest signoff logic flow tables plots phase-noise crossings layout layout-plot clean
+.PHONY: all setup lock test pytest signoff logic flow tables plots phase-noise crossings layout layout-plot clean
 
 all: lock
 
@@ -19,16 +19,10 @@ $(VENV)/.ready: requirements.txt
 
 setup: $(VENV)/.ready
 
-# Run the typical-corner lock and plot it, even when a row is open
+# Run the typical-corner lock, both signs, and plot it, even when a row is open
 lock: setup layout
 	@status=0; signoff sim signoff/pigram.toml loop --corner tt || status=$$?; \
 	$(PYTHON) -m pigram.plots lock build/signoff/pigram.sim.loop/spec/loop/tt doc/plots/lock_tt.png && exit $$status
-
-# Run the lock with REF leading at every corner, outside CI
-lock-ref: setup layout
-	@status=0; for corner in tt ss_hot ff_cold; do \
-		PIGRAM_LOOP_LEAD=ref signoff sim signoff/pigram.toml loop --corner $$corner --out build/signoff/lock_ref_$$corner || status=1; \
-	done; exit $$status
 
 # Run every test: measurement code, then each sign-off configuration whole
 test: pytest signoff

@@ -3,77 +3,47 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import bands, measure, ngspice
+from . import bands, measure, model, modelbench, ngspice, offset
+from .restart import CYCLES, FINAL_CYCLES, HOLD_CYCLES, LEADS, REF_PERIOD, SETTLE_TOLERANCE, STEP_ERROR, TARGET_HZ
 
 ROOT = Path(__file__).resolve().parent.parent
-REF_PERIOD = 10e-9
-RATIO = 8
-TARGET_HZ = 800e6
-COUNT_WINDOW = 32
-CYCLES = 45
-HOLD_CYCLES = 6
-STEP_ERROR = 2.5e-9
 WARMUP = 20e-9
 PROBE_TIME = 8e-9
 PROBE_PERIODS = 12
+PROBES = ("probe", "probe_again", "probe_last")
 PRESET_TOLERANCE = 1e-3
-SETTLE_TOLERANCE = 50e-12
-FINAL_CYCLES = 5
 EDGE = 100e-12
 REF_EDGE = 150e-12
-MAX_STEP = 20e-12
+# 50 steps a ring cycle at 800 MHz
+MAX_STEP = 25e-12
 
 # Every corner integrates with trap. xmu below one half damps the point-to-point ringing of the
 # stiff body-resistance nodes of the kit's transistors, which stopped the ss_hot run at a REF breakpoint.
 OPTIONS = "method=trap reltol=3e-4 xmu=0.4 klu"
 PRESET_START_TOLERANCE = 5e-3
 
+# Bench pass gate that holds the preset until PRESET_RELEASE, minimum devices for the least charge and junction
+PRESET_RELEASE = 5e-9
+PRESET_OHMS = 1e3
+PASS_NMOS = "sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+PASS_PMOS = "sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+
 # Controls the loop bench drives, with their levels in the 800 MHz mode
 STATIC = {"ring_en": 1, "sel14": 0, "div3": 0, "bypass34": 0}
 
-
-def count(frequency):
-    """Feedback cycles in the search window, counted as the controller does."""
-    return int(np.floor(COUNT_WINDOW * frequency / (RATIO / REF_PERIOD)))
-
-
-def search(at_vmid):
-    """Binary band search on counts at vmid, then the nearer of codes c and c+1."""
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if count(at_vmid[code | bit]) <= COUNT_WINDOW:
-            code |= bit
-    if code < 15 and abs(count(at_vmid[code + 1]) - COUNT_WINDOW) < abs(count(at_vmid[code]) - COUNT_WINDOW):
-        code += 1
-    return code
-
-
-def lock_voltage(curve):
-    """vctrl at which a band's tuning curve crosses the target, by linear interpolation."""
-    volts = np.array(sorted(curve))
-    hertz = np.array([curve[v] for v in volts])
-    if np.any(np.diff(hertz) <= 0):
-        raise measure.MeasurementError(f"tuning curve is not monotonic: {dict(zip(volts, hertz))}")
-    if not hertz[0] <= TARGET_HZ <= hertz[-1]:
-        raise measure.MeasurementError(f"the band spans {hertz[0] / 1e6:.1f} to {hertz[-1] / 1e6:.1f} MHz, not {TARGET_HZ / 1e6:.0f} MHz")
-    return float(np.interp(TARGET_HZ, hertz, volts))
-
-
-def leading_clock():
-    """Clock that leads at the start, fb (the default) or ref, from PIGRAM_LOOP_LEAD."""
-    lead = os.environ.get("PIGRAM_LOOP_LEAD", "fb").strip().lower()
-    if lead not in ("fb", "ref"):
-        raise measure.MeasurementError(f"PIGRAM_LOOP_LEAD must be fb or ref, not {lead!r}")
-    return lead
+# Figures that each sign prints and whose worse the rows judge
+ROW_FIGURES = {"settle_cycles": "{:d}", "matched_static_phase_error_ps": "{:.2f}", "static_phase_error_ps": "{:.2f}",
+               "power_mw": "{:.3f}", "step_error_pct": "{:.2f}"}
 
 
 def reference_start(first_fb, ref_delay, lead, release):
     """Time of the REF source edge that puts the first compared REF edge STEP_ERROR from the first fb edge."""
-    if lead not in ("fb", "ref"):
+    if lead not in LEADS:
         raise measure.MeasurementError(f"the leading clock must be fb or ref, not {lead!r}")
     start = first_fb + (STEP_ERROR if lead == "fb" else -STEP_ERROR) - ref_delay
     if start - REF_EDGE < release + EDGE:
@@ -130,11 +100,15 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     lines += [f"cl_{name} {name} 0 30f" for name in ("clk0", "clk90", "clk180", "clk270")]
     lines += ["cl_fbc fbc 0 5f", "cl_win win 0 5f"]
 
-    # preset filter and kick the ring
-    # The nodeset steers the operating point to the preset. At ff_cold the operating point once failed
-    # its gmin stepping, and the fallback dropped the .ic, so the ring started at vctrl = 0.07 V.
-    lines += [f".ic v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}",
-              f".nodeset v(vctrl)={vctrl:.4f} v(xpll.xlf.c1)={vctrl:.4f}", *kick]
+    # Hold vctrl, and with it C1, at the preset through a kit pass gate, then kick the ring
+    # The whole deck's operating point fails every stepping at ss_cold, and the transient fallback
+    # drops any .ic, so the preset must come from the circuit itself. The pass gate opens at
+    # PRESET_RELEASE, long before the dividers start, and its injected charge spreads onto C1.
+    lines += [f"vpreset preset_src 0 {vctrl:.4f}", f"rpreset preset_src preset {PRESET_OHMS:g}",
+              f"xpreset_n vctrl preset_on preset 0 {PASS_NMOS}", f"xpreset_p vctrl preset_off preset vbench {PASS_PMOS}"]
+    lines += driven("preset_on", f"pwl(0 {vdd} {PRESET_RELEASE:.4e} {vdd} {PRESET_RELEASE + EDGE:.4e} 0)")
+    lines += driven("preset_off", step_high(PRESET_RELEASE, vdd))
+    lines += [*kick]
     lines += [f".options {OPTIONS}", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
@@ -142,13 +116,35 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     return "\n".join(lines) + "\n"
 
 
-def preset_held(table, vctrl):
-    """Refuse a run whose operating point lost the preset of vctrl."""
-    start = float(table["v(vctrl)"][0])
-    if abs(start - vctrl) > PRESET_START_TOLERANCE:
-        raise measure.MeasurementError(f"vctrl starts at {start:.4f} V, not at its preset {vctrl:.4f} V: "
-                                       f"the operating point lost the .ic")
+def preset_held(table, vctrl, release=WARMUP):
+    """Refuse a run whose vctrl was not at its preset from the start to the divider release."""
+    time, volts = np.asarray(table["time"], float), np.asarray(table["v(vctrl)"], float)
+    if time.size < 2 or time[-1] < release:
+        raise measure.MeasurementError(f"the run ends at {time[-1]:.4g} s, before the release at {release:.4g} s")
+    for label, at in (("starts", time[0]), ("reaches the release", release)):
+        level = float(np.interp(at, time, volts))
+        if abs(level - vctrl) > PRESET_START_TOLERANCE:
+            raise measure.MeasurementError(f"vctrl {label} at {level:.4f} V, not at its preset {vctrl:.4f} V: "
+                                           f"the run lost its preset")
     return table
+
+
+def preset_shift(points, gain):
+    """Move of vctrl that brings the ring to the target, from the (vctrl, Hz) probes so far.
+
+    One probe is moved by the gain, and later ones by the slope between the last two probes.
+    """
+    if not points:
+        raise measure.MeasurementError("no probe to move the preset from")
+    if len(points) == 1:
+        slope = gain
+    elif points[-1][0] == points[-2][0]:
+        raise measure.MeasurementError(f"the last two probes share vctrl {points[-1][0]:.4f} V")
+    else:
+        slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+    if not np.isfinite(slope) or slope <= 0:
+        raise measure.MeasurementError(f"a tuning slope of {slope / 1e6:.4g} MHz/V between the probes")
+    return (TARGET_HZ - points[-1][1]) / slope
 
 
 def probe(header, netlist, vdd, code, vctrl, kick, folder, name):
@@ -166,52 +162,34 @@ def probe(header, netlist, vdd, code, vctrl, kick, folder, name):
     return float(fb_edges[0]), float(ref_edges[0] - (release + 1e-9)), hertz
 
 
-def main():
-    from . import model, modelbench, offset
+def worse(by_sign):
+    """Sign and value of the larger figure of the two signs, since every row it feeds is an upper limit."""
+    if set(by_sign) != set(LEADS):
+        raise measure.MeasurementError(f"figures for {sorted(by_sign)}, not for both signs {list(LEADS)}")
+    values = {}
+    for lead in LEADS:
+        value = by_sign[lead]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) or not np.isfinite(value):
+            raise measure.MeasurementError(f"the {lead}-leading figure is {value!r}, not a finite number")
+        values[lead] = value
+    lead = max(LEADS, key=lambda name: values[name])
+    return lead, values[lead]
 
-    started = time.process_time()
-    header, netlist = ngspice.signoff_files()
-    folder = ngspice.run_folder()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"loop bench at {corner}, vdd {vdd} V", flush=True)
 
-    # measure the blocks as the model bench does: band search, lock voltage, gains, pump, detector, filter
-    parameters, _ = modelbench.block_work(folder)
-    code, vctrl, gain = parameters.lock_code, parameters.lock_vctrl, parameters.kvco
-    tuned = vctrl
-    print(f"stored_band = {code}")
-    print(f"tuned_vctrl_v = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+def run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder):
+    """Both signs of the step, each its own 45-cycle run, side by side in two ngspice processes."""
+    decks = {}
+    for lead in LEADS:
+        ref_start = reference_start(first_fb, ref_delay, lead, release)
+        stop = ref_start + (CYCLES - 0.5) * REF_PERIOD
+        decks[lead] = deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, True, kick, f"loop_{lead}.txt")
+    with ThreadPoolExecutor(max_workers=len(LEADS)) as pool:
+        logs = {lead: pool.submit(ngspice.run, decks[lead], folder, f"loop_{lead}", 30) for lead in LEADS}
+        return {lead: logs[lead].result() for lead in LEADS}
 
-    # preset vctrl where the ring runs at the target inside the loop, with the pump off
-    kick = bands.kick_lines("xpll.xvco", vdd)
-    release = WARMUP
-    first_fb, ref_delay, hertz = probe(header, netlist, vdd, code, vctrl, kick, folder, "probe")
-    shift = (TARGET_HZ - hertz) / gain
-    if abs(shift) > PRESET_TOLERANCE:
-        print(f"ring runs at {hertz / 1e6:.2f} MHz in the loop at {vctrl:.4f} V, preset moved by {shift * 1e3:.1f} mV",
-              flush=True)
-        vctrl += shift
-        first_fb, ref_delay, hertz = probe(header, netlist, vdd, code, vctrl, kick, folder, "probe_again")
-    print(f"ring runs at {hertz / 1e6:.2f} MHz in the loop at the preset; first feedback edge "
-          f"{(first_fb - release) * 1e9:.3f} ns after release, reference buffer delay {ref_delay * 1e12:.0f} ps", flush=True)
-    print(f"preset_vctrl_v = {vctrl:.4f}")
-    print(f"preset_shift_mv = {(vctrl - tuned) * 1e3:.1f}")
 
-    # place the first compared reference edge STEP_ERROR from the first feedback edge, on the chosen side
-    lead = leading_clock()
-    ref_start = reference_start(first_fb, ref_delay, lead, release)
-    print(f"loop starts with {lead} leading by {STEP_ERROR * 1e9:.1f} ns", flush=True)
-    stop = ref_start + (CYCLES - 0.5) * REF_PERIOD
-    text = deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, True, kick, "loop.txt")
-    log = ngspice.run(text, folder, "loop", minutes=30)
-    work = ngspice.transient_work(log)
-    print(f"loop run: {work['points']} time points, {work['iterations']} iterations, "
-          f"{work['rejected']} rejected", flush=True)
-    table = preset_held(ngspice.read_table(folder / "loop.txt"), vctrl)
-
-    # phase error per reference cycle at the detector's inputs
+def sign_figures(table, vdd, release, parameters):
+    """Phase errors and the figures of one sign's run, with the model stepped from its own first error."""
     ref_edges = measure.crossings(table["time"], table["v(xpll.refi)"], vdd / 2)
     ref_edges = ref_edges[ref_edges > release]
     fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
@@ -223,46 +201,121 @@ def main():
     except measure.MeasurementError as error:
         print(f"not settled: {error}", flush=True)
         settle = errors.size
-    static = measure.static_phase_error(errors, FINAL_CYCLES)
     window = (ref_edges[-FINAL_CYCLES - 1], ref_edges[-1])
-    power = measure.average_power(table["time"], table["i(vip)"], vdd, *window)
-    final_vctrl = float(np.interp(ref_edges[-1], table["time"], table["v(vctrl)"]))
+    figures = {"errors": errors, "settle_cycles": settle, "static": measure.static_phase_error(errors, FINAL_CYCLES),
+               "power_mw": measure.average_power(table["time"], table["i(vip)"], vdd, *window) * 1e3,
+               "final_vctrl_v": float(np.interp(ref_edges[-1], table["time"], table["v(vctrl)"]))}
+    figures["matched_static_phase_error_ps"] = abs(figures["static"]) * 1e12
 
-    for cycle, error in enumerate(errors):
-        print(f"cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
-    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"settle_cycles = {settle}")
-    print(f"matched_static_phase_error_ps = {abs(static) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"final_vctrl_v = {final_vctrl:.4f}")
-    print(f"preset_error_mv = {(vctrl - final_vctrl) * 1e3:.1f}")
-
-    # add the worst shift of the lock offset that mismatch of detector, pump and filter gives at the final vctrl
-    # A run that fails leaves static_phase_error_ps unprinted, so its row fails and the others stand.
+    # A model that cannot run leaves step_error_pct out, so its row fails and the others stand
     try:
-        worst, _ = offset.worst_offset_ps(header, netlist, vdd, final_vctrl, folder)
+        figures["model_errors"] = model.step_response(parameters, float(errors[0]), errors.size, HOLD_CYCLES)
+        figures["step_error_pct"] = model.agreement_pct(figures["model_errors"], errors, errors[0])
+    except (model.ModelError, measure.MeasurementError) as error:
+        print(f"model comparison failed: {error}", flush=True)
+        figures["model_errors"] = np.full(errors.size, np.nan)
+    return figures
+
+
+def main():
+    started = time.process_time()
+    header, netlist = ngspice.signoff_files()
+    folder = ngspice.run_folder()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"loop bench at {corner}, vdd {vdd} V", flush=True)
+
+    # Measure the blocks as the model bench does: band search, lock voltage, gains, pump, detector, filter
+    parameters, _ = modelbench.block_work(folder)
+    code, vctrl, gain = parameters.lock_code, parameters.lock_vctrl, parameters.kvco
+    tuned = vctrl
+    print(f"stored_band = {code}")
+    print(f"tuned_vctrl_v = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"block work: {ngspice.children_seconds():.1f} s CPU", flush=True)
+
+    # Preset vctrl where the ring runs at the target inside the loop, with the pump off
+    # The first move uses the short-window gain, which at ss_hot is a quarter below the gain that the
+    # probe sees after 20 ns, so later moves take the slope between the last two probes.
+    kick = bands.kick_lines("xpll.xvco", vdd)
+    release = WARMUP
+    points = []
+    for attempt, name in enumerate(PROBES):
+        first_fb, ref_delay, hertz = probe(header, netlist, vdd, code, vctrl, kick, folder, name)
+        points.append((vctrl, hertz))
+        shift = preset_shift(points, gain)
+        if abs(shift) <= PRESET_TOLERANCE or attempt == len(PROBES) - 1:
+            break
+        print(f"ring runs at {hertz / 1e6:.2f} MHz in the loop at {vctrl:.4f} V, preset moved by {shift * 1e3:.1f} mV",
+              flush=True)
+        vctrl += shift
+    print(f"ring runs at {hertz / 1e6:.2f} MHz in the loop at the preset; first feedback edge "
+          f"{(first_fb - release) * 1e9:.3f} ns after release, reference buffer delay {ref_delay * 1e12:.0f} ps", flush=True)
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"preset_shift_mv = {(vctrl - tuned) * 1e3:.1f}")
+    print(f"probes: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
+
+    # Run both signs, each with its first compared reference edge STEP_ERROR from the first feedback edge
+    print(f"loop starts with fb leading and with REF leading by {STEP_ERROR * 1e9:.1f} ns, one run each", flush=True)
+    logs = run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder)
+    signs = {}
+    for lead in LEADS:
+        work = ngspice.transient_work(logs[lead])
+        print(f"loop run, {lead} leading: {work['points']} time points, {work['iterations']} iterations, "
+              f"{work['rejected']} rejected", flush=True)
+        table = preset_held(ngspice.read_table(folder / f"loop_{lead}.txt"), vctrl)
+        signs[lead] = sign_figures(table, vdd, release, parameters)
+        signs[lead]["table"] = table
+    print(f"loop runs: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
+
+    # Print each sign's own figures
+    for lead in LEADS:
+        figures = signs[lead]
+        for cycle, error in enumerate(figures["errors"]):
+            print(f"{lead} leading, cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps, "
+                  f"model {figures['model_errors'][cycle] * 1e12:8.1f} ps", flush=True)
+        print(f"initial_error_ps_{lead} = {figures['errors'][0] * 1e12:.1f}")
+        print(f"settle_cycles_{lead} = {figures['settle_cycles']}")
+        print(f"matched_static_phase_error_ps_{lead} = {figures['matched_static_phase_error_ps']:.2f}")
+        print(f"power_mw_{lead} = {figures['power_mw']:.3f}")
+        print(f"final_vctrl_v_{lead} = {figures['final_vctrl_v']:.4f}")
+        print(f"preset_error_mv_{lead} = {(vctrl - figures['final_vctrl_v']) * 1e3:.1f}")
+        if "step_error_pct" in figures:
+            print(f"step_error_pct_{lead} = {figures['step_error_pct']:.2f}")
+
+    # Run the mismatch offset once, at the final vctrl of the sign with the larger matched error
+    # A run that fails leaves static_phase_error_ps unprinted, so its row fails and the others stand.
+    lead, _ = worse({lead: signs[lead]["matched_static_phase_error_ps"] for lead in LEADS})
+    final_vctrl = signs[lead]["final_vctrl_v"]
+    print(f"mismatch offset at the final vctrl of the {lead}-leading run, {final_vctrl:.4f} V", flush=True)
+    try:
+        shift_ps, _ = offset.worst_offset_ps(header, netlist, vdd, final_vctrl, folder)
     except (ngspice.SimulationError, measure.MeasurementError) as error:
         print(f"mismatch offset failed: {error}", flush=True)
     else:
-        print(f"mismatch_offset_ps = {worst:.2f}")
-        print(f"static_phase_error_ps = {offset.total_ps(static, worst):.2f}")
+        print(f"mismatch_offset_ps = {shift_ps:.2f}")
+        for lead in LEADS:
+            signs[lead]["static_phase_error_ps"] = offset.total_ps(signs[lead]["static"], shift_ps)
+            print(f"static_phase_error_ps_{lead} = {signs[lead]['static_phase_error_ps']:.2f}")
 
-    # compare with the model stepped from this run's own start
-    # A model that cannot run leaves step_error_pct unprinted, so its row fails and the others stand.
-    try:
-        model_errors = model.step_response(parameters, float(errors[0]), errors.size, HOLD_CYCLES)
-        step_error = model.agreement_pct(model_errors, errors, errors[0])
-    except (model.ModelError, measure.MeasurementError) as error:
-        print(f"model comparison failed: {error}", flush=True)
-        model_errors = np.full(errors.size, np.nan)
-    else:
-        for cycle, error in enumerate(model_errors):
-            print(f"model cycle {cycle:2d}: phase error {error * 1e12:8.1f} ps", flush=True)
-        print(f"step_error_pct = {step_error:.2f}")
+    # Give each row the worse sign, and leave out a figure that a sign lacks
+    for name, form in ROW_FIGURES.items():
+        if not all(name in signs[lead] for lead in LEADS):
+            print(f"{name} not printed: a sign has no figure", flush=True)
+            continue
+        lead, value = worse({lead: signs[lead][name] for lead in LEADS})
+        print(f"{name} = {form.format(value)}")
+        print(f"{name} from the {lead}-leading run", flush=True)
 
     print(f"cpu_s = {time.process_time() - started + ngspice.children_seconds():.1f}")
-    np.savez_compressed(folder / "loop_summary.npz", errors=errors, model_errors=model_errors, time=table["time"],
-                        vctrl=table["v(vctrl)"])
+    arrays = {"time": signs[LEADS[0]]["table"]["time"], "vctrl": signs[LEADS[0]]["table"]["v(vctrl)"]}
+    for lead in LEADS:
+        arrays[f"errors_{lead}"] = signs[lead]["errors"]
+        arrays[f"model_errors_{lead}"] = signs[lead]["model_errors"]
+        arrays[f"time_{lead}"] = signs[lead]["table"]["time"]
+        arrays[f"vctrl_{lead}"] = signs[lead]["table"]["v(vctrl)"]
+    np.savez_compressed(folder / "loop_summary.npz", **{key: value for key, value in arrays.items()
+                                                          if key not in ("time", "vctrl")})
     return 0
 
 

@@ -19,18 +19,25 @@ def saved_run(folder, name, bench):
 
 
 def lock(folder, output):
-    """Phase error per reference cycle and vctrl of a whole-loop run."""
+    """Phase error per reference cycle and vctrl of a whole-loop run, both signs of the step."""
     plt, data = saved_run(folder, "loop_summary.npz", "loop")
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=False)
-    upper.plot(np.arange(data["errors"].size), data["errors"] * 1e12, "o-", markersize=3, label="transistors")
-    if "model_errors" in data:
-        upper.plot(np.arange(data["model_errors"].size), data["model_errors"] * 1e12, "--", linewidth=1, label="model")
-        upper.legend(fontsize=8)
-    upper.axhspan(data["errors"][-1] * 1e12 - 50, data["errors"][-1] * 1e12 + 50, color="0.85")
+    missing = [f"{kind}_{lead}" for lead in ("fb", "ref") for kind in ("errors", "model_errors", "time", "vctrl")
+               if f"{kind}_{lead}" not in data]
+    if missing:
+        raise SystemExit(f"{Path(folder) / 'loop_summary.npz'} holds no {', '.join(missing)}: run the loop bench again")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=False)
+    for lead, colour in (("fb", "tab:blue"), ("ref", "tab:red")):
+        errors, model_errors = data[f"errors_{lead}"], data[f"model_errors_{lead}"]
+        label = "fb leading" if lead == "fb" else "REF leading"
+        upper.plot(np.arange(errors.size), errors * 1e12, "o-", markersize=3, color=colour, label=label)
+        upper.plot(np.arange(model_errors.size), model_errors * 1e12, "--", linewidth=1, color=colour,
+                   label=f"{label}, model")
+        upper.axhspan(errors[-1] * 1e12 - 50, errors[-1] * 1e12 + 50, color="0.9")
+        lower.plot(data[f"time_{lead}"] * 1e9, data[f"vctrl_{lead}"], linewidth=0.8, color=colour, label=label)
+    upper.legend(fontsize=7)
     upper.set_xlabel("reference cycle")
     upper.set_ylabel("phase error (ps)")
     upper.grid(alpha=0.3)
-    lower.plot(data["time"] * 1e9, data["vctrl"], linewidth=0.8)
     lower.set_xlabel("time (ns)")
     lower.set_ylabel("vctrl (V)")
     lower.grid(alpha=0.3)

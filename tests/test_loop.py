@@ -25,32 +25,93 @@ def test_reference_start_refuses_another_word():
         loop.reference_start(24.3e-9, 0.1e-9, "REF", 20e-9)
 
 
-# Starting sign
+# Worse of the two signs
 
-@pytest.mark.parametrize("text, lead", [(None, "fb"), ("fb", "fb"), ("ref", "ref"), (" REF ", "ref")])
-def test_leading_clock(monkeypatch, text, lead):
-    if text is None:
-        monkeypatch.delenv("PIGRAM_LOOP_LEAD", raising=False)
-    else:
-        monkeypatch.setenv("PIGRAM_LOOP_LEAD", text)
-    assert loop.leading_clock() == lead
+@pytest.mark.parametrize("fb, ref, lead", [(17, 26, "ref"), (26, 17, "fb"), (44.4, 70.8, "ref"), (70.8, 44.4, "fb")])
+def test_worse_takes_the_larger_in_either_order(fb, ref, lead):
+    print(f"fb {fb}, ref {ref}: the worse is {lead} leading")
+    assert loop.worse({"fb": fb, "ref": ref}) == (lead, max(fb, ref))
 
 
-@pytest.mark.parametrize("text", ["", "up", "reference"])
-def test_leading_clock_refuses_other_words(monkeypatch, text):
-    monkeypatch.setenv("PIGRAM_LOOP_LEAD", text)
-    with pytest.raises(MeasurementError, match="PIGRAM_LOOP_LEAD"):
-        loop.leading_clock()
+def test_worse_of_equal_figures_is_that_figure():
+    assert loop.worse({"fb": 4.08, "ref": 4.08})[1] == 4.08
 
 
-# Preset held by the operating point
+@pytest.mark.parametrize("figures", [{"fb": 17}, {"ref": 17}, {}, {"fb": 17, "ref": 26, "up": 30}])
+def test_worse_refuses_a_missing_or_extra_sign(figures):
+    with pytest.raises(MeasurementError, match="both signs"):
+        loop.worse(figures)
 
-def test_preset_held_passes_a_run_that_starts_at_its_preset():
-    table = {"v(vctrl)": [0.9081, 0.9079]}
-    assert loop.preset_held(table, 0.908) is table
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "26", True])
+def test_worse_refuses_a_figure_that_is_not_a_number(bad):
+    with pytest.raises(MeasurementError, match="not a finite number"):
+        loop.worse({"fb": 17, "ref": bad})
+    with pytest.raises(MeasurementError, match="not a finite number"):
+        loop.worse({"fb": bad, "ref": 17})
 
 
-@pytest.mark.parametrize("start", [0.0723, 0.92])
-def test_preset_held_refuses_a_run_that_lost_its_preset(start):
-    with pytest.raises(MeasurementError, match="lost the .ic"):
-        loop.preset_held({"v(vctrl)": [start, 0.908]}, 0.908)
+# Preset held to the release
+
+def held_run(start, at_release, late=0.9070):
+    """vctrl of a run that starts at start, passes at_release at 20 ns and ends at late."""
+    return {"time": [0.0, 5e-9, 20e-9, 60e-9], "v(vctrl)": [start, start, at_release, late]}
+
+
+def test_preset_held_passes_a_run_that_holds_its_preset():
+    table = held_run(0.9081, 0.9079)
+    assert loop.preset_held(table, 0.908, 20e-9) is table
+
+
+@pytest.mark.parametrize("start", [0.0723, 0.505, 0.92])
+def test_preset_held_refuses_a_run_that_starts_away_from_its_preset(start):
+    print(f"vctrl starts at {start} V against a preset of 0.908 V")
+    with pytest.raises(MeasurementError, match="starts at .* lost its preset"):
+        loop.preset_held(held_run(start, 0.908), 0.908, 20e-9)
+
+
+@pytest.mark.parametrize("at_release", [0.895, 0.921])
+def test_preset_held_refuses_a_run_that_drifts_before_the_release(at_release):
+    with pytest.raises(MeasurementError, match="reaches the release .* lost its preset"):
+        loop.preset_held(held_run(0.908, at_release), 0.908, 20e-9)
+
+
+def test_preset_held_refuses_a_run_that_ends_before_the_release():
+    with pytest.raises(MeasurementError, match="before the release"):
+        loop.preset_held({"time": [0.0, 5e-9], "v(vctrl)": [0.908, 0.908]}, 0.908, 20e-9)
+
+
+# Preset pass gate in the deck
+
+def test_deck_holds_vctrl_through_a_pass_gate_that_opens_before_the_release():
+    text = loop.deck("h.spice", "n.spice", 1.71, 11, 0.7862, 20e-9, 24e-9, 470e-9, True, [], "loop.txt")
+    lines = text.split("\n")
+    print("\n".join(line for line in lines if "preset" in line))
+    assert "vpreset preset_src 0 0.7862" in lines
+    assert any(line.startswith("xpreset_n vctrl preset_on preset 0 sky130_fd_pr__nfet_01v8 ") for line in lines)
+    assert any(line.startswith("xpreset_p vctrl preset_off preset vbench sky130_fd_pr__pfet_01v8 ") for line in lines)
+    assert "vpreset_on preset_on_src 0 pwl(0 1.71 5.0000e-09 1.71 5.1000e-09 0)" in lines
+    assert loop.PRESET_RELEASE + loop.EDGE < 20e-9
+    assert not any(line.startswith(".ic v(vctrl)") or line.startswith(".nodeset") for line in lines)
+
+
+# Preset moves between probes
+
+def test_preset_shift_moves_a_first_probe_by_the_gain():
+    # 805 MHz at 0.8174 V with 222.7 MHz/V wants 22.45 mV less
+    assert loop.preset_shift([(0.8174, 805e6)], 222.7e6) == pytest.approx(-5e6 / 222.7e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_preset_shift_takes_the_slope_of_the_last_two_probes(order):
+    # 290 MHz/V between the probes, whichever came first, and the gain is then ignored
+    points = [(0.8174, 805.17e6), (0.7942, 798.442e6)][::order]
+    shift = loop.preset_shift(points, 222.7e6)
+    print(f"probes {points}: move {shift * 1e3:.2f} mV")
+    assert points[-1][0] + shift == pytest.approx(0.7942 + 1.558e6 / 290e6, abs=2e-5)
+
+
+@pytest.mark.parametrize("points", [[], [(0.80, 801e6), (0.81, 799e6)], [(0.80, 801e6), (0.80, 801e6)]])
+def test_preset_shift_refuses_no_probe_or_a_falling_slope(points):
+    with pytest.raises(MeasurementError):
+        loop.preset_shift(points, 300e6)
