@@ -1,8 +1,10 @@
 Bench CPU time
 ==============
 
-Every ngspice run is single-threaded. The figures below come from the CI run of this revision on a clean
-clone, on the project's machine (8 cores), in which signoff ran the benches side by side. The ring core is the extracted layout in every bench that holds it,
+Every ngspice run is single-threaded. The figures below come from a CI run on a clean clone, on the
+project's machine (8 cores), in which signoff ran the benches side by side. That run had three corners,
+and its loop bench ran one sign of the step. The loop bench page gives the CPU of the bench with both
+signs at all four corners, from design runs. The ring core is the extracted layout in every bench that holds it,
 and the other blocks are schematics. The command benches print their own CPU, ngspice and OpenROAD
 included. The deck benches (``bias``, ``pump``, ``filter`` and ``follower``) print none, so their CPU
 is not recorded separately and is counted only in the total.

@@ -4,7 +4,7 @@ Whole-loop bench
 The ``loop`` bench runs the whole PLL on transistors at one corner: ``refbuf``, ``pfd``, ``cpump``,
 ``loop_filter``, ``vco`` (``bias_gen``, the four-stage core with its splice, the ten-stage sub-ring and
 eight ``buf_d2s``), ``div2``, ``div34`` and ``div2c``, wired by ``pll_core``. No behavioural block is in
-the deck. The controller is not built yet, so the bench drives the controller's outputs itself, each
+the deck. The controller does not run in this bench, so the bench drives the controller's outputs itself, each
 through a kit ``sky130_fd_sc_hd__buf_2`` with its own supply, so the core sees real edges. REF comes from
 a pulse source with 150 ps edges through 200 Ohm into ``refbuf``. Each clock output is loaded with
 30 fF.
@@ -21,21 +21,38 @@ The bench works as the controller will on a restart in the 800 MHz mode:
    give the loop model's parameters at the corner (see the model page).
 #. A probe run of the whole loop with the pump off measures the ring's frequency at that voltage over
    12 periods, once the ring has run 20 ns, and the first feedback edge after ``div_rst`` falls. When
-   the ring is more than 1 mV of vctrl away from 800 MHz, the preset is moved by the frequency error over
-   the gain and the probe is run again. This preset stands in for the stored preset code, which holds
-   the voltage of the last lock.
-#. The whole loop then starts from the stored band, with vctrl and C1 preset, and the first compared
-   reference edge 2.5 ns after the first feedback edge (fb leading) or 2.5 ns before it (REF leading).
-   ``cp_en`` and ``int_hold`` rise with the divider release, and ``int_hold`` falls after the sixth
-   compared reference edge. The run lasts 45 reference cycles.
+   the ring is more than 1 mV of vctrl away from 800 MHz, the preset is moved and the probe is run
+   again, up to three probes in all. This preset stands in for the stored preset code, which holds the
+   voltage of the last lock.
+#. The whole loop then runs twice from the stored band, with vctrl and C1 preset: once with the first
+   compared reference edge 2.5 ns after the first feedback edge (fb leading) and once with it 2.5 ns
+   before (REF leading). The two runs are separate ngspice processes that run side by side. ``cp_en``
+   and ``int_hold`` rise with the divider release, and ``int_hold`` falls after the sixth compared
+   reference edge. Each run lasts 45 reference cycles.
+#. The lock offset with mismatch is run once, at the final vctrl of the sign with the larger matched
+   static error, and added to the static error of each sign.
+
+The preset comes from the circuit, not from an ``.ic``. A source at the preset voltage drives ``vctrl``
+through 1 kOhm and a pass gate of minimum kit devices, whose gates come from kit buffers. The pass gate
+opens 5 ns into the run, 15 ns before the dividers start, and C1 follows ``vctrl`` through R, since
+``int_hold`` is low at the operating point. The pass gate is there because the whole deck's operating
+point fails every stepping at ss_cold, and ngspice's fallback, a transient operating point, drops every
+``.ic`` (see the loop notes). The bench refuses a run whose ``vctrl`` is more than 5 mV from the preset at
+its first point or at the divider release.
 
 The phase error of each cycle is the feedback edge less the reference edge at the detector's inputs
 (``refi`` and ``fb``), crossing ``vdd``/2.
 
-Every transient of the bench uses trap integration with ``reltol=3e-4``, ``xmu=0.4`` and the KLU
-solver, at every corner and in the probe runs too. With ``xmu`` at 0.45 or above the ss_hot run stops
-at a REF breakpoint (see the loop notes). ``xmu=0.4`` makes the ring 0.54% faster at a given vctrl
-than plain trap, which the probe folds into the preset.
+Every transient of the bench uses trap integration with ``reltol=3e-4``, ``xmu=0.4``, the KLU solver and
+a largest step of 25 ps (50 steps a ring cycle), at every corner and in the probe runs too. With ``xmu``
+at 0.45 or above the ss_hot run stops at a REF breakpoint (see the loop notes). ``xmu=0.4`` makes the
+ring 0.54% faster at a given vctrl than plain trap, and the 25 ps step another 0.07% against 20 ps
+(probe at ss_cold), which the probe folds into the preset.
+
+The first probe moves the preset by its frequency error over the oscillator's gain, and each later
+probe by the slope between the last two probes, up to three probes. The oscillator's gain comes from
+the 50 ns after a step, which at ss_hot is about a quarter below the slope that a probe sees after
+20 ns, so a single move left the preset 5 to 6 mV low there.
 
 .. list-table::
    :header-rows: 1
@@ -51,9 +68,12 @@ than plain trap, which the probe folds into the preset.
      - the largest shift of the lock offset over ten fixed-seed mismatch samples of the detector, pump and
        filter at the final vctrl (the offset run of the pump page, seeds 1 to 10)
    * - ``static_phase_error_ps``
-     - the sum of the two, which the row ``static_phase_error`` judges
+     - the matched static error plus the mismatch offset, which the row ``static_phase_error`` judges
    * - ``power_mw``
-     - mean power of the core's supply over the last 5 cycles, bench buffers excluded
+     - mean power of the core's supply over the last 5 cycles, bench buffers and the preset source
+       excluded
+   * - ``step_error_pct``
+     - largest difference of the model's and the transistors' responses, share of the first error
    * - ``stored_band``
      - the band that the search keeps
    * - ``tuned_vctrl_v``, ``kvco_mhz_per_v``
@@ -64,34 +84,37 @@ than plain trap, which the probe folds into the preset.
      - vctrl at the last reference edge, and the preset less that
    * - ``initial_error_ps``
      - phase error of cycle 0
-   * - ``step_error_pct``
-     - largest difference of the model's and the transistors' responses, share of the first error
    * - ``cpu_s``
      - CPU time of the bench, ngspice included
 
-The bench also prints the time points, Newton iterations and rejected points of the loop run.
-The loop model is then stepped from the transistor run's own first error, for the same 45 cycles with
-the same hold, and ``step_error_pct`` is the largest difference of the two responses in any cycle, as
-a share of that first error. ``flag_cycles`` needs the controller's lock detector, so it is not
-printed yet.
+The figures of each run carry the suffix ``_fb`` or ``_ref``. ``settle_cycles``,
+``matched_static_phase_error_ps``, ``static_phase_error_ps``, ``power_mw`` and ``step_error_pct`` are
+also printed without a suffix, as the larger of the two signs, and those are the figures that the rows
+judge. A figure that one sign lacks is not printed without its suffix, so its row fails. The bench
+prints the time points, Newton iterations and rejected points of each loop run. The loop model is
+stepped from each run's own first error, for the same 45 cycles with the same hold, and
+``step_error_pct`` is the largest difference of the two responses in any cycle, as a share of that
+first error. ``flag_cycles`` needs the controller's lock detector, so it is not printed yet.
 
 Running it
 ----------
 
-You run the bench with fb leading with::
+You run both signs at one corner with::
 
     signoff sim signoff/pigram.toml loop --corner tt
 
-and plot the run with ``python -m pigram.plots lock build/signoff/pigram.sim.loop/spec/loop/tt
-doc/plots/lock_tt.png`` (``make lock`` does both). Set ``PIGRAM_LOOP_LEAD=ref`` to start with REF
-leading. ``make lock-ref`` runs that sign at the three corners, outside CI.
+and plot both runs with ``python -m pigram.plots lock build/signoff/pigram.sim.loop/spec/loop/tt
+doc/plots/lock_tt.png`` (``make lock`` does both). The bench runs two ngspice processes side by side
+during the loop runs and the offset run, so give it two cores.
 
 Results
 -------
 
-All figures come from the schematic. The fb-leading column of each pair is the CI run of this
-revision (``signoff run``). The REF-leading runs are ``signoff sim`` runs of the same cells with
-``PIGRAM_LOOP_LEAD=ref``, outside CI, as ``make lock-ref`` runs them.
+Every figure below comes from ``signoff sim`` runs of the ``loop`` bench on this revision, one corner
+at a time, on schematic blocks with the extracted ring core (``build/loop/l_tt``, ``l_ss_hot``,
+``l_ff_cold`` and ``l_ss_cold``). The ss_cold run used a stand-in ``buf_d2s`` with low-threshold devices
+in its self-biased inverters, which is not part of the project. With the project's buffer the divider
+tap gives no edge at ss_cold, so the bench stops at its first probe there and prints no loop figure.
 
 .. list-table::
    :header-rows: 1
@@ -101,76 +124,146 @@ revision (``signoff run``). The REF-leading runs are ``signoff sim`` runs of the
      - tt
      - ss_hot
      - ff_cold
-   * - ``settle_cycles``, fb leading
-     - at most 25
-     - 9
-     - 13
-     - 5
-   * - ``settle_cycles``, REF leading
-     - at most 25
-     - 9
-     - 15
-     - 6
-   * - ``static_phase_error_ps``, fb leading
-     - at most 80
-     - 17.0
-     - 35.0
-     - 6.9
-   * - ``static_phase_error_ps``, REF leading
-     - at most 80
-     - 14.8
-     - 31.7
-     - 6.9
-   * - ``power_mw``, fb leading
-     - at most 9 (tt)
-     - 4.08
-     - 3.87
-     - 4.64
-   * - ``step_error_pct``, fb leading
-     - at most 20
-     - 15.9
-     - 14.8
-     - 14.8
-   * - ``step_error_pct``, REF leading
-     - at most 20
-     - 7.4
-     - 10.2
-     - 7.2
+     - ss_cold
    * - ``stored_band``
      -
-     - 7
-     - 13
+     - 8
+     - 15
      - 3
+     - 11
    * - ``preset_vctrl_v`` (``preset_shift_mv``)
      -
-     - 0.756 (-15.4)
-     - 0.767 (-17.5)
-     - 0.781 (-15.2)
-   * - ``preset_error_mv``, fb leading
+     - 0.8163 (-16.6)
+     - 0.7996 (-17.8)
+     - 0.8913 (-16.7)
+     - 0.7745 (-11.7)
+   * - probes
      -
-     - -0.1
-     - -0.8
-     - -0.4
+     - 3
+     - 3
+     - 2
+     - 2
+   * - ``settle_cycles``, fb leading
+     -
+     - 18
+     - 25
+     - 9
+     - 13
+   * - ``settle_cycles``, REF leading
+     -
+     - 11
+     - 18
+     - 9
+     - 12
+   * - ``settle_cycles``
+     - at most 25
+     - 18
+     - 25
+     - 9
+     - 13
+   * - ``matched_static_phase_error_ps``, fb leading
+     -
+     - 21.72
+     - 51.70
+     - 9.71
+     - 19.73
+   * - ``matched_static_phase_error_ps``, REF leading
+     -
+     - 12.24
+     - 20.02
+     - 8.52
+     - 7.60
+   * - ``mismatch_offset_ps``
+     -
+     - 22.98
+     - 26.88
+     - 24.15
+     - 58.24
+   * - ``static_phase_error_ps``, fb leading
+     -
+     - 44.70
+     - 78.57
+     - 33.85
+     - 77.97
+   * - ``static_phase_error_ps``, REF leading
+     -
+     - 35.23
+     - 46.89
+     - 32.67
+     - 65.84
+   * - ``static_phase_error_ps``
+     - at most 80
+     - 44.70
+     - 78.57
+     - 33.85
+     - 77.97
+   * - ``power_mw`` (both signs)
+     - at most 9 (tt)
+     - 5.165
+     - 5.071
+     - 5.691
+     - 5.956
+   * - ``step_error_pct``, fb leading
+     -
+     - 15.13
+     - 24.09
+     - 11.22
+     - 10.24
+   * - ``step_error_pct``, REF leading
+     -
+     - 10.36
+     - 19.57
+     - 7.40
+     - 5.05
+   * - ``step_error_pct``
+     - at most 20
+     - 15.13
+     - 24.09
+     - 11.22
+     - 10.24
+   * - ``preset_error_mv``, fb and REF leading
+     -
+     - -0.5, -0.2
+     - -0.6, 0.3
+     - -1.3, -1.2
+     - 0.7, 1.0
    * - loop run, fb leading: time points, iterations, rejected points
      -
-     - 24,098, 106,927, 5
-     - 24,156, 103,188, 0
-     - 25,923, 125,518, 1,361
-   * - ``cpu_s``, fb leading
+     - 20,863, 96,773, 774
+     - 20,159, 90,206, 488
+     - 25,741, 129,950, 3,874
+     - 20,799, 101,383, 799
+   * - loop run, REF leading
      -
-     - 700
-     - 591
-     - 715
-   * - ``cpu_s``, REF leading
+     - 20,725, 96,130, 827
+     - 19,958, 89,460, 489
+     - 25,674, 129,590, 3,967
+     - 20,482, 99,629, 708
+   * - CPU of the block work, the probes, the two loop runs and the offset run (s)
      -
-     - 704
-     - 613
-     - 749
+     - 142, 114, 705, 44
+     - 132, 73, 518, 36
+     - 224, 158, 1,125, 83
+     - 146, 41, 610, 69
+   * - ``cpu_s``
+     -
+     - 1,005
+     - 759
+     - 1,590
+     - 867
 
-The loop settles within 25 cycles and 80 ps at every corner with either sign, and the model follows
-the transistors within 16% of the step. At ff_cold the loop run rejects about 1,360 time points,
-against 0 to 5 at the other corners, which was not looked into.
+The rows hold at every corner but two. ``model_agreement`` misses at ss_hot with fb leading (24.09%),
+where the transistors correct the first cycles more slowly than the model (cycle 3: -1,302 ps against
+-700 ps). ``settle_cycles`` at ss_hot is 25, at the limit, and ``static_phase_error_ps`` is within 2.1 ps
+of its limit at ss_hot and ss_cold. At ss_cold the mismatch offset (seed 1, -58.24 ps) is more than
+twice that of the other corners. The fb-leading run is the worse of the two, or equal, at every corner, but at
+ss_hot which sign is slower depends on the preset (see the loop notes).
 
-The CPU times were taken with the other benches of the sign-off running beside the loop on 8 cores,
-and they move with the load by up to 1.7 times for the same iterations. About 95 to 175 s go to the
-block work, 50 s to the two probes and the rest to the loop run.
+The CPU times were taken on a machine that other simulations shared, at a load of five to six of its
+eight cores, and the same run moves with that load. The probes at ff_cold took 80 s each against 20 to
+40 s elsewhere, and its loop runs reject five to eight times as many time points as the other corners.
+The four corners took 4,220 s of CPU in all, 37 minutes more than the loop bench of the CI run on the
+CPU page. Adding ss_cold to the other benches and to the faults, at their means on that page, gives an
+estimate of about 152 CPU minutes for the whole sign-off run, at the edge of the 150 that the budget
+allows, so the next CI run must confirm it. The wall time of a corner was 8 to 17 minutes, since the
+two loop runs share it.

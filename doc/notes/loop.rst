@@ -138,6 +138,188 @@ Failures on transistors
      - Open. Three further design runs at ss_hot did not bring it under 20%: C2 of 4 and 5 um with
        Icp 28 uA (22.7 and 22.3%), Icp 25 uA with R 1.12 times and C1 1.15 times (22.0%, settling 26
        cycles), and Icp 26.5 uA with R 1.06 times and C1 1.15 times (22.3%).
+   * - At ss_cold the whole-loop deck failed dynamic gmin, true gmin and source stepping. ngspice then
+       found its operating point by a transient from zero, which keeps no ``.ic``, so vctrl and C1
+       started at 0.458 V instead of the preset 0.786 V, and the bench refused the run (loop bench at
+       ss_cold, probe run, schematic blocks with the extracted ring core and the stand-in buffer).
+     - The detector's ``up`` and ``dn`` driving the pump's switch drivers. Copies of the probe deck,
+       each run to its first time point at ss_cold: the VCO alone with ``vctrl`` held by a source
+       converges by dynamic gmin stepping, the VCO with the pump and the filter needs source stepping,
+       the whole deck without the pump needs true gmin stepping, and the whole deck with the pump's
+       ``up`` and ``dn`` inputs cut from the detector and tied low converges by true gmin stepping and
+       keeps the preset. The whole deck still falls back to the transient with ``vctrl`` and C1 held by
+       sources, with a ``.nodeset`` of all 462 named nodes at a converged solution, with ``rshunt`` of
+       1 TOhm or 1 GOhm, with ``itl1=1000`` and 100 gmin and source steps, and with the default solver
+       in place of KLU.
+     - The bench holds ``vctrl`` at the preset through a pass gate of minimum kit devices from a source
+       with 1 kOhm, and opens it at 5 ns, 15 ns before the dividers start. The operating point then
+       converges by dynamic gmin stepping at ss_cold and keeps the ring's kick (probe at ss_cold:
+       vctrl 0.7862 V at the start and 0.7860 V at 20 ns, first ``clk0`` edge at 2.1 ns), and at
+       ss_hot as before. The ``.ic`` and ``.nodeset`` of vctrl and C1 are gone. The bench still refuses
+       a run whose vctrl is more than 5 mV from its preset at the start or at the divider release.
+   * - The first run of the bench with both signs settled in 17 cycles with fb leading and in 27 with REF
+       leading at ss_hot (limit 25), with overshoots of 323 and 299 ps, much as the design review's
+       REF-leading copy of the earlier bench (17 and 26 cycles, 316 and 303 ps). Both runs ended 5.7 and
+       4.8 mV above the preset (loop bench at ss_hot, ``build/loop/l1_ss_hot``).
+     - The probe moved the preset once, by its frequency error over the oscillator's 50 ns gain,
+       222.7 MHz/V. The probe's own slope after 20 ns is 290 MHz/V (805.17 MHz at 0.8174 V and
+       798.43 MHz at 0.7942 V), so the preset was left 0.2% slow, and C1 had to integrate that after the
+       hold.
+     - Each probe after the first moves the preset by the slope between the last two probes, up to three
+       probes. At ss_hot the third probe reads 799.99 MHz at 0.7996 V, and the runs end 0.6 mV above and
+       0.3 mV below it. The loop then settles in 25 cycles with fb leading and 18 with REF leading
+       (``build/loop/l_ss_hot``), so the slower sign moved with the preset. Both runs end on a slow
+       tail: the fb-leading error swings to -109 ps at cycle 22 and creeps back to -51 ps at cycle 44,
+       and the REF-leading one is still moving by 0.6 ps a cycle at its end, at -21 ps. The two final
+       values differ by 31 ps, so the static error of either sign holds part of that tail. The tail is
+       the trim loop's slow part of the design review's B4 and B2, which the bias generator must lose.
+   * - At ss_cold the lock-offset run printed no ``static_phase_error_ps``, because its detector gave no
+       UP or DN pulse in the cycle (loop bench at ss_cold, ``build/loop/l1_ss_cold``).
+     - The run releases the detector's reset at 0.3 ns and sends the first REF and fb edges at 1 ns.
+       At ss_cold the clear through the kit gates had not fallen by then, so both edges were lost.
+     - The first edges come at 2 ns. The matched offset at ss_cold is then +20.34 ps, and +20.23 ps
+       with them at 3 ns. At ss_hot it moves from -14.19 to -13.89 ps (design runs of the matched cycle
+       at the final vctrl of those loop runs).
+
+Ring gain at the 800 MHz band
+-----------------------------
+
+The ``model`` bench gives the loop's bandwidth and phase margin below (``build/loop/m_tt``,
+``m_ss_hot``, ``m_ff_cold`` and ``m_ss_cold``, schematic blocks with the extracted ring core). At
+ss_cold both miss, with a ring gain of 401.4 MHz/V at code 11 and 0.786 V and Icp x R of 26.77 uA x
+42.0 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``bandwidth_mhz``
+     - 4 to 8
+     - 5.719
+     - 4.429
+     - 6.309
+     - 8.022
+   * - ``phase_margin_deg``
+     - at least 55
+     - 57.74
+     - 60.80
+     - 56.90
+     - 53.54
+   * - ``kvco_mhz_per_v``
+     -
+     - 281.1
+     - 222.7
+     - 303.5
+     - 401.4
+   * - Icp x R
+     -
+     - 28.38 uA x 38.35 kOhm
+     - 22.98 uA x 45.86 kOhm
+     - 34.44 uA x 32.15 kOhm
+     - 26.77 uA x 42.00 kOhm
+
+The model bench's gain comes from the oscillator's response to a 20 mV step of
+``vctrl``, fitted as a delayed second-order path over the 50 ns after the step. To separate that fit from
+the static tuning, copies of the bench's oscillator deck ran the same step to 650 ns at the lock band
+and voltage of each corner, and read the mean frequency in windows after the step. The same runs read
+the V-to-I converter of ``bias_gen``: the linear part of ``I_unit`` from the voltage on its source
+resistor (``nv``, 50 squares) and the constant part from the voltage on the copy's degeneration
+(``copy_deg``, 18 squares of the same width), so their sum in units of volts over the 50 squares is
+``nv`` plus 50/18 of ``copy_deg``. These are design runs (``build/loop/b2``) with the headers and cells
+of the ``model`` runs at ss_hot and ss_cold and of the loop runs at tt and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - band, lock voltage
+     - 8, 0.833 V
+     - 15, 0.817 V
+     - 3, 0.908 V
+     - 11, 0.786 V
+   * - gain of the 50 ns step fit (MHz/V)
+     - 281.1
+     - 222.7
+     - 303.5
+     - 401.4
+   * - chord of the band points nearest the lock voltage (MHz/V)
+     - 308.8
+     - 286.2
+     - 313.8
+     - 373.6
+   * - gain 10 to 25 ns after the step (MHz/V)
+     - 277
+     - 215
+     - 302
+     - 400
+   * - gain 150 to 200 ns after the step (MHz/V)
+     - 307
+     - 281
+     - 314
+     - 373
+   * - gain 450 to 500 ns after the step (MHz/V)
+     - 307
+     - 286
+     - 314
+     - 373
+   * - exponent of frequency in ``8 + code`` at vmid
+     - 0.587
+     - 0.586
+     - 0.620
+     - 0.610
+   * - linear share of ``I_unit``
+     - 0.225
+     - 0.264
+     - 0.228
+     - 0.176
+   * - ``I_unit`` (V over 50 squares)
+     - 1.138
+     - 1.143
+     - 1.209
+     - 0.941
+   * - change of ``nv`` per volt of ``vctrl``
+     - 0.733
+     - 0.723
+     - 0.754
+     - 0.709
+   * - relative gain of ``I_unit`` (1/V)
+     - 0.644
+     - 0.632
+     - 0.624
+     - 0.753
+
+The static gain at ss_cold is 373 MHz/V, 19 to 30% above the 286 to 314 MHz/V of the other corners, so
+most of the 401 MHz/V is the circuit. The ring's frequency goes as ``I_unit`` to the power of the code
+exponent, so the gain at 800 MHz is that exponent times 800 MHz times the relative gain of ``I_unit``
+(302, 296, 310 and 368 MHz/V from the rows above). The exponent is 0.59 to 0.62 at every corner. The
+relative gain is not, because ``I_unit`` at the lock point is 17 to 22% smaller at ss_cold while its
+slope, set by XR6 alone, is within 6% of the other corners. Both parts of ``I_unit`` fall there. The
+constant part, ``vdd`` less XM1's gate-source voltage over its resistors, is 8 to 17% below the other
+corners, since the supply is at its low end and the threshold at its highest. The linear part, ``vctrl``
+less XM3's gate-source voltage over XR6, is 35 to 45% below them (``nv`` of 0.166 V against 0.256 to
+0.302 V), because the loop also locks at the lowest voltage of the four, 0.786 V. The search keeps
+code 11, which counts 32 at 0.85 V, over code 10, which reaches 797.4 MHz there but counts 31. On code 10
+near 0.86 V the relative gain would still be about 0.71/V by the slope above. The cure belongs in ``bias_gen``: ``I_unit`` at ss_cold must reach about 0.709 / 0.63 =
+1.13 V over 50 squares at the same slope, for example with a constant part that does not fall as the
+NMOS threshold rises. That would put the static gain near 0.61 x 800 MHz x 0.63 = 307 MHz/V, with
+Icp x R as it is.
+
+The rest, 401 against 373 MHz/V, is the fit. At ss_cold the bias path overshoots: the gain reaches
+400 MHz/V 10 to 25 ns after the step and falls to 373 MHz/V over about 150 ns, and a second-order fit over
+50 ns reads the peak as its final value. At the other corners the trim loop's slow part makes the fit
+low instead (ss_hot 223 against 286 MHz/V). The fit was not changed, because the loop's crossover at 4
+to 8 MHz sees the first 50 ns, and because the static gain would not meet the rows either: the ss_cold
+parameters with the gain set to 373.6 MHz/V give 7.53 MHz and 54.9 degrees, and set to 300 MHz/V,
+6.19 MHz and 58.5 degrees (model alone, ``parameters.json`` of the ss_cold model run).
 
 The controller in the transistor loop
 -------------------------------------

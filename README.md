@@ -70,11 +70,10 @@ The ring and its bias set nearly all of it. The flow rows come from the controll
 OpenROAD flow at sky130hd's slow and fast Liberty corners (`doc/flow.rst`).
 
 The whole-loop run starts from the band that the controller's own search finds (code 8 at tt, 15 at
-ss_hot, 3 at ff_cold) with vctrl and C1 preset to its lock voltage, feedback 2.5 ns ahead of REF and
-`int_hold` for the first 6 cycles. It runs 45 reference cycles on transistors, with no behavioural block.
-`make lock-ref` runs the same loop with REF leading by 2.5 ns instead. It is run outside CI and was not
-run on this revision. The controller does not run inside the transistor loop bench, so `lock_flag` is
-open. A design run with the controller in the loop through d_cosim flagged lock 15 cycles after a
+ss_hot, 3 at ff_cold, 11 at ss_cold) with vctrl and C1 preset to its lock voltage and `int_hold` for the first 6
+cycles. It runs 45 reference cycles on transistors, with no behavioural block, once with feedback 2.5 ns
+ahead of REF and once with REF 2.5 ns ahead, and each row takes the worse of the two runs. The
+controller does not run inside the transistor loop bench, so `lock_flag` is open. A design run with the controller in the loop through d_cosim flagged lock 15 cycles after a
 self-refresh exit at tt and 22 at ss_hot, but settled too slowly at ss_hot (see the loop notes). The
 controller flags lock against the loop model in the logic bench, and cold lock there takes 2.05 to
 2.31 us.
@@ -144,7 +143,6 @@ Both commands create the Python environment in `.venv` from `requirements.txt` f
 | Target | What it runs |
 |---|---|
 | `make logic` | the controller's reset test and closed-loop bench against the loop model |
-| `make lock-ref` | the whole loop with REF leading by 2.5 ns at tt, ss_hot and ff_cold, outside CI |
 | `make plots` | the band bench at tt, and the tuning curves |
 | `make tables` | the gm/ID and delay tables in `doc/tables/` |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (see `doc/crossings.rst`) |
