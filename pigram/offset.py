@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -289,20 +290,20 @@ def total_ps(static_s, offset_ps):
     return abs(static_s) * 1e12 + offset_ps
 
 
-def worst_offset_ps(header, netlist, vdd, vctrl, folder, seeds=SEEDS):
+def worst_offset_ps(header, netlist, vdd, vctrl, folder, seeds=SEEDS, workers=2):
     """Largest shift of the lock offset from mismatch at vctrl, in ps, and every sample's figures.
 
-    The aligned matched run comes first, then one ngspice run for each seed with the same REF timing. The
-    shift from the matched offset is what mismatch adds, because the loop's own static phase error already
-    holds the matched offset.
+    The aligned matched run comes first, then one ngspice run for each seed with the same REF timing,
+    workers at a time. The shift from the matched offset is what mismatch adds, because the loop's own
+    static phase error already holds the matched offset.
     """
     start, matched = aligned_cycle(header, netlist, vdd, vctrl, folder)
     print(describe(f"matched at {vctrl:.4f} V", matched), flush=True)
-    samples = []
-    for seed in seeds:
-        sample = run_cycle(header, netlist, vdd, vctrl, folder, seed, start)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = [pool.submit(run_cycle, header, netlist, vdd, vctrl, folder, seed, start) for seed in seeds]
+        samples = [run.result() for run in runs]
+    for seed, sample in zip(seeds, samples):
         sample["seed"] = seed
-        samples.append(sample)
         print(describe(f"seed {seed}", sample, matched), flush=True)
     index, shift = worst_shift([sample["offset_s"] for sample in samples], matched["offset_s"])
     print(f"largest shift {shift * 1e12:+.2f} ps at seed {samples[index]['seed']}", flush=True)
