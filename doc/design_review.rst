@@ -277,3 +277,139 @@ the schematic. Where a figure names the CI run, it is the sign-off run of this r
        voltage) before its loop.
      - CPU of every bench in the CI run, in the bench CPU time record.
      - Yes.
+
+Review of the drawn loop
+------------------------
+
+The loop with the drawn ring core, the controller, the model and the flow was read as a design review
+from its netlists, its benches and the waveforms of a sign-off run on a clean clone, with copies of the
+loop bench run at two crossings and with REF leading. Its findings are D1 to D9. A revision of the plan
+made from them was read once more for faults between the parts, and those findings are B1 to B5. The
+cases that concern the control path (D4, D5, D7, D8, B1, B2 and B4) are repaired in the control path's
+own revision, and until then the rows they name stay in the open list with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 22 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Exists
+   * - D1
+     - At ss, 1.71 V, -40 C the ring buffers give no edge at 800 MHz, because the thresholds of the
+       self-biased inverters add up to more than the supply. The whole-loop deck there fails its
+       operating point and starts vctrl at 0.505 V instead of its preset.
+     - Blocks every row at ss_cold.
+     - ss_cold is the fourth sign-off corner. Behind the coupling capacitors the ring buffer now has a
+       resistor-loaded NMOS pair biased from a replica diode, so its gain is gm x R. The loop bench
+       holds vctrl at its preset through a kit pass gate until 5 ns, because the detector's outputs
+       into the pump's switch drivers kept the whole deck's operating point from converging at
+       ss_cold.
+     - Every bench at ss_cold in CI.
+     - Yes. The ``buffers`` bench switches in every case at all four corners, and the loop bench holds
+       vctrl at its preset through a pass gate while the operating point is found.
+   * - D2
+     - Quadrature was 4.93 degrees at ff_cold (worst of ten), and the clocks' duty cycle was not
+       measured, though a DDR interface uses both edges.
+     - Blocks ``quadrature``.
+     - The new buffer of D1, and a project row for the duty cycle of every clock in every sample.
+     - ``quadrature`` bench at four corners, ten samples, rows ``quadrature`` and ``duty_cycle``.
+     - Partly. ``duty_cycle`` is met, ``quadrature`` is open.
+   * - D3
+     - REF leading by 2.5 ns at ss_hot settles in 26 cycles, with 303 ps of overshoot.
+     - Blocks ``lock_settle`` and ``model_agreement``.
+     - The loop bench runs both signs at every corner, and each row takes the worse.
+     - ``loop`` bench, both signs.
+     - Yes.
+   * - D4
+     - At ss_hot the transistor loop corrects its first cycles about a third more slowly than the model
+       with the same measured values.
+     - Blocks ``model_agreement`` at ss_hot.
+     - See B4.
+     - ``loop`` bench at four corners, both signs, and the control-path step in the ``model`` bench.
+     - No (control path).
+   * - D5
+     - The ring gain at the 800 MHz band spans 223 MHz/V (ss_hot) to 401 MHz/V (ss_cold), so with a
+       fixed Icp x R the unity-gain frequency runs from 4.4 to 8.0 MHz and the margin falls to
+       53.5 degrees at ss_cold.
+     - Blocks ``loop_bandwidth`` and ``phase_margin`` at ss_cold.
+     - The spread is removed at its source, with Icp x R fixed (B2). The static gain at ss_cold is
+       373 MHz/V, because the V-to-I converter's unit current is 17 to 22% lower there while its slope
+       holds, so the repair belongs to the bias generator.
+     - ``model`` bench at four corners.
+     - Partly. The cause is found (B2), and the repair is in the control path.
+   * - D6
+     - With matched devices the loop settles with feedback 8 to 42 ps early, 42 of the 70.8 ps of static
+       phase error at ss_hot.
+     - Erodes ``static_phase_error``.
+     - See B5. A second reference buffer drives the feedback clock beside the detector, so both of its
+       inputs see the same driver and nearly the same load. The feedback edge had been 115 to 166 ps
+       against 53 to 71 ps for REF.
+     - ``loop`` bench, project row ``matched_static_phase_error`` (at most 25 ps).
+     - Yes.
+   * - D7
+     - The random jitter estimate is 15.6 to 18.5 ps, because every device from vctrl to the tail diode
+       feeds its noise into all 21 tails.
+     - Blocks ``random_jitter``.
+     - The band current is filtered and only the vctrl term reaches the tails unfiltered.
+     - ``model`` bench jitter estimate at four corners.
+     - No (control path).
+   * - D8
+     - The self-refresh exit with the controller in the transistor loop settled in 26 to 27 cycles at
+       ss_hot.
+     - Blocks ``lock_settle`` and ``lock_flag`` for the product's own restart.
+     - The loop bench starts the controller in its exit state, and D4 and D5 are its repair.
+     - ``loop`` bench with the controller, both signs.
+     - No (control path).
+   * - D9
+     - Figures in the documents no longer matched the run they named.
+     - Erodes every reader's trust.
+     - Each figure names its run, and a page is refreshed with that run or marked with the revision that
+       made it.
+     - Reading.
+     - Yes.
+   * - B1
+     - A band current filtered for noise cannot follow a code change within a search step, so the
+       search would end on code 15 with ``cal_fail``.
+     - Blocks ``cold_lock``.
+     - A switch across the filter's resistor, closed by the controller from every code change until the
+       count window opens.
+     - ``logic`` bench cold start and rate change with the filter in the model, ``bands`` overlap.
+     - No (control path).
+   * - B2
+     - A pump current keyed to the band code cannot hold 5 to 7 MHz at four corners, because ss_cold
+       reaches 800 MHz on a lower code than ss_hot yet has the higher gain.
+     - Blocks ``loop_bandwidth`` and ``phase_margin`` at ss_cold or ss_hot.
+     - The cause of the gain at ss_cold is found and removed, with Icp x R fixed, and the model prints
+       all three modes at every corner.
+     - ``model`` bench, three modes, four corners.
+     - Partly. The cause is found, and the repair is in the control path.
+   * - B3
+     - An NMOS pair with a PMOS mirror load cannot take the ring's common mode at ss_cold, because its
+       input ceiling, vdd - Vsg(p) + Vth(n), is about 1.32 V against 1.56 V.
+     - Blocks the ss_cold clock, ``quadrature`` or ``band_800_four_stage``.
+     - The coupling capacitors stay, and the stage behind them sets its own input level from a replica
+       near mid-supply.
+     - ``buffers`` and ``quadrature`` benches at four corners.
+     - Yes, with the input ceilings at ss_cold in the buffer notes.
+   * - B4
+     - The slow first cycles at ss_hot come from the vctrl node, which holds about 0.20 to 0.26 pF
+       against the model's 0.182 pF, and the trim loop's slow part adds late gain.
+     - Blocks ``model_agreement``, risks ``phase_margin``.
+     - The node's admittance and the control path's step are measured and given to the model, and the
+       extra capacitance is removed.
+     - ``model`` bench, ``loop`` bench both signs.
+     - No (control path).
+   * - B5
+     - The detector bench's aligned inputs were not aligned (REF edges of 150 ps against 100 ps for
+       feedback), so its UP and DN width difference was mostly its own stimulus, of the opposite sign
+       to the loop's error.
+     - Erodes ``static_phase_error``.
+     - The detector and lock-cycle benches are driven from the loop's own reference buffer and divider
+       output with their real loads, and aligned is defined at half the supply at the flip-flops'
+       inputs.
+     - ``pfd`` and ``offset`` benches, ``loop`` bench.
+     - Yes.
