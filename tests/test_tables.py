@@ -252,3 +252,14 @@ def test_missing_corner_list_fails(tmp_path):
     path.write_text('kind = "models"\n')
     with pytest.raises(tables.TableError):
         tables.corners(path)
+
+
+def test_sweep_deck_lengths_per_device():
+    print("sweep deck of the low-threshold PMOS")
+    deck, found = tables.sweep_deck({"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25})
+    lengths = sorted(table["length"] for table in found if table["device"] == "pfet_01v8_lvt")
+    assert lengths == [0.35, 0.35, 0.5, 0.5, 1.0, 1.0, 2.0, 2.0]
+    assert "sky130_fd_pr__pfet_01v8_lvt W=2 L=0.15" not in deck
+    assert "sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35" in deck
+    assert "sky130_fd_pr__nfet_01v8 W=2 L=0.15" in deck
+    assert len(found) == 2 * sum(map(len, tables.LENGTHS.values()))
