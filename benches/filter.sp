@@ -16,17 +16,18 @@ Rwire mid mid2 10
 .ends bench_driver
 
 * Control timing
-* Preset to 200 ns, hold from 220 to 280 ns (six reference cycles)
-Vpreset_in preset_in 0 PWL(0 0 1n 0 1.08n {vdd} 200n {vdd} 200.08n 0)
+* Preset from the start to 200 ns, so that no filter node floats at the operating point, and hold
+* from 220 to 280 ns (six reference cycles)
+Vpreset_in preset_in 0 PWL(0 {vdd} 200n {vdd} 200.08n 0)
 Vhold_in hold_in 0 PWL(0 0 220n 0 220.08n {vdd} 280n {vdd} 280.08n 0)
-Vlate_in late_in 0 PWL(0 0 10n 0 10.08n {vdd})
 Vlow low 0 0
 Xdp1 preset_in preset_mid vdd 0 bench_driver
 Xdp2 preset_mid preset vdd 0 bench_driver
 Xdh1 hold_in hold_mid vdd 0 bench_driver
 Xdh2 hold_mid hold vdd 0 bench_driver
-Xdl1 late_in late_mid vdd 0 bench_driver
-Xdl2 late_mid late vdd 0 bench_driver
+Vpreset_on_in preset_on_in 0 {vdd}
+Xdo1 preset_on_in preset_on_mid vdd 0 bench_driver
+Xdo2 preset_on_mid preset_on vdd 0 bench_driver
 
 * Preset levels
 * Each filter has its own preset source behind 5 kOhm, the bias generator's largest source resistance
@@ -38,9 +39,9 @@ Rmid_0v85 src_0v85 mid_0v85 5k
 Rmid_1v2 src_1v2 mid_1v2 5k
 Vmid_load src_load 0 0.85
 Rmid_load src_load mid_load 5k
-Vmid_low src_low 0 0.85
+Vmid_low src_low 0 PWL(0 0.5 10n 0.5 10.08n 0.85)
 Rmid_low src_low mid_low 5k
-Vmid_high src_high 0 0.85
+Vmid_high src_high 0 PWL(0 1.2 10n 1.2 10.08n 0.85)
 Rmid_high src_high mid_high 5k
 Vmid_rc src_rc 0 0.85
 Rmid_rc src_rc mid_rc 5k
@@ -77,11 +78,11 @@ Xpump up dn hold icp vc_pump vdd 0 cpump
 Xhold vc_pump vmid_pump preset hold vdd 0 loop_filter
 
 * Preset from both ends of the window
-* The presets of these two start at 10 ns
-Xpreset_low vc_low mid_low late low vdd 0 loop_filter
-Xpreset_high vc_high mid_high late low vdd 0 loop_filter
-.ic v(vc_low)=0.5 v(xpreset_low.c1)=0.5 v(xpreset_low.rb)=0.5
-.ic v(vc_high)=1.2 v(xpreset_high.c1)=1.2 v(xpreset_high.rb)=1.2
+* These two stay preset throughout, held at 0.5 and 1.2 V until their preset level steps to 0.85 V at
+* 10 ns. An .ic on floating nodes instead was lost at ss_cold when the operating point failed to
+* converge, and both filters then started near 0.3 V.
+Xpreset_low vc_low mid_low preset_on low vdd 0 loop_filter
+Xpreset_high vc_high mid_high preset_on low vdd 0 loop_filter
 
 * Resistance and capacitance from a 2 uA step at 300 ns
 Istep 0 vc_rc PWL(0 0 300n 0 300.1n 2u)
@@ -143,6 +144,12 @@ print hold_vctrl_kick_mv
 print hold_vctrl_high_v
 print hold_vctrl_low_v
 
+* Check that both presets start from the ends of the window
+meas tran start_low find v(xpreset_low.c1) at=9.9n
+meas tran start_high find v(xpreset_high.c1) at=9.9n
+let start_error_mv = max(abs(start_low - 0.5), abs(start_high - 1.2)) * 1e3
+print start_error_mv
+
 * Time the presets to within 5 mV of vmid
 meas tran preset_vctrl_up_end when v(vc_low)=0.845 cross=last
 meas tran preset_c1_up_end when v(xpreset_low.c1)=0.845 cross=last
@@ -170,7 +177,13 @@ let preset_ns = preset_up_ns
 if preset_down_ns > preset_ns
   let preset_ns = preset_down_ns
 end
-print preset_ns
+
+* Report the preset time only from the intended starting levels
+if start_error_mv < 5
+  print preset_ns
+else
+  echo "filter: preset started $&start_error_mv mV from the window's end, so preset_ns is not reported"
+end
 
 * Derive R, C1 and C2 from the current step
 * The charge settles between C2 and C1 within R C2 (about 7 ns), so C1 ramps linearly from 340 ns.
