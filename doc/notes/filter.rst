@@ -133,3 +133,134 @@ the supply. The load is now 10 uA, about the most that keeps ``vctrl`` inside th
 taken the whole 2 uA step as flowing in R, although C2 takes C2/(C1 + C2) of it, so R read 6% low. C2
 also read about 3.5% high, because R drains part of the step during the first 0.3 ns. The bench now
 corrects both, and recovers an ideal network within 1% (``tests/test_filter_decks.py``).
+
+Follower at ss_cold
+-------------------
+
+ss_cold (ss, 1.71 V, -40 C, high passives) became a sign-off corner, and the crossing run there found the
+follower's offset at 15.8 mV with C1 at 1.2 V. The failures met while the follower was redesigned for it
+are listed below. Figures come from ``signoff sim`` runs of the ``follower`` testbench (ten fixed-seed
+mismatch samples) and the ``filter`` testbench, and from design decks built from those runs' netlists
+(operating point and a loop broken at the sense gate, with C1 held), all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Offset of 9.4 to 17.1 mV at ss_cold with C1 at 1.2 V, in every sample.
+     - The PMOS mirror took a Vsg of 1.11 V, so the mirror node sat at 0.60 V against the input pair's
+       common source at 0.57 V. The pair had 17 to 30 mV across it and ran in triode. A single stage
+       with a standard-threshold PMOS diode load cannot cover 0.5 to 1.2 V at 1.71 V.
+     - The pair now folds into res_high_po loads 0.3 to 0.4 V below vdd, through PMOS cascodes into a
+       cascoded NMOS mirror. With C1 at 1.2 V the pair has 0.78 V across it at ss_cold.
+   * - LVT PMOS in the mirror and the output device (same sizes) gave 1.98 mV in one sample at ss_cold,
+       but 6.2 to 7.4 mV at worst of ten at ss_hot and ff_cold.
+     - The LVT PMOS matching constant is 1.9 times the standard one, and its intrinsic gain at L 0.5
+       and 1 um is 9 to 30, which also makes the offset depend on the output level.
+     - Not kept. The folded stage above uses no LVT PMOS.
+   * - With a 160/2 um input pair, 16/2 um cascodes and a 1/2 um mirror the loop had 39 to 45 degrees
+       of phase margin at ss_cold, C1 at 1.2 V.
+     - The bottom mirror ran in strong inversion and into triode, and the larger pair and cascodes
+       loaded the fold nodes and the tail.
+     - Mirror 2/1 um with 33 kOhm of degeneration, cascodes 8/2 um. A 120/1.5 um pair still left a
+       gain margin of 3.7 to 5.7 dB at ff_cold, so the pair stays 80/1 um.
+   * - Doubling the first stage's currents with the pair at 80/1 um raised the loop's unity gain to 85 MHz
+       at ff_cold but left 51 degrees and a gain margin of 4 dB.
+     - The fold and mirror poles did not move up as far as the unity gain.
+     - Currents as before, with a 0.6 pF Miller capacitor.
+   * - The spread with C1 at 0.5 V was 1.6 to 2.3 mV rms, about twice that at 0.85 V.
+     - The tail is starved there (30 to 80 mV across it), so the pair carries about half its current
+       while the fold loads keep theirs, and their mismatch counts twice at the input.
+     - The bias diode, tail, sink and replica sink run at a quarter of their former density (XM1 8/1 um),
+       which keeps more tail current at 0.5 V. Worst of ten at ss_cold fell from 4.49 to 4.09 mV.
+   * - With a 10 uA load step through R at ss_cold the follower was 93 mV off 30 ns later (140 mV
+       with the former follower).
+     - The standard NMOS of the sense pass gates barely conducted near mid-rail at ss_cold, and the PMOS
+       halves were off, so the sense node trailed rb by 140 mV for over 20 ns.
+     - The NMOS of the sense gates and of the output switch are LVT. The error is now 1.7 mV.
+   * - ``filter_preset`` was 141.2 ns at ss_cold (142.9 ns before the redesign).
+     - Near vmid only the C1 preset switch's LVT NMOS conducts at that corner.
+     - That NMOS is 36 um (was 12 um). The preset now takes 125.7 ns at ss_cold.
+   * - The ``filter`` testbench started its two preset filters near 0.3 V instead of 0.5 and 1.2 V at
+       ss_cold and reported no ``preset_ns``.
+     - The operating point failed gmin and source stepping, and ngspice's transient operating point
+       then dropped the ``.ic`` on the floating filter nodes. Removing any one filter made it converge.
+     - The two filters are preset from the start, held at 0.5 and 1.2 V by a preset level that steps to
+       0.85 V at 10 ns, and all the others are preset from t = 0, so no node floats. The bench prints
+       ``preset_ns`` only when both started within 5 mV of their levels. The former cell gives
+       142.5 ns at ss_cold in the new bench against 142.9 ns in the old one.
+
+The error named in the crossing run, a BSIM parameter-check failure in the pump's XM24 when the LVT
+mirror was tried at tt, ss_hot and ff_cold, is an artefact of running a copied deck without
+signoff's start-up settings. Without ``set ng_nomodcheck`` ngspice checks every model, and the pump's
+XM24 (pfet_01v8, W 6 um, L 1 um, nf 2) falls in the kit's bin ``pshort_model.13`` (L 0.5 to 1 um,
+W 5 to 7 um), whose parameters give "Vsat at current temperature = -75424.9" and "Pclm = -0.0397" at tt
+and -110259 and -0.0649 at ss_cold, both fatal. The same deck fails the same way with the unchanged
+follower at every corner, ss_cold included, and runs under signoff's settings with the LVT mirror at
+tt, ss_hot and ff_cold. In the ``follower`` testbench the pump is disabled, and XM24 there carries 3 uA
+with 55 mV across it at tt and 0.07 uA at ss_cold. Whether that bin's negative Vsat bears on the pump in
+the loop was not examined.
+
+Headroom at ss_cold
+~~~~~~~~~~~~~~~~~~~
+
+The margin is Vds less the model's Vdsat, from the operating point without mismatch at ss_cold with C1
+at 0.5 and 1.2 V (design deck built from ``build/follower/f_ss_cold``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Margin at 0.5 V (V)
+     - Margin at 1.2 V (V)
+   * - XM1
+     - bias diode
+     - 0.630
+     - 0.630
+   * - XM2
+     - tail
+     - -0.038 (triode, 6.5 of 12.5 uA)
+     - 0.540
+   * - XM3, XM4
+     - input pair
+     - 1.36
+     - 0.74
+   * - XM27, XM28
+     - fold cascodes
+     - 0.153, 0.647
+     - 0.256, 0.647
+   * - XM31, XM32
+     - mirror cascodes
+     - 0.631, 0.139
+     - 0.515, 0.125
+   * - XM29, XM30
+     - mirror
+     - 0.019, 0.015
+     - 0.119, 0.116
+   * - XM25
+     - cascode replica
+     - 1.14
+     - 1.14
+   * - XM26
+     - replica sink
+     - 0.029
+     - 0.029
+   * - XM33
+     - mirror cascode bias
+     - 0.717
+     - 0.717
+   * - XM7
+     - output device
+     - 1.150
+     - 0.447
+   * - XM8
+     - output sink
+     - 0.429
+     - 1.130
+
+Only the tail leaves saturation, with C1 at 0.5 V, as it also does at tt and ff_cold (by 16 and 29 mV).
+The mirror at 0.5 V and the replica sink (pcas at 97 mV) are at the edge of saturation at ss_cold. Both halves of the follower share them, so they move
+its currents but not its balance.
