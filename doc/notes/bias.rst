@@ -136,3 +136,16 @@ at ss_hot, locking at 0.817 V, the top four-stage band there is 909 MHz (``bands
 (``core``), and the loop's unity-gain frequency at ss_hot is 4.42 MHz, inside the 4 to 8 MHz of the
 specification. The noise of the diode falls little with the 8% smaller width, and the random jitter
 estimate at ss_hot is 15.6 ps in the same run.
+
+Pump reference at ss_cold
+-------------------------
+
+The trim loop keeps 93.7 degrees at ss_cold, the fourth sign-off corner (``bias`` testbench, run
+``build/follower/bias_ss_cold``). The pump reference does not hold Icp x R there. The ``filter``
+testbench gives Icp of 27.1 uA and R of 53.7 kOhm (with the integrator switch) at ss_cold, so Icp x R is
+1.45 V, against 1.08 to 1.12 V at tt, ss_hot and ff_cold (runs ``build/follower/filter_C``). Both
+resistors are res_high_po 1 um wide and both rise at -40 C, so the reference device's Vgs must rise
+faster than R there, away from the zero-temperature-coefficient density it was sized at in the tt,
+ss_hot and ff_cold tables. This was not changed. It lifts the loop gain at ss_cold by about 30% and
+is a likely part of the 8.0 MHz bandwidth and 53.5 degrees that the crossing run of the ``model``
+testbench gave there.
