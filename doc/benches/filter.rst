@@ -360,3 +360,8 @@ corners), 71 to 99 degrees and 7.5 to 20.5 dB, and a closed-loop bandwidth of 39
 to 288 MHz at ff_cold. The folded follower is therefore stable by the same margins but about 0.6 times
 as fast at tt and ss_hot. Its hold figures above are as good as the former cell's or better (at ss_cold
 the former cell gave 5.2 and 2.4 mV 3 ns and 10 ns after hold, and 140 and 12 mV under load).
+
+The ``loop`` testbench at tt with the folded follower (``signoff sim signoff/pigram.toml loop --corner tt
+--out build/follower/loop_tt``, extracted ring core with schematic blocks, 636 CPU s) settles in 17 cycles
+with a static phase error of 44.4 ps, 5.22 mW and 14.6% model agreement. It was not run at the other
+corners.
