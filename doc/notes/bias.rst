@@ -147,5 +147,6 @@ testbench gives Icp of 27.1 uA and R of 53.7 kOhm (with the integrator switch) a
 resistors are res_high_po 1 um wide and both rise at -40 C, so the reference device's Vgs must rise
 faster than R there, away from the zero-temperature-coefficient density it was sized at in the tt,
 ss_hot and ff_cold tables. This was not changed. It lifts the loop gain at ss_cold by about 30% and
-is a likely part of the 8.0 MHz bandwidth and 53.5 degrees that the crossing run of the ``model``
-testbench gave there.
+is a likely part of the 8.02 MHz bandwidth and 53.5 degrees of phase margin that the ``model``
+testbench gives there with the folded follower (run ``build/follower/model_ss_cold``, ring gain
+401 MHz/V, Icp 26.8 uA), as the crossing run gave before it.
