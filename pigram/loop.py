@@ -69,6 +69,21 @@ def step_high(start, vdd):
 PARENTS = [ROOT / "cells" / name for name in ("subring.sp", "vco.sp", "pll_core.sp")]
 
 
+def buffer_starts(prefix, vco=ROOT / "cells" / "vco.sp"):
+    """Initial conditions that start every ring buffer's inverter input at vss.
+
+    At the operating point each buffer's self-biased inverter rests at its own trip point, so the divider
+    tap sits mid-rail, and at ss_cold no stepping then finds a solution for the dividers and detector
+    behind it. From vss the output starts at a rail, and the self-bias restores the input within about
+    1 ns, long before the dividers are released.
+    """
+    names = [line.split()[0].lower() for line in Path(vco).read_text().splitlines()
+             if line.split() and line.split()[-1] == "buf_d2s" and line[0] in "xX"]
+    if not names:
+        raise measure.MeasurementError(f"no buf_d2s instance in {vco}")
+    return [".ic " + " ".join(f"v({prefix}.{name}.ia)=0" for name in names)]
+
+
 def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick, output, parents=PARENTS):
     """The whole transistor loop, preset to a band and vctrl, dividers released at release."""
     lines = [f"* PIGRAM loop, band {code}, vctrl {vctrl:.4f} V",
@@ -237,7 +252,7 @@ def main():
     # Preset vctrl where the ring runs at the target inside the loop, with the pump off
     # The first move uses the short-window gain, which at ss_hot is a quarter below the gain that the
     # probe sees after 20 ns, so later moves take the slope between the last two probes.
-    kick = bands.kick_lines("xpll.xvco", vdd)
+    kick = bands.kick_lines("xpll.xvco", vdd) + buffer_starts("xpll.xvco")
     release = WARMUP
     points = []
     for attempt, name in enumerate(PROBES):

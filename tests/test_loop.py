@@ -115,3 +115,18 @@ def test_preset_shift_takes_the_slope_of_the_last_two_probes(order):
 def test_preset_shift_refuses_no_probe_or_a_falling_slope(points):
     with pytest.raises(MeasurementError):
         loop.preset_shift(points, 300e6)
+
+
+def test_buffer_starts_cover_every_ring_buffer():
+    lines = loop.buffer_starts("xpll.xvco")
+    assert len(lines) == 1 and lines[0].startswith(".ic ")
+    nodes = lines[0].split()[1:]
+    assert len(nodes) == 8
+    assert "v(xpll.xvco.xbufdiv.ia)=0" in nodes and "v(xpll.xvco.xbuf0.ia)=0" in nodes
+
+
+def test_buffer_starts_refuse_a_vco_without_buffers(tmp_path):
+    vco = tmp_path / "vco.sp"
+    vco.write_text("* VCO\n.subckt vco a b\nxring a b ring_core\n.ends vco\n")
+    with pytest.raises(MeasurementError, match="no buf_d2s"):
+        loop.buffer_starts("xpll.xvco", vco)
