@@ -296,11 +296,28 @@ a CMOS edge. The rows below are in the order the candidates were tried.
        1,064 MHz (run ``b2_ss_cold``).
      - No edge is lost. The buffer's delay still grows by 20 to 50 ps a period while the ring settles
        after the kick, and the bench counts only the two clock periods in the second half of a 6 ns run.
-       The ring's common mode moves while its swing builds up, the resistor tail of the third pair passes
-       that to the rest level of ``xa``, and the single-ended second coupling passes it to the inverter.
-       In copies of the band bench's anchor deck at ss_cold, 12 kOhm from ``vb`` gave 2.82%, and 20 or
-       80 kOhm of self-bias 4.5 and 10.0%.
-     - Open. A current-source tail on the third pair would hold the rest level of ``xa``.
+       The coupling capacitors start charged to the kicked ring, so ``ga`` and ``gb`` start about 0.18 V
+       apart, and the difference falls to about 0.6 of itself each period through the 20 kOhm resistors. The
+       pair passes it to the rest level of ``xa``, which rises from 0.52 to 1.02 V over eight periods, and
+       the second coupling passes that to the inverter. The common mode of ``ga`` and ``gb`` moves by
+       less than 20 mV (copy of the band bench's anchor deck at ss_cold, 20 ns, probes inside the
+       ``clk0`` buffer).
+     - Open. A faster restore of ``ga`` and ``gb``, or a larger swing there, meets the row, but both cures
+       tried so far missed ``duty_cycle`` at ss_hot (attempts below).
+   * - A current-source tail on the third pair gave 3.60% at ss_cold and 2.00% at tt in the band bench
+       (runs ``b3_ss_cold`` and ``b3_tt``).
+     - The drift is differential (row above), and a tail rejects only the common mode.
+     - Dropped.
+   * - 6 kOhm between ``ga`` and ``gb`` gave clocks with 42.7 to 50.1% duty cycle at ss_hot in the
+       quadrature bench, against at least 47% (run ``q4_ss_hot``).
+     - It lowers the differential restore resistance about sixfold, so the coupling's high-pass corner
+       moves near the clock. The delay at ss_hot fell by 53 ps and the duty cycle spread to 44.3 to 54.5%
+       (design run, 48 buffers).
+     - Dropped.
+   * - The 4/0.5 um pair with 12 kOhm read a duty error of 3.007% at ss_hot (at most 3) in sample 6 of
+       the quadrature bench (run ``q5_ss_hot``).
+     - Not found. Sample 6 is also the worst quadrature sample at every corner with the kept cell.
+     - Dropped.
    * - The kept cell misses the quadrature row (table below), and its delay spread is 5.4, 6.4 and
        6.6 ps rms at tt, ss_hot and ss_cold (design run, 48 buffers), against 3.8, 4.4 and 3.0 ps for
        the previous cell at tt, ss_hot and ff_cold.
@@ -396,3 +413,61 @@ spread of the delay, not a systematic error, sets the figure. The buffers' outpu
 (row above), so the next step is an output stage whose threshold spread does not come from low-threshold
 PMOS: a larger swing at ``ia`` or a standard-threshold inverter biased from the third pair's own rest
 level. The run folders are under ``build/buffer/``, which is not committed.
+
+Attempts on clock following at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The project row ``clock_follows_ring`` holds clk0 within 2% of the ring's own frequency at every band
+point. The cell with 18 fF and 20 kOhm at the first coupling met it at tt, ss_hot and ff_cold (1.17, 1.88
+and 1.02%) and missed it at ss_cold (3.47%). Band figures are from the ``bands`` bench on the extracted
+ring core without mismatch, and quadrature figures are the worst of the ten fixed-seed samples of the
+``quadrature`` bench. Scratch figures are from a copy of the band bench's anchor deck at ss_cold (code 15,
+1.2 V), judged as the bench judges it over the first 6.14 ns. The run folders are under
+``build/follow/``, which is not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What
+     - Figures
+     - Run
+   * - 1
+     - Current-source tail on the third pair (24/1 um NMOS mirrored from a 6/1 um diode fed through
+       50 kOhm, 65 uA at ss_cold)
+     - ``clk0_error_pct`` 3.60% at ss_cold and 2.00% at tt; quadrature 9.07 degrees and duty error
+       3.56% at ss_cold; rising delay spread 7.77 ps rms at ss_cold against 6.59 ps for the kept cell
+       (design run, 48 buffers)
+     - ``bands`` bench, runs ``b3_ss_cold`` and ``b3_tt``; ``quadrature`` bench, run ``q3_ss_cold``
+   * - 2
+     - 6 kOhm between ``ga`` and ``gb`` through a 4/0.15 um PMOS that ``sel14`` opens. The scratch
+       deck read 2.55, 2.01, 1.81 and 1.72% with 24, 12, 8 and 6 kOhm (2/0.15 um switch), and 2.09% with
+       12 kOhm and the tail of attempt 1.
+     - ``clk0_error_pct`` 0.53, 1.35, 0.26 and 1.87% at tt, ss_hot, ff_cold and ss_cold; quadrature 4.78,
+       6.24, 5.24 and 4.79 degrees; duty error 2.45, 7.29, 1.71 and 2.22%, with every ss_hot sample
+       above 3% and its clocks at 42.7 to 50.1%. Rising delay spread 6.16, 9.60 and 7.39 ps rms at tt,
+       ss_hot and ss_cold (design run, 48 buffers), with duty cycles of 44.3 to 54.5% at ss_hot.
+     - ``bands`` bench, runs ``b4_tt``, ``b4_ss_hot``, ``b4_ff_cold``, ``b4_ss_cold``; ``quadrature``
+       bench, runs ``q4_tt``, ``q4_ss_hot``, ``q4_ff_cold``, ``q4_ss_cold``
+   * - 3
+     - Third pair halved to 4/0.5 um and its bias resistors cut to 12 kOhm. Half the gate load puts
+       more of the coupled swing on ``ga`` (0.23 against 0.17 V peak to peak in the scratch deck) and
+       shortens the restore, and the second coupling still removes the pair's offset. The scratch deck
+       read 1.92% with the smaller pair alone and 1.51% with both.
+     - ``clk0_error_pct`` 0.94, 1.51 and 1.87% at tt, ss_hot and ss_cold, ``band_800_four_stage``
+       908.5 MHz at ss_hot; quadrature 6.32 and 7.42 degrees at tt and ss_hot; duty error 1.97 and
+       3.007%, one ss_hot sample above 3%. Rising delay spread 6.14 and 6.94 ps rms at tt and ss_hot
+       against 5.38 and 6.37 ps for the kept cell (design run, 48 buffers).
+     - ``bands`` bench, runs ``b5_tt``, ``b5_ss_hot``, ``b5_ss_cold``; ``quadrature`` bench, runs
+       ``q5_tt``, ``q5_ss_hot``
+
+None of the three attempts is kept, because attempts 2 and 3 make ``duty_cycle`` miss at ss_hot and
+attempt 1 does not move the figure, so the cell is unchanged and the row stays missed at ss_cold at
+3.47%. The best figure reached is 1.87% at ss_cold (attempts 2 and 3). The drift comes from the
+differential charge that the start kick leaves on the first coupling, and it decays with the coupling's
+restore time. A shorter restore or a larger swing at ``ga`` and ``gb`` cures it, but both change the
+waveform that reaches ``xa`` and move the duty cycle at ss_hot. Attempt 3 missed by 0.007 points in one
+sample, so a pair between 4 and 8 um wide, or the 4/0.5 um pair with a small trim of the driver's trip
+point, are the nearest candidates. Neither has been run. Attempt 3 was not run at ff_cold, and its
+ss_cold quadrature run was stopped after two samples (3.94 and 3.69 degrees, duty error 2.10 and
+2.65%). Its quadrature figure at tt, 6.32 degrees, is also above the kept cell's 6.01.
