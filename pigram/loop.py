@@ -116,14 +116,19 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     lines += ["cl_fbc fbc 0 5f", "cl_win win 0 5f"]
 
     # Hold vctrl, and with it C1, at the preset through a kit pass gate, then kick the ring
-    # The whole deck's operating point fails every stepping at ss_cold, and the transient fallback
-    # drops any .ic, so the preset must come from the circuit itself. The pass gate opens at
+    # An operating point that falls back to its transient search drops every .ic, so the preset must
+    # come from the circuit itself. The pass gate opens at
     # PRESET_RELEASE, long before the dividers start, and its injected charge spreads onto C1.
     lines += [f"vpreset preset_src 0 {vctrl:.4f}", f"rpreset preset_src preset {PRESET_OHMS:g}",
               f"xpreset_n vctrl preset_on preset 0 {PASS_NMOS}", f"xpreset_p vctrl preset_off preset vbench {PASS_PMOS}"]
     lines += driven("preset_on", f"pwl(0 {vdd} {PRESET_RELEASE:.4e} {vdd} {PRESET_RELEASE + EDGE:.4e} 0)")
     lines += driven("preset_off", step_high(PRESET_RELEASE, vdd))
     lines += [*kick]
+
+    # Start C1 and the hold follower at the preset as well
+    # With the follower's folded cascode no stepping reaches the operating point at ss_cold from the
+    # default guess, and the transient fallback then took over ten minutes.
+    lines += [f".ic v(xpll.xlf.c1)={vctrl:.4f} v(xpll.xlf.sense)={vctrl:.4f} v(xpll.xlf.fout)={vctrl:.4f}"]
     lines += [f".options {OPTIONS}", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
