@@ -337,11 +337,10 @@ With LVT PMOS in the mirror and the output device (XM5 to XM7, same sizes) sampl
 1.98 mV instead of 15.8 mV (probe ``fol_lvt_ss_cold``). The same change stopped the deck at tt, ss_hot
 and ff_cold with a BSIM parameter-check error in the pump's XM24, so the change was not made then.
 
-Since ss_cold became a sign-off corner the follower has been redesigned (fixed). Its first stage is now
-a folded cascode whose input pair sees 0.78 V across it with C1 at 1.2 V at ss_cold, and the worst of
-ten samples is 3.04, 3.36, 3.06 and 4.09 mV at tt, ss_hot, ff_cold and ss_cold. The XM24 error came
-from running the copied deck without signoff's start-up settings, and it appears with the unchanged
-follower too. The loop filter notes (section Follower at ss_cold) give the figures and their runs.
+Since ss_cold became a sign-off corner, a folded-cascode follower was designed that met the row at
+every corner, but it could not hold R's far end in the whole loop at ss_cold, so it was withdrawn and
+the row stays open at ss_cold with the figure above (see the loop filter notes, section Follower at
+ss_cold).
 
 Pump lock offset at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
