@@ -337,10 +337,9 @@ With LVT PMOS in the mirror and the output device (XM5 to XM7, same sizes) sampl
 1.98 mV instead of 15.8 mV (probe ``fol_lvt_ss_cold``). The same change stopped the deck at tt, ss_hot
 and ff_cold with a BSIM parameter-check error in the pump's XM24, so the change was not made then.
 
-Since ss_cold became a sign-off corner, a folded-cascode follower was designed that met the row at
-every corner, but it could not hold R's far end in the whole loop at ss_cold, so it was withdrawn and
-the row stays open at ss_cold with the figure above (see the loop filter notes, section Follower at
-ss_cold).
+Since ss_cold became a sign-off corner the follower has been redesigned as a folded cascode, and the
+worst of ten samples is 3.04, 3.36, 3.06 and 4.09 mV at tt, ss_hot, ff_cold and ss_cold. It cannot yet
+hold R's far end in the whole loop at ss_cold (see the loop filter notes, section Follower at ss_cold).
 
 Pump lock offset at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

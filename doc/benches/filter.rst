@@ -13,10 +13,14 @@ bench) costs the sampled loop about 7 degrees of phase margin.
 
 While ``hold`` is high the C1 switch opens and a two-stage follower of C1's voltage drives the far end
 of R (``rb``) through its own switch. The follower senses ``rb`` beyond that switch, and it runs while
-``hold`` is low too, with its input taken from its own output. Its LVT input pair is 80/1 um and its
-mirror 32/0.5 um, so the offset from mismatch stays under 5 mV in every sample. Its Miller capacitor has
-a series res_high_po that moves the output stage's zero into the left half plane. While ``preset`` is
-high, two transmission gates tie ``vctrl`` and C1 to ``vmid``.
+``hold`` is low too, with its input taken from its own output. Its first stage is a folded cascode: an
+80/1 um LVT input pair folds into two res_high_po loads 0.3 to 0.4 V below vdd, through PMOS cascodes
+biased from a replica of a load, into a degenerated NMOS mirror with cascodes. The pair therefore stays
+saturated with C1 at 1.2 V at ss_cold, where a PMOS diode load would leave it 30 mV. The second stage
+is a PMOS common-source device with a Miller capacitor and a series res_high_po that moves its zero
+into the left half plane. While ``preset`` is high, two transmission gates tie ``vctrl`` and C1 to
+``vmid``. The NMOS of the preset, sense and output switches are LVT, because at ss_cold both halves of
+a standard gate sit near threshold at mid-rail.
 
 The pump reference in the bias generator sources ``icp``, 28 uA at tt. It is twice Vgs/R of an L 1
 NMOS that runs near its zero-temperature-coefficient density (about 6 uA/um), with R drawn 1 um wide
@@ -35,16 +39,18 @@ You run the two testbenches from the project root:
    signoff sim signoff/pigram.toml filter --corner ss_hot
    signoff sim signoff/pigram.toml follower --corner ss_hot --samples 10
 
-Use ``--corner tt`` and ``--corner ff_cold`` for the other corners, and ``--at vdd=1.71,1.89`` for the
-supply. Control inputs come from PWL sources with 80 ps edges through two minimum inverters.
+Use ``--corner tt``, ``--corner ff_cold`` and ``--corner ss_cold`` for the other corners, and
+``--at vdd=1.71,1.89`` for the supply. Control inputs come from PWL sources with 80 ps edges through two minimum inverters.
 
-The ``filter`` testbench presets each filter through a 5 kOhm source resistance and then asserts
-``hold`` from 220 to 280 ns. It reads the follower offset (``rb`` less ``c1``) at three C1 levels, with
+The ``filter`` testbench presets each filter from the start through a 5 kOhm source resistance and
+then asserts ``hold`` from 220 to 280 ns. It reads the follower offset (``rb`` less ``c1``) at three C1 levels, with
 no load and with 10 uA in either direction through R. 10 uA puts ``vctrl`` about 0.4 V from C1, as far as
 the window allows. A bias generator (band 7) feeds a pump whose UP and DN pulses of 3 ns and 0.5 ns drive
 one filter during hold. The generator's ``vmid`` presets that filter, its input device loads ``vctrl``,
-and a zero-volt source in ``icp`` reads Icp. Two filters start at 0.5 and 1.2 V and are preset from
-10 ns, and ``preset_ns`` is the slowest of the four times to within 5 mV of ``vmid``. A 2 uA step at
+and a zero-volt source in ``icp`` reads Icp. Two filters stay preset throughout, held at 0.5 and 1.2 V
+until their preset level steps to 0.85 V at 10 ns, and ``preset_ns`` is the slowest of the four times to
+within 5 mV of ``vmid``. It is printed only when both filters start within 5 mV of their levels, so a
+run whose operating point lost them fails the row. A 2 uA step at
 300 ns with the switches idle gives R, C1 and C2. R includes the integrator switch, and the bench
 corrects for the share of the step that C2 takes and for the charge that R loses during C2's first
 0.3 ns.
@@ -262,3 +268,100 @@ testbench in the CI run of this revision gives:
      - 293
      - 347
      - 409
+
+Folded follower at four corners
+-------------------------------
+
+The follower was redesigned for ss_cold (the loop filter notes, section Follower at ss_cold), and the
+C1 preset switch widened. The tables above predate that. These figures come from the schematic, from
+``signoff sim signoff/pigram.toml follower --corner C --out build/follower/f_C`` (ten fixed-seed
+mismatch samples) and ``signoff sim signoff/pigram.toml filter --corner C --out build/follower/filter_C``
+(no mismatch) for each corner C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``follower_offset_mv``, worst of ten samples (at most 5)
+     - 3.04
+     - 3.36
+     - 3.06
+     - 4.09
+   * - Spread of the offset at C1 0.5, 0.85, 1.2 V (mV, sigma of ten)
+     - 1.60, 1.34, 1.30
+     - 1.78, 1.60, 1.54
+     - 1.60, 1.23, 1.19
+     - 1.98, 1.25, 1.21
+   * - Offset without mismatch at C1 0.5, 0.85, 1.2 V (mV, ``filter``)
+     - -0.51, -0.24, -0.21
+     - -0.50, -0.28, -0.24
+     - -0.64, -0.20, -0.18
+     - -0.93, -0.23, -0.21
+   * - Offset with 10 uA sourced into, sunk from ``vctrl``, 30 ns after the step (mV)
+     - -0.11, -0.24
+     - -1.95, -0.65
+     - -0.18, -0.20
+     - 1.90, -0.32
+   * - Offset error 3 ns and 10 ns after hold rises (mV)
+     - 0.44, 0.52
+     - 2.63, 0.90
+     - 1.23, 0.41
+     - 0.56, 0.68
+   * - C1 step over a pumped hold (mV)
+     - -0.20
+     - 0.11
+     - -0.64
+     - -0.19
+   * - ``preset_ns`` (at most 150)
+     - 97.6
+     - 111.0
+     - 85.7
+     - 125.7
+
+The follower's loop was also broken at the sense gate in design decks built from the ``follower`` runs'
+netlists without mismatch, with C1 held and ``hold`` high, and its unity gain, phase margin and gain
+margin read from an AC run. The closed-loop bandwidth is where the follower's own response falls 3 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unity gain (MHz), C1 0.5, 0.85, 1.2 V
+     - Phase margin (degrees)
+     - Gain margin (dB)
+     - Closed-loop bandwidth (MHz)
+   * - tt
+     - 21.0, 26.3, 27.3
+     - 73.5, 71.1, 70.3
+     - 13.0, 10.6, 10.2
+     - 31, 47, 52
+   * - ss_hot
+     - 13.1, 14.8, 15.5
+     - 76.2, 75.1, 74.7
+     - 15.2, 13.3, 13.0
+     - 18, 21, 23
+   * - ff_cold
+     - 29.9, 43.1, 44.3
+     - 71.1, 66.8, 65.5
+     - 11.6, 8.5, 8.2
+     - 49, 121, 130
+   * - ss_cold
+     - 13.5, 23.1, 24.0
+     - 78.6, 75.3, 74.8
+     - 14.4, 10.1, 9.8
+     - 17, 36, 39
+
+The former follower gave, in the same decks, 27 to 45 MHz of unity gain at tt (15 to 74 MHz over the
+corners), 71 to 99 degrees and 7.5 to 20.5 dB, and a closed-loop bandwidth of 39 to 84 MHz at tt and up
+to 288 MHz at ff_cold. The folded follower is therefore stable by the same margins but about 0.6 times
+as fast at tt and ss_hot. Its hold figures above are as good as the former cell's or better (at ss_cold
+the former cell gave 5.2 and 2.4 mV 3 ns and 10 ns after hold, and 140 and 12 mV under load).
+
+The ``loop`` testbench at tt with the folded follower (``signoff sim signoff/pigram.toml loop --corner tt
+--out build/follower/loop_tt``, extracted ring core with schematic blocks, 636 CPU s) settles in 17 cycles
+with a static phase error of 44.4 ps, 5.22 mW and 14.6% model agreement. It was not run at the other
+corners.

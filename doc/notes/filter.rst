@@ -192,17 +192,18 @@ mismatch samples) and the ``filter`` testbench, and from design decks built from
        ``preset_ns`` only when both started within 5 mV of their levels. The former cell gives
        142.5 ns at ss_cold in the new bench against 142.9 ns in the old one.
 
-The folded-cascode follower of the rows above was then withdrawn, and the cell is back to the single-stage
-follower with its 80/1 um LVT pair, so ``follower_offset`` stays open at ss_cold. The folded follower met
-the row at every corner (3.04, 3.36, 3.06 and 4.09 mV worst of ten), but in the whole loop at ss_cold
-it could not hold R's far end during ``int_hold``. In the ``loop`` bench of the sign-off run with REF
-leading, ``vctrl`` rose only to 0.91 V on the first UP pulse and was then pulled to 0.70 V, 0.07 V
-below C1, so the proportional path was undone every cycle and the phase error stayed near 2.3 ns for
-three cycles. Model agreement read 81% there. A copy of that run's first 90 ns with the former
-follower put ``vctrl`` at 1.07 to 1.17 V during the first pulses and brought it back towards C1 as
-the error fell, as the model expects. Its output stage, not its offset, decides the hold. A new
-follower must therefore be judged by a hold step with R, C2 and the pump's pulses at every corner as
-well as by its offset, and the filter testbench should get such a case.
+The folded-cascode follower meets ``follower_offset`` at every corner (3.04, 3.36, 3.06 and 4.09 mV
+worst of ten), but in the whole loop at ss_cold it cannot hold R's far end during ``int_hold``. In the
+``loop`` bench of the sign-off run with REF leading, ``vctrl`` rose only to 0.91 V on the first UP pulse
+and was then pulled to 0.70 V, 0.07 V below C1, so the proportional path was undone every cycle and the
+phase error stayed near 2.3 ns for three cycles. Model agreement read 81% there. A copy of that run's
+first 90 ns with the former single-stage follower put ``vctrl`` at 1.07 to 1.17 V during the first
+pulses and brought it back towards C1 as the error fell, as the model expects. The former follower was
+not restored, because with it the whole loop deck found no operating point at ss_cold by any stepping,
+even with its internal nodes started at their own operating point, and the transient fallback ran for
+over eight minutes a probe. The follower's output stage, not its offset, decides the hold, so a new
+follower must be judged by a hold step with R, C2 and the pump's pulses at every corner as well as by
+its offset. ``model_agreement`` is listed with this cause at ss_cold.
 
 The error named in the crossing run, a BSIM parameter-check failure in the pump's XM24 when the LVT
 mirror was tried at tt, ss_hot and ff_cold, is an artefact of running a copied deck without
