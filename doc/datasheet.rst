@@ -150,12 +150,14 @@ Results
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its extracted
 netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire
 loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of this revision,
-at tt (1.8 V, 25 C), ss_hot (slow transistors, high resistors and capacitors, 1.71 V, 125 C) and
-ff_cold (fast transistors, low resistors and capacitors, 1.89 V, -40 C). The source column says
-whether a figure comes from the transistors (extracted core with schematic blocks) or from the loop
-model, whose parameters the model bench measures on the same transistors at the same corner. Random
-jitter and phase noise are estimates from simulated impulse sensitivity and device noise, not
-measurements of a noisy transient.
+at tt (1.8 V, 25 C), ss_hot (slow transistors, high resistors and capacitors, 1.71 V, 125 C), ff_cold
+(fast transistors, low resistors and capacitors, 1.89 V, -40 C) and ss_cold (slow transistors, high
+resistors and capacitors, 1.71 V, -40 C). The source column says whether a figure comes from the
+transistors (extracted core with schematic blocks) or from the loop model, whose parameters the model
+bench measures on the same transistors at the same corner. The phase step is run with feedback leading
+and with REF leading, and each figure of the ``loop`` bench is the worse of the two. Random jitter and
+phase noise are estimates from simulated impulse sensitivity and device noise, not measurements of a
+noisy transient.
 
 .. list-table::
    :header-rows: 1
@@ -165,112 +167,138 @@ measurements of a noisy transient.
      - tt
      - ss_hot
      - ff_cold
+     - ss_cold
      - Source
    * - Lowest four-stage band
      - at most 600 MHz
      - 450
      - 364
      - 552
+     - 400
      - transistors, ``bands``
    * - Highest four-stage band
      - at least 800 MHz
      - 1119
-     - 909
+     - 908
      - 1368
+     - 1064
      - transistors, ``bands``
    * - Lowest fourteen-stage band
      - at most 200 MHz
-     - 81.1
+     - 81.0
      - 71.9
-     - 89.7
+     - 89.9
+     - 69.3
      - transistors, ``bands``
    * - Highest fourteen-stage band
      - at least 200 MHz
      - 265
      - 223
      - 310
+     - 244
      - transistors, ``bands``
    * - Least band overlap
      - at least 5%
      - 22.5
      - 22.3
      - 21.6
+     - 27.8
      - transistors, ``bands``
-   * - Phase step settling, 2.5 ns
+   * - Phase step settling, 2.5 ns, worse sign
      - at most 25 cycles
      - 17
-     - 17
-     - 9
+     - 26
+     - 10
+     - 14
      - transistors, ``loop``
    * - Lock flagged
      - at most 35 cycles
      - open
      - open
      - open
+     - open
      - transistors with the controller
    * - Static phase error with mismatch
      - at most 80 ps
-     - 44.4
-     - 70.8
-     - 30.3
+     - 31.6
+     - 41.3
+     - 27.1
+     - @SPE_SSCOLD@
      - transistors, ``loop``
    * - Power in lock at 800 MHz
      - at most 9 mW
-     - 5.17
+     - 6.54
+     -
      -
      -
      - transistors, ``loop``
-   * - Model against transistors, phase step
+   * - Model against transistors, phase step, worse sign
      - at most 20%
-     - 14.6
-     - 22.0
-     - 11.2
+     - 15.3
+     - 22.6
+     - 9.7
+     - 81
      - model and transistors, ``loop``
    * - Cold lock with band search
      - at most 3 us
      - 2.31
-     - 2.07
-     - 2.05
+     - 2.06
+     - @CL_FF@
+     - 2.06
      - model with the controller, ``model``
    * - Unity-gain frequency
      - 4 to 8 MHz
      - 5.72
      - 4.43
-     - 6.31
+     - @BW_FF@
+     - 8.03
      - model, ``model``
    * - Phase margin
      - at least 55 deg
      - 57.7
      - 60.8
-     - 56.9
+     - @PM_FF@
+     - 53.5
      - model, ``model``
    * - Random jitter, 100 kHz to 50 MHz, estimate
      - at most 10 ps
-     - 16.5
+     - 16.4
      - 15.6
-     - 18.5
+     - @RJ_FF@
+     - 14.5
      - model estimate, ``model``
    * - Quadrature error with mismatch, worst of 10
      - at most 4 deg
-     - 3.76
-     - 3.25
-     - 4.93
+     - 6.01
+     - 7.31
+     - 5.65
+     - 10.25
+     - transistors, ``quadrature``
+   * - Duty cycle error of the clocks, worst of 10
+     - at most 3%
+     - 1.43
+     - 2.42
+     - 2.09
+     - 2.90
      - transistors, ``quadrature``
    * - Reference spur (stretch)
      - at most -30 dBc
-     - -71.1
-     - -74.3
-     - -70.8
+     - -69.7
+     - -72.3
+     - @SP_FF@
+     - -55.1
      - model from the pump and ring gain, ``model``
    * - Relock after self-refresh (stretch)
      - at most 15 cycles
      - 16
      - 16
+     - @RL_FF@
      - 15
      - model with the controller, ``model``
    * - Controller routed, violations
      - 0
      - 0
+     -
      -
      -
      - stock OpenROAD flow, ``flow``
@@ -279,12 +307,14 @@ measurements of a noisy transient.
      - 0.299 and 0.100
      -
      -
+     -
      - stock OpenROAD flow, ``flow``
    * - Top band of the drawn core alone
      - at least 800 MHz
      - 1134
      - 920
      - 1387
+     - 1079
      - extracted layout, ``core``
 
 .. image:: plots/tuning_tt.png
@@ -337,21 +367,26 @@ changes the rest for a memory clock on SKY130.
 Known limits
 ------------
 
-- ``quadrature`` misses at ff_cold (4.93 degrees worst of ten samples against 4). The buffers'
-  self-biased inverters set most of the spread.
-- ``random_jitter`` is estimated at 15.6 to 18.5 ps against 10 ps. The bias generator's low-frequency
-  noise sets most of it, and reaching 10 ps would take about 11 mW of ring and bias power against the
-  9 mW limit.
-- ``model_agreement`` misses at ss_hot (22.0% against 20%). The transistor loop corrects the first
-  cycles of the step more slowly than the linear model there.
+- ``quadrature`` misses at every corner (5.65 to 10.25 degrees worst of ten samples against 4). The
+  ring buffer now works at ss_cold, but the low-threshold PMOS of its inverter and driver give it 5.4
+  to 6.6 ps rms of delay spread. ``duty_cycle`` is met.
+- ``lock_settle`` misses at ss_hot with REF leading (26 cycles against 25), and ``model_agreement``
+  misses at ss_hot (22.6%) and at ss_cold (81%). At ss_hot the vctrl node and the trim loop's slow part
+  make the tail, and at ss_cold the hold follower cannot hold the far end of R during the hold.
+- ``loop_bandwidth`` (8.03 MHz) and ``phase_margin`` (53.5 degrees) miss at ss_cold, because the V-to-I
+  converter's unit current is lower there and the ring gain is 401 MHz/V.
+- ``random_jitter`` is estimated at 14.5 to 18.5 ps against 10 ps. The noise of the control path reaches
+  every tail of the ring.
+- ``clock_follows_ring`` misses at ss_cold (3.47% against 2%), because the buffer's delay drifts for
+  eight periods after the ring's start kick. ``pump_lock_offset`` misses at ss_cold (27.4 ps against
+  15 ps).
 - ``relock_self_refresh`` (stretch) takes 16 cycles at tt and ss_hot in the model against 15.
 - The controller does not run inside the transistor loop bench, so ``lock_flag`` has no figure there.
   A design run with it through d_cosim flagged lock 15 cycles after a self-refresh exit at tt and 22 at
   ss_hot, but settled in 27 cycles at ss_hot.
 - A return to a rate locked before presets ``vctrl`` to ``vmid`` and relocks in 39 to 51 cycles after
   the write in the logic bench. A held voltage for each rate is not built.
-- At the slow and cold crossing (ss, 1.71 V, -40 C) the buffers stop switching, and the follower, pump,
-  detector window and loop bandwidth miss their rows (crossings page). The trim margin is not measured
-  at ss with low passives and 125 C.
+- The trim margin is not measured at ss with low passives and 125 C (crossings page).
+- The whole sign-off run takes more than its budget of 150 CPU minutes (CPU record).
 
 ``signoff/pending`` lists every open row and part with its reason.

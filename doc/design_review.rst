@@ -305,8 +305,9 @@ own revision, and until then the rows they name stay in the open list with their
      - Blocks every row at ss_cold.
      - ss_cold is the fourth sign-off corner. Behind the coupling capacitors the ring buffer now has a
        resistor-loaded NMOS pair biased from a replica diode, so its gain is gm x R. The loop bench
-       holds vctrl at its preset through a kit pass gate until 5 ns, because the detector's outputs
-       into the pump's switch drivers kept the whole deck's operating point from converging at
+       holds vctrl at its preset through a kit pass gate until 5 ns, and starts every buffer's
+       inverter input at vss and the hold follower at the preset, because the buffers' trip points
+       and the follower's folded cascode kept the whole deck's operating point from converging at
        ss_cold.
      - Every bench at ss_cold in CI.
      - Yes. The ``buffers`` bench switches in every case at all four corners, and the loop bench holds

@@ -155,10 +155,11 @@ def deck(header, netlist, vdd, vctrl, output, ref_start=REF_START, ref_drive="lo
     # Steer the replica and C1 to the level
     lines += [f".nodeset v(xcp.rep)={vctrl:.4f} v(xlf.c1)={vctrl:.4f}"]
 
-    # Start the hold follower at vctrl too
+    # Start C1 at vctrl and steer the hold follower there too
     # At ss_cold one mismatch sample found no operating point by any stepping, and the transient
-    # fallback then ran for minutes.
-    lines += [f".ic v(xlf.c1)={vctrl:.4f} v(xlf.sense)={vctrl:.4f} v(xlf.fout)={vctrl:.4f}"]
+    # fallback then ran for minutes. Only C1 is clamped: clamping the follower's output rails its
+    # inner nodes, and their recovery flows through R and reads as lock charge.
+    lines += [f".ic v(xlf.c1)={vctrl:.4f}", f".nodeset v(xlf.sense)={vctrl:.4f} v(xlf.fout)={vctrl:.4f}"]
     stop = ref_start + REF_PERIOD - WINDOW_LEAD + RUN_AFTER
     lines += [".options method=trap klu", f".tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",

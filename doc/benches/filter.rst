@@ -239,7 +239,7 @@ The tables above were made with C1 at about 3.0 pF and C2 at about 0.185 pF, bef
 down. The final cell has C1 units of 26.3 um, a C2 of 5 um and a C1 preset switch of 12/24 um. C2 is
 small because the pump's output and the bias generator's input add about 0.09 pF to ``vctrl`` at the
 loop's bandwidth (the model bench measures it), so the node holds about 0.16 pF in all. The ``filter``
-testbench in the CI run of this revision gives:
+testbench gave, in the CI run of the revision before ss_cold became a corner:
 
 .. list-table::
    :header-rows: 1

@@ -122,7 +122,7 @@ unity-gain frequency, and the C1 preset switch went to 12/24 um so the preset st
 
 The model bench then measured the capacitance that the pump's output and the bias generator's input put
 on ``vctrl``, about 0.09 pF at the loop's bandwidth, and the margin fell to 53 degrees again. C2 was cut
-from 8.4 um to 5 um, so the node holds about 0.16 pF in all. The CI run of this revision gives 58.5,
+from 8.4 um to 5 um, so the node holds about 0.16 pF in all. The CI run of that revision gave 58.5,
 59.8 and 58.4 degrees at tt, ss_hot and ff_cold, with 5.7, 4.8 and 6.3 MHz of bandwidth.
 
 Testbench corrections

@@ -31,83 +31,90 @@ detects lock, switches modes and keeps one band code for each rate.
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its
 extracted netlist (capacitance only). Every other block is simulated from its schematic, with junction
 areas on every transistor and estimated wire loads. The rows were measured by
-`signoff run signoff/pigram.toml` in the CI run of this revision. Rows of the model come from the loop
-model, whose parameters the model bench measures on the transistor blocks at the same corner.
-`doc/datasheet.rst` gives the same results as a user guide.
+`signoff run signoff/pigram.toml` in the CI run of this revision, at four corners: tt (1.8 V, 25 C),
+ss_hot (1.71 V, 125 C), ff_cold (1.89 V, -40 C) and ss_cold (slow transistors, high passives, 1.71 V,
+-40 C). Rows of the model come from the loop model, whose parameters the model bench measures on the
+transistor blocks at the same corner. `doc/datasheet.rst` gives the same results as a user guide.
 
-| Row of the specification | Limit | tt | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|
-| Lowest four-stage band (`band_600_four_stage`) | at most 600 MHz | 450 | 364 | 552 | met |
-| Highest four-stage band (`band_800_four_stage`) | at least 800 MHz | 1119 | 909 | 1368 | met |
-| Lowest fourteen-stage band (`band_200_fourteen_low`) | at most 200 MHz | 81.1 | 71.9 | 89.7 | met |
-| Highest fourteen-stage band (`band_200_fourteen_high`) | at least 200 MHz | 265 | 223 | 310 | met |
-| Least band overlap (`band_overlap`) | at least 5% | 22.5 | 22.3 | 21.6 | met |
-| Whole-loop settling, typical (`lock_typical`) | at most 25 cycles | 17 | | | met |
-| Whole-loop settling (`lock_settle`) | at most 25 cycles | 17 | 17 | 9 | met |
-| Lock flagged on transistors (`lock_flag`) | at most 35 cycles | | | | open |
-| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 44.4 | 70.8 | 30.3 | met |
-| Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 5.17 | | | met |
-| Model against transistors (`model_agreement`) | at most 20% | 14.6 | 22.0 | 11.2 | open |
-| Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.31 | 2.07 | 2.05 | met |
-| Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.72 | 4.43 | 6.31 | met |
-| Phase margin, model (`phase_margin`) | at least 55 deg | 57.7 | 60.8 | 56.9 | met |
-| Random jitter estimate, model (`random_jitter`) | at most 10 ps | 16.5 | 15.6 | 18.5 | open |
-| Quadrature with mismatch, worst of 10 (`quadrature`) | at most 4 deg | 3.76 | 3.25 | 4.93 | open |
-| Controller bench failures (`logic_bench`) | 0 | 0 | | | met |
-| Controller outputs unknown after reset (`logic_reset`) | 0 | 0 | | | met |
-| Controller routed through the stock flow, violations (`flow_routed`) | 0 | 0 | | | met |
-| Worst slack at the slow corner, 5% derate (`flow_slack_slow`) | at least 0 ns | 0.299 | | | met |
-| Worst slack at the fast corner, 5% derate (`flow_slack_fast`) | at least 0 ns | 0.100 | | | met |
-| Reference spur, model, stretch (`reference_spur`) | at most -30 dBc | -71.1 | -74.3 | -70.8 | met |
-| Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 16 | 15 | missed |
+| Row of the specification | Limit | tt | ss_hot | ff_cold | ss_cold | Status |
+|---|---|---|---|---|---|---|
+| Lowest four-stage band (`band_600_four_stage`) | at most 600 MHz | 450 | 364 | 552 | 400 | met |
+| Highest four-stage band (`band_800_four_stage`) | at least 800 MHz | 1119 | 908 | 1368 | 1064 | met |
+| Lowest fourteen-stage band (`band_200_fourteen_low`) | at most 200 MHz | 81.0 | 71.9 | 89.9 | 69.3 | met |
+| Highest fourteen-stage band (`band_200_fourteen_high`) | at least 200 MHz | 265 | 223 | 310 | 244 | met |
+| Least band overlap (`band_overlap`) | at least 5% | 22.5 | 22.3 | 21.6 | 27.8 | met |
+| Whole-loop settling, typical (`lock_typical`) | at most 25 cycles | 17 | | | | met |
+| Whole-loop settling, worse sign (`lock_settle`) | at most 25 cycles | 17 | 26 | 10 | 14 | open at ss_hot |
+| Lock flagged on transistors (`lock_flag`) | at most 35 cycles | | | | | open |
+| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 31.6 | 41.3 | 27.1 | @SPE_SSCOLD@ | met |
+| Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 6.54 | | | | met |
+| Model against transistors, worse sign (`model_agreement`) | at most 20% | 15.3 | 22.6 | 9.7 | 81 | open |
+| Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.31 | 2.06 | @CL_FF@ | 2.06 | met |
+| Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.72 | 4.43 | @BW_FF@ | 8.03 | open at ss_cold |
+| Phase margin, model (`phase_margin`) | at least 55 deg | 57.7 | 60.8 | @PM_FF@ | 53.5 | open at ss_cold |
+| Random jitter estimate, model (`random_jitter`) | at most 10 ps | 16.4 | 15.6 | @RJ_FF@ | 14.5 | open |
+| Quadrature with mismatch, worst of 10 (`quadrature`) | at most 4 deg | 6.01 | 7.31 | 5.65 | 10.25 | open |
+| Controller bench failures (`logic_bench`) | 0 | 0 | | | | met |
+| Controller outputs unknown after reset (`logic_reset`) | 0 | 0 | | | | met |
+| Controller routed through the stock flow, violations (`flow_routed`) | 0 | 0 | | | | met |
+| Worst slack at the slow corner, 5% derate (`flow_slack_slow`) | at least 0 ns | 0.299 | | | | met |
+| Worst slack at the fast corner, 5% derate (`flow_slack_fast`) | at least 0 ns | 0.100 | | | | met |
+| Reference spur, model, stretch (`reference_spur`) | at most -30 dBc | -69.7 | -72.3 | @SP_FF@ | -55.1 | met |
+| Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 16 | @RL_FF@ | 15 | missed |
 
-The static phase error is the whole loop's own, with matched devices (21.7, 42.3 and 8.5 ps), plus the
-largest shift of the lock offset over ten fixed-seed mismatch samples of the detector, pump and filter
-at the loop's final vctrl (22.8, 28.5 and 21.8 ps). The random jitter is an estimate, integrated by the
-model from 100 kHz to 50 MHz, from the ring's impulse sensitivity (20 charge kicks in one transient of
-the extracted ring) and the `.noise` of the ring, the bias generator, the pump and the filter resistor.
-The ring and its bias set nearly all of it. The flow rows come from the controller routed by the stock
-OpenROAD flow at sky130hd's slow and fast Liberty corners (`doc/flow.rst`).
+The loop bench runs the 2.5 ns step twice at every corner, once with feedback leading and once with
+REF leading, and each row takes the worse run. Feedback leading settles in 17, 17, 9 and 14 cycles at
+tt, ss_hot, ff_cold and ss_cold, and REF leading in 12, 26, 10 and 12. The static phase error is the
+whole loop's own with matched devices (6.7, 18.2, 5.8 and 18.4 ps, the worse sign), plus the largest
+shift of the lock offset over ten fixed-seed mismatch samples of the detector, pump and filter at the
+loop's final vctrl (24.9, 23.1, 21.3 and @MO_SSCOLD@ ps). The random jitter is an estimate, integrated
+by the model from 100 kHz to 50 MHz, from the ring's impulse sensitivity (20 charge kicks in one
+transient of the extracted ring) and the `.noise` of the ring, the bias generator, the pump and the
+filter resistor. The ring and its bias set nearly all of it. The flow rows come from the controller
+routed by the stock OpenROAD flow at sky130hd's slow and fast Liberty corners (`doc/flow.rst`).
 
 The whole-loop run starts from the band that the controller's own search finds (code 8 at tt, 15 at
-ss_hot, 3 at ff_cold, 11 at ss_cold) with vctrl and C1 preset to its lock voltage and `int_hold` for the first 6
-cycles. It runs 45 reference cycles on transistors, with no behavioural block, once with feedback 2.5 ns
-ahead of REF and once with REF 2.5 ns ahead, and each row takes the worse of the two runs. The
-controller does not run inside the transistor loop bench, so `lock_flag` is open. A design run with the controller in the loop through d_cosim flagged lock 15 cycles after a
-self-refresh exit at tt and 22 at ss_hot, but settled too slowly at ss_hot (see the loop notes). The
-controller flags lock against the loop model in the logic bench, and cold lock there takes 2.05 to
-2.31 us.
+ss_hot, 3 at ff_cold, 11 at ss_cold) with vctrl and C1 preset to its lock voltage and `int_hold` for
+the first 6 cycles. It runs 45 reference cycles on transistors, with no behavioural block. The
+controller does not run inside the transistor loop bench, so `lock_flag` is open. A design run with the
+controller in the loop through d_cosim flagged lock 15 cycles after a self-refresh exit at tt and 22 at
+ss_hot, but settled too slowly at ss_hot (see the loop notes). The controller flags lock against the
+loop model in the logic bench, and cold lock there takes 2.05 to 2.31 us.
 
 The ring core has its own configuration, `signoff/ring_core.toml`. Its layout is clean in the kit's
 KLayout DRC deck and in Magic's full rules, it matches its schematic in LVS, and its `core` bench
 (extracted core, bias generator at band 15 and vctrl 1.2 V, every output loaded by its buffers) gives
 the core's top band.
 
-| Row of the ring core | Limit | tt | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|
-| Top band of the extracted core (`core_top_band`) | at least 800 MHz | 1134 | 920 | 1387 | met |
-| Area of the drawn core | | 2,057 um² | | | |
+| Row of the ring core | Limit | tt | ss_hot | ff_cold | ss_cold | Status |
+|---|---|---|---|---|---|---|
+| Top band of the extracted core (`core_top_band`) | at least 800 MHz | 1134 | 920 | 1387 | 1079 | met |
+| Area of the drawn core | | 2,057 um² | | | | |
 
 The project holds its own rows beside the specification's, from the findings of the design review:
 
-| Row of the project | Limit | tt | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|
-| Trim loop phase margin (`trim_margin`) | at least 60 deg | 92.1 | 93.2 | 90.1 | met |
-| Ring period spread, oscillator alone (`ring_period_spread`) | at most 2 ps | 0.002 | 0.007 | 0.003 | met |
-| Pump lock-cycle offset (`pump_lock_offset`) | at most 15 ps | 10.1 | 11.6 | 14.5 | met |
-| UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.90 | 1.87 | 0.67 | met |
-| Hold follower offset, worst of 10 (`follower_offset`) | at most 5 mV | 2.37 | 2.40 | 2.63 | met |
-| Preset of vctrl and C1 (`filter_preset`) | at most 150 ns | 100 | 115 | 87 | met |
-| Divider tap switches in every sample (`divider_tap`) | 1 | 1 | | | met |
-| clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 0.17 | 0.21 | 0.14 | met |
-| End codes reach what they keep (`end_code_reach`) | at least 0% | 1.94 | 1.67 | 1.90 | met |
+| Row of the project | Limit | tt | ss_hot | ff_cold | ss_cold | Status |
+|---|---|---|---|---|---|---|
+| Trim loop phase margin (`trim_margin`) | at least 60 deg | 92.1 | 93.2 | 90.1 | 93.7 | met |
+| Ring period spread, oscillator alone (`ring_period_spread`) | at most 2 ps | 0.002 | 0.007 | @PS_FF@ | 0.029 | met |
+| Pump lock-cycle offset (`pump_lock_offset`) | at most 15 ps | 8.3 | 12.9 | 10.0 | 27.4 | open at ss_cold |
+| UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.90 | 1.87 | 0.67 | 1.96 | met |
+| Hold follower offset, worst of 10 (`follower_offset`) | at most 5 mV | 3.04 | 3.36 | 3.06 | 4.08 | met |
+| Preset of vctrl and C1 (`filter_preset`) | at most 150 ns | 98 | 111 | 86 | 126 | met |
+| Loop's matched static phase error, worse sign (`matched_static_phase_error`) | at most 25 ps | 6.7 | 18.2 | 5.8 | 18.4 | met |
+| Divider tap switches in every sample (`divider_tap`) | 1 | 1 | 1 | 1 | 1 | met |
+| Worst duty cycle error of the four clocks, worst of 10 (`duty_cycle`) | at most 3% | 1.43 | 2.42 | 2.09 | 2.90 | met |
+| clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 1.17 | 1.88 | 1.02 | 3.47 | open at ss_cold |
+| End codes reach what they keep (`end_code_reach`) | at least 0% | 1.95 | 1.68 | 1.91 | 4.29 | met |
 
-`divider_tap` is judged on the ten tt samples. `model_agreement`, `random_jitter` and `quadrature` are
-open with three recorded attempts each, and `relock_self_refresh` is a stretch row that is missed.
-`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and
-passive ranges. At ss, 1.71 V and -40 C several blocks miss (the buffers stop switching), and the
-crossings page lists them. `signoff/pending` lists every open row and part with its reason, and the
-design review page under `doc/` gives the test or run that covers each finding.
+ss_cold became a sign-off corner when the first ring buffer gave no edge there. The buffer now
+amplifies through a replica-biased resistor-loaded pair behind its coupling capacitors, so every corner
+has a clock, but its delay spread misses `quadrature` at every corner. With REF leading, ss_hot settles
+in 26 cycles, and at ss_cold the ring gain of 401 MHz/V puts the bandwidth and margin just outside
+their rows. These wait for the control path's redesign. `signoff/pending` lists every open row and part
+with its reason and figure, and the design review page under `doc/` gives the test or run that covers
+each finding. `make crossings` runs each block's shortest bench at the remaining crossings of the
+supply, temperature and passive ranges (`doc/crossings.rst`).
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
