@@ -221,9 +221,9 @@ noisy transient.
    * - Static phase error with mismatch
      - at most 80 ps
      - 31.6
-     - 41.3
+     - 41.2
      - 27.1
-     - @SPE_SSCOLD@
+     - 62.9
      - transistors, ``loop``
    * - Power in lock at 800 MHz
      - at most 9 mW
@@ -243,28 +243,28 @@ noisy transient.
      - at most 3 us
      - 2.31
      - 2.06
-     - @CL_FF@
+     - 2.04
      - 2.06
      - model with the controller, ``model``
    * - Unity-gain frequency
      - 4 to 8 MHz
      - 5.72
      - 4.43
-     - @BW_FF@
+     - 6.21
      - 8.03
      - model, ``model``
    * - Phase margin
      - at least 55 deg
      - 57.7
      - 60.8
-     - @PM_FF@
+     - 56.9
      - 53.5
      - model, ``model``
    * - Random jitter, 100 kHz to 50 MHz, estimate
      - at most 10 ps
      - 16.4
      - 15.6
-     - @RJ_FF@
+     - 18.7
      - 14.5
      - model estimate, ``model``
    * - Quadrature error with mismatch, worst of 10
@@ -285,14 +285,14 @@ noisy transient.
      - at most -30 dBc
      - -69.7
      - -72.3
-     - @SP_FF@
+     - -69.6
      - -55.1
      - model from the pump and ring gain, ``model``
    * - Relock after self-refresh (stretch)
      - at most 15 cycles
      - 16
      - 16
-     - @RL_FF@
+     - 15
      - 15
      - model with the controller, ``model``
    * - Controller routed, violations
@@ -375,7 +375,7 @@ Known limits
   make the tail, and at ss_cold the hold follower cannot hold the far end of R during the hold.
 - ``loop_bandwidth`` (8.03 MHz) and ``phase_margin`` (53.5 degrees) miss at ss_cold, because the V-to-I
   converter's unit current is lower there and the ring gain is 401 MHz/V.
-- ``random_jitter`` is estimated at 14.5 to 18.5 ps against 10 ps. The noise of the control path reaches
+- ``random_jitter`` is estimated at 14.5 to 18.7 ps against 10 ps. The noise of the control path reaches
   every tail of the ring.
 - ``clock_follows_ring`` misses at ss_cold (3.47% against 2%), because the buffer's delay drifts for
   eight periods after the ring's start kick. ``pump_lock_offset`` misses at ss_cold (27.4 ps against
@@ -387,6 +387,6 @@ Known limits
 - A return to a rate locked before presets ``vctrl`` to ``vmid`` and relocks in 39 to 51 cycles after
   the write in the logic bench. A held voltage for each rate is not built.
 - The trim margin is not measured at ss with low passives and 125 C (crossings page).
-- The whole sign-off run takes more than its budget of 150 CPU minutes (CPU record).
+- The whole sign-off run takes 175.5 CPU minutes against its budget of 150 (CPU record).
 
 ``signoff/pending`` lists every open row and part with its reason.

@@ -46,28 +46,28 @@ transistor blocks at the same corner. `doc/datasheet.rst` gives the same results
 | Whole-loop settling, typical (`lock_typical`) | at most 25 cycles | 17 | | | | met |
 | Whole-loop settling, worse sign (`lock_settle`) | at most 25 cycles | 17 | 26 | 10 | 14 | open at ss_hot |
 | Lock flagged on transistors (`lock_flag`) | at most 35 cycles | | | | | open |
-| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 31.6 | 41.3 | 27.1 | @SPE_SSCOLD@ | met |
+| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 31.6 | 41.2 | 27.1 | 62.9 | met |
 | Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 6.54 | | | | met |
 | Model against transistors, worse sign (`model_agreement`) | at most 20% | 15.3 | 22.6 | 9.7 | 81 | open |
-| Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.31 | 2.06 | @CL_FF@ | 2.06 | met |
-| Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.72 | 4.43 | @BW_FF@ | 8.03 | open at ss_cold |
-| Phase margin, model (`phase_margin`) | at least 55 deg | 57.7 | 60.8 | @PM_FF@ | 53.5 | open at ss_cold |
-| Random jitter estimate, model (`random_jitter`) | at most 10 ps | 16.4 | 15.6 | @RJ_FF@ | 14.5 | open |
+| Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.31 | 2.06 | 2.04 | 2.06 | met |
+| Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.72 | 4.43 | 6.21 | 8.03 | open at ss_cold |
+| Phase margin, model (`phase_margin`) | at least 55 deg | 57.7 | 60.8 | 56.9 | 53.5 | open at ss_cold |
+| Random jitter estimate, model (`random_jitter`) | at most 10 ps | 16.4 | 15.6 | 18.7 | 14.5 | open |
 | Quadrature with mismatch, worst of 10 (`quadrature`) | at most 4 deg | 6.01 | 7.31 | 5.65 | 10.25 | open |
 | Controller bench failures (`logic_bench`) | 0 | 0 | | | | met |
 | Controller outputs unknown after reset (`logic_reset`) | 0 | 0 | | | | met |
 | Controller routed through the stock flow, violations (`flow_routed`) | 0 | 0 | | | | met |
 | Worst slack at the slow corner, 5% derate (`flow_slack_slow`) | at least 0 ns | 0.299 | | | | met |
 | Worst slack at the fast corner, 5% derate (`flow_slack_fast`) | at least 0 ns | 0.100 | | | | met |
-| Reference spur, model, stretch (`reference_spur`) | at most -30 dBc | -69.7 | -72.3 | @SP_FF@ | -55.1 | met |
-| Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 16 | @RL_FF@ | 15 | missed |
+| Reference spur, model, stretch (`reference_spur`) | at most -30 dBc | -69.7 | -72.3 | -69.6 | -55.1 | met |
+| Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 16 | 15 | 15 | missed |
 
 The loop bench runs the 2.5 ns step twice at every corner, once with feedback leading and once with
 REF leading, and each row takes the worse run. Feedback leading settles in 17, 17, 9 and 14 cycles at
 tt, ss_hot, ff_cold and ss_cold, and REF leading in 12, 26, 10 and 12. The static phase error is the
 whole loop's own with matched devices (6.7, 18.2, 5.8 and 18.4 ps, the worse sign), plus the largest
 shift of the lock offset over ten fixed-seed mismatch samples of the detector, pump and filter at the
-loop's final vctrl (24.9, 23.1, 21.3 and @MO_SSCOLD@ ps). The random jitter is an estimate, integrated
+loop's final vctrl (24.9, 23.1, 21.3 and 44.5 ps). The random jitter is an estimate, integrated
 by the model from 100 kHz to 50 MHz, from the ring's impulse sensitivity (20 charge kicks in one
 transient of the extracted ring) and the `.noise` of the ring, the bias generator, the pump and the
 filter resistor. The ring and its bias set nearly all of it. The flow rows come from the controller
@@ -96,7 +96,7 @@ The project holds its own rows beside the specification's, from the findings of 
 | Row of the project | Limit | tt | ss_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|
 | Trim loop phase margin (`trim_margin`) | at least 60 deg | 92.1 | 93.2 | 90.1 | 93.7 | met |
-| Ring period spread, oscillator alone (`ring_period_spread`) | at most 2 ps | 0.002 | 0.007 | @PS_FF@ | 0.029 | met |
+| Ring period spread, oscillator alone (`ring_period_spread`) | at most 2 ps | 0.002 | 0.007 | 0.011 | 0.029 | met |
 | Pump lock-cycle offset (`pump_lock_offset`) | at most 15 ps | 8.3 | 12.9 | 10.0 | 27.4 | open at ss_cold |
 | UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.90 | 1.87 | 0.67 | 1.96 | met |
 | Hold follower offset, worst of 10 (`follower_offset`) | at most 5 mV | 3.04 | 3.36 | 3.06 | 4.08 | met |
