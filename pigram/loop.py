@@ -117,8 +117,8 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
 
     # Hold vctrl, and with it C1, at the preset through a kit pass gate, then kick the ring
     # An operating point that falls back to its transient search drops every .ic, so the preset must
-    # come from the circuit itself. The pass gate opens at
-    # PRESET_RELEASE, long before the dividers start, and its injected charge spreads onto C1.
+    # come from the circuit itself. The pass gate opens at PRESET_RELEASE, long before the dividers
+    # start, and its injected charge spreads onto C1.
     lines += [f"vpreset preset_src 0 {vctrl:.4f}", f"rpreset preset_src preset {PRESET_OHMS:g}",
               f"xpreset_n vctrl preset_on preset 0 {PASS_NMOS}", f"xpreset_p vctrl preset_off preset vbench {PASS_PMOS}"]
     lines += driven("preset_on", f"pwl(0 {vdd} {PRESET_RELEASE:.4e} {vdd} {PRESET_RELEASE + EDGE:.4e} 0)")
