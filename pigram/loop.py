@@ -152,7 +152,7 @@ def preset_held(table, vctrl, release=WARMUP):
 def preset_shift(points, gain):
     """Move of vctrl that brings the ring to the target, from the (vctrl, Hz) probes so far.
 
-    One probe is moved by the gain, and later ones by the slope between the last two probes.
+    One probe is moved by the static gain, and later ones by the slope between the last two probes.
     """
     if not points:
         raise measure.MeasurementError("no probe to move the preset from")
@@ -246,17 +246,19 @@ def main():
     print(f"loop bench at {corner}, vdd {vdd} V", flush=True)
 
     # Measure the blocks as the model bench does: band search, lock voltage, gains, pump, detector, filter
-    parameters, _ = modelbench.block_work(folder)
-    code, vctrl, gain = parameters.lock_code, parameters.lock_vctrl, parameters.kvco
+    parameters, blocks = modelbench.block_work(folder)
+    code, vctrl = parameters.lock_code, parameters.lock_vctrl
+    gain = blocks["kvco_points_mhz_per_v"] * 1e6
     tuned = vctrl
     print(f"stored_band = {code}")
     print(f"tuned_vctrl_v = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"kvco_mhz_per_v = {parameters.kvco / 1e6:.1f}")
+    print(f"kvco_points_mhz_per_v = {gain / 1e6:.1f}")
     print(f"block work: {ngspice.children_seconds():.1f} s CPU", flush=True)
 
     # Preset vctrl where the ring runs at the target inside the loop, with the pump off
-    # The first move uses the short-window gain, which at ss_hot is a quarter below the gain that the
-    # probe sees after 20 ns, so later moves take the slope between the last two probes.
+    # The first move takes the chord of the two static band points about the lock voltage, not the
+    # oscillator's 50 ns gain, which at ss_hot is a quarter below the slope that a probe sees after 20 ns.
     kick = bands.kick_lines("xpll.xvco", vdd) + buffer_starts("xpll.xvco")
     release = WARMUP
     points = []

@@ -49,10 +49,14 @@ at 0.45 or above the ss_hot run stops at a REF breakpoint (see the loop notes). 
 ring 0.54% faster at a given vctrl than plain trap, and the 25 ps step another 0.07% against 20 ps
 (probe at ss_cold), which the probe folds into the preset.
 
-The first probe moves the preset by its frequency error over the oscillator's gain, and each later
-probe by the slope between the last two probes, up to three probes. The oscillator's gain comes from
-the 50 ns after a step, which at ss_hot is about a quarter below the slope that a probe sees after
-20 ns, so a single move left the preset 5 to 6 mV low there.
+The first probe moves the preset by its frequency error over the chord between the two static band
+points about the lock voltage (``kvco_points_mhz_per_v``), and each later probe by the slope between
+the last two probes, up to three probes. The oscillator's gain from the 50 ns after a step is about a
+quarter below the slope that a probe sees after 20 ns at ss_hot, so a first move by that gain left the
+preset 5 to 6 mV low there, and tt, ss_hot and ff_cold needed a third probe. In the sign-off run of 723efb6 the
+chord was 315, 289, 304 and 381 MHz/V at tt, ss_hot, ff_cold and ss_cold, against 311, 294 and 319 MHz/V
+between the first two probes at the first three corners, so one move by the chord brings the preset
+within the 1 mV that ends the probes.
 
 .. list-table::
    :header-rows: 1
