@@ -84,7 +84,7 @@ def buffer_starts(prefix, vco=ROOT / "cells" / "vco.sp"):
     return [".ic " + " ".join(f"v({prefix}.{name}.ia)=0" for name in names)]
 
 
-def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick, output, parents=PARENTS):
+def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick, output, parents=PARENTS, options=""):
     """The whole transistor loop, preset to a band and vctrl, dividers released at release."""
     lines = [f"* PIGRAM loop, band {code}, vctrl {vctrl:.4f} V",
              f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents),
@@ -129,7 +129,7 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     # With the follower's folded cascode no stepping reaches the operating point at ss_cold from the
     # default guess, and the transient fallback then took over ten minutes.
     lines += [f".ic v(xpll.xlf.c1)={vctrl:.4f} v(xpll.xlf.sense)={vctrl:.4f} v(xpll.xlf.fout)={vctrl:.4f}"]
-    lines += [f".options {OPTIONS}", f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
+    lines += [f".options {OPTIONS} {options}".rstrip(), f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
               "quit", ".endc", ".end"]
@@ -167,11 +167,13 @@ def preset_shift(points, gain):
     return (TARGET_HZ - points[-1][1]) / slope
 
 
-def probe(header, netlist, vdd, code, vctrl, kick, folder, name):
-    """First feedback edge, reference buffer delay and ring frequency of the whole loop with the pump off."""
+def probe(header, netlist, vdd, code, vctrl, kick, folder, name, options=""):
+    """First feedback edge, reference buffer delay and ring frequency of the whole loop with the pump off,
+    and the run's log."""
     release = WARMUP
-    text = deck(header, netlist, vdd, code, vctrl, release, release + 1e-9, release + PROBE_TIME, False, kick, f"{name}.txt")
-    ngspice.run(text, folder, name)
+    text = deck(header, netlist, vdd, code, vctrl, release, release + 1e-9, release + PROBE_TIME, False, kick,
+                f"{name}.txt", options=options)
+    log = ngspice.run(text, folder, name)
     table = preset_held(ngspice.read_table(Path(folder) / f"{name}.txt"), vctrl)
     fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
     ref_edges = measure.crossings(table["time"], table["v(xpll.refi)"], vdd / 2)
@@ -179,7 +181,7 @@ def probe(header, netlist, vdd, code, vctrl, kick, folder, name):
         raise measure.MeasurementError(f"no feedback or reference edge in the {name} run: the ring, the dividers or "
                                        f"the reference buffer did not start")
     hertz = measure.frequency(table["time"], table["v(clk0)"], vdd / 2, periods=PROBE_PERIODS)
-    return float(fb_edges[0]), float(ref_edges[0] - (release + 1e-9)), hertz
+    return float(fb_edges[0]), float(ref_edges[0] - (release + 1e-9)), hertz, log
 
 
 def worse(by_sign):
@@ -196,13 +198,14 @@ def worse(by_sign):
     return lead, values[lead]
 
 
-def run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder):
+def run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options=""):
     """Both signs of the step, each its own 45-cycle run, side by side in two ngspice processes."""
     decks = {}
     for lead in LEADS:
         ref_start = reference_start(first_fb, ref_delay, lead, release)
         stop = ref_start + (CYCLES - 0.5) * REF_PERIOD
-        decks[lead] = deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, True, kick, f"loop_{lead}.txt")
+        decks[lead] = deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, True, kick, f"loop_{lead}.txt",
+                           options=options)
     with ThreadPoolExecutor(max_workers=len(LEADS)) as pool:
         logs = {lead: pool.submit(ngspice.run, decks[lead], folder, f"loop_{lead}", 30) for lead in LEADS}
         return {lead: logs[lead].result() for lead in LEADS}
@@ -261,9 +264,13 @@ def main():
     # oscillator's 50 ns gain, which at ss_hot is a quarter below the slope that a probe sees after 20 ns.
     kick = bands.kick_lines("xpll.xvco", vdd) + buffer_starts("xpll.xvco")
     release = WARMUP
-    points = []
+    # Repeats of the deck start at the stepping that solved the first probe's operating point
+    points, options = [], ""
     for attempt, name in enumerate(PROBES):
-        first_fb, ref_delay, hertz = probe(header, netlist, vdd, code, vctrl, kick, folder, name)
+        first_fb, ref_delay, hertz, log = probe(header, netlist, vdd, code, vctrl, kick, folder, name, options)
+        if not attempt:
+            options = ngspice.repeat_options(log)
+            print(f"operating point options for the repeats: {options or 'none'}", flush=True)
         points.append((vctrl, hertz))
         shift = preset_shift(points, gain)
         if abs(shift) <= PRESET_TOLERANCE or attempt == len(PROBES) - 1:
@@ -279,7 +286,7 @@ def main():
 
     # Run both signs, each with its first compared reference edge STEP_ERROR from the first feedback edge
     print(f"loop starts with fb leading and with REF leading by {STEP_ERROR * 1e9:.1f} ns, one run each", flush=True)
-    logs = run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder)
+    logs = run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options)
     signs = {}
     for lead in LEADS:
         work = ngspice.transient_work(logs[lead])

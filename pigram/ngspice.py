@@ -41,6 +41,21 @@ def children_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def repeat_options(log):
+    """Options for a repeat of a deck, from the log of the run that solved its operating point first.
+
+    When both gmin steppings failed and source stepping solved the operating point, a repeat goes
+    straight to source stepping, which reaches the same solution.
+    """
+    notes = re.findall(r"^Note: (Starting dynamic gmin stepping|Starting true gmin stepping|Starting source stepping|"
+                       r"Source stepping completed|Transient op finished successfully)", log, re.M)
+    if "Transient op finished successfully" in notes:
+        return ""
+    if notes[-2:] == ["Starting source stepping", "Source stepping completed"] and "Starting true gmin stepping" in notes:
+        return "gminsteps=0"
+    return ""
+
+
 def run(deck, folder, name, minutes=60):
     """Run one deck in batch mode and return its log. Any ngspice error raises."""
     folder = Path(folder)

@@ -95,6 +95,16 @@ def test_deck_holds_vctrl_through_a_pass_gate_that_opens_before_the_release():
     assert not any(line.startswith(".ic v(vctrl)") or line.startswith(".nodeset") for line in lines)
 
 
+def test_deck_adds_the_repeat_options_to_its_own():
+    plain = loop.deck("h.spice", "n.spice", 1.8, 8, 0.8149, 20e-9, 24e-9, 470e-9, True, [], "loop.txt")
+    repeat = loop.deck("h.spice", "n.spice", 1.8, 8, 0.8149, 20e-9, 24e-9, 470e-9, True, [], "loop.txt",
+                       options="gminsteps=0")
+    print([line for line in repeat.split("\n") if line.startswith(".options")])
+    assert f".options {loop.OPTIONS}" in plain.split("\n")
+    assert f".options {loop.OPTIONS} gminsteps=0" in repeat.split("\n")
+    assert plain.replace(f".options {loop.OPTIONS}", f".options {loop.OPTIONS} gminsteps=0") == repeat
+
+
 # Preset moves between probes
 
 def test_preset_shift_moves_a_first_probe_by_the_gain():

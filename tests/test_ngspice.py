@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pigram import measure
+from pigram import measure, ngspice
 from pigram.ngspice import SimulationError, read_table, transient_work
 
 CASES = Path(__file__).parent / "cases"
@@ -85,3 +85,25 @@ def test_transient_work_from_a_log():
 def test_transient_work_refuses_a_bad_log(change, message):
     with pytest.raises(SimulationError, match=message):
         transient_work(change((CASES / "rusage.log").read_text()))
+
+
+# Stepping for repeats of a deck
+
+GMIN_SOLVED = "Note: Starting dynamic gmin stepping\nNote: Compatibility modes selected: hs a\n"
+SOURCE_SOLVED = ("Note: Starting dynamic gmin stepping\nNote: Starting true gmin stepping\n"
+                 "Note: Starting source stepping\nNote: Source stepping completed\n")
+TRANSIENT_SOLVED = ("Note: Starting dynamic gmin stepping\nNote: Starting true gmin stepping\n"
+                    "Note: Starting source stepping\nNote: Transient op started\n"
+                    "Note: Transient op finished successfully\n")
+
+
+@pytest.mark.parametrize("log, options", [
+    (SOURCE_SOLVED, "gminsteps=0"),
+    (GMIN_SOLVED, ""),
+    (TRANSIENT_SOLVED, ""),
+    ("", ""),
+    (SOURCE_SOLVED.replace("Note: Source stepping completed\n", ""), ""),
+])
+def test_repeat_options_skip_gmin_stepping_only_where_source_stepping_solved(log, options):
+    print(f"log notes {log.count('Note:')}: options {options!r}")
+    assert ngspice.repeat_options(log) == options

@@ -49,6 +49,14 @@ at 0.45 or above the ss_hot run stops at a REF breakpoint (see the loop notes). 
 ring 0.54% faster at a given vctrl than plain trap, and the 25 ps step another 0.07% against 20 ps
 (probe at ss_cold), which the probe folds into the preset.
 
+The deck's operating point needs ngspice's source stepping at tt and ss_cold, after both gmin
+steppings fail, and at ss_hot and ff_cold dynamic gmin stepping solves it. The bench reads this from
+the first probe's log, and where source stepping solved it the later probes and both loop runs start
+with ``gminsteps=0``. They then go straight to the same solution. The tt probe deck of the sign-off run
+of 723efb6, repeated by hand with that option, wrote an identical table in 24.8 CPU s against 43.6 s,
+and the ss_cold probe took 34.8 against 64.1 CPU s. At ss_hot and ff_cold source stepping would be
+slower than the gmin stepping that works there, so the option is not used.
+
 The first probe moves the preset by its frequency error over the chord between the two static band
 points about the lock voltage (``kvco_points_mhz_per_v``), and each later probe by the slope between
 the last two probes, up to three probes. The oscillator's gain from the 50 ns after a step is about a
