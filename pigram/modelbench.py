@@ -56,6 +56,36 @@ def control_lines():
 
 # Band search at vmid, counted as the controller counts
 
+def point_deck(header, netlist, vdd, code, points, run):
+    """The band deck for (vctrl, step, stop) points of one code, each also writing stage 1's outputs."""
+    text = bands.deck(header, netlist, vdd, "four", [(code, vctrl, step, stop) for vctrl, step, stop in points], run)
+    for index in range(len(points)):
+        probes = f"wrdata {run}_{index}.txt v(clk0)"
+        written = next((line for line in text.split("\n") if line.startswith(probes)), None)
+        if written is None:
+            raise measure.MeasurementError(f"the band deck no longer writes {probes!r}")
+        if "v(xvco.out1p)" not in written:
+            text = text.replace(written, f"{probes} v(xvco.out1p) v(xvco.out1n){written[len(probes):]}")
+    return text
+
+
+def point_frequency(path):
+    """Frequency of stage 1 over the last periods of one band point's table."""
+    table = ngspice.read_table(path)
+    return measure.frequency(table["time"], table["v(xvco.out1p)"] - table["v(xvco.out1n)"], 0.0,
+                             periods=bands.MEASURE_PERIODS)
+
+
+def point_ok(hertz, step, stop):
+    """Whether a point's run was fine and long enough for its frequency."""
+    return hertz * step * bands.STEPS_PER_CYCLE <= 1.001 and hertz * (stop - SETTLE_TIME) >= bands.MEASURE_PERIODS
+
+
+def point_plan(guess_hz):
+    return (bands.GUESS_MARGIN / (bands.STEPS_PER_CYCLE * guess_hz),
+            SETTLE_TIME + bands.MEASURE_PERIODS / (bands.GUESS_PROBE_MARGIN * guess_hz))
+
+
 def band_point(folder, code, vctrl, guess_hz, name):
     """Frequency of the four-stage ring at one code and vctrl, over its last periods after SETTLE_TIME.
 
@@ -66,31 +96,45 @@ def band_point(folder, code, vctrl, guess_hz, name):
     never switched.
     """
     header, netlist, vdd = corner_inputs()
-    step = bands.GUESS_MARGIN / (bands.STEPS_PER_CYCLE * guess_hz)
-    stop = SETTLE_TIME + bands.MEASURE_PERIODS / (bands.GUESS_PROBE_MARGIN * guess_hz)
+    step, stop = point_plan(guess_hz)
     for attempt in range(3):
         run = f"{name}_{attempt}" if attempt else name
-        text = bands.deck(header, netlist, vdd, "four", [(code, vctrl, step, stop)], run)
-        probes = f"wrdata {run}_0.txt v(clk0)"
-        written = next((line for line in text.split("\n") if line.startswith(probes)), None)
-        if written is None:
-            raise measure.MeasurementError(f"the band deck no longer writes {probes!r}")
-        if "v(xvco.out1p)" not in written:
-            text = text.replace(probes, f"{probes} v(xvco.out1p) v(xvco.out1n)")
-        ngspice.run(text, folder, run)
+        ngspice.run(point_deck(header, netlist, vdd, code, [(vctrl, step, stop)], run), folder, run)
         try:
-            table = ngspice.read_table(Path(folder) / f"{run}_0.txt")
-            hertz = measure.frequency(table["time"], table["v(xvco.out1p)"] - table["v(xvco.out1n)"], 0.0,
-                                      periods=bands.MEASURE_PERIODS)
+            hertz = point_frequency(Path(folder) / f"{run}_0.txt")
         except measure.MeasurementError:
             stop *= 2
             continue
-        if hertz * step * bands.STEPS_PER_CYCLE <= 1.001 and hertz * (stop - SETTLE_TIME) >= bands.MEASURE_PERIODS:
+        if point_ok(hertz, step, stop):
             print(f"code {code:2d} at {vctrl:.3f} V: {hertz / 1e6:7.1f} MHz", flush=True)
             return hertz
         step = 1 / (bands.STEPS_PER_CYCLE * hertz)
         stop = SETTLE_TIME + (bands.MEASURE_PERIODS + 0.5) / hertz
     raise measure.MeasurementError(f"code {code} at {vctrl:.3f} V gave no steady frequency in three runs")
+
+
+def band_points(folder, code, targets, name):
+    """Frequencies of one code at several (vctrl, guess_hz) targets, run in one ngspice process.
+
+    A point that the shared run leaves too short or too coarse is run again alone by band_point.
+    """
+    if not targets:
+        return []
+    header, netlist, vdd = corner_inputs()
+    points = [(vctrl, *point_plan(guess)) for vctrl, guess in targets]
+    ngspice.run(point_deck(header, netlist, vdd, code, points, name), folder, name)
+    found = []
+    for index, ((vctrl, guess), (_, step, stop)) in enumerate(zip(targets, points)):
+        try:
+            hertz = point_frequency(Path(folder) / f"{name}_{index}.txt")
+        except measure.MeasurementError:
+            hertz = None
+        if hertz is None or not point_ok(hertz, step, stop):
+            hertz = band_point(folder, code, vctrl, guess, f"{name}_again_{index}")
+        else:
+            print(f"code {code:2d} at {vctrl:.3f} V: {hertz / 1e6:7.1f} MHz", flush=True)
+        found.append(hertz)
+    return found
 
 
 class SearchPoints(dict):
@@ -578,13 +622,10 @@ def block_work(folder):
     chord = (curve[volts[near + 1]] - curve[volts[near]]) / (volts[near + 1] - volts[near])
     print(f"search keeps band {code}, which reaches {TARGET_HZ / 1e6:.0f} MHz at {vctrl:.4f} V", flush=True)
 
-    # Measure the lock band where a phase step's kick takes vctrl
-    for index, offset in enumerate(KICK_SPAN):
-        point = round(float(np.clip(vctrl + offset, 0.4, 1.3)), 4)
-        if point in curve:
-            continue
-        guess = found[code] * (1 + 0.38 * (point - VMID))
-        curve[point] = band_point(folder, code, point, guess, f"kick_{index}")
+    # Measure the lock band where a phase step's kick takes vctrl, in one run
+    kicks = sorted({round(float(np.clip(vctrl + offset, 0.4, 1.3)), 4) for offset in KICK_SPAN} - set(curve))
+    targets = [(point, found[code] * (1 + 0.38 * (point - VMID))) for point in kicks]
+    curve.update(zip(kicks, band_points(folder, code, targets, "kick")))
 
     print(f"ring points: {ngspice.children_seconds():.1f} s CPU", flush=True)
 

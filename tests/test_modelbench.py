@@ -333,3 +333,44 @@ def test_spur_figures_refuse_a_short_run_or_a_stray_charge(monkeypatch, tmp_path
     fake_lock_runs(monkeypatch, tmp_path, stop, leak)
     with pytest.raises(MeasurementError):
         modelbench.spur_figures(tmp_path, model.Parameters.typical())
+
+
+# Kick points in one run
+
+def test_band_points_share_one_run_and_repeat_only_a_failed_point(monkeypatch, tmp_path):
+    decks, again = [], []
+    monkeypatch.setattr(modelbench, "corner_inputs", lambda: ("h.spice", "n.spice", 1.8))
+    monkeypatch.setattr(modelbench.ngspice, "run", lambda text, folder, name: decks.append((name, text)))
+    measured = {"kick_0.txt": 712.4e6, "kick_1.txt": 754.3e6, "kick_2.txt": None}
+
+    def frequency(path):
+        if measured[path.name] is None:
+            raise modelbench.measure.MeasurementError("no edge")
+        return measured[path.name]
+
+    def band_point(folder, code, vctrl, guess, name):
+        again.append((code, vctrl, name))
+        return 846.1e6
+
+    monkeypatch.setattr(modelbench, "point_frequency", frequency)
+    monkeypatch.setattr(modelbench, "band_point", band_point)
+    targets = [(0.5334, 700e6), (0.6834, 750e6), (0.9834, 840e6)]
+    found = modelbench.band_points(tmp_path, 8, targets, "kick")
+    print(f"runs {[name for name, _ in decks]}, repeated {again}, found {found}")
+    assert [name for name, _ in decks] == ["kick"]
+    assert all(f"wrdata kick_{index}.txt v(clk0) v(xvco.out1p) v(xvco.out1n)" in decks[0][1] for index in range(3))
+    assert decks[0][1].count("\ntran ") == 3
+    assert again == [(8, 0.9834, "kick_again_2")]
+    assert found == [712.4e6, 754.3e6, 846.1e6]
+
+
+def test_band_points_repeat_a_point_run_too_short(monkeypatch, tmp_path):
+    again = []
+    monkeypatch.setattr(modelbench, "corner_inputs", lambda: ("h.spice", "n.spice", 1.8))
+    monkeypatch.setattr(modelbench.ngspice, "run", lambda text, folder, name: None)
+    # twice the guess needs a step twice as fine as planned
+    monkeypatch.setattr(modelbench, "point_frequency", lambda path: 1400e6)
+    monkeypatch.setattr(modelbench, "band_point", lambda folder, code, vctrl, guess, name: again.append(name) or 1400e6)
+    assert modelbench.band_points(tmp_path, 3, [(0.6, 700e6)], "kick") == [1400e6]
+    assert again == ["kick_again_0"]
+    assert modelbench.band_points(tmp_path, 3, [], "kick") == []
