@@ -192,7 +192,8 @@ It runs, each in its own ngspice process with ``$SIGNOFF_HEADER`` and ``$SIGNOFF
 
 #. the search and lock-voltage points, each a run of the band bench's deck measured at the ring's
    stage 1 outputs over 4 periods after 20 ns, at 50 steps a cycle, and three more points of the lock
-   band at 0.3 V and 0.15 V below and 0.15 V above the lock voltage,
+   band at 0.3 V and 0.15 V below and 0.15 V above the lock voltage, which share one process (a point
+   that its shared run leaves too short or too coarse is run again alone),
 #. the oscillator alone (``vco`` with all eight buffers, clocks loaded with 30 fF) at the lock band and
    voltage for 150 ns, then 50 ns more after a 20 mV step of ``vctrl``,
 #. the pump ramp, the detector transient (four cycles), the filter devices at 1 MHz and the load of
