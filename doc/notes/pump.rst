@@ -392,7 +392,230 @@ driven as in the loop, UP NAND at 4.3 um) on a copy of the pump, which was then 
      - 26.8
      - 21.3
 
-No attempt moved the ss_cold figure by more than 2.4 ps, so the switches and their drivers are not what
-changes between 125 and -40 C. The next step is to read the UP and DN charge of single pulses of
-several widths at both temperatures, which separates a current difference from a timing difference at
-each edge. The pump's current matching stays within 1.96% at ss_cold.
+No attempt moved the ss_cold figure by more than 2.4 ps. The pump's current matching stays within
+1.96% at ss_cold.
+
+Split of the lock charge
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock cycle of that design was split by hand runs of the pump testbench's own deck, taken from the
+``signoff sim`` runs ``build/pump/base_ss_cold`` and ``base_ss_hot`` (schematic). A copy
+of the pump puts a 0 V source in series with the drain of XM11 at ``out``, another with the drain of
+XM13 and a third with the gates of XM19 and XM25, and the channel current of each switch is read from
+its BSIM instance. The split runs are in ``build/pump/split``. Every part is a charge over the corner's
+Icp in ps, positive for DN, and the parts add up to the testbench's lock offset within 0.2 ps.
+
+* The current difference is DN less UP current before the pulse, when both flow into ``rep``, times
+  the mean width of the two channel charges.
+* The width difference is the mean current times the difference of the two channel widths. A channel
+  width is the channel charge of a switch over its own current, so it holds every timing effect of the
+  drivers and the switches.
+* The edge charge is what the switches' drains deliver beyond their channel current, which is the
+  charge injection and the gate feedthrough of both edges together.
+* The amplifier's part is the charge through its inputs at ``out``. ``rep`` less ``out`` is read before
+  the pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (ps unless given)
+     - ss_cold 0.5 V
+     - ss_cold 0.8 V
+     - ss_cold 1.2 V
+     - ss_hot 0.5 V
+     - ss_hot 0.8 V
+     - ss_hot 1.2 V
+   * - Lock offset
+     - 27.4
+     - 17.3
+     - 15.9
+     - -0.8
+     - -7.0
+     - -4.5
+   * - Current difference
+     - 12.2
+     - 15.5
+     - 16.5
+     - 1.3
+     - 5.2
+     - 7.3
+   * - Width difference
+     - 16.1
+     - 3.2
+     - 1.2
+     - -1.4
+     - -11.8
+     - -10.4
+   * - Edge charge of XM11 (DN)
+     - 0.9
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.0
+   * - Edge charge of XM13 (UP)
+     - -1.2
+     - -1.2
+     - -1.6
+     - -0.9
+     - -0.9
+     - -1.7
+   * - Amplifier inputs
+     - -0.5
+     - -0.4
+     - -0.3
+     - 0.0
+     - 0.2
+     - 0.1
+   * - ``rep`` less ``out`` (mV)
+     - -3.7
+     - -4.8
+     - -5.7
+     - 0.7
+     - -1.8
+     - -4.8
+   * - DN and UP current (uA)
+     - 26.88, 26.54
+     - 26.96, 26.53
+     - 26.98, 26.51
+     - 22.92, 22.89
+     - 23.03, 22.88
+     - 23.05, 22.84
+   * - DN and UP channel width
+     - 982, 966
+     - 969, 965
+     - 960, 959
+     - 808, 809
+     - 796, 807
+     - 784, 794
+   * - ``dn_on`` high and ``up_on`` low at half the supply
+     - 1042, 964
+     - 1041, 965
+     - 1041, 966
+     - 864, 818
+     - 862, 818
+     - 862, 821
+
+The detector's pulses are 736 ps at ss_cold and 718 ps at ss_hot in every run. Each edge of a switch
+leaves 22 to 59 ps of charge in ``out`` and its other edge takes it back within 1.7 ps, so injection and
+feedthrough are not the cause, and neither is the charge through the amplifier's inputs.
+
+Two parts change between ss_hot and ss_cold. The current difference grows by 9 to 11 ps, because the
+lower device of the UP leg (XM6) sits 4.4 mV below the reference's lower device at ss_cold and 2.4 mV
+below it at ss_hot. At ss_cold ``pgate`` falls to 0.30 V and leaves the leg's cascode XM5 only 0.13 V.
+The width difference grows by 12 to 18 ps. At ss_cold both pulses leave the drivers 230 to 306 ps
+longer than they enter, against 100 to 146 ps at ss_hot, because the trailing edge through the NANDs'
+pull-ups, the pass gates and the latch is slow at -40 C. In the same decks at 0.8 V (``stage_ss_cold``
+and ``stage_ss_hot``), the pass gate delays a rising edge 46 to 51 ps more than the inverter beside it
+at ss_cold and 12 to 13 ps more at ss_hot. The DN pair makes before
+it breaks, so its trailing transfer ends on the slow fall of ``dn_on``, which comes through the pass
+gate. The UP pair breaks before it makes, so its trailing transfer starts on the slow rise of ``up_on``,
+which comes through the inverter. The DN pulse therefore gains more of the slow trailing edge than the
+UP pulse at cold. At 0.5 V the DN pair also works in triode with about 30 mV across it, so ``rep`` less
+``out`` moves the split of its current during the overlap. Shifting the amplifier's input by 4 mV,
+which brings ``rep`` onto ``out``, lowered the ss_cold lock offset from 27.4 to 21.4 ps at 0.5 V and
+from 17.3 to 15.6 ps at 0.8 V.
+
+At the worst level, 0.5 V at ss_cold, the width difference is the larger part. Over the window the
+current difference is the larger one. Neither can be centred for both temperatures, since both grow at
+cold.
+
+Attempt 4, UP trim on the replica error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica amplifier needs about 10 mV of input error per uA of DN less UP current that it supplies
+to ``rep``. A slow loop was therefore added that integrates ``out`` less ``rep`` and adds a small current
+to the UP leg, so that ``rep`` sits on ``out`` and UP equals DN at the level of ``out`` and at the die
+temperature. It is a transconductor with an LVT NMOS pair and a PMOS pair, summed on a 1.6 pF MIM
+capacitor, and the capacitor's voltage drives an NMOS that sinks up to about 0.5 uA from ``pgate``. The
+leg was made 1.5% narrow to leave the trim room both ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ss_cold lock offset 16.7 ps, but -11.3 ps at 0.85 V and unchanged at 1.2 V (``build/pump/a4_ss_cold``)
+     - The NMOS pair's mirror diodes (standard PMOS, L 1) drop about 1.1 V at ss_cold (table
+       pfet_01v8_L1.00_ss_cold), so the pair fell into triode with ``out`` above about 1 V
+     - LVT PMOS diodes at L 0.5
+   * - ss_cold 18.2 ps and ss_hot 19.8 ps (``a4b_ss_cold``, ``a4b_ss_hot``), ``rep`` still 1.3 to 3.0 mV
+       below ``out`` at ss_cold
+     - The loop's DC gain was below 1, since it left 54 to 56% of the current difference. The LVT
+       mirrors at L 0.5 have a gm/gds near 27, and the current limit under the trim device sat in
+       triode and degenerated it
+     - Attempt 5
+   * - ``pump_matching`` 5.15% at ss_hot (``a4b_ss_hot``)
+     - Each DC pump of the testbench holds one switch on, so one current goes to ``rep`` alone, ``rep``
+       leaves ``out`` and the trim goes to its upper limit. UP then read 28.64 uA at 0.4 V against 27.71
+       uA without the trim, where it already led DN by 1.9%
+     - A bounded trim (attempt 5)
+
+Both corners moved towards UP by a similar amount, so the spread between them (about 38 ps) was the
+same as before. The trim mends the current difference, but the width difference then sets the spread.
+
+Attempt 5, bounded trim with DN switches at L 0.2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim now steers a 0.6 uA copy of the reference between ``pgate`` and ``vdd`` with an LVT pair
+whose other gate is ``trim_nd``, the transconductor's own NMOS mirror diode. ``trim`` then settles near
+the level of ``trim_nd``, so every mirror output sits at the drain voltage of its diode and the
+transconductor adds little offset of its own. The mirrors are LVT PMOS at L 2 (gm/gds near 135). The
+leg is 2% narrow, and the transconductor's PMOS tail carries 2 uA. With the trim alone the lock offset
+was 16.3 ps at ss_cold and 20.8 ps at ss_hot (``a5b_ss_cold``, ``a5b_ss_hot``), with ``rep`` within
+0.1 mV of ``out`` at 0.85 V.
+
+The width difference was then taken on in the same hand runs (``build/pump/split``, decks built from
+``a5b_ss_cold`` and ``a5b_ss_hot``). The NMOS steering pair in triode moves its steering instant by about
+20 ps between 0.5 and 1.2 V, so a longer pair, which steers in saturation over more of the window,
+narrows both the level spread and the temperature spread. A longer pair also drops more at 0.4 V, where
+the DN sink has no headroom to spare at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change with the trim (hand runs)
+     - ss_cold range (ps)
+     - ss_hot range (ps)
+     - DN at 0.4 V, ss_hot (uA)
+   * - None
+     - -5.3 to 16.3
+     - -20.7 to 2.6
+     - 27.20
+   * - Slow DN pull-downs XM64 and XM66 at 0.6 um
+     - -7.1 to 13.2
+     - -17.1 to 3.1
+     -
+   * - The same, DN switches W 0.75, L 0.3
+     - 0.4 to 12.8
+     - -10.3 to 3.1
+     - 25.17 (``pump_matching`` 12.35%, ``c1_ss_hot``)
+   * - The same, DN switches W 1, L 0.3
+     - -0.9 to 13.2
+     - -12.0 to 2.3
+     - 26.06 (8.88%, ``c2_ss_hot``)
+   * - The same, DN switches W 1.5, L 0.2
+     - -5.3 to 13.8
+     - -16.0 to 3.6
+     - 27.10 (4.96%, ``c3_ss_hot``)
+   * - Kept: XM64 and XM66 at 0.42 um, L 0.2, UP NAND pull-down 4.2 um, 2 uA PMOS tail
+     - -3.4 to 14.9
+     - -13.7 to 6.7
+     -
+
+Each range covers 0.5, 0.8, 1.0 and 1.2 V. The kept design was then run in the testbench at every
+corner (``build/pump/final_tt``, ``final_ss_hot``, ``final_ff_cold``, ``final_ss_cold``, schematic).
+It meets 15 ps at tt (12.8 ps), ss_hot (14.2 ps) and ss_cold (14.7 ps) and misses at ff_cold with
+16.2 ps, at 1.2 V.
+Every corner now ends towards UP at 1.1 to 1.2 V (-12.8, -13.6, -16.2 and -3.4 ps), while ss_cold
+still starts at +14.7 ps at 0.5 V. What is left at ss_cold and 0.5 V is 5.3 ps of current difference,
+where the transconductor's NMOS tail has only 35 mV and its PMOS pair works alone (``a5_ss_cold``), and
+the DN pair's triode share below 0.8 V. A pair at L 0.25 brought ff_cold to -14.9 ps but ss_cold to
+15.1 ps in the hand runs, and it drops more at 0.4 V.
+
+Note that ``pump_matching`` now reads the trim at its upper limit. In each DC pump of the testbench one
+current goes to ``rep`` alone, so ``rep`` leaves ``out`` and UP reads 28.48 uA at 0.4 V and ss_hot,
+against 27.71 uA in the pump without the trim. That limit keeps the figure at 4.96% at ss_hot, where
+DN also loses current at 0.4 V. In lock both currents reach ``rep`` together and the trim stays inside its
+range.
