@@ -619,3 +619,10 @@ current goes to ``rep`` alone, so ``rep`` leaves ``out`` and UP reads 28.48 uA a
 against 27.71 uA in the pump without the trim. That limit keeps the figure at 4.96% at ss_hot, where
 DN also loses current at 0.4 V. In lock both currents reach ``rep`` together and the trim stays inside its
 range.
+
+With mismatch, the offset bench at tt and 0.819 V (``build/pump/offset_tt``, seeds 1 to 10, schematic)
+gives a matched offset of 1.8 ps and ``mismatch_offset_ps`` of 26.3 ps (seed 9), against 22.8 ps
+before the trim. Note that the new devices change the sample set. Seven of the ten shifts lie between
+-9 and -26 ps, and ``rep`` less ``vctrl`` reaches 3.6 and 8.5 mV in seeds 7 and 8, so the
+transconductor's own offset now reaches the lock charge. ss_hot and ff_cold were not run with
+mismatch.
