@@ -7,8 +7,9 @@ gate, in which a wide upper device cascodes a long lower one, so the sources kee
 about 0.3 V of headroom. Each current is steered either to ``out`` or to a replica node, ``rep``, which a
 folded amplifier holds at the voltage of ``out``. The amplifier has an LVT NMOS pair and a PMOS pair in
 parallel, so it follows ``out`` from about 0.45 to 1.3 V at every corner. Each switch gate is driven by
-a skewed inverter, both gates of a pair alike, so the pair makes before it breaks and its two edges move
-together with the level of ``out``. With ``en`` low both currents go to ``rep``.
+a skewed inverter, both gates of a pair alike, so the two edges of a pair move together with the level
+of ``out``. The DN pair makes before it breaks, and the UP pair breaks before it makes (see the split
+of the lock charge in the pump notes). With ``en`` low both currents go to ``rep``.
 
 The loop filter and the pump reference have their own page, the loop filter testbench.
 

@@ -599,12 +599,12 @@ the DN sink has no headroom to spare at ss_hot.
      - -5.3 to 13.8
      - -16.0 to 3.6
      - 27.10 (4.96%, ``c3_ss_hot``)
-   * - Kept: XM64 and XM66 at 0.42 um, L 0.2, UP NAND pull-down 4.2 um, 2 uA PMOS tail
+   * - Attempt 5: XM64 and XM66 at 0.42 um, L 0.2, UP NAND pull-down 4.2 um, 2 uA PMOS tail
      - -3.4 to 14.9
      - -13.7 to 6.7
      -
 
-Each range covers 0.5, 0.8, 1.0 and 1.2 V. The kept design was then run in the testbench at every
+Each range covers 0.5, 0.8, 1.0 and 1.2 V. Attempt 5 was then run in the testbench at every
 corner (``build/pump/final_tt``, ``final_ss_hot``, ``final_ff_cold``, ``final_ss_cold``, schematic).
 It meets 15 ps at tt (12.8 ps), ss_hot (14.2 ps) and ss_cold (14.7 ps) and misses at ff_cold with
 16.2 ps, at 1.2 V.
@@ -626,3 +626,12 @@ before the trim. Note that the new devices change the sample set. Seven of the t
 -9 and -26 ps, and ``rep`` less ``vctrl`` reaches 3.6 and 8.5 mV in seeds 7 and 8, so the
 transconductor's own offset now reaches the lock charge. ss_hot and ff_cold were not run with
 mismatch.
+
+Attempt 5 is not kept, and the pump is the one of attempts 1 to 3 above. It moves the miss from
+ss_cold to ff_cold (10.0 to 16.2 ps) rather than removing it, it leaves ``pump_matching`` 0.04 points
+inside its limit at ss_hot only because the trim sits at its bound, and it adds a slow integrating node
+to every deck that holds the pump. With that node the whole-loop deck's operating point, which at
+ss_cold already needs source stepping, and a possible second working point of the trim were not
+checked. The split above stands and shows what a repair must do: remove the current difference at
+cold without a bounded trim, and make the DN and UP pairs hand over on the same kind of edge so the
+width difference does not grow at -40 C.
