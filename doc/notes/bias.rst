@@ -125,6 +125,129 @@ figure is from schematic simulation, at tt unless a corner is named.
        about 30 MHz, and the operating point failure followed the L 1 fingers alone.
      - The DAC keeps L 0.3 and 2 um fingers, so the pole on ``sum`` stays near that of the first cell.
        The ``model`` bench reads the bias path at 113.9 MHz at ss_hot.
+   * - The loop missed its rows at ss_cold, 8.03 MHz and 53.5 degrees in the ``model`` testbench, with a
+       static ring gain of 373 MHz/V against 286 to 314 MHz/V at the other corners.
+     - The constant part of ``I_unit`` was ``vdd`` less one Vgs over a resistor, so it fell with the low
+       supply and the high threshold, and the linear part fell further because the loop locked at the
+       lowest ``vctrl`` of the four. ``I_unit`` at the lock point was 17 to 22% lower at ss_cold while its
+       slope held, which raised its relative gain to 0.75/V against 0.62 to 0.64/V (loop notes, section
+       Ring gain at the 800 MHz band).
+     - Open. A unit reference, Vgs/R of a device in weak inversion, met both loop rows at every corner
+       but is not kept (section Unit reference and the last two rows).
+   * - A copy of the pump reference as the constant part left the tail's relative gain at the estimated
+       lock point at 0.665/V at ss_cold against 0.609 to 0.631/V elsewhere. With XM1 eight times as wide
+       as XM2, so that their Vgs difference added a falling temperature term, it was still 0.660/V.
+     - The pump reference runs near the zero-temperature-coefficient density, so its current follows the
+       slow threshold but not the cold.
+     - The unit reference has its own device at 0.26 uA/um, whose Vgs also rises at cold.
+   * - The unit reference never released its start-up. ``uref_start`` sat at 1.73 V at tt, and XM77 kept
+       feeding ``uref_y``.
+     - XM76 sensed ``uref_x``, which sits at a weak-inversion Vgs (0.55 V), where a 1/1 um device cannot
+       sink the current of the L 8 pull-up.
+     - XM76 senses ``nref``, which is above 1 V once the copy runs.
+   * - With a 40/1 um device and no degeneration the unit reference oscillated at ff_cold after
+       power-up, ``uref_x`` swinging between 0.50 and 0.64 V with a period near 0.75 us.
+     - The negative loop through XR15 had a gain near 15 and a pole near 4 MHz at ``uref_x`` from the gate
+       of the wide device, while the positive loop through XM72 does not roll off there. The crossover on
+       2.5 pF lay above that pole.
+     - The device is 20/0.5 um with 10 um of source degeneration, and XC3 is 5 pF. The power-up run then
+       settles without ringing at ff_cold and ss_cold, also after a 1 uA kick into ``uref_x``.
+   * - With 50 um of degeneration the operating point found a second state, with ``uref_x`` at 1.73 V
+       and about twice the unit current.
+     - XM74 could then sink only about the current of the PMOS copies with its gate near ``vdd``, so a
+       state with XM72 and XM73 in triode also balanced.
+     - The degeneration is 10 um, with which XM74 can sink several times that current.
+   * - With XR15 at 133 um, ss_hot locked at 0.912 V on code 15 and ``cold_lock`` there took 2.43 us
+       against 2.06 us with the first cell (``model`` testbench, ``build/bias/m2_ss_hot``).
+     - The unit reference falls at 125 C by design, and code 15 then reaches 800 MHz only well above
+       ``vmid``.
+     - XR15 is 125 um, 6% more current at every corner. ss_hot locks at 0.833 V and ``cold_lock`` takes
+       2.14 us there (``build/bias/m3_ss_hot``).
+   * - With the unit reference the trim loop ran out at ss_cold, code 15 and ``vctrl`` = 1.2 V. The
+       amplifier output reached 1.704 V, the replica sat 307 mV below its target and ``trim_margin`` was
+       not measured, because the loop gain never crossed one (``bias`` testbench,
+       ``build/bias/bias_ss_cold``).
+     - The unit reference rises at ss_cold, so the tail there reached 226 uA against 187 uA with the
+       first cell, beyond what the trim device can add to the feed-forward.
+     - Not fixed. The cell went back to the first constant part. The feed-forward device or the trim
+       device must be resized for the larger top current before the reference can return.
+   * - With the unit reference the ``bands`` testbench at ss_cold stalled. Its operating point at code 9
+       and 10 with ``vctrl`` = 0.5 V failed gmin and source stepping, and each such point took about
+       7 CPU minutes of transient operating point. The run was stopped after 20 points of the four-stage
+       sweep (``build/bias/bands_ss_cold``).
+     - The reference's positive loop and its weak-inversion device at -40 C. The bias generator alone at
+       ss_cold, code 9 and 0.5 V needs source stepping with the reference, while the first cell converges
+       with dynamic gmin.
+     - Not fixed, and the cell went back to the first constant part.
+
+Unit reference
+--------------
+
+A unit reference was tried for the constant part of ``I_unit`` and is not in the cell. It held the Vgs
+of a 20/0.5 um device (XM74, about 0.26 uA/um, 10 um of source degeneration) across a 125 um res_high_po
+(XR15, 0.35 um wide like XR6) with the loop of the pump reference, its error node on 5 pF. A PMOS copy
+3.5 times the reference fed the diode XM1, and the 160 kHz low-pass and the copy XM2 were kept. The
+Vgs of a weak-inversion device rises at -40 C and with the slow threshold, where the linear part falls,
+so the ring's relative gain held over the corners. The loop figures it gave are in the loop notes,
+section Ring gain at the 800 MHz band.
+
+The other testbenches with that cell gave the figures below (runs ``build/bias/bands_C`` and
+``build/bias/bias_C``, schematic blocks with the extracted ring core). The ``bands`` run at ss_cold did
+not finish, and ``bias`` ran at tt and ss_cold only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``f4_lowest_mhz``
+     - 469.1
+     - 361.6
+     - 581.1
+     - not finished
+   * - ``f4_highest_mhz``
+     - 1144
+     - 904.7
+     - 1405
+     - not finished
+   * - ``f14_lowest_mhz``, ``f14_highest_mhz``
+     - 85.65, 271.9
+     - 71.21, 222.0
+     - 96.83, 320.8
+     - not finished
+   * - ``overlap_min_pct``
+     - 20.67
+     - 22.64
+     - 19.37
+     - not finished
+   * - ``clk0_error_pct``
+     - 1.213
+     - 1.817
+     - 1.039
+     - not finished
+   * - ``end_code_margin_pct``
+     - 1.323
+     - 1.800
+     - 1.063
+     - not finished
+   * - ``trim_margin_deg``
+     - 92.78
+     - not run
+     - not run
+     - not measured
+   * - ``power_mw`` of the cell, code 7, 0.85 V
+     - 1.452
+     - not run
+     - not run
+     - 1.276
+
+The figures of the failures above that concern the unit reference, other than the testbench runs named
+there, come from design runs (``build/bias/design``). These were DC sweeps of the tail probe at all 16
+codes, with the lock point estimated from the tail current that the first cell needed for 800 MHz at
+each corner, and a power-up transient with a 1 us supply ramp and a 1 uA kick into ``uref_x``.
 
 Tail diode on the drawn core
 ----------------------------

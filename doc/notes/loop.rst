@@ -321,6 +321,80 @@ to 8 MHz sees the first 50 ns, and because the static gain would not meet the ro
 parameters with the gain set to 373.6 MHz/V give 7.53 MHz and 54.9 degrees, and set to 300 MHz/V,
 6.19 MHz and 58.5 degrees (model alone, ``parameters.json`` of the ss_cold model run).
 
+A unit reference for the constant part of ``I_unit`` was tried, a Vgs/R reference whose device runs
+in weak inversion, so that it rises at cold and with the slow threshold where the linear part falls.
+Icp x R was unchanged. The ``model`` bench gave the figures below with it (``build/bias/m3_tt``,
+``m3_ss_hot``, ``m3_ff_cold`` and ``m3_ss_cold``, schematic blocks with the extracted ring core). The
+static gain is the chord of the band points nearest the lock voltage, and the relative gain of
+``I_unit`` is that chord over the code exponent and 800 MHz. Random jitter is an estimate from
+simulated impulse sensitivity and device noise. The reference is not in the cell, because the trim
+loop ran out at ss_cold, code 15 and 1.2 V, and the ``bands`` bench at ss_cold could not find its
+operating points without a transient start (bias generator notes, section Unit reference). The ss_cold
+rows stay open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - band, lock voltage
+     - 7, 0.858 V
+     - 15, 0.833 V
+     - 3, 0.809 V
+     - 6, 0.875 V
+   * - static gain (MHz/V)
+     - 290.1
+     - 290.6
+     - 303.3
+     - 286.4
+   * - gain of the 50 ns step fit (MHz/V)
+     - 264.2
+     - 223.4
+     - 290.7
+     - 307.0
+   * - relative gain of ``I_unit`` (1/V)
+     - 0.597
+     - 0.619
+     - 0.619
+     - 0.582
+   * - ``bandwidth_mhz``
+     - 5.400
+     - 4.441
+     - 6.066
+     - 6.377
+   * - ``phase_margin_deg``
+     - 58.41
+     - 60.78
+     - 57.17
+     - 60.46
+   * - ``jitter_ps`` (estimate)
+     - 16.93
+     - 15.56
+     - 18.97
+     - 15.75
+   * - ``cold_lock_us``
+     - 2.055
+     - 2.135
+     - 2.215
+     - 2.225
+
+With the reference the static gain lay within 6% over the corners, against 286 to 374 MHz/V with the
+first cell, and both rows were met at every corner. Two aims were still missed. The bandwidth at ss_hot
+stayed near 4.4 MHz, because the trim loop's slow part still held the fitted gain there at 223 against
+291 MHz/V static, and the margin at ff_cold was 57.2 degrees. The jitter estimate rose where the
+bandwidth fell, to 15.8 ps at ss_cold and 19.0 ps at ff_cold against 14.5 and 18.7 ps in the sign-off
+run of the first cell, because the loop then suppresses less of the ring's noise. The ring's noise
+itself was unchanged (-75.6 dBc/Hz at 1 MHz at ss_cold in ``build/bias/m3_ss_cold`` and in the ``model``
+run of the first cell).
+
+With XR15 at 133 um (runs ``build/bias/m2_C``) the unit current was 6% lower at every corner. The
+margins were 57.7, 60.6, 56.9 and 59.2 degrees and the bandwidths 5.72, 4.50, 6.29 and 6.76 MHz, with
+jitter estimates of 16.5, 15.4, 18.5 and 15.4 ps, but ss_hot locked at 0.912 V and ``cold_lock`` took
+2.43 us there, so 125 um was chosen.
+
 The controller in the transistor loop
 -------------------------------------
 
