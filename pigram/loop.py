@@ -125,10 +125,11 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     lines += driven("preset_off", step_high(PRESET_RELEASE, vdd))
     lines += [*kick]
 
-    # Start C1 and the hold follower at the preset as well
-    # With the follower's folded cascode no stepping reaches the operating point at ss_cold from the
-    # default guess, and the transient fallback then took over ten minutes.
-    lines += [f".ic v(xpll.xlf.c1)={vctrl:.4f} v(xpll.xlf.sense)={vctrl:.4f} v(xpll.xlf.fout)={vctrl:.4f}"]
+    # Start C1 at the preset and steer the hold follower there
+    # Only C1 is clamped. Clamping the follower's output as well let its stage start away from its
+    # working level, and at ss_cold the follower was still slewing back when int_hold rose.
+    lines += [f".ic v(xpll.xlf.c1)={vctrl:.4f}",
+              f".nodeset v(xpll.xlf.sense)={vctrl:.4f} v(xpll.xlf.fout)={vctrl:.4f}"]
     lines += [f".options {OPTIONS} {options}".rstrip(), f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",

@@ -92,7 +92,17 @@ def test_deck_holds_vctrl_through_a_pass_gate_that_opens_before_the_release():
     assert any(line.startswith("xpreset_p vctrl preset_off preset vbench sky130_fd_pr__pfet_01v8 ") for line in lines)
     assert "vpreset_on preset_on_src 0 pwl(0 1.71 5.0000e-09 1.71 5.1000e-09 0)" in lines
     assert loop.PRESET_RELEASE + loop.EDGE < 20e-9
-    assert not any(line.startswith(".ic v(vctrl)") or line.startswith(".nodeset") for line in lines)
+    assert not any(line.startswith((".ic", ".nodeset")) and "v(vctrl)" in line for line in lines)
+
+
+def test_deck_clamps_only_c1_and_steers_the_follower():
+    text = loop.deck("h.spice", "n.spice", 1.71, 11, 0.7862, 20e-9, 24e-9, 470e-9, True, [], "loop.txt")
+    lines = text.split("\n")
+    clamped = [line for line in lines if line.startswith(".ic") and "xpll.xlf." in line]
+    steered = [line for line in lines if line.startswith(".nodeset") and "xpll.xlf." in line]
+    print("clamped:", clamped, "steered:", steered)
+    assert clamped == [".ic v(xpll.xlf.c1)=0.7862"]
+    assert steered == [".nodeset v(xpll.xlf.sense)=0.7862 v(xpll.xlf.fout)=0.7862"]
 
 
 def test_deck_adds_the_repeat_options_to_its_own():
