@@ -193,17 +193,29 @@ mismatch samples) and the ``filter`` testbench, and from design decks built from
        142.5 ns at ss_cold in the new bench against 142.9 ns in the old one.
 
 The folded-cascode follower meets ``follower_offset`` at every corner (3.04, 3.36, 3.06 and 4.09 mV
-worst of ten), but in the whole loop at ss_cold it cannot hold R's far end during ``int_hold``. In the
-``loop`` bench of the sign-off run with REF leading, ``vctrl`` rose only to 0.91 V on the first UP pulse
-and was then pulled to 0.70 V, 0.07 V below C1, so the proportional path was undone every cycle and the
-phase error stayed near 2.3 ns for three cycles. Model agreement read 81% there. A copy of that run's
-first 90 ns with the former single-stage follower put ``vctrl`` at 1.07 to 1.17 V during the first
-pulses and brought it back towards C1 as the error fell, as the model expects. The former follower was
-not restored, because with it the whole loop deck found no operating point at ss_cold by any stepping,
-even with its internal nodes started at their own operating point, and the transient fallback ran for
-over eight minutes a probe. The follower's output stage, not its offset, decides the hold, so a new
-follower must be judged by a hold step with R, C2 and the pump's pulses at every corner as well as by
-its offset. ``model_agreement`` is listed with this cause at ss_cold.
+worst of ten). In the ``loop`` bench of the sign-off run of 723efb6 at ss_cold, with REF leading,
+``vctrl`` rose only to 0.91 V on the first UP pulse and was then pulled to 0.70 V, 0.07 V below C1, and
+model agreement read 81%. The follower was not the cause. The loop deck started C1, ``sense`` and
+``fout`` with ``.ic`` at the preset, and with the follower's output clamped its inner stage started
+about 0.4 V from its working level at ss_cold (0.2 V at tt). After the clamp released, the follower
+slewed back at about 10 mV/ns and was still far off when ``int_hold`` rose at the divider release, so it
+pulled R's far end down (a 90 ns copy of the sign-off deck). The loop deck now clamps only C1, as the
+lock-offset run does, and steers ``sense`` and ``fout`` with ``.nodeset``. With the same cell the deck
+then reaches its operating point at ss_cold by source stepping, and the loop bench gives a model
+agreement of 11.0% with feedback leading and 7.5% with REF leading there, settling in 13 and 12 cycles
+(``loop`` bench at ss_cold, extracted ring core, run ``build/optb/loop_ss_cold``).
+
+The same start error also held the REF-leading run at ss_cold away from its final value. Its matched
+static phase error of 18.4 ps in that sign-off run was still moving over the last cycles. From the
+corrected start it settles at 32.5 ps with REF leading and 25.7 ps with feedback leading, and the
+matched lock-offset run at that vctrl gives +22.8 ps of pump lock charge, which is the pump's miss of
+``pump_lock_offset`` at ss_cold (pump notes).
+
+A follower with an NMOS output stage, whose PMOS load copies a filtered quarter-size replica so that
+its stage rests at the mirror node's level, was also built and run in the whole loop. It gave the same
+agreement at ss_cold (11.1 and 7.2%) and 24.4 and 31.9 ps of matched error, drew 0.21 mW more at tt,
+and one mismatch sample of the lock-offset run at ss_cold fell to the transient operating point and
+ran the bench out of its 30 minutes. It is not kept.
 
 The error named in the crossing run, a BSIM parameter-check failure in the pump's XM24 when the LVT
 mirror was tried at tt, ss_hot and ff_cold, is an artefact of running a copied deck without
