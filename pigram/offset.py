@@ -30,6 +30,9 @@ SENSE_OHMS = 1e3
 WINDOW_LEAD = 0.4e-9
 RUN_AFTER = 0.3e-9
 ALIGN_TOLERANCE = 1e-12
+# Operating-point starts, tried in turn, and the minutes a lock cycle may run from each
+STARTS = ("clamped", "steered")
+RUN_MINUTES = 3
 DRIVES = ("loop", "ramp")
 
 # Inside the loop the filter's switches never move, so in lock hold and preset are tied low here.
@@ -109,15 +112,19 @@ def ramp(name, node, start, vdd, edge=EDGE):
             f"r{name} {name}_src {node} {SOURCE_OHMS}"]
 
 
-def deck(header, netlist, vdd, vctrl, output, ref_start=REF_START, ref_drive="loop", fb_drive="loop", pump=True):
+def deck(header, netlist, vdd, vctrl, output, ref_start=REF_START, ref_drive="loop", fb_drive="loop", pump=True,
+         start="clamped"):
     """Detector, pump, bias generator and loop filter for one lock cycle, driven as in the loop.
 
     vctrl is held by a source, and the charge that leaves it through vsense_vctrl is the pump's and the
     filter's net charge. With the loop drive REF and fb reach the detector through refbuf cells, fb's
     from div34 with div2c and the wires on it, as in pll_core. The ramp drive puts equal 100 ps ramps
     through 200 Ohm on the detector's inputs instead, with fb's ramp where the divider's edge lands.
-    ref_start places the REF source's edge, and pump False holds the pump's enable low.
+    ref_start places the REF source's edge, and pump False holds the pump's enable low. start "clamped"
+    holds C1 at vctrl through the operating point, and "steered" only steers it there.
     """
+    if start not in STARTS:
+        raise ngspice.SimulationError(f"the operating point starts {' or '.join(STARTS)}, not {start!r}")
     for drive in (ref_drive, fb_drive):
         if drive not in DRIVES:
             raise ngspice.SimulationError(f"a detector input is driven by {' or '.join(DRIVES)}, not {drive!r}")
@@ -159,7 +166,9 @@ def deck(header, netlist, vdd, vctrl, output, ref_start=REF_START, ref_drive="lo
     # At ss_cold one mismatch sample found no operating point by any stepping, and the transient
     # fallback then ran for minutes. Only C1 is clamped: clamping the follower's output rails its
     # inner nodes, and their recovery flows through R and reads as lock charge.
-    lines += [f".ic v(xlf.c1)={vctrl:.4f}", f".nodeset v(xlf.sense)={vctrl:.4f} v(xlf.fout)={vctrl:.4f}"]
+    if start == "clamped":
+        lines += [f".ic v(xlf.c1)={vctrl:.4f}"]
+    lines += [f".nodeset v(xlf.sense)={vctrl:.4f} v(xlf.fout)={vctrl:.4f}"]
     stop = ref_start + REF_PERIOD - WINDOW_LEAD + RUN_AFTER
     lines += [".options method=trap klu", f".tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
@@ -255,12 +264,28 @@ def worst_shift(offsets, nominal):
 # Runs
 
 def run_cycle(header, netlist, vdd, vctrl, folder, seed, ref_start=REF_START, name=None, **drive):
+    """One lock cycle, started again from the other operating-point start if the first fails.
+
+    At ss_cold some mismatch samples fail every stepping and fall back to ngspice's transient operating
+    point, which ran past ten minutes in one sample with C1 clamped and in others with it only steered.
+    Both starts give the same lock offset within 0.2 ps where both finish.
+    """
     folder = Path(folder)
     name = name or ("offset_matched" if seed is None else f"offset_seed{seed}")
     header_path = folder / f"{name}_header.spice"
     header_path.write_text(mismatch_header(Path(header).read_text(), seed))
-    ngspice.run(deck(header_path, netlist, vdd, vctrl, f"{name}.txt", ref_start, **drive), folder, name)
-    return lock_cycle(ngspice.read_table(folder / f"{name}.txt"), vdd)
+    failures = []
+    for start in STARTS:
+        run = name if start == STARTS[0] else f"{name}_{start}"
+        try:
+            ngspice.run(deck(header_path, netlist, vdd, vctrl, f"{run}.txt", ref_start, start=start, **drive),
+                        folder, run, RUN_MINUTES)
+        except ngspice.SimulationError as error:
+            print(f"{run}: {error}; next start", flush=True)
+            failures.append(str(error))
+            continue
+        return lock_cycle(ngspice.read_table(folder / f"{run}.txt"), vdd)
+    raise ngspice.SimulationError(f"{name} failed from every start: {'; '.join(failures)}")
 
 
 def aligned_cycle(header, netlist, vdd, vctrl, folder, name="offset_matched", tries=3, **drive):

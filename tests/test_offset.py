@@ -7,6 +7,7 @@ import pytest
 
 from pigram import measure, ngspice, offset
 from pigram.measure import MeasurementError
+from pigram.ngspice import SimulationError
 
 VDD = 1.8
 ICP = 28e-6
@@ -345,3 +346,55 @@ def test_aligned_cycle_fails_when_the_edges_do_not_meet(monkeypatch, tmp_path):
     monkeypatch.setattr(offset, "run_cycle", lambda *args, **drive: {"skew_s": 20e-12})
     with pytest.raises(MeasurementError, match="after 3 runs"):
         offset.aligned_cycle("h", "c", VDD, 0.8, tmp_path)
+
+
+# Operating-point starts
+
+def test_deck_clamps_c1_or_only_steers_it():
+    clamped = offset.deck("h", "c", VDD, 0.7735, "run.txt").split("\n")
+    steered = offset.deck("h", "c", VDD, 0.7735, "run.txt", start="steered").split("\n")
+    print([line for line in steered if line.startswith((".ic", ".nodeset"))])
+    assert ".ic v(xlf.c1)=0.7735" in clamped
+    assert not any(line.startswith(".ic") for line in steered)
+    for lines in (clamped, steered):
+        assert ".nodeset v(xcp.rep)=0.7735 v(xlf.c1)=0.7735" in lines
+        assert ".nodeset v(xlf.sense)=0.7735 v(xlf.fout)=0.7735" in lines
+    with pytest.raises(SimulationError, match="not 'free'"):
+        offset.deck("h", "c", VDD, 0.7735, "run.txt", start="free")
+
+
+def fake_runs(monkeypatch, tmp_path, failing):
+    runs = []
+
+    def run(text, folder, name, minutes):
+        runs.append((name, ".ic v(xlf.c1)=0.7735" in text, minutes))
+        if name in failing:
+            raise SimulationError(f"{name}.sp had not finished after {minutes} minutes")
+
+    monkeypatch.setattr(offset.ngspice, "run", run)
+    monkeypatch.setattr(offset.ngspice, "read_table", lambda path: {"path": path.name})
+    monkeypatch.setattr(offset, "lock_cycle", lambda table, vdd: {"table": table["path"]})
+    header = tmp_path / "h.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
+    return runs, header
+
+
+def test_run_cycle_starts_again_steered_when_the_clamped_start_fails(monkeypatch, tmp_path):
+    runs, header = fake_runs(monkeypatch, tmp_path, {"offset_seed4"})
+    found = offset.run_cycle(header, "c", VDD, 0.7735, tmp_path, 4)
+    print(runs, found)
+    assert runs == [("offset_seed4", True, offset.RUN_MINUTES), ("offset_seed4_steered", False, offset.RUN_MINUTES)]
+    assert found == {"table": "offset_seed4_steered.txt"}
+
+
+def test_run_cycle_keeps_the_clamped_start_that_works(monkeypatch, tmp_path):
+    runs, header = fake_runs(monkeypatch, tmp_path, {"offset_seed4_steered"})
+    assert offset.run_cycle(header, "c", VDD, 0.7735, tmp_path, 4) == {"table": "offset_seed4.txt"}
+    assert [name for name, _, _ in runs] == ["offset_seed4"]
+
+
+def test_run_cycle_fails_when_every_start_fails(monkeypatch, tmp_path):
+    runs, header = fake_runs(monkeypatch, tmp_path, {"offset_seed5", "offset_seed5_steered"})
+    with pytest.raises(SimulationError, match="offset_seed5 failed from every start"):
+        offset.run_cycle(header, "c", VDD, 0.7735, tmp_path, 5)
+    assert len(runs) == 2

@@ -201,8 +201,9 @@ Lock offset with mismatch at the lock point
 
 The loop bench measures its static phase error with matched devices. Mismatch of the detector and
 the pump moves the lock offset far more than the matched figure, so the worst shift of ten fixed-seed
-samples is added to it. The run is ``pigram.offset``. The loop bench does not call it yet, so you run it
-by hand at the loop's final vctrl (``final_vctrl_v``).
+samples is added to it. The run is ``pigram.offset``. The loop bench calls it at the final vctrl
+(``final_vctrl_v``) of the sign with the larger matched error, and you can run it by hand at any vctrl
+through the ``offset`` bench (``PIGRAM_OFFSET_VCTRL``).
 
 Each run holds ``vctrl`` at the lock voltage with a source and contains the detector, the pump, a bias
 generator (band 8, ring off) feeding the pump's ``icp`` through a 1 kOhm sense resistor, and the loop
@@ -214,6 +215,15 @@ charge that leaves ``vctrl`` is integrated over one whole reference cycle, from 
 REF edge to 0.4 ns before the next one. That charge over Icp, plus the skew of ``fb`` after ``ref`` at the
 detector's inputs, is the lock offset, with the sign of the loop's phase error (positive when ``fb``
 lags). The transient uses trap with a 20 ps maximum step.
+
+C1 is clamped at the lock voltage with an ``.ic`` through the operating point, and the follower's
+``sense`` and ``fout`` are steered there with a ``.nodeset``. At ss_cold some mismatch samples fail every
+stepping and fall back to ngspice's transient operating point, which ran past ten minutes in one sample
+with C1 clamped (``loop`` bench at ss_cold on e7d7477, seed 5) and in two others with C1 only steered
+(seeds 4 and 8 of the same decks run by hand). A run that has not finished in 3 minutes is therefore
+started again with C1 only steered, and a sample fails only when both starts fail. Where both starts
+finish they give the same lock offset within 0.2 ps (all 44 decks of the sign-off run of 723efb6 at
+tt, ss_hot and ff_cold and of that ss_cold run, run again with C1 only steered).
 
 The loop filter adds no charge per cycle in lock. ``int_hold`` is low there, so the C1 switch is closed,
 the follower's output switch is open and the follower senses its own output. No filter switch moves, so
