@@ -222,8 +222,8 @@ stepping and fall back to ngspice's transient operating point, which ran past te
 with C1 clamped (``loop`` bench at ss_cold on e7d7477, seed 5) and in two others with C1 only steered
 (seeds 4 and 8 of the same decks run by hand). A run that has not finished in 3 minutes is therefore
 started again with C1 only steered, and a sample fails only when both starts fail. Where both starts
-finish they give the same lock offset within 0.2 ps (all 44 decks of the sign-off run of 723efb6 at
-tt, ss_hot and ff_cold and of that ss_cold run, run again with C1 only steered).
+finish they give the same lock offset within 0.2 ps (41 decks, the 33 of the sign-off run of 723efb6
+at tt, ss_hot and ff_cold and 8 of that ss_cold run, run again with C1 only steered).
 
 The loop filter adds no charge per cycle in lock. ``int_hold`` is low there, so the C1 switch is closed,
 the follower's output switch is open and the follower senses its own output. No filter switch moves, so
