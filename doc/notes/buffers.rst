@@ -8,9 +8,11 @@ belong to the redesign for mismatch, and the last table to the replica-biased bu
 self-biased inverters for ss_cold. Figures named a design run come from scratch decks that drove 12 to
 48 buffers with mismatch from one 800 MHz source of 0.22 V peak to peak on each side through 1 kOhm, and
 from copies of the quadrature bench deck with one buffer netlist swapped in. The design runs of the
-replica-biased buffer all used seed 1 and a common mode of vdd - 0.15 V. A group run gives the kit's
-mismatch to one group of devices only, through a wrapper subcircuit that sets ``MC_MM_SWITCH`` to 0 for
-every other device.
+replica-biased buffer used seed 1, or seeds 1 to 4 where more seeds are named, and a common mode of
+vdd - 0.15 V. Because the kit draws each device's mismatch in netlist order, a cell with one device more
+draws other shifts, and a spread from one seed of 48 buffers varies by up to 30% between seeds. A group
+run gives the kit's mismatch to one group of devices only, through a wrapper subcircuit that sets
+``MC_MM_SWITCH`` to 0 for every other device.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +277,7 @@ a CMOS edge. The rows below are in the order the candidates were tried.
      - ``x`` rests at the inverter's trip point, 0.99 V at tt, and the standard driver trips near
        0.75 V, so ``out`` stays low for longer.
      - A low-threshold driver PMOS (3.75/0.35 um), which trips near the rest level of ``x``: 50.3, 48.9
-       and 51.4% (design run of the kept cell, 46.5 to 52.6% over the 48 buffers).
+       and 51.4% (design run of cell 3b, 46.5 to 52.6% over the 48 buffers).
    * - In the fourteen-stage ring ``out`` fell early, with a duty cycle of 27% at 200 MHz and 11% at
        80 MHz at ff_cold (design run, 8 buffers, ``sel14`` high, 0.6 V swing), although there was one
        rising edge a period.
@@ -316,9 +318,9 @@ a CMOS edge. The rows below are in the order the candidates were tried.
      - Dropped.
    * - The 4/0.5 um pair with 12 kOhm read a duty error of 3.007% at ss_hot (at most 3) in sample 6 of
        the quadrature bench (run ``q5_ss_hot``).
-     - Not found. Sample 6 is also the worst quadrature sample at every corner with the kept cell.
+     - Not found. Sample 6 is also the worst quadrature sample at every corner with cell 3b.
      - Dropped.
-   * - The kept cell misses the quadrature row (table below), and its delay spread is 5.4, 6.4 and
+   * - Attempt 3b misses the quadrature row (table below), and its delay spread is 5.4, 6.4 and
        6.6 ps rms at tt, ss_hot and ss_cold (design run, 48 buffers), against 3.8, 4.4 and 3.0 ps for
        the previous cell at tt, ss_hot and ff_cold.
      - Group runs at ss_hot (with the 34 fF coupling) put 3.7 ps in the output inverter and 2.4 ps in the
@@ -326,7 +328,94 @@ a CMOS edge. The rows below are in the order the candidates were tried.
        5.9 mV um for the standard PMOS. The pair and its loads give 1.3 ps, because the second coupling
        removes their DC errors. A 4/0.7 um inverter cut the spread at tt to 3.4 ps but not at ss_hot
        (5.8 ps), and moved the duty cycle to 54 to 56%.
-     - Open.
+     - The self-bias was moved around the inverter and the driver, and the devices that carried the
+       spread were sized for area (rows below, and attempts 4 and 5 in the next table).
+   * - With the self-bias from ``x`` the driver's trip-point spread reaches the clock undivided, and
+       ``x`` swung only 0.47 to 1.44 V at ss_hot (design run, 48 buffers).
+     - The inverter's gain at 800 MHz is only about 2.5, so the driver compares a slow, partial swing
+       against its own trip point.
+     - A minimum inverter makes ``fb``, the inverse of ``out``, and the 40 kOhm self-bias runs from
+       ``fb`` instead of ``x``, so the driver sits inside the loop. ``x`` then swings 0.12 to 1.70 V at
+       ss_hot, and the rising delay spread fell from 5.38 and 6.37 ps to 3.78 and 5.31 ps rms at tt and
+       ss_hot, with the inverter's NMOS widened to 1.5/0.35 um to bring the duty cycle back to 49.3 to
+       49.7%.
+   * - In that loop a group run gave the inverter's NMOS 2.36 and 3.44 ps and the driver's NMOS 1.00 and
+       2.22 ps at tt and ss_hot, against 0.41 and 1.07 ps for the inverter's low-threshold PMOS and
+       0.23 and 0.29 ps for the driver's.
+     - The rising edge of ``out`` follows the falling edge of ``x``, which the NMOS pulls down while the
+       PMOS still conducts. The driver's NMOS reaches the rising edge through the loop.
+     - The inverter's NMOS is 3/0.7 um, later 4.5/0.7 um, and the driver's NMOS 2.5/0.3 um (the same
+       strengths with four times the gate). The second coupling went to 32 fF so ``ia`` keeps its swing.
+   * - With those sizes the first pair (1/0.3 um) gave 2.25 ps and the third pair's resistors 2.52 ps at
+       ss_hot, in a total of 5.10 ps (group runs).
+     - The first pair's offset, gained by the second pair, drives the later stages into uneven limiting,
+       which no coupling removes. The 0.35 um wide 2.2 kOhm tail and 17 kOhm loads set the third pair's
+       current, swing and pole.
+     - The first pair is 2/0.3 um (0.78 ps), the tail 2.3 kOhm at 1.41 um width and the loads 16.3 kOhm
+       at 0.69 um width (0.54 ps). The total fell to 3.42 ps at ss_hot and 2.38 ps at tt.
+   * - Low-pass filtering ``fb`` (20 kOhm, 100 fF to ``vss``, 20 kOhm) left 4 of 48 buffers at ss_hot
+       with too few edges and a spread of 21 ps rms.
+     - The swing at ``ia`` fell from 0.66 to 0.33 V peak to peak. The current from ``fb`` through 40 kOhm
+       is part of the swing at 800 MHz.
+     - Dropped. For the same reason 80 kOhm gave 5.72 ps at ss_hot against 5.31 ps.
+   * - A slower feedback inverter (1.5/0.5 um PMOS, 0.75/0.5 um NMOS) gave 4 to 9 edges in 8 periods at
+       ss_hot and a spread of 73 ps rms.
+     - The loop delay grew, so its contribution at ``ia`` came too late in the period.
+     - The feedback inverter stays at minimum size, and its mode switches are about five times wider.
+   * - A standard PMOS in the output inverter (2/0.35 or 3/0.35 um) gave a duty cycle near 60% at tt and
+       lost edges at ss_hot. A larger low-threshold PMOS (4/0.7, 3/0.5 or 2/0.5 um) added 50 to 160 ps of
+       delay and raised the spread, to 3.18 and 4.73 ps at tt and ss_hot with 4/0.7 um.
+     - The standard PMOS barely conducts with ``ia`` near 0.7 V, and the longer PMOS loads ``ia`` and
+       slows the falling edge of ``x``.
+     - The PMOS is 3/0.35 um, wider at the same length, together with the 4.5/0.7 um NMOS: 3.8 ps against
+       4.5 ps at ss_cold over two seeds.
+   * - 30 kOhm from ``fb`` lost one edge of ``clk0`` after the start kick at ss_cold (code 15, 1.2 V),
+       where a copy of the band bench's anchor deck read ``clk0_error_pct`` as 14.1%.
+     - The larger share of ``fb`` at ``ia`` changes the loop's response to the kick.
+     - 40 kOhm.
+   * - In the fourteen-stage ring ``clk0`` ran at up to 10.4 times the ring at ff_cold and 8 times at tt
+       (copy of the band bench's fourteen-stage anchor deck).
+     - Inverter, driver and feedback inverter are three inversions in a loop through 40 kOhm, a ring
+       oscillator. The ring locks it at 800 MHz and down to about 250 MHz, and below that it runs free.
+     - With ``sel14`` high the feedback inverter is switched off (series devices at its sources) and a
+       transmission gate connects ``x`` to ``fb``, so the inverter is biased from its own output as
+       before. The anchor deck then reads at most 0.44% at ff_cold and ss_cold, and the band bench's
+       fourteen-stage sweep at most 1.16% at every corner (runs ``b6_*``).
+   * - A first version of that switch, a second 40 kOhm from ``ia`` to ``x`` through a transmission gate
+       at the ``x`` end, raised the spread at ss_cold to 5.5 ps rms, against 4.5 ps (four seeds of 48
+       buffers), and added 35 ps of delay.
+     - The second resistor and its open end hang on ``ia``.
+     - The transmission gate drives ``fb``, so ``ia`` carries one resistor as before.
+   * - The matched tail (3.15 kOhm at 1.41 um) raised the spread to 2.20, 4.26 and 4.81 ps at tt, ss_hot
+       and ss_cold, against 2.06, 3.64 and 4.05 ps. A 4/0.35 um and 6/0.7 um inverter gave 3.4 and
+       3.1 ps at ss_cold and ss_hot (two seeds) but drew 337 uA a buffer at tt.
+     - The third pair's current sets the swing that reaches ``ia``. The wider inverter draws more
+       crowbar current.
+     - Attempt 5 took the 2.3 kOhm tail (314 uA a buffer at tt in a design run, against 269 uA for
+       cell 3b). The wider inverter is not, because eight buffers would add about 1 mW, which by estimate
+       takes the loop past 7.5 mW.
+   * - In the ``loop`` bench at ss_cold the whole-loop probe deck finds no operating point: dynamic and
+       true gmin stepping and source stepping all fail, and ngspice falls back to its transient
+       operating point, which had not finished when ``signoff`` stopped the bench after 30 minutes, so
+       no loop row is measured at ss_cold (run ``loop6_ss_cold``). The same
+       deck with the previous buffer fails gmin stepping as well but completes source stepping, and its
+       operating point and a 0.1 ns run took 41 s. Neither dropping the ``.ic`` that starts each ``ia``
+       at ``vss`` nor a ``.nodeset`` of 0.85 V on ``ia``, ``x`` and ``fb`` of every buffer lets source
+       stepping complete (copies of the probe deck). The ``loop`` bench at tt runs (run ``loop6_tt``).
+     - Not found. Each buffer now holds a three-stage inverting loop at its DC balance, with the
+       driver's full gain inside it, and eight of them sit in the whole-loop deck.
+     - The loop deck now clamps only C1 and steers the hold follower with a ``.nodeset`` (filter
+       notes, the follower at ss_cold). With that deck the probe at ss_cold converges by source stepping
+       with this cell too (``loop`` bench at ss_cold, run ``bufx/loop_ss_cold``).
+   * - The ``quadrature`` bench took 247 to 380 s of CPU a corner for ten samples, against 157 to 212 s
+       with the previous cell, and the ``bands`` bench 231 to 466 s, against 138 to 275 s.
+     - Sample 1 of the measured run at tt took 15.7 s of CPU against 10.0 s for the previous cell, run
+       side by side with the same 1,558 time points. The six added transistors and the larger devices
+       of each of the eight buffers cost the difference.
+     - Not mended. Each ngspice run of the oscillator spends about 9.5 s before its first time step (a
+       copy of the second probe's deck stopped at 50 ps took 9.55 s, and 1.69 s without its operating
+       point), so the three operating points of a sample cost about 24 s of its 32 to 45 s. Fewer runs a
+       sample, or a start that needs less Newton work, is where the CPU can be saved.
 
 Input ceilings at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -377,6 +466,7 @@ self-biased inverters.
 Each figure below is the worst of the ten fixed-seed samples of the ``quadrature`` bench (extracted
 ring core, schematic buffers), in degrees for the spacing and in points of duty cycle. The first two
 attempts did not reach that bench, because their design runs were already worse than the previous cell.
+Attempt 4 did not reach it either, because its group runs showed which devices to size next.
 
 .. list-table::
    :header-rows: 1
@@ -400,26 +490,57 @@ attempts did not reach that bench, because their design runs were already worse 
      - quadrature 6.10, 6.73, 5.19 and 9.84 at tt, ss_hot, ff_cold and ss_cold, duty error 2.01, 2.05,
        2.27 and 3.87; the band bench missed ``clock_follows_ring`` (row above)
      - ``quadrature`` bench, runs ``q_tt``, ``q_ss_hot``, ``q_ff_cold``, ``q_ss_cold``
-   * - 3b (kept)
+   * - 3b
      - as 3a, 18 fF and 20 kOhm at the first coupling
      - quadrature 6.01, 7.31, 5.65 and 10.25, duty error 1.43, 2.42, 2.09 and 2.90; 1, 1, 4 and 2 of the
        ten samples above 4 degrees
      - ``quadrature`` bench, runs ``q2_tt``, ``q2_ss_hot``, ``q2_ff_cold``, ``q2_ss_cold``
+   * - 4
+     - as 3b, with the self-bias taken from ``fb``, the inverse of ``out``, so the loop spans the
+       inverter and the driver, and the inverter's NMOS at 1.5/0.35 um
+     - rising delay spread 3.78 and 5.31 ps rms at tt and ss_hot, against 5.38 and 6.37 ps; duty cycle
+       49.3 and 49.7%
+     - design run, 48 buffers
+   * - 5
+     - as 4, sized from group runs: first pair 2/0.3 um, third pair 4/0.5 um with 12 kOhm bias, a
+       1.41 um wide 2.3 kOhm tail and 0.69 um wide 16.3 kOhm loads, 32 fF second coupling, inverter
+       3/0.35 um (PMOS) and 4.5/0.7 um (NMOS), driver NMOS 2.5/0.3 um, the loop switched to ``x`` when
+       ``sel14`` is high
+     - quadrature 3.01, 4.69, 3.44 and 6.20, duty error 1.94, 1.63, 1.87 and 1.65; 0, 3, 0 and 3 of the
+       ten samples above 4 degrees. Rising delay spread 2.7, 4.1, 2.2 and 4.7 ps rms at tt, ss_hot,
+       ff_cold and ss_cold (design runs of the committed netlist, 48 buffers, two seeds except at
+       ff_cold), against 5.4, 6.3 and 6.9 ps for 3b at tt, ss_hot and ss_cold. The same devices in
+       another netlist order gave 2.1, 3.3 and 3.8 ps at tt, ss_hot and ss_cold.
+     - ``quadrature`` bench, runs ``q6_tt``, ``q6_ss_hot``, ``q6_ff_cold``, ``q6_ss_cold``
 
-The quadrature row is missed at every corner, by more than the previous cell at tt and ss_hot (3.76 and
-3.25 degrees in the CI run), and the three attempts on this topology are spent. Sample 6 is the worst at
-every corner, with CLK270 late: its spacing from CLK180 is 96.0, 97.3, 95.7 and 100.3 degrees. The
-spread of the delay, not a systematic error, sets the figure. The buffers' output stage sets most of it
-(row above), so the next step is an output stage whose threshold spread does not come from low-threshold
-PMOS: a larger swing at ``ia`` or a standard-threshold inverter biased from the third pair's own rest
-level. The run folders are under ``build/buffer/``, which is not committed.
+Attempt 5 meets the quadrature row at tt and ff_cold and misses it at ss_hot and ss_cold, where the best
+figures are 4.69 and 6.20 degrees. The worst samples have CLK90 and CLK180 early against CLK0 and CLK270
+(see the ring and buffer bench page), and the buffers' own delays in those samples lie up to 17 ps apart.
+A group run at ss_cold, before the inverter reached its last size (2/0.35 um PMOS, 3/0.7 um NMOS), put
+3.2 ps in the inverter's low-threshold PMOS and 1.3 to 1.7 ps each in its NMOS, the feedback inverter,
+the second pair, the replica and the third pair. Two design changes cut the spread at ss_cold to 2.5 ps rms
+(two seeds) and to 1.6 and 2.5 ps at tt and ss_hot: a 5/0.35 um inverter PMOS and a feedback inverter of
+twice the width. They move the duty cycle to 46.1 to 48.0% at every corner and draw 339 uA a buffer at tt,
+which by estimate takes the loop past 7.5 mW, so they are not kept. A next attempt needs that PMOS with a
+trip point restored (a stronger inverter NMOS or a shifted feedback level) and the current found
+elsewhere in the cell. The run folders are under ``build/buffer/``, which is not committed.
+
+Attempt 5 is not kept, and the cell in the design is 3b. In the whole loop at ss_cold (``loop`` bench on
+the extracted core, run ``bufx/loop_ss_cold``) it gave a static phase error of 82.7 ps with REF leading
+(36.3 ps matched and 46.4 ps from mismatch), over the 80 ps of ``static_phase_error``, against 32.5 ps
+matched with cell 3b in the same deck (run ``optb/loop_ss_cold``). Its two 45-cycle runs there took 857
+CPU s against 662 s, with 24,178 time points against 20,748, its eight buffers raised the loop's power at
+tt to 7.35 mW (run ``loop6_tt``), 0.15 mW inside the limit, and the quadrature and band benches took up to
+380 and 466 CPU s a corner. The sub-ring stage also moved 4.9 to 7.9% from the core stage, against 3.2 to
+4.1% (``bands`` bench runs ``b6_*``), because the wider input pair loads the ring more.
 
 Attempts on clock following at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The project row ``clock_follows_ring`` holds clk0 within 2% of the ring's own frequency at every band
-point. The cell with 18 fF and 20 kOhm at the first coupling met it at tt, ss_hot and ff_cold (1.17, 1.88
-and 1.02%) and missed it at ss_cold (3.47%). Band figures are from the ``bands`` bench on the extracted
+point. In attempts 1 to 3 the kept cell is quadrature attempt 3b. The cell with 18 fF and 20 kOhm at
+the first coupling met it at tt, ss_hot and ff_cold (1.17, 1.88 and 1.02%) and missed it at ss_cold
+(3.47%). Band figures are from the ``bands`` bench on the extracted
 ring core without mismatch, and quadrature figures are the worst of the ten fixed-seed samples of the
 ``quadrature`` bench. Scratch figures are from a copy of the band bench's anchor deck at ss_cold (code 15,
 1.2 V), judged as the bench judges it over the first 6.14 ns. The run folders are under
@@ -468,6 +589,37 @@ differential charge that the start kick leaves on the first coupling, and it dec
 restore time. A shorter restore or a larger swing at ``ga`` and ``gb`` cures it, but both change the
 waveform that reaches ``xa`` and move the duty cycle at ss_hot. Attempt 3 missed by 0.007 points in one
 sample, so a pair between 4 and 8 um wide, or the 4/0.5 um pair with a small trim of the driver's trip
-point, are the nearest candidates. Neither has been run. Attempt 3 was not run at ff_cold, and its
+point, are the nearest candidates. Neither has been run on that cell. Attempt 3 was not run at ff_cold, and its
 ss_cold quadrature run was stopped after two samples (3.94 and 3.69 degrees, duty error 2.10 and
 2.65%). Its quadrature figure at tt, 6.32 degrees, is also above the kept cell's 6.01.
+
+A fourth attempt was made with the cell of quadrature attempt 5. Its feedback from ``fb`` sets the duty
+cycle, so the 4/0.5 um pair with 12 kOhm bias no longer moves it. Scratch figures of this attempt come
+from the anchor deck copy as above, run with the candidate cell in place of the kept one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What
+     - Figures
+     - Run
+   * - 4a
+     - Feedback from ``fb`` with the 8/0.5 um pair and 20 kOhm (an earlier sizing of quadrature
+       attempt 5)
+     - scratch deck 5.49% at ss_cold, one ``clk0`` edge missing after the kick
+     - scratch deck
+   * - 4b
+     - Feedback from ``fb`` with the 4/0.5 um pair and 12 kOhm bias (quadrature attempt 5)
+     - scratch deck 1.78% at ss_cold. ``clk0_error_four_pct`` 1.51, 1.47, 1.51 and 2.25% at tt, ss_hot,
+       ff_cold and ss_cold, with the worst point at code 14 and 1.2 V; ``clk0_error_fourteen_pct`` at
+       most 1.16%; duty error at most 1.94% in every quadrature sample
+     - ``bands`` bench, runs ``b6_tt``, ``b6_ss_hot``, ``b6_ff_cold``, ``b6_ss_cold``
+
+The row is still missed at ss_cold, by 0.25 points, and now at code 14 instead of code 15. The anchor deck
+holds only the window ends, so it read 1.78% where the sweep reads 2.25%. In the anchor deck at code 15
+and 1.2 V the delay of ``clk0`` still grows from 712 to 819 ps over the first five periods (the previous
+cell fell from 732 to 662 ps), and at 1 GHz the bench's second half holds only three ring periods. The
+best figure on record stays 1.87% (attempts 2 and 3 on cell 3b), and 2.25% with the cell of quadrature
+attempt 5.
+A faster restore of ``ia`` after the kick is the next candidate, and it has not been run.
