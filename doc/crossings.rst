@@ -82,18 +82,17 @@ keeps its old value.
 Results
 -------
 
-The table comes from one ``make crossings`` run of this revision, with each figure from the
-``signoff sim`` run of its bench at its crossing, kept in ``build/crossings/runs/BENCH_CROSSING/``.
-The ``filter`` figure at ss_cold is from the rerun of that bench after the preset fix below
-(``build/crossings/runs/filter_ss_cold/``), and the other ``filter`` and ``follower`` figures predate
-it. The Netlist column says whether a figure comes from the schematic, from the extracted ring core
-with schematic blocks around it, or from the loop model fitted to those benches. ``follower`` gives the
-worst of its ten samples, and ``function`` is the check of a bench without rows. The stretch rows are
-printed and gate nothing, and ``reference_spur`` is not built yet.
+The table comes from one ``make crossings`` run of f316741, whose cells are those of the sign-off
+run of this revision, with each figure from the ``signoff sim`` run of its bench at its crossing, kept
+in ``build/crossings/runs/BENCH_CROSSING/``. ss, 1.71 V, -40 C is no longer a crossing, because it is
+the sign-off corner ss_cold. The Netlist column says whether a figure comes from the schematic, from
+the extracted ring core with schematic blocks around it, or from the loop model fitted to those
+benches. ``follower`` gives the worst of its ten samples, and ``function`` is the check of a bench
+without rows. The stretch rows are printed and gate nothing.
 
-The run took 50.1 CPU minutes for the 36 runs (61 minutes of wall time, one run at a time), of which
-the ``model`` runs took 19.4 minutes and the ``bands`` runs 14.6 minutes. The filter rerun took a
-further 0.8 CPU minutes.
+The run took 43.1 CPU minutes for the 27 runs, of which the ``model`` runs took 13.8 minutes and the
+``bands`` runs 12.0 minutes. The crossings were run as four ``pigram.crossings`` processes side by
+side, one for ``pfd``, ``dividers`` and ``pump`` and one for the other benches at each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +101,6 @@ further 0.8 CPU minutes.
      - Figure
      - Limit
      - Netlist
-     - ss_cold
      - ff_hot_low
      - ss_passives_low
      - ff_passives_high
@@ -110,7 +108,6 @@ further 0.8 CPU minutes.
      - function
      - 7 checks
      - schematic
-     - stops working: win_fb_late_150 = 1, win_ref_late_150 = 1
      - works
      - works
      - works
@@ -121,12 +118,10 @@ further 0.8 CPU minutes.
      - works
      - works
      - works
-     - works
    * - ``buffers``
      - function
      - 7 checks
      - schematic
-     - stops working: d2s_ring800_duty_pct = none, d2s_top1000_duty_pct = none, d2s_low1000_duty_pct = none, d2s_small800_duty_pct = none, d2s_wide800_duty_pct = none, no value from fall_10, out_fall, out_next, out_rise, rise_10, rise_90
      - works
      - works
      - works
@@ -134,23 +129,20 @@ further 0.8 CPU minutes.
      - ``filter_preset``
      - at most 150
      - schematic
-     - 142.9 ns, met
-     - 89.77 ns, met
-     - 95.71 ns, met
-     - 111.6 ns, met
+     - 86.62 ns, met
+     - 88.7 ns, met
+     - 107.3 ns, met
    * - ``follower``
      - ``follower_offset``
      - at most 5
      - schematic
-     - 15.84 mV, missed
-     - 3.143 mV, met
-     - 3.358 mV, met
-     - 3.308 mV, met
+     - 3.284 mV, met
+     - 4.305 mV, met
+     - 2.579 mV, met
    * - ``bias``
      - ``trim_margin``
      - at least 60
      - schematic
-     - 93.73 deg, met
      - 90.03 deg, met
      - not measured
      - 98.1 deg, met
@@ -158,47 +150,41 @@ further 0.8 CPU minutes.
      - ``pump_lock_offset``
      - at most 15
      - schematic
-     - 33.63 ps, missed
-     - 14.1 ps, met
-     - 10.6 ps, met
-     - 11.8 ps, met
+     - 14.34 ps, met
+     - 8.209 ps, met
+     - 11.97 ps, met
    * - ``pump``
      - ``pump_matching``
      - at most 5
      - schematic
-     - 2.159 %, met
-     - 2.093 %, met
-     - 2.137 %, met
-     - 0.6026 %, met
+     - 1.47 %, met
+     - 1.866 %, met
+     - 0.6722 %, met
    * - ``bands``
      - ``band_600_four_stage``
      - at most 600
      - extracted ring core, other blocks schematic
-     - not measured
      - 442.8 MHz, met
-     - 429.3 MHz, met
-     - 461.5 MHz, met
+     - 429.4 MHz, met
+     - 461.6 MHz, met
    * - ``bands``
      - ``band_800_four_stage``
      - at least 800
      - extracted ring core, other blocks schematic
-     - not measured
      - 1078 MHz, met
-     - 989.2 MHz, met
+     - 989.1 MHz, met
      - 1180 MHz, met
    * - ``bands``
      - ``band_200_fourteen_low``
      - at most 200
      - extracted ring core, other blocks schematic
-     - not measured
      - 84.51 MHz, met
      - 88.75 MHz, met
-     - 69.47 MHz, met
+     - 69.59 MHz, met
    * - ``bands``
      - ``band_200_fourteen_high``
      - at least 200
      - extracted ring core, other blocks schematic
-     - not measured
      - 264 MHz, met
      - 234 MHz, met
      - 254.8 MHz, met
@@ -206,74 +192,77 @@ further 0.8 CPU minutes.
      - ``band_overlap``
      - at least 5
      - extracted ring core, other blocks schematic
-     - not measured
      - 21.23 %, met
      - 15.63 %, met
-     - 22.23 %, met
+     - 22.21 %, met
    * - ``bands``
      - ``clock_follows_ring``
      - at most 2
      - extracted ring core, other blocks schematic
-     - not measured
-     - 0.1008 %, met
-     - 0.08327 %, met
-     - 0.8007 %, met
+     - 1.077 %, met
+     - 1.065 %, met
+     - 0.7672 %, met
+   * - ``bands``
+     - ``end_code_reach``
+     - at least 0
+     - extracted ring core, other blocks schematic
+     - 0.8572 %, met
+     - -10.49 %, missed
+     - 2.191 %, met
    * - ``model``
      - ``cold_lock``
      - at most 3
      - model, gains from the extracted ring core, other blocks schematic
-     - 2.065 us, met
      - 2.255 us, met
-     - 2.065 us, met
+     - 2.055 us, met
      - 2.255 us, met
    * - ``model``
      - ``loop_bandwidth``
      - at least 4, at most 8
      - model, gains from the extracted ring core, other blocks schematic
-     - 8.007 MHz, missed
-     - 5.053 MHz, met
-     - 5.065 MHz, met
-     - 5.874 MHz, met
+     - 5.048 MHz, met
+     - 5.072 MHz, met
+     - 5.869 MHz, met
    * - ``model``
      - ``phase_margin``
      - at least 55
      - model, gains from the extracted ring core, other blocks schematic
-     - 53.51 deg, missed
-     - 57.03 deg, met
-     - 57.55 deg, met
-     - 56.54 deg, met
+     - 57.06 deg, met
+     - 57.57 deg, met
+     - 56.65 deg, met
    * - ``model``
      - ``random_jitter``
      - at most 10
      - model, gains from the extracted ring core, other blocks schematic
-     - 14.51 ps, missed
-     - 15.91 ps, missed
-     - 13.93 ps, missed
-     - 20.34 ps, missed
+     - 15.9 ps, missed
+     - 13.9 ps, missed
+     - 20.33 ps, missed
    * - ``model``
      - ``reference_spur`` (stretch)
-     - 
+     - at most -30
      - model, gains from the extracted ring core, other blocks schematic
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - -83.78 dBc, met
+     - -67.15 dBc, met
+     - -70.21 dBc, met
    * - ``model``
      - ``relock_self_refresh`` (stretch)
      - at most 15
      - model, gains from the extracted ring core, other blocks schematic
      - 16 cycles, missed
-     - 17 cycles, missed
-     - 17 cycles, missed
      - 16 cycles, missed
+     - 15 cycles, met
    * - ``model``
      - ``ring_period_spread``
      - at most 2
      - model, gains from the extracted ring core, other blocks schematic
-     - 0.02997 ps, met
-     - 0.004794 ps, met
-     - 0.005134 ps, met
-     - 0.001046 ps, met
+     - 0.005174 ps, met
+     - 0.005393 ps, met
+     - 0.002122 ps, met
+
+The ring buffer switches in every case at the three crossings, and clk0 follows the ring within 1.08%
+in both ring lengths. Two rows miss at ss_passives_low, both from the bias generator at code 15 and
+1.2 V (see the last section). ``random_jitter`` misses at every crossing as it does at the sign-off
+corners, and ``relock_self_refresh`` is a stretch row.
 
 Misses
 ------
@@ -367,10 +356,19 @@ found. The row is therefore not measured. The other three points give 88 to 92 d
 locks at code 10 and 0.81 V there in the ``model`` run, far from this point, and the bands still
 reach 989 MHz. No fix was made.
 
+The same saturation now shows in ``end_code_reach`` (run of f316741). Code 15 of the fourteen-stage
+ring runs at 228.6 MHz at ``vmid`` and only 225.8 MHz at 1.2 V, and the four-stage code 15 reaches
+989.1 MHz at 1.2 V against 931.3 MHz at ``vmid``. The code keeps targets up to f(15, ``vmid``) times 32/29
+without ``cal_fail``, so the margins are -10.49 and -3.75%. A die this slow with low passives at 125 C
+whose 200 MHz target falls above code 15's top would leave the search on code 15 without ``cal_fail``
+and the loop without lock. The repair is the bias generator's headroom at code 15 and 1.2 V, which
+belongs to the control path's redesign. Both misses stand in the open list.
+
 Loop bandwidth and phase margin at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``model`` run at ss_cold gives 8.007 MHz (at most 8) and 53.5 degrees (at least 55). The loop locks
+This section is from the crossing run before ss_cold became a sign-off corner. The ``model`` run at
+ss_cold gave 8.007 MHz (at most 8) and 53.5 degrees (at least 55). The loop locks
 at code 11 and 0.79 V, where the extracted ring's gain is 401 MHz/V, against 238 to 300 MHz/V at the
 other crossings and 307 MHz/V at tt, and Icp x R is 26.7 uA x 42.0 kOhm = 1.12 V. Note that the loop
 could not run at ss_cold at all while the ring buffer fails there. No fix was made.
