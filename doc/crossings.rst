@@ -359,9 +359,9 @@ reach 989 MHz. No fix was made.
 The same saturation now shows in ``end_code_reach`` (run of f316741). Code 15 of the fourteen-stage
 ring runs at 228.6 MHz at ``vmid`` and only 225.8 MHz at 1.2 V, and the four-stage code 15 reaches
 989.1 MHz at 1.2 V against 931.3 MHz at ``vmid``. The code keeps targets up to f(15, ``vmid``) times 32/29
-without ``cal_fail``, so the margins are -10.49 and -3.75%. A die this slow with low passives at 125 C
-whose 200 MHz target falls above code 15's top would leave the search on code 15 without ``cal_fail``
-and the loop without lock. The repair is the bias generator's headroom at code 15 and 1.2 V, which
+without ``cal_fail``, so the margins are -10.49 and -3.75%. On a die slower than this crossing, where
+the target needs code 15 near the top of its window, the search could keep code 15 without
+``cal_fail`` and the loop would still not reach the target. The repair is the bias generator's headroom at code 15 and 1.2 V, which
 belongs to the control path's redesign. Both misses stand in the open list.
 
 Loop bandwidth and phase margin at ss_cold
