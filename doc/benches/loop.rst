@@ -40,6 +40,12 @@ point fails every stepping at ss_cold, and ngspice's fallback, a transient opera
 ``.ic`` (see the loop notes). The bench refuses a run whose ``vctrl`` is more than 5 mV from the preset at
 its first point or at the divider release.
 
+C1 also starts at the preset with an ``.ic``, and the hold follower's ``sense`` and ``fout`` are steered
+there with a ``.nodeset``. An earlier deck clamped ``sense`` and ``fout`` with the ``.ic`` as well. The
+follower's inner stage then started away from its working level, and at ss_cold it was still slewing
+back when ``int_hold`` rose, so R's far end was pulled 0.07 V below C1 and the first cycles read as a
+model agreement of 81% (see the loop filter notes).
+
 The phase error of each cycle is the feedback edge less the reference edge at the detector's inputs
 (``refi`` and ``fb``), crossing ``vdd``/2.
 
