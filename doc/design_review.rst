@@ -305,10 +305,11 @@ own revision, and until then the rows they name stay in the open list with their
      - Blocks every row at ss_cold.
      - ss_cold is the fourth sign-off corner. Behind the coupling capacitors the ring buffer now has a
        resistor-loaded NMOS pair biased from a replica diode, so its gain is gm x R. The loop bench
-       holds vctrl at its preset through a kit pass gate until 5 ns, and starts every buffer's
-       inverter input at vss and the hold follower at the preset, because the buffers' trip points
-       and the follower's folded cascode kept the whole deck's operating point from converging at
-       ss_cold.
+       holds vctrl at its preset through a kit pass gate until 5 ns, starts every buffer's inverter
+       input at vss and C1 at the preset, and steers the hold follower there with a ``.nodeset``,
+       because the buffers' trip points and the follower's folded cascode kept the whole deck's
+       operating point from converging at ss_cold. Clamping the follower's output as well had started
+       its inner stage away from its working level, which read as 81% of model agreement at ss_cold.
      - Every bench at ss_cold in CI.
      - Yes. The ``buffers`` bench switches in every case at all four corners, and the loop bench holds
        vctrl at its preset through a pass gate while the operating point is found.
@@ -318,7 +319,9 @@ own revision, and until then the rows they name stay in the open list with their
      - Blocks ``quadrature``.
      - The new buffer of D1, and a project row for the duty cycle of every clock in every sample.
      - ``quadrature`` bench at four corners, ten samples, rows ``quadrature`` and ``duty_cycle``.
-     - Partly. ``duty_cycle`` is met, ``quadrature`` is open.
+     - Partly. ``duty_cycle`` is met, ``quadrature`` is open with five recorded attempts on the new
+       buffer. Attempt 5 (3.01 to 6.20 degrees) is not kept, because it raised the static phase error at
+       ss_cold past 80 ps and the benches' CPU by a third (buffer notes).
    * - D3
      - REF leading by 2.5 ns at ss_hot settles in 26 cycles, with 303 ps of overshoot.
      - Blocks ``lock_settle`` and ``model_agreement``.
@@ -341,7 +344,8 @@ own revision, and until then the rows they name stay in the open list with their
        373 MHz/V, because the V-to-I converter's unit current is 17 to 22% lower there while its slope
        holds, so the repair belongs to the bias generator.
      - ``model`` bench at four corners.
-     - Partly. The cause is found (B2), and the repair is in the control path.
+     - Partly. The cause is found (B2). A weak-inversion unit reference met both rows at every corner in
+       the model but ran the trim loop out at ss_cold, so it is not kept (bias notes, three attempts).
    * - D6
      - With matched devices the loop settles with feedback 8 to 42 ps early, 42 of the 70.8 ps of static
        phase error at ss_hot.
@@ -350,7 +354,8 @@ own revision, and until then the rows they name stay in the open list with their
        inputs see the same driver and nearly the same load. The feedback edge had been 115 to 166 ps
        against 53 to 71 ps for REF.
      - ``loop`` bench, project row ``matched_static_phase_error`` (at most 25 ps).
-     - Yes.
+     - Partly. Met at tt, ss_hot and ff_cold. At ss_cold the matched error is 32 ps with REF leading,
+       of which the pump's lock charge is 22.8 ps (``pump_lock_offset``, five recorded attempts).
    * - D7
      - The random jitter estimate is 15.6 to 18.5 ps, because every device from vctrl to the tail diode
        feeds its noise into all 21 tails.
