@@ -180,6 +180,25 @@ Failures on transistors
      - The first edges come at 2 ns. The matched offset at ss_cold is then +20.34 ps, and +20.23 ps
        with them at 3 ns. At ss_hot it moves from -14.19 to -13.89 ps (design runs of the matched cycle
        at the final vctrl of those loop runs).
+   * - At ss_cold the REF-leading run read a model agreement of 81%, with ``vctrl`` pulled 0.07 V below
+       C1 after each kick, and a matched static error of 18.4 ps that was still moving from 5 to 21 ps
+       over the last 15 cycles (sign-off run of 723efb6).
+     - The deck clamped the hold follower's ``sense`` and ``fout`` with ``.ic`` at the preset, which
+       started the follower's inner stage about 0.4 V from its working level. It was still slewing back
+       when ``int_hold`` rose (loop filter notes).
+     - Only C1 is clamped, and ``sense`` and ``fout`` are steered with a ``.nodeset``. At ss_cold the
+       loop then gives 11.0 and 7.5% of model agreement and settles in 13 and 12 cycles with feedback
+       and REF leading, and its matched static error is 25.7 and 32.5 ps, of which the pump's lock
+       charge is 22.8 ps (``loop`` bench at ss_cold on f316741, ``build/main/loop_ss_cold``). At
+       ff_cold the same deck gives 10.4% and 9 cycles (``build/main/loop_ff_cold``).
+   * - One mismatch sample of the lock-offset run at ss_cold sat in ngspice's transient operating point
+       for more than ten minutes, and the loop bench ran out of its 30 minutes (``build/optb/loop_ss_cold``,
+       seed 5).
+     - At ss_cold six of the ten samples fail gmin and source stepping and fall back to the transient
+       operating point, whose length varies from seconds to many minutes between samples. With C1 only
+       steered, two other samples (seeds 4 and 8) stayed in it instead.
+     - A lock cycle that has not finished in 3 minutes is run again with C1 only steered. Both starts
+       give the same offset within 0.2 ps where both finish (pump testbench page).
 
 Ring gain at the 800 MHz band
 -----------------------------
