@@ -31,7 +31,7 @@ detects lock, switches modes and keeps one band code for each rate.
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its
 extracted netlist (capacitance only). Every other block is simulated from its schematic, with junction
 areas on every transistor and estimated wire loads. The rows were measured by
-`signoff run signoff/pigram.toml` in the CI run of this revision, at four corners: tt (1.8 V, 25 C),
+`signoff run signoff/pigram.toml` in the CI run of d558b92, at four corners: tt (1.8 V, 25 C),
 ss_hot (1.71 V, 125 C), ff_cold (1.89 V, -40 C) and ss_cold (slow transistors, high passives, 1.71 V,
 -40 C). Rows of the model come from the loop model, whose parameters the model bench measures on the
 transistor blocks at the same corner. `doc/datasheet.rst` gives the same results as a user guide.
@@ -44,11 +44,11 @@ transistor blocks at the same corner. `doc/datasheet.rst` gives the same results
 | Highest fourteen-stage band (`band_200_fourteen_high`) | at least 200 MHz | 265 | 223 | 310 | 244 | met |
 | Least band overlap (`band_overlap`) | at least 5% | 22.5 | 22.3 | 21.6 | 27.8 | met |
 | Whole-loop settling, typical (`lock_typical`) | at most 25 cycles | 17 | | | | met |
-| Whole-loop settling, worse sign (`lock_settle`) | at most 25 cycles | 17 | 26 | 10 | 14 | open at ss_hot |
+| Whole-loop settling, worse sign (`lock_settle`) | at most 25 cycles | 17 | 27 | 9 | 13 | open at ss_hot |
 | Lock flagged on transistors (`lock_flag`) | at most 35 cycles | | | | | open |
-| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 31.6 | 41.2 | 27.1 | 62.9 | met |
+| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 32.2 | 39.5 | 27.6 | 77.0 | met |
 | Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 6.54 | | | | met |
-| Model against transistors, worse sign (`model_agreement`) | at most 20% | 15.3 | 22.6 | 9.7 | 81 | open |
+| Model against transistors, worse sign (`model_agreement`) | at most 20% | 14.2 | 22.2 | 10.4 | 11.0 | open at ss_hot |
 | Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.31 | 2.06 | 2.04 | 2.06 | met |
 | Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.72 | 4.43 | 6.21 | 8.03 | open at ss_cold |
 | Phase margin, model (`phase_margin`) | at least 55 deg | 57.7 | 60.8 | 56.9 | 53.5 | open at ss_cold |
@@ -63,11 +63,11 @@ transistor blocks at the same corner. `doc/datasheet.rst` gives the same results
 | Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 16 | 15 | 15 | missed |
 
 The loop bench runs the 2.5 ns step twice at every corner, once with feedback leading and once with
-REF leading, and each row takes the worse run. Feedback leading settles in 17, 17, 9 and 14 cycles at
-tt, ss_hot, ff_cold and ss_cold, and REF leading in 12, 26, 10 and 12. The static phase error is the
-whole loop's own with matched devices (6.7, 18.2, 5.8 and 18.4 ps, the worse sign), plus the largest
+REF leading, and each row takes the worse run. Feedback leading settles in 17, 17, 9 and 13 cycles at
+tt, ss_hot, ff_cold and ss_cold, and REF leading in 11, 27, 9 and 12. The static phase error is the
+whole loop's own with matched devices (7.2, 16.3, 6.3 and 32.5 ps, the worse sign), plus the largest
 shift of the lock offset over ten fixed-seed mismatch samples of the detector, pump and filter at the
-loop's final vctrl (24.9, 23.1, 21.3 and 44.5 ps). The random jitter is an estimate, integrated
+loop's final vctrl (25.0, 23.2, 21.3 and 44.5 ps). The random jitter is an estimate, integrated
 by the model from 100 kHz to 50 MHz, from the ring's impulse sensitivity (20 charge kicks in one
 transient of the extracted ring) and the `.noise` of the ring, the bias generator, the pump and the
 filter resistor. The ring and its bias set nearly all of it. The flow rows come from the controller
@@ -101,7 +101,7 @@ The project holds its own rows beside the specification's, from the findings of 
 | UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.90 | 1.87 | 0.67 | 1.96 | met |
 | Hold follower offset, worst of 10 (`follower_offset`) | at most 5 mV | 3.04 | 3.36 | 3.06 | 4.08 | met |
 | Preset of vctrl and C1 (`filter_preset`) | at most 150 ns | 98 | 111 | 86 | 126 | met |
-| Loop's matched static phase error, worse sign (`matched_static_phase_error`) | at most 25 ps | 6.7 | 18.2 | 5.8 | 18.4 | met |
+| Loop's matched static phase error, worse sign (`matched_static_phase_error`) | at most 25 ps | 7.2 | 16.3 | 6.3 | 32.5 | open at ss_cold |
 | Divider tap switches in every sample (`divider_tap`) | 1 | 1 | 1 | 1 | 1 | met |
 | Worst duty cycle error of the four clocks, worst of 10 (`duty_cycle`) | at most 3% | 1.43 | 2.42 | 2.09 | 2.90 | met |
 | clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 1.17 | 1.88 | 1.02 | 3.47 | open at ss_cold |
@@ -110,8 +110,10 @@ The project holds its own rows beside the specification's, from the findings of 
 ss_cold became a sign-off corner when the first ring buffer gave no edge there. The buffer now
 amplifies through a replica-biased resistor-loaded pair behind its coupling capacitors, so every corner
 has a clock, but its delay spread misses `quadrature` at every corner. With REF leading, ss_hot settles
-in 26 cycles, and at ss_cold the ring gain of 401 MHz/V puts the bandwidth and margin just outside
-their rows. These wait for the control path's redesign. `signoff/pending` lists every open row and part
+in 27 cycles, and at ss_cold the ring gain of 401 MHz/V puts the bandwidth and margin just outside
+their rows. These wait for the control path's redesign. At ss_cold the pump's lock charge of 22.8 ps
+also puts the loop's matched static error at 32.5 ps, over its 25 ps, and the static phase error with
+mismatch at 77.0 ps against its 80. `signoff/pending` lists every open row and part
 with its reason and figure, and the design review page under `doc/` gives the test or run that covers
 each finding. `make crossings` runs each block's shortest bench at the remaining crossings of the
 supply, temperature and passive ranges (`doc/crossings.rst`).
