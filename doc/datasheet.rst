@@ -149,7 +149,7 @@ Results
 
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its extracted
 netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire
-loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of this revision,
+loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of d558b92,
 at tt (1.8 V, 25 C), ss_hot (slow transistors, high resistors and capacitors, 1.71 V, 125 C), ff_cold
 (fast transistors, low resistors and capacitors, 1.89 V, -40 C) and ss_cold (slow transistors, high
 resistors and capacitors, 1.71 V, -40 C). The source column says whether a figure comes from the
@@ -207,9 +207,9 @@ noisy transient.
    * - Phase step settling, 2.5 ns, worse sign
      - at most 25 cycles
      - 17
-     - 26
-     - 10
-     - 14
+     - 27
+     - 9
+     - 13
      - transistors, ``loop``
    * - Lock flagged
      - at most 35 cycles
@@ -220,10 +220,10 @@ noisy transient.
      - transistors with the controller
    * - Static phase error with mismatch
      - at most 80 ps
-     - 31.6
-     - 41.2
-     - 27.1
-     - 62.9
+     - 32.2
+     - 39.5
+     - 27.6
+     - 77.0
      - transistors, ``loop``
    * - Power in lock at 800 MHz
      - at most 9 mW
@@ -234,10 +234,10 @@ noisy transient.
      - transistors, ``loop``
    * - Model against transistors, phase step, worse sign
      - at most 20%
-     - 15.3
-     - 22.6
-     - 9.7
-     - 81
+     - 14.2
+     - 22.2
+     - 10.4
+     - 11.0
      - model and transistors, ``loop``
    * - Cold lock with band search
      - at most 3 us
@@ -370,9 +370,11 @@ Known limits
 - ``quadrature`` misses at every corner (5.65 to 10.25 degrees worst of ten samples against 4). The
   ring buffer now works at ss_cold, but the low-threshold PMOS of its inverter and driver give it 5.4
   to 6.6 ps rms of delay spread. ``duty_cycle`` is met.
-- ``lock_settle`` misses at ss_hot with REF leading (26 cycles against 25), and ``model_agreement``
-  misses at ss_hot (22.6%) and at ss_cold (81%). At ss_hot the vctrl node and the trim loop's slow part
-  make the tail, and at ss_cold the hold follower cannot hold the far end of R during the hold.
+- ``lock_settle`` misses at ss_hot with REF leading (27 cycles against 25), and ``model_agreement``
+  misses at ss_hot (22.2%). The vctrl node and the trim loop's slow part make the tail there.
+- At ss_cold the pump's lock charge of 22.8 ps puts the loop's matched static error at 32.5 ps (project
+  row ``matched_static_phase_error``, at most 25), and the static phase error with mismatch at 77.0 ps
+  against 80.
 - ``loop_bandwidth`` (8.03 MHz) and ``phase_margin`` (53.5 degrees) miss at ss_cold, because the V-to-I
   converter's unit current is lower there and the ring gain is 401 MHz/V.
 - ``random_jitter`` is estimated at 14.5 to 18.7 ps against 10 ps. The noise of the control path reaches
@@ -386,7 +388,9 @@ Known limits
   ss_hot, but settled in 27 cycles at ss_hot.
 - A return to a rate locked before presets ``vctrl`` to ``vmid`` and relocks in 39 to 51 cycles after
   the write in the logic bench. A held voltage for each rate is not built.
-- The trim margin is not measured at ss with low passives and 125 C (crossings page).
-- The whole sign-off run takes 175.5 CPU minutes against its budget of 150 (CPU record).
+- At ss with low passives and 125 C the bias generator's replica loop saturates at code 15 and 1.2 V, so
+  the trim margin is not measured there and code 15 misses ``end_code_reach`` (-10.49%, crossings page).
+- The whole CI run takes 204.8 CPU minutes and 32 minutes 48 s against its budget of 150 minutes and
+  30 minutes (CPU record).
 
 ``signoff/pending`` lists every open row and part with its reason.
