@@ -130,11 +130,8 @@ during the loop runs and the offset run, so give it two cores.
 Results
 -------
 
-Every figure below comes from ``signoff sim`` runs of the ``loop`` bench on this revision, one corner
-at a time, on schematic blocks with the extracted ring core (``build/loop/l_tt``, ``l_ss_hot``,
-``l_ff_cold`` and ``l_ss_cold``). The ss_cold run used a stand-in ``buf_d2s`` with low-threshold devices
-in its self-biased inverters, which is not part of the project. With the project's buffer the divider
-tap gives no edge at ss_cold, so the bench stops at its first probe there and prints no loop figure.
+Every figure below comes from the ``loop`` bench in the CI run of d558b92, on schematic blocks with the
+extracted ring core, with signoff running the four corners side by side with the other benches.
 
 .. list-table::
    :header-rows: 1
@@ -153,137 +150,138 @@ tap gives no edge at ss_cold, so the bench stops at its first probe there and pr
      - 11
    * - ``preset_vctrl_v`` (``preset_shift_mv``)
      -
-     - 0.8163 (-16.6)
-     - 0.7996 (-17.8)
+     - 0.8153 (-18.1)
+     - 0.7941 (-23.6)
      - 0.8913 (-16.7)
-     - 0.7745 (-11.7)
+     - 0.7716 (-14.7)
    * - probes
      -
-     - 3
-     - 3
+     - 2
+     - 2
      - 2
      - 2
    * - ``settle_cycles``, fb leading
      -
-     - 18
-     - 25
+     - 17
+     - 17
      - 9
      - 13
    * - ``settle_cycles``, REF leading
      -
      - 11
-     - 18
+     - 27
      - 9
      - 12
    * - ``settle_cycles``
      - at most 25
-     - 18
-     - 25
+     - 17
+     - 27
      - 9
      - 13
    * - ``matched_static_phase_error_ps``, fb leading
      -
-     - 21.72
-     - 51.70
-     - 9.71
-     - 19.73
+     - 1.66
+     - 16.15
+     - 5.71
+     - 25.74
    * - ``matched_static_phase_error_ps``, REF leading
      -
-     - 12.24
-     - 20.02
-     - 8.52
-     - 7.60
+     - 7.20
+     - 16.26
+     - 6.34
+     - 32.45
+   * - ``matched_static_phase_error_ps``
+     - at most 25
+     - 7.20
+     - 16.26
+     - 6.34
+     - 32.45
    * - ``mismatch_offset_ps``
      -
-     - 22.98
-     - 26.88
-     - 24.15
-     - 58.24
+     - 24.99
+     - 23.21
+     - 21.29
+     - 44.52
    * - ``static_phase_error_ps``, fb leading
      -
-     - 44.70
-     - 78.57
-     - 33.85
-     - 77.97
+     - 26.65
+     - 39.36
+     - 27.01
+     - 70.26
    * - ``static_phase_error_ps``, REF leading
      -
-     - 35.23
-     - 46.89
-     - 32.67
-     - 65.84
+     - 32.19
+     - 39.48
+     - 27.64
+     - 76.97
    * - ``static_phase_error_ps``
      - at most 80
-     - 44.70
-     - 78.57
-     - 33.85
-     - 77.97
+     - 32.19
+     - 39.48
+     - 27.64
+     - 76.97
    * - ``power_mw`` (both signs)
-     - at most 9 (tt)
-     - 5.165
-     - 5.071
-     - 5.691
-     - 5.956
+     - at most 9 at tt
+     - 6.545
+     - 5.950
+     - 7.717
+     - 5.095
    * - ``step_error_pct``, fb leading
      -
-     - 15.13
-     - 24.09
-     - 11.22
-     - 10.24
+     - 14.15
+     - 21.19
+     - 10.43
+     - 11.02
    * - ``step_error_pct``, REF leading
      -
-     - 10.36
-     - 19.57
-     - 7.40
-     - 5.05
+     - 11.07
+     - 22.15
+     - 7.21
+     - 7.54
    * - ``step_error_pct``
      - at most 20
-     - 15.13
-     - 24.09
-     - 11.22
-     - 10.24
+     - 14.15
+     - 22.15
+     - 10.43
+     - 11.02
    * - ``preset_error_mv``, fb and REF leading
      -
-     - -0.5, -0.2
-     - -0.6, 0.3
-     - -1.3, -1.2
-     - 0.7, 1.0
+     - -2.0, -1.7
+     - -6.1, -5.3
+     - -1.3, -1.4
+     - -2.1, -1.9
    * - loop run, fb leading: time points, iterations, rejected points
      -
-     - 20,863, 96,773, 774
-     - 20,159, 90,206, 488
-     - 25,741, 129,950, 3,874
-     - 20,799, 101,383, 799
+     - 20,882, 95,456, 782
+     - 20,125, 89,533, 454
+     - 27,244, 135,357, 4,802
+     - 20,748, 100,610, 799
    * - loop run, REF leading
      -
-     - 20,725, 96,130, 827
-     - 19,958, 89,460, 489
-     - 25,674, 129,590, 3,967
-     - 20,482, 99,629, 708
+     - 20,748, 94,799, 825
+     - 19,906, 88,590, 444
+     - 27,211, 135,483, 4,937
+     - 20,513, 99,998, 757
    * - CPU of the block work, the probes, the two loop runs and the offset run (s)
      -
-     - 142, 114, 705, 44
-     - 132, 73, 518, 36
-     - 224, 158, 1,125, 83
-     - 146, 41, 610, 69
+     - 212, 101, 872, 123
+     - 170, 64, 814, 77
+     - 200, 122, 1195, 141
+     - 217, 126, 887, 404
    * - ``cpu_s``
      -
-     - 1,005
-     - 759
-     - 1,590
-     - 867
+     - 1308.7
+     - 1124.9
+     - 1658.5
+     - 1634.1
 
-The rows hold at every corner but two. ``model_agreement`` misses at ss_hot with fb leading (24.09%),
-where the transistors correct the first cycles more slowly than the model (cycle 3: -1,302 ps against
--700 ps). ``settle_cycles`` at ss_hot is 25, at the limit, and ``static_phase_error_ps`` is within 2.1 ps
-of its limit at ss_hot and ss_cold. At ss_cold the mismatch offset (seed 1, -58.24 ps) is more than
-twice that of the other corners. The fb-leading run is the worse of the two, or equal, at every corner, but at
-ss_hot which sign is slower depends on the preset (see the loop notes).
+The rows hold at every corner but three. ``settle_cycles`` misses at ss_hot with REF leading (27
+cycles) and ``step_error_pct`` there (22.15 and 21.19%), where the transistors correct the first cycles
+more slowly than the model (design review D4 and B4). ``matched_static_phase_error_ps`` misses at
+ss_cold (32.45 ps with REF leading), of which the matched lock-offset run gives 22.84 ps of pump lock
+charge, and ``static_phase_error_ps`` there is 77.0 ps against 80. At ss_cold the lock-offset run of
+seed 5 had not finished its clamped start in 3 minutes and was run again with C1 only steered, which
+gave 67.37 ps against 67.35 ps in the run of 723efb6.
 
-The CPU times were taken on a machine that other simulations shared, at a load of five to six of its
-eight cores, and the same run moves with that load. The probes at ff_cold took 80 s each against 20 to
-40 s elsewhere, and its loop runs reject five to eight times as many time points as the other corners.
-The four corners took 4,220 s of CPU in all, 37 minutes more than the loop bench of the CI run on the
-CPU page. Adding ss_cold to the other benches and to the faults, at their means on that page, gives an
-estimate of about 152 CPU minutes for the whole sign-off run, at the edge of the 150 that the budget
-allows, so the next CI run must confirm it. The wall time of a corner was 8 to 17 minutes, since the
-two loop runs share it.
+The CPU times were taken while signoff ran the other benches on the same eight cores, and the same
+run moves with that load (CPU record).
