@@ -57,7 +57,9 @@ The loop bench is 5,726 CPU s of the run, nearly half of it. The planted faults 
 model bench at every corner and the logic bench once, and signoff took 431 s of wall time for them. The
 whole CI run, with the Python set-up, the pytest cases, the layout, every bench and the faults, took 32
 minutes 48 s of wall time and 204.8 CPU minutes (201.1 user, 3.7 system). Both are over the budget of 150
-CPU minutes and 30 minutes, and the open list says so.
+CPU minutes and 30 minutes, and the open list says so. A second clean-clone run on 2bdab4f, whose
+changes after d558b92 are documents only, gave the same figures in 228.6 CPU minutes (224.7 user, 3.9
+system) and 34 minutes 51 s, so the same work moves by more than a tenth between runs on this machine.
 
 The run of 723efb6 took 175.5 CPU minutes and 26 minutes 54 s. Since then the loop bench moves its first
 preset by the static chord, so two probes reach the preset where three were needed, its repeat runs
