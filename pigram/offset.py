@@ -162,9 +162,9 @@ def deck(header, netlist, vdd, vctrl, output, ref_start=REF_START, ref_drive="lo
     # Steer the replica and C1 to the level
     lines += [f".nodeset v(xcp.rep)={vctrl:.4f} v(xlf.c1)={vctrl:.4f}"]
 
-    # Start C1 at vctrl and steer the hold follower there too
-    # At ss_cold one mismatch sample found no operating point by any stepping, and the transient
-    # fallback then ran for minutes. Only C1 is clamped: clamping the follower's output rails its
+    # Start C1 at vctrl, clamped or steered, and steer the hold follower there too
+    # Clamping C1 keeps most ss_cold samples out of the transient fallback, and the steered start is
+    # the second try for those it does not. The follower's output is never clamped: that rails its
     # inner nodes, and their recovery flows through R and reads as lock charge.
     if start == "clamped":
         lines += [f".ic v(xlf.c1)={vctrl:.4f}"]
