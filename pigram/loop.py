@@ -84,8 +84,13 @@ def buffer_starts(prefix, vco=ROOT / "cells" / "vco.sp"):
     return [".ic " + " ".join(f"v({prefix}.{name}.ia)=0" for name in names)]
 
 
-def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick, output, parents=PARENTS, options=""):
-    """The whole transistor loop, preset to a band and vctrl, dividers released at release."""
+def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick, output, parents=PARENTS, options="",
+         start=None):
+    """The whole transistor loop, preset to a band and vctrl, dividers released at release.
+
+    start, the initial solution of an earlier deck of the same loop, steers every other node there, so
+    Newton solves the operating point directly instead of stepping gmin or the sources.
+    """
     lines = [f"* PIGRAM loop, band {code}, vctrl {vctrl:.4f} V",
              f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents),
              f"vip vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
@@ -130,6 +135,8 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     # working level, and at ss_cold the follower was still slewing back when int_hold rose.
     lines += [f".ic v(xpll.xlf.c1)={vctrl:.4f}",
               f".nodeset v(xpll.xlf.sense)={vctrl:.4f} v(xpll.xlf.fout)={vctrl:.4f}"]
+    if start:
+        lines += ngspice.nodeset_lines(start, "\n".join(lines))
     lines += [f".options {OPTIONS} {options}".rstrip(), f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
@@ -168,12 +175,12 @@ def preset_shift(points, gain):
     return (TARGET_HZ - points[-1][1]) / slope
 
 
-def probe(header, netlist, vdd, code, vctrl, kick, folder, name, options=""):
+def probe(header, netlist, vdd, code, vctrl, kick, folder, name, options="", start=None):
     """First feedback edge, reference buffer delay and ring frequency of the whole loop with the pump off,
     and the run's log."""
     release = WARMUP
     text = deck(header, netlist, vdd, code, vctrl, release, release + 1e-9, release + PROBE_TIME, False, kick,
-                f"{name}.txt", options=options)
+                f"{name}.txt", options=options, start=start)
     log = ngspice.run(text, folder, name)
     table = preset_held(ngspice.read_table(Path(folder) / f"{name}.txt"), vctrl)
     fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
@@ -199,14 +206,14 @@ def worse(by_sign):
     return lead, values[lead]
 
 
-def run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options=""):
+def run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options="", start=None):
     """Both signs of the step, each its own 45-cycle run, side by side in two ngspice processes."""
     decks = {}
     for lead in LEADS:
         ref_start = reference_start(first_fb, ref_delay, lead, release)
         stop = ref_start + (CYCLES - 0.5) * REF_PERIOD
         decks[lead] = deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, True, kick, f"loop_{lead}.txt",
-                           options=options)
+                           options=options, start=start)
     with ThreadPoolExecutor(max_workers=len(LEADS)) as pool:
         logs = {lead: pool.submit(ngspice.run, decks[lead], folder, f"loop_{lead}", 30) for lead in LEADS}
         return {lead: logs[lead].result() for lead in LEADS}
@@ -265,13 +272,15 @@ def main():
     # oscillator's 50 ns gain, which at ss_hot is a quarter below the slope that a probe sees after 20 ns.
     kick = bands.kick_lines("xpll.xvco", vdd) + buffer_starts("xpll.xvco")
     release = WARMUP
-    # Repeats of the deck start at the stepping that solved the first probe's operating point
-    points, options = [], ""
+    # Start every repeat of the deck at the first probe's solution, and at its stepping should Newton fail
+    points, options, start = [], "", None
     for attempt, name in enumerate(PROBES):
-        first_fb, ref_delay, hertz, log = probe(header, netlist, vdd, code, vctrl, kick, folder, name, options)
+        first_fb, ref_delay, hertz, log = probe(header, netlist, vdd, code, vctrl, kick, folder, name, options, start)
         if not attempt:
             options = ngspice.repeat_options(log)
-            print(f"operating point options for the repeats: {options or 'none'}", flush=True)
+            start = ngspice.initial_solution(log)
+            print(f"operating point options for the repeats: {options or 'none'}, "
+                  f"{len(start)} nodes steered to the first probe's solution", flush=True)
         points.append((vctrl, hertz))
         shift = preset_shift(points, gain)
         if abs(shift) <= PRESET_TOLERANCE or attempt == len(PROBES) - 1:
@@ -287,7 +296,7 @@ def main():
 
     # Run both signs, each with its first compared reference edge STEP_ERROR from the first feedback edge
     print(f"loop starts with fb leading and with REF leading by {STEP_ERROR * 1e9:.1f} ns, one run each", flush=True)
-    logs = run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options)
+    logs = run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options, start)
     signs = {}
     for lead in LEADS:
         work = ngspice.transient_work(logs[lead])

@@ -130,3 +130,56 @@ def transient_work(log):
     if found["points"] < 1 or found["iterations"] < found["points"]:
         raise SimulationError(f"{found['iterations']} iterations for {found['points']} time points")
     return found
+
+
+def initial_solution(log):
+    """Node voltages of the initial transient solution that ngspice prints in batch mode, by node name."""
+    lines = log.split("\n")
+    starts = [number for number, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if len(starts) != 1:
+        raise SimulationError(f"the log holds {len(starts)} initial transient solutions, not one")
+
+    # Skip the title, the column names and their rules
+    number = starts[0] + 1
+    rules = 0
+    while number < len(lines) and rules < 2:
+        rules += lines[number].startswith("----")
+        number += 1
+    if rules < 2:
+        raise SimulationError("the initial transient solution has no table")
+
+    # Read node voltages up to the blank line, leaving out branch currents
+    solution = {}
+    for index, line in enumerate(lines[number:], start=number):
+        words = line.split()
+        if not words and index < len(lines) - 1:
+            break
+        if not words:
+            continue
+        if len(words) != 2:
+            raise SimulationError(f"unreadable line in the initial transient solution: {line.strip()!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise SimulationError(f"not a voltage in the initial transient solution: {line.strip()!r}") from None
+        if not np.isfinite(value):
+            raise SimulationError(f"NaN or infinite value in the initial transient solution: {line.strip()!r}")
+        if not words[0].endswith("#branch"):
+            solution[words[0].lower()] = value
+    else:
+        raise SimulationError("the initial transient solution ends without its closing blank line")
+    if not solution:
+        raise SimulationError("the initial transient solution holds no node voltage")
+    return solution
+
+
+def nodeset_lines(solution, deck, per_line=8):
+    """.nodeset lines that start a deck's operating point at an earlier solution of the same circuit.
+
+    Nodes that the deck sets with its own .ic or .nodeset keep those values.
+    """
+    own = {name.lower() for line in deck.split("\n") if re.match(r"\s*\.(ic|nodeset)\b", line, re.I)
+           for name in re.findall(r"v\(([^)]+)\)", line, re.I)}
+    names = [name for name in solution if name not in own]
+    return [".nodeset " + " ".join(f"v({name})={solution[name]:.6g}" for name in names[index:index + per_line])
+            for index in range(0, len(names), per_line)]

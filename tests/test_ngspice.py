@@ -107,3 +107,32 @@ TRANSIENT_SOLVED = ("Note: Starting dynamic gmin stepping\nNote: Starting true g
 def test_repeat_options_skip_gmin_stepping_only_where_source_stepping_solved(log, options):
     print(f"log notes {log.count('Note:')}: options {options!r}")
     assert ngspice.repeat_options(log) == options
+
+
+# Read the initial transient solution
+
+def test_initial_solution_from_a_log():
+    solution = ngspice.initial_solution((CASES / "initial_solution.log").read_text())
+    assert solution == {"vdd": 1.8, "ref": 0.0, "xpll.xlf.c1": 0.8153, "xpll.xvco.out1p": 1.7931,
+                        "xpll.fb": 4.6426e-09}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("Initial Transient Solution", "Operating point"), "0 initial transient solutions"),
+    (lambda text: text + "Initial Transient Solution\n", "2 initial transient solutions"),
+    (lambda text: text.replace("0.8153\n", "0.8153 V\n"), "unreadable line"),
+    (lambda text: text.replace("1.7931", "1.79x1"), "not a voltage"),
+    (lambda text: text.replace("1.7931", "nan"), "NaN"),
+    (lambda text: text.split("vip#branch")[0].rstrip("\n") + "\n", "without its closing blank line"),
+    (lambda text: text.split("----                                   -------")[0], "no table"),
+])
+def test_initial_solution_refuses_a_bad_log(change, message):
+    with pytest.raises(SimulationError, match=message):
+        ngspice.initial_solution(change((CASES / "initial_solution.log").read_text()))
+
+
+def test_nodeset_lines_keep_the_decks_own_settings():
+    solution = {"a": 0.5, "b": 1.25, "xpll.xlf.c1": 0.8, "xpll.xlf.sense": 0.8, "c": 1.8}
+    deck = "* loop\n.IC v(XPLL.XLF.C1)=0.9\n.nodeset v(xpll.xlf.sense)=0.9 v(xpll.xlf.fout)=0.9\n.tran 5p 10n\n"
+    lines = ngspice.nodeset_lines(solution, deck, per_line=2)
+    assert lines == [".nodeset v(a)=0.5 v(b)=1.25", ".nodeset v(c)=1.8"]

@@ -55,13 +55,16 @@ at 0.45 or above the ss_hot run stops at a REF breakpoint (see the loop notes). 
 ring 0.54% faster at a given vctrl than plain trap, and the 25 ps step another 0.07% against 20 ps
 (probe at ss_cold), which the probe folds into the preset.
 
-The deck's operating point needs ngspice's source stepping at tt and ss_cold, after both gmin
-steppings fail, and at ss_hot and ff_cold dynamic gmin stepping solves it. The bench reads this from
-the first probe's log, and where source stepping solved it the later probes and both loop runs start
-with ``gminsteps=0``. They then go straight to the same solution. The tt probe deck of the sign-off run
-of 723efb6, repeated by hand with that option, wrote an identical table in 24.8 CPU s against 43.6 s,
-and the ss_cold probe took 34.8 against 64.1 CPU s. At ss_hot and ff_cold source stepping would be
-slower than the gmin stepping that works there, so the option is not used.
+The first probe solves the deck's operating point from scratch. Every later probe and both loop runs
+start Newton at that probe's initial transient solution, with a ``.nodeset`` on each of its 611 nodes
+other than those the deck sets itself. Where source stepping solved the first probe (at ss_cold), the
+repeats also skip gmin stepping with ``gminsteps=0``. In design runs of the loop bench (extracted ring
+core) at tt, the repeats solved their operating point in 57 Newton iterations against
+5,221 in the sign-off run of d558b92, and the figures moved by at most 0.14 ps (``matched_static_phase_error_ps_ref``
+7.34 against 7.20 ps). At ss_cold, Newton still fails from the steered start, because the kit's
+internal body nodes are not in the printed solution, and source stepping solves it in 2,538 iterations
+against 2,930. There the figures moved by up to 0.68 ps (``matched_static_phase_error_ps_ref`` 31.90
+against 32.45 ps), which is the spread of an operating point solved within ``reltol``.
 
 The first probe moves the preset by its frequency error over the chord between the two static band
 points about the lock voltage (``kvco_points_mhz_per_v``), and each later probe by the slope between
