@@ -51,7 +51,7 @@ their CPU is counted only in the total.
      -
      -
      -
-     - the controller through the stock OpenROAD flow, one thread, from synthesis to the final report
+     - the controller through the stock OpenROAD flow, from synthesis to the final report (one thread in this run)
 
 The loop bench is 5,726 CPU s of the run, nearly half of it. The planted faults of PIGRAM rerun the
 model bench at every corner and the logic bench once, and signoff took 431 s of wall time for them. The

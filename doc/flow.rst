@@ -16,7 +16,7 @@ You run the flow and read its figures with::
 
 which runs ``python3 -m flow.bench``. The same command is the ``flow`` bench in ``signoff/pigram.toml``,
 so ``signoff sim signoff/pigram.toml flow`` judges the three flow rows. The bench empties its work folder
-first and runs the flow from synthesis to the final report (``make finish`` of ORFS), with one thread.
+first and runs the flow from synthesis to the final report (``make finish`` of ORFS), with four threads.
 The work folder is ``build/flow/``, or ``flow/`` under ``$SIGNOFF_DIR`` when signoff runs the bench. The
 flow's own log is ``flow.log`` in that folder, and its reports, logs and results follow the usual ORFS
 layout below it.
@@ -63,8 +63,8 @@ Settings
      - 1
      - timing after the tree is repaired in ``flow/post_cts.tcl`` instead
    * - ``NUM_CORES``
-     - 1
-     -
+     - 4
+     - a design run with four threads wrote the same final DEF as the one-thread flow of the sign-off run of d558b92, in 147 s of wall time against 387 s
 
 Synthesis uses the typical Liberty of the platform. Every step after it loads the slow and the fast
 Liberty, and the final report extracts the routed wires with the platform's OpenRCX rules.

@@ -8,8 +8,11 @@ from .run import FlowError, run, work_folder
 
 def main():
     work = work_folder()
+
+    # Route with four threads, because the flow comes late in the sign-off run and its routing then
+    # sets the run's end. The routed design is the same as with one thread.
     try:
-        cpu, wall = run(work)
+        cpu, wall = run(work, cores=4)
     except (FlowError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
