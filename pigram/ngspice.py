@@ -1,15 +1,24 @@
 """ngspice runs"""
 
 import os
+import queue
 import re
 import resource
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|no such vector", re.M)
+# ngspice goes on past a command that it does not know, so a session stops there itself
+UNKNOWN = re.compile(r"no such command available", re.M)
+OP_NOTES = re.compile(r"^(?:Note|Warning): (Starting dynamic gmin stepping|Dynamic gmin stepping completed|"
+                      r"Dynamic gmin stepping failed|Starting true gmin stepping|True gmin stepping completed|"
+                      r"True gmin stepping failed|Starting source stepping|Source stepping completed|"
+                      r"source stepping failed|Transient op started)", re.M)
 WORK = {"points": "Transient timepoints", "iterations": "Transient iterations", "rejected": "Rejected timepoints"}
 
 
@@ -73,6 +82,125 @@ def run(deck, folder, name, minutes=60):
         line = next((line for line in text.split("\n") if ERROR.search(line)), f"exit code {done.returncode}")
         raise SimulationError(f"{path}: {line.strip()}")
     return text
+
+
+def op_steps(text):
+    """The operating-point notes of a log, in order, without their prefix."""
+    return OP_NOTES.findall(text)
+
+
+def solved_by_source_stepping(text):
+    """True when every operating point in a log was solved by Newton alone or by source stepping.
+
+    A run started with gminsteps=0 falls back on the transient operating point when source stepping
+    fails, and that solution is not the one that the gmin ladder gives, so such a run must be repeated.
+    """
+    notes = op_steps(text)
+    return notes.count("Starting source stepping") == notes.count("Source stepping completed") and \
+        not any("gmin" in note for note in notes) and "Transient op started" not in notes
+
+
+class Session:
+    """One ngspice process in pipe mode that loads a deck once and runs the commands sent to it in turn.
+
+    Runs that depend on earlier results share the parse of the deck and its mismatch draw. Everything
+    ngspice prints goes to NAME.log, and any ngspice error raises as it would in a batch run.
+    """
+
+    def __init__(self, deck, folder, name, minutes=60):
+        self.folder = Path(folder)
+        self.path = self.folder / f"{name}.sp"
+        self.path.write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.deadline = time.monotonic() + minutes * 60
+        self.minutes = minutes
+        self.count = 0
+        self.ended = False
+        self.lines = queue.Queue()
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        errors="replace")
+        threading.Thread(target=self._pump, daemon=True).start()
+        self.send([])
+
+    def _pump(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, commands):
+        """Run the commands and return what ngspice printed for them."""
+        self.count += 1
+        mark = f"session_mark_{self.count}"
+        try:
+            self.process.stdin.write("\n".join(list(commands) + [f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            self.close()
+            raise SimulationError(f"{self.path}: ngspice stopped before the commands were sent") from None
+
+        # Read up to the mark
+        text = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(self.deadline - time.monotonic(), 0.01))
+            except queue.Empty:
+                self.process.kill()
+                self.close()
+                raise SimulationError(f"{self.path} had not finished after {self.minutes} minutes") from None
+            if line is None:
+                self.ended = True
+                self.close()
+                raise SimulationError(f"{self.path}: ngspice stopped (exit code {self.process.returncode})")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            text.append(line)
+        self.log.flush()
+        text = "".join(text)
+        if ERROR.search(text) or UNKNOWN.search(text):
+            line = next(line for line in text.split("\n") if ERROR.search(line) or UNKNOWN.search(line))
+            self.close()
+            raise SimulationError(f"{self.path}: {line.strip()}")
+        return text
+
+    def close(self):
+        """Quit ngspice and wait for it, so that its CPU time counts among the finished children."""
+        if self.log.closed:
+            return self.process.returncode
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+
+        # Keep the last lines in the log
+        while not self.ended:
+            try:
+                line = self.lines.get(timeout=5)
+            except queue.Empty:
+                break
+            if line is None:
+                self.ended = True
+                break
+            self.log.write(line)
+        self.log.close()
+        return self.process.returncode
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        code = self.close()
+        if kind is None and code != 0:
+            raise SimulationError(f"{self.path}: exit code {code}")
 
 
 def read_table(path):

@@ -107,3 +107,77 @@ TRANSIENT_SOLVED = ("Note: Starting dynamic gmin stepping\nNote: Starting true g
 def test_repeat_options_skip_gmin_stepping_only_where_source_stepping_solved(log, options):
     print(f"log notes {log.count('Note:')}: options {options!r}")
     assert ngspice.repeat_options(log) == options
+
+
+# Operating points solved by source stepping
+
+NEWTON = "Doing analysis at TEMP = 25.000000\nInitial Transient Solution\n"
+STEPPED = "Note: Starting source stepping\nNote: Source stepping completed\n"
+LADDER = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+          "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+STEPPING_FAILED = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+
+
+@pytest.mark.parametrize("log, solved", [
+    (NEWTON, True),
+    (STEPPED, True),
+    (NEWTON + STEPPED + STEPPED, True),
+    (LADDER, False),
+    (STEPPING_FAILED, False),
+    (STEPPED + STEPPING_FAILED, False),
+    (STEPPING_FAILED + STEPPED, False),
+    ("Note: Starting source stepping\n", False),
+])
+def test_source_stepping_counts_only_where_every_point_was_solved_by_it(log, solved):
+    print(f"notes {ngspice.op_steps(log)}: solved {solved}")
+    assert ngspice.solved_by_source_stepping(log) is solved
+
+
+# Run commands on one circuit in a session
+
+RC_DECK = """* RC session
+v1 a 0 1
+r1 a b 1k
+c1 b 0 1p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.endc
+.end
+"""
+
+
+def charge(folder, name):
+    table = read_table(folder / f"{name}.txt")
+    return float(np.interp(1e-9, table["time"], table["v(b)"]))
+
+
+def test_session_runs_each_command_on_the_circuit_as_it_stands(tmp_path):
+    with ngspice.Session(RC_DECK, tmp_path, "rc") as session:
+        print("first run: 1 kOhm, 1 pF")
+        session.send(["tran 1p 3n uic", "wrdata first.txt v(b)", "destroy all"])
+        print("second run: 2 kOhm")
+        text = session.send(["alter r1 resistance = 2k", "tran 1p 3n uic", "wrdata second.txt v(b)"])
+    assert "No. of Data Rows" in text
+    assert charge(tmp_path, "first") == pytest.approx(1 - np.exp(-1), abs=2e-3)
+    assert charge(tmp_path, "second") == pytest.approx(1 - np.exp(-0.5), abs=2e-3)
+    assert "alter r1 resistance = 2k" in (tmp_path / "rc.log").read_text()
+
+
+def test_session_refuses_an_unknown_command(tmp_path):
+    with pytest.raises(SimulationError, match="no such command"):
+        with ngspice.Session(RC_DECK, tmp_path, "rc") as session:
+            session.send(["trna 1p 3n"])
+
+
+def test_session_refuses_a_deck_that_does_not_load(tmp_path):
+    with pytest.raises(SimulationError):
+        with ngspice.Session(RC_DECK.replace("r1 a b 1k", ".include nowhere.sp"), tmp_path, "rc") as session:
+            session.send(["tran 1p 3n uic"])
+
+
+def test_session_refuses_a_missing_vector(tmp_path):
+    with pytest.raises(SimulationError, match="no such vector"):
+        with ngspice.Session(RC_DECK, tmp_path, "rc") as session:
+            session.send(["tran 1p 3n uic", "wrdata first.txt v(nowhere)"])
