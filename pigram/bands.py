@@ -99,8 +99,33 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def deck(header, netlist, vdd, mode, points, name, quadrature=False, options=OPTIONS):
-    """One ngspice process that runs every (code, vctrl, step, stop) point of a mode in turn."""
+def deck(header, netlist, vdd, mode, points, name, quadrature=False, options=OPTIONS, save=False):
+    """One ngspice process that runs every (code, vctrl, step, stop) point of a mode in turn.
+
+    With save set, the process keeps only the probed vectors, which saves about a tenth of the CPU of
+    each transient and leaves every result as it was.
+    """
+    probes = probe_names(mode, quadrature)
+    lines = circuit(header, netlist, vdd, mode, options)
+    if save:
+        lines += [".save " + " ".join(probes)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, point in enumerate(points):
+        lines += point_commands(vdd, point, f"{name}_{index}", probes)
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def session_deck(header, netlist, vdd, mode):
+    """The circuit of deck() for an ngspice session, which keeps only the probed vectors and runs nothing by itself."""
+    lines = circuit(header, netlist, vdd, mode, OPTIONS)
+    lines += [".save " + " ".join(probe_names(mode)), ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def circuit(header, netlist, vdd, mode, options):
+    """The oscillator with its loads, its kick and its options, with the band sources at code 0 and vmid."""
     lines = ["* Band sweep", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / parent}" for parent in PARENTS]
 
@@ -113,19 +138,24 @@ def deck(header, netlist, vdd, mode, points, name, quadrature=False, options=OPT
     lines += ["cl_clkdiv clkdiv 0 5f"]
     lines += ["xmcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
     lines += kick_lines("xvco", vdd, KICK_SWING[mode])
-    lines += [f".options {options}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f".options {options}"]
+    return lines
 
-    # Alter the inputs and run each point
-    probes = "v(clk0) v(clk90) v(clk180) v(clk270)" if quadrature else "v(clk0)"
+
+def probe_names(mode, quadrature=False):
+    probes = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)"] if quadrature else ["v(clk0)"]
     nodes = STAGE_NODES if mode == "fourteen" else RING_NODES
-    probes += " " + " ".join(f"v(xvco.{node})" for node in nodes)
-    for index, (code, vctrl, step, stop) in enumerate(points):
-        lines += [f"alter vctrl dc = {vctrl}"]
-        lines += [f"alter vb{bit} dc = {vdd * level}" for bit, level in enumerate(bits(code))]
-        lines += [f"tran {step:.4e} {stop:.4e}", "rusage traniter tranpoints", f"wrdata {name}_{index}.txt {probes}",
-                  "destroy all"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return probes + [f"v(xvco.{node})" for node in nodes]
+
+
+def point_commands(vdd, point, name, probes):
+    """Commands that set one (code, vctrl, step, stop) point, run it and write its table as NAME.txt."""
+    code, vctrl, step, stop = point
+    lines = [f"alter vctrl dc = {vctrl}"]
+    lines += [f"alter vb{bit} dc = {vdd * level}" for bit, level in enumerate(bits(code))]
+    lines += [f"tran {step:.4e} {stop:.4e}", "rusage traniter tranpoints", f"wrdata {name}.txt {' '.join(probes)}",
+              "destroy all"]
+    return lines
 
 
 def plan(mode, codes, vctrls, scale=1.0, margin=GUESS_MARGIN):
@@ -184,14 +214,18 @@ def judge_file(path, vdd, step):
     return table, judge(table["time"], table["v(clk0)"], ring, vdd, step)
 
 
-def newton_work(log, runs):
-    """Newton iterations and time points of each transient in a log, from its rusage lines."""
+def newton_work(log, runs, before=(0, 0)):
+    """Newton iterations and time points of each transient in a log, from its rusage lines.
+
+    rusage gives running totals for the process, so a later batch of a session passes the totals
+    that the process had reached before it, as (iterations, time points).
+    """
     counts = []
-    for label in ("Transient iterations", "Transient timepoints"):
+    for label, start in zip(("Transient iterations", "Transient timepoints"), before):
         found = re.findall(rf"^\s*{label}\s*=\s*(\d+)\s*$", log, re.M)
         if len(found) != runs:
             raise ngspice.SimulationError(f"the log holds {len(found)} lines of {label!r} for {runs} runs")
-        counts.append(np.diff([0] + [int(value) for value in found]))
+        counts.append(np.diff([start] + [int(value) for value in found]))
     if np.any(counts[1] < 1) or np.any(counts[0] < counts[1]):
         raise ngspice.SimulationError("a transient with no time points, or fewer iterations than time points")
     return list(zip(counts[0].tolist(), counts[1].tolist()))
@@ -271,13 +305,39 @@ def corner_inputs():
     return header, netlist, vdd
 
 
-def run_points(folder, mode, name, estimates, lead, found, files, cap=None, ratios=None):
+class Sweep:
+    """The ngspice session of one ring length, which runs every batch of its points in one process."""
+
+    def __init__(self, folder, mode):
+        header, netlist, self.vdd = corner_inputs()
+        self.session = ngspice.Session(session_deck(header, netlist, self.vdd, mode), folder, mode)
+        self.probes = probe_names(mode)
+        self.totals = (0, 0)
+
+    def run(self, points, label):
+        """Run the points, and give the Newton iterations and time points of each."""
+        commands = []
+        for index, point in enumerate(points):
+            commands += point_commands(self.vdd, point, f"{label}_{index}", self.probes)
+        log = self.session.send(commands)
+        work = newton_work(log, len(points), self.totals)
+        self.totals = tuple(total + sum(part) for total, part in zip(self.totals, zip(*work)))
+        return work
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.session.__exit__(kind, value, trace)
+
+
+def run_points(sweep, folder, mode, name, estimates, lead, found, files, cap=None, ratios=None):
     """Run points in rounds until each has a frequency or stands still.
 
     estimates maps each (code, vctrl) to its (estimated Hz, margin). A point that ran too short or too
     coarse runs again in the next round, planned from what it showed, and after ROUNDS rounds it fails.
     """
-    header, netlist, vdd = corner_inputs()
+    vdd = sweep.vdd
     leads, steps, work, runs = [], [], [], 0
     pending = dict(estimates)
     for attempt in range(ROUNDS):
@@ -287,11 +347,10 @@ def run_points(folder, mode, name, estimates, lead, found, files, cap=None, rati
         if attempt:
             print(f"{len(pending)} {mode}-stage points run again with a new step or stop time", flush=True)
 
-        # Run every pending point in one process
+        # Run every pending point in the session of the ring length
         points = [plan_point(code, vctrl, hertz, margin, lead, cap) for (code, vctrl), (hertz, margin) in pending.items()]
         label = f"{name}{attempt}"
-        log = ngspice.run(deck(header, netlist, vdd, mode, points, label), folder, label)
-        work += newton_work(log, len(points))
+        work += sweep.run(points, label)
         steps += [point[2] for point in points]
 
         # Judge each run
@@ -335,10 +394,21 @@ def tuning(folder, mode, codes, vctrls, files=None, ratios=None, extra=()):
     grid += [point for point in extra if point not in grid]
     found = {}
 
+    with Sweep(folder, mode) as sweep:
+        plan_and_run(sweep, folder, mode, grid, codes, vctrls, found, files, ratios)
+
+    for code, vctrl in grid:
+        print(f"{mode:>8} code {code:2d} vctrl {vctrl:.2f} V: {found[(code, vctrl)] / 1e6:8.1f} MHz", flush=True)
+    return found
+
+
+def plan_and_run(sweep, folder, mode, grid, codes, vctrls, found, files, ratios):
+    """Run the anchors from the guess, then every other point of the grid planned from the anchors."""
+
     # Run the anchors from the guess, with a wide margin
     anchors = [(code, vctrl) for code in spread(codes) for vctrl in spread(vctrls)]
     estimates = {point: (guess_hz(mode, *point), ANCHOR_MARGIN) for point in anchors}
-    leads, steps, work = run_points(folder, mode, f"{mode}_anchors", estimates, LEAD_PERIODS, found, files,
+    leads, steps, work = run_points(sweep, folder, mode, f"{mode}_anchors", estimates, LEAD_PERIODS, found, files,
                                     ratios=ratios)
 
     # Plan the other points from the anchors
@@ -352,11 +422,7 @@ def tuning(folder, mode, codes, vctrls, files=None, ratios=None, extra=()):
             hardest = max(iterations / points for iterations, points in work)
             print(f"{mode}-stage anchors needed up to {hardest:.1f} Newton iterations a time point, "
                   f"so the steps are held to {cap * 1e12:.1f} ps", flush=True)
-        run_points(folder, mode, f"{mode}_sweep", estimates, lead, found, files, cap, ratios)
-
-    for code, vctrl in grid:
-        print(f"{mode:>8} code {code:2d} vctrl {vctrl:.2f} V: {found[(code, vctrl)] / 1e6:8.1f} MHz", flush=True)
-    return found
+        run_points(sweep, folder, mode, f"{mode}_sweep", estimates, lead, found, files, cap, ratios)
 
 
 def stage_delays(path):
@@ -436,8 +502,8 @@ def quadrature(folder, four):
     # Run long enough for the measured periods even if the estimate is 5% high
     period = 1 / hertz
     point = (code, vctrl, period / QUAD_STEPS_PER_CYCLE, (QUAD_PERIODS + QUAD_SETTLE_PERIODS) * period / 0.95)
-    ngspice.run(deck(header, netlist, vdd, "four", [point], "quadrature", quadrature=True, options=QUAD_OPTIONS),
-                folder, "quadrature")
+    ngspice.run(deck(header, netlist, vdd, "four", [point], "quadrature", quadrature=True, options=QUAD_OPTIONS,
+                     save=True), folder, "quadrature")
     table = ngspice.read_table(Path(folder) / "quadrature_0.txt")
 
     # Spacings over the last periods

@@ -206,6 +206,14 @@ def test_newton_work_takes_differences_of_the_running_totals():
     assert bands.newton_work(log, 3) == [(1200, 300), (800, 200), (3400, 400)]
 
 
+def test_newton_work_of_a_later_batch_starts_from_the_totals_before_it():
+    log = rusage_log([(6400, 1300), (9000, 1800)])
+    assert bands.newton_work(log, 2, before=(5400, 900)) == [(1000, 400), (2600, 500)]
+    assert bands.newton_work(log, 2) == [(6400, 1300), (2600, 500)]
+    with pytest.raises(SimulationError):
+        bands.newton_work(log, 2, before=(7000, 1500))
+
+
 def test_newton_work_refuses_a_missing_or_garbled_count():
     log = rusage_log([(1200, 300), (2000, 500)])
     with pytest.raises(SimulationError):
@@ -338,3 +346,35 @@ def test_end_code_figures_take_the_least_and_flag_a_missed_rate():
     still = {point: (0.0 if point[0] <= 2 else hertz) for point, hertz in four.items()}
     assert bands.end_code_figures(still, fourteen)["rates_in_window"] == 0
     assert bands.end_code_figures(four, fourteen)["rates_in_window"] == 1
+
+
+# Decks and session commands
+
+def test_session_commands_are_the_points_of_a_batch_deck():
+    points = [(5, 0.5, 2.4e-11, 7.1e-9), (15, 1.2, 1.3e-11, 3.9e-9)]
+    deck = bands.deck("header.spice", "cells.spice", 1.71, "fourteen", points, "batch")
+    probes = bands.probe_names("fourteen")
+    commands = []
+    for index, point in enumerate(points):
+        commands += bands.point_commands(1.71, point, f"batch_{index}", probes)
+    control = deck.split(".control\n")[1].split("\n")
+    print("\n".join(commands))
+    assert control[3:-4] == commands and control[-4:] == ["quit", ".endc", ".end", ""]
+    assert "alter vb0 dc = 1.71" in commands and "alter vb1 dc = 0.0" in commands
+    assert "alter vb3 dc = 1.71" in commands and "tran 1.3000e-11 3.9000e-09" in commands
+
+
+def test_session_deck_is_the_batch_circuit_that_keeps_only_its_probes():
+    batch = bands.deck("header.spice", "cells.spice", 1.8, "four", [(0, 0.5, 3e-11, 1e-8)], "batch")
+    session = bands.session_deck("header.spice", "cells.spice", 1.8, "four")
+    assert session.split(".control")[0] == batch.split(".control")[0] + ".save v(clk0) v(xvco.out1p) v(xvco.out1n)\n"
+    assert "tran" not in session and "quit" not in session
+    assert "set num_threads=1" in session
+    fourteen = bands.session_deck("header.spice", "cells.spice", 1.8, "fourteen")
+    assert "vsel sel14 0 1.8" in fourteen and "v(xvco.subp) v(xvco.subn)" in fourteen
+
+
+def test_saved_deck_keeps_the_probes_only():
+    saved = bands.deck("h.spice", "c.spice", 1.8, "four", [(8, 0.8, 1e-11, 1e-8)], "q", quadrature=True, save=True)
+    assert ".save v(clk0) v(clk90) v(clk180) v(clk270) v(xvco.out1p) v(xvco.out1n)\n.control" in saved
+    assert ".save" not in bands.deck("h.spice", "c.spice", 1.8, "four", [(8, 0.8, 1e-11, 1e-8)], "q")
