@@ -49,17 +49,21 @@ DIVIDER_LOAD = [
 ]
 
 
-def deck(header, netlist, vdd, code, vctrl, step, stop, name):
-    """The oscillator with its bias and all eight buffers at one band code and vctrl.
+PROBES = [f"v({clock})" for clock in CLOCKS + ("clkdiv",)] + \
+    [f"v(xvco.{stage}{side})" for stage in RING_STAGES for side in "pn"] + ["i(vdd)"]
 
-    Every run builds the same circuit in the same order, so a seed draws the same mismatch in each.
+
+def session_deck(header, netlist, vdd):
+    """The oscillator with its bias, all eight buffers and their loads, for a session that runs nothing by itself.
+
+    The sources start at the first probe's point, and the session keeps only the probed vectors.
     """
     lines = ["* Quadrature run", f".include {header}", f".include {netlist}"]
     lines += [f".include {bands.ROOT / parent}" for parent in bands.PARENTS]
 
     # Sources
-    lines += [f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.4f}", f"ven ring_en 0 {vdd}", "vsel sel14 0 0"]
-    lines += [f"vb{bit} b{bit} 0 {vdd * level}" for bit, level in enumerate(bands.bits(code))]
+    lines += [f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {bands.VMID:.4f}", f"ven ring_en 0 {vdd}", "vsel sel14 0 0"]
+    lines += [f"vb{bit} b{bit} 0 {vdd * level}" for bit, level in enumerate(bands.bits(FIRST_CODE))]
     lines += ["xvco vctrl b0 b1 b2 b3 ring_en sel14 clk0 clk90 clk180 clk270 clkdiv vmid icp vdd 0 vco"]
     lines += ["xmcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
 
@@ -68,12 +72,18 @@ def deck(header, netlist, vdd, code, vctrl, step, stop, name):
     lines += DIVIDER_LOAD
     lines += bands.kick_lines("xvco", vdd)
 
-    # Run
-    probes = [f"v({clock})" for clock in CLOCKS + ("clkdiv",)]
-    probes += [f"v(xvco.{stage}{side})" for stage in RING_STAGES for side in "pn"]
-    lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {stop:.4e}", f"wrdata {name}.txt {' '.join(probes)} i(vdd)", "quit", ".endc", ".end"]
+    # Options and kept vectors
+    lines += [".options method=trap klu", ".save " + " ".join(PROBES)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def point_commands(vdd, code, vctrl, step, stop, name):
+    """Session commands that set one band code and vctrl, run the transient and write its table."""
+    commands = [f"alter vctrl dc = {vctrl:.4f}"]
+    commands += [f"alter vb{bit} dc = {vdd * level}" for bit, level in enumerate(bands.bits(code))]
+    commands += [f"tran {step:.4e} {stop:.4e}", f"wrdata {name}.txt {' '.join(PROBES)}", "destroy all"]
+    return commands
 
 
 # Band and vctrl
@@ -218,31 +228,55 @@ def run_figures(table, vdd, periods):
 # Runs
 
 class Sample:
-    """One corner and mismatch sample: two probes to find the band and vctrl, then the measured run."""
+    """One corner and mismatch sample: two probes to find the band and vctrl, then the measured run.
+
+    The three runs share one ngspice session, so the deck is parsed and its mismatch drawn once.
+    """
 
     def __init__(self, folder):
         self.folder = Path(folder)
         self.header, self.netlist, self.vdd = bands.corner_inputs()
+        self.session = None
 
-    def run(self, name, code, vctrl, hertz, steps, periods, slowest=None):
+    def __enter__(self):
+        self.session = ngspice.Session(session_deck(self.header, self.netlist, self.vdd), self.folder, "quadrature")
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.session.__exit__(kind, value, trace)
+
+    def run(self, name, code, vctrl, hertz, steps, periods, slowest=None, probe=False):
+        """One run of the session, its table checked for every column that the measurements read.
+
+        A probe solves its operating point by source stepping once Newton alone fails, in about a third
+        of the iterations of the gmin ladder, and a probe whose source stepping fails runs again on the
+        ladder. The measured run keeps the ladder, because the floating switch nodes of the buffers
+        settle where the ladder leaves them and the clock spacings move by up to 0.07 degree with them.
+        """
         step = 1 / (steps * hertz)
         stop = periods / (hertz if slowest is None else slowest)
-        ngspice.run(deck(self.header, self.netlist, self.vdd, code, vctrl, step, stop, name),
-                    self.folder, name)
+        commands = point_commands(self.vdd, code, vctrl, step, stop, name)
+        if probe:
+            text = self.session.send(["option gminsteps=0"] + commands)
+            if ngspice.solved_by_source_stepping(text):
+                return require(ngspice.read_table(self.folder / f"{name}.txt"))
+            print(f"{name}: source stepping missed the operating point, so it runs again on the gmin ladder",
+                  flush=True)
+        self.session.send(["option gminsteps=1"] + commands)
         return require(ngspice.read_table(self.folder / f"{name}.txt"))
 
     def find(self):
         """Band code and vctrl near the target, and the frequency expected there."""
         guess = bands.guess_hz("four", FIRST_CODE, bands.VMID)
         table = self.run("probe_first", FIRST_CODE, bands.VMID, PROBE_SPEED_MARGIN * guess,
-                         PROBE_STEPS_PER_CYCLE, PROBE_PERIODS, slowest=PROBE_SLOW_MARGIN * guess)
+                         PROBE_STEPS_PER_CYCLE, PROBE_PERIODS, slowest=PROBE_SLOW_MARGIN * guess, probe=True)
         first = 1 / ring_period(table, PROBE_MEASURED)
         code = next_code(first, FIRST_CODE)
         vctrl = next_vctrl(scaled(first, FIRST_CODE, code), bands.VMID)
         print(f"code {FIRST_CODE} at {bands.VMID} V runs at {first / 1e6:.1f} MHz, next code {code} at "
               f"{vctrl:.3f} V", flush=True)
 
-        table = self.run("probe_second", code, vctrl, TARGET_HZ, PROBE_STEPS_PER_CYCLE, PROBE_PERIODS)
+        table = self.run("probe_second", code, vctrl, TARGET_HZ, PROBE_STEPS_PER_CYCLE, PROBE_PERIODS, probe=True)
         second = 1 / ring_period(table, PROBE_MEASURED)
         final = next_vctrl(second, vctrl)
         expected = second * (1 + GAIN_PER_VOLT * (final - vctrl))
@@ -264,9 +298,9 @@ def main():
     started = time.perf_counter()
 
     # Find the band and vctrl, then run the ring with its buffers
-    sample = Sample(folder)
-    code, vctrl, expected = sample.find()
-    figures, table, period = sample.measure(code, vctrl, expected)
+    with Sample(folder) as sample:
+        code, vctrl, expected = sample.find()
+        figures, table, period = sample.measure(code, vctrl, expected)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 

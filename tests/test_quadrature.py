@@ -247,3 +247,27 @@ def test_case_file_gives_the_known_duty():
     figures, period = quadrature.run_figures(run, VDD, PERIODS)
     found = quadrature.duties(run, VDD, period, PERIODS)
     assert list(found.values()) == pytest.approx([50.0] * 4, abs=0.05)
+
+
+# Decks and session commands
+
+def test_session_commands_set_the_point_and_write_every_probe():
+    commands = quadrature.point_commands(1.8, 8, 0.87694, 1.25e-11, 1.9375e-8, "quadrature")
+    print("\n".join(commands))
+    assert commands[:5] == ["alter vctrl dc = 0.8769", "alter vb0 dc = 0.0", "alter vb1 dc = 0.0",
+                            "alter vb2 dc = 0.0", "alter vb3 dc = 1.8"]
+    assert commands[5] == "tran 1.2500e-11 1.9375e-08"
+    assert commands[6] == "wrdata quadrature.txt " + " ".join(quadrature.PROBES)
+    assert commands[-1] == "destroy all"
+    assert quadrature.point_commands(1.71, 7, 0.85, 1e-11, 1e-8, "probe")[1:5] == [
+        "alter vb0 dc = 1.71", "alter vb1 dc = 1.71", "alter vb2 dc = 1.71", "alter vb3 dc = 0.0"]
+
+
+def test_session_deck_holds_the_circuit_and_runs_nothing():
+    session = quadrature.session_deck("header.spice", "cells.spice", 1.71)
+    print(session[-600:])
+    assert "vctrl vctrl 0 0.8500" in session and "vsel sel14 0 0" in session
+    assert session.count(".ic ") == 1 and ".options method=trap klu" in session
+    assert ".save " + " ".join(quadrature.PROBES) + "\n.control" in session
+    assert "tran" not in session and "set num_threads=1" in session
+    assert {"v(clkdiv)", "i(vdd)", "v(xvco.out3n)"} <= set(quadrature.PROBES)
