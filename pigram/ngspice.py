@@ -90,14 +90,10 @@ def op_steps(text):
 
 
 def solved_by_source_stepping(text):
-    """True when every operating point in a log was solved by Newton alone or by source stepping.
-
-    A run started with gminsteps=0 falls back on the transient operating point when source stepping
-    fails, and that solution is not the one that the gmin ladder gives, so such a run must be repeated.
-    """
+    """True when every operating point in a log was solved by Newton alone or by source stepping, without error."""
     notes = op_steps(text)
     return notes.count("Starting source stepping") == notes.count("Source stepping completed") and \
-        not any("gmin" in note for note in notes) and "Transient op started" not in notes
+        not any("gmin" in note for note in notes) and "Transient op started" not in notes and not ERROR.search(text)
 
 
 class Session:
@@ -128,8 +124,12 @@ class Session:
             self.lines.put(line)
         self.lines.put(None)
 
-    def send(self, commands):
-        """Run the commands and return what ngspice printed for them."""
+    def send(self, commands, check=True):
+        """Run the commands and return what ngspice printed for them.
+
+        With check cleared, an ngspice error is left to the caller, who may run the commands again
+        another way, and only a command that ngspice does not know raises.
+        """
         self.count += 1
         mark = f"session_mark_{self.count}"
         try:
@@ -158,7 +158,7 @@ class Session:
             text.append(line)
         self.log.flush()
         text = "".join(text)
-        if ERROR.search(text) or UNKNOWN.search(text):
+        if UNKNOWN.search(text) or (check and ERROR.search(text)):
             line = next(line for line in text.split("\n") if ERROR.search(line) or UNKNOWN.search(line))
             self.close()
             raise SimulationError(f"{self.path}: {line.strip()}")

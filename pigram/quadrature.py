@@ -49,6 +49,10 @@ DIVIDER_LOAD = [
 ]
 
 
+# Operating-point methods of a session: Newton, then source stepping alone, or ngspice's default ladder
+SOURCE_STEPPING = ["option gminsteps=0", "optran 1 0 1 0 10u 0"]
+GMIN_LADDER = ["option gminsteps=1", "optran 1 1 1 100n 10u 0"]
+
 PROBES = [f"v({clock})" for clock in CLOCKS + ("clkdiv",)] + \
     [f"v(xvco.{stage}{side})" for stage in RING_STAGES for side in "pn"] + ["i(vdd)"]
 
@@ -248,21 +252,23 @@ class Sample:
     def run(self, name, code, vctrl, hertz, steps, periods, slowest=None, probe=False):
         """One run of the session, its table checked for every column that the measurements read.
 
-        A probe solves its operating point by source stepping once Newton alone fails, in about a third
-        of the iterations of the gmin ladder, and a probe whose source stepping fails runs again on the
-        ladder. The measured run keeps the ladder, because the floating switch nodes of the buffers
-        settle where the ladder leaves them and the clock spacings move by up to 0.07 degree with them.
+        A probe solves its operating point by source stepping once Newton alone fails, in a third to a
+        quarter of the iterations of the gmin ladder, with the transient operating point turned off,
+        which would otherwise take minutes where source stepping fails. A probe that misses runs again
+        on the ladder. The measured run keeps the ladder, because the floating switch nodes of the
+        buffers settle where the ladder leaves them and the clock spacings moved by up to 0.07 degree
+        with them.
         """
         step = 1 / (steps * hertz)
         stop = periods / (hertz if slowest is None else slowest)
         commands = point_commands(self.vdd, code, vctrl, step, stop, name)
         if probe:
-            text = self.session.send(["option gminsteps=0"] + commands)
+            text = self.session.send(SOURCE_STEPPING + commands, check=False)
             if ngspice.solved_by_source_stepping(text):
                 return require(ngspice.read_table(self.folder / f"{name}.txt"))
             print(f"{name}: source stepping missed the operating point, so it runs again on the gmin ladder",
                   flush=True)
-        self.session.send(["option gminsteps=1"] + commands)
+        self.session.send(GMIN_LADDER + commands)
         return require(ngspice.read_table(self.folder / f"{name}.txt"))
 
     def find(self):

@@ -181,3 +181,14 @@ def test_session_refuses_a_missing_vector(tmp_path):
     with pytest.raises(SimulationError, match="no such vector"):
         with ngspice.Session(RC_DECK, tmp_path, "rc") as session:
             session.send(["tran 1p 3n uic", "wrdata first.txt v(nowhere)"])
+
+
+def test_session_leaves_an_error_to_the_caller_when_asked(tmp_path):
+    with ngspice.Session(RC_DECK, tmp_path, "rc") as session:
+        text = session.send(["tran 1p 3n uic", "wrdata first.txt v(nowhere)"], check=False)
+        print("error left to the caller, then the run again")
+        assert "no such vector" in text and not ngspice.solved_by_source_stepping(text)
+        session.send(["wrdata first.txt v(b)"])
+        with pytest.raises(SimulationError, match="no such command"):
+            session.send(["trna 1p 3n"], check=False)
+    assert charge(tmp_path, "first") == pytest.approx(1 - np.exp(-1), abs=2e-3)
