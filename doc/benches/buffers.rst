@@ -228,9 +228,10 @@ CLK0. You run it with::
 
 ``signoff`` runs ``python3 -m pigram.quadrature`` once for each sample. The model header that it hands
 over sets ``MC_MM_SWITCH=1`` and ``.option seed=N`` with the sample number, so every device of the kit
-draws its own threshold shift, and a deck that builds the same circuit in the same order draws the same
-shifts. The bench relies on this: each sample is three ngspice runs of one netlist, which differ only in
-the values of the DC sources.
+draws its own threshold shift. Each sample is three runs of one netlist in one ngspice session (ngspice
+in pipe mode, ``quadrature.sp`` and ``quadrature.log`` in the sample's folder), so the netlist is parsed
+and its shifts drawn once, and the runs differ only in the values of the DC sources that the bench
+alters between them. The session keeps only the vectors that the bench writes.
 
 1. A probe at code 7 and ``vctrl`` = 0.85 V measures the ring at the differential output of stage 1. It
    runs 6 periods of the band bench's guessed frequency, at a step of a fiftieth of a period of a ring 1.3
@@ -239,6 +240,15 @@ the values of the DC sources.
 2. A probe at that code and ``vctrl`` (6 periods) measures the ring again, and ``vctrl`` is corrected
    once more with the same gain.
 3. The measured run (100 steps a cycle) settles for 8 ring periods and measures the last 7.
+
+The two probes go to source stepping as soon as Newton alone misses their operating point, which takes
+a third to a quarter of the iterations of the gmin ladder. ngspice's transient operating point is
+turned off for them, because where source stepping fails it ran for minutes (ss_cold sample 3). A probe
+whose source stepping fails runs again on the ladder. The measured run keeps the ladder, because the
+operating point of these decks is not unique. The coupling capacitors of the buffers float behind their
+open ``sel14`` switches, source stepping leaves those nodes about 1 V from where the ladder leaves them,
+and the measured run's spacings moved by up to 0.07 degree with them. Source stepping in the probes
+alone shifts the measured ``vctrl`` by up to 0.83 mV.
 
 Each spacing is the mean phase of the later clock after the earlier one over every rising edge in the
 last 7 periods, averaged on the circle and referred to the mean ring period. Each clock is taken at
@@ -266,6 +276,44 @@ does not switch has no spacing and no duty cycle. The bench also prints:
 
 The buffers settle for a few ring periods after the start kick of the ring, because their coupling
 capacitors must charge to the running level. The bench settles for 8 periods before it measures.
+
+The bench with the session was run on the extracted ring core at each corner with ten samples
+(``signoff sim`` with ``-j 1``, runs ``quad2_tt``, ``quad2_ss_hot``, ``quad2_ff_cold`` and
+``quad2_ss_cold`` under ``build/cpu_bands/``, design runs on the machine shared with other designers).
+Codes and ``divider_tap_switches`` are those
+of the CI run of d558b92 in every sample. The other figures of every sample lie within 0.031% in
+frequency, 0.013 degree in phase and 0.002 points in duty cycle of that run, and where both probes fell
+back on the ladder (ss_cold sample 3) they are the same.
+
+.. list-table:: Quadrature bench CPU time, ten samples
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - CI run of d558b92, benches side by side on 8 cores
+     - 244 s
+     - 182 s
+     - 217 s
+     - 227 s
+   * - Bench before the session, design run (``base_quadrature_tt`` and ``base_quadrature_ss_hot``
+       under ``build/cpu_bands/oldtree/build/``)
+     - 176.1 s
+     - 140.8 s
+     -
+     -
+   * - Bench with the session, design run
+     - 142.3 s
+     - 112.8 s
+     - 132.4 s
+     - 138.3 s
+
+On the same machine the session takes about a fifth off (19% at tt and 20% at ss_hot, and 25% in three
+alternating runs of tt sample 1 with each bench, 19.9 against 14.9 s on average). Each sample still
+parses its deck once, solves the measured run on the ladder (about 2 s) and runs its three transients
+(about 10 s).
 
 Quadrature results
 ------------------

@@ -45,15 +45,22 @@ ring switches fully. The frequency is the mean over the first four whole periods
 
 The step and stop time of each point come from its expected frequency:
 
-1. Each ring length first runs six anchors (codes 0, 8 and 15 at both window ends) in one ngspice
-   process, planned from a rough tuning guess with a margin of 20% either way.
-2. The other 28 points, the two at ``vmid`` included, run in a second process, planned from the
-   anchors. Their frequency is estimated as the guess times a correction that is interpolated through
-   the anchors in log(8 + code) and in ``vctrl``. The step has 4% of margin and the stop time 1.5%,
-   because a band faster than its estimate must run again and a slower one only uses the spare time at
-   the end.
-3. A point that ran too short or too coarse runs again in a further process, planned from what it showed.
+1. Each ring length first runs six anchors (codes 0, 8 and 15 at both window ends), planned from a
+   rough tuning guess with a margin of 20% either way.
+2. The other 28 points, the two at ``vmid`` included, are planned from the anchors. Their frequency is
+   estimated as the guess times a correction that is interpolated through the anchors in log(8 + code)
+   and in ``vctrl``. The step has 4% of margin and the stop time 1.5%, because a band faster than its
+   estimate must run again and a slower one only uses the spare time at the end.
+3. A point that ran too short or too coarse runs again in a further round, planned from what it showed.
    A point that is still not measured after three rounds fails the bench.
+
+All rounds of one ring length run in one ngspice session (``four.sp`` and ``four.log``, ``fourteen.sp``
+and ``fourteen.log`` in the run folder). The session is ngspice in pipe mode, which loads the deck once
+and runs each batch of points as the bench sends it, so the deck is parsed twice a corner instead of
+four times. The session keeps only the vectors that the bench writes (``.save``), which takes about a
+tenth off the CPU of every transient. Every point still starts from its own operating point on the
+default gmin ladder, because the op of these decks is not unique (see CPU time below). The quadrature
+run is a batch deck of its own, because it runs at the default tolerances.
 
 A ring whose stage-1 outputs swing less than 10 mV over the second half of its run stands still. It gives
 0 MHz after one run, so a broken ring costs no more than a working one. If some anchors needed more than
@@ -510,3 +517,50 @@ the other.
 At tt the runs went without, with, with and without the points. The pairs differ by 12.2% and 9.2% and
 the means by 10.5%, while the same deck without the points took 169.9 s and 216.0 s. The work counts
 at ss_hot and ff_cold without the points are those of the same runs less the four ``vmid`` transients.
+
+Sessions
+~~~~~~~~
+
+The bench runs each ring length in one ngspice session and keeps only the probed vectors. The runs
+below are design runs by ``signoff sim`` on the machine shared with other designers, one at a time per
+core (``bands_tt``, ``bands_ss_hot``, ``bands_ff_cold`` and ``bands_ss_cold`` under
+``build/cpu_bands/``), on the extracted core. Every figure that the bench prints, every band point in
+the log, the points chosen for the stage delays, the clock ratio and the quadrature run, and the time
+points and Newton iterations of every batch are the same as in the CI run of d558b92. The bench before
+the change was run again on the same machine at tt and ss_hot (``base_bands_tt`` and
+``base_bands_ss_hot`` under ``build/cpu_bands/oldtree/build/``), and it too gave the CI run's figures.
+
+.. list-table:: Band bench CPU time with sessions, extracted core
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - CI run of d558b92, benches side by side on 8 cores
+     - 317 s
+     - 200 s
+     - 351 s
+     - 312 s
+   * - Bench before the change, design run
+     - 195.6 s
+     - 131.1 s
+     -
+     -
+   * - Bench with sessions, design run
+     - 175.9 s
+     - 122.7 s
+     - 215.8 s
+     - 192.0 s
+
+On the same machine the sessions take 6 to 10% off. The CI figures are higher for every bench, because
+CI runs eight benches side by side, so the 38 to 45% between the CI run and these runs is mostly the
+machine. The bench runs 68 band points a corner and each point pays for its own operating point. In the
+CI decks run again here, the operating points took 64 and 51% of the CPU of the two ff_cold sweeps,
+where most points need about 1,660 Newton iterations (dynamic gmin fails and true gmin stepping solves
+them), 27% of the four-stage anchors at tt and 26% of the four-stage sweep at ss_hot, where most points
+converge on Newton alone or on dynamic gmin. Parsing took about 1.7 s a deck. The ladder stays, because the operating point of a band
+deck is not unique: source stepping solved the same points in a third of the iterations but moved the
+fourteen-stage bands by up to 0.1% (see the ring design notes). The transients are fixed by the plan of
+each point, because the clock ratio and the stage delays are taken over the second half of each run.

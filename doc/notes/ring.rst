@@ -127,3 +127,17 @@ designed. Every figure is from schematic simulation at tt. Until ``bias_gen`` wa
      - The controller raises ``cal_fail`` at code 15 below 30 counts. The ``bands`` bench at tt then
        gives 1.944% (``build/end_tt``), and the same frequencies give about 1.7% at ss_hot and 1.9% at
        ff_cold.
+   * - With source stepping in place of the gmin ladder for every operating point, the band points of
+       the CI decks of d558b92 at ff_cold moved by up to 0.1% in the fourteen-stage ring, 0.23% in its
+       core stage delay and 0.13 points in the clock ratio of one four-stage point, run again here.
+     - The operating point of a band deck is not unique. The coupling-capacitor nodes of the buffers
+       behind their open ``sel14`` switches, the sources of the band DAC's off bits and the idle
+       sub-ring's nodes float, and with ``abstol`` at 1e-9 A they stay wherever the method leaves them,
+       up to 1.2 V apart between source stepping and the ladder.
+     - Every band point keeps the ladder. The bench saves its CPU with one ngspice session a ring length
+       and with ``.save``, and gives the same figures as the CI run of d558b92 at every corner.
+   * - The quadrature bench with source stepping in its measured run moved a spacing of tt sample 1 by
+       0.065 degree and ``spacing_error_deg`` by 0.035 degree against the CI run of d558b92.
+     - The same floating buffer nodes, about 1.07 V from where the ladder leaves them.
+     - Only the two probes use source stepping. They move the measured ``vctrl`` by at most 0.8 mV, and
+       the measured figures stay within 0.031% in frequency and 0.013 degree in phase.
