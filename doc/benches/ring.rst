@@ -550,11 +550,12 @@ the change was run again on the same machine at tt and ss_hot (``base_bands_tt``
      -
    * - Bench with sessions, design run
      - 175.9 s
-     - 122.7 s
+     - 122.7 and 115.3 s
      - 215.8 s
      - 192.0 s
 
-On the same machine the sessions take 6 to 10% off. The CI figures are higher for every bench, because
+The second run at ss_hot (``bands2_ss_hot``) was made on the final code of the session. On the same
+machine the sessions take 6 to 12% off. The CI figures are higher for every bench, because
 CI runs eight benches side by side, so the 38 to 45% between the CI run and these runs is mostly the
 machine. The bench runs 68 band points a corner and each point pays for its own operating point. In the
 CI decks run again here, the operating points took 64 and 51% of the CPU of the two ff_cold sweeps,
