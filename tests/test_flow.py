@@ -95,7 +95,7 @@ def lay_out_run(work, slack="flow_corner_slack.rpt", metrics="flow_route_clean.j
 @pytest.fixture
 def fake_flow(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "work_folder", lambda: tmp_path)
-    monkeypatch.setattr(bench, "run", lambda work: (12.5, 20.0))
+    monkeypatch.setattr(bench, "run", lambda work, cores: (12.5, 20.0) if cores == 4 else None)
     return tmp_path
 
 
@@ -133,7 +133,7 @@ def test_bench_fails_on_a_missing_or_truncated_report(fake_flow, capsys, broken)
 
 
 def test_bench_fails_when_the_flow_stops(tmp_path, monkeypatch, capsys):
-    def stopped(work):
+    def stopped(work, cores):
         raise run.FlowError("the flow stopped with code 2")
     monkeypatch.setattr(bench, "work_folder", lambda: tmp_path)
     monkeypatch.setattr(bench, "run", stopped)
