@@ -230,7 +230,7 @@ def weights(grid, isf, lags, phase):
 
 
 def ring_noise_deck(header, netlist, vdd, code, vctrl, levels, weight_rows, bias_guess, biases=None,
-                    name="ring_noise"):
+                    name="ring_noise", starts=None):
     """The ring broken at every output, each held at one bias point of the cycle.
 
     The sources that hold the outputs take each node's noise current. Their currents are weighted
@@ -238,7 +238,7 @@ def ring_noise_deck(header, netlist, vdd, code, vctrl, levels, weight_rows, bias
     the rate of change of the edge time that the device noise drives, correlations included. With
     biases given, vbn and vbp are held as well, so the bias generator's noise is left out. Without
     them, each point also prints the summed output for 1 V on vctrl at CHECK_HZ, whose mean over the
-    cycle must match Kvco / f0.
+    cycle must match Kvco / f0. Starts, when given, are levels of the bias generator's own nodes.
     """
     lines = deck_head(f"Ring noise at {len(levels)} points of the cycle, band {code}", header, netlist, bands.PARENTS)
     lines += vco_lines(vdd, code, vctrl, ac=biases is None)
@@ -255,6 +255,7 @@ def ring_noise_deck(header, netlist, vdd, code, vctrl, levels, weight_rows, bias
         # gmin stepping at every point, which took 35 of the bench's CPU seconds.
         guess = np.mean(bias_guess, axis=0)
         lines += [".nodeset " + " ".join(f"v(xvco.{node})={guess[index]:.5f}" for index, node in enumerate(BIASES))]
+    lines += ngspice.nodeset_lines(starts, "xvco.xbias")
     lines += ["vin in 0 dc 0 ac 1", "rin in 0 1k"]
     lines += control_lines()
     first, last = NOISE_DECADES
@@ -355,12 +356,13 @@ def timing_density(rate, at):
     return np.asarray(rate, float) / (2 * np.pi * np.asarray(at, float)) ** 2
 
 
-def run_ring_noise(folder, header, netlist, vdd, code, vctrl, isf):
+def run_ring_noise(folder, header, netlist, vdd, code, vctrl, isf, starts=None):
     """Mean weighted density over the cycle's points, with the bias lines free and with them held."""
     rows = np.array([weights(isf["grid"], isf["isf"], isf["lags"], phase) for phase in isf["noise_phases"]])
     means, check = [], None
     for name, biases in (("ring_noise", None), ("ring_noise_held", isf["biases"])):
-        text = ring_noise_deck(header, netlist, vdd, code, vctrl, isf["levels"], rows, isf["biases"], biases, name)
+        text = ring_noise_deck(header, netlist, vdd, code, vctrl, isf["levels"], rows, isf["biases"], biases, name,
+                               starts)
         log = ngspice.run(text, folder, name)
         if biases is None:
             found = re.findall(r"^vctrl point \d+ = (\S+) (\S+)\s*$", log, re.M)
@@ -402,11 +404,13 @@ def gated_density(hertz, density, duty, rate, at):
     return duty ** 2 * baseband + (duty - duty ** 2) * float(np.mean(density[above]))
 
 
-def estimate(folder, parameters):
+def estimate(folder, parameters, starts=None):
     """Random jitter of the locked loop at this corner, 100 kHz to 50 MHz, and its parts, in ps rms.
 
     Every figure is an estimate from simulated sensitivities and device noise, because ngspice's
-    transient holds no device noise.
+    transient holds no device noise. Starts, when given, are levels of the bias generator's own
+    nodes, from which the held-ring noise runs start their operating points. The impulse
+    sensitivity run starts without them, because its fit residual moved by 1.7% with them.
     """
     folder = Path(folder)
     header, netlist = ngspice.signoff_files()
@@ -418,7 +422,7 @@ def estimate(folder, parameters):
     # Impulse sensitivity, then the ring's noise at points of the cycle
     isf = run_isf(folder, header, netlist, vdd, code, vctrl, hertz)
     print(f"impulse sensitivity run: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
-    noise_hertz, every, held, check = run_ring_noise(folder, header, netlist, vdd, code, vctrl, isf)
+    noise_hertz, every, held, check = run_ring_noise(folder, header, netlist, vdd, code, vctrl, isf, starts)
     print(f"summed sensitivity to vctrl at {CHECK_HZ / 1e3:.0f} kHz: {abs(check) * centre / 1e6:.1f} MHz/V, "
           f"against a measured gain of {parameters.kvco / 1e6:.1f} MHz/V", flush=True)
     rms = float(np.sqrt(np.mean(isf["isf"] ** 2)))

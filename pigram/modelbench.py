@@ -1,5 +1,7 @@
 """Loop model bench"""
 
+import concurrent.futures
+import functools
 import os
 import re
 import subprocess
@@ -33,8 +35,8 @@ RAMP_TIME = 1e-6
 RAMP_STEP = 10e-9
 AC_HZ = 1e6
 LOAD_HZ = 5e6
-PFD_CYCLES = 4
 LOCK_CYCLES = 2
+WORKERS = 2
 
 
 # Corner and netlists
@@ -54,18 +56,87 @@ def control_lines():
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
+# Starting levels of the bias generator's own nodes
+
+def subckt_lines(netlist, name):
+    """Ports and device lines, continuations joined, of one subcircuit of a netlist."""
+    text = Path(netlist).read_text()
+    found = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise measure.MeasurementError(f"{netlist} holds no {name} subcircuit")
+    head, *body = found.group(0).split("\n")[:-1]
+    lines = []
+    for line in body:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    return head.split()[2:], lines
+
+
+def device_nodes(words):
+    """Nodes of one device line: up to the model name of a subcircuit instance, two of a resistor or capacitor."""
+    kind = words[0][0].upper()
+    if kind == "X":
+        model = next((word for word in reversed(words[1:]) if "=" not in word), "")
+        return words[1:words.index(model)]
+    return words[1:3] if kind in "RC" else []
+
+
+@functools.lru_cache(maxsize=None)
+def own_nodes(netlist, name="bias_gen"):
+    """Nodes of a subcircuit that are neither its ports nor ground, in netlist order, lower case."""
+    try:
+        ports, lines = subckt_lines(netlist, name)
+    except (OSError, measure.MeasurementError):
+        return ()
+    outside = {port.lower() for port in ports} | {"0"}
+    found = []
+    for line in lines:
+        for node in device_nodes(line.split()):
+            if node.lower() not in outside and node.lower() not in found:
+                found.append(node.lower())
+    return tuple(found)
+
+
+class BiasStarts(dict):
+    """Levels of the bias generator's own nodes at the start of the latest ring run, by band code.
+
+    The pump ramp starts from all of them. The held-ring noise runs start from the reference alone
+    (REFERENCE), which sent every noise point at ff_cold and ss_cold through gmin stepping, 1.6 s
+    each, while the whole set slowed the noise runs at tt by four fifths. A start moves the operating
+    point within its tolerance, which moved the oscillator's step fit by up to 1.2% at ff_cold, so
+    the ring's own transients start without one.
+    """
+
+    def note(self, code, path, netlist):
+        """Keep the levels at the start of a band point's table, which must hold every node."""
+        nodes = own_nodes(netlist)
+        if nodes:
+            table = ngspice.read_table(path)
+            missing = [node for node in nodes if f"v(xvco.xbias.{node})" not in table]
+            if missing:
+                raise measure.MeasurementError(f"{path} lacks the bias generator's {', '.join(missing)}")
+            self[code] = {node: float(table[f"v(xvco.xbias.{node})"][0]) for node in nodes}
+
+
+STARTS = BiasStarts()
+REFERENCE = ("pref",)
+
+
 # Band search at vmid, counted as the controller counts
 
 def point_deck(header, netlist, vdd, code, points, run):
     """The band deck for (vctrl, step, stop) points of one code, each also writing stage 1's outputs."""
     text = bands.deck(header, netlist, vdd, "four", [(code, vctrl, step, stop) for vctrl, step, stop in points], run)
+    levels = " ".join(f"v(xvco.xbias.{node})" for node in own_nodes(netlist))
     for index in range(len(points)):
         probes = f"wrdata {run}_{index}.txt v(clk0)"
         written = next((line for line in text.split("\n") if line.startswith(probes)), None)
         if written is None:
             raise measure.MeasurementError(f"the band deck no longer writes {probes!r}")
-        if "v(xvco.out1p)" not in written:
-            text = text.replace(written, f"{probes} v(xvco.out1p) v(xvco.out1n){written[len(probes):]}")
+        wanted = written if "v(xvco.out1p)" in written else f"{probes} v(xvco.out1p) v(xvco.out1n){written[len(probes):]}"
+        text = text.replace(written, f"{wanted} {levels}".rstrip())
     return text
 
 
@@ -105,6 +176,7 @@ def band_point(folder, code, vctrl, guess_hz, name):
         except measure.MeasurementError:
             stop *= 2
             continue
+        STARTS.note(code, Path(folder) / f"{run}_0.txt", netlist)
         if point_ok(hertz, step, stop):
             print(f"code {code:2d} at {vctrl:.3f} V: {hertz / 1e6:7.1f} MHz", flush=True)
             return hertz
@@ -129,6 +201,8 @@ def band_points(folder, code, targets, name):
             hertz = point_frequency(Path(folder) / f"{name}_{index}.txt")
         except measure.MeasurementError:
             hertz = None
+        if hertz is not None:
+            STARTS.note(code, Path(folder) / f"{name}_{index}.txt", netlist)
         if hertz is None or not point_ok(hertz, step, stop):
             hertz = band_point(folder, code, vctrl, guess, f"{name}_again_{index}")
         else:
@@ -203,7 +277,7 @@ def oscillator_deck(header, netlist, vdd, code, vctrl, output):
     lines += ["xmcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
     lines += bands.kick_lines("xvco", vdd)
     step = 1 / (OSC_STEPS_PER_CYCLE * TARGET_HZ)
-    lines += [".options method=trap", f".tran {step:.3e} {STEP_STOP:.4e} 0 {step:.3e}"]
+    lines += [".options method=trap klu", f".tran {step:.3e} {STEP_STOP:.4e} 0 {step:.3e}"]
     lines += control_lines() + ["run", f"wrdata {output} v(xvco.out1p) v(xvco.out1n) v(clk0)",
                                 "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -295,6 +369,8 @@ def pump_deck(header, netlist, vdd, code, vctrl, output):
         lines += [f"xbias_{name} vctrl b0 b1 b2 b3 ring_en vbn_{name} vbp_{name} vmid_{name} icp_{name} vdd 0 bias_gen",
                   f"cw_vbn_{name} vbn_{name} 0 20f", f"cw_vbp_{name} vbp_{name} 0 20f",
                   f"xcp_{name} {up} {down} high icp_{name} out_{name} vdd 0 cpump"]
+    for name in ("up", "dn"):
+        lines += ngspice.nodeset_lines(STARTS.get(code), f"xbias_{name}")
     lines += [".options method=trap", f".tran {RAMP_STEP:.3e} {end:.4e} 0 {RAMP_STEP:.3e}"]
     lines += control_lines() + ["run", "let out = v(sweep)", "let up = -i(vout_up)", "let dn = i(vout_dn)",
                                 "let vmid = v(vmid_up)", f"wrdata {output} out up dn vmid", "quit", ".endc", ".end"]
@@ -333,7 +409,7 @@ def pump_currents(folder, code, vctrl):
 
 # Detector reset delay, both pulses with REF and fb aligned
 
-def detector_deck(header, netlist, vdd, output, code=0, level=0.85, skew=0.0, cycles=PFD_CYCLES):
+def detector_deck(header, netlist, vdd, output, code=0, level=0.85, skew=0.0, cycles=LOCK_CYCLES):
     """Detector and pump, fb skew after REF, the pump's output held at level and biased at code."""
     lines = deck_head("Detector pulses with aligned inputs", header, netlist)
     period = restart.REF_PERIOD
@@ -346,7 +422,7 @@ def detector_deck(header, netlist, vdd, output, code=0, level=0.85, skew=0.0, cy
               "xpfd ref fb low up dn win vdd 0 pfd",
               f"xbias vctrl {band} high vbn vbp vmid icp vdd 0 bias_gen",
               "xcp up dn high icp vctrl_out vdd 0 cpump", f"vout vctrl_out 0 {level:.4f}"]
-    lines += [".options method=trap", f".tran 5p {cycles * period:.4e}"]
+    lines += [".options method=trap klu", f".tran 5p {cycles * period:.4e}"]
     lines += control_lines() + ["run", "let pump = i(vout)",
                                 f"wrdata {output} v(up) v(dn) v(ref) v(fb) pump", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -367,15 +443,13 @@ def pulse_widths(time, value, level, after):
     return np.array(widths)
 
 
-def reset_delay(folder):
-    header, netlist, vdd = corner_inputs()
-    ngspice.run(detector_deck(header, netlist, vdd, "detector.txt"), folder, "detector")
-    table = ngspice.read_table(Path(folder) / "detector.txt")
-    after = restart.REF_PERIOD
-    up = pulse_widths(table["time"], table["v(up)"], vdd / 2, after)
-    down = pulse_widths(table["time"], table["v(dn)"], vdd / 2, after)
-    if up.size < PFD_CYCLES - 2 or down.size < PFD_CYCLES - 2:
-        raise measure.MeasurementError(f"{up.size} UP and {down.size} DN pulses, fewer than one a cycle")
+def reset_delay(table, vdd):
+    """Reset delay and UP less DN width of the last pulse pair of a run with REF and fb aligned."""
+    up = pulse_widths(table["time"], table["v(up)"], vdd / 2, restart.REF_PERIOD)
+    down = pulse_widths(table["time"], table["v(dn)"], vdd / 2, restart.REF_PERIOD)
+    if up.size < LOCK_CYCLES - 1 or down.size < LOCK_CYCLES - 1:
+        raise measure.MeasurementError(f"{up.size} UP and {down.size} DN pulses after the first period, "
+                                       f"not one a cycle")
     print(f"detector pulses with aligned inputs: UP {up.mean() * 1e12:.0f} ps, DN {down.mean() * 1e12:.0f} ps", flush=True)
     return float((up[-1] + down[-1]) / 2), float(up[-1] - down[-1])
 
@@ -383,11 +457,12 @@ def reset_delay(folder):
 # Pump current through a lock cycle at the lock point, for the reference spur
 
 def lock_cycle(folder, code, vctrl, skew, name):
-    """Time, pump output current (into vctrl) and REF edge of the second period of a lock-cycle run.
+    """Table and REF edge of the second period of a lock-cycle run.
 
     The detector deck is run with the pump biased at the lock band and its output held at the lock
-    voltage, so the pulse pair and the leakage are those of lock. The detector's own run keeps its
-    0.85 V and band 0, to leave reset_delay as it was.
+    voltage, so the pulse pair and the leakage are those of lock. With the inputs aligned, the second
+    pulse pair also gives the detector's reset delay. It matched the fourth pair of a run at band 0
+    and 0.85 V to 0.04 ps at every corner, so that run was dropped.
     """
     header, netlist, vdd = corner_inputs()
     text = detector_deck(header, netlist, vdd, f"{name}.txt", code, vctrl, skew, LOCK_CYCLES)
@@ -398,24 +473,26 @@ def lock_cycle(folder, code, vctrl, skew, name):
     whole = edges[(edges >= period) & (edges + 3 * period / 4 <= table["time"][-1])]
     if whole.size == 0:
         raise measure.MeasurementError(f"{name} holds no whole period after its first, REF edges at {edges}")
-    return table["time"], table["pump"], float(whole[0])
+    return table, float(whole[0])
 
 
-def spur_figures(folder, parameters):
+def spur_figures(folder, parameters, aligned=None):
     """Reference spur at the output from the lock cycle's pump current, the filter and the ring gain.
 
     A first run with REF and fb aligned gives the net charge of the pulse pair. The loop cancels it
     by moving fb, so a second run delays fb by that charge over Icp, and its period is the current of
-    lock. What little charge remains is returned at the REF edge by lock_harmonics.
+    lock. What little charge remains is returned at the REF edge by lock_harmonics. The aligned run
+    is the one that block_work made (table and edge), or is made here.
     """
     code, vctrl, period = parameters.lock_code, parameters.lock_vctrl, parameters.ref_period
-    time, current, edge = lock_cycle(folder, code, vctrl, 0.0, "lock_aligned")
-    aligned = model.lock_charge(time, current, edge, period)
+    table, edge = aligned or lock_cycle(folder, code, vctrl, 0.0, "lock_aligned")
+    aligned = model.lock_charge(table["time"], table["pump"], edge, period)
     skew = -aligned / parameters.icp
     if abs(skew) > period / 10:
         raise measure.MeasurementError(f"a lock cycle with aligned inputs leaves {aligned * 1e15:.3g} fC, "
                                        f"{skew * 1e12:.0f} ps of fb skew")
-    time, current, edge = lock_cycle(folder, code, vctrl, skew, "lock_cycle")
+    table, edge = lock_cycle(folder, code, vctrl, skew, "lock_cycle")
+    time, current = table["time"], table["pump"]
     charge = model.lock_charge(time, current, edge, period)
 
     # Carry the harmonics of the pump current through the filter to the ring
@@ -443,16 +520,7 @@ def spur_figures(folder, parameters):
 
 def filter_devices(netlist):
     """Instance lines of the filter resistor, C1 and C2 in the loop_filter subcircuit of a netlist."""
-    text = Path(netlist).read_text()
-    found = re.search(r"^\.subckt\s+loop_filter\b.*?^\.ends", text, re.M | re.S | re.I)
-    if not found:
-        raise measure.MeasurementError(f"{netlist} holds no loop_filter subcircuit")
-    lines = []
-    for line in found.group(0).split("\n")[1:-1]:
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
+    _, lines = subckt_lines(netlist, "loop_filter")
     parts = {"resistance": [], "c1": [], "c2": []}
     for line in lines:
         words = line.split()
@@ -606,10 +674,21 @@ def fitted_tables(found, code, vctrl, kvco, grid, lock_hz=TARGET_HZ, curve=None)
     return four, fourteen, exponent
 
 
-def block_work(folder):
+def side_by_side(workers, *tasks):
+    """Results of tasks (functions of no arguments), in turn or, with two workers, two at a time."""
+    if workers < 2:
+        return [task() for task in tasks]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]
+
+
+def block_work(folder, runs=None, workers=1):
     """Measure the blocks at the signoff corner and build the loop's parameters.
 
-    Returns the parameters and the bench figures of the blocks, period_spread_ps among them.
+    Returns the parameters and the bench figures of the blocks, period_spread_ps among them. A
+    dictionary passed as runs receives the aligned lock cycle as (table, REF edge). With two
+    workers the oscillator runs beside the kick points and the pump, detector and filter runs.
     """
     folder = Path(folder)
     header, netlist, vdd = corner_inputs()
@@ -621,22 +700,28 @@ def block_work(folder):
     near = min(range(len(volts) - 1), key=lambda index: abs((volts[index] + volts[index + 1]) / 2 - vctrl))
     chord = (curve[volts[near + 1]] - curve[volts[near]]) / (volts[near + 1] - volts[near])
     print(f"search keeps band {code}, which reaches {TARGET_HZ / 1e6:.0f} MHz at {vctrl:.4f} V", flush=True)
+    print(f"search and lock points: {ngspice.children_seconds():.1f} s CPU", flush=True)
 
-    # Measure the lock band where a phase step's kick takes vctrl, in one run
+    # Measure the lock band where a phase step's kick takes vctrl, then the pump, detector and filter
     kicks = sorted({round(float(np.clip(vctrl + offset, 0.4, 1.3)), 4) for offset in KICK_SPAN} - set(curve))
     targets = [(point, found[code] * (1 + 0.38 * (point - VMID))) for point in kicks]
-    curve.update(zip(kicks, band_points(folder, code, targets, "kick")))
 
-    print(f"ring points: {ngspice.children_seconds():.1f} s CPU", flush=True)
+    def lock_band_and_pump():
+        points = band_points(folder, code, targets, "kick")
+        pump = pump_currents(folder, code, vctrl)
+        aligned = lock_cycle(folder, code, vctrl, 0.0, "lock_aligned")
+        return points, pump, aligned, filter_values(folder), vctrl_load(folder, code, vctrl)
 
-    # Run the oscillator alone, then the pump, detector and filter
-    spread, response = oscillator(folder, code, vctrl)
-    print(f"oscillator run: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
-    sweep, up, down, vmid = pump_currents(folder, code, vctrl)
-    delay, difference = reset_delay(folder)
-    passives = filter_values(folder)
-    load = vctrl_load(folder, code, vctrl)
-    print(f"pump, detector and filter runs: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
+    # Run the oscillator alone beside them
+    oscillator_run = functools.partial(oscillator, folder, code, vctrl)
+    (spread, response), (points, pump, aligned, passives, load) = side_by_side(workers, oscillator_run,
+                                                                                lock_band_and_pump)
+    curve.update(zip(kicks, points))
+    sweep, up, down, vmid = pump
+    delay, difference = reset_delay(aligned[0], vdd)
+    if runs is not None:
+        runs["lock_aligned"] = aligned
+    print(f"oscillator, kick, pump, detector and filter runs: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
 
     grid = np.array(sorted(set(np.round(list(model.TYPICAL_GRID) + [vctrl] + list(curve), 4))))
     four, fourteen, exponent = fitted_tables(found, code, vctrl, response["kvco"], grid, response["f0"], curve)
@@ -699,6 +784,42 @@ def controller_run(path):
     return figures
 
 
+def estimated_noise(folder, parameters):
+    """Jitter figures and no error, or no figures and the error that stopped them."""
+    try:
+        levels = STARTS.get(parameters.lock_code, {})
+        figures = jitter.estimate(folder, parameters, {node: levels[node] for node in REFERENCE if node in levels})
+        print(f"jitter runs: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
+        return figures, None
+    except (ngspice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+        print(f"jitter_ps not measured: {error}", flush=True)
+        return {}, error
+
+
+def spur_and_controller(folder, parameters, aligned, path):
+    """Spur figures, the controller's figures (None without its runner) and the last error, if any."""
+    spur, controller, failed = {}, None, None
+    try:
+        spur = spur_figures(folder, parameters, aligned)
+    except (ngspice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+        failed = error
+        print(f"spur_dbc not measured: {error}", flush=True)
+
+    # A missing runner prints no figure, so signoff fails both rows while the model's own rows stand.
+    # A runner that fails is a failed simulation and fails the bench.
+    if not (ROOT / "dv" / "run.py").is_file():
+        message = "cold_lock_us and relock_cycles NOT MEASURED: the controller's runner dv/run.py is missing"
+        print(message, flush=True)
+        print(message, file=sys.stderr)
+    else:
+        try:
+            controller = controller_run(path)
+        except measure.MeasurementError as error:
+            failed = error
+            print(f"cold_lock_us and relock_cycles not measured: {error}", flush=True)
+    return spur, controller, failed
+
+
 def main():
     folder = ngspice.run_folder()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -706,28 +827,21 @@ def main():
     started = time.process_time()
 
     # Measure the blocks and build the model
-    parameters, figures = block_work(folder)
+    runs = {}
+    parameters, figures = block_work(folder, runs, WORKERS)
     path = folder / "parameters.json"
     parameters.to_json(path)
     bandwidth, margin = model.loop_figures(parameters)
     figures["bandwidth_mhz"] = bandwidth / 1e6
     figures["phase_margin_deg"] = margin
 
-    # Estimate random jitter from impulse sensitivity and device noise, in this bench only
-    failed = None
-    try:
-        figures.update(jitter.estimate(folder, parameters))
-        print(f"jitter runs: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
-    except (ngspice.SimulationError, measure.MeasurementError, model.ModelError) as error:
-        failed = error
-        print(f"jitter_ps not measured: {error}", flush=True)
-
-    # Estimate the reference spur from a lock cycle of the detector and pump
-    try:
-        figures.update(spur_figures(folder, parameters))
-    except (ngspice.SimulationError, measure.MeasurementError, model.ModelError) as error:
-        failed = error
-        print(f"spur_dbc not measured: {error}", flush=True)
+    # Estimate random jitter, in this bench only, beside the spur's lock cycle and the controller's cold lock
+    (noise, noise_error), (spur, controller, failed) = side_by_side(
+        WORKERS, functools.partial(estimated_noise, folder, parameters),
+        functools.partial(spur_and_controller, folder, parameters, runs["lock_aligned"], path))
+    figures.update(noise)
+    figures.update(spur)
+    failed = failed or noise_error
 
     # Step the model as the transistor loop bench steps the loop
     errors = model.step_response(parameters, -restart.STEP_ERROR, restart.CYCLES, restart.HOLD_CYCLES)
@@ -740,23 +854,8 @@ def main():
         figures["model_settle_cycles"] = errors.size
     np.save(folder / "model_step.npy", errors)
 
-    for name, value in figures.items():
+    for name, value in {**figures, **(controller or {})}.items():
         print(f"{name} = {value:.4g}")
-
-    # Close the controller around the model
-    # A missing runner prints no figure, so signoff fails both rows while the model's own rows stand.
-    # A runner that fails is a failed simulation and fails the bench.
-    if not (ROOT / "dv" / "run.py").is_file():
-        message = "cold_lock_us and relock_cycles NOT MEASURED: the controller's runner dv/run.py is missing"
-        print(message, flush=True)
-        print(message, file=sys.stderr)
-    else:
-        try:
-            for name, value in controller_run(path).items():
-                print(f"{name} = {value:.4g}")
-        except measure.MeasurementError as error:
-            failed = error
-            print(f"cold_lock_us and relock_cycles not measured: {error}", flush=True)
     print(f"cpu_s = {time.process_time() - started + ngspice.children_seconds():.1f}")
     return 1 if failed else 0
 

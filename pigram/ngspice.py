@@ -56,6 +56,13 @@ def repeat_options(log):
     return ""
 
 
+def nodeset_lines(levels, prefix):
+    """A .nodeset line that starts the nodes of one instance at known levels, or none without levels."""
+    if not levels:
+        return []
+    return [".nodeset " + " ".join(f"v({prefix}.{node})={level:.6f}" for node, level in sorted(levels.items()))]
+
+
 def run(deck, folder, name, minutes=60):
     """Run one deck in batch mode and return its log. Any ngspice error raises."""
     folder = Path(folder)

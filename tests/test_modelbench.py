@@ -374,3 +374,170 @@ def test_band_points_repeat_a_point_run_too_short(monkeypatch, tmp_path):
     assert modelbench.band_points(tmp_path, 3, [(0.6, 700e6)], "kick") == [1400e6]
     assert again == ["kick_again_0"]
     assert modelbench.band_points(tmp_path, 3, [], "kick") == []
+
+
+# Starting levels of the bias generator
+
+def test_own_nodes_of_the_bias_generator():
+    print("internal nodes of bias_gen in netlist order, ports, ground and the neighbour's nodes left out")
+    nodes = modelbench.own_nodes(CASES / "model_bias_gen.spice")
+    assert nodes == ("nref", "nref_deg", "amp", "rep", "deg_amp", "amp_zero", "pref")
+    assert modelbench.own_nodes(CASES / "model_bias_gen.spice", "other") == ("inner",)
+
+
+@pytest.mark.parametrize("name", ["model_filter.spice", "no_such_netlist.spice"])
+def test_own_nodes_without_the_subcircuit(name):
+    assert modelbench.own_nodes(CASES / name) == ()
+
+
+def write_point(path, columns, rows):
+    lines = [" ".join(columns)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_starts_keep_the_first_row_of_each_code(tmp_path):
+    print("levels at t = 0 of a band point, by code, the later run of a code replacing the earlier")
+    nodes = modelbench.own_nodes(CASES / "model_bias_gen.spice")
+    columns = ["time", "v(clk0)"] + [f"v(xvco.xbias.{node})" for node in nodes]
+    write_point(tmp_path / "a.txt", columns, [[0, 0] + [0.1 * (index + 1) for index in range(len(nodes))],
+                                              [1e-9, 1.8] + [0.9] * len(nodes)])
+    write_point(tmp_path / "b.txt", columns, [[0, 0] + [0.5] * len(nodes), [1e-9, 1.8] + [0.7] * len(nodes)])
+    starts = modelbench.BiasStarts()
+    starts.note(8, tmp_path / "a.txt", CASES / "model_bias_gen.spice")
+    assert starts[8]["nref"] == pytest.approx(0.1) and starts[8]["pref"] == pytest.approx(0.7)
+    starts.note(8, tmp_path / "b.txt", CASES / "model_bias_gen.spice")
+    starts.note(12, tmp_path / "a.txt", CASES / "model_bias_gen.spice")
+    assert starts[8]["amp"] == pytest.approx(0.5) and starts[12]["amp"] == pytest.approx(0.3)
+
+
+def test_starts_refuse_a_table_without_every_node(tmp_path):
+    write_point(tmp_path / "a.txt", ["time", "v(xvco.xbias.nref)"], [[0, 0.1], [1e-9, 0.2]])
+    with pytest.raises(MeasurementError, match="amp"):
+        modelbench.BiasStarts().note(8, tmp_path / "a.txt", CASES / "model_bias_gen.spice")
+    (tmp_path / "b.txt").write_text("time v(xvco.xbias.nref)\n0 0.1\n1e-9 0.")
+    with pytest.raises(modelbench.ngspice.SimulationError):
+        modelbench.BiasStarts().note(8, tmp_path / "b.txt", CASES / "model_bias_gen.spice")
+
+
+def test_starts_without_a_bias_generator_read_nothing(tmp_path):
+    starts = modelbench.BiasStarts()
+    starts.note(8, tmp_path / "missing.txt", CASES / "model_filter.spice")
+    assert starts == {}
+
+
+def test_point_deck_writes_the_bias_levels():
+    print("every point of a band deck also writes the bias generator's nodes")
+    deck = modelbench.point_deck("h.spice", CASES / "model_bias_gen.spice", 1.8, 8,
+                                 [(0.82, 2e-11, 3e-8), (0.84, 2e-11, 3e-8)], "near")
+    written = [line for line in deck.split("\n") if line.startswith("wrdata")]
+    assert len(written) == 2
+    assert all(line.endswith("v(xvco.xbias.amp_zero) v(xvco.xbias.pref)") and "v(xvco.out1p)" in line for line in written)
+    assert ".nodeset" not in deck
+
+
+def test_nodeset_lines():
+    assert modelbench.ngspice.nodeset_lines(None, "xbias") == []
+    assert modelbench.ngspice.nodeset_lines({}, "xbias") == []
+    line, = modelbench.ngspice.nodeset_lines({"rep": 1.2521437, "amp": 0.9}, "xvco.xbias")
+    assert line == ".nodeset v(xvco.xbias.amp)=0.900000 v(xvco.xbias.rep)=1.252144"
+
+
+def test_noise_and_pump_decks_take_the_starts():
+    levels = {"amp": 0.9, "pref": 0.5}
+    pump = modelbench.pump_deck("h.spice", "n.spice", 1.8, 8, 0.83, "pump.txt")
+    assert ".nodeset" not in pump
+    modelbench.STARTS[8] = levels
+    try:
+        pump = modelbench.pump_deck("h.spice", "n.spice", 1.8, 8, 0.83, "pump.txt")
+        oscillator = modelbench.oscillator_deck("h.spice", "n.spice", 1.8, 8, 0.83, "oscillator.txt")
+        lock = modelbench.detector_deck("h.spice", "n.spice", 1.8, "lock.txt", 8, 0.83)
+    finally:
+        del modelbench.STARTS[8]
+    assert "v(xbias_up.amp)=0.900000" in pump and "v(xbias_dn.pref)=0.500000" in pump
+    assert ".nodeset" not in oscillator and ".nodeset" not in lock
+    assert ".options method=trap klu" in oscillator and ".options method=trap klu" in lock
+
+
+# Detector reset from the aligned lock cycle
+
+def aligned_table(up_widths, down_widths, period=10e-9, step=5e-12):
+    """UP and DN pulses 1 ns after each REF edge, of the given widths in turn, one pair a cycle."""
+    time = np.arange(0, len(up_widths) * period, step)
+    up, down = np.zeros_like(time), np.zeros_like(time)
+    for cycle, (high, low) in enumerate(zip(up_widths, down_widths)):
+        start = cycle * period + 1e-9
+        up[(time > start) & (time < start + high)] = 1.8
+        down[(time > start) & (time < start + low)] = 1.8
+    return {"time": time, "v(up)": up, "v(dn)": down}
+
+
+def test_reset_delay_takes_the_last_pair():
+    print("widths settling after the first cycle: the second pair gives delay and UP less DN")
+    table = aligned_table([520e-12, 514e-12], [560e-12, 557e-12])
+    delay, difference = modelbench.reset_delay(table, 1.8)
+    assert delay == pytest.approx((514e-12 + 557e-12) / 2, abs=6e-12)
+    assert difference == pytest.approx(-43e-12, abs=6e-12)
+    swapped = {**table, "v(up)": table["v(dn)"], "v(dn)": table["v(up)"]}
+    assert modelbench.reset_delay(swapped, 1.8)[1] == pytest.approx(43e-12, abs=6e-12)
+
+
+def test_reset_delay_refuses_a_missing_pulse():
+    table = aligned_table([520e-12, 514e-12], [560e-12, 557e-12])
+    table["v(dn)"][table["time"] > 10e-9] = 0.0
+    with pytest.raises(MeasurementError, match="no whole pulse"):
+        modelbench.reset_delay(table, 1.8)
+
+
+def test_lock_cycles_run_two_periods(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(modelbench, "corner_inputs", lambda: ("h.spice", "n.spice", 1.8))
+    monkeypatch.setattr(modelbench.ngspice, "run", lambda text, folder, name: decks.append(text))
+    table = aligned_table([520e-12] * 2, [560e-12] * 2)
+    table["v(ref)"] = np.where((table["time"] > 1e-9) & ((table["time"] - 1e-9) % 10e-9 < 5e-9), 1.8, 0.0)
+    monkeypatch.setattr(modelbench.ngspice, "read_table", lambda path: table)
+    _, edge = modelbench.lock_cycle(tmp_path, 8, 0.83, 0.0, "lock_aligned")
+    assert ".tran 5p 2.0000e-08" in decks[0] and "pulse(0 1.8 1.0000e-09" in decks[0]
+    assert edge == pytest.approx(11e-9, abs=10e-12)
+    modelbench.lock_cycle(tmp_path, 8, 0.83, 40e-12, "lock_cycle")
+    assert ".tran 5p 2.0000e-08" in decks[1] and "pulse(0 1.8 1.0400e-09" in decks[1]
+
+
+def test_spur_takes_the_aligned_run_it_is_given(monkeypatch, tmp_path):
+    print("the spur runs only the skewed lock cycle when block_work's aligned run is handed over")
+    runs = []
+    time = np.linspace(0, 20e-9, 4001)
+    current = np.where((time > 10e-9) & (time < 10.5e-9), 2e-6, 0.0)
+    table = {"time": time, "pump": current}
+    monkeypatch.setattr(modelbench, "lock_cycle",
+                        lambda folder, code, vctrl, skew, name: runs.append(name) or (table, 10e-9))
+    parameters = model.Parameters.typical()
+    modelbench.spur_figures(tmp_path, parameters, (table, 10e-9))
+    assert runs == ["lock_cycle"]
+    modelbench.spur_figures(tmp_path, parameters)
+    assert runs == ["lock_cycle", "lock_aligned", "lock_cycle"]
+
+
+# Runs side by side
+
+def test_side_by_side_keeps_order_and_errors():
+    for workers in (1, 2):
+        assert modelbench.side_by_side(workers, lambda: 1, lambda: "two") == [1, "two"]
+
+        def broken():
+            raise MeasurementError("no edge")
+
+        with pytest.raises(MeasurementError, match="no edge"):
+            modelbench.side_by_side(workers, lambda: 1, broken)
+
+
+def test_noise_runs_start_from_the_reference_alone(monkeypatch, tmp_path):
+    print("the held-ring noise runs get the lock band's pref level and nothing else")
+    handed = []
+    monkeypatch.setattr(modelbench.jitter, "estimate", lambda folder, parameters, starts: handed.append(starts) or {})
+    parameters = model.Parameters.typical()
+    monkeypatch.setitem(modelbench.STARTS, parameters.lock_code, {"amp": 0.9, "pref": 0.5})
+    monkeypatch.setitem(modelbench.STARTS, parameters.lock_code + 1, {"pref": 0.7})
+    assert modelbench.estimated_noise(tmp_path, parameters) == ({}, None)
+    monkeypatch.delitem(modelbench.STARTS, parameters.lock_code)
+    modelbench.estimated_noise(tmp_path, parameters)
+    assert handed == [{"pref": 0.5}, {}]
