@@ -118,7 +118,8 @@ without a simulation, ``Parameters.from_json(path)`` reads the file that the ``m
      - ``bias_gen``'s ``vmid`` pin in the same run
    * - ``reset_delay``
      - width of both pulses in lock
-     - ``pfd`` with REF and fb aligned through kit buffers, pump as load, mean of UP and DN
+     - ``pfd`` with REF and fb aligned through kit buffers, pump as load at the lock band and lock
+       voltage, mean of UP and DN in the second cycle
    * - ``resistance``, ``c1``
      - filter R, C1
      - each device of ``loop_filter`` found by its nodes (R at ``vctrl``, C1 at ``c1``), simulated
@@ -191,13 +192,23 @@ You run the bench at one corner with::
 It runs, each in its own ngspice process with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``:
 
 #. the search and lock-voltage points, each a run of the band bench's deck measured at the ring's
-   stage 1 outputs over 4 periods after 20 ns, at 50 steps a cycle, and three more points of the lock
-   band at 0.3 V and 0.15 V below and 0.15 V above the lock voltage, which share one process (a point
-   that its shared run leaves too short or too coarse is run again alone),
+   stage 1 outputs over 4 periods after 20 ns, at 50 steps a cycle,
 #. the oscillator alone (``vco`` with all eight buffers, clocks loaded with 30 fF) at the lock band and
-   voltage for 150 ns, then 50 ns more after a 20 mV step of ``vctrl``,
-#. the pump ramp, the detector transient (four cycles), the filter devices at 1 MHz and the load of
-   the pump and bias generator on ``vctrl`` at 5 MHz.
+   voltage for 150 ns, then 50 ns more after a 20 mV step of ``vctrl``, with the KLU solver,
+#. beside the oscillator, three more points of the lock band at 0.3 V and 0.15 V below and 0.15 V
+   above the lock voltage, which share one process (a point that its shared run leaves too short or
+   too coarse is run again alone), then the pump ramp, the aligned lock cycle, the filter devices at
+   1 MHz and the load of the pump and bias generator on ``vctrl`` at 5 MHz,
+#. the impulse and noise runs of the jitter estimate, and beside them the second lock cycle of the
+   spur and the controller's cold lock.
+
+The bench never runs more than two processes at once. The aligned lock cycle is the detector deck at
+the lock band and lock voltage with REF and fb aligned, for two reference periods. Its second pulse
+pair gives ``reset_delay`` and the spur takes its pump current. The band points also write the levels
+of ``bias_gen``'s own nodes at the start of the run. The pump ramp starts its operating point from
+them (a ``.nodeset``), and the held-ring noise runs from the level of the reference (``pref``) alone.
+The ring's own transients start without them, because a start moves the operating point within the
+solver's tolerance and with it the oscillator's step fit.
 
 A DC sweep of the pumps needed gmin and source stepping at most points at ss and -40 C and took two
 minutes there, so the bench ramps the output instead, which takes a few seconds.
@@ -210,7 +221,68 @@ writes ``parameters.json``, prints the open-loop figures and the model's respons
 2.5 ns step, and runs ``python3 -m dv.run cold_lock --params parameters.json`` for ``cold_lock_us`` and
 ``relock_cycles``. If that runner is missing, neither figure is printed and both rows fail as not
 measured. If it fails, the bench fails. The loop bench can call ``block_work(folder)`` for the same block
-measurements and ``step_response`` and ``agreement_pct`` for ``step_error_pct``.
+measurements, which it then makes one process at a time, and ``step_response`` and ``agreement_pct``
+for ``step_error_pct``.
+
+Bench cost
+----------
+
+The table gives the bench's CPU time (``cpu_s``, its ngspice, Icarus and Python processes together)
+and the wall time of ``signoff sim``, from design runs on 23 December 2026 on a machine shared with
+other designers' runs. At each corner the bench of c5418e8, before the changes of this section, and
+the present bench held to one process at a time ran side by side between 08:39 and 09:02 UTC, so that
+both met the same load (``build/pb_CORNER`` in a copy of c5418e8 and ``build/cpu_model/pn_CORNER``).
+The present bench with its two processes ran after them, from 09:02 UTC
+(``build/cpu_model/f2_CORNER``). The last column is the CI run of d558b92, on the project's machine
+with every bench side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - c5418e8, CPU and wall
+     - Now, one process, CPU
+     - Now, two processes, CPU and wall
+     - CI run of d558b92, CPU
+   * - tt
+     - 211.7 s, 215 s
+     - 179.5 s
+     - 180.8 s, 138 s
+     - 314.7 s
+   * - ss_hot
+     - 190.6 s, 194 s
+     - 164.4 s
+     - 170.6 s, 130 s
+     - 302.7 s
+   * - ff_cold
+     - 276.3 s, 279 s
+     - 190.5 s
+     - 211.8 s, 162 s
+     - 420.5 s
+   * - ss_cold
+     - 263.9 s, 267 s
+     - 196.0 s
+     - 200.0 s, 151 s
+     - 353.5 s
+
+Against the bench of c5418e8 under the same load the present bench takes 14 to 15% less CPU time at
+tt and ss_hot and 26 to 31% less at ff_cold and ss_cold. Three changes make the difference. The
+detector's own four-cycle run at band 0 (19 to 23 s) is gone, because the aligned lock cycle gives
+the same pulse widths. The oscillator run takes the KLU solver (42.5 against 35.2 s at tt). At ff_cold
+and ss_cold the held-ring noise runs start the reference from its level in the band points, which
+took them from 58 and 44 s to 6 and 7 s. At tt the bench now spends 49 s in the impulse run, 40 s in
+the six search and lock points, 35 s in the oscillator, 16 s in the kick points, 18 s in the two lock
+cycles, 8 s in the noise runs and 8 s in the controller's cold lock. These runs keep their steps and
+lengths.
+
+Two processes save 32 to 48 s of wall time a corner against one (183, 168, 194 and 199 s), and 64 to
+117 s against the bench of c5418e8. Each of the two runs up to a fifth slower than alone on this
+machine (the ff_cold oscillator took 41 against 34 s), so the bench's CPU time rises by 1 to 11%.
+
+Every figure of these runs agrees with the run of c5418e8 at the same corner and with the CI run of
+d558b92 within 0.2%, except ``isf_residual_ps`` at ss_hot (0.0337 against 0.0336 ps). The oscillator's
+frequency moved in its ninth digit with the KLU solver, which moved one kick of the impulse run by
+10 fs, and the figure is the fit's worst edge miss.
 
 Random jitter estimate
 ----------------------
@@ -390,15 +462,15 @@ The ``model`` bench estimates the reference spur at 100 MHz from the output of 8
 cycle of the real detector and pump, the filter's impedance and the ring's gain. The estimate comes
 from the model with block figures from the schematic (and the extracted ring core for the gain).
 
-``spur_figures`` runs the detector deck twice more at the lock band, with the bias generator's
+``spur_figures`` takes two runs of the detector deck at the lock band, with the bias generator's
 input and the pump's output held at the lock voltage, for two reference periods at 5 ps. The first
-run has REF and fb aligned at their sources. Its net charge :math:`Q_0` in the second period is what
-the loop cancels in lock by moving fb, so the second run delays fb by :math:`-Q_0/I_{cp}`
-(``lock_skew_ps``). The second period of that run, from a quarter period before the REF edge
-:math:`t_e`, is the pump current :math:`i(t)` of lock, with the pulse pair's switching charge and the
-pump's leakage (``pump_leakage_na``, the mean current 5 to 7.5 ns after the edge). Its net charge
-(``lock_residual_fc``) is returned as a pulse at the edge, so the peak current at harmonic
-:math:`n` is
+is the aligned lock cycle of the block runs, with REF and fb aligned at their sources. Its net
+charge :math:`Q_0` in the second period is what the loop cancels in lock by moving fb, so the second
+run delays fb by :math:`-Q_0/I_{cp}` (``lock_skew_ps``). The second period of that run, from a
+quarter period before the REF edge :math:`t_e`, is the pump current :math:`i(t)` of lock, with the
+pulse pair's switching charge and the pump's leakage (``pump_leakage_na``, the mean current 5 to
+7.5 ns after the edge). Its net charge (``lock_residual_fc``) is returned as a pulse at the edge, so
+the peak current at harmonic :math:`n` is
 
 .. math::
 
@@ -416,8 +488,8 @@ by :math:`K_{vco} |V_1|`, and each first sideband is half the modulation index:
 ``spur_dbc`` takes :math:`V_1` at ``vctrl`` itself. ``spur_bias_path_dbc`` takes it through the bias
 path :math:`H(s) e^{-sd}` fitted to the oscillator step, which is an extrapolation at 100 MHz, so the
 row is judged on ``spur_dbc``. The pump's output is held by a source, so C2 and the filter do not
-load the pulse pair, which holds while the ripple is a fraction of a millivolt. The two runs add
-about 35 CPU seconds to the bench.
+load the pulse pair, which holds while the ripple is a fraction of a millivolt. The second run adds
+about 10 CPU seconds to the bench.
 
 .. list-table::
    :header-rows: 1

@@ -118,6 +118,43 @@ The jitter runs took 68 to 140 CPU seconds a corner, against 90 s. The impulse r
 (was 16). At ss_hot the jitter runs took 54 CPU seconds (impulse run 47 s). The change was not run
 alone against the old settings on the same cells, so its effect on the figures is not isolated.
 
+The whole bench was then cut to run in less CPU time with the same figures (the model page gives its
+cost). These attempts failed or were turned back, each from ``signoff sim`` runs of the ``model``
+bench on 23 December 2026 with the cells of c5418e8, compared with a run of c5418e8 at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the oscillator run started from the bias generator's levels of a band point
+       (``.nodeset``), ``bias_natural_mhz`` moved by 1.2% and ``period_spread_ps`` by 3.4% at ff_cold,
+       and the impulse run's ``isf_residual_ps`` followed (run ``build/cpu_model/v2_ff_cold``).
+     - A start changes the path of the operating point, which converges anywhere within the solver's
+       tolerance, and the trim loop's slow nodes carry that difference through the 200 ns run.
+     - The ring's own transients (band points, oscillator, impulse run) start without it. Only the
+       pump ramp and the held-ring noise runs take it, whose figures moved by at most 0.02%.
+   * - The impulse run with the same start moved ``isf_residual_ps`` from 0.0856 to 0.0842 ps at tt
+       (run ``build/cpu_model/v1_tt``).
+     - As above. The figure is the worst edge miss of the fit, at the integration's own level.
+     - The impulse run starts without it.
+   * - Starts from a band point left the lock-cycle, load and pump-and-filter noise decks in gmin
+       stepping at tt, ss_hot and ff_cold.
+     - Their operating point does not fail in the bias generator alone.
+     - Those decks take no start.
+   * - With the KLU solver in the oscillator run, ``isf_residual_ps`` moved by 0.27% at ss_hot (run
+       ``build/cpu_model/v3_ss_hot``).
+     - ``f0`` moved in its ninth digit, which moved one kick of the impulse run by 10 fs.
+     - Kept. The oscillator's own figures did not move, and the residual is the fit's worst edge miss
+       of 34 fs.
+   * - Ending each band point 4 periods after 20 ns instead of 4 periods over 0.6 of the guess would
+       save about a tenth of the ring runs.
+     - Tables of the c5418e8 runs cut at that time gave frequencies up to 4e-5 away, which moves
+       ``kvco_points_mhz_per_v``, a chord over 20 mV, by up to 0.4% (a calculation on those tables,
+       not a run).
+     - Not done.
+
 Recorded attempts
 -----------------
 
