@@ -148,6 +148,14 @@ bench on 23 December 2026 with the cells of c5418e8, compared with a run of c541
      - ``f0`` moved in its ninth digit, which moved one kick of the impulse run by 10 fs.
      - Kept. The oscillator's own figures did not move, and the residual is the fit's worst edge miss
        of 34 fs.
+   * - The oscillator run with its ``vctrl`` step at 100 ns and its end at 150 ns (a quarter shorter, the
+       spread taken from 50 to 100 ns) moved ``kvco_mhz_per_v`` from 298.7 to 303.6 MHz/V,
+       ``bias_delay_ns`` by 5% and ``bias_damping`` by 4% at ff_cold, and ``bias_delay_ns`` by 3% at
+       ss_cold (the decks of ``build/cpu_model/f2_CORNER`` with the step moved, run by hand in
+       ``build/cpu_model/osc100``).
+     - The ring still drifts after 100 ns as the trim loop settles (800.00 against 800.09 MHz before the
+       step at ff_cold), and the fit takes that drift as part of the step's response.
+     - The run keeps its 150 ns before the step and 50 ns after it.
    * - Ending each band point 4 periods after 20 ns instead of 4 periods over 0.6 of the guess would
        save about a tenth of the ring runs.
      - Tables of the c5418e8 runs cut at that time gave frequencies up to 4e-5 away, which moves
