@@ -558,7 +558,7 @@ The second run at ss_hot (``bands2_ss_hot``) was made on the bench code as merge
 machine the sessions take 6 to 12% off. The CI figures are higher for every bench, because
 CI runs eight benches side by side, so the 38 to 45% between the CI run and these runs is mostly the
 machine. The bench runs 68 band points a corner and each point pays for its own operating point. In the
-CI decks of d558b92 run again by hand, the operating points took 64 and 51% of the CPU of the two ff_cold sweeps,
+CI decks of d558b92 run again outside signoff, the operating points took 64 and 51% of the CPU of the two ff_cold sweeps,
 where most points need about 1,660 Newton iterations (dynamic gmin fails and true gmin stepping solves
 them), 27% of the four-stage anchors at tt and 26% of the four-stage sweep at ss_hot, where most points
 converge on Newton alone or on dynamic gmin. Parsing took about 1.7 s a deck. The ladder stays, because the operating point of a band
