@@ -220,7 +220,7 @@ C1 is clamped at the lock voltage with an ``.ic`` through the operating point, a
 ``sense`` and ``fout`` are steered there with a ``.nodeset``. At ss_cold some mismatch samples fail every
 stepping and fall back to ngspice's transient operating point, which ran past ten minutes in one sample
 with C1 clamped (``loop`` bench at ss_cold on e7d7477, seed 5) and in two others with C1 only steered
-(seeds 4 and 8 of the same decks run by hand). A run that has not finished in 3 minutes is therefore
+(seeds 4 and 8 of the same decks run again outside the bench). A run that has not finished in 3 minutes is therefore
 started again with C1 only steered, and a sample fails only when both starts fail. Where both starts
 finish they give the same lock offset within 0.2 ps (41 decks, the 33 of the sign-off run of 723efb6
 at tt, ss_hot and ff_cold and 8 of that ss_cold run, run again with C1 only steered).
