@@ -61,10 +61,11 @@ other than those the deck sets itself. Where source stepping solved the first pr
 repeats also skip gmin stepping with ``gminsteps=0``. In design runs of the loop bench (extracted ring
 core) at tt, the repeats solved their operating point in 57 Newton iterations against
 5,221 in the sign-off run of d558b92, and the figures moved by at most 0.14 ps (``matched_static_phase_error_ps_ref``
-7.34 against 7.20 ps). At ss_cold, Newton still fails from the steered start, because the kit's
-internal body nodes are not in the printed solution, and source stepping solves it in 2,538 iterations
-against 2,930. There the figures moved by up to 0.68 ps (``matched_static_phase_error_ps_ref`` 31.90
-against 32.45 ps), which is the spread of an operating point solved within ``reltol``.
+7.34 against 7.20 ps). At the two cold corners Newton still fails from the steered start, because the
+kit's internal body nodes are not in the printed solution. At ff_cold true gmin stepping then solves
+the repeats in 5,768 iterations against 5,481, and at ss_cold source stepping in 2,538 against 2,930.
+The figures moved by up to 0.2 ps at ff_cold and 0.68 ps at ss_cold (``matched_static_phase_error_ps_ref``
+31.90 against 32.45 ps), which is the spread of an operating point solved within ``reltol``.
 
 The first probe moves the preset by its frequency error over the chord between the two static band
 points about the lock voltage (``kvco_points_mhz_per_v``), and each later probe by the slope between
