@@ -272,15 +272,18 @@ def main():
     # oscillator's 50 ns gain, which at ss_hot is a quarter below the slope that a probe sees after 20 ns.
     kick = bands.kick_lines("xpll.xvco", vdd) + buffer_starts("xpll.xvco")
     release = WARMUP
-    # Start every repeat of the deck at the first probe's solution, and at its stepping should Newton fail
+    # Start every repeat of the deck at the first probe's solution
+    # A repeat goes straight to source stepping once a probe needed it after both gmin steppings failed.
+    # At ff_cold the first probe is solved by gmin stepping but its repeats at the moved preset are not.
     points, options, start = [], "", None
     for attempt, name in enumerate(PROBES):
         first_fb, ref_delay, hertz, log = probe(header, netlist, vdd, code, vctrl, kick, folder, name, options, start)
         if not attempt:
-            options = ngspice.repeat_options(log)
             start = ngspice.initial_solution(log)
-            print(f"operating point options for the repeats: {options or 'none'}, "
-                  f"{len(start)} nodes steered to the first probe's solution", flush=True)
+            print(f"{len(start)} nodes of the repeats steered to the first probe's solution", flush=True)
+        if not options:
+            options = ngspice.repeat_options(log)
+            print(f"operating point options after the {name} run: {options or 'none'}", flush=True)
         points.append((vctrl, hertz))
         shift = preset_shift(points, gain)
         if abs(shift) <= PRESET_TOLERANCE or attempt == len(PROBES) - 1:

@@ -57,13 +57,16 @@ ring 0.54% faster at a given vctrl than plain trap, and the 25 ps step another 0
 
 The first probe solves the deck's operating point from scratch. Every later probe and both loop runs
 start Newton at that probe's initial transient solution, with a ``.nodeset`` on each of its 611 nodes
-other than those the deck sets itself. Where source stepping solved the first probe (at ss_cold), the
-repeats also skip gmin stepping with ``gminsteps=0``. In design runs of the loop bench (extracted ring
+other than those the deck sets itself. From the first probe that source stepping solved after both
+gmin steppings failed, the later runs skip gmin stepping with ``gminsteps=0``. At ss_cold that is the
+first probe. At ff_cold it is the second, because gmin stepping solves the first probe but not its
+repeat at the moved preset, and the ff_cold repeat deck then wrote an identical table after 1,679
+operating-point iterations against 5,768. In design runs of the loop bench (extracted ring
 core) at tt, the repeats solved their operating point in 57 Newton iterations against
 5,221 in the sign-off run of d558b92, and the figures moved by at most 0.14 ps (``matched_static_phase_error_ps_ref``
 7.34 against 7.20 ps). At the two cold corners Newton still fails from the steered start, because the
-kit's internal body nodes are not in the printed solution. At ff_cold true gmin stepping then solves
-the repeats in 5,768 iterations against 5,481, and at ss_cold source stepping in 2,538 against 2,930.
+kit's internal body nodes are not in the printed solution. Without ``gminsteps=0`` the ff_cold repeats
+took 5,768 iterations against 5,481 unsteered, and at ss_cold source stepping took 2,538 against 2,930.
 The figures moved by up to 0.2 ps at ff_cold and 0.68 ps at ss_cold (``matched_static_phase_error_ps_ref``
 31.90 against 32.45 ps), which is the spread of an operating point solved within ``reltol``.
 
