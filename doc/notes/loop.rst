@@ -414,6 +414,562 @@ margins were 57.7, 60.6, 56.9 and 59.2 degrees and the bandwidths 5.72, 4.50, 6.
 jitter estimates of 16.5, 15.4, 18.5 and 15.4 ps, but ss_hot locked at 0.912 V and ``cold_lock`` took
 2.43 us there, so 125 um was chosen.
 
+The vctrl node and the control path's step
+------------------------------------------
+
+The ``vctrl`` bench (``benches/vctrl.sp``) holds the PIGRAM core in the 800 MHz mode at the band and
+vctrl where the loop bench locks. The pump is disabled, REF is held low and the dividers are held in
+reset, so no pulse reaches vctrl and the loop is open. You run it one corner at a time:
+
+.. code-block:: sh
+
+   signoff sim signoff/pigram.toml vctrl --corner ss_hot --out build/vctrl/ss_hot
+
+The deck finds its corner from the supply and the temperature and takes its points from the loop
+bench of the CI run of d558b92. The lock level is the mean of the final vctrl of both signs. The kick
+ends are the lowest vctrl with feedback leading and the highest with REF leading in the first 100 ns
+after the release. The static gain is that run's ``kvco_points_mhz_per_v``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - band
+     - 8
+     - 15
+     - 3
+     - 11
+   * - lock vctrl (V)
+     - 0.8172
+     - 0.7998
+     - 0.8926
+     - 0.7736
+   * - lowest vctrl, feedback leading (V)
+     - 0.5084
+     - 0.5230
+     - 0.5548
+     - 0.4868
+   * - highest vctrl, REF leading (V)
+     - 1.1315
+     - 1.0693
+     - 1.2389
+     - 1.0806
+   * - static gain, ``kvco_points_mhz_per_v`` (MHz/V)
+     - 308.8
+     - 286.5
+     - 313.8
+     - 373.5
+
+
+All figures below come from the runs ``build/vctrl/tt``, ``ss_hot``, ``ff_cold`` and ``ss_cold``
+(``vctrl`` bench, schematic blocks with the extracted ring core).
+
+Admittance of vctrl
+~~~~~~~~~~~~~~~~~~~
+
+A source at the level drives vctrl through 100 Ohm with 1 V of AC, and the admittance is its current
+over v(vctrl). A second ``loop_filter`` on its own node, driven the same way with the same controls,
+gives the filter's own part (R, C1, C2, the switch junctions and its wire), and the difference is what
+the rest of the core adds. Each capacitance is the imaginary part of the admittance over the angular
+frequency. The ring is disabled during these runs (see the failures below). Below 10 MHz the filter's
+figure is mostly C1 seen through R.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - vctrl node, 1 MHz (fF)
+     - 2250.0
+     - 1799.3
+     - 2596.9
+     - 2006.5
+   * - vctrl node, 10 MHz (fF)
+     - 245.5
+     - 236.0
+     - 267.5
+     - 255.5
+   * - vctrl node, 100 MHz (fF)
+     - 237.2
+     - 234.2
+     - 236.0
+     - 244.9
+   * - filter alone, 1 MHz (fF)
+     - 2090.9
+     - 1650.4
+     - 2427.9
+     - 1832.5
+   * - filter alone, 10 MHz (fF)
+     - 71.7
+     - 62.3
+     - 89.9
+     - 66.5
+   * - filter alone, 100 MHz (fF)
+     - 33.9
+     - 38.9
+     - 29.4
+     - 38.8
+   * - beyond the filter, 1 MHz (fF)
+     - 159.1
+     - 148.9
+     - 169.0
+     - 174.0
+   * - beyond the filter, 10 MHz (fF)
+     - 173.8
+     - 173.7
+     - 177.6
+     - 189.0
+   * - beyond the filter, 100 MHz (fF)
+     - 203.3
+     - 195.4
+     - 206.6
+     - 206.1
+   * - conductance beyond the filter, 10 MHz (uS)
+     - -1.42
+     - -1.55
+     - -1.06
+     - -1.05
+   * - conductance beyond the filter, 100 MHz (uS)
+     - -3.88
+     - -5.75
+     - -2.08
+     - -3.09
+
+
+What the core adds beyond the filter at the kick ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - lowest vctrl, 1 MHz (fF)
+     - 190.9
+     - 171.0
+     - 189.9
+     - 227.6
+   * - lowest vctrl, 10 MHz (fF)
+     - 207.0
+     - 196.3
+     - 197.6
+     - 246.0
+   * - lowest vctrl, 100 MHz (fF)
+     - 223.9
+     - 212.4
+     - 231.5
+     - 233.8
+   * - lock vctrl, 1 MHz (fF)
+     - 159.1
+     - 148.9
+     - 169.0
+     - 174.0
+   * - lock vctrl, 10 MHz (fF)
+     - 173.8
+     - 173.7
+     - 177.6
+     - 189.0
+   * - lock vctrl, 100 MHz (fF)
+     - 203.3
+     - 195.4
+     - 206.6
+     - 206.1
+   * - highest vctrl, 1 MHz (fF)
+     - 150.6
+     - 154.3
+     - 144.6
+     - 149.2
+   * - highest vctrl, 10 MHz (fF)
+     - 164.2
+     - 175.6
+     - 152.7
+     - 163.1
+   * - highest vctrl, 100 MHz (fF)
+     - 178.8
+     - 184.5
+     - 175.8
+     - 179.4
+
+
+Each device's share comes from its operating-point capacitances (the kit model's intrinsic terms plus
+its overlaps). An input device's gate charge is taken against its own source and drain as the AC run
+moves them, and a switch's drain charge with its gate at a rail. The sum of the devices and the 10 fF
+of wire (5 fF in ``pll_core`` and 5 fF in ``cpump``) equals the AC difference within 0.02 fF at every
+corner, point and frequency, so no other device loads vctrl. The hold follower's input is not on vctrl:
+one gate sits on C1 behind R and the other on the follower's own output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (fF)
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - V-to-I gate, XM3 of ``bias_gen``, 1 MHz
+     - 88.3
+     - 87.0
+     - 87.1
+     - 93.2
+   * - replica amplifier NMOS input, XM19 of ``cpump``, 1 MHz
+     - 22.6
+     - 22.1
+     - 22.6
+     - 23.8
+   * - replica amplifier PMOS input, XM25 of ``cpump``, 1 MHz
+     - 35.7
+     - 27.0
+     - 47.0
+     - 44.5
+   * - pump output switches, XM11 and XM13, 1 MHz
+     - 2.5
+     - 2.7
+     - 2.2
+     - 2.6
+   * - sum with 10 fF of wire, 1 MHz
+     - 159.1
+     - 148.9
+     - 169.0
+     - 174.0
+   * - beyond the filter by AC, 1 MHz
+     - 159.1
+     - 148.9
+     - 169.0
+     - 174.0
+   * - V-to-I gate, XM3 of ``bias_gen``, 10 MHz
+     - 88.3
+     - 87.1
+     - 87.1
+     - 93.2
+   * - replica amplifier NMOS input, XM19 of ``cpump``, 10 MHz
+     - 32.3
+     - 37.2
+     - 29.6
+     - 37.7
+   * - replica amplifier PMOS input, XM25 of ``cpump``, 10 MHz
+     - 40.7
+     - 36.7
+     - 48.6
+     - 45.4
+   * - pump output switches, XM11 and XM13, 10 MHz
+     - 2.5
+     - 2.7
+     - 2.2
+     - 2.6
+   * - sum with 10 fF of wire, 10 MHz
+     - 173.8
+     - 173.7
+     - 177.6
+     - 189.0
+   * - beyond the filter by AC, 10 MHz
+     - 173.8
+     - 173.7
+     - 177.6
+     - 189.0
+   * - V-to-I gate, XM3 of ``bias_gen``, 100 MHz
+     - 90.1
+     - 90.2
+     - 87.8
+     - 96.4
+   * - replica amplifier NMOS input, XM19 of ``cpump``, 100 MHz
+     - 51.3
+     - 48.7
+     - 53.8
+     - 52.5
+   * - replica amplifier PMOS input, XM25 of ``cpump``, 100 MHz
+     - 49.5
+     - 43.8
+     - 52.8
+     - 44.6
+   * - pump output switches, XM11 and XM13, 100 MHz
+     - 2.5
+     - 2.7
+     - 2.2
+     - 2.6
+   * - sum with 10 fF of wire, 100 MHz
+     - 203.3
+     - 195.4
+     - 206.6
+     - 206.1
+   * - beyond the filter by AC, 100 MHz
+     - 203.3
+     - 195.4
+     - 206.6
+     - 206.1
+   * - C2, XC4 of ``loop_filter``
+     - 19.8
+     - 23.5
+     - 16.6
+     - 23.5
+   * - preset switches, XM17 and XM18, 10 MHz
+     - 2.4
+     - 2.6
+     - 2.1
+     - 2.5
+   * - follower input XM4, on C1
+     - 352
+     - 335
+     - 371
+     - 364
+
+
+Step of vctrl
+~~~~~~~~~~~~~
+
+With the ring running, the source steps vctrl by 20 mV at 150 ns through its 100 Ohm, with the filter
+on the node as in the loop. vctrl reaches 19.95 mV of the step within 2 ns, so the figures are the
+control path's own. The ring's frequency is read from the zero crossings of stage 1's differential
+output, over 2 periods up to 5 ns after the step, 4 to 15 ns, 8 to 30 ns and 16 beyond, each window
+centred on its time. The gain is the change from the 16 periods before the step over the change of
+vctrl. The slow part is the gain's move after 5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ring before the step (MHz)
+     - 800.11
+     - 800.00
+     - 800.10
+     - 799.96
+   * - gain 2 ns after the step (MHz/V)
+     - 106.5
+     - 57.9
+     - 126.8
+     - 109.0
+   * - gain 5 ns after the step (MHz/V)
+     - 225.7
+     - 196.8
+     - 264.7
+     - 369.3
+   * - gain 10 ns after the step (MHz/V)
+     - 267.2
+     - 212.3
+     - 297.7
+     - 408.8
+   * - gain 20 ns after the step (MHz/V)
+     - 282.1
+     - 224.0
+     - 311.3
+     - 402.0
+   * - gain 30 ns after the step (MHz/V)
+     - 295.0
+     - 234.5
+     - 315.3
+     - 393.2
+   * - gain 50 ns after the step (MHz/V)
+     - 305.1
+     - 250.1
+     - 319.1
+     - 386.3
+   * - gain 100 ns after the step (MHz/V)
+     - 310.1
+     - 272.9
+     - 319.0
+     - 378.0
+   * - gain 200 ns after the step (MHz/V)
+     - 310.1
+     - 285.3
+     - 319.1
+     - 375.6
+   * - gain 5 ns after, share of static (%)
+     - 73.1
+     - 68.7
+     - 84.4
+     - 98.9
+   * - gain 20 ns after, share of static (%)
+     - 91.3
+     - 78.2
+     - 99.2
+     - 107.6
+   * - gain 50 ns after, share of static (%)
+     - 98.8
+     - 87.3
+     - 101.7
+     - 103.4
+   * - gain 200 ns after, share of static (%)
+     - 100.4
+     - 99.6
+     - 101.7
+     - 100.6
+   * - highest sampled gain (MHz/V)
+     - 310.5
+     - 285.3
+     - 319.1
+     - 408.8
+   * - at (ns)
+     - 150
+     - 200
+     - 75
+     - 10
+   * - slow part, 63% of its move, after 5 ns (ns)
+     - 11.4
+     - 49.8
+     - 5.9
+     - 0.5
+   * - single pole from the 20 ns share (ns)
+     - 13.6
+     - 40.8
+     - 7.7
+     - not printed
+   * - single pole from the 50 ns share (ns)
+     - 15.9
+     - 48.8
+     - not printed
+     - not printed
+   * - trim amplifier output, 63% of its move (ns)
+     - 15.4
+     - 54.7
+     - 4.6
+     - 15.9
+
+
+Moves of the bias generator's outputs, each averaged over the same window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``vbp``, 5 ns (mV)
+     - -2.06
+     - -2.07
+     - -1.85
+     - -2.10
+   * - ``vbp``, 20 ns (mV)
+     - -2.56
+     - -2.90
+     - -2.07
+     - -2.55
+   * - ``vbp``, 50 ns (mV)
+     - -2.68
+     - -3.15
+     - -2.11
+     - -2.73
+   * - ``vbp``, 200 ns (mV)
+     - -2.72
+     - -3.50
+     - -2.12
+     - -2.78
+   * - ``vbn_on``, 5 ns (mV)
+     - 1.50
+     - 1.86
+     - 1.18
+     - 1.52
+   * - ``vbn_on``, 20 ns (mV)
+     - 1.62
+     - 2.21
+     - 1.21
+     - 1.59
+   * - ``vbn_on``, 50 ns (mV)
+     - 1.62
+     - 2.21
+     - 1.21
+     - 1.60
+   * - ``vbn_on``, 200 ns (mV)
+     - 1.62
+     - 2.22
+     - 1.21
+     - 1.60
+   * - ``vbn``, 5 ns (mV)
+     - 1.41
+     - 1.40
+     - 1.18
+     - 0.15
+   * - ``vbn``, 20 ns (mV)
+     - 1.62
+     - 2.21
+     - 1.21
+     - 0.82
+   * - ``vbn``, 50 ns (mV)
+     - 1.62
+     - 2.21
+     - 1.21
+     - 1.37
+   * - ``vbn``, 200 ns (mV)
+     - 1.62
+     - 2.22
+     - 1.21
+     - 1.60
+   * - trim amplifier output, 5 ns (mV)
+     - 1.42
+     - 0.96
+     - 1.56
+     - 1.76
+   * - trim amplifier output, 20 ns (mV)
+     - 2.50
+     - 2.65
+     - 2.02
+     - 3.00
+   * - trim amplifier output, 50 ns (mV)
+     - 3.31
+     - 4.90
+     - 2.21
+     - 3.99
+   * - trim amplifier output, 200 ns (mV)
+     - 3.53
+     - 8.10
+     - 2.22
+     - 4.29
+
+
+Failures on this bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss_cold the AC runs at the lock and the highest vctrl gave a negative capacitance and about
+       170 uS beyond the filter (first runs of the bench).
+     - vctrl was fed by a 1 A AC current with its level held through 1 MH. At ss_cold gmin and source
+       stepping fail and ngspice's transient search for the operating point is far too short for the
+       inductor, so vctrl sat at -0.57 V instead of 1.08 V.
+     - The source drives 1 V of AC and the admittance is its current over v(vctrl). Every point
+       checks that vctrl and C1 lie within 1 mV of the level and stops the run otherwise.
+   * - With vctrl driven from the source, the operating point at ss_cold ran over 7 minutes in the
+       transient search without ending. A ``.nodeset`` of the buffer inputs at vss did not help.
+     - The enabled ring's balanced DC point defeats gmin and source stepping there.
+     - The AC runs disable the ring (``ring_en`` low), which takes only its tails off ``vbn``, a node
+       not on the path from vctrl. At tt the figures with the ring enabled (first runs, exact
+       operating point) differ from these by 0.011 fF or less. The step runs with the ring enabled.
+   * - The corner was not recognised, and the first runs kept band 0 at 0.85 V.
+     - ngspice's ``if $corner = tt`` reads ``tt`` as a vector.
+     - The deck keeps a numeric corner index.
+   * - The corner's points were lost after the first AC run, and a ``{$name}`` vector name inside an
+       ``if`` condition was not expanded.
+     - Vectors belong to the plot that was current when they were made, and ``if`` does not expand
+       braces.
+     - The points are made in the ``const`` plot, and every conditional compares a plain vector.
+   * - A check with ``>`` inside ``let`` stopped the run with "ambiguous output redirect".
+     - ngspice reads ``>`` in a command line as an output redirection.
+     - The check uses ``gt``.
+   * - Two-period readings of the ring scattered by about 1.5% of the gain late in the step (first
+       runs at tt: 311.6, 307.4, 308.4 and 312.4 MHz/V at 75, 100, 150 and 200 ns).
+     - Interpolated crossing times differ by a few tenths of a ps, which is 0.1 MHz over two periods.
+     - The window grows to 16 periods from 50 ns on.
+   * - ``vbp`` and the trim output read at one instant wandered by about 1 mV from one time to the
+       next (first runs at tt).
+     - Both nodes carry ripple at the ring's frequency.
+     - Every bias figure is averaged over the frequency window.
+
 The controller in the transistor loop
 -------------------------------------
 
