@@ -970,6 +970,38 @@ Failures on this bench:
      - Both nodes carry ripple at the ring's frequency.
      - Every bias figure is averaged over the frequency window.
 
+What the figures mean for the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the lock vctrl the node holds 234 to 245 fF at 100 MHz, where C1 is decoupled by R (ss_hot
+234 fF, against the model's 0.182 pF there). Beyond C2 that is about 210 fF at
+ss_hot, so the runs do not bear out the 0.26 pF estimate. They agree with the 0.20 to 0.22 pF read from
+the slope and the decay of the pump pulses. The core adds 174 to 189 fF beyond the filter at 10 MHz
+and 195 to 207 fF at 100 MHz, and about 15 fF of the filter's own part (its wire, the preset switches
+and the end of R) is not in the model's C2 either. Half of the added capacitance is the V-to-I device
+XM3, 87 to 93 fF and flat in frequency, because its source follows vctrl and only part of its gate
+charge is bootstrapped. The pump's replica amplifier input pairs add 59 to 83 fF at 1 MHz and
+92 to 106 fF at 100 MHz, since the pair tails stop following vctrl at the higher frequencies. The
+switches and wires add about 15 fF. The added part's conductance is negative at 100 MHz at three
+corners, so it brings no damping.
+
+The control path reaches 69 to 84 (at tt, ss_hot and ff_cold)% of the static gain 5 ns after the step. At ss_hot the rest
+follows as a single pole of about 45 to 50 ns (41 and 49 ns from the shares at 20 and 50 ns, and
+the trim amplifier's output reaches 63% of its move at 55 ns), so the gain over the first cycles of
+the loop is 212 to 224 MHz/V (10 to 20 ns), which is the 223 MHz/V of the model bench's fit, and it
+reaches the static 286 MHz/V only after about 150 ns. At tt the slow part takes about 11 ns and
+at ff_cold about 6 ns. At ss_cold the path overshoots instead: the gain peaks at 409 MHz/V 10 ns
+after the step and falls to 376 MHz/V by 200 ns. There ``vbn``, behind the ring enable pass gate (XM28
+and XM29 of ``bias_gen``), trails ``vbn_on`` (0.1 of 1.5 mV at 5 ns, 0.8 of 1.6 mV at 20 ns), while
+``vbp`` follows ``vbn_on`` at once through XM42. The loads move ahead of the tails, which is the high
+short-window gain at ss_cold that the ring gain section above left open. At the other corners ``vbn``
+follows ``vbn_on`` within 5 ns.
+
+For the redesign this means that the node must lose about 0.1 pF to reach the model's figure (XM3 and
+the replica amplifier inputs), that the trim loop must be about five times faster at ss_hot and code 15
+for the gain over 20 ns to reach the static gain, and that the ring enable pass gate must be stronger
+at ss_cold or ``vbp`` must follow ``vbn`` rather than ``vbn_on``.
+
 The controller in the transistor loop
 -------------------------------------
 
