@@ -1,7 +1,7 @@
 Bench CPU time
 ==============
 
-Every ngspice run is single-threaded. The figures below come from the CI run of d558b92 on a
+Every ngspice run is single-threaded. The figures below come from the CI run of e91b1d5 on a
 clean clone, on the project's machine (8 cores), in which signoff ran the benches
 side by side at tt, ss_hot, ff_cold and ss_cold. The ring core is the extracted layout in every bench
 that holds it, and the other blocks are schematics. The command benches print their own CPU, ngspice
@@ -18,60 +18,66 @@ their CPU is counted only in the total.
      - ss_cold
      - Work
    * - ``bands``
-     - 317 s
-     - 200 s
-     - 351 s
-     - 312 s
+     - 194 s
+     - 111 s
+     - 244 s
+     - 214 s
      - 64 window-end points planned from 6 anchors a ring length, codes 0 and 15 at ``vmid`` in both
-       ring lengths, one quadrature run
+       ring lengths, one quadrature run, one ngspice session a ring length
    * - ``loop``
-     - 1,309 s
-     - 1,125 s
-     - 1,659 s
-     - 1,634 s
+     - 914 s
+     - 830 s
+     - 1,220 s
+     - 1,336 s
      - the model bench's block work, two probes, two 45-cycle runs of the whole loop (feedback leading
        and REF leading, side by side), and the offset run (one matched and ten mismatch samples of one
        lock cycle, two at a time)
    * - ``model``
-     - 315 s
-     - 303 s
-     - 421 s
-     - 354 s
+     - 213 s
+     - 213 s
+     - 242 s
+     - 229 s
      - the controller's search at vmid, the lock voltage and the tuning near it, 150 ns of the
-       oscillator alone, the pump, detector and vctrl load runs, two lock-cycle runs for the spur, the
-       impulse and noise runs of the jitter estimate, and the controller's cold lock in Icarus
+       oscillator alone, the pump and vctrl load runs, two lock-cycle runs for the reset delay and the
+       spur, the impulse and noise runs of the jitter estimate, and the controller's cold lock in Icarus,
+       at most two ngspice processes at a time
    * - ``quadrature``, ten samples
-     - 244 s
-     - 182 s
-     - 217 s
-     - 227 s
-     - two band probes and about 15 ring periods at 100 steps a cycle in each sample
+     - 159 s
+     - 125 s
+     - 148 s
+     - 153 s
+     - two band probes and about 15 ring periods at 100 steps a cycle in each sample, in one session
    * - ``flow``
-     - 337 s
+     - 303 s
      -
      -
      -
-     - the controller through the stock OpenROAD flow, from synthesis to the final report (one thread in this run)
+     - the controller through the stock OpenROAD flow with four threads, from synthesis to the final
+       report
 
-The loop bench is 5,726 CPU s of the run, nearly half of it. The planted faults of PIGRAM rerun the
-model bench at every corner and the logic bench once, and signoff took 431 s of wall time for them. The
-whole CI run, with the Python set-up, the pytest cases, the layout, every bench and the faults, took 32
-minutes 48 s of wall time and 204.8 CPU minutes (201.1 user, 3.7 system). Both are over the budget of 150
-CPU minutes and 30 minutes, and the open list says so. A second clean-clone run on 2bdab4f, whose
-changes after d558b92 are documents only, gave the same figures in 228.6 CPU minutes (224.7 user, 3.9
-system) and 34 minutes 51 s, so the same work moves by more than a tenth between runs on this machine.
+The whole CI run, with the Python set-up, the pytest cases, the layout, every bench and the faults, took
+21 minutes 16 s of wall time and 143.7 CPU minutes (141.1 user, 2.5 system), inside the budget of 150 CPU
+minutes and 30 minutes. The spec check of PIGRAM took 1,075 s of wall time and its faults 145 s, in
+which the model bench ran again at every corner for the planted filter resistor (172, 162, 188 and 186
+CPU s). The loop bench is 4,300 CPU s of the run, half of it. Machine load moves these figures by more
+than a tenth between runs (two clean-clone runs of d558b92 and 2bdab4f, with the same code, took 204.8
+and 228.6 CPU minutes), so the margin of this run to the budget is smaller than the spread.
 
-The run of 723efb6 took 175.5 CPU minutes and 26 minutes 54 s. Since then the loop bench moves its first
-preset by the static chord, so two probes reach the preset where three were needed, its repeat runs
-start at source stepping where the first probe needed it, and the model bench runs its three kick points
-in one process. A repeated tt probe deck took 24.8 against 43.6 CPU s with the option, and a loop bench
-at tt on 5e30acb took 966 CPU s against 1,171 s in the run of 723efb6, on a machine shared with other
-runs. The CI run of d558b92 still rose, because every bench took more CPU than before: the bands bench
-1,179 against 882 s and the flow, whose code did not change, 337 against 279 s. Every corner took two
-probes. The loop's decks now steer the hold follower with a ``.nodeset``, and with it gmin stepping
-solves the tt deck, so only ss_cold's repeats skip to source stepping. At ss_cold one lock-offset
-sample also spent its 3 minutes in ngspice's transient operating point before its second start. The loop bench's two 45-cycle runs (about 1,800 CPU s
-a corner at ff_cold and ss_cold) are where the budget must be found.
+Against the run of d558b92 (204.8 CPU minutes, 32 minutes 48 s) the following changed. The loop bench
+starts every repeat of its deck at the first probe's solution, and its loop runs skip gmin stepping once
+a probe needed source stepping, so the tt repeats solve their operating point in 57 Newton iterations
+against 5,221 and the ff_cold loop runs in about 1,700 against 5,768 (loop bench page). The model bench
+reads the reset delay from its aligned lock cycle instead of a detector run of its own, runs the
+oscillator and lock cycles with KLU, starts the pump ramp and the held-ring noise runs at known bias
+levels, and runs two processes side by side (model bench page). The band and quadrature benches load
+each deck once into an ngspice session and keep only the probed vectors (ring and buffer bench pages).
+The flow routes with four threads, which gives the same DEF. Same-machine design runs put these changes
+at 6 to 12% of the band bench, 19 to 25% of the quadrature bench and 14 to 31% of the model bench. The
+rest of the fall is the machine: the same loop bench at ss_cold took 1,159 CPU s in a design run with
+about five ngspice processes on the machine against 1,634 s in the run of d558b92, with the same time
+points and iterations. Eight concurrent copies of one loop deck took about 1.4 times the CPU of one copy
+beside four other processes. At ss_cold one lock-offset sample still spends its 3 minutes in ngspice's
+transient operating point before its second start.
 
 ``make crossings`` runs outside CI. On f316741 it took 43.1 CPU minutes for nine benches at the three
 crossings, run as four processes side by side (see the crossings page).
