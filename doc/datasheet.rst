@@ -149,7 +149,7 @@ Results
 
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its extracted
 netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire
-loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of d558b92,
+loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of e91b1d5,
 at tt (1.8 V, 25 C), ss_hot (slow transistors, high resistors and capacitors, 1.71 V, 125 C), ff_cold
 (fast transistors, low resistors and capacitors, 1.89 V, -40 C) and ss_cold (slow transistors, high
 resistors and capacitors, 1.71 V, -40 C). The source column says whether a figure comes from the
@@ -220,10 +220,10 @@ noisy transient.
      - transistors with the controller
    * - Static phase error with mismatch
      - at most 80 ps
-     - 32.2
+     - 32.3
      - 39.5
-     - 27.6
-     - 77.0
+     - 27.8
+     - 76.4
      - transistors, ``loop``
    * - Power in lock at 800 MHz
      - at most 9 mW
@@ -372,8 +372,8 @@ Known limits
   to 6.6 ps rms of delay spread. ``duty_cycle`` is met.
 - ``lock_settle`` misses at ss_hot with REF leading (27 cycles against 25), and ``model_agreement``
   misses at ss_hot (22.2%). The vctrl node and the trim loop's slow part make the tail there.
-- At ss_cold the pump's lock charge of 22.8 ps puts the loop's matched static error at 32.5 ps (project
-  row ``matched_static_phase_error``, at most 25), and the static phase error with mismatch at 77.0 ps
+- At ss_cold the pump's lock charge of 22.8 ps puts the loop's matched static error at 31.9 ps (project
+  row ``matched_static_phase_error``, at most 25), and the static phase error with mismatch at 76.4 ps
   against 80.
 - ``loop_bandwidth`` (8.03 MHz) and ``phase_margin`` (53.5 degrees) miss at ss_cold, because the V-to-I
   converter's unit current is lower there and the ring gain is 401 MHz/V.
@@ -390,7 +390,8 @@ Known limits
   the write in the logic bench. A held voltage for each rate is not built.
 - At ss with low passives and 125 C the bias generator's replica loop saturates at code 15 and 1.2 V, so
   the trim margin is not measured there and code 15 misses ``end_code_reach`` (-10.49%, crossings page).
-- The whole CI run takes 204.8 CPU minutes and 32 minutes 48 s against its budget of 150 minutes and
-  30 minutes (CPU record).
+- The whole CI run of e91b1d5 took 143.7 CPU minutes and 21 minutes 16 s, inside its budget of 150
+  minutes and 30 minutes, but machine load moves the CPU figure by more than a tenth between runs
+  (CPU record).
 
 ``signoff/pending`` lists every open row and part with its reason.

@@ -31,7 +31,7 @@ detects lock, switches modes and keeps one band code for each rate.
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its
 extracted netlist (capacitance only). Every other block is simulated from its schematic, with junction
 areas on every transistor and estimated wire loads. The rows were measured by
-`signoff run signoff/pigram.toml` in the CI run of d558b92, at four corners: tt (1.8 V, 25 C),
+`signoff run signoff/pigram.toml` in the CI run of e91b1d5, at four corners: tt (1.8 V, 25 C),
 ss_hot (1.71 V, 125 C), ff_cold (1.89 V, -40 C) and ss_cold (slow transistors, high passives, 1.71 V,
 -40 C). Rows of the model come from the loop model, whose parameters the model bench measures on the
 transistor blocks at the same corner. `doc/datasheet.rst` gives the same results as a user guide.
@@ -46,7 +46,7 @@ transistor blocks at the same corner. `doc/datasheet.rst` gives the same results
 | Whole-loop settling, typical (`lock_typical`) | at most 25 cycles | 17 | | | | met |
 | Whole-loop settling, worse sign (`lock_settle`) | at most 25 cycles | 17 | 27 | 9 | 13 | open at ss_hot |
 | Lock flagged on transistors (`lock_flag`) | at most 35 cycles | | | | | open |
-| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 32.2 | 39.5 | 27.6 | 77.0 | met |
+| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 32.3 | 39.5 | 27.8 | 76.4 | met |
 | Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 6.54 | | | | met |
 | Model against transistors, worse sign (`model_agreement`) | at most 20% | 14.2 | 22.2 | 10.4 | 11.0 | open at ss_hot |
 | Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.31 | 2.06 | 2.04 | 2.06 | met |
@@ -65,9 +65,9 @@ transistor blocks at the same corner. `doc/datasheet.rst` gives the same results
 The loop bench runs the 2.5 ns step twice at every corner, once with feedback leading and once with
 REF leading, and each row takes the worse run. Feedback leading settles in 17, 17, 9 and 13 cycles at
 tt, ss_hot, ff_cold and ss_cold, and REF leading in 11, 27, 9 and 12. The static phase error is the
-whole loop's own with matched devices (7.2, 16.3, 6.3 and 32.5 ps, the worse sign), plus the largest
+whole loop's own with matched devices (7.3, 16.3, 6.4 and 31.9 ps, the worse sign), plus the largest
 shift of the lock offset over ten fixed-seed mismatch samples of the detector, pump and filter at the
-loop's final vctrl (25.0, 23.2, 21.3 and 44.5 ps). The random jitter is an estimate, integrated
+loop's final vctrl (25.0, 23.2, 21.4 and 44.5 ps). The random jitter is an estimate, integrated
 by the model from 100 kHz to 50 MHz, from the ring's impulse sensitivity (20 charge kicks in one
 transient of the extracted ring) and the `.noise` of the ring, the bias generator, the pump and the
 filter resistor. The ring and its bias set nearly all of it. The flow rows come from the controller
@@ -112,8 +112,8 @@ amplifies through a replica-biased resistor-loaded pair behind its coupling capa
 has a clock, but its delay spread misses `quadrature` at every corner. With REF leading, ss_hot settles
 in 27 cycles, and at ss_cold the ring gain of 401 MHz/V puts the bandwidth and margin just outside
 their rows. These wait for the control path's redesign. At ss_cold the pump's lock charge of 22.8 ps
-also puts the loop's matched static error at 32.5 ps, over its 25 ps, and the static phase error with
-mismatch at 77.0 ps against its 80. `signoff/pending` lists every open row and part
+also puts the loop's matched static error at 31.9 ps, over its 25 ps, and the static phase error with
+mismatch at 76.4 ps against its 80. `signoff/pending` lists every open row and part
 with its reason and figure, and the design review page under `doc/` gives the test or run that covers
 each finding. `make crossings` runs each block's shortest bench at the remaining crossings of the
 supply, temperature and passive ranges (`doc/crossings.rst`).
