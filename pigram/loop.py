@@ -89,7 +89,8 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     """The whole transistor loop, preset to a band and vctrl, dividers released at release.
 
     start, the initial solution of an earlier deck of the same loop, steers every other node there, so
-    Newton solves the operating point directly instead of stepping gmin or the sources.
+    Newton can solve the operating point without stepping. It does at tt. At the cold corners the kit's
+    internal body nodes, which the printed solution leaves out, still send it to stepping.
     """
     lines = [f"* PIGRAM loop, band {code}, vctrl {vctrl:.4f} V",
              f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents),

@@ -18,7 +18,7 @@ UNKNOWN = re.compile(r"no such command available", re.M)
 OP_NOTES = re.compile(r"^(?:Note|Warning): (Starting dynamic gmin stepping|Dynamic gmin stepping completed|"
                       r"Dynamic gmin stepping failed|Starting true gmin stepping|True gmin stepping completed|"
                       r"True gmin stepping failed|Starting source stepping|Source stepping completed|"
-                      r"source stepping failed|Transient op started)", re.M)
+                      r"source stepping failed|Transient op started|Transient op finished successfully)", re.M)
 WORK = {"points": "Transient timepoints", "iterations": "Transient iterations", "rejected": "Rejected timepoints"}
 
 
@@ -43,7 +43,6 @@ def run_folder():
     return folder
 
 
-
 def children_seconds():
     """CPU seconds of every finished child process, the ngspice runs included."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -56,8 +55,9 @@ def repeat_options(log):
     When both gmin steppings failed and source stepping solved the operating point, a repeat goes
     straight to source stepping, which reaches the same solution.
     """
-    notes = re.findall(r"^Note: (Starting dynamic gmin stepping|Starting true gmin stepping|Starting source stepping|"
-                       r"Source stepping completed|Transient op finished successfully)", log, re.M)
+    kept = ("Starting dynamic gmin stepping", "Starting true gmin stepping", "Starting source stepping",
+            "Source stepping completed", "Transient op finished successfully")
+    notes = [note for note in op_steps(log) if note in kept]
     if "Transient op finished successfully" in notes:
         return ""
     if notes[-2:] == ["Starting source stepping", "Source stepping completed"] and "Starting true gmin stepping" in notes:
