@@ -61,7 +61,9 @@ minutes and 30 minutes. The spec check of PIGRAM took 1,075 s of wall time and i
 which the model bench ran again at every corner for the planted filter resistor (172, 162, 188 and 186
 CPU s). The loop bench is 4,300 CPU s of the run, half of it. Machine load moves these figures by more
 than a tenth between runs (two clean-clone runs of d558b92 and 2bdab4f, with the same code, took 204.8
-and 228.6 CPU minutes), so the margin of this run to the budget is smaller than the spread.
+and 228.6 CPU minutes), so the margin of this run to the budget is smaller than the spread. A second clean-clone run on a30ae2f,
+whose code change after e91b1d5 only reads the operating-point notes through one helper, gave the same
+figures in 133.2 CPU minutes (130.6 user, 2.5 system) and 19 minutes 17 s.
 
 Against the run of d558b92 (204.8 CPU minutes, 32 minutes 48 s) the following changed. The loop bench
 starts every repeat of its deck at the first probe's solution, and its loop runs skip gmin stepping once
