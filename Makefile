@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup lock test pytest signoff logic flow tables plots phase-noise crossings layout layout-plot clean
+.PHONY: all setup lock test pytest signoff logic flow tables plots phase-noise crossings drift layout layout-plot clean
 
 all: lock
 
@@ -58,6 +58,10 @@ phase-noise: setup layout
 # Run each block's shortest bench at the crossing corners, outside CI
 crossings: setup layout
 	$(PYTHON) -m pigram.crossings --cores 1
+
+# Measure the tuning at both ends of the temperature range and hold each searched band at the other, outside CI
+drift: setup layout
+	$(PYTHON) -m pigram.drift
 
 # Draw the four-stage ring core in Magic
 layout:

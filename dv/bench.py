@@ -1,5 +1,6 @@
 """Closed-loop bench of the controller against the loop model"""
 
+import copy
 import json
 import os
 import time
@@ -8,7 +9,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from pigram.model import Parameters, Plant
+from pigram.model import ModelError, Parameters, Plant
 
 from . import reference
 from .harness import BAND_REGISTERS, COUNT, CTRL, LOCK_CFG, MODE_BITS, RATIOS, STATUS, Harness, ctrl
@@ -28,6 +29,25 @@ TOLERANCE = 2.0
 SLOW_SCALE = 0.4
 FAST_SCALE = 2.0
 STARTING_ERROR = 1.5e-9
+
+# Loops measured at both ends of the temperature range, the tuning moved from one to the other over
+# DRIFT_CYCLES. The move is far faster than a die heats, yet slow enough for the loop to follow inside win.
+DRIFT_TABLES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "drift_tuning.json"
+DRIFT_CYCLES = 1000
+DRIFT_HOLD = 200
+
+# A loop that stays unlocked for UNLOCKED_LIMIT cycles is searched again, which may take SEARCH_LIMIT more
+UNLOCKED_LIMIT = 64
+RELOCK_LIMIT = UNLOCKED_LIMIT + SEARCH_LIMIT
+
+
+def drift_parameters(corner):
+    """Loop parameters that the drift runs measured at one end of the temperature range."""
+    try:
+        values = json.loads(DRIFT_TABLES.read_text())["corners"][corner]
+        return Parameters(**values)
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ModelError) as error:
+        raise reference.BenchError(f"{DRIFT_TABLES} holds no loop at {corner}: {error}") from None
 
 
 def vmid_counts(parameters, rate):
@@ -351,6 +371,84 @@ class Bench:
         if h.searches:
             case.note(f"counts {h.searches[-1]['trace']}")
 
+    async def watch_lock(self, case, cycles, move=None):
+        """Run whole cycles, calling move(cycle) before each, and hold every fall of lock to its limits.
+
+        Lock must return within RELOCK_LIMIT cycles of each fall and hold over the last DRIFT_HOLD. After
+        a fall that took a restart, lock must follow within RESTART_LIMIT cycles of the last pump-on.
+        """
+        h = self.harness
+        first = h.cycle
+        outages = [] if h.lock else [[first, None]]
+        for cycle in range(1, cycles + 1):
+            if move:
+                move(cycle)
+            await h.tick()
+            if not h.lock and (not outages or outages[-1][1] is not None):
+                outages.append([h.cycle, None])
+            elif h.lock and outages and outages[-1][1] is None:
+                outages[-1][1] = h.cycle
+        for fell, returned in outages:
+            if returned is None:
+                case.check(False, f"lock low from cycle {fell - first} to the end, {h.cycle - fell} cycles")
+                continue
+            case.note(f"lock low from cycle {fell - first} for {returned - fell} cycles")
+            case.check(returned - fell <= RELOCK_LIMIT, f"lock took {returned - fell} cycles to return")
+            case.check(returned <= h.cycle - DRIFT_HOLD, f"lock was still low at cycle {returned - first}")
+            pump_on = max((on for on in h.pump_ons if fell <= on <= returned), default=None)
+            if pump_on is not None:
+                case.check(returned - pump_on <= RESTART_LIMIT, f"lock {returned - pump_on} cycles after pump-on")
+
+    def end_band(self, case, counts, searches):
+        """A new search must keep the band nearest on the tuning at the end."""
+        h = self.harness
+        done = len(h.searches) - searches
+        case.note(f"{done} search{'es' if done != 1 else ''}, band {h.outputs['band']} and vctrl "
+                  f"{h.result['vctrl']:.3f} V at the end")
+        if done:
+            case.band_near(counts, h.mode())
+
+    async def lock_on_copy(self, case, parameters, rate):
+        """Cold lock on a copy of the parameters, which the case may then change, and the searches so far."""
+        h = self.harness
+        moving = copy.deepcopy(parameters)
+        await self.cold_start(moving, rate)
+        await self.lock_within(case, SEARCH_LIMIT + 20, "of the release")
+        case.note(f"band {h.outputs['band']} at the start")
+        return moving, len(h.searches)
+
+    async def drift(self, case, start, end, rate):
+        """Lock on one end's loop, then move its tuning to the other end's over DRIFT_CYCLES, with no register write."""
+        moving, searches = await self.lock_on_copy(case, start, rate)
+
+        def move(cycle):
+            moving.four = start.four + (end.four - start.four) * min(cycle / DRIFT_CYCLES, 1.0)
+
+        await self.watch_lock(case, DRIFT_CYCLES + RELOCK_LIMIT + DRIFT_HOLD, move)
+        self.end_band(case, vmid_counts(end, rate), searches)
+
+    async def drift_in_refresh(self, case, start, end, rate):
+        """Lock on one end's loop, take the tuning to the other end's in self-refresh, then a short exit."""
+        h = self.harness
+        moving, searches = await self.lock_on_copy(case, start, rate)
+        await self.enter_refresh(case, rate)
+        moving.four = end.four.copy()
+        await h.cycles(100)
+        await h.write_now(CTRL, ctrl(rate))
+        await self.watch_lock(case, RELOCK_LIMIT + DRIFT_HOLD)
+        self.end_band(case, vmid_counts(end, rate), searches)
+
+    async def unreachable_band(self, case, parameters, counts, rate, code):
+        """A valid band that cannot reach the rate, as one stored at another temperature, used on a rate change."""
+        h = self.harness
+        _, searches = await self.lock_on_copy(case, parameters, 600)
+        await h.write_now(BAND_REGISTERS[rate], 0x80 | code)
+        await h.write_now(CTRL, ctrl(rate))
+        await h.until(lambda: not h.lock, 2)
+        await self.watch_lock(case, PRESET_CYCLES + 4 + RELOCK_LIMIT + DRIFT_HOLD)
+        case.check(len(h.searches) == searches + 1, f"{len(h.searches) - searches} searches after the rate change")
+        self.end_band(case, counts[rate], searches)
+
     async def starting_error(self, case, parameters, counts, rate, error):
         """Cold start and a self-refresh exit with the first fb edge early or late."""
         h = self.harness
@@ -427,6 +525,17 @@ async def logic(dut):
     # Restart with the first fb edge early and late
     for name, error in (("restart_fb_early", -STARTING_ERROR), ("restart_fb_late", STARTING_ERROR)):
         await bench.run(name, bench.starting_error, typical, counts, 800, error)
+
+    # Tuning moved from one end of the temperature range to the other in lock, and in self-refresh
+    moves = ((800, "ss_cold", "ss_hot"), (800, "ss_hot", "ss_cold"), (800, "ff_cold", "ff_hot"), (600, "tt_cold", "tt_hot"))
+    ends = {corner: drift_parameters(corner) for _, first, second in moves for corner in (first, second)}
+    for rate, first, second in moves:
+        await bench.run(f"drift_{rate}_{first}_to_{second}", bench.drift, ends[first], ends[second], rate)
+    await bench.run("drift_in_refresh_800_ss_hot_to_ss_cold", bench.drift_in_refresh, ends["ss_hot"], ends["ss_cold"],
+                    800)
+
+    # A stored band that no vctrl takes to the rate
+    await bench.run("unreachable_band_800", bench.unreachable_band, typical, counts, 800, 0)
 
     bench.log.info("bench CPU %.1f s", time.process_time() - started)
     bench.save(complete=True)

@@ -1,6 +1,7 @@
 """Band bench"""
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -79,6 +80,10 @@ FAST_COUNT_REACH = FAST_COUNT_MARGIN + 1
 SLOW_COUNT_REACH = SLOW_COUNT_MARGIN + 1
 
 RATES = {"four": (800e6, 600e6), "fourteen": (200e6,)}
+
+# Four-stage table over the pump's whole output range, for the temperature drift runs. Below the
+# window the ring flattens as the V-to-I converter turns off, and the loop can pull vctrl down there.
+TABLE_VCTRLS = (0.0, 0.15, 0.3, 0.5, 0.675, 0.85, 1.025, 1.2, 1.4, 1.6, 1.8)
 
 
 def kick_lines(prefix, vdd, swing=0.6):
@@ -654,6 +659,31 @@ def main():
     print(f"bench CPU time {ngspice.children_seconds():.1f} s, wall {time.perf_counter() - started:.1f} s", flush=True)
 
 
+def table():
+    """Four-stage frequency of every band over TABLE_VCTRLS at the corner that signoff set, saved as tuning.json."""
+    folder = ngspice.run_folder()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"tuning table at {corner}", flush=True)
+    started = time.perf_counter()
+    four = tuning(folder, "four", CODES, TABLE_VCTRLS)
+    rows = [[four[(code, vctrl)] for vctrl in TABLE_VCTRLS] for code in CODES]
+    still = [(code, vctrl) for (code, vctrl), hertz in four.items() if hertz <= 0]
+    if still:
+        raise measure.MeasurementError("the ring stands still at " + ", ".join(f"code {code} and {vctrl:.2f} V"
+                                                                            for code, vctrl in still))
+
+    # Save the table with the corner that made it
+    saved = {"corner": corner, "process": os.environ.get("SIGNOFF_PROCESS", "?"),
+             "vdd": float(os.environ.get("SIGNOFF_VDD", "nan")), "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
+             "grid": list(TABLE_VCTRLS), "four": rows}
+    (folder / "tuning.json").write_text(json.dumps(saved, indent=1) + "\n")
+    low, high = min(VCTRLS), max(VCTRLS)
+    print(f"f4_lowest_mhz = {min(four[(code, low)] for code in CODES) / 1e6:.4g}")
+    print(f"f4_highest_mhz = {max(four[(code, high)] for code in CODES) / 1e6:.4g}")
+    print(f"table_points = {len(four)}")
+    print(f"bench CPU time {ngspice.children_seconds():.1f} s, wall {time.perf_counter() - started:.1f} s", flush=True)
+
+
 def plot(folder, output):
     """Tuning curves of every band in both ring lengths from a saved bench run."""
     from .plots import saved_run
@@ -679,10 +709,14 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="python -m pigram.bands")
     parser.add_argument("--plot", nargs=2, metavar=("RUN_FOLDER", "OUTPUT"),
                         help="draw the tuning curves of a finished run instead of simulating")
+    parser.add_argument("--table", action="store_true",
+                        help="measure the four-stage tuning table over the pump's range instead of the bands")
     arguments = parser.parse_args()
     try:
         if arguments.plot:
             plot(*arguments.plot)
+        elif arguments.table:
+            table()
         else:
             main()
     except (ngspice.SimulationError, measure.MeasurementError) as error:

@@ -75,10 +75,11 @@ def config_text(crossings=CROSSINGS):
             f'process = "{crossing["process"]}"',
             f'vdd = {crossing["vdd"]}',
             f'temp = {crossing["temp"]}',
-            f'res = "{crossing["res"]}"',
-            f'cap = "{crossing["cap"]}"',
-            "",
         ]
+
+        # Passives stay typical where a crossing names none
+        lines += [f'{part} = "{crossing[part]}"' for part in ("res", "cap") if part in crossing]
+        lines += [""]
     return "\n".join(lines)
 
 

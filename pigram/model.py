@@ -136,9 +136,17 @@ class Parameters:
             grid=list(grid), four=tables["four"], fourteen=tables["fourteen"],
             pump_vctrl=list(sweep), pump_up=list(up), pump_dn=list(down),
             source="typical figures at tt from earlier bench runs, no simulation")
-        parameters.lock_code, parameters.lock_vctrl = parameters.lock_point(800e6)
-        parameters.kvco = parameters.tuning_slope("four", parameters.lock_code, parameters.lock_vctrl)
+        parameters.settle_lock_point()
         return parameters
+
+    def with_tuning(self, grid, four, source):
+        """A copy with another four-stage tuning table, the fourteen-stage ring's typical fit on its grid."""
+        values = self.to_dict()
+        values.update(grid=list(grid), four=four, source=source,
+                      fourteen=[list(typical_hz("fourteen", code, grid, self.vmid)) for code in range(CODES)])
+        other = type(self)(**values)
+        other.settle_lock_point()
+        return other
 
     def to_dict(self):
         values = {}
@@ -199,6 +207,11 @@ class Parameters:
         code = min(range(CODES), key=lambda code: abs(self.frequency("four", code, self.vmid) - target))
         vctrl = scipy.optimize.brentq(lambda v: self.frequency("four", code, v) - target, -1.0, 3.0)
         return code, float(vctrl)
+
+    def settle_lock_point(self, target=800e6):
+        """Set the lock band, its vctrl and the gain there from the tuning table."""
+        self.lock_code, self.lock_vctrl = self.lock_point(target)
+        self.kvco = self.tuning_slope("four", self.lock_code, self.lock_vctrl)
 
     def pump(self, vctrl):
         """UP and DN current at the pump's output voltage."""

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from dv import reference
+from dv import bench, reference
 from dv.bench import vmid_counts
 from dv.reference import BenchError
 from pigram.model import Parameters
@@ -108,3 +108,28 @@ def test_vmid_counts_follow_the_scale():
 def test_vmid_counts_refuse_an_unknown_rate():
     with pytest.raises(KeyError):
         vmid_counts(Parameters.typical(), 400)
+
+
+# Tuning at the ends of the temperature range
+
+def test_drift_parameters_take_the_stored_table():
+    table = json.loads(bench.DRIFT_TABLES.read_text())["corners"]["ss_cold"]
+    parameters = bench.drift_parameters("ss_cold")
+    assert parameters.grid.tolist() == table["grid"]
+    assert parameters.frequency("four", 7, table["grid"][2]) == pytest.approx(table["four"][7][2])
+    assert parameters.frequency("four", 7, 0.85) != pytest.approx(Parameters.typical().frequency("four", 7, 0.85))
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"corners": {}}', '{"corners": {"ss_cold": {"grid": [0, 1]}}}'])
+def test_drift_parameters_refuse_a_bad_file(tmp_path, monkeypatch, text):
+    path = tmp_path / "drift.json"
+    path.write_text(text)
+    monkeypatch.setattr(bench, "DRIFT_TABLES", path)
+    with pytest.raises(BenchError, match="holds no loop at ss_cold"):
+        bench.drift_parameters("ss_cold")
+
+
+def test_drift_parameters_refuse_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "DRIFT_TABLES", tmp_path / "absent.json")
+    with pytest.raises(BenchError):
+        bench.drift_parameters("ss_cold")

@@ -266,6 +266,26 @@ def test_scaled_multiplies_every_frequency():
     assert faster.ref_period == PERIOD
 
 
+def test_with_tuning_moves_the_lock_point_with_the_table():
+    typical = Parameters.typical()
+    grid = [0.0, 0.85, 1.8]
+    four = [[600e6 + 50e6 * code + 100e6 * volts for volts in grid] for code in range(16)]
+    other = typical.with_tuning(grid, four, "straight lines")
+    print(other.lock_code, other.lock_vctrl, other.kvco)
+    assert other.lock_code == 2
+    assert other.lock_vctrl == pytest.approx(1.0)
+    assert other.kvco == pytest.approx(100e6)
+    assert other.frequency("four", 3, 1.8) == pytest.approx(930e6)
+    assert other.fourteen.shape == (16, 3)
+    assert other.resistance == typical.resistance
+    assert typical.lock_code == Parameters.typical().lock_code
+
+
+def test_with_tuning_refuses_a_short_table():
+    with pytest.raises(ModelError, match="16 rows"):
+        Parameters.typical().with_tuning([0.0, 1.8], [[700e6, 900e6]] * 15, "short")
+
+
 @pytest.mark.parametrize("name, reason", [
     ("model_truncated.json", "not a parameters file"), ("model_missing_field.json", "missing .'resistance'"),
     ("model_text_in_table.json", "not a numeric array"), ("model_short_table.json", "16 rows"),
