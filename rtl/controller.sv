@@ -37,7 +37,7 @@ module controller (
     logic [7:0]  count;
     logic        open_rise, open_fall;
     logic [6:0]  count_rise, count_fall;
-    logic        tracking, win_loss, count_loss;
+    logic        tracking, win_loss, band_loss;
     logic        band_write, band_write_valid;
     logic [1:0]  band_write_rate;
     logic [3:0]  band_write_code;
@@ -50,7 +50,7 @@ module controller (
         .enable(enable), .rate(rate), .self_refresh(self_refresh), .recalibrate(recalibrate),
         .band_override(band_override), .clean_cycles(clean_cycles), .hold_cycles(hold_cycles),
         .band_codes(band_codes), .band_valid(band_valid),
-        .lock(lock), .loss(win_loss || count_loss),
+        .lock(lock), .loss(win_loss || band_loss),
         .search_start(search_start), .search_done(search_done), .search_fail(search_fail),
         .band(band), .count_done(count_done), .count(count),
         .band_write(band_write), .band_write_rate(band_write_rate),
@@ -65,7 +65,7 @@ module controller (
         .search_start(search_start), .searching(searching), .search_done(search_done),
         .search_fail(search_fail), .search_band(search_band),
         .check_start(check_start), .count_busy(count_busy), .count_done(count_done), .count(count),
-        .locked(lock), .tracking(tracking), .count_loss(count_loss),
+        .locked(lock), .tracking(tracking), .band_loss(band_loss),
         .band_write(band_write), .band_write_rate(band_write_rate),
         .band_write_code(band_write_code), .band_write_valid(band_write_valid),
         .band(band), .sel14(sel14), .div3(div3), .bypass34(bypass34), .ring_en(ring_en),

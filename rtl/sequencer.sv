@@ -30,7 +30,7 @@ module sequencer (
     // Lock
     input  logic        locked,
     output logic        tracking,
-    output logic        count_loss,
+    output logic        band_loss,
 
     // Band register update
     output logic        band_write,
@@ -58,6 +58,10 @@ module sequencer (
     // Past 1024 cycles (10 us) of self-refresh the held vctrl is not trusted, so the exit presets it again
     localparam int REFRESH_BITS = 10;
 
+    // A loop that stays unlocked for 64 cycles in TRACK is on a band that no longer reaches the rate, as
+    // after a temperature change. A restart from a stored band locks within about 35 cycles of pump-on.
+    localparam int UNLOCKED_BITS = 6;
+
     localparam logic [1:0] RATE_600 = 2'd1;
     localparam logic [1:0] RATE_200 = 2'd2;
 
@@ -71,6 +75,8 @@ module sequencer (
     logic [REFRESH_BITS:0]   refresh_cycles;
     logic                    held;
     logic [3:0]              hold_left;
+    logic [UNLOCKED_BITS-1:0] unlocked;
+    logic                    count_loss, relock_loss;
     logic                    checking, check_clean;
     logic [3:0]              stored_code;
     logic                    usable, rate_change, timer_done, long_refresh, hold_dividers;
@@ -92,6 +98,12 @@ module sequencer (
     // Count off target by more than 2 in a window taken wholly in lock
     assign count_loss = state == TRACK && checking && check_clean && locked && count_done
                      && (count > 8'd34 || count < 8'd30);
+
+    // No lock for 64 cycles in TRACK, except on a band written by hand
+    assign relock_loss = state == TRACK && !locked && !band_override && &unlocked;
+
+    // Either drops the band and searches the rate again
+    assign band_loss = count_loss || relock_loss;
 
     // Next state
     always_comb begin
@@ -125,7 +137,7 @@ module sequencer (
             end
             CLEAR:   state_next = RELEASE;
             RELEASE: state_next = TRACK;
-            TRACK:   if (count_loss) state_next = PRESET;
+            TRACK:   if (band_loss) state_next = PRESET;
             WAKE:    if (timer_done) state_next = RELEASE;
 
             // Leave self-refresh through the rate-change path unless the held vctrl is still good
@@ -167,7 +179,7 @@ module sequencer (
         endcase
     end
 
-    // Band register update: search result, or the band dropped after a failed check
+    // Band register update: search result, or the band dropped
     always_comb begin
         band_write       = 1'b0;
         band_write_rate  = rate_applied;
@@ -177,7 +189,7 @@ module sequencer (
             band_write       = 1'b1;
             band_write_code  = search_band;
             band_write_valid = !search_fail;
-        end else if (count_loss) begin
+        end else if (band_loss) begin
             band_write = 1'b1;
         end
     end
@@ -194,6 +206,7 @@ module sequencer (
             refresh_cycles <= '0;
             held           <= 1'b0;
             hold_left      <= 4'd0;
+            unlocked       <= '0;
             checking       <= 1'b0;
             check_clean    <= 1'b0;
             band           <= 4'd0;
@@ -229,6 +242,12 @@ module sequencer (
                 hold_left <= hold_left - 4'd1;
             int_hold <= hold_cycles != 4'd0 && (state_next == RELEASE
                                                  || (state_next == TRACK && (state != TRACK || hold_left > 4'd1)));
+
+            // Count cycles in TRACK without lock
+            if (state != TRACK || locked)
+                unlocked <= '0;
+            else if (!(&unlocked))
+                unlocked <= unlocked + 1'b1;
 
             // Track the check window
             if (state != TRACK || count_done) begin
