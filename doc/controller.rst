@@ -216,6 +216,12 @@ asserts ``lock`` after the clean cycles of LOCK_CFG. In lock two things drop it 
   longer holds the target, so the band is marked invalid and the rate is restarted through the
   rate-change path with a new search.
 
+A restart from a stored band locks within about 35 cycles of pump-on. When ``lock`` stays low for 64
+consecutive cycles of tracking, whether after a restart or after a loss of lock, the band is taken to
+no longer reach the rate. The controller then does as for a count far off target: it marks the band
+invalid, sets loss_of_lock and restarts the rate with a new search. With band_override set this check
+is off.
+
 Rate change
 ~~~~~~~~~~~
 
@@ -240,6 +246,45 @@ needed, when any of these holds:
 - self-refresh lasted 1024 REF cycles (10.24 us) or more, after which the held vctrl is not trusted;
 - self-refresh was entered from a state other than tracking, so vctrl held no lock point;
 - the rate has no valid band.
+
+Temperature change
+~~~~~~~~~~~~~~~~~~
+
+A band is searched at the temperature that the die has at that moment, and it is kept while the die
+warms or cools. From -40 to 125 C the frequency of one code at ``vmid`` falls by 10 to 14%, about as
+much as a band tunes from ``vmid`` to either end of the ``vctrl`` window, so a die that has changed by
+most of the range since its search can hold its rate outside the window. Three of twelve such cases do
+so (ring bench page, Temperature drift). The loop then follows the drift with ``vctrl`` outside the
+window, or loses lock and gets it back by itself on the same band, as long as the band still reaches
+the rate. When it does not, or the loop hunts for longer than 64 cycles, the controller drops the band,
+sets loss_of_lock and searches the rate again at the present temperature. The bands of the other rates
+stay stored, and each is checked in the same way when its rate is next used.
+
+The logic bench closes the controller around loops that the drift runs measured at both ends of the
+range, and moves the tuning from one end to the other over 10 us in lock, or while in self-refresh:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - What the loop and controller do
+   * - ss, 800 MHz, -40 to 125 C in lock
+     - band 11 kept in lock, ``vctrl`` ends at 1.139 V
+   * - ss, 800 MHz, 125 to -40 C in lock
+     - lock lost for 52 cycles near the end, then back on band 15 with ``vctrl`` at 0.438 V, where the
+       tuning curve is nearly flat
+   * - ff, 800 MHz, -40 to 125 C in lock
+     - band 3 kept in lock, ``vctrl`` ends at 1.376 V
+   * - tt, 600 MHz, -40 to 125 C in lock
+     - band 1 kept in lock, ``vctrl`` ends at 1.269 V
+   * - ss, 800 MHz, 125 to -40 C in self-refresh, short exit
+     - band 15 hunts from 0.8 V into the flat part of its curve, the controller searches again after 64
+       cycles and locks on band 11 at 0.786 V, 273 cycles (2.7 us) after the exit
+
+A stored band that cannot reach its rate at all is caught the same way. In the bench a valid code 0
+written for 800 MHz, used on a rate change, gives lock on band 7 297 cycles (3.0 us) after the write,
+of which 16 are the preset and 64 the wait. With band_override set there is no new search, and the loop
+stays on the written band.
 
 Clocks and crossings
 --------------------
@@ -282,9 +327,10 @@ Closed-loop bench
 ``dv/bench.py`` runs the controller in Icarus under cocotb, closed around the loop model's ``Plant``. At
 every REF edge it reads the controller's outputs, advances the plant half a REF period, drives the
 ``fbc`` toggles that the plant returns at their own times and drives ``win``. The typical loop
-parameters (``Parameters.typical()``) are used, scaled where a case says so. Every case starts from a
-reset with a fresh plant, except that the cases from ``cold_800`` to ``band_override`` run in sequence on
-one plant.
+parameters (``Parameters.typical()``) are used, scaled where a case says so. The drift cases use the
+loops that ``make drift`` measured at both ends of the temperature range, stored in
+``tests/cases/drift_tuning.json``. Every case starts from a reset with a fresh plant, except that the
+cases from ``cold_800`` to ``band_override`` run in sequence on one plant.
 
 Besides the checks of each case, the bench checks throughout:
 
@@ -295,9 +341,12 @@ Besides the checks of each case, the bench checks throughout:
   release cycle and the hold cycles, and that ``cp_en`` is high with ``div_rst`` for that half cycle only.
 
 The limits are 3 us for a cold lock from the release of ``rst_n``, 35 cycles from pump-on to ``lock``
-on a restart from a stored band, and 300 cycles from a write to ``lock`` when a search runs. The results
-below come from one run of the ``logic`` bench through ``signoff sim`` at tt, in which all 34 cases
-passed, ``reset_unknowns`` was 0, and the bench took 24 s of CPU time.
+on a restart from a stored band, and 300 cycles from a write to ``lock`` when a search runs. After the
+tuning has moved, every fall of ``lock`` must end within 364 cycles (the 64-cycle wait and a search),
+within 35 cycles of the last pump-on when the controller restarted the loop, and ``lock`` must then hold
+for the last 200 cycles of the case. The results below come from one run of the ``logic`` bench through
+``signoff sim`` at tt, in which all 40 cases passed, ``reset_unknowns`` was 0, and the bench took
+45 s of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +432,21 @@ passed, ``reset_unknowns`` was 0, and the bench took 24 s of CPU time.
      - first fb edge 1.5 ns before and after the first REF edge on every restart: cold lock, then a
        self-refresh exit, with the first phase error checked within 0.3 ns
      - first errors of -1.50 and +1.50 ns, lock after 2.25 and 2.23 us, relock 19 cycles after the exit
+   * - ``drift_800_ss_cold_to_ss_hot``, ``drift_800_ss_hot_to_ss_cold``, ``drift_800_ff_cold_to_ff_hot``,
+       ``drift_600_tt_cold_to_tt_hot``
+     - cold lock on the loop of one end, then its tuning moved to the other end's over 1000 cycles and
+       held for 564 more, with no register write: lock kept or back by itself, a new search only where
+       the band no longer locks
+     - bands 11, 15, 3 and 1 kept, ``vctrl`` at 1.139, 0.438, 1.376 and 1.269 V; lock lost once for 52
+       cycles in the second case
+   * - ``drift_in_refresh_800_ss_hot_to_ss_cold``
+     - cold lock at ss and 125 C, then self-refresh, the tuning of -40 C, and a short exit after 100
+       cycles
+     - one new search, lock on band 11 273 cycles after the exit
+   * - ``unreachable_band_800``
+     - cold lock at 600 MHz, a valid code 0 written for 800 MHz, where no ``vctrl`` reaches the rate, then
+       the rate change
+     - one new search, lock on band 7 297 cycles after the write
 
 The restart cases take their starting error from the plant's ``first_edge_delay``. The rate changes from
 a stored band restart from ``vmid``, and the loop then needs about 30 cycles from pump-on to lock.

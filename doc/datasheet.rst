@@ -144,6 +144,20 @@ Clearing it turns the ring on with the stored band and restarts after one cycle,
 self-refresh of 1024 REF cycles or more, one entered out of lock, or one during which the rate was
 changed leaves through the rate-change path instead.
 
+Temperature change
+------------------
+
+A band is searched at the temperature that the die has at that moment. From -40 to 125 C the frequency
+of one code falls by 10 to 14%, about as much as a band tunes from ``vmid`` to either end of the
+``vctrl`` window, so after a change over most of the range the loop can hold its rate with ``vctrl``
+outside the 0.5 to 1.2 V window. While the stored band still reaches the rate, the loop follows the
+drift in lock or relocks by itself on the same band. When ``lock`` stays low for 64 cycles, the
+controller drops the band, sets loss_of_lock and searches the rate again. In the logic bench, with loops
+measured at both ends of the range, that relock took 273 cycles (2.7 us) after a self-refresh exit from
+125 to -40 C at ss, and a band that could not reach its rate at all relocked 297 cycles (3.0 us) after
+the rate change that used it. Writing recalibrate searches the current rate at the present temperature
+at any time.
+
 Results
 -------
 
@@ -388,6 +402,10 @@ Known limits
   ss_hot, but settled in 27 cycles at ss_hot.
 - A return to a rate locked before presets ``vctrl`` to ``vmid`` and relocks in 39 to 51 cycles after
   the write in the logic bench. A held voltage for each rate is not built.
+- A band searched at one end of the temperature range and held at the other leaves its rate outside the
+  0.5 to 1.2 V window of ``vctrl`` in three of twelve cases (600 MHz at tt, 800 MHz at ss and ff). The
+  loop still locks there in the model, at 0.438 to 1.376 V, and the band is kept, but the rows above
+  were not measured at those points (ring bench page, Temperature drift).
 - At ss with low passives and 125 C the bias generator's replica loop saturates at code 15 and 1.2 V, so
   the trim margin is not measured there and code 15 misses ``end_code_reach`` (-10.49%, crossings page).
 - The whole CI run of e91b1d5 took 143.7 CPU minutes and 21 minutes 16 s, inside its budget of 150

@@ -284,9 +284,10 @@ Review of the drawn loop
 The loop with the drawn ring core, the controller, the model and the flow was read as a design review
 from its netlists, its benches and the waveforms of a sign-off run on a clean clone, with copies of the
 loop bench run at two crossings and with REF leading. Its findings are D1 to D9. A revision of the plan
-made from them was read once more for faults between the parts, and those findings are B1 to B5. The
-cases that concern the control path (D4, D5, D7, D8, B1, B2 and B4) are repaired in the control path's
-own revision, and until then the rows they name stay in the open list with their figures.
+made from them was read once more for faults between the parts, and those findings are B1 to B5. T1
+came from the drift runs across the temperature range. The cases that concern the control path (D4, D5,
+D7, D8, B1, B2 and B4) are repaired in the control path's own revision, and until then the rows they
+name stay in the open list with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -418,4 +419,10 @@ own revision, and until then the rows they name stay in the open list with their
        output with their real loads, and aligned is defined at half the supply at the flip-flops'
        inputs.
      - ``pfd`` and ``offset`` benches, ``loop`` bench.
+     - Yes.
+   * - T1
+     - A band kept across a temperature change can miss its rate, and is never searched again.
+     - Blocks a locked clock after the change.
+     - A new search after 64 cycles without lock.
+     - ``logic`` drift cases and ``make drift``.
      - Yes.

@@ -411,6 +411,146 @@ The straight line through the window ends reads f(``vmid``) 0.1 to 1.8% high at 
 the fourteen-stage ring at ff_cold. It would put the margins of code 0 0.3 to 1.6 points too high and
 those of code 15 0.1 to 1.2 points too low.
 
+Temperature drift
+-----------------
+
+A band is searched at the temperature that the die has at that moment, and it is kept while the die
+warms or cools. ``make drift`` measures where that leaves each rate. It runs two benches at both ends of
+the temperature range for each process, at the supply and passives of its sign-off corner: tt at
+1.8 V, ss at 1.71 V with high passives and ff at 1.89 V with low passives, each at -40 and 125 C. The
+``tuning`` bench (``python3 -m pigram.bands --table``) measures the four-stage ring with its bias
+generator and buffers, as the band bench does, at every code and at ``vctrl`` of 0, 0.15, 0.3, 0.5,
+0.675, 0.85, 1.025, 1.2, 1.4, 1.6 and 1.8 V. The ``model`` bench gives the loop's blocks and ``vmid`` at
+the same end. tt_cold, tt_hot and ff_hot are corners of this run alone, written into its own
+configuration beside the sign-off corners.
+
+The code searched at one end is the code nearest the target at that end's ``vmid``, with exact counts
+and the lower code on a tie. It is then held at the other end, and the margin is how far inside its
+window (0.5 to 1.2 V) the rate lies there, in percent of the rate. The last column is the code that a
+search at the holding end keeps. ``make drift`` prints the table and writes the loops of all six ends,
+each the model bench's parameters with the measured tuning table, to ``tests/cases/drift_tuning.json``
+for the logic bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate
+     - Searched at
+     - Code
+     - Held at
+     - 0.5 V
+     - 1.2 V
+     - Margin
+     - Search there
+   * - 800 MHz
+     - tt_cold
+     - 7
+     - tt_hot
+     - 631.1 MHz
+     - 800.0 MHz
+     - +0.0%
+     - 10
+   * - 800 MHz
+     - tt_hot
+     - 10
+     - tt_cold
+     - 796.6 MHz
+     - 1042.7 MHz
+     - +0.4%
+     - 7
+   * - 600 MHz
+     - tt_cold
+     - 1
+     - tt_hot
+     - 456.1 MHz
+     - 587.4 MHz
+     - -2.1%
+     - 3
+   * - 600 MHz
+     - tt_hot
+     - 3
+     - tt_cold
+     - 579.6 MHz
+     - 773.2 MHz
+     - +3.4%
+     - 1
+   * - 800 MHz
+     - ss_cold
+     - 11
+     - ss_hot
+     - 634.6 MHz
+     - 815.6 MHz
+     - +1.9%
+     - 15
+   * - 800 MHz
+     - ss_hot
+     - 15
+     - ss_cold
+     - 801.8 MHz
+     - 1063.1 MHz
+     - -0.2%
+     - 11
+   * - 600 MHz
+     - ss_cold
+     - 4
+     - ss_hot
+     - 475.6 MHz
+     - 621.1 MHz
+     - +3.5%
+     - 6
+   * - 600 MHz
+     - ss_hot
+     - 6
+     - ss_cold
+     - 585.2 MHz
+     - 793.3 MHz
+     - +2.5%
+     - 4
+   * - 800 MHz
+     - ff_cold
+     - 3
+     - ff_hot
+     - 607.6 MHz
+     - 762.3 MHz
+     - -4.7%
+     - 6
+   * - 800 MHz
+     - ff_hot
+     - 6
+     - ff_cold
+     - 798.3 MHz
+     - 1029.6 MHz
+     - +0.2%
+     - 3
+   * - 600 MHz
+     - ff_cold
+     - 0
+     - ff_hot
+     - 495.9 MHz
+     - 627.6 MHz
+     - +4.6%
+     - 1
+   * - 600 MHz
+     - ff_hot
+     - 1
+     - ff_cold
+     - 598.6 MHz
+     - 784.8 MHz
+     - +0.2%
+     - 0
+
+From -40 to 125 C the frequency of one code at ``vmid`` falls by 10 to 14%, about as much as a band
+tunes from ``vmid`` to either end of its window (10 to 20%). Three of the twelve held codes leave their
+rate outside the window: 600 MHz at tt searched cold (-2.1%), 800 MHz at ss searched hot (-0.2%) and
+800 MHz at ff searched cold (-4.7%). Every held code still reaches its rate somewhere from 0 to 1.8 V,
+because the curves go on past the window's ends. At ss and -40 C they flatten below 0.5 V, where code 15
+runs at 796.0 MHz at 0.3 V and 801.8 MHz at 0.5 V. The controller page (Temperature change) gives what
+the loop and controller then do.
+
+The figures come from ``make drift`` on 7be57dc, with the extracted ring core and every other block
+as a schematic. The tuning bench took 53.2 CPU minutes at the six ends (ss_cold alone, then the other
+five side by side in 12.3 minutes of wall time), and the model bench 23.7 CPU minutes.
+
 Accuracy
 --------
 

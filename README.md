@@ -79,7 +79,10 @@ the first 6 cycles. It runs 45 reference cycles on transistors, with no behaviou
 controller does not run inside the transistor loop bench, so `lock_flag` is open. A design run with the
 controller in the loop through d_cosim flagged lock 15 cycles after a self-refresh exit at tt and 22 at
 ss_hot, but settled too slowly at ss_hot (see the loop notes). The controller flags lock against the
-loop model in the logic bench, and cold lock there takes 2.05 to 2.31 us.
+loop model in the logic bench, and cold lock there takes 2.05 to 2.31 us. A band kept across a
+temperature change can hold its rate outside the vctrl window in three of twelve cases, and when the
+loop has not locked on it for 64 cycles the controller searches the band again (controller page,
+Temperature change).
 
 The ring core has its own configuration, `signoff/ring_core.toml`. Its layout is clean in the kit's
 KLayout DRC deck and in Magic's full rules, it matches its schematic in LVS, and its `core` bench
@@ -155,6 +158,7 @@ Both commands create the Python environment in `.venv` from `requirements.txt` f
 | `make plots` | the band bench at tt, and the tuning curves |
 | `make tables` | the gm/ID and delay tables in `doc/tables/` |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (see `doc/crossings.rst`) |
+| `make drift` | the four-stage tuning and the model bench at both ends of the temperature range for tt, ss and ff, each searched band held at the other end, and the loops of the logic bench's drift cases, outside CI (see the ring bench page, Temperature drift) |
 | `make flow` | the controller through the stock OpenROAD flow at the slow and fast corners (see `doc/flow.rst`) |
 | `make layout` | the drawn ring core, `build/layout/ring_core.gds` |
 | `make layout-plot` | the plot of the drawn ring core |
