@@ -125,8 +125,8 @@ A write to CTRL with rate 3 leaves the rate unchanged. The band search writes th
 of the rate it ran for, and you can write a band register yourself. With band_override set, the
 controller never searches and uses the band register as written, valid or not. Writing recalibrate
 clears the valid bit of every band and searches the current rate again. cal_done and cal_fail are
-cleared when a search starts and set when it ends. loss_of_lock is set by either kind of loss of lock
-and stays set until you write 1 to STATUS bit 1.
+cleared when a search starts and set when it ends. loss_of_lock is set when ``lock`` falls and when a
+band is dropped, and stays set until you write 1 to STATUS bit 1.
 
 Operation
 ---------
@@ -186,6 +186,8 @@ are held in reset until you write recalibrate, change the rate or clear enable.
      - 6
    * - Clean cycles for lock (LOCK_CFG)
      - 8
+   * - Tracking without lock before a new search
+     - 64
 
 The stop handshake adds about 6 REF cycles to each count, so a cold lock takes 2.1 to 2.3 us in the
 bench and 2.6 to 2.7 us when code 0 must be counted. The cold-lock budget of 2.4 us in the Controller
@@ -253,8 +255,8 @@ Temperature change
 A band is searched at the temperature that the die has at that moment, and it is kept while the die
 warms or cools. From -40 to 125 C the frequency of one code at ``vmid`` falls by 10 to 14%, about as
 much as a band tunes from ``vmid`` to either end of the ``vctrl`` window, so a die that has changed by
-most of the range since its search can hold its rate outside the window. Three of twelve such cases do
-so (ring bench page, Temperature drift). The loop then follows the drift with ``vctrl`` outside the
+most of the range since its search can hold its rate outside the window. In the drift runs three of
+twelve held codes do so (ring bench page, Temperature drift). The loop then follows the drift with ``vctrl`` outside the
 window, or loses lock and gets it back by itself on the same band, as long as the band still reaches
 the rate. When it does not, or the loop hunts for longer than 64 cycles, the controller drops the band,
 sets loss_of_lock and searches the rate again at the present temperature. The bands of the other rates
@@ -283,7 +285,7 @@ range, and moves the tuning from one end to the other over 10 us in lock, or whi
 
 A stored band that cannot reach its rate at all is caught the same way. In the bench a valid code 0
 written for 800 MHz, used on a rate change, gives lock on band 7 297 cycles (3.0 us) after the write,
-of which 16 are the preset and 64 the wait. With band_override set there is no new search, and the loop
+of which 64 are the wait and 32 the two presets. With band_override set there is no new search, and the loop
 stays on the written band.
 
 Clocks and crossings
@@ -344,9 +346,8 @@ The limits are 3 us for a cold lock from the release of ``rst_n``, 35 cycles fro
 on a restart from a stored band, and 300 cycles from a write to ``lock`` when a search runs. After the
 tuning has moved, every fall of ``lock`` must end within 364 cycles (the 64-cycle wait and a search),
 within 35 cycles of the last pump-on when the controller restarted the loop, and ``lock`` must then hold
-for the last 200 cycles of the case. The results below come from one run of the ``logic`` bench through
-``signoff sim`` at tt, in which all 40 cases passed, ``reset_unknowns`` was 0, and the bench took
-45 s of CPU time.
+for the last 200 cycles of the case. The results below come from the ``logic`` bench in the CI run of
+d58143e, in which all 40 cases passed, ``reset_unknowns`` was 0, and the bench took 48 s of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -364,7 +365,7 @@ for the last 200 cycles of the case. The results below come from one run of the 
      - lock 224 and 237 cycles after the write with a search, 39 to 51 cycles from a stored band
    * - ``refresh_exit_800``
      - self-refresh of 100 cycles: ring, pump and lock off at entry, short exit without a preset
-     - lock 19 cycles after the write that ends self-refresh
+     - lock 18 cycles after the write that ends self-refresh
    * - ``refresh_rate_then_exit``
      - 800 to 600 MHz written in self-refresh, which must not act before the exit, then the exit
      - rate-change path, lock 39 cycles after the exit
@@ -393,7 +394,7 @@ for the last 200 cycles of the case. The results below come from one run of the 
      - lock 237 cycles after the write
    * - ``band_override``
      - a band written by hand and used with band_override, with no search
-     - lock on the written band 48 cycles after the write
+     - lock on the written band 49 cycles after the write
    * - ``cal_fail_slow``
      - every frequency scaled by 0.4, so code 15 is too slow: cal_fail at code 15, core parked
      - cal_fail 203 cycles after the write, code 15 counts 17
@@ -427,7 +428,7 @@ for the last 200 cycles of the case. The results below come from one run of the 
      - code 15 reads 29, cal_fail
    * - ``code15_slow_1p5``
      - code 15 1.5 counts below the target (30.5): no cal_fail, lock above ``vmid``
-     - code 15 reads 30, lock after 2.30 us with vctrl at 0.980 V
+     - code 15 reads 30, lock after 2.30 us with vctrl at 0.979 V
    * - ``restart_fb_early``, ``restart_fb_late``
      - first fb edge 1.5 ns before and after the first REF edge on every restart: cold lock, then a
        self-refresh exit, with the first phase error checked within 0.3 ns

@@ -1,7 +1,7 @@
 Bench CPU time
 ==============
 
-Every ngspice run is single-threaded. The figures below come from the CI run of e91b1d5 on a
+Every ngspice run is single-threaded. The figures below come from the CI run of d58143e on a
 clean clone, on the project's machine (8 cores), in which signoff ran the benches
 side by side at tt, ss_hot, ff_cold and ss_cold. The ring core is the extracted layout in every bench
 that holds it, and the other blocks are schematics. The command benches print their own CPU, ngspice
@@ -18,52 +18,65 @@ their CPU is counted only in the total.
      - ss_cold
      - Work
    * - ``bands``
-     - 194 s
-     - 111 s
-     - 244 s
-     - 214 s
+     - 209 s
+     - 149 s
+     - 262 s
+     - 224 s
      - 64 window-end points planned from 6 anchors a ring length, codes 0 and 15 at ``vmid`` in both
        ring lengths, one quadrature run, one ngspice session a ring length
    * - ``loop``
-     - 914 s
-     - 830 s
-     - 1,220 s
-     - 1,336 s
+     - 1,049 s
+     - 961 s
+     - 1,389 s
+     - 1,458 s
      - the model bench's block work, two probes, two 45-cycle runs of the whole loop (feedback leading
        and REF leading, side by side), and the offset run (one matched and ten mismatch samples of one
        lock cycle, two at a time)
    * - ``model``
-     - 213 s
-     - 213 s
-     - 242 s
-     - 229 s
+     - 237 s
+     - 240 s
+     - 292 s
+     - 291 s
      - the controller's search at vmid, the lock voltage and the tuning near it, 150 ns of the
        oscillator alone, the pump and vctrl load runs, two lock-cycle runs for the reset delay and the
        spur, the impulse and noise runs of the jitter estimate, and the controller's cold lock in Icarus,
        at most two ngspice processes at a time
    * - ``quadrature``, ten samples
-     - 159 s
-     - 125 s
-     - 148 s
-     - 153 s
+     - 203 s
+     - 149 s
+     - 161 s
+     - 157 s
      - two band probes and about 15 ring periods at 100 steps a cycle in each sample, in one session
    * - ``flow``
-     - 303 s
+     - 392 s
      -
      -
      -
      - the controller through the stock OpenROAD flow with four threads, from synthesis to the final
        report
+   * - ``logic``
+     - 48 s
+     -
+     -
+     -
+     - the reset test and the 40 cases of the closed-loop bench in Icarus
 
 The whole CI run, with the Python set-up, the pytest cases, the layout, every bench and the faults, took
-21 minutes 16 s of wall time and 143.7 CPU minutes (141.1 user, 2.5 system), inside the budget of 150 CPU
-minutes and 30 minutes. The spec check of PIGRAM took 1,075 s of wall time and its faults 145 s, in
-which the model bench ran again at every corner for the planted filter resistor (172, 162, 188 and 186
-CPU s). The loop bench is 4,300 CPU s of the run, half of it. Machine load moves these figures by more
-than a tenth between runs (two clean-clone runs of d558b92 and 2bdab4f, with the same code, took 204.8
-and 228.6 CPU minutes), so the margin of this run to the budget is smaller than the spread. A second clean-clone run on a30ae2f,
-whose code change after e91b1d5 only reads the operating-point notes through one helper, gave the same
-figures in 133.2 CPU minutes (130.6 user, 2.5 system) and 19 minutes 17 s.
+22 minutes 44 s of wall time and 161.4 CPU minutes (159.9 user, 1.6 system). That is inside the 30
+minutes of wall time and over the budget of 150 CPU minutes. The spec check of PIGRAM took 1,164 s of
+wall time and its faults 154 s, in which the model bench ran again at every corner for the planted
+filter resistor (180, 172, 200 and 195 CPU s) and the logic bench for the planted search bit (46 s). The
+loop bench is 4,857 CPU s of the run, half of it.
+
+The run of e91b1d5 took 143.7 CPU minutes and 21 minutes 16 s, with the same figures in every row but
+the flow's. Of the 17.7 minutes more, the work added since then is the logic bench's six cases on the
+loops of the drift runs, about 23 s in the bench and again under the search-bit fault, and the flow,
+whose controller gained 44 cells, took 392 s against 303. Every analog bench did the same work and took
+10 to 20% more CPU (the loop bench 4,857 s against 4,300, the model bench 1,059 s against 897), which is
+the machine. Machine load moves these
+figures by more than a tenth between runs: two clean-clone runs of d558b92 and 2bdab4f, with the same
+code, took 204.8 and 228.6 CPU minutes, and one of a30ae2f, whose code differed from e91b1d5 only in one
+helper, took 133.2.
 
 Against the run of d558b92 (204.8 CPU minutes, 32 minutes 48 s) the following changed. The loop bench
 starts every repeat of its deck at the first probe's solution, and its loop runs skip gmin stepping once
@@ -82,7 +95,9 @@ beside four other processes. At ss_cold one lock-offset sample still spends its 
 transient operating point before its second start.
 
 ``make crossings`` runs outside CI. On f316741 it took 43.1 CPU minutes for nine benches at the three
-crossings, run as four processes side by side (see the crossings page).
+crossings, run as four processes side by side (see the crossings page). ``make drift`` runs outside CI
+too. On 7be57dc it took 53.2 CPU minutes for the tuning bench and 23.7 for the model bench at the six
+ends of the temperature range (ring bench page, Temperature drift).
 
 Design runs outside CI put the deck benches at 22 to 44 s a corner (``bias``), 29 to 63 s (``pump``),
 26 to 33 s (``filter``) and 1.5 to 7 s a sample (``follower``), on a machine shared with other runs.

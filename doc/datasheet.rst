@@ -148,12 +148,13 @@ Temperature change
 ------------------
 
 A band is searched at the temperature that the die has at that moment. From -40 to 125 C the frequency
-of one code falls by 10 to 14%, about as much as a band tunes from ``vmid`` to either end of the
+of one code falls by 10 to 14% (``make drift`` on 7be57dc, extracted ring core), about as much as a band tunes from ``vmid`` to either end of the
 ``vctrl`` window, so after a change over most of the range the loop can hold its rate with ``vctrl``
 outside the 0.5 to 1.2 V window. While the stored band still reaches the rate, the loop follows the
 drift in lock or relocks by itself on the same band. When ``lock`` stays low for 64 cycles, the
-controller drops the band, sets loss_of_lock and searches the rate again. In the logic bench, with loops
-measured at both ends of the range, that relock took 273 cycles (2.7 us) after a self-refresh exit from
+controller drops the band, sets loss_of_lock and searches the rate again. In the logic bench of the CI
+run of d58143e (the controller against the loop model, with loops measured at both ends of the range),
+that relock took 273 cycles (2.7 us) after a self-refresh exit from
 125 to -40 C at ss, and a band that could not reach its rate at all relocked 297 cycles (3.0 us) after
 the rate change that used it. Writing recalibrate searches the current rate at the present temperature
 at any time.
@@ -163,7 +164,7 @@ Results
 
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its extracted
 netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire
-loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of e91b1d5,
+loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of d58143e,
 at tt (1.8 V, 25 C), ss_hot (slow transistors, high resistors and capacitors, 1.71 V, 125 C), ff_cold
 (fast transistors, low resistors and capacitors, 1.89 V, -40 C) and ss_cold (slow transistors, high
 resistors and capacitors, 1.71 V, -40 C). The source column says whether a figure comes from the
@@ -318,7 +319,7 @@ noisy transient.
      - stock OpenROAD flow, ``flow``
    * - Controller worst slack, 5% derate, slow and fast
      - at least 0 ns
-     - 0.299 and 0.100
+     - 0.340 and 0.121
      -
      -
      -
@@ -408,8 +409,8 @@ Known limits
   were not measured at those points (ring bench page, Temperature drift).
 - At ss with low passives and 125 C the bias generator's replica loop saturates at code 15 and 1.2 V, so
   the trim margin is not measured there and code 15 misses ``end_code_reach`` (-10.49%, crossings page).
-- The whole CI run of e91b1d5 took 143.7 CPU minutes and 21 minutes 16 s, inside its budget of 150
-  minutes and 30 minutes, but machine load moves the CPU figure by more than a tenth between runs
-  (CPU record).
+- The whole CI run of d58143e took 161.4 CPU minutes, over its budget of 150, and 22 minutes 44 s,
+  inside its 30 minutes. Every bench took 10 to 20% more CPU than in the run of e91b1d5 for the same
+  work, and machine load moves the CPU figure by more than a tenth between runs (CPU record).
 
 ``signoff/pending`` lists every open row and part with its reason.

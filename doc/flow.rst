@@ -114,10 +114,9 @@ against ``ref_clk``:
 Results
 -------
 
-The figures below come from the ``flow`` bench in the CI run of this revision, with the layout routed
-and extracted by the flow. The analysis of the paths and of the derate, and the flip-flop count, come
-from an earlier ``signoff sim`` run of the bench on the controller before its pump-on moved half a cycle
-earlier, which gave 1.297 and 0.328 ns at the slow corner and 2.346 and 0.114 ns at the fast one.
+The figures below come from the ``flow`` bench in the CI run of d58143e, with the layout routed and
+extracted by the flow. The analysis of the derate comes from an earlier ``signoff sim`` run of the bench
+on the controller before its pump-on moved half a cycle earlier.
 
 .. list-table::
    :header-rows: 1
@@ -127,16 +126,16 @@ earlier, which gave 1.297 and 0.328 ns at the slow corner and 2.346 and 0.114 ns
      - Fast corner
      - Limit
    * - Worst setup slack
-     - 1.304 ns
-     - 2.349 ns
+     - 0.739 ns
+     - 2.350 ns
      -
    * - Worst hold slack
-     - 0.299 ns
-     - 0.100 ns
+     - 0.340 ns
+     - 0.121 ns
      -
    * - Worst slack (``slow_slack_ns``, ``fast_slack_ns``)
-     - 0.299 ns
-     - 0.100 ns
+     - 0.340 ns
+     - 0.121 ns
      - at least 0
    * - Routing violations (``route_violations``)
      - 0
@@ -147,11 +146,11 @@ earlier, which gave 1.297 and 0.328 ns at the slow corner and 2.346 and 0.114 ns
 after routing (0). The bench checks the router's DRC count against the violations listed in its DRC
 report. The final report also shows no slew, capacitance or fanout violation.
 
-The slow setup path is ``div_rst``, launched on the falling REF edge, to its output port with the
-2 ns output delay. The band search's path from ``below`` to ``fail`` through 13 gates is close behind
-it. The fast hold path is the removal check of the synchronised reset at a lock detector register. With
-the derate removed, the same routed design gives 1.369 and 0.424 ns at the slow corner and 2.368 and
-0.135 ns at the fast one, so the derate is active in the final report.
+The slow setup path is the band search's path from ``below`` to ``fail``. The fast hold paths are the
+removal check of the synchronised reset at the register block and the synchroniser of an ``fbc``
+counter's open flag, both at 0.12 ns. In the earlier run, with the derate removed, the same
+routed design gave 1.369 and 0.424 ns at the slow corner and 2.368 and 0.135 ns at the fast one
+against 1.297, 0.328, 2.346 and 0.114 ns with it, so the derate is active in the final report.
 
 .. list-table::
    :header-rows: 1
@@ -159,17 +158,17 @@ the derate removed, the same routed design gives 1.369 and 0.424 ns at the slow 
    * - Size
      - Value
    * - Standard cells (fill cells left out)
-     - 1339 (1361, of which 319 tap cells, in the earlier run)
+     - 1383
    * - Flip-flops
-     - 175
+     - 181
    * - Cell area
-     - 10,923 um2
+     - 11,250 um2
    * - Core area
-     - 22,916 um2 (48% used)
+     - 23,753 um2 (47% used)
 
-The run took 292 s of CPU time (user and system, every tool included) and 293 s of wall time on one
-core, on a machine shared with the other benches. In the earlier run global routing (71 s, mostly pin
-access) and detailed routing (180 s, four iterations to reach no violation) took most of the time.
+The run took 392 s of CPU time (user and system, every tool included) and 259 s of wall time with four
+threads, beside the other benches of the CI run. Global routing took 98 s of CPU and detailed routing
+185 s, three optimisation iterations to reach no violation.
 
 Design failures
 ---------------

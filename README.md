@@ -31,7 +31,7 @@ detects lock, switches modes and keeps one band code for each rate.
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its
 extracted netlist (capacitance only). Every other block is simulated from its schematic, with junction
 areas on every transistor and estimated wire loads. The rows were measured by
-`signoff run signoff/pigram.toml` in the CI run of e91b1d5, at four corners: tt (1.8 V, 25 C),
+`signoff run signoff/pigram.toml` in the CI run of d58143e, at four corners: tt (1.8 V, 25 C),
 ss_hot (1.71 V, 125 C), ff_cold (1.89 V, -40 C) and ss_cold (slow transistors, high passives, 1.71 V,
 -40 C). Rows of the model come from the loop model, whose parameters the model bench measures on the
 transistor blocks at the same corner. `doc/datasheet.rst` gives the same results as a user guide.
@@ -57,8 +57,8 @@ transistor blocks at the same corner. `doc/datasheet.rst` gives the same results
 | Controller bench failures (`logic_bench`) | 0 | 0 | | | | met |
 | Controller outputs unknown after reset (`logic_reset`) | 0 | 0 | | | | met |
 | Controller routed through the stock flow, violations (`flow_routed`) | 0 | 0 | | | | met |
-| Worst slack at the slow corner, 5% derate (`flow_slack_slow`) | at least 0 ns | 0.299 | | | | met |
-| Worst slack at the fast corner, 5% derate (`flow_slack_fast`) | at least 0 ns | 0.100 | | | | met |
+| Worst slack at the slow corner, 5% derate (`flow_slack_slow`) | at least 0 ns | 0.340 | | | | met |
+| Worst slack at the fast corner, 5% derate (`flow_slack_fast`) | at least 0 ns | 0.121 | | | | met |
 | Reference spur, model, stretch (`reference_spur`) | at most -30 dBc | -69.7 | -72.3 | -69.6 | -55.1 | met |
 | Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 16 | 15 | 15 | missed |
 
@@ -104,7 +104,7 @@ The project holds its own rows beside the specification's, from the findings of 
 | UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.90 | 1.87 | 0.67 | 1.96 | met |
 | Hold follower offset, worst of 10 (`follower_offset`) | at most 5 mV | 3.04 | 3.36 | 3.06 | 4.08 | met |
 | Preset of vctrl and C1 (`filter_preset`) | at most 150 ns | 98 | 111 | 86 | 126 | met |
-| Loop's matched static phase error, worse sign (`matched_static_phase_error`) | at most 25 ps | 7.2 | 16.3 | 6.3 | 32.5 | open at ss_cold |
+| Loop's matched static phase error, worse sign (`matched_static_phase_error`) | at most 25 ps | 7.3 | 16.3 | 6.4 | 31.9 | open at ss_cold |
 | Divider tap switches in every sample (`divider_tap`) | 1 | 1 | 1 | 1 | 1 | met |
 | Worst duty cycle error of the four clocks, worst of 10 (`duty_cycle`) | at most 3% | 1.43 | 2.42 | 2.09 | 2.90 | met |
 | clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 1.17 | 1.88 | 1.02 | 3.47 | open at ss_cold |
