@@ -133,7 +133,8 @@ def start(config, bench, corner):
     log.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)]
     print(f"drift: {bench} bench at {corner}", flush=True)
-    return subprocess.Popen(command, stdout=open(log, "w"), stderr=subprocess.STDOUT)
+    with open(log, "w") as handle:
+        return subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT)
 
 
 def saved_path(bench, corner, name):
