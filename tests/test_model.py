@@ -420,3 +420,115 @@ def test_lock_harmonics_refuses_garbled_current():
         model.lock_harmonics(time, current, 0.0, PERIOD)
     with pytest.raises(ValueError):
         model.lock_harmonics(time, current[:-1], 0.0, PERIOD)
+
+
+# Loop from measured responses
+
+STEP_AT = 150e-9
+
+
+def path_edges(parameters, gain, volts=0.02, stop=250e-9, delay=None):
+    """Ring edges around a vctrl step through the model's bias path, by inverting the cycle count."""
+    import scipy.signal
+    delay = parameters.vco_delay if delay is None else delay
+    time = np.linspace(STEP_AT - 40e-9, STEP_AT + stop, 1000001)
+    omega = 2 * math.pi * parameters.vco_natural
+    grid = np.linspace(0, stop, 20001)
+    _, response = scipy.signal.step(([omega ** 2], [1, 2 * parameters.vco_damping * omega, omega ** 2]), T=grid)
+    integral = np.concatenate([[0.0], np.cumsum((response[1:] + response[:-1]) / 2 * np.diff(grid))])
+    after = np.interp(np.maximum(time - STEP_AT - delay, 0.0), grid, integral)
+    cycles = 800e6 * (time - time[0]) + gain * volts * after
+    return np.interp(np.arange(1, np.floor(cycles[-1])), cycles, time)
+
+
+def filter_admittance(parameters, hertz):
+    return 1 / model.filter_response(parameters, hertz)
+
+
+def measured_case(parameters, gain, volts=0.02):
+    hertz = np.logspace(2, 9.6, 200)
+    times, phase = model.step_phase(path_edges(parameters, gain, volts), STEP_AT, volts)
+    return hertz, filter_admittance(parameters, hertz), times, phase
+
+
+def test_measured_loop_matches_the_sampled_model():
+    print("edges of the model's own bias path and the filter's admittance give the model's figures")
+    parameters = Parameters.typical()
+    parameters.kvco = 300e6
+    hertz, admittance, times, phase = measured_case(parameters, 300e6)
+    bandwidth, margin = model.measured_loop_figures(parameters.icp, parameters.ratio, PERIOD, hertz, admittance,
+                                                    times, phase)
+    expected = model.loop_figures(parameters)
+    assert bandwidth == pytest.approx(expected[0], rel=0.005)
+    assert margin == pytest.approx(expected[1], abs=0.2)
+
+
+def test_measured_path_gain_catches_double_gain_and_sign():
+    print("twice the gain reads twice at every frequency; a downward step reads the same gain")
+    parameters = Parameters.typical()
+    _, _, times, phase = measured_case(parameters, 300e6)
+    _, _, double_times, double = measured_case(parameters, 600e6)
+    _, _, down_times, down = measured_case(parameters, 300e6, volts=-0.02)
+    marks = [1e6, 5e6, 20e6]
+    single, settled = model.path_gain(times, phase, marks)
+    twice, twice_settled = model.path_gain(double_times, double, marks)
+    lower, lower_settled = model.path_gain(down_times, down, marks)
+    assert settled == pytest.approx(300e6, rel=0.002)
+    assert twice_settled == pytest.approx(600e6, rel=0.002)
+    assert lower_settled == pytest.approx(300e6, rel=0.002)
+    assert np.allclose(twice, 2 * single, rtol=0.01)
+    assert np.allclose(lower, single, rtol=0.01)
+
+
+def test_measured_path_gain_known_delay():
+    print("3 ns more delay turns the path's phase by 2 pi f times 3 ns")
+    parameters = Parameters.typical()
+    marks = [5e6, 20e6]
+    early, _ = model.path_gain(*model.step_phase(path_edges(parameters, 300e6), STEP_AT, 0.02), marks)
+    late, _ = model.path_gain(*model.step_phase(path_edges(parameters, 300e6, delay=parameters.vco_delay + 3e-9),
+                                                STEP_AT, 0.02), marks)
+    turn = np.angle(late / early)
+    assert turn == pytest.approx(-2 * math.pi * np.array(marks) * 3e-9, abs=0.01)
+
+
+def test_measured_loop_slow_path_costs_margin():
+    print("a third of the gain arriving 50 ns late costs margin against the same settled gain at once")
+    parameters = Parameters.typical()
+    parameters.kvco = 300e6
+    hertz, admittance, times, phase = measured_case(parameters, 300e6)
+    prompt = model.measured_loop_figures(parameters.icp, parameters.ratio, PERIOD, hertz, admittance, times, phase)
+    lagging = phase * 2 / 3 + 100e6 * (times - 50e-9 * (1 - np.exp(-times / 50e-9)))
+    late = model.measured_loop_figures(parameters.icp, parameters.ratio, PERIOD, hertz, admittance, times, lagging)
+    assert late[1] < prompt[1] - 2
+    assert model.path_gain(times, lagging, [1e6])[1] == pytest.approx(300e6, rel=0.01)
+
+
+def test_node_impedance_known_capacitor_both_signs():
+    print("a 1 pF node reads 1 / (j w 1 pF) between its points and as the conjugate at negative frequency")
+    hertz = np.logspace(3, 9, 61)
+    admittance = 2j * np.pi * hertz * 1e-12
+    at = np.array([3.3e6, -3.3e6])
+    found = model.node_impedance(hertz, admittance, at)
+    assert found == pytest.approx(1 / (2j * np.pi * at * 1e-12), rel=1e-9)
+    assert model.node_impedance(hertz, 2 * admittance, at) == pytest.approx(found / 2, rel=1e-9)
+
+
+def test_measured_inputs_refuse_short_or_garbled_data():
+    parameters = Parameters.typical()
+    edges = path_edges(parameters, 300e6)
+    with pytest.raises(ModelError):
+        model.step_phase(edges[edges < STEP_AT + 10e-9], STEP_AT, 0.02)
+    with pytest.raises(ModelError):
+        model.step_phase(edges[edges > STEP_AT - 2e-9], STEP_AT, 0.02)
+    with pytest.raises(ModelError):
+        model.step_phase(edges, STEP_AT, 0.0)
+    times, phase = model.step_phase(edges, STEP_AT, 0.02)
+    with pytest.raises(ModelError):
+        model.path_gain(times[times < 80e-9], phase[times < 80e-9], [1e6])
+    with pytest.raises(ModelError):
+        model.path_gain(times[::-1], phase, [1e6])
+    hertz = np.logspace(3, 9, 61)
+    with pytest.raises(ModelError):
+        model.node_impedance(hertz, 2j * np.pi * hertz * 1e-12, [100.0])
+    with pytest.raises(ModelError):
+        model.node_impedance(hertz[::-1], 2j * np.pi * hertz * 1e-12, [1e6])
