@@ -13,8 +13,8 @@ XC1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 XC2 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 XC3 c1 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 * C2, about 0.04 pF with the switch and wire capacitance on vctrl
-* The pump's output and the bias generator's input add about 0.12 pF at the loop's bandwidth, and the
-* node holds about 0.19 pF at 100 MHz in all. A larger C2 cost 5 to 6 degrees of phase margin.
+* The pump's output and the bias generator's input add about 0.16 pF at the loop's bandwidth, so the
+* node holds about 0.19 pF in all. A larger C2 cost 5 to 6 degrees of phase margin.
 XC4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Control complements

@@ -57,7 +57,7 @@ Leaf blocks
    * - ``loop_filter``
      - ``vctrl vmid preset hold vdd vss``
      - R (about 39 kOhm, res_high_po), C1 (about 4.4 pF) and C2 (about 0.07 pF, both
-       cap_mim_m3_1), at tt. With the pump and the bias generator ``vctrl`` holds about 0.19 pF at 100 MHz. ``preset`` (``vc_preset``) ties ``vctrl`` and the top plate of C1 to ``vmid``. ``hold`` (``int_hold``)
+       cap_mim_m3_1), at tt. The pump and the bias generator bring ``vctrl`` to about 0.16 pF. ``preset`` (``vc_preset``) ties ``vctrl`` and the top plate of C1 to ``vmid``. ``hold`` (``int_hold``)
        opens C1 and drives the far end of R from a follower of C1's voltage.
    * - ``div2``
      - ``clk rst out vdd vss``

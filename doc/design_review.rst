@@ -426,10 +426,3 @@ name stay in the open list with their figures.
      - A new search after 64 cycles without lock.
      - ``logic`` drift cases and ``make drift``.
      - Yes.
-   * - M1
-     - The sampled loop with the vctrl node's measured admittance and the whole path step had 50.7 to
-       54.9 degrees.
-     - Blocks ``phase_margin``.
-     - A V-to-I gate of a third of the area.
-     - ``measured_phase_margin``, ``model`` bench.
-     - Yes.

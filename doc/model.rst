@@ -20,8 +20,8 @@ The pump drives the passive filter, R in series with C1, both beside C2:
 
 C2 is every capacitance on ``vctrl``, not the filter's capacitor alone. The pump's output carries the
 input pairs of its replica amplifier and the switch drains, and the bias generator's input is the gate
-of its V-to-I device. Together they add 0.11 to 0.13 pF at 5 MHz (``vctrl_load_pf``), about five
-times the filter's own C2.
+of its V-to-I device. Together they add about 0.09 pF at the loop's bandwidth, three fifths of the
+filter's own C2 at tt.
 
 The ring does not follow ``vctrl`` at once. The bias generator's trim loop sets ``vbp``, so the
 oscillator's control is ``vctrl`` through a delay :math:`d` and a second-order path:
@@ -48,42 +48,6 @@ and the sampled open loop is its modified z-transform, :math:`L(z) = \sum_{k \ge
 :math:`|L(e^{j\omega T})| = 1`, and the phase margin (``phase_margin_deg``) is 180 degrees plus the
 phase of :math:`L` there, the least over every crossing. Far below the reference rate
 :math:`L(e^{j\omega T}) \to G(j\omega)/T`, the continuous loop :math:`I_{cp} K_{vco} Z H e^{-sd}/(N s)`.
-
-Loop from measured responses
-----------------------------
-
-The form above keeps one capacitance for the node and a path fitted over the first 50 ns after a step,
-so it misses a slow part of the bias generator's trim loop and any capacitance that changes with
-frequency. The bench therefore also builds the sampled loop from two measured responses, and its
-figures are ``measured_bandwidth_mhz`` and ``measured_phase_margin_deg`` (project rows
-``measured_bandwidth`` and ``measured_phase_margin``).
-
-The node's impedance is :math:`Z(j\omega) = 1/Y(j\omega)`, with :math:`Y` the admittance of ``vctrl``
-in an AC run of the oscillator, the pump and the filter together at the lock voltage, from 100 Hz to
-3 GHz. The pump is enabled with UP and DN low and the filter integrates, as between pulses in lock.
-Between the run's points, :math:`Y/(j\omega)` is interpolated in log frequency.
-
-The path's gain :math:`KH(s)` comes from the oscillator's 20 mV step, run for 250 ns after it. A
-straight line through the ring's rising edges in the 40 ns before the step gives the phase the ring
-gains after it, :math:`p(t)` in cycles per volt. Between edges :math:`t_i` the frequency deviation is
-taken as constant, :math:`k_i = (p_{i+1} - p_i)/(t_{i+1} - t_i)`, and after the last edge as the
-settled gain :math:`K_\infty`, the slope of :math:`p` over the last 50 ns:
-
-.. math::
-
-   KH(s) = \sum_i k_i \left(e^{-s t_i} - e^{-s t_{i+1}}\right) + K_\infty e^{-s t_{end}}
-
-The open loop at the REF edges is then the sum of the continuous loop over the reference rate's
-images,
-
-.. math::
-
-   L(e^{j\omega T}) = \frac{1}{T} \sum_{m=-20}^{20} G\!\left(j\omega + j m \tfrac{2\pi}{T}\right),
-   \qquad G(s) = \frac{I_{cp} T}{N}\, \frac{Z(s)\, KH(s)}{s}
-
-which equals :math:`\sum_{k \ge 1} g(kT) z^{-k}` because the path's delay makes :math:`g(0) = 0`. The
-bandwidth and margin are read from it as above. With the model's own path and filter as input it
-gives the figures of ``sampled_loop`` within 0.1 degree and 0.1% (``tests/test_model.py``).
 
 Time model
 ----------
@@ -230,14 +194,11 @@ It runs, each in its own ngspice process with ``$SIGNOFF_HEADER`` and ``$SIGNOFF
 #. the search and lock-voltage points, each a run of the band bench's deck measured at the ring's
    stage 1 outputs over 4 periods after 20 ns, at 50 steps a cycle,
 #. the oscillator alone (``vco`` with all eight buffers, clocks loaded with 30 fF) at the lock band and
-   voltage for 150 ns, then 250 ns more after a 20 mV step of ``vctrl``, with the KLU solver (the loop
-   bench runs it for 50 ns after the step, which its fit needs),
+   voltage for 150 ns, then 50 ns more after a 20 mV step of ``vctrl``, with the KLU solver,
 #. beside the oscillator, three more points of the lock band at 0.3 V and 0.15 V below and 0.15 V
    above the lock voltage, which share one process (a point that its shared run leaves too short or
    too coarse is run again alone), then the pump ramp, the aligned lock cycle, the filter devices at
    1 MHz and the load of the pump and bias generator on ``vctrl`` at 5 MHz,
-#. the AC run of the ``vctrl`` node at the lock point, with the ring disabled, because at ss, 1.71 V and
-   -40 C its balanced DC point defeats gmin and source stepping,
 #. the impulse and noise runs of the jitter estimate, and beside them the second lock cycle of the
    spur and the controller's cold lock.
 
@@ -254,7 +215,7 @@ minutes there, so the bench ramps the output instead, which takes a few seconds.
 
 ``period_spread_ps`` is the largest less the smallest period of the ring (``out1`` differential zero
 crossings) between 100 and 150 ns. The gain, delay and bias path come from a least-squares fit of the
-cycle count to the edge times from 10 ns before the step to 50 ns after it, and a fit that misses any edge by
+cycle count to the edge times from 10 ns before the step to its end, and a fit that misses any edge by
 more than 0.01 cycle fails the bench (``step_fit_residual_ps`` prints the worst miss). The bench then
 writes ``parameters.json``, prints the open-loop figures and the model's response to the loop bench's
 2.5 ns step, and runs ``python3 -m dv.run cold_lock --params parameters.json`` for ``cold_lock_us`` and

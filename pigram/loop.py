@@ -34,12 +34,7 @@ PASS_NMOS = "sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1
 PASS_PMOS = "sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 
 # Controls the loop bench drives, with their levels in the 800 MHz mode
-STATIC = {"sel14": 0, "div3": 0, "bypass34": 0}
-
-# Held start: the oscillator's rings, buffers and tail line and the ring's enable chain are left free
-RING_CONTROL = ("ring_en", "ring_en_src", "xpll.xvco.xbias.ring_off")
-OSCILLATOR, BIAS = "xpll.xvco.", ("xpll.xvco.xbias.", "xpll.xvco.vbp")
-START_TIME = 10e-12
+STATIC = {"ring_en": 1, "sel14": 0, "div3": 0, "bypass34": 0}
 
 # Figures that each sign prints and whose worse the rows judge
 ROW_FIGURES = {"settle_cycles": "{:d}", "matched_static_phase_error_ps": "{:.2f}", "static_phase_error_ps": "{:.2f}",
@@ -90,12 +85,12 @@ def buffer_starts(prefix, vco=ROOT / "cells" / "vco.sp"):
 
 
 def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick, output, parents=PARENTS, options="",
-         start=None, ring=True):
+         start=None):
     """The whole transistor loop, preset to a band and vctrl, dividers released at release.
 
-    start, a solution of the same deck at the same preset with the ring disabled (held_start), holds
-    every node that the deck does not set there while the operating point is solved. ring=False
-    disables the ring for that solution.
+    start, the initial solution of an earlier deck of the same loop, steers every other node there, so
+    Newton can solve the operating point without stepping. It does at tt. At the cold corners the kit's
+    internal body nodes, which the printed solution leaves out, still send it to stepping.
     """
     lines = [f"* PIGRAM loop, band {code}, vctrl {vctrl:.4f} V",
              f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents),
@@ -111,7 +106,6 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
         lines += driven(f"b{index}", f"dc {bit * vdd}")
     for name, level in STATIC.items():
         lines += driven(name, f"dc {level * vdd}")
-    lines += driven("ring_en", f"dc {vdd if ring else 0}")
     lines += driven("vc_preset", "dc 0")
     lines += driven("div_rst", f"pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)")
     if pump:
@@ -143,7 +137,7 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     lines += [f".ic v(xpll.xlf.c1)={vctrl:.4f}",
               f".nodeset v(xpll.xlf.sense)={vctrl:.4f} v(xpll.xlf.fout)={vctrl:.4f}"]
     if start:
-        lines += ngspice.nodeset_lines(start, "\n".join(lines), card=".ic")
+        lines += ngspice.nodeset_lines(start, "\n".join(lines))
     lines += [f".options {OPTIONS} {options}".rstrip(), f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
@@ -182,29 +176,12 @@ def preset_shift(points, gain):
     return (TARGET_HZ - points[-1][1]) / slope
 
 
-def ring_off_start(header, netlist, vdd, code, vctrl, kick, folder, index):
-    """Held start of the loop at a preset, from the deck's operating point with the ring disabled.
-
-    With the ring enabled, its balanced DC point together with the pump's replica amplifier defeated
-    gmin and source stepping at ff_cold and ss_cold for some presets, and ngspice's transient search
-    then ran on for many minutes. With the ring disabled the operating point is solved at every corner,
-    and with the rest of the loop held there the enabled deck solves its rings by gmin stepping.
-    """
-    release = WARMUP
-    text = deck(header, netlist, vdd, code, vctrl, release, release + 1e-9, START_TIME, False, kick,
-                f"start_{index}.txt", ring=False)
-    log = ngspice.run(text, folder, f"start_{index}")
-    start = held_start(ngspice.initial_solution(log))
-    print(f"held start at {vctrl:.4f} V: {len(start)} nodes", flush=True)
-    return start
-
-
-def probe(header, netlist, vdd, code, vctrl, kick, folder, name, start=None):
+def probe(header, netlist, vdd, code, vctrl, kick, folder, name, options="", start=None):
     """First feedback edge, reference buffer delay and ring frequency of the whole loop with the pump off,
     and the run's log."""
     release = WARMUP
     text = deck(header, netlist, vdd, code, vctrl, release, release + 1e-9, release + PROBE_TIME, False, kick,
-                f"{name}.txt", start=start)
+                f"{name}.txt", options=options, start=start)
     log = ngspice.run(text, folder, name)
     table = preset_held(ngspice.read_table(Path(folder) / f"{name}.txt"), vctrl)
     fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
@@ -214,20 +191,6 @@ def probe(header, netlist, vdd, code, vctrl, kick, folder, name, start=None):
                                        f"the reference buffer did not start")
     hertz = measure.frequency(table["time"], table["v(clk0)"], vdd / 2, periods=PROBE_PERIODS)
     return float(fb_edges[0]), float(ref_edges[0] - (release + 1e-9)), hertz, log
-
-
-def held_start(solution):
-    """The nodes of a ring-disabled solution of the loop that the enabled loop can hold.
-
-    Everything outside the oscillator is kept, and of the oscillator only the bias generator and vbp.
-    The rings, their buffers and vbn are left for the enabled deck to solve, and the enable chain for
-    the deck's own controls.
-    """
-    start = {name: level for name, level in solution.items() if name not in RING_CONTROL
-             and (not name.startswith(OSCILLATOR) or name.startswith(BIAS))}
-    if not any(name.startswith(BIAS[0]) for name in start) or "vctrl" not in start:
-        raise measure.MeasurementError("the ring-disabled solution holds no bias generator node or no vctrl")
-    return start
 
 
 def worse(by_sign):
@@ -244,14 +207,14 @@ def worse(by_sign):
     return lead, values[lead]
 
 
-def run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, start=None):
+def run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options="", start=None):
     """Both signs of the step, each its own 45-cycle run, side by side in two ngspice processes."""
     decks = {}
     for lead in LEADS:
         ref_start = reference_start(first_fb, ref_delay, lead, release)
         stop = ref_start + (CYCLES - 0.5) * REF_PERIOD
         decks[lead] = deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, True, kick, f"loop_{lead}.txt",
-                           start=start)
+                           options=options, start=start)
     with ThreadPoolExecutor(max_workers=len(LEADS)) as pool:
         logs = {lead: pool.submit(ngspice.run, decks[lead], folder, f"loop_{lead}", 30) for lead in LEADS}
         return {lead: logs[lead].result() for lead in LEADS}
@@ -310,10 +273,18 @@ def main():
     # oscillator's 50 ns gain, which at ss_hot is a quarter below the slope that a probe sees after 20 ns.
     kick = bands.kick_lines("xpll.xvco", vdd) + buffer_starts("xpll.xvco")
     release = WARMUP
-    points = []
+    # Start every repeat of the deck at the first probe's solution
+    # A repeat goes straight to source stepping once a probe needed it after both gmin steppings failed.
+    # At ff_cold the first probe is solved by gmin stepping but its repeats at the moved preset are not.
+    points, options, start = [], "", None
     for attempt, name in enumerate(PROBES):
-        start = ring_off_start(header, netlist, vdd, code, vctrl, kick, folder, attempt)
-        first_fb, ref_delay, hertz, log = probe(header, netlist, vdd, code, vctrl, kick, folder, name, start)
+        first_fb, ref_delay, hertz, log = probe(header, netlist, vdd, code, vctrl, kick, folder, name, options, start)
+        if not attempt:
+            start = ngspice.initial_solution(log)
+            print(f"{len(start)} nodes of the repeats steered to the first probe's solution", flush=True)
+        if not options:
+            options = ngspice.repeat_options(log)
+            print(f"operating point options after the {name} run: {options or 'none'}", flush=True)
         points.append((vctrl, hertz))
         shift = preset_shift(points, gain)
         if abs(shift) <= PRESET_TOLERANCE or attempt == len(PROBES) - 1:
@@ -329,7 +300,7 @@ def main():
 
     # Run both signs, each with its first compared reference edge STEP_ERROR from the first feedback edge
     print(f"loop starts with fb leading and with REF leading by {STEP_ERROR * 1e9:.1f} ns, one run each", flush=True)
-    logs = run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, start)
+    logs = run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options, start)
     signs = {}
     for lead in LEADS:
         work = ngspice.transient_work(logs[lead])

@@ -16,9 +16,6 @@ CODES = 16
 MODES = ("four", "fourteen")
 WINDOW = 200e-12
 SPUR_HARMONICS = 5
-PATH_BASELINE = 40e-9
-PATH_SETTLED = 50e-9
-PATH_ALIASES = 20
 CONTROLS = ("band", "sel14", "div3", "bypass34", "ring_en", "cp_en", "vc_preset", "int_hold", "div_rst")
 
 # Typical tuning at tt, fitted to the band bench's extremes (four stages: 488 MHz at code 0 and 0.5 V,
@@ -284,11 +281,6 @@ def loop_figures(parameters, system=None):
         point = np.exp(1j * omega * period) if period else 1j * omega
         return complex(np.asarray(system(point)).ravel()[0])
 
-    return unity_figures(response, top)
-
-
-def unity_figures(response, top):
-    """Lowest unity-gain frequency in Hz below top (rad/s) and the least phase margin over every crossing."""
     omega = np.logspace(math.log10(top) - 5, math.log10(top), 4000, endpoint=False)
     above = np.array([abs(response(w)) >= 1 for w in omega])
     if not above[0]:
@@ -306,100 +298,6 @@ def unity_figures(response, top):
         crossings.append(crossing)
         margins.append(margin)
     return crossings[0] / (2 * math.pi), min(margins)
-
-
-# Sampled open loop from measured responses
-
-def step_phase(edges, step_at, volts, before=PATH_BASELINE):
-    """Times after a vctrl step and the ring's phase gained by then, in cycles per volt.
-
-    The ring's rising edges over the time before the step give its free frequency and phase by a
-    straight-line fit, and each later edge counts one cycle.
-    """
-    edges = np.asarray(edges, float)
-    early = edges[(edges >= step_at - before) & (edges < step_at)]
-    late = edges[edges > step_at]
-    if early.size < 8 or late.size < 20:
-        raise ModelError(f"{early.size} ring edges before and {late.size} after the vctrl step, too few")
-    if volts == 0:
-        raise ModelError("a vctrl step of 0 V gives no gain")
-    count = np.arange(edges.size, dtype=float)
-    before_count = count[(edges >= step_at - before) & (edges < step_at)]
-    slope, offset = np.polyfit(early - step_at, before_count, 1)
-    if slope <= 0:
-        raise ModelError("the ring's edges before the vctrl step do not advance")
-    after_count = count[edges > step_at]
-    phase = (after_count - offset - slope * (late - step_at)) / volts
-    return late - step_at, phase
-
-
-def path_gain(times, phase, hertz, settled=PATH_SETTLED):
-    """K H(j 2 pi f) in Hz/V of the control path and its settled gain, from a step's phase per volt.
-
-    The frequency deviation is taken as constant between edges and as the settled gain beyond the last
-    one, the slope of the phase over its final span. The transform of that step response times s is
-    the path's gain.
-    """
-    times, phase = np.asarray(times, float), np.asarray(phase, float)
-    if times.size < 20 or np.any(np.diff(times) <= 0) or times[0] <= 0:
-        raise ModelError("the step's phase needs 20 or more rising times after the step")
-    if times[-1] - times[0] < 2 * settled:
-        raise ModelError(f"the step's phase covers {(times[-1] - times[0]) * 1e9:.0f} ns, "
-                         f"under twice the settled span of {settled * 1e9:.0f} ns")
-    tail = times >= times[-1] - settled
-    settled_gain = float(np.polyfit(times[tail], phase[tail], 1)[0])
-    nodes = np.concatenate([[0.0], times])
-    gains = np.diff(np.concatenate([[0.0], phase])) / np.diff(nodes)
-    s = 2j * np.pi * np.asarray(hertz, float)[..., None]
-    turns = np.exp(-s * nodes)
-    response = (gains * (turns[..., :-1] - turns[..., 1:])).sum(axis=-1) + settled_gain * turns[..., -1]
-    return response, settled_gain
-
-
-def node_impedance(hertz, admittance, at):
-    """Impedance of a node at frequencies at, from its admittance measured at hertz.
-
-    The admittance over j 2 pi f, a complex capacitance that changes slowly with frequency, is
-    interpolated in log frequency. Both signs of frequency are allowed, as the conjugate.
-    """
-    hertz, admittance = np.asarray(hertz, float), np.asarray(admittance, complex)
-    at = np.asarray(at, float)
-    if hertz.ndim != 1 or hertz.size < 2 or np.any(np.diff(hertz) <= 0) or hertz[0] <= 0:
-        raise ModelError("the admittance needs two or more rising positive frequencies")
-    if np.any(np.abs(at) < hertz[0]) or np.any(np.abs(at) > hertz[-1]):
-        raise ModelError(f"the admittance covers {hertz[0]:.3g} to {hertz[-1]:.3g} Hz, not "
-                         f"{np.min(np.abs(at)):.3g} to {np.max(np.abs(at)):.3g} Hz")
-    capacitance = admittance / (2j * np.pi * hertz)
-    place = np.log(np.abs(at))
-    found = np.interp(place, np.log(hertz), capacitance.real) + 1j * np.interp(place, np.log(hertz), capacitance.imag)
-    found = np.where(at < 0, np.conj(found), found)
-    return 1 / (2j * np.pi * at * found)
-
-
-def measured_loop(icp, ratio, period, node_hertz, admittance, times, phase, aliases=PATH_ALIASES):
-    """Sampled open loop at REF frequencies, from the node's admittance and the control path's step.
-
-    Each REF edge's error e puts a charge Icp e on the node, and the feedback edge moves by T / N
-    times the ring's cycles, so the continuous loop is G(s) = Icp T Z(s) K H(s) / (N s). Its samples
-    at the REF edges give L(e^(j w T)) = sum over m of G(j (w + m 2 pi / T)) / T, which needs G to
-    be zero at the edge itself, as it is behind the path's delay.
-    """
-    orders = np.arange(-aliases, aliases + 1)
-
-    def response(omega):
-        hertz = (omega + 2 * np.pi * orders / period) / (2 * np.pi)
-        gain, _ = path_gain(times, np.asarray(phase, float), np.abs(hertz))
-        gain = np.where(hertz < 0, np.conj(gain), gain)
-        impedance = node_impedance(node_hertz, admittance, hertz)
-        return complex(np.sum(icp * impedance * gain / (ratio * 2j * np.pi * hertz)))
-
-    return response
-
-
-def measured_loop_figures(icp, ratio, period, node_hertz, admittance, times, phase):
-    """Unity-gain frequency in Hz and phase margin in degrees of the loop from measured responses."""
-    response = measured_loop(icp, ratio, period, node_hertz, admittance, times, phase)
-    return unity_figures(response, math.pi / period)
 
 
 

@@ -25,10 +25,7 @@ SPREAD_START = 100e-9
 RUN_STOP = 150e-9
 STEP_AT = 150e-9
 STEP_MV = 20
-STEP_EDGE = 100e-12
 STEP_STOP = 200e-9
-FIT_AFTER = 50e-9
-PATH_STOP = 400e-9
 OSC_STEPS_PER_CYCLE = 50
 FIT_BEFORE = 10e-9
 STEP_FIT_CYCLES = 0.01
@@ -39,12 +36,6 @@ RAMP_STEP = 10e-9
 AC_HZ = 1e6
 LOAD_HZ = 5e6
 LOCK_CYCLES = 2
-NODE_POINTS = 20
-NODE_START = 100.0
-NODE_STOP = 3e9
-NODE_MARKS = (1e6, 10e6, 100e6)
-PATH_MARKS = (5e-9, 20e-9, 50e-9, 200e-9)
-PATH_WINDOW = 5e-9
 WORKERS = 2
 
 
@@ -274,11 +265,11 @@ def lock_point(folder, code, found):
 
 # Oscillator alone: period spread, gain and response to a vctrl step
 
-def oscillator_deck(header, netlist, vdd, code, vctrl, output, stop=STEP_STOP):
+def oscillator_deck(header, netlist, vdd, code, vctrl, output):
     lines = deck_head(f"Oscillator alone, band {code}, vctrl {vctrl:.4f} V", header, netlist, bands.PARENTS)
     volts = STEP_MV * 1e-3
     lines += [f"vdd vdd 0 {vdd}", f"ven ring_en 0 {vdd}", "vsel sel14 0 0",
-              f"vctrl vctrl 0 pwl(0 {vctrl:.5f} {STEP_AT:.4e} {vctrl:.5f} {STEP_AT + STEP_EDGE:.4e} {vctrl + volts:.5f})"]
+              f"vctrl vctrl 0 pwl(0 {vctrl:.5f} {STEP_AT:.4e} {vctrl:.5f} {STEP_AT + 100e-12:.4e} {vctrl + volts:.5f})"]
     lines += [f"vb{bit} b{bit} 0 {vdd * level}" for bit, level in enumerate(bands.bits(code))]
     lines += ["xvco vctrl b0 b1 b2 b3 ring_en sel14 clk0 clk90 clk180 clk270 clkdiv vmid icp vdd 0 vco"]
     lines += [f"cl_{clock} {clock} 0 30f" for clock in ("clk0", "clk90", "clk180", "clk270")]
@@ -286,7 +277,7 @@ def oscillator_deck(header, netlist, vdd, code, vctrl, output, stop=STEP_STOP):
     lines += ["xmcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
     lines += bands.kick_lines("xvco", vdd)
     step = 1 / (OSC_STEPS_PER_CYCLE * TARGET_HZ)
-    lines += [".options method=trap klu", f".tran {step:.3e} {stop:.4e} 0 {step:.3e}"]
+    lines += [".options method=trap klu", f".tran {step:.3e} {STEP_STOP:.4e} 0 {step:.3e}"]
     lines += control_lines() + ["run", f"wrdata {output} v(xvco.out1p) v(xvco.out1n) v(clk0)",
                                 "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -321,11 +312,10 @@ def step_fit(edges, step_at, volts):
     """Gain and response of the ring to a vctrl step, fitted to the edge times around it.
 
     The ring's frequency is f0 + K dv h(t - step_at - d), with h the step response of a second-order
-    bias path, and its integral must count exactly one cycle from each edge to the next. The fit
-    takes the edges up to FIT_AFTER past the step.
+    bias path, and its integral must count exactly one cycle from each edge to the next.
     """
     edges = np.asarray(edges, float)
-    edges = edges[(edges >= step_at - FIT_BEFORE) & (edges <= step_at + FIT_AFTER)]
+    edges = edges[edges >= step_at - FIT_BEFORE]
     if edges.size < 20 or edges[-1] < step_at + 30e-9:
         raise measure.MeasurementError(f"{edges.size} ring edges around the vctrl step, too few to fit its response")
     period = float(np.median(np.diff(edges[edges < step_at])))
@@ -348,14 +338,13 @@ def step_fit(edges, step_at, volts):
             "residual": worst * period}
 
 
-def oscillator(folder, code, vctrl, stop=STEP_STOP):
+def oscillator(folder, code, vctrl):
     header, netlist, vdd = corner_inputs()
-    text = oscillator_deck(header, netlist, vdd, code, vctrl, "oscillator.txt", stop)
+    text = oscillator_deck(header, netlist, vdd, code, vctrl, "oscillator.txt")
     ngspice.run(text, folder, "oscillator")
     edges = ring_edges(ngspice.read_table(Path(folder) / "oscillator.txt"))
     spread = period_spread(edges)
     response = step_fit(edges, STEP_AT, STEP_MV * 1e-3)
-    response["edges"] = edges
     print(f"oscillator at band {code}, {vctrl:.4f} V: {response['f0'] / 1e6:.2f} MHz, period spread "
           f"{spread * 1e12:.2f} ps, gain {response['kvco'] / 1e6:.1f} MHz/V, delay {response['delay'] * 1e9:.2f} ns, "
           f"bias path {response['natural'] / 1e6:.1f} MHz with damping {response['damping']:.2f}", flush=True)
@@ -642,74 +631,6 @@ def vctrl_load(folder, code, vctrl):
     return capacitance
 
 
-# vctrl node as the loop holds it between pulses
-
-def node_deck(header, netlist, vdd, code, vctrl, output):
-    """Oscillator, pump and filter on vctrl, driven by a source at the lock voltage with 1 V AC.
-
-    The pump is enabled with UP and DN low and the filter integrates, as between pulses in lock. The
-    ring is disabled, because at ss, 1.71 V and -40 C its balanced DC point defeats gmin and source
-    stepping. That takes only its tails off vbn, which is not on the path from vctrl.
-    """
-    lines = deck_head("vctrl node admittance", header, netlist, bands.PARENTS)
-    lines += [f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0"]
-    lines += [f"vb{bit} b{bit} 0 {vdd * level}" for bit, level in enumerate(bands.bits(code))]
-    lines += ["xvco vctrl b0 b1 b2 b3 low low clk0 clk90 clk180 clk270 clkdiv vmid icp vdd 0 vco",
-              "xcp low low high icp vctrl vdd 0 cpump",
-              "xlf vctrl vmid low low vdd 0 loop_filter",
-              "cw_vctrl vctrl 0 5f", "cw_icp icp 0 3f", "cw_vmid vmid 0 5f"]
-    lines += [f"cl_{clock} {clock} 0 30f" for clock in ("clk0", "clk90", "clk180", "clk270")]
-    lines += ["cl_clkdiv clkdiv 0 5f", f"vnode vctrl 0 dc {vctrl:.4f} ac 1"]
-    lines += control_lines() + [
-        "op", "let c1_error_mv = abs(v(xlf.c1) - v(vctrl))*1e3", 'echo "c1 error = $&c1_error_mv"',
-        f"ac dec {NODE_POINTS} {NODE_START:.3e} {NODE_STOP:.3e}",
-        "let hertz = real(frequency)", "let conductance = real(-i(vnode))", "let susceptance = imag(-i(vnode))",
-        f"wrdata {output} hertz conductance susceptance", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def node_admittance(folder, code, vctrl):
-    """Frequencies and admittance of the loaded vctrl node at the lock point."""
-    header, netlist, vdd = corner_inputs()
-    log = ngspice.run(node_deck(header, netlist, vdd, code, vctrl, "node.txt"), folder, "node")
-    found = re.search(r"^c1 error = (\S+)\s*$", log, re.M)
-    if not found:
-        raise measure.MeasurementError("node run printed no C1 level")
-    if float(found.group(1)) > 1:
-        raise measure.MeasurementError(f"the node run's C1 sits {float(found.group(1)):.3g} mV from vctrl")
-    table = ngspice.read_table(Path(folder) / "node.txt")
-    hertz = table["hertz"]
-    admittance = table["conductance"] + 1j * table["susceptance"]
-    farads = admittance.imag / (2 * np.pi * hertz)
-    print("vctrl node: " + ", ".join(f"{np.interp(mark, hertz, farads) * 1e15:.1f} fF at {mark / 1e6:g} MHz"
-                                     for mark in NODE_MARKS), flush=True)
-    return hertz, admittance
-
-
-def measured_loop_figures(parameters, response, node):
-    """Loop figures with the node's admittance and the ring's whole step response, and the path's shares."""
-    hertz, admittance = node
-    times, phase = model.step_phase(response["edges"], STEP_AT + STEP_EDGE / 2, STEP_MV * 1e-3)
-    if times[-1] < PATH_STOP - STEP_AT - 5e-9:
-        raise measure.MeasurementError(f"the oscillator's step ran {times[-1] * 1e9:.0f} ns, "
-                                       f"not {(PATH_STOP - STEP_AT) * 1e9:.0f}")
-    bandwidth, margin = model.measured_loop_figures(parameters.icp, parameters.ratio, parameters.ref_period,
-                                                    hertz, admittance, times, phase)
-    _, settled = model.path_gain(times, phase, [1e6])
-    figures = {"measured_bandwidth_mhz": bandwidth / 1e6, "measured_phase_margin_deg": margin,
-               "path_settled_gain_mhz_per_v": settled / 1e6}
-    for mark in PATH_MARKS:
-        near = np.abs(times - mark) <= PATH_WINDOW / 2
-        gain = np.polyfit(times[near], phase[near], 1)[0]
-        figures[f"path_gain_{mark * 1e9:.0f}ns_pct"] = 100 * gain / settled
-    for mark in NODE_MARKS:
-        figures[f"node_{mark / 1e6:.0f}mhz_ff"] = float(np.interp(mark, hertz, admittance.imag / (2 * np.pi * hertz))) * 1e15
-    print(f"loop from the measured node and path: {bandwidth / 1e6:.3f} MHz, {margin:.2f} deg; settled gain "
-          f"{settled / 1e6:.1f} MHz/V, " + ", ".join(f"{figures[f'path_gain_{mark * 1e9:.0f}ns_pct']:.1f}% "
-                                                     f"at {mark * 1e9:.0f} ns" for mark in PATH_MARKS), flush=True)
-    return figures
-
-
 # Parameters of the loop at this corner
 
 def fitted_tables(found, code, vctrl, kvco, grid, lock_hz=TARGET_HZ, curve=None):
@@ -762,13 +683,12 @@ def side_by_side(workers, *tasks):
         return [future.result() for future in futures]
 
 
-def block_work(folder, runs=None, workers=1, step_stop=STEP_STOP):
+def block_work(folder, runs=None, workers=1):
     """Measure the blocks at the signoff corner and build the loop's parameters.
 
     Returns the parameters and the bench figures of the blocks, period_spread_ps among them. A
-    dictionary passed as runs receives the aligned lock cycle as (table, REF edge) and the oscillator's
-    step response. With two workers the oscillator runs beside the kick points and the pump, detector
-    and filter runs, and it runs to step_stop.
+    dictionary passed as runs receives the aligned lock cycle as (table, REF edge). With two
+    workers the oscillator runs beside the kick points and the pump, detector and filter runs.
     """
     folder = Path(folder)
     header, netlist, vdd = corner_inputs()
@@ -793,7 +713,7 @@ def block_work(folder, runs=None, workers=1, step_stop=STEP_STOP):
         return points, pump, aligned, filter_values(folder), vctrl_load(folder, code, vctrl)
 
     # Run the oscillator alone beside them
-    oscillator_run = functools.partial(oscillator, folder, code, vctrl, step_stop)
+    oscillator_run = functools.partial(oscillator, folder, code, vctrl)
     (spread, response), (points, pump, aligned, passives, load) = side_by_side(workers, oscillator_run,
                                                                                 lock_band_and_pump)
     curve.update(zip(kicks, points))
@@ -801,7 +721,6 @@ def block_work(folder, runs=None, workers=1, step_stop=STEP_STOP):
     delay, difference = reset_delay(aligned[0], vdd)
     if runs is not None:
         runs["lock_aligned"] = aligned
-        runs["oscillator"] = response
     print(f"oscillator, kick, pump, detector and filter runs: {ngspice.children_seconds():.1f} s CPU so far", flush=True)
 
     grid = np.array(sorted(set(np.round(list(model.TYPICAL_GRID) + [vctrl] + list(curve), 4))))
@@ -909,16 +828,12 @@ def main():
 
     # Measure the blocks and build the model
     runs = {}
-    parameters, figures = block_work(folder, runs, WORKERS, PATH_STOP)
+    parameters, figures = block_work(folder, runs, WORKERS)
     path = folder / "parameters.json"
     parameters.to_json(path)
     bandwidth, margin = model.loop_figures(parameters)
     figures["bandwidth_mhz"] = bandwidth / 1e6
     figures["phase_margin_deg"] = margin
-
-    # Loop with the node's measured admittance and the ring's whole step
-    node = node_admittance(folder, parameters.lock_code, parameters.lock_vctrl)
-    figures.update(measured_loop_figures(parameters, runs["oscillator"], node))
 
     # Estimate random jitter, in this bench only, beside the spur's lock cycle and the controller's cold lock
     (noise, noise_error), (spur, controller, failed) = side_by_side(

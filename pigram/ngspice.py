@@ -49,6 +49,22 @@ def children_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def repeat_options(log):
+    """Options for a repeat of a deck, from the log of the run that solved its operating point first.
+
+    When both gmin steppings failed and source stepping solved the operating point, a repeat goes
+    straight to source stepping, which reaches the same solution.
+    """
+    kept = ("Starting dynamic gmin stepping", "Starting true gmin stepping", "Starting source stepping",
+            "Source stepping completed", "Transient op finished successfully")
+    notes = [note for note in op_steps(log) if note in kept]
+    if "Transient op finished successfully" in notes:
+        return ""
+    if notes[-2:] == ["Starting source stepping", "Source stepping completed"] and "Starting true gmin stepping" in notes:
+        return "gminsteps=0"
+    return ""
+
+
 def instance_nodesets(levels, prefix):
     """A .nodeset line that starts the nodes of one instance at known levels, or none without levels."""
     if not levels:
@@ -292,14 +308,13 @@ def initial_solution(log):
     return solution
 
 
-def nodeset_lines(solution, deck, per_line=8, card=".nodeset"):
+def nodeset_lines(solution, deck, per_line=8):
     """.nodeset lines that start a deck's operating point at an earlier solution of the same circuit.
 
-    Nodes that the deck sets with its own .ic or .nodeset keep those values. With card ".ic" the lines
-    hold every other node at the solution while the operating point is solved.
+    Nodes that the deck sets with its own .ic or .nodeset keep those values.
     """
     own = {name.lower() for line in deck.split("\n") if re.match(r"\s*\.(ic|nodeset)\b", line, re.I)
            for name in re.findall(r"v\(([^)]+)\)", line, re.I)}
     names = [name for name in solution if name not in own]
-    return [f"{card} " + " ".join(f"v({name})={solution[name]:.6g}" for name in names[index:index + per_line])
+    return [".nodeset " + " ".join(f"v({name})={solution[name]:.6g}" for name in names[index:index + per_line])
             for index in range(0, len(names), per_line)]

@@ -95,35 +95,6 @@ def test_deck_holds_vctrl_through_a_pass_gate_that_opens_before_the_release():
     assert not any(line.startswith((".ic", ".nodeset")) and "v(vctrl)" in line for line in lines)
 
 
-def test_deck_disables_the_ring_only_when_asked():
-    print("ring_en at vdd in the loop deck and at 0 V in the deck of the held start")
-    on = loop.deck("h.spice", "n.spice", 1.71, 11, 0.7862, 20e-9, 24e-9, 470e-9, True, [], "loop.txt")
-    off = loop.deck("h.spice", "n.spice", 1.71, 11, 0.7862, 20e-9, 21e-9, 10e-12, False, [], "start.txt", ring=False)
-    assert "vring_en ring_en_src 0 dc 1.71" in on.split("\n")
-    assert "vring_en ring_en_src 0 dc 0" in off.split("\n")
-
-
-def test_held_start_keeps_the_bias_and_frees_the_rings_and_the_enable():
-    print("a ring-disabled solution of the loop, its rings at vdd and vbn at 0 V")
-    solution = {"vctrl": 0.7862, "ring_en": 0.0, "ring_en_src": 0.0, "xpll.xvco.xbias.ring_off": 1.71,
-                "xpll.xvco.vbn": 0.0, "xpll.xvco.xbias.vbn_on": 0.91, "xpll.xvco.vbp": 0.52,
-                "xpll.xvco.out1p": 1.71, "xpll.xvco.xbuf0.ia": 0.8, "xpll.xcp.rep": 0.78}
-    start = loop.held_start(solution)
-    assert start == {"vctrl": 0.7862, "xpll.xvco.xbias.vbn_on": 0.91, "xpll.xvco.vbp": 0.52, "xpll.xcp.rep": 0.78}
-    with pytest.raises(MeasurementError):
-        loop.held_start({"vctrl": 0.7862, "xpll.xvco.vbn": 0.0})
-
-
-def test_deck_holds_a_start_with_ic_except_its_own_nodes():
-    start = {"vctrl": 0.7862, "xpll.xcp.rep": 0.78, "xpll.xlf.c1": 0.5, "xpll.xlf.sense": 0.5}
-    text = loop.deck("h.spice", "n.spice", 1.71, 11, 0.7862, 20e-9, 24e-9, 470e-9, True, [], "loop.txt", start=start)
-    held = [line for line in text.split("\n") if line.startswith(".ic") and "xpll.xcp.rep" in line]
-    print(held)
-    assert held == [".ic v(vctrl)=0.7862 v(xpll.xcp.rep)=0.78"]
-    assert ".ic v(xpll.xlf.c1)=0.7862" in text.split("\n")
-    assert not any(line.startswith(".nodeset") and "xpll.xcp.rep" in line for line in text.split("\n"))
-
-
 def test_deck_clamps_only_c1_and_steers_the_follower():
     text = loop.deck("h.spice", "n.spice", 1.71, 11, 0.7862, 20e-9, 24e-9, 470e-9, True, [], "loop.txt")
     lines = text.split("\n")

@@ -541,39 +541,3 @@ def test_noise_runs_start_from_the_reference_alone(monkeypatch, tmp_path):
     monkeypatch.delitem(modelbench.STARTS, parameters.lock_code)
     modelbench.estimated_noise(tmp_path, parameters)
     assert handed == [{"pref": 0.5}, {}]
-
-
-# Loop from the measured node and path
-
-def long_step_edges(parameters, gain=300e6, stop=250e-9):
-    time = np.linspace(STEP_AT - 40e-9, STEP_AT + stop, 1000001)
-    after = np.maximum(time - STEP_AT - 50e-12 - parameters.vco_delay, 0.0)
-    cycles = 800e6 * (time - time[0]) + gain * 0.02 * modelbench.settled_integral(
-        parameters.vco_natural, parameters.vco_damping, after)
-    return np.interp(np.arange(1, np.floor(cycles[-1])), cycles, time)
-
-
-def test_measured_loop_figures_match_the_model_and_read_the_shares():
-    print("the model's own path and filter as measured inputs give the model's figures and a settled path")
-    parameters = model.Parameters.typical()
-    parameters.kvco = 300e6
-    hertz = np.logspace(2, 9.6, 200)
-    node = (hertz, 1 / model.filter_response(parameters, hertz))
-    figures = modelbench.measured_loop_figures(parameters, {"edges": long_step_edges(parameters)}, node)
-    bandwidth, margin = model.loop_figures(parameters)
-    assert figures["measured_bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.005)
-    assert figures["measured_phase_margin_deg"] == pytest.approx(margin, abs=0.2)
-    assert figures["path_settled_gain_mhz_per_v"] == pytest.approx(300, rel=0.002)
-    assert figures["path_gain_200ns_pct"] == pytest.approx(100, abs=0.5)
-    assert figures["path_gain_5ns_pct"] < 90
-    admittance = 1 / model.filter_response(parameters, 100e6)
-    assert figures["node_100mhz_ff"] == pytest.approx(admittance.imag / (2 * np.pi * 100e6) * 1e15, rel=0.01)
-    assert figures["node_100mhz_ff"] < figures["node_10mhz_ff"] < figures["node_1mhz_ff"]
-
-
-def test_measured_loop_figures_refuse_a_short_step():
-    parameters = model.Parameters.typical()
-    hertz = np.logspace(2, 9.6, 200)
-    node = (hertz, 1 / model.filter_response(parameters, hertz))
-    with pytest.raises(MeasurementError):
-        modelbench.measured_loop_figures(parameters, {"edges": long_step_edges(parameters, stop=150e-9)}, node)

@@ -89,6 +89,26 @@ def test_transient_work_refuses_a_bad_log(change, message):
 
 # Stepping for repeats of a deck
 
+GMIN_SOLVED = "Note: Starting dynamic gmin stepping\nNote: Compatibility modes selected: hs a\n"
+SOURCE_SOLVED = ("Note: Starting dynamic gmin stepping\nNote: Starting true gmin stepping\n"
+                 "Note: Starting source stepping\nNote: Source stepping completed\n")
+TRANSIENT_SOLVED = ("Note: Starting dynamic gmin stepping\nNote: Starting true gmin stepping\n"
+                    "Note: Starting source stepping\nNote: Transient op started\n"
+                    "Note: Transient op finished successfully\n")
+
+
+@pytest.mark.parametrize("log, options", [
+    (SOURCE_SOLVED, "gminsteps=0"),
+    (GMIN_SOLVED, ""),
+    (TRANSIENT_SOLVED, ""),
+    ("", ""),
+    (SOURCE_SOLVED.replace("Note: Source stepping completed\n", ""), ""),
+])
+def test_repeat_options_skip_gmin_stepping_only_where_source_stepping_solved(log, options):
+    print(f"log notes {log.count('Note:')}: options {options!r}")
+    assert ngspice.repeat_options(log) == options
+
+
 # Read the initial transient solution
 
 def test_initial_solution_from_a_log():

@@ -55,17 +55,20 @@ at 0.45 or above the ss_hot run stops at a REF breakpoint (see the loop notes). 
 ring 0.54% faster at a given vctrl than plain trap, and the 25 ps step another 0.07% against 20 ps
 (probe at ss_cold), which the probe folds into the preset.
 
-Before each probe the bench solves the same deck at the probe's preset with ``ring_en`` low and runs it
-for 10 ps. Every probe and both loop runs then hold the nodes of that solution with an ``.ic`` while
-their operating point is solved: every node outside the oscillator that the deck does not set itself,
-and of the oscillator the bias generator and ``vbp``. The rings, their buffers and ``vbn`` are left for
-Newton, which then solves them by gmin stepping with the ring's kick. With the whole deck free, the
-enabled ring's balanced DC point together with the pump's replica amplifier defeated gmin and source
-stepping at ss_cold for a preset of 0.785 V and at ff_cold for the second probe's preset, and ngspice's
-transient search then ran on for many minutes (see the loop notes). With the ring disabled the operating
-point is solved at every corner, by ngspice's transient search at ss_cold where the stepping fails.
-Holding the rings as well, at their disabled levels, started the ring away from its own operating point,
-and at ss_cold its probe frequency read 0.8% high.
+The first probe solves the deck's operating point from scratch. Every later probe and both loop runs
+start Newton at that probe's initial transient solution, with a ``.nodeset`` on each of its 611 nodes
+other than those the deck sets itself. From the first probe that source stepping solved after both
+gmin steppings failed, the later runs skip gmin stepping with ``gminsteps=0``. At ss_cold that is the
+first probe. At ff_cold it is the second, because gmin stepping solves the first probe but not its
+repeat at the moved preset, and the ff_cold repeat deck then wrote an identical table after 1,679
+operating-point iterations against 5,768. In design runs of the loop bench (extracted ring
+core) at tt, the repeats solved their operating point in 57 Newton iterations against
+5,221 in the sign-off run of d558b92, and the figures moved by at most 0.14 ps (``matched_static_phase_error_ps_ref``
+7.34 against 7.20 ps). At the two cold corners Newton still fails from the steered start, because the
+kit's internal body nodes are not in the printed solution. Without ``gminsteps=0`` the ff_cold repeats
+took 5,768 iterations against 5,481 unsteered, and at ss_cold source stepping took 2,538 against 2,930.
+The figures moved by up to 0.2 ps at ff_cold and 0.68 ps at ss_cold (``matched_static_phase_error_ps_ref``
+31.90 against 32.45 ps), which is the spread of an operating point solved within ``reltol``.
 
 The first probe moves the preset by its frequency error over the chord between the two static band
 points about the lock voltage (``kvco_points_mhz_per_v``), and each later probe by the slope between

@@ -466,8 +466,7 @@ after the release. The static gain is that run's ``kvco_points_mhz_per_v``.
 
 
 All figures below come from the runs ``build/vctrl/tt``, ``ss_hot``, ``ff_cold`` and ``ss_cold``
-(``vctrl`` bench, schematic blocks with the extracted ring core). They hold the bias generator and the
-pump as they were before the resizing in the section on the measured node and path below.
+(``vctrl`` bench, schematic blocks with the extracted ring core).
 
 Admittance of vctrl
 ~~~~~~~~~~~~~~~~~~~
@@ -1002,152 +1001,6 @@ For the redesign this means that the node must lose about 0.1 pF to reach the mo
 the replica amplifier inputs), that the trim loop must be about five times faster at ss_hot and code 15
 for the gain over 20 ns to reach the static gain, and that the ring enable pass gate must be stronger
 at ss_cold or ``vbp`` must follow ``vbn`` rather than ``vbn_on``.
-
-Phase margin with the measured node and path
---------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Failure
-     - Cause
-     - Fix
-   * - With the ``vctrl`` node's measured admittance and the ring's whole response to a 20 mV step,
-       the sampled loop had 52.8, 51.8, 54.9 and 50.7 degrees of phase margin at tt, ss_hot, ff_cold and
-       ss_cold. The model's fitted form gave 57.7, 60.8, 56.9 and 53.5 degrees for the same blocks.
-     - The node held 234 to 245 fF at 100 MHz, not the model's 0.18 pF, so the pole of R with the node
-       sat near three times the crossover. The V-to-I gate set 87 to 93 fF of it and the pump's replica
-       amplifier pairs 59 to 106 fF. At ss_hot the ring's gain also reached only 77% of its settled
-       value 20 ns after the step and 86% after 50 ns, the trim loop's slow part.
-     - XM3 of ``bias_gen`` is 48/0.3 um instead of 80/0.5 um, with XR5 at 39.2 squares instead of 41 to
-       keep the lock points.
-
-The figures before the change come from ``signoff sim`` runs of the ``model`` bench on 23 December 2026
-at 23:47 UTC, with the measured loop worked out afterwards from the same runs' blocks, and those after
-it from runs on 24 December 2026 at 02:13 and 02:14 UTC. Both are schematic blocks with the extracted
-ring core, with the node's admittance from the bench's AC run and the path from a 250 ns step (loop
-model page, Loop from measured responses).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - ss_cold
-   * - vctrl node at 100 MHz, before (fF)
-     - 236.3
-     - 233.7
-     - 234.3
-     - 242.9
-   * - vctrl node at 100 MHz, after (fF)
-     - 190.0
-     - 186.2
-     - 190.2
-     - 192.0
-   * - ``measured_phase_margin_deg``, before
-     - 52.75
-     - 51.78
-     - 54.87
-     - 50.67
-   * - ``measured_phase_margin_deg``, after
-     - 56.83
-     - 55.71
-     - 58.42
-     - 56.62
-   * - ``measured_bandwidth_mhz``, before
-     - 5.950
-     - 4.530
-     - 6.486
-     - 8.218
-   * - ``measured_bandwidth_mhz``, after
-     - 5.967
-     - 4.538
-     - 6.526
-     - 8.390
-   * - ``phase_margin_deg`` (fitted form), before
-     - 57.74
-     - 60.80
-     - 56.88
-     - 53.53
-   * - ``phase_margin_deg`` (fitted form), after
-     - 61.90
-     - 64.53
-     - 60.62
-     - 59.66
-   * - ``bandwidth_mhz`` (fitted form), before
-     - 5.716
-     - 4.429
-     - 6.214
-     - 8.025
-   * - ``bandwidth_mhz`` (fitted form), after
-     - 5.532
-     - 4.276
-     - 6.132
-     - 8.047
-   * - ``jitter_ps`` (estimate), before
-     - 16.44
-     - 15.56
-     - 18.68
-     - 14.46
-   * - ``jitter_ps`` (estimate), after
-     - 16.35
-     - 15.53
-     - 18.29
-     - 13.88
-   * - lock band and voltage, before
-     - 8, 0.833 V
-     - 15, 0.818 V
-     - 3, 0.908 V
-     - 11, 0.786 V
-   * - lock band and voltage, after
-     - 8, 0.830 V
-     - 15, 0.812 V
-     - 3, 0.907 V
-     - 11, 0.785 V
-
-The trim loop's slow part at ss_hot is unchanged (77% of the settled gain at 20 ns). The margin holds
-there because the node's pole now lies about a quarter higher. At ss_cold the
-bandwidth stays above 8 MHz, because the ring's gain there overshoots to 107% of its settled value
-20 ns after the step and the static gain is high (loop notes, Ring gain at the 800 MHz band).
-
-Other changes were tried in the same way and not kept:
-
-- The pump's LVT replica pair at 8/0.5 um instead of 16/1 um as well took the node to 152 to 155 fF at
-  100 MHz and the measured margin to 57.2 to 59.8 degrees. In the ``loop`` bench at ss_cold (design
-  run, 24 December 2026) the matched static error with feedback leading was then 34.47 ps against
-  25.06 ps, and the lock offset with mismatch 47.23 ps against 44.5 ps, so the static phase error with
-  mismatch was 81.70 ps, over its 80 ps.
-
-- The ring-enable pass gate of ``bias_gen`` at 12 um instead of 4 um, so that ``vbn`` follows
-  ``vbn_on`` at once at ss_cold. The ring's gain there then reached 91% of its settled value at 20 ns
-  with no overshoot, and the bandwidth fell to 7.15 MHz in the fitted form and 7.16 MHz measured. But
-  in the ``loop`` bench at ss_cold (design run, 24 December 2026) the REF-leading error crept from
-  67 ps at cycle 14 to 37 ps at cycle 44, so the matched static error was 37.57 ps against 31.9 ps and
-  the static phase error with mismatch 82.82 ps, over its 80 ps. A copy of that run's deck with the
-  4 um pass gate and every other cell the same settled at 31.8 ps.
-- XM3 at 40/0.25 um with XR5 at 41 squares gave 111 fF on the node at ss_hot and 59.5 degrees there,
-  but clk0 lagged the ring by 2.04% at ss_hot, code 15 and 1.2 V (``clock_follows_ring``, at most 2%).
-- XM3 at 48/0.3 um with XR5 at 41 squares raised XM3's Vgs by 24 to 28 mV and every lock voltage with
-  it, to 0.815 V at ss_cold. There the whole loop deck's operating point failed gmin and source
-  stepping and was still in ngspice's transient search after eight minutes. Copies of the ss_cold probe
-  deck converged by source stepping with vctrl held at 0.78 and 0.795 V and failed from 0.805 V up, and
-  at 0.815 V they failed with the earlier cells as well. XR5 at 39.2 squares brings the lock voltage
-  back to 0.785 V. With these cells alone the ss_cold deck failed the stepping at 0.785 V as well.
-  A loop deck that enabled the ring 10 ps after the operating point was solved at every preset tried,
-  but the ring then started only 19.7 to 21.6 ns into the run at ss_cold, too late for the probe. The
-  bench now solves the deck with the ring disabled first and holds that solution, but for the rings,
-  while the enabled deck solves its own (loop bench page). A copy of the ss_cold probe deck held that
-  way was solved by dynamic gmin stepping, and its ring's first ``clk0`` edge came at 3.6 ns.
-- The pump's PMOS replica pair at a quarter of its gate area as well took the node to 119 to 125 fF and
-  the measured margin to 58.1 to 61.5 degrees, but the whole loop deck's operating point then failed
-  gmin and source stepping at ff_cold, in copies of the probe deck with the PMOS pair at 16/0.25 and
-  16/0.5 um, and converged with the first PMOS pair.
-- The filter alone was worked through on the measured responses before the change (R, C1 and Icp
-  scaled together, a calculation, not a bench run). A margin of 55 degrees at every corner with the
-  bandwidth inside 4 to 8 MHz needed C1 about 1.6 times larger, which the preset time of
-  ``filter_preset`` (at most 150 ns) does not allow with the present preset source.
 
 The controller in the transistor loop
 -------------------------------------
