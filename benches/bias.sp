@@ -82,6 +82,7 @@ let tail_ua = -i(vprobe)*1e6
 let power_mw = -i(vdd)*supply*1e3
 let power_less_replica_mw = power_mw - 2*tail_ua*supply*1e-3
 let vmid_v = v(vmid)
+set preset_v = "$&vmid_v"
 let replica_v = v(xbias.rep)
 let target_v = v(xbias.target)
 let replica_error_mv = (replica_v - target_v)*1e3
@@ -258,5 +259,23 @@ let tail_noise_1mhz_nv = inoise_spectrum[10]*1e9
 let tail_noise_10mhz_nv = inoise_spectrum[20]*1e9
 print frequency[10] frequency[20]
 print tail_noise_1mhz_nv tail_noise_10mhz_nv
+
+* Step the supply with vctrl at the preset level and code 8, the first code of the band search
+echo "bias: power-up, supply step at 0, code 8, vctrl at vmid"
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = $supply_v
+alter @vctrl[pwl] = [ 0 $preset_v 1 $preset_v ]
+alter @ven[pwl] = [ 0 $supply_v 1 $supply_v ]
+alter @ikick[pwl] = [ 0 0 1 0 ]
+tran 20n 20u uic
+
+* Read when the probe tail last sat 1% or more off its current at 20 us
+let powerup_tail_ua = -i(vprobe)*1e6
+meas tran powerup_final_ua find powerup_tail_ua at=20u
+let powerup_out = abs(powerup_tail_ua/powerup_final_ua - 1) gt 0.01
+let powerup_settle_us = vecmax(time*powerup_out)*1e6
+print powerup_settle_us
 .endc
 .end

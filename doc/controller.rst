@@ -134,10 +134,11 @@ Operation
 Cold start
 ~~~~~~~~~~
 
-Setting enable turns the ring and bias on with vctrl preset to ``vmid`` and the dividers running, and
-waits 20 REF cycles (0.2 us) for the bias to settle. If the current rate has no valid band, the band
-search follows. The controller then restarts the loop as described below and asserts ``lock`` after the
-clean cycles.
+Setting enable turns the ring on with vctrl preset to ``vmid`` and the dividers running, and waits 20
+REF cycles (0.2 us) for ``vbn`` and the preset to settle. This wait does not cover the bias generator's
+power-up, so enable must follow vdd by the time that the datasheet's Start-up section gives. If the
+current rate has no valid band, the band search follows. The controller then restarts the loop as
+described below and asserts ``lock`` after the clean cycles.
 
 Band search
 ~~~~~~~~~~~

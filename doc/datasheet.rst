@@ -121,16 +121,23 @@ The controller page gives every field's behaviour, the band search and the clock
 Start-up
 --------
 
+The bias generator runs whenever vdd is up, and its constant reference settles through a 160 kHz
+low-pass. Set enable no sooner than 10 us after vdd has reached 1.71 V. A band searched earlier is
+counted on a ring that still runs slow, and it is stored as valid. In the bias testbench a ring tail
+comes within 1% of its settled current 9.0 us after a supply step at ss_hot and 8.7 us at ss_cold, with
+code 8 and ``vctrl`` at ``vmid`` (project row ``powerup_settle``, schematic, design runs of
+``signoff sim signoff/pigram.toml bias``).
+
 You release ``rst_n`` with REF running, write the rate to CTRL and set enable. The controller turns the
-ring and bias on with ``vctrl`` preset to ``vmid`` and waits 20 REF cycles for the bias. With no valid
-band for the rate it searches the band: codes 8, 4, 2 and 1 in turn, each counted over 32 REF cycles,
-then the nearer of the last two codes. It then restarts the loop. The pump turns on with ``int_hold`` at
-a rising REF edge, and the dividers and detector leave reset at the next falling edge, so the first
-compared edges follow half a cycle later with the pump already on. ``int_hold`` lasts the release cycle
-and the hold cycles of LOCK_CFG, which keeps C1 still while the proportional path removes the phase
-error. ``lock`` rises after the clean cycles of LOCK_CFG with ``win`` low. cal_fail is raised when code
-0 counts more than 3 above the target or code 15 more than 2 below it, because code 15 gains only about
-12% from ``vmid`` to the top of the ``vctrl`` window.
+ring on with ``vctrl`` preset to ``vmid`` and waits 20 REF cycles for ``vbn`` and the preset. With no
+valid band for the rate it searches the band: codes 8, 4, 2 and 1 in turn, each counted over 32 REF
+cycles, then the nearer of the last two codes. It then restarts the loop. The pump turns on with
+``int_hold`` at a rising REF edge, and the dividers and detector leave reset at the next falling edge,
+so the first compared edges follow half a cycle later with the pump already on. ``int_hold`` lasts the
+release cycle and the hold cycles of LOCK_CFG, which keeps C1 still while the proportional path removes
+the phase error. ``lock`` rises after the clean cycles of LOCK_CFG with ``win`` low. cal_fail is raised
+when code 0 counts more than 3 above the target or code 15 more than 2 below it, because code 15 gains
+only about 12% from ``vmid`` to the top of the ``vctrl`` window.
 
 Rate change and self-refresh
 ----------------------------
@@ -164,15 +171,17 @@ Results
 
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its extracted
 netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire
-loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of d58143e,
-at tt (1.8 V, 25 C), ss_hot (slow transistors, high resistors and capacitors, 1.71 V, 125 C), ff_cold
-(fast transistors, low resistors and capacitors, 1.89 V, -40 C) and ss_cold (slow transistors, high
-resistors and capacitors, 1.71 V, -40 C). The source column says whether a figure comes from the
-transistors (extracted core with schematic blocks) or from the loop model, whose parameters the model
-bench measures on the same transistors at the same corner. The phase step is run with feedback leading
-and with REF leading, and each figure of the ``loop`` bench is the worse of the two. Random jitter and
-phase noise are estimates from simulated impulse sensitivity and device noise, not measurements of a
-noisy transient.
+loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of d58143e, at tt
+(1.8 V, 25 C), ss_hot (slow transistors, high resistors and capacitors, 1.71 V, 125 C), ff_cold (fast
+transistors, low resistors and capacitors, 1.89 V, -40 C) and ss_cold (slow transistors, high resistors
+and capacitors, 1.71 V, -40 C). The source column says whether a figure comes from the transistors
+(extracted core with schematic blocks) or from the loop model, whose parameters the model bench
+measures on the same transistors at the same corner. The phase step is run with feedback leading and
+with REF leading, and each figure of the ``loop`` bench is the worse of the two. It starts with
+``vctrl`` and C1 preset to the lock voltage, as after a short self-refresh exit. A rate change presets
+``vctrl`` to ``vmid``, up to a band's tuning from ``vmid`` away from the lock point, so the same step
+settles more slowly after it. Random jitter and phase noise are estimates from simulated impulse
+sensitivity and device noise, not measurements of a noisy transient.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +228,7 @@ noisy transient.
      - 21.6
      - 27.8
      - transistors, ``bands``
-   * - Phase step settling, 2.5 ns, worse sign
+   * - Phase step settling, 2.5 ns, worse sign, from the lock voltage
      - at most 25 cycles
      - 17
      - 27

@@ -285,9 +285,9 @@ The loop with the drawn ring core, the controller, the model and the flow was re
 from its netlists, its benches and the waveforms of a sign-off run on a clean clone, with copies of the
 loop bench run at two crossings and with REF leading. Its findings are D1 to D9. A revision of the plan
 made from them was read once more for faults between the parts, and those findings are B1 to B5. T1
-came from the drift runs across the temperature range. The cases that concern the control path (D4, D5,
-D7, D8, B1, B2 and B4) are repaired in the control path's own revision, and until then the rows they
-name stay in the open list with their figures.
+came from the drift runs across the temperature range, and P1 from a power-up run. The cases that
+concern the control path (D4, D5, D7, D8, B1, B2 and B4) are repaired in the control path's own
+revision, and until then the rows they name stay in the open list with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -425,4 +425,11 @@ name stay in the open list with their figures.
      - Blocks a locked clock after the change.
      - A new search after 64 cycles without lock.
      - ``logic`` drift cases and ``make drift``.
+     - Yes.
+   * - P1
+     - A search started right after a fast supply ramp stores a wrong band as valid, because the
+       constant reference settles for 9.0 us at ss_hot.
+     - Blocks ``cold_lock``.
+     - Enable follows vdd by at least 10 us.
+     - Row ``powerup_settle``.
      - Yes.

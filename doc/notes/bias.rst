@@ -273,3 +273,14 @@ ss_hot and ff_cold tables. This was not changed. It lifts the loop gain at ss_co
 is a likely part of the 8.02 MHz bandwidth and 53.5 degrees of phase margin that the ``model``
 testbench gives there with the folded follower (run ``build/follower/model_ss_cold``, ring gain
 401 MHz/V, Icp 26.8 uA), as the crossing run gave before it.
+
+Power-up
+--------
+
+The datasheet's start-up sequence set no wait between the supply and enable. After a supply step the
+constant reference settles through its 160 kHz low-pass for 5 to 9 us, and a search in that time counts a
+ring whose tails carry as little as a fifth of their settled current, then stores that band as valid. At
+ss_cold with code 8 and ``vctrl`` at ``vmid`` the probe tail carried 21 uA 1 us after the step, 43 uA at
+2 us and 101 uA settled (the bias testbench's power-up run in a design run at ss_cold with its waveform
+written, schematic). The datasheet asks for 10 us from vdd to enable, and the bias testbench prints the
+settling time for the project row ``powerup_settle``, held at 10 us.

@@ -1,5 +1,6 @@
-"""Trim loop margin of the bias bench"""
+"""Trim loop margin and power-up settling of the bias bench"""
 
+import math
 import re
 import subprocess
 import sys
@@ -11,6 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "bias.sp"
 START = 'echo "bias: trim loop margin'
+POWERUP_START = 'echo "bias: power-up'
+POWERUP_STEP = 20e-9
+POWERUP_RUN = 20e-6
 POINTS = [(0, 0.5), (0, 1.2), (15, 0.5), (15, 1.2)]
 SUPPLY = 1.8
 
@@ -51,14 +55,26 @@ set supply_v = "$&supply"
 """
 
 
-def measure_section():
-    """The bench's own margin measurement, from its first line to the end of the control block."""
+def bench_section(first_line, name):
+    """One of the bench's measurements, from its first line to the end of the control block."""
     text = BENCH.read_text()
-    start = text.find(START)
+    start = text.find(first_line)
     end = text.find(".endc", start)
     if start < 0 or end < 0:
-        raise AssertionError(f"{BENCH} holds no trim loop margin section")
+        raise AssertionError(f"{BENCH} holds no {name} section")
     return text[start:end]
+
+
+def measure_section():
+    return bench_section(START, "trim loop margin")
+
+
+def run_deck(deck, folder, name):
+    path = Path(folder) / name
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          timeout=120, stdin=subprocess.DEVNULL)
+    return done.stdout + done.stderr
 
 
 def run(gm_expression, folder):
@@ -69,11 +85,7 @@ def run(gm_expression, folder):
         stage_values[f"c{name}"] = 1 / (2 * np.pi * pole * resistance)
     deck = NETLIST.format(supply=SUPPLY, gm=gm_expression, r_amp=R_AMP, c_amp=C_AMP,
                           measure=measure_section(), **stage_values)
-    path = Path(folder) / "margin.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          timeout=120, stdin=subprocess.DEVNULL)
-    return done.stdout + done.stderr
+    return run_deck(deck, folder, "margin.sp")
 
 
 def printed(log, name):
@@ -131,10 +143,66 @@ def test_loop_without_unity_gain_fails(tmp_path):
     assert not re.search(r"^trim_margin_deg\s*=", log, re.M)
 
 
-def test_missing_section_fails(tmp_path, monkeypatch):
-    print("reading a bench without the margin section")
+# Synthetic bias: the probe tail follows an RC node from zero after the supply step, and scales with
+# code 8, vctrl, ring_en and the replica kick, whose late steps show any source left as in the
+# earlier runs
+POWERUP_NETLIST = """* Synthetic power-up
+Vdd vdd 0 1.8
+Vctrl vctrl 0 dc 0.85 pwl(0 0.81 15u 0.81 15.1u 0.87)
+Vb0 b0 0 1.8
+Vb1 b1 0 1.8
+Vb2 b2 0 1.8
+Vb3 b3 0 0
+Ven en_source 0 pwl(0 1.8 15u 1.8 15.1u 0 16u 0 16.1u 1.8)
+Ikick 0 rep dc 0 pwl(0 0 15u 0 15.1u 0.1u)
+Rrep rep 0 1k
+Vsource source 0 1
+Rslow source slow {resistance}
+Cslow slow 0 1n
+Vprobe probe_drain 0 0.8
+Bprobe probe_drain 0 I = {tail}*v(slow)*v(b3)/1.8*v(vctrl)/0.81*v(en_source)/1.8*(1 + v(rep)/1e-4)
+.control
+set num_threads=1
+set supply_v = 1.8
+set preset_v = 0.81
+{measure}
+.endc
+.end
+"""
+
+
+def run_powerup(folder, tau, tail=100e-6):
+    deck = POWERUP_NETLIST.format(resistance=tau / 1e-9, tail=tail,
+                                  measure=bench_section(POWERUP_START, "power-up"))
+    return run_deck(deck, folder, "powerup.sp")
+
+
+def expected_settle_us(tau):
+    """Last time the RC tail is 1% off its value at the end of the 20 us run."""
+    return -tau * math.log(0.01 + 0.99 * math.exp(-POWERUP_RUN / tau)) * 1e6
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 2e-6])
+def test_settling_matches_the_exponential(tau, tmp_path):
+    print(f"running the power-up section on a tail that rises with a {tau * 1e6:g} us time constant")
+    log = run_powerup(tmp_path, tau)
+    settle = printed(log, "powerup_settle_us")
+    assert settle == pytest.approx(expected_settle_us(tau), abs=2 * POWERUP_STEP * 1e6)
+
+
+def test_tail_still_rising_reads_late(tmp_path):
+    print("running the power-up section on a tail still rising at the end of the run")
+    log = run_powerup(tmp_path, 20e-6)
+    settle = printed(log, "powerup_settle_us")
+    assert settle == pytest.approx(expected_settle_us(20e-6), abs=2 * POWERUP_STEP * 1e6)
+    assert settle > 19
+
+
+@pytest.mark.parametrize("first_line, name", [(START, "trim loop margin"), (POWERUP_START, "power-up")])
+def test_missing_section_fails(first_line, name, tmp_path, monkeypatch):
+    print(f"reading a bench without the {name} section")
     truncated = tmp_path / "bias.sp"
-    truncated.write_text(BENCH.read_text().split(START)[0])
+    truncated.write_text(BENCH.read_text().split(first_line)[0])
     monkeypatch.setattr(sys.modules[__name__], "BENCH", truncated)
-    with pytest.raises(AssertionError, match="no trim loop margin section"):
-        measure_section()
+    with pytest.raises(AssertionError, match=f"no {name} section"):
+        bench_section(first_line, name)

@@ -43,8 +43,8 @@ transistor blocks at the same corner. `doc/datasheet.rst` gives the same results
 | Lowest fourteen-stage band (`band_200_fourteen_low`) | at most 200 MHz | 81.0 | 71.9 | 89.9 | 69.3 | met |
 | Highest fourteen-stage band (`band_200_fourteen_high`) | at least 200 MHz | 265 | 223 | 310 | 244 | met |
 | Least band overlap (`band_overlap`) | at least 5% | 22.5 | 22.3 | 21.6 | 27.8 | met |
-| Whole-loop settling, typical (`lock_typical`) | at most 25 cycles | 17 | | | | met |
-| Whole-loop settling, worse sign (`lock_settle`) | at most 25 cycles | 17 | 27 | 9 | 13 | open at ss_hot |
+| Whole-loop settling from the lock voltage, typical (`lock_typical`) | at most 25 cycles | 17 | | | | met |
+| Whole-loop settling from the lock voltage, worse sign (`lock_settle`) | at most 25 cycles | 17 | 27 | 9 | 13 | open at ss_hot |
 | Lock flagged on transistors (`lock_flag`) | at most 35 cycles | | | | | open |
 | Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 32.3 | 39.5 | 27.8 | 76.4 | met |
 | Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 6.54 | | | | met |
@@ -74,15 +74,16 @@ filter resistor. The ring and its bias set nearly all of it. The flow rows come 
 routed by the stock OpenROAD flow at sky130hd's slow and fast Liberty corners (`doc/flow.rst`).
 
 The whole-loop run starts from the band that the controller's own search finds (code 8 at tt, 15 at
-ss_hot, 3 at ff_cold, 11 at ss_cold) with vctrl and C1 preset to its lock voltage and `int_hold` for
-the first 6 cycles. It runs 45 reference cycles on transistors, with no behavioural block. The
-controller does not run inside the transistor loop bench, so `lock_flag` is open. A design run with the
-controller in the loop through d_cosim flagged lock 15 cycles after a self-refresh exit at tt and 22 at
-ss_hot, but settled too slowly at ss_hot (see the loop notes). The controller flags lock against the
-loop model in the logic bench, and cold lock there takes 2.05 to 2.31 us. A band kept across a
-temperature change can hold its rate outside the vctrl window in three of twelve cases, and when the
-loop has not locked on it for 64 cycles the controller searches the band again (controller page,
-Temperature change).
+ss_hot, 3 at ff_cold, 11 at ss_cold) with vctrl and C1 preset to its lock voltage, as after a short
+self-refresh exit, and `int_hold` for the first 6 cycles. It runs 45 reference cycles on transistors,
+with no behavioural block. A rate change presets vctrl to `vmid` instead, up to a band's tuning from
+`vmid` away from the lock point, so the same step settles more slowly after it. The controller does not
+run inside the transistor loop bench, so `lock_flag` is open. A design run with the controller in the
+loop through d_cosim flagged lock 15 cycles after a self-refresh exit at tt and 22 at ss_hot, but
+settled too slowly at ss_hot (see the loop notes). The controller flags lock against the loop model in
+the logic bench, and cold lock there takes 2.05 to 2.31 us. A band kept across a temperature change can
+hold its rate outside the vctrl window in three of twelve cases, and when the loop has not locked on it
+for 64 cycles the controller searches the band again (controller page, Temperature change).
 
 The ring core has its own configuration, `signoff/ring_core.toml`. Its layout is clean in the kit's
 KLayout DRC deck and in Magic's full rules, it matches its schematic in LVS, and its `core` bench
@@ -99,6 +100,7 @@ The project holds its own rows beside the specification's, from the findings of 
 | Row of the project | Limit | tt | ss_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|
 | Trim loop phase margin (`trim_margin`) | at least 60 deg | 92.1 | 93.2 | 90.1 | 93.7 | met |
+| Ring tail within 1% after a supply step (`powerup_settle`) | at most 10 us | 6.96 | 8.98 | 5.32 | 8.69 | met |
 | Ring period spread, oscillator alone (`ring_period_spread`) | at most 2 ps | 0.002 | 0.007 | 0.011 | 0.029 | met |
 | Pump lock-cycle offset (`pump_lock_offset`) | at most 15 ps | 8.3 | 12.9 | 10.0 | 27.4 | open at ss_cold |
 | UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.90 | 1.87 | 0.67 | 1.96 | met |
@@ -109,6 +111,10 @@ The project holds its own rows beside the specification's, from the findings of 
 | Worst duty cycle error of the four clocks, worst of 10 (`duty_cycle`) | at most 3% | 1.43 | 2.42 | 2.09 | 2.90 | met |
 | clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 1.17 | 1.88 | 1.02 | 3.47 | open at ss_cold |
 | End codes reach what they keep (`end_code_reach`) | at least 0% | 1.95 | 1.68 | 1.91 | 4.29 | met |
+
+`powerup_settle` came after that run. Its figures are from design runs of the bias bench
+(`signoff sim signoff/pigram.toml bias`, schematic) at each corner, and they set the wait from power-up
+to enable in the datasheet's Start-up section.
 
 ss_cold became a sign-off corner when the first ring buffer gave no edge there. The buffer now
 amplifies through a replica-biased resistor-loaded pair behind its coupling capacitors, so every corner
