@@ -68,6 +68,13 @@ wall time and its faults 154 s, in which the model bench ran again at every corn
 filter resistor (180, 172, 200 and 195 CPU s) and the logic bench for the planted search bit (46 s). The
 loop bench is 4,857 CPU s of the run, half of it.
 
+The run of 4f323fa took 233.9 CPU minutes (231.8 user, 2.1 system) and 33 minutes 12 s, over both the
+budget and the 30 minutes of wall time. Its rows gave the same figures as the run of d58143e, and its
+only added work is the bias bench's power-up run, about 3 s a corner. The loop bench took 6,838 CPU s
+(1,461, 1,303, 2,008 and 2,067 s at tt, ss_hot, ff_cold and ss_cold), the band bench 1,413 s, the model
+bench 1,595 s, and the model bench under the planted filter resistor 302 to 346 s a corner, 1.4 to 1.7
+times the run of d58143e for the same work.
+
 The run of e91b1d5 took 143.7 CPU minutes and 21 minutes 16 s, with the same figures in every row but
 the flow's. Of the 17.7 minutes more, the work added since then is the logic bench's six cases on the
 loops of the drift runs, about 23 s in the bench and again under the search-bit fault, and the flow,

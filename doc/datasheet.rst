@@ -125,8 +125,7 @@ The bias generator runs whenever vdd is up, and its constant reference settles t
 low-pass. Set enable no sooner than 10 us after vdd has reached 1.71 V. A band searched earlier is
 counted on a ring that still runs slow, and it is stored as valid. In the bias testbench a ring tail
 comes within 1% of its settled current 9.0 us after a supply step at ss_hot and 8.7 us at ss_cold, with
-code 8 and ``vctrl`` at ``vmid`` (project row ``powerup_settle``, schematic, design runs of
-``signoff sim signoff/pigram.toml bias``).
+code 8 and ``vctrl`` at ``vmid`` (project row ``powerup_settle``, schematic, CI run of 4f323fa).
 
 You release ``rst_n`` with REF running, write the rate to CTRL and set enable. The controller turns the
 ring on with ``vctrl`` preset to ``vmid`` and waits 20 REF cycles for ``vbn`` and the preset. With no

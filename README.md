@@ -112,9 +112,8 @@ The project holds its own rows beside the specification's, from the findings of 
 | clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 1.17 | 1.88 | 1.02 | 3.47 | open at ss_cold |
 | End codes reach what they keep (`end_code_reach`) | at least 0% | 1.95 | 1.68 | 1.91 | 4.29 | met |
 
-`powerup_settle` came after that run. Its figures are from design runs of the bias bench
-(`signoff sim signoff/pigram.toml bias`, schematic) at each corner, and they set the wait from power-up
-to enable in the datasheet's Start-up section.
+`powerup_settle` came after that run. Its figures are from the bias bench in the CI run of 4f323fa
+(schematic), and they set the wait from power-up to enable in the datasheet's Start-up section.
 
 ss_cold became a sign-off corner when the first ring buffer gave no edge there. The buffer now
 amplifies through a replica-biased resistor-loaded pair behind its coupling capacitors, so every corner
