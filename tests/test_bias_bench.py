@@ -160,7 +160,7 @@ Vsource source 0 1
 Rslow source slow {resistance}
 Cslow slow 0 1n
 Vprobe probe_drain 0 0.8
-Bprobe probe_drain 0 I = {tail}*v(slow)*v(b3)/1.8*v(vctrl)/0.81*v(en_source)/1.8*(1 + v(rep)/1e-4)
+Bprobe probe_drain 0 I = 100u*v(slow)*v(b3)/1.8*v(vctrl)/0.81*v(en_source)/1.8*(1 + v(rep)/1e-4)
 .control
 set num_threads=1
 set supply_v = 1.8
@@ -171,9 +171,8 @@ set preset_v = 0.81
 """
 
 
-def run_powerup(folder, tau, tail=100e-6):
-    deck = POWERUP_NETLIST.format(resistance=tau / 1e-9, tail=tail,
-                                  measure=bench_section(POWERUP_START, "power-up"))
+def run_powerup(folder, tau):
+    deck = POWERUP_NETLIST.format(resistance=tau / 1e-9, measure=bench_section(POWERUP_START, "power-up"))
     return run_deck(deck, folder, "powerup.sp")
 
 
