@@ -30,9 +30,12 @@ SENSE_OHMS = 1e3
 WINDOW_LEAD = 0.4e-9
 RUN_AFTER = 0.3e-9
 ALIGN_TOLERANCE = 1e-12
-# Operating-point starts, tried in turn, and the minutes a lock cycle may run from each
+# Operating-point starts, tried in turn, and the Newton iterations of each operating-point step
+# With mismatch at ss_cold most samples fail ngspice's 100 iterations in every stepping and fall back to
+# its transient operating point, which ran from seconds to over ten minutes. With 1,000 the steppings
+# solve most of them, and the few left finish their transient operating point within a minute.
 STARTS = ("clamped", "steered")
-RUN_MINUTES = 3
+OP_ITERATIONS = 1000
 DRIVES = ("loop", "ramp")
 
 # Inside the loop the filter's switches never move, so in lock hold and preset are tied low here.
@@ -170,7 +173,7 @@ def deck(header, netlist, vdd, vctrl, output, ref_start=REF_START, ref_drive="lo
         lines += [f".ic v(xlf.c1)={vctrl:.4f}"]
     lines += [f".nodeset v(xlf.sense)={vctrl:.4f} v(xlf.fout)={vctrl:.4f}"]
     stop = ref_start + REF_PERIOD - WINDOW_LEAD + RUN_AFTER
-    lines += [".options method=trap klu", f".tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
+    lines += [f".options method=trap klu itl1={OP_ITERATIONS}", f".tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {output} {' '.join(COLUMNS)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -264,10 +267,8 @@ def worst_shift(offsets, nominal):
 # Runs
 
 def run_cycle(header, netlist, vdd, vctrl, folder, seed, ref_start=REF_START, name=None, **drive):
-    """One lock cycle, started again from the other operating-point start if the first fails.
+    """One lock cycle, started again from the other operating-point start if ngspice fails in the first.
 
-    At ss_cold some mismatch samples fail every stepping and fall back to ngspice's transient operating
-    point, which ran past ten minutes in one sample with C1 clamped and in others with it only steered.
     Both starts give the same lock offset within 0.2 ps where both finish.
     """
     folder = Path(folder)
@@ -279,7 +280,7 @@ def run_cycle(header, netlist, vdd, vctrl, folder, seed, ref_start=REF_START, na
         run = name if start == STARTS[0] else f"{name}_{start}"
         try:
             ngspice.run(deck(header_path, netlist, vdd, vctrl, f"{run}.txt", ref_start, start=start, **drive),
-                        folder, run, RUN_MINUTES)
+                        folder, run)
         except ngspice.SimulationError as error:
             print(f"{run}: {error}; next start", flush=True)
             failures.append(str(error))

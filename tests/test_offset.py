@@ -363,13 +363,21 @@ def test_deck_clamps_c1_or_only_steers_it():
         offset.deck("h", "c", VDD, 0.7735, "run.txt", start="free")
 
 
+def test_deck_bounds_the_operating_point_by_iterations():
+    for start in offset.STARTS:
+        options = [line for line in offset.deck("h", "c", VDD, 0.7735, "run.txt", start=start).split("\n")
+                   if line.startswith(".options")]
+        assert options == [f".options method=trap klu itl1={offset.OP_ITERATIONS}"]
+    assert offset.OP_ITERATIONS == 1000
+
+
 def fake_runs(monkeypatch, tmp_path, failing):
     runs = []
 
-    def run(text, folder, name, minutes):
-        runs.append((name, ".ic v(xlf.c1)=0.7735" in text, minutes))
+    def run(text, folder, name):
+        runs.append((name, ".ic v(xlf.c1)=0.7735" in text))
         if name in failing:
-            raise SimulationError(f"{name}.sp had not finished after {minutes} minutes")
+            raise SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small")
 
     monkeypatch.setattr(offset.ngspice, "run", run)
     monkeypatch.setattr(offset.ngspice, "read_table", lambda path: {"path": path.name})
@@ -383,14 +391,14 @@ def test_run_cycle_starts_again_steered_when_the_clamped_start_fails(monkeypatch
     runs, header = fake_runs(monkeypatch, tmp_path, {"offset_seed4"})
     found = offset.run_cycle(header, "c", VDD, 0.7735, tmp_path, 4)
     print(runs, found)
-    assert runs == [("offset_seed4", True, offset.RUN_MINUTES), ("offset_seed4_steered", False, offset.RUN_MINUTES)]
+    assert runs == [("offset_seed4", True), ("offset_seed4_steered", False)]
     assert found == {"table": "offset_seed4_steered.txt"}
 
 
 def test_run_cycle_keeps_the_clamped_start_that_works(monkeypatch, tmp_path):
     runs, header = fake_runs(monkeypatch, tmp_path, {"offset_seed4_steered"})
     assert offset.run_cycle(header, "c", VDD, 0.7735, tmp_path, 4) == {"table": "offset_seed4.txt"}
-    assert [name for name, _, _ in runs] == ["offset_seed4"]
+    assert [name for name, _ in runs] == ["offset_seed4"]
 
 
 def test_run_cycle_fails_when_every_start_fails(monkeypatch, tmp_path):

@@ -217,13 +217,15 @@ detector's inputs, is the lock offset, with the sign of the loop's phase error (
 lags). The transient uses trap with a 20 ps maximum step.
 
 C1 is clamped at the lock voltage with an ``.ic`` through the operating point, and the follower's
-``sense`` and ``fout`` are steered there with a ``.nodeset``. At ss_cold some mismatch samples fail every
-stepping and fall back to ngspice's transient operating point, which ran past ten minutes in one sample
-with C1 clamped (``loop`` bench at ss_cold on e7d7477, seed 5) and in two others with C1 only steered
-(seeds 4 and 8 of the same decks run again outside the bench). A run that has not finished in 3 minutes is therefore
-started again with C1 only steered, and a sample fails only when both starts fail. Where both starts
-finish they give the same lock offset within 0.2 ps (41 decks, the 33 of the sign-off run of 723efb6
-at tt, ss_hot and ff_cold and 8 of that ss_cold run, run again with C1 only steered).
+``sense`` and ``fout`` are steered there with a ``.nodeset``. Each operating-point step may take 1,000
+Newton iterations (``itl1``) instead of ngspice's 100. With 100, most mismatch samples at ss_cold fail
+every stepping and fall back to ngspice's transient operating point, which ran from seconds to past ten
+minutes a sample. With 1,000, one sample at ff_cold and two at ss_cold still reach it, and each of the
+four corners' 11 decks finish in 53 to 115 s of wall time (design runs at the final vctrl of the loop
+runs of 4f323fa, two decks at a time). A sample that fails in ngspice is started again with C1 only
+steered, and it fails only when both starts fail. Where both starts finish they give the same lock
+offset within 0.2 ps (41 decks, the 33 of the sign-off run of 723efb6 at tt, ss_hot and ff_cold and 8 of
+that ss_cold run, run again with C1 only steered).
 
 The loop filter adds no charge per cycle in lock. ``int_hold`` is low there, so the C1 switch is closed,
 the follower's output switch is open and the follower senses its own output. No filter switch moves, so

@@ -197,8 +197,16 @@ Failures on transistors
      - At ss_cold six of the ten samples fail gmin and source stepping and fall back to the transient
        operating point, whose length varies from seconds to many minutes between samples. With C1 only
        steered, two other samples (seeds 4 and 8) stayed in it instead.
-     - A lock cycle that has not finished in 3 minutes is run again with C1 only steered. Both starts
-       give the same offset within 0.2 ps where both finish (pump testbench page).
+     - Each operating-point step may take 1,000 Newton iterations instead of ngspice's 100, and a lock
+       cycle is run again with C1 only steered only when ngspice fails in it. At the final vctrl of the
+       four loop runs of 4f323fa the 44 decks then finish in 53 to 115 s of wall time a corner, three
+       of them through a transient operating point, and their largest shifts are within 0.06 ps of
+       that run's (design runs, schematic blocks with the extracted ring core, pump testbench page).
+   * - The first fix ran a lock cycle again with C1 only steered when it had not finished in 3 minutes.
+       In a clean-clone CI run on a loaded machine one ss_cold sample ran past that from both starts,
+       so ``static_phase_error_ps`` was not printed there and the row failed.
+     - A limit by wall time gives a figure that depends on the machine's load.
+     - The operating point is bounded by its iteration count, as in the row above.
 
 Ring gain at the 800 MHz band
 -----------------------------
