@@ -75,6 +75,12 @@ only added work is the bias bench's power-up run, about 3 s a corner. The loop b
 bench 1,595 s, and the model bench under the planted filter resistor 302 to 346 s a corner, 1.4 to 1.7
 times the run of d58143e for the same work.
 
+The run of 42df2f1 took 212.8 CPU minutes (210.8 user, 2.0 system) and 29 minutes 53 s, over the
+budget and inside the 30 minutes of wall time. Its lock-offset decks bound their operating point by
+Newton iterations instead of a 3-minute limit, and gave the same rows, the static phase errors within
+0.07 ps. The loop bench took 6,251 CPU s (1,439, 1,290, 1,893 and 1,630 s at tt, ss_hot, ff_cold and
+ss_cold), the band bench 1,257 s and the model bench 1,370 s.
+
 The run of e91b1d5 took 143.7 CPU minutes and 21 minutes 16 s, with the same figures in every row but
 the flow's. Of the 17.7 minutes more, the work added since then is the logic bench's six cases on the
 loops of the drift runs, about 23 s in the bench and again under the search-bit fault, and the flow,
@@ -98,8 +104,7 @@ at 6 to 12% of the band bench, 19 to 25% of the quadrature bench and 14 to 31% o
 rest of the fall is the machine: the same loop bench at ss_cold took 1,159 CPU s in a design run with
 about five ngspice processes on the machine against 1,634 s in the run of d558b92, with the same time
 points and iterations. Eight concurrent copies of one loop deck took about 1.4 times the CPU of one copy
-beside four other processes. At ss_cold one lock-offset sample still spends its 3 minutes in ngspice's
-transient operating point before its second start.
+beside four other processes.
 
 ``make crossings`` runs outside CI. On f316741 it took 43.1 CPU minutes for nine benches at the three
 crossings, run as four processes side by side (see the crossings page). ``make drift`` runs outside CI

@@ -286,9 +286,9 @@ The rows hold at every corner but three. ``settle_cycles`` misses at ss_hot with
 cycles) and ``step_error_pct`` there (22.15 and 21.19%), where the transistors correct the first cycles
 more slowly than the model (design review D4 and B4). ``matched_static_phase_error_ps`` misses at
 ss_cold (32.45 ps with REF leading), of which the matched lock-offset run gives 22.84 ps of pump lock
-charge, and ``static_phase_error_ps`` there is 77.0 ps against 80. At ss_cold the lock-offset run of
-seed 5 had not finished its clamped start in 3 minutes and was run again with C1 only steered, which
-gave 67.37 ps against 67.35 ps in the run of 723efb6.
+charge, and ``static_phase_error_ps`` there is 77.0 ps against 80. In the CI run of 42df2f1, whose
+lock-offset decks bound their operating point by Newton iterations (pump testbench page), it is
+76.38 ps with a mismatch shift of 44.48 ps, and every lock-offset deck finished from its first start.
 
 The CPU times were taken while signoff ran the other benches on the same eight cores, and the same
 run moves with that load (CPU record).

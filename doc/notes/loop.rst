@@ -203,10 +203,11 @@ Failures on transistors
        of them through a transient operating point, and their largest shifts are within 0.06 ps of
        that run's (design runs, schematic blocks with the extracted ring core, pump testbench page).
    * - The first fix ran a lock cycle again with C1 only steered when it had not finished in 3 minutes.
-       In a clean-clone CI run on a loaded machine one ss_cold sample ran past that from both starts,
-       so ``static_phase_error_ps`` was not printed there and the row failed.
+       In the clean-clone CI run of 0e29f11, on a loaded machine, one ss_cold sample ran past that from
+       both starts, so ``static_phase_error_ps`` was not printed there and the row failed.
      - A limit by wall time gives a figure that depends on the machine's load.
-     - The operating point is bounded by its iteration count, as in the row above.
+     - The operating point is bounded by its iteration count, as in the row above. In the CI run of
+       42df2f1 every lock-offset deck finished from its first start.
 
 Ring gain at the 800 MHz band
 -----------------------------
