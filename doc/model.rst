@@ -49,6 +49,43 @@ and the sampled open loop is its modified z-transform, :math:`L(z) = \sum_{k \ge
 phase of :math:`L` there, the least over every crossing. Far below the reference rate
 :math:`L(e^{j\omega T}) \to G(j\omega)/T`, the continuous loop :math:`I_{cp} K_{vco} Z H e^{-sd}/(N s)`.
 
+Loop from measured responses
+----------------------------
+
+The fitted :math:`H(s) e^{-sd}` comes from the 50 ns after a step and leaves out what the bias
+generator's trim loop adds later, and :math:`C_2` is read at one frequency. The bench therefore also
+builds the same sampled loop from two measured responses, and prints its figures as
+``measured_bandwidth_mhz`` and ``measured_phase_margin_deg`` (project rows ``measured_bandwidth`` and
+``measured_phase_margin``).
+
+The control path's gain :math:`K(s)`, in Hz/V, comes from the ring's edges around the 20 mV step. A
+line through the edges of the 10 ns before the step gives the free-running phase, and the excess
+phase :math:`\phi_i` (cycles) at each later edge :math:`t_i` is the count less that line. Between edges
+the frequency step :math:`g_i = (\phi_{i+1} - \phi_i)/(t_{i+1} - t_i)/\Delta v` is taken as constant,
+and after the last edge at :math:`t_N` it stays at the slope of the excess phase over the last 40 ns,
+:math:`g_\infty`, so that
+
+.. math::
+
+   K(s) = \sum_i g_i \left(e^{-s t_i} - e^{-s t_{i+1}}\right) + g_\infty e^{-s t_N}
+
+The node's impedance :math:`Z(s)` is :math:`1/Y` of an AC run of ``loop_filter``, ``cpump`` (enabled,
+UP and DN low) and ``vco`` together on ``vctrl`` at the lock point, from 100 Hz to 3 GHz at 20 points a
+decade, interpolated in log frequency. The ring is disabled in that run, because its balanced DC point
+defeats gmin and source stepping at ss, 1.71 V, -40 C, and disabled it only loses its tails from
+``vbn``, which is not on the path from ``vctrl``. With :math:`G(s) = I_{cp} T Z(s) K(s) / (N s)` the
+sampled loop is
+
+.. math::
+
+   L(e^{j\omega T}) = \frac{1}{T} \sum_{m=-20}^{20} G\big(j(\omega + 2 \pi m / T)\big)
+
+and its crossing and margin are read as for the fitted loop. Fed the edges of a ring that follows
+the typical :math:`H(s)` and :math:`d`, and the model's own :math:`Z(s)`, it must give the fitted loop's
+figures within 0.2 degree and 0.5% (``tests/test_model.py``). For these
+rows the oscillator runs 200 ns past the step in place of 50 ns, and the fit of :math:`H(s)` still
+takes only the first 50 ns.
+
 Time model
 ----------
 
@@ -194,11 +231,12 @@ It runs, each in its own ngspice process with ``$SIGNOFF_HEADER`` and ``$SIGNOFF
 #. the search and lock-voltage points, each a run of the band bench's deck measured at the ring's
    stage 1 outputs over 4 periods after 20 ns, at 50 steps a cycle,
 #. the oscillator alone (``vco`` with all eight buffers, clocks loaded with 30 fF) at the lock band and
-   voltage for 150 ns, then 50 ns more after a 20 mV step of ``vctrl``, with the KLU solver,
+   voltage for 150 ns, then 200 ns more after a 20 mV step of ``vctrl``, with the KLU solver,
 #. beside the oscillator, three more points of the lock band at 0.3 V and 0.15 V below and 0.15 V
    above the lock voltage, which share one process (a point that its shared run leaves too short or
    too coarse is run again alone), then the pump ramp, the aligned lock cycle, the filter devices at
-   1 MHz and the load of the pump and bias generator on ``vctrl`` at 5 MHz,
+   1 MHz, the load of the pump and bias generator on ``vctrl`` at 5 MHz and the AC run of the loaded
+   ``vctrl`` node,
 #. the impulse and noise runs of the jitter estimate, and beside them the second lock cycle of the
    spur and the controller's cold lock.
 
@@ -215,13 +253,14 @@ minutes there, so the bench ramps the output instead, which takes a few seconds.
 
 ``period_spread_ps`` is the largest less the smallest period of the ring (``out1`` differential zero
 crossings) between 100 and 150 ns. The gain, delay and bias path come from a least-squares fit of the
-cycle count to the edge times from 10 ns before the step to its end, and a fit that misses any edge by
+cycle count to the edge times from 10 ns before the step to 50 ns after it, and a fit that misses any edge by
 more than 0.01 cycle fails the bench (``step_fit_residual_ps`` prints the worst miss). The bench then
 writes ``parameters.json``, prints the open-loop figures and the model's response to the loop bench's
 2.5 ns step, and runs ``python3 -m dv.run cold_lock --params parameters.json`` for ``cold_lock_us`` and
 ``relock_cycles``. If that runner is missing, neither figure is printed and both rows fail as not
-measured. If it fails, the bench fails. The loop bench can call ``block_work(folder)`` for the same block
-measurements, which it then makes one process at a time, and ``step_response`` and ``agreement_pct``
+measured. If it fails, the bench fails. A measured loop with no unity-gain crossing leaves its two
+figures out, so their rows fail and the others stand. The loop bench can call ``block_work(folder)`` for the same block
+measurements, without the measured responses, which it then makes one process at a time, and ``step_response`` and ``agreement_pct``
 for ``step_error_pct``.
 
 Bench cost

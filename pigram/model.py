@@ -16,6 +16,10 @@ CODES = 16
 MODES = ("four", "fourteen")
 WINDOW = 200e-12
 SPUR_HARMONICS = 5
+PATH_BEFORE = 10e-9
+PATH_FINAL = 40e-9
+IMAGES = 20
+CHUNK = 2000
 CONTROLS = ("band", "sel14", "div3", "bypass34", "ring_en", "cp_en", "vc_preset", "int_hold", "div_rst")
 
 # Typical tuning at tt, fitted to the band bench's extremes (four stages: 488 MHz at code 0 and 0.5 V,
@@ -277,12 +281,21 @@ def loop_figures(parameters, system=None):
     period = system.dt if system.dt not in (None, True, 0) else None
     top = math.pi / period if period else 1e12
 
-    def response(omega):
-        point = np.exp(1j * omega * period) if period else 1j * omega
-        return complex(np.asarray(system(point)).ravel()[0])
+    def response(omegas):
+        points = np.exp(1j * omegas * period) if period else 1j * omegas
+        return np.array([complex(np.asarray(system(point)).ravel()[0]) for point in points])
 
+    return crossing_figures(response, top)
+
+
+def crossing_figures(response, top):
+    """Lowest unity-gain frequency in Hz and least phase margin of an open loop below top rad/s.
+
+    response takes an array of angular frequencies and returns L there.
+    """
     omega = np.logspace(math.log10(top) - 5, math.log10(top), 4000, endpoint=False)
-    above = np.array([abs(response(w)) >= 1 for w in omega])
+    values = response(omega)
+    above = np.abs(values) >= 1
     if not above[0]:
         raise ModelError("the open-loop gain is below 1 five decades under half the reference rate")
     changes = np.nonzero(above[:-1] != above[1:])[0]
@@ -293,11 +306,98 @@ def loop_figures(parameters, system=None):
     crossings, margins = [], []
     for index in changes:
         low, high = omega[index], omega[index + 1]
-        crossing = scipy.optimize.brentq(lambda w: abs(response(w)) - 1, low, high, xtol=low * 1e-9)
-        margin = (180 + math.degrees(np.angle(response(crossing))) + 180) % 360 - 180
+        crossing = scipy.optimize.brentq(lambda w: abs(response(np.array([w]))[0]) - 1, low, high, xtol=low * 1e-9)
+        margin = (180 + math.degrees(np.angle(response(np.array([crossing]))[0])) + 180) % 360 - 180
         crossings.append(crossing)
         margins.append(margin)
     return crossings[0] / (2 * math.pi), min(margins)
+
+
+# Open loop from measured responses
+
+def step_phase(edges, step_at, before=PATH_BEFORE):
+    """Times after a vctrl step and the ring's excess phase at them, in cycles, one edge a cycle.
+
+    A line through the edges of the last `before` seconds ahead of the step gives the free-running
+    phase, and the excess is counted from it, so it is zero at the step.
+    """
+    edges = measure._rising(edges, "ring edges", 4)
+    count = np.arange(edges.size)
+    ahead = (edges < step_at) & (edges >= step_at - before)
+    after = edges > step_at
+    if np.count_nonzero(ahead) < 4 or np.count_nonzero(after) < 4:
+        raise ModelError(f"{np.count_nonzero(ahead)} ring edges in the {before * 1e9:.0f} ns before the step and "
+                         f"{np.count_nonzero(after)} after it, too few for its excess phase")
+    slope, intercept = np.polyfit(edges[ahead] - step_at, count[ahead], 1)
+    times = edges[after] - step_at
+    excess = count[after] - (slope * times + intercept)
+    return np.concatenate([[0.0], times]), np.concatenate([[0.0], excess])
+
+
+def path_gain(times, phase, volts, hertz, final=PATH_FINAL):
+    """K(j 2 pi f) in Hz/V of the path from vctrl to the ring's frequency, from its step's excess phase.
+
+    Between edges the frequency step is taken as constant, and after the last edge it stays at the
+    slope of the excess phase over the last `final` seconds, so
+    K = sum over edges of g_i (exp(-s t_i) - exp(-s t_i+1)) + g_end exp(-s T).
+    """
+    times, phase = measure._rising(times, "step times", 4), measure._vector(phase, "excess phase", 4)
+    if phase.shape != times.shape or times[0] != 0:
+        raise ModelError("the excess phase needs one value for each time, from the step at zero")
+    if not volts or not math.isfinite(volts):
+        raise ModelError(f"a vctrl step of {volts} V")
+    tail = times >= times[-1] - final
+    if times[-1] < 4 * final or np.count_nonzero(tail) < 4:
+        raise ModelError(f"a step run of {times[-1] * 1e9:.1f} ns is too short for its final {final * 1e9:.0f} ns")
+    ending = np.polyfit(times[tail], phase[tail], 1)[0] / volts
+    steps = np.diff(phase) / np.diff(times) / volts
+    hertz = np.asarray(hertz, float)
+    flat = hertz.ravel()
+    gain = np.empty(flat.size, complex)
+    for start in range(0, flat.size, CHUNK):
+        turns = np.exp(-2j * np.pi * flat[start:start + CHUNK, None] * times[None, :])
+        gain[start:start + CHUNK] = (turns[:, :-1] - turns[:, 1:]) @ steps + ending * turns[:, -1]
+    return gain.reshape(hertz.shape)
+
+
+def node_impedance(hertz, admittance, wanted):
+    """Z = 1 / Y of the vctrl node at wanted frequencies, log-interpolated from an AC run's admittance."""
+    hertz = measure._rising(hertz, "node frequencies", 4)
+    admittance = np.asarray(admittance, complex)
+    wanted = np.asarray(wanted, float)
+    if admittance.shape != hertz.shape or not np.all(np.isfinite(admittance)) or np.any(admittance == 0):
+        raise ModelError("the vctrl node needs one finite, nonzero admittance for each frequency")
+    if np.any(wanted < hertz[0]) or np.any(wanted > hertz[-1]):
+        raise ModelError(f"the node was run from {hertz[0]:.3g} to {hertz[-1]:.3g} Hz, short of "
+                         f"{wanted.min():.3g} to {wanted.max():.3g} Hz")
+    impedance = 1 / admittance
+    scale = np.log(hertz)
+    size = np.interp(np.log(wanted), scale, np.log(np.abs(impedance)))
+    angle = np.interp(np.log(wanted), scale, np.unwrap(np.angle(impedance)))
+    return np.exp(size + 1j * angle)
+
+
+def measured_loop_figures(parameters, path, impedance, images=IMAGES):
+    """Bandwidth in Hz and phase margin of the sampled loop from a measured path gain and node impedance.
+
+    path(f) is K in Hz/V and impedance(f) is Z in ohms, both callables of a frequency array. The pump
+    gives each cycle a charge Icp e, and the loop is the continuous G(s) = Icp T Z(s) K(s) / (N s)
+    sampled at the REF edges, (1/T) times the sum of G over the images w + m 2 pi / T.
+    """
+    period = parameters.ref_period
+    orders = np.arange(-images, images + 1)
+    scale = parameters.icp / parameters.ratio
+    static = complex(np.ravel(path(np.zeros(1)))[0])
+    if not static.real > 0:
+        raise ModelError(f"the control path's final gain is {static.real / 1e6:.4g} MHz/V, not positive")
+
+    def response(omegas):
+        shifted = omegas[:, None] + orders[None, :] * 2 * np.pi / period
+        hertz = np.abs(shifted) / (2 * np.pi)
+        gain = scale * impedance(hertz.ravel()).reshape(hertz.shape) * path(hertz) / (1j * np.abs(shifted))
+        return np.sum(np.where(shifted < 0, np.conj(gain), gain), axis=1)
+
+    return crossing_figures(response, math.pi / period)
 
 
 

@@ -26,6 +26,10 @@ RUN_STOP = 150e-9
 STEP_AT = 150e-9
 STEP_MV = 20
 STEP_STOP = 200e-9
+PATH_STOP = 350e-9
+NODE_START = 100.0
+NODE_STOP = 3e9
+NODE_POINTS = 20
 OSC_STEPS_PER_CYCLE = 50
 FIT_BEFORE = 10e-9
 STEP_FIT_CYCLES = 0.01
@@ -265,7 +269,7 @@ def lock_point(folder, code, found):
 
 # Oscillator alone: period spread, gain and response to a vctrl step
 
-def oscillator_deck(header, netlist, vdd, code, vctrl, output):
+def oscillator_deck(header, netlist, vdd, code, vctrl, output, stop=STEP_STOP):
     lines = deck_head(f"Oscillator alone, band {code}, vctrl {vctrl:.4f} V", header, netlist, bands.PARENTS)
     volts = STEP_MV * 1e-3
     lines += [f"vdd vdd 0 {vdd}", f"ven ring_en 0 {vdd}", "vsel sel14 0 0",
@@ -277,7 +281,7 @@ def oscillator_deck(header, netlist, vdd, code, vctrl, output):
     lines += ["xmcp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
     lines += bands.kick_lines("xvco", vdd)
     step = 1 / (OSC_STEPS_PER_CYCLE * TARGET_HZ)
-    lines += [".options method=trap klu", f".tran {step:.3e} {STEP_STOP:.4e} 0 {step:.3e}"]
+    lines += [".options method=trap klu", f".tran {step:.3e} {stop:.4e} 0 {step:.3e}"]
     lines += control_lines() + ["run", f"wrdata {output} v(xvco.out1p) v(xvco.out1n) v(clk0)",
                                 "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -338,17 +342,74 @@ def step_fit(edges, step_at, volts):
             "residual": worst * period}
 
 
-def oscillator(folder, code, vctrl):
+def oscillator(folder, code, vctrl, stop=STEP_STOP):
+    """Period spread, the fitted step response over STEP_STOP, and the ring edges of a run to stop."""
     header, netlist, vdd = corner_inputs()
-    text = oscillator_deck(header, netlist, vdd, code, vctrl, "oscillator.txt")
+    text = oscillator_deck(header, netlist, vdd, code, vctrl, "oscillator.txt", stop)
     ngspice.run(text, folder, "oscillator")
     edges = ring_edges(ngspice.read_table(Path(folder) / "oscillator.txt"))
+    if edges.size == 0 or edges[-1] < stop - 2e-9:
+        raise measure.MeasurementError(f"the oscillator run to {stop * 1e9:.0f} ns has no ring edge after "
+                                       f"{edges[-1] * 1e9 if edges.size else 0:.1f} ns")
     spread = period_spread(edges)
-    response = step_fit(edges, STEP_AT, STEP_MV * 1e-3)
+    response = step_fit(edges[edges <= STEP_STOP], STEP_AT, STEP_MV * 1e-3)
     print(f"oscillator at band {code}, {vctrl:.4f} V: {response['f0'] / 1e6:.2f} MHz, period spread "
           f"{spread * 1e12:.2f} ps, gain {response['kvco'] / 1e6:.1f} MHz/V, delay {response['delay'] * 1e9:.2f} ns, "
           f"bias path {response['natural'] / 1e6:.1f} MHz with damping {response['damping']:.2f}", flush=True)
-    return spread, response
+    return spread, response, edges
+
+
+# Admittance of the loaded vctrl node
+
+def node_deck(header, netlist, vdd, code, vctrl, output):
+    """Filter, pump and oscillator on vctrl, driven with 1 V AC at the lock point, pump idle and ring off.
+
+    The ring is disabled because its balanced DC point defeats gmin and source stepping at ss_cold.
+    Disabled, it only loses its tails from vbn, which is not on the path from vctrl.
+    """
+    lines = deck_head(f"vctrl node at band {code}, {vctrl:.4f} V", header, netlist, bands.PARENTS)
+    lines += [f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0", "vsel sel14 0 0"]
+    lines += [f"vb{bit} b{bit} 0 {vdd * level}" for bit, level in enumerate(bands.bits(code))]
+    lines += ["xvco vctrl b0 b1 b2 b3 low sel14 clk0 clk90 clk180 clk270 clkdiv vmid icp vdd 0 vco",
+              "xcp low low high icp vctrl vdd 0 cpump",
+              "xlf vctrl vmid low low vdd 0 loop_filter",
+              f"vnode vctrl 0 dc {vctrl:.4f} ac 1"]
+    lines += [f"cl_{clock} {clock} 0 30f" for clock in ("clk0", "clk90", "clk180", "clk270")]
+    lines += ["cl_clkdiv clkdiv 0 5f", "cw_vctrl vctrl 0 5f", "cw_icp icp 0 3f", "cw_vmid vmid 0 5f"]
+    lines += control_lines() + [f"ac dec {NODE_POINTS} {NODE_START:g} {NODE_STOP:g}",
+                                "let node_re = real(-i(vnode))", "let node_im = imag(-i(vnode))",
+                                f"wrdata {output} node_re node_im", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def node_admittance(folder, code, vctrl):
+    """Frequencies and admittance Y of the loaded vctrl node from an AC run."""
+    header, netlist, vdd = corner_inputs()
+    ngspice.run(node_deck(header, netlist, vdd, code, vctrl, "node.txt"), folder, "node")
+    table = ngspice.read_table(Path(folder) / "node.txt")
+    hertz = np.asarray(table["frequency"], float)
+    if hertz.size < 10 or hertz[0] > NODE_START * 1.01 or hertz[-1] < NODE_STOP * 0.99:
+        raise measure.MeasurementError(f"the node run covers {hertz.size} points, not {NODE_START:g} to {NODE_STOP:g} Hz")
+    admittance = np.asarray(table["node_re"], float) + 1j * np.asarray(table["node_im"], float)
+    return hertz, admittance
+
+
+def measured_figures(parameters, edges, node):
+    """Bandwidth and phase margin from the measured step of the control path and the node's admittance."""
+    times, phase = model.step_phase(edges, STEP_AT)
+    hertz, admittance = node
+    path = functools.partial(model.path_gain, times, phase, STEP_MV * 1e-3)
+    impedance = functools.partial(model.node_impedance, hertz, admittance)
+    bandwidth, margin = model.measured_loop_figures(parameters, path, impedance)
+
+    # Report the path's gain and the node's capacitance at 1 MHz, the crossing and 100 MHz
+    at = np.array([1e6, bandwidth, 100e6])
+    capacitance = np.interp(at, hertz, admittance.imag) / (2 * np.pi * at)
+    print(f"measured path {', '.join(f'{value / 1e6:.1f}' for value in np.abs(path(at)))} MHz/V and node "
+          f"{', '.join(f'{value * 1e15:.0f}' for value in capacitance)} fF at 1 MHz, the crossing and 100 MHz; "
+          f"path gain {path(np.zeros(1))[0].real / 1e6:.1f} MHz/V at {times[-1] * 1e9:.0f} ns", flush=True)
+    return {"measured_bandwidth_mhz": bandwidth / 1e6, "measured_phase_margin_deg": margin,
+            "node_ff_at_100mhz": capacitance[-1] * 1e15}
 
 
 # Pump current against vctrl, from the bias generator's own reference
@@ -683,12 +744,14 @@ def side_by_side(workers, *tasks):
         return [future.result() for future in futures]
 
 
-def block_work(folder, runs=None, workers=1):
+def block_work(folder, runs=None, workers=1, measured=False):
     """Measure the blocks at the signoff corner and build the loop's parameters.
 
     Returns the parameters and the bench figures of the blocks, period_spread_ps among them. A
     dictionary passed as runs receives the aligned lock cycle as (table, REF edge). With two
     workers the oscillator runs beside the kick points and the pump, detector and filter runs.
+    measured also runs the oscillator to PATH_STOP and the vctrl node's AC, and adds the loop's
+    figures from those measured responses.
     """
     folder = Path(folder)
     header, netlist, vdd = corner_inputs()
@@ -710,12 +773,13 @@ def block_work(folder, runs=None, workers=1):
         points = band_points(folder, code, targets, "kick")
         pump = pump_currents(folder, code, vctrl)
         aligned = lock_cycle(folder, code, vctrl, 0.0, "lock_aligned")
-        return points, pump, aligned, filter_values(folder), vctrl_load(folder, code, vctrl)
+        node = node_admittance(folder, code, vctrl) if measured else None
+        return points, pump, aligned, filter_values(folder), vctrl_load(folder, code, vctrl), node
 
     # Run the oscillator alone beside them
-    oscillator_run = functools.partial(oscillator, folder, code, vctrl)
-    (spread, response), (points, pump, aligned, passives, load) = side_by_side(workers, oscillator_run,
-                                                                                lock_band_and_pump)
+    oscillator_run = functools.partial(oscillator, folder, code, vctrl, PATH_STOP if measured else STEP_STOP)
+    (spread, response, edges), (points, pump, aligned, passives, load, node) = side_by_side(
+        workers, oscillator_run, lock_band_and_pump)
     curve.update(zip(kicks, points))
     sweep, up, down, vmid = pump
     delay, difference = reset_delay(aligned[0], vdd)
@@ -757,6 +821,13 @@ def block_work(folder, runs=None, workers=1):
         "vctrl_load_pf": load * 1e12,
         "vmid_v": vmid,
     }
+
+    # A measured loop with no crossing leaves its figures out, so their rows fail and the others stand
+    if measured:
+        try:
+            figures.update(measured_figures(parameters, edges, node))
+        except (model.ModelError, measure.MeasurementError) as error:
+            print(f"measured_bandwidth_mhz and measured_phase_margin_deg NOT MEASURED: {error}", flush=True)
     return parameters, figures
 
 
@@ -828,7 +899,7 @@ def main():
 
     # Measure the blocks and build the model
     runs = {}
-    parameters, figures = block_work(folder, runs, WORKERS)
+    parameters, figures = block_work(folder, runs, WORKERS, measured=True)
     path = folder / "parameters.json"
     parameters.to_json(path)
     bandwidth, margin = model.loop_figures(parameters)

@@ -420,3 +420,107 @@ def test_lock_harmonics_refuses_garbled_current():
         model.lock_harmonics(time, current, 0.0, PERIOD)
     with pytest.raises(ValueError):
         model.lock_harmonics(time, current[:-1], 0.0, PERIOD)
+
+
+# Loop from measured responses
+
+def stepped_edges(parameters, volts=0.02, stop=250e-9, extra_delay=0.0, centre=800e6, step=1e-12):
+    """Ring edges, one a cycle, of a ring whose frequency follows the model's bias path after a vctrl step at 0."""
+    import scipy.signal
+    omega = 2 * math.pi * parameters.vco_natural
+    grid = np.arange(0.0, stop, step)
+    _, shape = scipy.signal.step(([omega ** 2], [1, 2 * parameters.vco_damping * omega, omega ** 2]), T=grid)
+    time = np.arange(-20e-9, stop, step)
+    delay = parameters.vco_delay + extra_delay
+    moved = np.where(time >= delay, np.interp(time - delay, grid, shape), 0.0)
+    hertz = centre + parameters.kvco * volts * moved
+    phase = np.concatenate([[0.0], np.cumsum((hertz[1:] + hertz[:-1]) / 2 * step)]) + 0.3
+    return np.interp(np.arange(np.ceil(phase[0]), phase[-1]), phase, time)
+
+
+def measured_pair(parameters, volts=0.02, **keywords):
+    times, phase = model.step_phase(stepped_edges(parameters, volts, **keywords), 0.0)
+    return (lambda hertz: model.path_gain(times, phase, volts, hertz),
+            lambda hertz: model.filter_response(parameters, hertz))
+
+
+def test_measured_loop_matches_the_model_on_its_own_path():
+    print("measured-response loop on the model's own bias path and filter against the sampled model")
+    parameters = Parameters.typical()
+    bandwidth, margin = model.measured_loop_figures(parameters, *measured_pair(parameters))
+    expected_bandwidth, expected_margin = model.loop_figures(parameters)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.005)
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+
+
+def test_measured_loop_follows_twice_the_path_gain():
+    print("a path that moves the ring twice as far, as from a step read as half its size")
+    parameters = Parameters.typical()
+    single = model.measured_loop_figures(parameters, *measured_pair(parameters))[0]
+    doubled = copy.deepcopy(parameters)
+    doubled.kvco *= 2
+    expected = model.loop_figures(doubled)[0]
+    times, phase = model.step_phase(stepped_edges(parameters), 0.0)
+    path = lambda hertz: model.path_gain(times, phase, 0.01, hertz)
+    bandwidth = model.measured_loop_figures(parameters, path, lambda hertz: model.filter_response(parameters, hertz))[0]
+    assert bandwidth == pytest.approx(expected, rel=0.005)
+    assert bandwidth / single > 1.4
+
+
+def test_measured_loop_delay_costs_margin():
+    print("2 ns more delay in the measured path costs 360 degrees times the crossing frequency times 2 ns")
+    parameters = Parameters.typical()
+    bandwidth, margin = model.measured_loop_figures(parameters, *measured_pair(parameters))
+    _, later = model.measured_loop_figures(parameters, *measured_pair(parameters, extra_delay=2e-9))
+    assert margin - later == pytest.approx(360 * bandwidth * 2e-9, abs=0.3)
+
+
+def test_measured_loop_refuses_a_falling_path():
+    print("a ring that slows when vctrl rises, read with the step's sign swapped")
+    parameters = Parameters.typical()
+    times, phase = model.step_phase(stepped_edges(parameters), 0.0)
+    path = lambda hertz: model.path_gain(times, phase, -0.02, hertz)
+    with pytest.raises(ModelError, match="not positive"):
+        model.measured_loop_figures(parameters, path, lambda hertz: model.filter_response(parameters, hertz))
+
+
+def test_step_phase_known_frequency_step():
+    print("a ring at 800 MHz that steps to 806 MHz at the step gains 6 MHz times the time in cycles")
+    period, later = 1 / 800e6, 1 / 806e6
+    edges = np.concatenate([np.arange(-30, 0) * period + 0.2e-9, np.arange(0, 200) * later + 0.2e-9])
+    times, phase = model.step_phase(edges, 0.0)
+    expected = (times - 0.2e-9) * 806e6 - (times - 0.2e-9) * 800e6
+    assert phase[0] == 0 and times[0] == 0
+    assert np.allclose(phase[1:], expected[1:], atol=1e-6)
+    gain = model.path_gain(times, phase, 0.02, np.array([0.0, 1e6]))
+    assert gain[0].real == pytest.approx(6e6 / 0.02, rel=1e-6)
+    assert abs(gain[1]) == pytest.approx(6e6 / 0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("cut", ["reversed", "few_before", "short"])
+def test_step_phase_and_gain_refuse_bad_runs(cut):
+    print(f"excess phase and path gain from a {cut} edge list")
+    edges = np.arange(-30, 200) / 800e6 + 0.2e-9
+    if cut == "reversed":
+        with pytest.raises(Exception, match="rise"):
+            model.step_phase(edges[::-1], 0.0)
+    elif cut == "few_before":
+        with pytest.raises(ModelError, match="too few"):
+            model.step_phase(edges[28:], 0.0)
+    else:
+        times, phase = model.step_phase(edges[:60], 0.0)
+        with pytest.raises(ModelError, match="too short"):
+            model.path_gain(times, phase, 0.02, np.array([1e6]))
+
+
+def test_node_impedance_of_a_known_node():
+    print("a node of 200 fF beside 1 MOhm, read back between and refused beyond its AC points")
+    hertz = np.logspace(2, 9.5, 151)
+    admittance = 1e-6 + 2j * np.pi * hertz * 200e-15
+    wanted = np.array([1e3, 3.3e6, 1e9])
+    expected = 1 / (1e-6 + 2j * np.pi * wanted * 200e-15)
+    assert np.allclose(model.node_impedance(hertz, admittance, wanted), expected, rtol=1e-3)
+    with pytest.raises(ModelError, match="short of"):
+        model.node_impedance(hertz, admittance, np.array([5e9]))
+    with pytest.raises(ModelError, match="nonzero"):
+        model.node_impedance(hertz, np.zeros(hertz.size), wanted)

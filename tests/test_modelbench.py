@@ -249,6 +249,17 @@ def test_controller_run_reads_or_fails(monkeypatch, tmp_path, code, stdout, good
             modelbench.controller_run(path)
 
 
+def test_node_deck_drives_the_loaded_node():
+    print("AC deck of the vctrl node with the filter, pump and a disabled ring at the lock point")
+    text = modelbench.node_deck("h.spice", "n.spice", 1.8, 11, 0.7854, "node.txt")
+    assert "xvco vctrl b0 b1 b2 b3 low sel14" in text
+    assert "xcp low low high icp vctrl vdd 0 cpump" in text
+    assert "xlf vctrl vmid low low vdd 0 loop_filter" in text
+    assert "vnode vctrl 0 dc 0.7854 ac 1" in text
+    assert f"ac dec {modelbench.NODE_POINTS} 100 3e+09" in text
+    assert "vb0 b0 0 1.8" in text and "vb2 b2 0 0.0" in text and "vb3 b3 0 1.8" in text
+
+
 # Pump ramp
 
 def ramp(vdd=1.8, lag=20e-9, stop=None):
