@@ -258,8 +258,10 @@ more than 0.01 cycle fails the bench (``step_fit_residual_ps`` prints the worst 
 writes ``parameters.json``, prints the open-loop figures and the model's response to the loop bench's
 2.5 ns step, and runs ``python3 -m dv.run cold_lock --params parameters.json`` for ``cold_lock_us`` and
 ``relock_cycles``. If that runner is missing, neither figure is printed and both rows fail as not
-measured. If it fails, the bench fails. A measured loop with no unity-gain crossing leaves its two
-figures out, so their rows fail and the others stand. The loop bench can call ``block_work(folder)`` for the same block
+measured. A run that ends without the controller flagging lock exits with status 3, and the bench
+leaves out the figures it did not print, so those rows fail and the model's own rows stand. Any other
+failure of the runner fails the bench. A measured loop with no unity-gain crossing likewise leaves its
+two figures out. The loop bench can call ``block_work(folder)`` for the same block
 measurements, without the measured responses, which it then makes one process at a time, and ``step_response`` and ``agreement_pct``
 for ``step_error_pct``.
 

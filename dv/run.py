@@ -7,6 +7,9 @@ from pathlib import Path
 
 from . import reference, simulate
 
+# Exit status of a run that finished without the controller ever flagging lock
+UNLOCKED = 3
+
 
 def cold_lock(parameters):
     """Cold lock at 800 MHz and the relock after self-refresh, closed around the given parameters."""
@@ -42,7 +45,7 @@ def main(arguments=None):
         value = figures.get(name)
         if value is None:
             print(f"error: {name} not reached, lock was never asserted", file=sys.stderr)
-            status = 1
+            status = UNLOCKED
         else:
             print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     if figures.get("faults"):

@@ -1,6 +1,7 @@
 """Whole-loop bench"""
 
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -35,6 +36,13 @@ PASS_PMOS = "sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1
 
 # Controls the loop bench drives, with their levels in the 800 MHz mode
 STATIC = {"ring_en": 1, "sel14": 0, "div3": 0, "bypass34": 0}
+
+# Nodes that a held start takes from the loop solved with the ring disabled: bias generator, pump and
+# filter, but not the ring enable's own inverter, which differs once the ring is on
+HELD_PREFIXES = ("xpll.xvco.xbias.", "xpll.xcp.", "xpll.xlf.")
+HELD_NODES = ("xpll.icp", "xpll.vmid")
+FREE_NODES = ("xpll.xvco.xbias.ring_off",)
+HELD_STOP = 10e-12
 
 # Figures that each sign prints and whose worse the rows judge
 ROW_FIGURES = {"settle_cycles": "{:d}", "matched_static_phase_error_ps": "{:.2f}", "static_phase_error_ps": "{:.2f}",
@@ -85,12 +93,13 @@ def buffer_starts(prefix, vco=ROOT / "cells" / "vco.sp"):
 
 
 def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick, output, parents=PARENTS, options="",
-         start=None):
+         start=None, hold=None, ring=True):
     """The whole transistor loop, preset to a band and vctrl, dividers released at release.
 
-    start, the initial solution of an earlier deck of the same loop, steers every other node there, so
-    Newton can solve the operating point without stepping. It does at tt. At the cold corners the kit's
-    internal body nodes, which the printed solution leaves out, still send it to stepping.
+    hold, node voltages of the same deck solved with the ring disabled (held_levels), fixes those nodes
+    in the operating point with .ic, so stepping has only the ring and the logic to solve. start, the
+    initial solution of an earlier deck of the same loop, steers every other node there, so Newton can
+    solve the operating point without stepping. ring False holds the ring disabled.
     """
     lines = [f"* PIGRAM loop, band {code}, vctrl {vctrl:.4f} V",
              f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents),
@@ -105,7 +114,7 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     for index, bit in enumerate(bits):
         lines += driven(f"b{index}", f"dc {bit * vdd}")
     for name, level in STATIC.items():
-        lines += driven(name, f"dc {level * vdd}")
+        lines += driven(name, f"dc {(level if ring or name != 'ring_en' else 0) * vdd}")
     lines += driven("vc_preset", "dc 0")
     lines += driven("div_rst", f"pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)")
     if pump:
@@ -136,6 +145,8 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     # working level, and at ss_cold the follower was still slewing back when int_hold rose.
     lines += [f".ic v(xpll.xlf.c1)={vctrl:.4f}",
               f".nodeset v(xpll.xlf.sense)={vctrl:.4f} v(xpll.xlf.fout)={vctrl:.4f}"]
+    if hold:
+        lines += hold_lines(hold, "\n".join(lines))
     if start:
         lines += ngspice.nodeset_lines(start, "\n".join(lines))
     lines += [f".options {OPTIONS} {options}".rstrip(), f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
@@ -143,6 +154,36 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def hold_lines(levels, deck, per_line=8):
+    """.ic lines that fix a deck's nodes at given levels, leaving out those the deck sets itself."""
+    own = {name.lower() for line in deck.split("\n") if re.match(r"\s*\.(ic|nodeset)\b", line, re.I)
+           for name in re.findall(r"v\(([^)]+)\)", line, re.I)}
+    names = [name for name in levels if name not in own]
+    return [".ic " + " ".join(f"v({name})={levels[name]:.6g}" for name in names[index:index + per_line])
+            for index in range(0, len(names), per_line)]
+
+
+def held_levels(header, netlist, vdd, code, vctrl, kick, folder, name, start=None):
+    """Levels of the bias generator, pump and filter with the loop preset at vctrl and the ring disabled,
+    and the whole solution, from the initial solution of a run of HELD_STOP.
+
+    With the ring on, its balanced DC point and the loop around it defeat gmin and source stepping at
+    ss, 1.71 V, -40 C near 0.79 V, and ngspice's transient search for the operating point then runs the
+    ring for many minutes. With the ring off the same search takes under a minute, and start (an earlier
+    such solution) lets Newton solve it at once.
+    """
+    text = deck(header, netlist, vdd, code, vctrl, WARMUP, WARMUP + 1e-9, HELD_STOP, False, kick, f"{name}.txt",
+                start=start, ring=False)
+    solution = ngspice.initial_solution(ngspice.run(text, folder, name))
+    levels = {node: level for node, level in solution.items()
+              if (node.startswith(HELD_PREFIXES) or node in HELD_NODES) and node not in FREE_NODES}
+    missing = [node for node in HELD_NODES if node not in levels]
+    if missing or not any(node.startswith(HELD_PREFIXES[0]) for node in levels):
+        raise measure.MeasurementError(f"the {name} run holds no level for {missing or HELD_PREFIXES[0]}")
+    print(f"{name}: {len(levels)} levels of the bias generator, pump and filter at {vctrl:.4f} V, ring off", flush=True)
+    return levels, solution
 
 
 def preset_held(table, vctrl, release=WARMUP):
@@ -176,12 +217,12 @@ def preset_shift(points, gain):
     return (TARGET_HZ - points[-1][1]) / slope
 
 
-def probe(header, netlist, vdd, code, vctrl, kick, folder, name, options="", start=None):
+def probe(header, netlist, vdd, code, vctrl, kick, folder, name, options="", start=None, hold=None):
     """First feedback edge, reference buffer delay and ring frequency of the whole loop with the pump off,
     and the run's log."""
     release = WARMUP
     text = deck(header, netlist, vdd, code, vctrl, release, release + 1e-9, release + PROBE_TIME, False, kick,
-                f"{name}.txt", options=options, start=start)
+                f"{name}.txt", options=options, start=start, hold=hold)
     log = ngspice.run(text, folder, name)
     table = preset_held(ngspice.read_table(Path(folder) / f"{name}.txt"), vctrl)
     fb_edges = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
@@ -207,14 +248,15 @@ def worse(by_sign):
     return lead, values[lead]
 
 
-def run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options="", start=None):
+def run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options="", start=None,
+              hold=None):
     """Both signs of the step, each its own 45-cycle run, side by side in two ngspice processes."""
     decks = {}
     for lead in LEADS:
         ref_start = reference_start(first_fb, ref_delay, lead, release)
         stop = ref_start + (CYCLES - 0.5) * REF_PERIOD
         decks[lead] = deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, True, kick, f"loop_{lead}.txt",
-                           options=options, start=start)
+                           options=options, start=start, hold=hold)
     with ThreadPoolExecutor(max_workers=len(LEADS)) as pool:
         logs = {lead: pool.submit(ngspice.run, decks[lead], folder, f"loop_{lead}", 30) for lead in LEADS}
         return {lead: logs[lead].result() for lead in LEADS}
@@ -273,12 +315,15 @@ def main():
     # oscillator's 50 ns gain, which at ss_hot is a quarter below the slope that a probe sees after 20 ns.
     kick = bands.kick_lines("xpll.xvco", vdd) + buffer_starts("xpll.xvco")
     release = WARMUP
-    # Start every repeat of the deck at the first probe's solution
+    # Hold the bias generator, pump and filter at their ring-off levels at each preset, and start every
+    # repeat of the deck at the first probe's solution
     # A repeat goes straight to source stepping once a probe needed it after both gmin steppings failed.
     # At ff_cold the first probe is solved by gmin stepping but its repeats at the moved preset are not.
-    points, options, start = [], "", None
+    points, options, start, solved = [], "", None, None
     for attempt, name in enumerate(PROBES):
-        first_fb, ref_delay, hertz, log = probe(header, netlist, vdd, code, vctrl, kick, folder, name, options, start)
+        hold, solved = held_levels(header, netlist, vdd, code, vctrl, kick, folder, f"{name}_held", solved)
+        first_fb, ref_delay, hertz, log = probe(header, netlist, vdd, code, vctrl, kick, folder, name, options, start,
+                                                hold)
         if not attempt:
             start = ngspice.initial_solution(log)
             print(f"{len(start)} nodes of the repeats steered to the first probe's solution", flush=True)
@@ -300,7 +345,7 @@ def main():
 
     # Run both signs, each with its first compared reference edge STEP_ERROR from the first feedback edge
     print(f"loop starts with fb leading and with REF leading by {STEP_ERROR * 1e9:.1f} ns, one run each", flush=True)
-    logs = run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options, start)
+    logs = run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options, start, hold)
     signs = {}
     for lead in LEADS:
         work = ngspice.transient_work(logs[lead])

@@ -41,6 +41,8 @@ AC_HZ = 1e6
 LOAD_HZ = 5e6
 LOCK_CYCLES = 2
 WORKERS = 2
+# Exit status of dv.run when the controller never flagged lock
+UNLOCKED = 3
 
 
 # Corner and netlists
@@ -843,15 +845,23 @@ def controller_run(path):
         raise measure.MeasurementError("the controller's cold-lock run had not finished after 10 minutes") from None
     log = Path(path).with_name("cold_lock.log")
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    unlocked = done.returncode == UNLOCKED
+    if done.returncode != 0 and not unlocked:
         last = (done.stderr.strip() or done.stdout.strip() or "no output").split("\n")[-1]
         raise measure.MeasurementError(f"the controller's cold-lock run failed (exit {done.returncode}): {last}; see {log}")
+
+    # A run that never flagged lock leaves its figures out, so their rows fail and the model's own rows stand
     figures = {}
     for name in ("cold_lock_us", "relock_cycles"):
         found = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", done.stdout, re.M)
-        if not found:
+        if found:
+            figures[name] = float(found.group(1))
+        elif unlocked:
+            print(f"{name} NOT MEASURED: the controller never flagged lock in its run; see {log}", flush=True)
+        else:
             raise measure.MeasurementError(f"the controller's cold-lock run printed no {name}; see {log}")
-        figures[name] = float(found.group(1))
+    if unlocked and len(figures) == 2:
+        raise measure.MeasurementError(f"the controller's run reports no lock but printed both figures; see {log}")
     return figures
 
 

@@ -150,3 +150,59 @@ def test_buffer_starts_refuse_a_vco_without_buffers(tmp_path):
     vco.write_text("* VCO\n.subckt vco a b\nxring a b ring_core\n.ends vco\n")
     with pytest.raises(MeasurementError, match="no buf_d2s"):
         loop.buffer_starts("xpll.xvco", vco)
+
+
+# Held start from the loop with the ring disabled
+
+HELD_LOG = """Note: Transient op finished successfully
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vctrl                                   0.7854
+xpll.xvco.xbias.amp                     0.9912
+xpll.xvco.xbias.ring_off                  1.71
+xpll.xvco.vbn                                0
+xpll.xvco.out1p                           1.71
+xpll.xcp.ntail                          0.2104
+xpll.xlf.c1                             0.7854
+xpll.icp                                0.6401
+xpll.vmid                               0.8102
+vip#branch                         -0.00323579
+
+"""
+
+
+def test_held_levels_keep_the_bias_pump_and_filter_only(monkeypatch, tmp_path):
+    print("ring-off solution: the bias generator, pump and filter are held, the ring and its enable are not")
+    decks = []
+    monkeypatch.setattr(loop.ngspice, "run", lambda text, folder, name: decks.append(text) or HELD_LOG)
+    levels, solution = loop.held_levels("h.spice", "n.spice", 1.71, 11, 0.7854, [], tmp_path, "probe_held")
+    assert levels == {"xpll.xvco.xbias.amp": 0.9912, "xpll.xcp.ntail": 0.2104, "xpll.xlf.c1": 0.7854,
+                      "xpll.icp": 0.6401, "xpll.vmid": 0.8102}
+    assert solution["xpll.xvco.out1p"] == 1.71
+    assert "vring_en ring_en_src 0 dc 0.0" in decks[0].split("\n")
+    assert f".tran 5p {loop.HELD_STOP:.4e} 0 {loop.MAX_STEP:.1e}" in decks[0].split("\n")
+
+
+def test_held_levels_refuse_a_solution_without_the_bias_generator(monkeypatch, tmp_path):
+    log = HELD_LOG.replace("xpll.icp                                0.6401\n", "")
+    monkeypatch.setattr(loop.ngspice, "run", lambda text, folder, name: log)
+    with pytest.raises(MeasurementError, match="xpll.icp"):
+        loop.held_levels("h.spice", "n.spice", 1.71, 11, 0.7854, [], tmp_path, "probe_held")
+
+
+def test_deck_holds_its_levels_ahead_of_the_steered_start():
+    print("held levels become .ic lines, the deck's own C1 clamp wins, and the start steers only the rest")
+    hold = {"xpll.xlf.c1": 0.5, "xpll.xcp.ntail": 0.2104, "xpll.xvco.xbias.amp": 0.9912}
+    start = {"xpll.xcp.ntail": 0.3, "xpll.xvco.out1p": 1.71}
+    text = loop.deck("h.spice", "n.spice", 1.71, 11, 0.7854, 20e-9, 24e-9, 470e-9, True, [], "loop.txt",
+                     start=start, hold=hold)
+    lines = text.split("\n")
+    held = [line for line in lines if line.startswith(".ic") and "xpll.xcp" in line]
+    assert held == [".ic v(xpll.xcp.ntail)=0.2104 v(xpll.xvco.xbias.amp)=0.9912"]
+    assert ".ic v(xpll.xlf.c1)=0.7854" in lines
+    assert ".nodeset v(xpll.xvco.out1p)=1.71" in lines
+    assert "vring_en ring_en_src 0 dc 1.71" in lines
+    assert lines.index(held[0]) < lines.index(".nodeset v(xpll.xvco.out1p)=1.71")

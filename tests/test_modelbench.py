@@ -238,6 +238,7 @@ class Done:
     (0, "cold_lock_us = 2.41\n", False),
     (0, "cold_lock_us = fast\nrelock_cycles = 12\n", False),
     (1, "cold_lock_us = 2.41\nrelock_cycles = 12\n", False),
+    (modelbench.UNLOCKED, "cold_lock_us = 2.41\nrelock_cycles = 12\n", False),
 ])
 def test_controller_run_reads_or_fails(monkeypatch, tmp_path, code, stdout, good):
     monkeypatch.setattr(subprocess, "run", lambda *arguments, **keywords: Done(code, stdout))
@@ -247,6 +248,19 @@ def test_controller_run_reads_or_fails(monkeypatch, tmp_path, code, stdout, good
     else:
         with pytest.raises(MeasurementError):
             modelbench.controller_run(path)
+
+
+@pytest.mark.parametrize("stdout, figures", [
+    ("", {}),
+    ("cold_lock_us = 2.41\n", {"cold_lock_us": 2.41}),
+])
+def test_controller_run_without_lock_leaves_its_figures_out(monkeypatch, tmp_path, capsys, stdout, figures):
+    print("a cold-lock run that finished without lock gives no figure for the rows it missed")
+    from dv import run
+    assert modelbench.UNLOCKED == run.UNLOCKED
+    monkeypatch.setattr(subprocess, "run", lambda *arguments, **keywords: Done(run.UNLOCKED, stdout))
+    assert modelbench.controller_run(tmp_path / "parameters.json") == figures
+    assert "relock_cycles NOT MEASURED" in capsys.readouterr().out
 
 
 def test_node_deck_drives_the_loaded_node():

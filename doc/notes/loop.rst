@@ -208,6 +208,17 @@ Failures on transistors
      - A limit by wall time gives a figure that depends on the machine's load.
      - The operating point is bounded by its iteration count, as in the row above. In the CI run of
        42df2f1 every lock-offset deck finished from its first start.
+   * - With the smaller V-to-I gate of ``bias_gen`` the first probe at ss_cold (preset 0.785 V) failed
+       gmin and source stepping and sat in ngspice's transient operating point for over 20 minutes of
+       CPU (``loop`` bench at ss_cold, ``build/runs/loop_ss_cold``). The earlier cells failed the same
+       way at 0.815 V.
+     - The transient search drops every ``.ic`` and runs the whole loop, ring included, for 10 us. The
+       same deck with the ring disabled also fails stepping, and its transient search takes 52 s.
+       Steering the bias generator, pump and filter with a ``.nodeset`` from that ring-off solution did
+       not help.
+     - Before each probe the deck is solved once with the ring disabled, and the probe and the loop runs
+       fix the bias generator, pump and filter at those levels with ``.ic``, all but the ring enable's own
+       inverter. Dynamic gmin stepping then solves the probe at ss_cold, and the ring starts at once.
 
 Ring gain at the 800 MHz band
 -----------------------------
