@@ -14,7 +14,7 @@ XR4 target vss vss sky130_fd_pr__res_high_po w=0.35 l=253
 * Constant part of I_unit
 * 22 uA at tt from vdd minus one Vgs across about 50 kOhm in all, four times the current of the first
 * cell, because the thermal noise of a current relative to itself falls with the current
-XR5 vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=41
+XR5 vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 * L 1 for matching, moderate inversion at 2.8 uA/um
 XM1 nref nref nref_deg vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * 0.3 V of degeneration cuts the noise current of XM1 and XM2 about fivefold, and is counted in R
@@ -27,8 +27,8 @@ XM2 sum nref_quiet copy_deg vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=
 XR13 copy_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=18
 
 * Linear part of I_unit
-* wide for a low Vgs (0.55 V at 0.1 uA/um, tt), so the source follows vctrl down to about 0.6 V
-XM3 sum vctrl nv vss sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* small gate area, because its gate charge loads vctrl beyond C2 and costs the loop phase margin
+XM3 sum vctrl nv vss sky130_fd_pr__nfet_01v8 W=48 L=0.3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 * sets the slope, I_unit changes by about 57 %/V of its value at 0.85 V, and a quarter of the first
 * resistor keeps that with four times the current
 XR6 nv vss vss sky130_fd_pr__res_high_po w=0.35 l=50

@@ -433,3 +433,9 @@ revision, and until then the rows they name stay in the open list with their fig
      - Enable follows vdd by at least 10 us.
      - Row ``powerup_settle``.
      - Yes.
+   * - M1
+     - The loop from the measured vctrl admittance and 200 ns step keeps 50.5 to 54.7 degrees.
+     - Blocks ``phase_margin``.
+     - A 48/0.3 um V-to-I gate.
+     - Rows ``measured_phase_margin`` and ``measured_bandwidth``.
+     - Yes.

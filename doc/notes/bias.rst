@@ -179,6 +179,16 @@ figure is from schematic simulation, at tt unless a corner is named.
        ss_cold, code 9 and 0.5 V needs source stepping with the reference, while the first cell converges
        with dynamic gmin.
      - Not fixed, and the cell went back to the first constant part.
+   * - The loop built from the measured admittance of ``vctrl`` and the ring's 200 ns response to a
+       20 mV step gave 52.6, 51.2, 54.7 and 50.5 degrees of phase margin at tt, ss_hot, ff_cold and
+       ss_cold, against the fitted loop's 57.7, 60.8, 56.9 and 53.5 (``model`` testbench, design runs of
+       the cell of da24fa3).
+     - The V-to-I gate XM3 (80/0.5 um) held 87 to 93 fF of the 234 to 245 fF on ``vctrl`` at 100 MHz,
+       which the model's C2 missed, and the trim loop's late gain acted as a pole and a zero about the
+       crossing (loop notes, The vctrl node and the control path's step).
+     - XM3 is 48/0.3 um and XR5 39.2 squares in place of 41, which keeps the lock points within 6 mV.
+       The node holds 186 to 192 fF at 100 MHz, and the measured loop gives 56.7, 55.1, 58.2 and
+       56.4 degrees and 5.98, 4.50, 6.54 and 8.39 MHz (design runs ``build/runs/model_C``).
 
 Unit reference
 --------------
