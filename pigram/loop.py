@@ -43,6 +43,9 @@ HELD_PREFIXES = ("xpll.xvco.xbias.", "xpll.xcp.", "xpll.xlf.")
 HELD_NODES = ("xpll.icp", "xpll.vmid")
 FREE_NODES = ("xpll.xvco.xbias.ring_off",)
 HELD_STOP = 10e-12
+REFERENCE_FILTER = ("xpll.xvco.xbias.nref", "xpll.xvco.xbias.nref_quiet")
+FILTER_TOLERANCE = 50e-6
+TRANSIENT_ONLY = "gminsteps=0 srcsteps=0"
 
 # Figures that each sign prints and whose worse the rows judge
 ROW_FIGURES = {"settle_cycles": "{:d}", "matched_static_phase_error_ps": "{:.2f}", "static_phase_error_ps": "{:.2f}",
@@ -165,25 +168,50 @@ def hold_lines(levels, deck, per_line=8):
             for index in range(0, len(names), per_line)]
 
 
-def held_levels(header, netlist, vdd, code, vctrl, kick, folder, name, start=None):
+def filter_error(solution):
+    """How far the bias generator's reference low-pass is from its input in a solution, volts.
+
+    No current flows through its resistor at DC, so a solved operating point holds both ends equal.
+    """
+    missing = [node for node in REFERENCE_FILTER if node not in solution]
+    if missing:
+        raise measure.MeasurementError(f"the ring-off solution holds no level for {', '.join(missing)}")
+    return abs(solution[REFERENCE_FILTER[1]] - solution[REFERENCE_FILTER[0]])
+
+
+def held_levels(header, netlist, vdd, code, vctrl, kick, folder, name, start=None, options=""):
     """Levels of the bias generator, pump and filter with the loop preset at vctrl and the ring disabled,
-    and the whole solution, from the initial solution of a run of HELD_STOP.
+    the whole solution, and the options for the next such run, from the initial solution of a run of
+    HELD_STOP.
 
     With the ring on, its balanced DC point and the loop around it defeat gmin and source stepping at
     ss, 1.71 V, -40 C near 0.79 V, and ngspice's transient search for the operating point then runs the
     ring for many minutes. With the ring off the same search takes under a minute, and start (an earlier
-    such solution) lets Newton solve it at once.
+    such solution) lets Newton solve it at once at tt and ss_hot. A transient search that follows failed
+    stepping left the reference low-pass 1.6 mV short of its input at ss_cold, which moved the ring by
+    0.2%, so a solution whose low-pass is not settled is solved again by the transient search alone.
     """
-    text = deck(header, netlist, vdd, code, vctrl, WARMUP, WARMUP + 1e-9, HELD_STOP, False, kick, f"{name}.txt",
-                start=start, ring=False)
-    solution = ngspice.initial_solution(ngspice.run(text, folder, name))
+    tries = [options] + ([TRANSIENT_ONLY] if options != TRANSIENT_ONLY else [])
+    for attempt, choice in enumerate(tries):
+        run = f"{name}_again" if attempt else name
+        text = deck(header, netlist, vdd, code, vctrl, WARMUP, WARMUP + 1e-9, HELD_STOP, False, kick, f"{run}.txt",
+                    options=choice, start=start, ring=False)
+        log = ngspice.run(text, folder, run)
+        solution = ngspice.initial_solution(log)
+        error = filter_error(solution)
+        if error <= FILTER_TOLERANCE:
+            break
+        print(f"{run}: the reference low-pass is {error * 1e3:.2f} mV from its input", flush=True)
+    else:
+        raise measure.MeasurementError(f"no ring-off run at {vctrl:.4f} V settled the reference low-pass")
     levels = {node: level for node, level in solution.items()
               if (node.startswith(HELD_PREFIXES) or node in HELD_NODES) and node not in FREE_NODES}
     missing = [node for node in HELD_NODES if node not in levels]
     if missing or not any(node.startswith(HELD_PREFIXES[0]) for node in levels):
         raise measure.MeasurementError(f"the {name} run holds no level for {missing or HELD_PREFIXES[0]}")
-    print(f"{name}: {len(levels)} levels of the bias generator, pump and filter at {vctrl:.4f} V, ring off", flush=True)
-    return levels, solution
+    print(f"{name}: {len(levels)} levels of the bias generator, pump and filter at {vctrl:.4f} V, ring off, "
+          f"options {choice or 'none'}", flush=True)
+    return levels, solution, choice or ngspice.repeat_options(log)
 
 
 def preset_held(table, vctrl, release=WARMUP):
@@ -319,9 +347,10 @@ def main():
     # repeat of the deck at the first probe's solution
     # A repeat goes straight to source stepping once a probe needed it after both gmin steppings failed.
     # At ff_cold the first probe is solved by gmin stepping but its repeats at the moved preset are not.
-    points, options, start, solved = [], "", None, None
+    points, options, start, solved, held_options = [], "", None, None, ""
     for attempt, name in enumerate(PROBES):
-        hold, solved = held_levels(header, netlist, vdd, code, vctrl, kick, folder, f"{name}_held", solved)
+        hold, solved, held_options = held_levels(header, netlist, vdd, code, vctrl, kick, folder, f"{name}_held",
+                                                 solved, held_options)
         first_fb, ref_delay, hertz, log = probe(header, netlist, vdd, code, vctrl, kick, folder, name, options, start,
                                                 hold)
         if not attempt:

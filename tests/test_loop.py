@@ -169,6 +169,8 @@ xpll.xcp.ntail                          0.2104
 xpll.xlf.c1                             0.7854
 xpll.icp                                0.6401
 xpll.vmid                               0.8102
+xpll.xvco.xbias.nref                   1.09778
+xpll.xvco.xbias.nref_quiet             1.09776
 vip#branch                         -0.00323579
 
 """
@@ -178,12 +180,43 @@ def test_held_levels_keep_the_bias_pump_and_filter_only(monkeypatch, tmp_path):
     print("ring-off solution: the bias generator, pump and filter are held, the ring and its enable are not")
     decks = []
     monkeypatch.setattr(loop.ngspice, "run", lambda text, folder, name: decks.append(text) or HELD_LOG)
-    levels, solution = loop.held_levels("h.spice", "n.spice", 1.71, 11, 0.7854, [], tmp_path, "probe_held")
+    levels, solution, options = loop.held_levels("h.spice", "n.spice", 1.71, 11, 0.7854, [], tmp_path, "probe_held")
     assert levels == {"xpll.xvco.xbias.amp": 0.9912, "xpll.xcp.ntail": 0.2104, "xpll.xlf.c1": 0.7854,
-                      "xpll.icp": 0.6401, "xpll.vmid": 0.8102}
-    assert solution["xpll.xvco.out1p"] == 1.71
+                      "xpll.icp": 0.6401, "xpll.vmid": 0.8102, "xpll.xvco.xbias.nref": 1.09778,
+                      "xpll.xvco.xbias.nref_quiet": 1.09776}
+    assert solution["xpll.xvco.out1p"] == 1.71 and options == "" and len(decks) == 1
     assert "vring_en ring_en_src 0 dc 0.0" in decks[0].split("\n")
     assert f".tran 5p {loop.HELD_STOP:.4e} 0 {loop.MAX_STEP:.1e}" in decks[0].split("\n")
+
+
+UNSETTLED = HELD_LOG.replace("1.09776", "1.09612")
+STEPPED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+
+
+@pytest.mark.parametrize("logs, runs, options", [
+    ([UNSETTLED, HELD_LOG], 2, loop.TRANSIENT_ONLY),
+    ([STEPPED + HELD_LOG.split("\n", 1)[1]], 1, "gminsteps=0"),
+])
+def test_held_levels_solve_again_until_the_reference_filter_settles(monkeypatch, tmp_path, logs, runs, options):
+    print("a ring-off solution whose reference low-pass lags its input by 1.6 mV is solved again")
+    decks = []
+    monkeypatch.setattr(loop.ngspice, "run", lambda text, folder, name: decks.append(text) or logs[len(decks) - 1])
+    levels, _, chosen = loop.held_levels("h.spice", "n.spice", 1.71, 11, 0.7854, [], tmp_path, "probe_held")
+    assert len(decks) == runs and chosen == options
+    assert levels["xpll.xvco.xbias.nref_quiet"] == 1.09776
+    if runs == 2:
+        assert f".options {loop.OPTIONS} {loop.TRANSIENT_ONLY}" in decks[1].split("\n")
+        assert f".options {loop.OPTIONS}" in decks[0].split("\n")
+
+
+def test_held_levels_refuse_a_reference_filter_that_never_settles(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.ngspice, "run", lambda text, folder, name: UNSETTLED)
+    with pytest.raises(MeasurementError, match="settled the reference low-pass"):
+        loop.held_levels("h.spice", "n.spice", 1.71, 11, 0.7854, [], tmp_path, "probe_held")
+    with pytest.raises(MeasurementError, match="settled the reference low-pass"):
+        loop.held_levels("h.spice", "n.spice", 1.71, 11, 0.7854, [], tmp_path, "probe_held", options=loop.TRANSIENT_ONLY)
 
 
 def test_held_levels_refuse_a_solution_without_the_bias_generator(monkeypatch, tmp_path):

@@ -55,20 +55,29 @@ at 0.45 or above the ss_hot run stops at a REF breakpoint (see the loop notes). 
 ring 0.54% faster at a given vctrl than plain trap, and the 25 ps step another 0.07% against 20 ps
 (probe at ss_cold), which the probe folds into the preset.
 
-The first probe solves the deck's operating point from scratch. Every later probe and both loop runs
-start Newton at that probe's initial transient solution, with a ``.nodeset`` on each of its 611 nodes
-other than those the deck sets itself. From the first probe that source stepping solved after both
-gmin steppings failed, the later runs skip gmin stepping with ``gminsteps=0``. At ss_cold that is the
-first probe. At ff_cold it is the second, because gmin stepping solves the first probe but not its
-repeat at the moved preset, and the ff_cold repeat deck then wrote an identical table after 1,679
-operating-point iterations against 5,768. In design runs of the loop bench (extracted ring
-core) at tt, the repeats solved their operating point in 57 Newton iterations against
-5,221 in the sign-off run of d558b92, and the figures moved by at most 0.14 ps (``matched_static_phase_error_ps_ref``
-7.34 against 7.20 ps). At the two cold corners Newton still fails from the steered start, because the
-kit's internal body nodes are not in the printed solution. Without ``gminsteps=0`` the ff_cold repeats
-took 5,768 iterations against 5,481 unsteered, and at ss_cold source stepping took 2,538 against 2,930.
-The figures moved by up to 0.2 ps at ff_cold and 0.68 ps at ss_cold (``matched_static_phase_error_ps_ref``
-31.90 against 32.45 ps), which is the spread of an operating point solved within ``reltol``.
+Before each probe the deck is run once for 10 ps with the ring disabled, and the probe and both loop
+runs fix every node of ``bias_gen`` (except the ring enable's own inverter), ``cpump`` and
+``loop_filter``, and the ``icp`` and ``vmid`` nets, at the levels of that run with an ``.ic``. The
+operating point then has only the ring, its buffers, the dividers and the detector left to solve. With
+the ring enabled the whole deck fails gmin and source stepping at ss_cold, and ngspice's transient
+operating point then runs the ring for 10 us, which took over 20 minutes of CPU in a design run. With
+the ring disabled that fallback takes under a minute, and each ring-off run after the first starts from
+the previous one's solution with a ``.nodeset`` and skips the steppings that failed in the first. These
+nodes do not depend on the ring, so the held levels are those of the running loop.
+
+A DC solution holds both ends of the bias generator's 160 kHz reference low-pass (``nref`` and
+``nref_quiet``) at one level. At ss_cold the transient search that follows the failed steppings left
+``nref_quiet`` 1.6 mV short of ``nref``, and a probe held there ran 0.2% slow against one held at a
+settled solution (803.85 against 805.52 MHz at 0.7854 V), because the reference then drifts through the
+whole run. A ring-off solution whose low-pass is more than 50 uV from its input is therefore solved
+again by the transient search alone (``gminsteps=0 srcsteps=0``), which starts from scratch, settles
+the low-pass and takes a few seconds, and a solution that still has not settled fails the bench. At
+ff_cold the transient search alone stops with "timestep too small", so it is not the first choice.
+
+The first probe solves the rest of the deck from scratch. Every later probe and both loop runs start
+Newton at that probe's initial transient solution, with a ``.nodeset`` on each of its nodes other than
+those the deck sets itself. From the first probe that source stepping solved after both gmin steppings
+failed, the later runs skip gmin stepping with ``gminsteps=0``.
 
 The first probe moves the preset by its frequency error over the chord between the two static band
 points about the lock voltage (``kvco_points_mhz_per_v``), and each later probe by the slope between

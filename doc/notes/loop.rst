@@ -219,6 +219,15 @@ Failures on transistors
      - Before each probe the deck is solved once with the ring disabled, and the probe and the loop runs
        fix the bias generator, pump and filter at those levels with ``.ic``, all but the ring enable's own
        inverter. Dynamic gmin stepping then solves the probe at ss_cold, and the ring starts at once.
+   * - In the CI run of 9a103d1 the ring-off runs at ss_cold left ``nref_quiet``, the output of the bias
+       generator's 160 kHz reference low-pass, at 1.09612 V against 1.09771 V on its input, and every
+       probe and loop run there held it so. A probe held at a settled solution ran at 805.52 MHz
+       against 803.85 MHz (design runs at 0.7854 V).
+     - After the failed steppings ngspice's transient search runs 10 us from where source stepping
+       stopped, too short for the low-pass. The same search from scratch (``gminsteps=0 srcsteps=0``)
+       settles it in about 6 s, but at ff_cold it stops with "timestep too small".
+     - A ring-off solution whose low-pass is more than 50 uV from its input is solved again by the
+       transient search alone, and later ring-off runs at that corner start there.
 
 Ring gain at the 800 MHz band
 -----------------------------
