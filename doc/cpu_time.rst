@@ -81,6 +81,17 @@ Newton iterations instead of a 3-minute limit, and gave the same rows, the stati
 0.07 ps. The loop bench took 6,251 CPU s (1,439, 1,290, 1,893 and 1,630 s at tt, ss_hot, ff_cold and
 ss_cold), the band bench 1,257 s and the model bench 1,370 s.
 
+The run of 52dd69f took 221.9 CPU minutes (218.5 user, 3.3 system) and 31 minutes 41 s, over both the
+budget and the 30 minutes of wall time. It added three pieces of work. The model bench runs the
+oscillator 200 ns past its step instead of 50 ns and an AC run of the loaded vctrl node (model page,
+Loop from measured responses), and took 1,610 CPU s (362, 372, 455 and 421 s a corner) against 1,370,
+and 290 to 327 s a corner under the planted filter resistor, whose fault stage took 247 s of wall time.
+The loop bench solves its deck once with the ring disabled before each probe (loop bench page), and
+took 6,277 CPU s (1,458, 1,308, 1,919 and 1,593 s) against 6,251. Its probes cost 121, 87, 209 and
+165 s a corner, and at ss_cold each ring-off run falls to ngspice's transient search. The band bench
+took 1,276 s and the quadrature bench 884 s. The run of 9a103d1 before it, whose ring-off runs at
+ss_cold and ff_cold went through every stepping, took 221.5 CPU minutes and 32 minutes 21 s.
+
 The run of e91b1d5 took 143.7 CPU minutes and 21 minutes 16 s, with the same figures in every row but
 the flow's. Of the 17.7 minutes more, the work added since then is the logic bench's six cases on the
 loops of the drift runs, about 23 s in the bench and again under the search-bit fault, and the flow,

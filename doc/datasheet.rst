@@ -125,7 +125,7 @@ The bias generator runs whenever vdd is up, and its constant reference settles t
 low-pass. Set enable no sooner than 10 us after vdd has reached 1.71 V. A band searched earlier is
 counted on a ring that still runs slow, and it is stored as valid. In the bias testbench a ring tail
 comes within 1% of its settled current 9.0 us after a supply step at ss_hot and 8.7 us at ss_cold, with
-code 8 and ``vctrl`` at ``vmid`` (project row ``powerup_settle``, schematic, CI run of 4f323fa).
+code 8 and ``vctrl`` at ``vmid`` (project row ``powerup_settle``, schematic, CI run of 52dd69f).
 
 You release ``rst_n`` with REF running, write the rate to CTRL and set enable. The controller turns the
 ring on with ``vctrl`` preset to ``vmid`` and waits 20 REF cycles for ``vbn`` and the preset. With no
@@ -170,7 +170,7 @@ Results
 
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its extracted
 netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire
-loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of d58143e, at tt
+loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of 52dd69f, at tt
 (1.8 V, 25 C), ss_hot (slow transistors, high resistors and capacitors, 1.71 V, 125 C), ff_cold (fast
 transistors, low resistors and capacitors, 1.89 V, -40 C) and ss_cold (slow transistors, high resistors
 and capacitors, 1.71 V, -40 C). The source column says whether a figure comes from the transistors
@@ -194,24 +194,24 @@ sensitivity and device noise, not measurements of a noisy transient.
      - Source
    * - Lowest four-stage band
      - at most 600 MHz
-     - 450
-     - 364
-     - 552
-     - 400
+     - 454
+     - 367
+     - 559
+     - 406
      - transistors, ``bands``
    * - Highest four-stage band
      - at least 800 MHz
-     - 1119
+     - 1118
      - 908
-     - 1368
-     - 1064
+     - 1366
+     - 1062
      - transistors, ``bands``
    * - Lowest fourteen-stage band
      - at most 200 MHz
-     - 81.0
-     - 71.9
-     - 89.9
-     - 69.3
+     - 82.0
+     - 72.6
+     - 91.7
+     - 70.7
      - transistors, ``bands``
    * - Highest fourteen-stage band
      - at least 200 MHz
@@ -222,17 +222,17 @@ sensitivity and device noise, not measurements of a noisy transient.
      - transistors, ``bands``
    * - Least band overlap
      - at least 5%
-     - 22.5
-     - 22.3
-     - 21.6
-     - 27.8
+     - 21.3
+     - 21.4
+     - 20.0
+     - 25.7
      - transistors, ``bands``
    * - Phase step settling, 2.5 ns, worse sign, from the lock voltage
      - at most 25 cycles
-     - 17
-     - 27
-     - 9
-     - 13
+     - 11
+     - 18
+     - 8
+     - 11
      - transistors, ``loop``
    * - Lock flagged
      - at most 35 cycles
@@ -243,52 +243,66 @@ sensitivity and device noise, not measurements of a noisy transient.
      - transistors with the controller
    * - Static phase error with mismatch
      - at most 80 ps
-     - 32.3
-     - 39.5
-     - 27.8
-     - 76.4
+     - 31.6
+     - 39.0
+     - 29.2
+     - 76.3
      - transistors, ``loop``
    * - Power in lock at 800 MHz
      - at most 9 mW
-     - 6.54
+     - 6.55
      -
      -
      -
      - transistors, ``loop``
    * - Model against transistors, phase step, worse sign
      - at most 20%
-     - 14.2
-     - 22.2
-     - 10.4
-     - 11.0
+     - 13.2
+     - 20.6
+     - 9.7
+     - 9.4
      - model and transistors, ``loop``
    * - Cold lock with band search
      - at most 3 us
-     - 2.31
-     - 2.06
-     - 2.04
-     - 2.06
+     - 2.11
+     - 2.08
+     - 2.05
+     - 2.07
      - model with the controller, ``model``
    * - Unity-gain frequency
      - 4 to 8 MHz
-     - 5.72
-     - 4.43
-     - 6.21
-     - 8.03
+     - 5.53
+     - 4.28
+     - 6.13
+     - 8.05
      - model, ``model``
    * - Phase margin
      - at least 55 deg
-     - 57.7
-     - 60.8
-     - 56.9
-     - 53.5
+     - 61.9
+     - 64.5
+     - 60.6
+     - 59.7
      - model, ``model``
+   * - Unity-gain frequency, measured vctrl node and control path (project row)
+     - 4 to 8 MHz
+     - 5.98
+     - 4.50
+     - 6.54
+     - 8.39
+     - model from transistor responses, ``model``
+   * - Phase margin, measured vctrl node and control path (project row)
+     - at least 55 deg
+     - 56.7
+     - 55.1
+     - 58.2
+     - 56.4
+     - model from transistor responses, ``model``
    * - Random jitter, 100 kHz to 50 MHz, estimate
      - at most 10 ps
      - 16.4
-     - 15.6
-     - 18.7
-     - 14.5
+     - 15.5
+     - 18.3
+     - 13.9
      - model estimate, ``model``
    * - Quadrature error with mismatch, worst of 10
      - at most 4 deg
@@ -299,24 +313,24 @@ sensitivity and device noise, not measurements of a noisy transient.
      - transistors, ``quadrature``
    * - Duty cycle error of the clocks, worst of 10
      - at most 3%
-     - 1.43
+     - 1.44
      - 2.42
      - 2.09
      - 2.90
      - transistors, ``quadrature``
    * - Reference spur (stretch)
      - at most -30 dBc
-     - -69.7
-     - -72.3
-     - -69.6
-     - -55.1
+     - -67.9
+     - -70.2
+     - -67.8
+     - -53.2
      - model from the pump and ring gain, ``model``
    * - Relock after self-refresh (stretch)
      - at most 15 cycles
      - 16
      - 16
      - 15
-     - 15
+     - 16
      - model with the controller, ``model``
    * - Controller routed, violations
      - 0
@@ -334,10 +348,10 @@ sensitivity and device noise, not measurements of a noisy transient.
      - stock OpenROAD flow, ``flow``
    * - Top band of the drawn core alone
      - at least 800 MHz
-     - 1134
+     - 1133
      - 920
-     - 1387
-     - 1079
+     - 1385
+     - 1077
      - extracted layout, ``core``
 
 .. image:: plots/tuning_tt.png
@@ -393,22 +407,22 @@ Known limits
 - ``quadrature`` misses at every corner (5.65 to 10.25 degrees worst of ten samples against 4). The
   ring buffer now works at ss_cold, but the low-threshold PMOS of its inverter and driver give it 5.4
   to 6.6 ps rms of delay spread. ``duty_cycle`` is met.
-- ``lock_settle`` misses at ss_hot with REF leading (27 cycles against 25), and ``model_agreement``
-  misses at ss_hot (22.2%). The vctrl node and the trim loop's slow part make the tail there.
-- At ss_cold the pump's lock charge of 22.8 ps puts the loop's matched static error at 31.9 ps (project
-  row ``matched_static_phase_error``, at most 25), and the static phase error with mismatch at 76.4 ps
+- ``model_agreement`` misses at ss_hot (20.6% against 20). The trim loop's slow part still reaches the
+  ring after the model's fitted path has settled.
+- At ss_cold the pump's lock charge puts the loop's matched static error at 31.8 ps (project row
+  ``matched_static_phase_error``, at most 25), and the static phase error with mismatch at 76.3 ps
   against 80.
-- ``loop_bandwidth`` (8.03 MHz) and ``phase_margin`` (53.5 degrees) miss at ss_cold, because the V-to-I
-  converter's unit current is lower there and the ring gain is 401 MHz/V.
-- ``random_jitter`` is estimated at 14.5 to 18.7 ps against 10 ps. The noise of the control path reaches
+- ``loop_bandwidth`` (8.05 MHz) misses at ss_cold, and so does the project row ``measured_bandwidth``
+  (8.39 MHz), because the V-to-I converter's unit current is lower there and the ring gain is 385 MHz/V.
+- ``random_jitter`` is estimated at 13.9 to 18.3 ps against 10 ps. The noise of the control path reaches
   every tail of the ring.
-- ``clock_follows_ring`` misses at ss_cold (3.47% against 2%), because the buffer's delay drifts for
+- ``clock_follows_ring`` misses at ss_cold (3.38% against 2%), because the buffer's delay drifts for
   eight periods after the ring's start kick. ``pump_lock_offset`` misses at ss_cold (27.4 ps against
   15 ps).
-- ``relock_self_refresh`` (stretch) takes 16 cycles at tt and ss_hot in the model against 15.
+- ``relock_self_refresh`` (stretch) takes 16 cycles at tt, ss_hot and ss_cold in the model against 15.
 - The controller does not run inside the transistor loop bench, so ``lock_flag`` has no figure there.
-  A design run with it through d_cosim flagged lock 15 cycles after a self-refresh exit at tt and 22 at
-  ss_hot, but settled in 27 cycles at ss_hot.
+  A design run with it through d_cosim, on the cells before the V-to-I gate was made smaller, flagged
+  lock 15 cycles after a self-refresh exit at tt and 22 at ss_hot, but settled in 27 cycles at ss_hot.
 - A return to a rate locked before presets ``vctrl`` to ``vmid`` and relocks in 39 to 51 cycles after
   the write in the logic bench. A held voltage for each rate is not built.
 - A band searched at one end of the temperature range and held at the other leaves its rate outside the
@@ -417,8 +431,8 @@ Known limits
   were not measured at those points (ring bench page, Temperature drift).
 - At ss with low passives and 125 C the bias generator's replica loop saturates at code 15 and 1.2 V, so
   the trim margin is not measured there and code 15 misses ``end_code_reach`` (-10.49%, crossings page).
-- The whole CI run of d58143e took 161.4 CPU minutes, over its budget of 150, and 22 minutes 44 s,
-  inside its 30 minutes. Every bench took 10 to 20% more CPU than in the run of e91b1d5 for the same
-  work, and machine load moves the CPU figure by more than a tenth between runs (CPU record).
+- The whole CI run of 52dd69f took 221.9 CPU minutes and 31 minutes 41 s, over its budgets of 150 CPU
+  minutes and 30 minutes. The loop bench is 6,277 CPU s of it, and machine load moves both figures by
+  more than a tenth between runs of the same work (CPU record).
 
 ``signoff/pending`` lists every open row and part with its reason.

@@ -146,7 +146,7 @@ during the loop runs and the offset run, so give it two cores.
 Results
 -------
 
-Every figure below comes from the ``loop`` bench in the CI run of d558b92, on schematic blocks with the
+Every figure below comes from the ``loop`` bench in the CI run of 52dd69f, on schematic blocks with the
 extracted ring core, with signoff running the four corners side by side with the other benches.
 
 .. list-table::
@@ -166,138 +166,135 @@ extracted ring core, with signoff running the four corners side by side with the
      - 11
    * - ``preset_vctrl_v`` (``preset_shift_mv``)
      -
-     - 0.8153 (-18.1)
-     - 0.7941 (-23.6)
-     - 0.8913 (-16.7)
-     - 0.7716 (-14.7)
-   * - probes
+     - 0.8114 (-18.6)
+     - 0.7880 (-24.0)
+     - 0.8896 (-17.0)
+     - 0.7701 (-15.2)
+   * - probes (ring-off runs)
      -
-     - 2
-     - 2
-     - 2
-     - 2
+     - 2 (2)
+     - 2 (2)
+     - 2 (2)
+     - 2 (3)
    * - ``settle_cycles``, fb leading
      -
-     - 17
-     - 17
-     - 9
-     - 13
+     - 11
+     - 18
+     - 8
+     - 11
    * - ``settle_cycles``, REF leading
      -
      - 11
-     - 27
-     - 9
-     - 12
+     - 18
+     - 6
+     - 10
    * - ``settle_cycles``
      - at most 25
-     - 17
-     - 27
-     - 9
-     - 13
+     - 11
+     - 18
+     - 8
+     - 11
    * - ``matched_static_phase_error_ps``, fb leading
      -
-     - 1.66
-     - 16.15
-     - 5.71
-     - 25.74
+     - 0.34
+     - 12.31
+     - 7.78
+     - 31.79
    * - ``matched_static_phase_error_ps``, REF leading
      -
-     - 7.20
-     - 16.26
-     - 6.34
-     - 32.45
+     - 6.65
+     - 15.16
+     - 5.54
+     - 31.81
    * - ``matched_static_phase_error_ps``
      - at most 25
-     - 7.20
-     - 16.26
-     - 6.34
-     - 32.45
+     - 6.65
+     - 15.16
+     - 7.78
+     - 31.81
    * - ``mismatch_offset_ps``
      -
-     - 24.99
-     - 23.21
-     - 21.29
-     - 44.52
+     - 24.96
+     - 23.87
+     - 21.42
+     - 44.47
    * - ``static_phase_error_ps``, fb leading
      -
-     - 26.65
-     - 39.36
-     - 27.01
-     - 70.26
+     - 25.30
+     - 36.17
+     - 29.20
+     - 76.26
    * - ``static_phase_error_ps``, REF leading
      -
-     - 32.19
-     - 39.48
-     - 27.64
-     - 76.97
+     - 31.61
+     - 39.02
+     - 26.96
+     - 76.27
    * - ``static_phase_error_ps``
      - at most 80
-     - 32.19
-     - 39.48
-     - 27.64
-     - 76.97
+     - 31.61
+     - 39.02
+     - 29.20
+     - 76.27
    * - ``power_mw`` (both signs)
      - at most 9 at tt
-     - 6.545
-     - 5.950
-     - 7.717
+     - 6.546
+     - 5.951
+     - 7.718
      - 5.095
    * - ``step_error_pct``, fb leading
      -
-     - 14.15
-     - 21.19
-     - 10.43
-     - 11.02
+     - 13.23
+     - 19.40
+     - 9.66
+     - 9.39
    * - ``step_error_pct``, REF leading
      -
-     - 11.07
-     - 22.15
-     - 7.21
-     - 7.54
+     - 10.54
+     - 20.56
+     - 7.74
+     - 7.32
    * - ``step_error_pct``
      - at most 20
-     - 14.15
-     - 22.15
-     - 10.43
-     - 11.02
+     - 13.23
+     - 20.56
+     - 9.66
+     - 9.39
    * - ``preset_error_mv``, fb and REF leading
      -
-     - -2.0, -1.7
-     - -6.1, -5.3
-     - -1.3, -1.4
      - -2.1, -1.9
+     - -6.0, -5.1
+     - -1.4, -1.4
+     - -2.2, -2.1
    * - loop run, fb leading: time points, iterations, rejected points
      -
-     - 20,882, 95,456, 782
-     - 20,125, 89,533, 454
-     - 27,244, 135,357, 4,802
-     - 20,748, 100,610, 799
+     - 20,920, 95,404, 812
+     - 20,095, 89,403, 428
+     - 27,298, 135,607, 4,824
+     - 20,689, 100,509, 737
    * - loop run, REF leading
      -
-     - 20,748, 94,799, 825
-     - 19,906, 88,590, 444
-     - 27,211, 135,483, 4,937
-     - 20,513, 99,998, 757
-   * - CPU of the block work, the probes, the two loop runs and the offset run (s)
+     - 20,711, 94,628, 806
+     - 19,916, 88,521, 453
+     - 27,144, 134,969, 4,870
+     - 20,487, 99,881, 735
+   * - CPU of the block work, the probes with their ring-off runs, the two loop runs and the offset run (s)
      -
-     - 212, 101, 872, 123
-     - 170, 64, 814, 77
-     - 200, 122, 1195, 141
-     - 217, 126, 887, 404
+     - 184, 121, 987, 165
+     - 142, 87, 954, 125
+     - 208, 209, 1338, 164
+     - 179, 165, 1051, 197
    * - ``cpu_s``
      -
-     - 1308.7
-     - 1124.9
-     - 1658.5
-     - 1634.1
+     - 1457.6
+     - 1308.1
+     - 1918.7
+     - 1592.6
 
-The rows hold at every corner but three. ``settle_cycles`` misses at ss_hot with REF leading (27
-cycles) and ``step_error_pct`` there (22.15 and 21.19%), where the transistors correct the first cycles
-more slowly than the model (design review D4 and B4). ``matched_static_phase_error_ps`` misses at
-ss_cold (32.45 ps with REF leading), of which the matched lock-offset run gives 22.84 ps of pump lock
-charge, and ``static_phase_error_ps`` there is 77.0 ps against 80. In the CI run of 42df2f1, whose
-lock-offset decks bound their operating point by Newton iterations (pump testbench page), it is
-76.38 ps with a mismatch shift of 44.48 ps, and every lock-offset deck finished from its first start.
+The rows hold at every corner but two. ``step_error_pct`` misses at ss_hot (20.56% with REF leading),
+where the transistors still correct the first cycles more slowly than the model (design review D4 and
+B4). ``matched_static_phase_error_ps`` misses at ss_cold (31.81 ps), most of which is the pump's lock
+charge (pump testbench page), and ``static_phase_error_ps`` there is 76.3 ps against 80.
 
 The CPU times were taken while signoff ran the other benches on the same eight cores, and the same
 run moves with that load (CPU record).

@@ -31,43 +31,43 @@ detects lock, switches modes and keeps one band code for each rate.
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its
 extracted netlist (capacitance only). Every other block is simulated from its schematic, with junction
 areas on every transistor and estimated wire loads. The rows were measured by
-`signoff run signoff/pigram.toml` in the CI run of d58143e, at four corners: tt (1.8 V, 25 C),
+`signoff run signoff/pigram.toml` in the CI run of 52dd69f, at four corners: tt (1.8 V, 25 C),
 ss_hot (1.71 V, 125 C), ff_cold (1.89 V, -40 C) and ss_cold (slow transistors, high passives, 1.71 V,
 -40 C). Rows of the model come from the loop model, whose parameters the model bench measures on the
 transistor blocks at the same corner. `doc/datasheet.rst` gives the same results as a user guide.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|
-| Lowest four-stage band (`band_600_four_stage`) | at most 600 MHz | 450 | 364 | 552 | 400 | met |
-| Highest four-stage band (`band_800_four_stage`) | at least 800 MHz | 1119 | 908 | 1368 | 1064 | met |
-| Lowest fourteen-stage band (`band_200_fourteen_low`) | at most 200 MHz | 81.0 | 71.9 | 89.9 | 69.3 | met |
+| Lowest four-stage band (`band_600_four_stage`) | at most 600 MHz | 454 | 367 | 559 | 406 | met |
+| Highest four-stage band (`band_800_four_stage`) | at least 800 MHz | 1118 | 908 | 1366 | 1062 | met |
+| Lowest fourteen-stage band (`band_200_fourteen_low`) | at most 200 MHz | 82.0 | 72.6 | 91.7 | 70.7 | met |
 | Highest fourteen-stage band (`band_200_fourteen_high`) | at least 200 MHz | 265 | 223 | 310 | 244 | met |
-| Least band overlap (`band_overlap`) | at least 5% | 22.5 | 22.3 | 21.6 | 27.8 | met |
-| Whole-loop settling from the lock voltage, typical (`lock_typical`) | at most 25 cycles | 17 | | | | met |
-| Whole-loop settling from the lock voltage, worse sign (`lock_settle`) | at most 25 cycles | 17 | 27 | 9 | 13 | open at ss_hot |
+| Least band overlap (`band_overlap`) | at least 5% | 21.3 | 21.4 | 20.0 | 25.7 | met |
+| Whole-loop settling from the lock voltage, typical (`lock_typical`) | at most 25 cycles | 11 | | | | met |
+| Whole-loop settling from the lock voltage, worse sign (`lock_settle`) | at most 25 cycles | 11 | 18 | 8 | 11 | met |
 | Lock flagged on transistors (`lock_flag`) | at most 35 cycles | | | | | open |
-| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 32.3 | 39.5 | 27.8 | 76.4 | met |
-| Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 6.54 | | | | met |
-| Model against transistors, worse sign (`model_agreement`) | at most 20% | 14.2 | 22.2 | 10.4 | 11.0 | open at ss_hot |
-| Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.31 | 2.06 | 2.04 | 2.06 | met |
-| Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.72 | 4.43 | 6.21 | 8.03 | open at ss_cold |
-| Phase margin, model (`phase_margin`) | at least 55 deg | 57.7 | 60.8 | 56.9 | 53.5 | open at ss_cold |
-| Random jitter estimate, model (`random_jitter`) | at most 10 ps | 16.4 | 15.6 | 18.7 | 14.5 | open |
+| Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 31.6 | 39.0 | 29.2 | 76.3 | met |
+| Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 6.55 | | | | met |
+| Model against transistors, worse sign (`model_agreement`) | at most 20% | 13.2 | 20.6 | 9.7 | 9.4 | open at ss_hot |
+| Cold lock with band search, model (`cold_lock`) | at most 3 us | 2.11 | 2.08 | 2.05 | 2.07 | met |
+| Unity-gain frequency, model (`loop_bandwidth`) | 4 to 8 MHz | 5.53 | 4.28 | 6.13 | 8.05 | open at ss_cold |
+| Phase margin, model (`phase_margin`) | at least 55 deg | 61.9 | 64.5 | 60.6 | 59.7 | met |
+| Random jitter estimate, model (`random_jitter`) | at most 10 ps | 16.4 | 15.5 | 18.3 | 13.9 | open |
 | Quadrature with mismatch, worst of 10 (`quadrature`) | at most 4 deg | 6.01 | 7.31 | 5.65 | 10.25 | open |
 | Controller bench failures (`logic_bench`) | 0 | 0 | | | | met |
 | Controller outputs unknown after reset (`logic_reset`) | 0 | 0 | | | | met |
 | Controller routed through the stock flow, violations (`flow_routed`) | 0 | 0 | | | | met |
 | Worst slack at the slow corner, 5% derate (`flow_slack_slow`) | at least 0 ns | 0.340 | | | | met |
 | Worst slack at the fast corner, 5% derate (`flow_slack_fast`) | at least 0 ns | 0.121 | | | | met |
-| Reference spur, model, stretch (`reference_spur`) | at most -30 dBc | -69.7 | -72.3 | -69.6 | -55.1 | met |
-| Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 16 | 15 | 15 | missed |
+| Reference spur, model, stretch (`reference_spur`) | at most -30 dBc | -67.9 | -70.2 | -67.8 | -53.2 | met |
+| Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 16 | 15 | 16 | missed |
 
 The loop bench runs the 2.5 ns step twice at every corner, once with feedback leading and once with
-REF leading, and each row takes the worse run. Feedback leading settles in 17, 17, 9 and 13 cycles at
-tt, ss_hot, ff_cold and ss_cold, and REF leading in 11, 27, 9 and 12. The static phase error is the
-whole loop's own with matched devices (7.3, 16.3, 6.4 and 31.9 ps, the worse sign), plus the largest
+REF leading, and each row takes the worse run. Feedback leading settles in 11, 18, 8 and 11 cycles at
+tt, ss_hot, ff_cold and ss_cold, and REF leading in 11, 18, 6 and 10. The static phase error is the
+whole loop's own with matched devices (6.7, 15.2, 7.8 and 31.8 ps, the worse sign), plus the largest
 shift of the lock offset over ten fixed-seed mismatch samples of the detector, pump and filter at the
-loop's final vctrl (25.0, 23.2, 21.4 and 44.5 ps). The random jitter is an estimate, integrated
+loop's final vctrl (25.0, 23.9, 21.4 and 44.5 ps). The random jitter is an estimate, integrated
 by the model from 100 kHz to 50 MHz, from the ring's impulse sensitivity (20 charge kicks in one
 transient of the extracted ring) and the `.noise` of the ring, the bias generator, the pump and the
 filter resistor. The ring and its bias set nearly all of it. The flow rows come from the controller
@@ -79,9 +79,10 @@ self-refresh exit, and `int_hold` for the first 6 cycles. It runs 45 reference c
 with no behavioural block. A rate change presets vctrl to `vmid` instead, up to a band's tuning from
 `vmid` away from the lock point, so the same step settles more slowly after it. The controller does not
 run inside the transistor loop bench, so `lock_flag` is open. A design run with the controller in the
-loop through d_cosim flagged lock 15 cycles after a self-refresh exit at tt and 22 at ss_hot, but
-settled too slowly at ss_hot (see the loop notes). The controller flags lock against the loop model in
-the logic bench, and cold lock there takes 2.05 to 2.31 us. A band kept across a temperature change can
+loop through d_cosim, on the cells before the V-to-I gate was made smaller, flagged lock 15 cycles after a
+self-refresh exit at tt and 22 at ss_hot, but settled too slowly at ss_hot (see the loop notes). The
+controller flags lock against the loop model in the logic bench, and cold lock in the model bench takes
+2.05 to 2.11 us. A band kept across a temperature change can
 hold its rate outside the vctrl window in three of twelve cases, and when the loop has not locked on it
 for 64 cycles the controller searches the band again (controller page, Temperature change).
 
@@ -92,36 +93,38 @@ the core's top band.
 
 | Row of the ring core | Limit | tt | ss_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|
-| Top band of the extracted core (`core_top_band`) | at least 800 MHz | 1134 | 920 | 1387 | 1079 | met |
+| Top band of the extracted core (`core_top_band`) | at least 800 MHz | 1133 | 920 | 1385 | 1077 | met |
 | Area of the drawn core | | 2,057 um² | | | | |
 
 The project holds its own rows beside the specification's, from the findings of the design review:
 
 | Row of the project | Limit | tt | ss_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|
-| Trim loop phase margin (`trim_margin`) | at least 60 deg | 92.1 | 93.2 | 90.1 | 93.7 | met |
-| Ring tail within 1% after a supply step (`powerup_settle`) | at most 10 us | 6.96 | 8.98 | 5.32 | 8.69 | met |
-| Ring period spread, oscillator alone (`ring_period_spread`) | at most 2 ps | 0.002 | 0.007 | 0.011 | 0.029 | met |
+| Trim loop phase margin (`trim_margin`) | at least 60 deg | 92.3 | 93.3 | 90.4 | 93.8 | met |
+| Ring tail within 1% after a supply step (`powerup_settle`) | at most 10 us | 6.98 | 8.99 | 5.34 | 8.70 | met |
+| Ring period spread, oscillator alone (`ring_period_spread`) | at most 2 ps | 0.001 | 0.007 | 0.010 | 0.028 | met |
 | Pump lock-cycle offset (`pump_lock_offset`) | at most 15 ps | 8.3 | 12.9 | 10.0 | 27.4 | open at ss_cold |
 | UP to DN difference, 0.4 to 1.3 V (`pump_matching`) | at most 5% | 0.90 | 1.87 | 0.67 | 1.96 | met |
-| Hold follower offset, worst of 10 (`follower_offset`) | at most 5 mV | 3.04 | 3.36 | 3.06 | 4.08 | met |
+| Hold follower offset, worst of 10 (`follower_offset`) | at most 5 mV | 3.04 | 3.36 | 3.14 | 4.08 | met |
 | Preset of vctrl and C1 (`filter_preset`) | at most 150 ns | 98 | 111 | 86 | 126 | met |
-| Loop's matched static phase error, worse sign (`matched_static_phase_error`) | at most 25 ps | 7.3 | 16.3 | 6.4 | 31.9 | open at ss_cold |
+| Loop's matched static phase error, worse sign (`matched_static_phase_error`) | at most 25 ps | 6.7 | 15.2 | 7.8 | 31.8 | open at ss_cold |
 | Divider tap switches in every sample (`divider_tap`) | 1 | 1 | 1 | 1 | 1 | met |
-| Worst duty cycle error of the four clocks, worst of 10 (`duty_cycle`) | at most 3% | 1.43 | 2.42 | 2.09 | 2.90 | met |
-| clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 1.17 | 1.88 | 1.02 | 3.47 | open at ss_cold |
-| End codes reach what they keep (`end_code_reach`) | at least 0% | 1.95 | 1.68 | 1.91 | 4.29 | met |
+| Worst duty cycle error of the four clocks, worst of 10 (`duty_cycle`) | at most 3% | 1.44 | 2.42 | 2.09 | 2.90 | met |
+| clk0 against the ring's frequency (`clock_follows_ring`) | at most 2% | 1.17 | 1.88 | 1.02 | 3.38 | open at ss_cold |
+| End codes reach what they keep (`end_code_reach`) | at least 0% | 1.76 | 1.48 | 0.99 | 2.89 | met |
+| Phase margin of the loop from the measured vctrl node and control path (`measured_phase_margin`) | at least 55 deg | 56.7 | 55.1 | 58.2 | 56.4 | met |
+| Unity-gain frequency of that loop (`measured_bandwidth`) | 4 to 8 MHz | 5.98 | 4.50 | 6.54 | 8.39 | open at ss_cold |
 
-`powerup_settle` came after that run. Its figures are from the bias bench in the CI run of 4f323fa
-(schematic), and they set the wait from power-up to enable in the datasheet's Start-up section.
+`powerup_settle` sets the wait from power-up to enable in the datasheet's Start-up section.
 
 ss_cold became a sign-off corner when the first ring buffer gave no edge there. The buffer now
 amplifies through a replica-biased resistor-loaded pair behind its coupling capacitors, so every corner
-has a clock, but its delay spread misses `quadrature` at every corner. With REF leading, ss_hot settles
-in 27 cycles, and at ss_cold the ring gain of 401 MHz/V puts the bandwidth and margin just outside
-their rows. These wait for the control path's redesign. At ss_cold the pump's lock charge of 22.8 ps
-also puts the loop's matched static error at 31.9 ps, over its 25 ps, and the static phase error with
-mismatch at 76.4 ps against its 80. `signoff/pending` lists every open row and part
+has a clock, but its delay spread misses `quadrature` at every corner. The model bench also builds the
+loop from the measured admittance of the vctrl node and the ring's 200 ns response to a vctrl step
+(`measured_phase_margin`), which the fitted control path of the model rows leaves out. The V-to-I gate
+is sized for that loop, and at ss_cold the ring gain of 385 MHz/V still puts the bandwidth just over
+8 MHz. At ss_cold the pump's lock charge also puts the loop's matched static error at 31.8 ps, over
+its 25 ps, and the static phase error with mismatch at 76.3 ps against its 80. `signoff/pending` lists every open row and part
 with its reason and figure, and the design review page under `doc/` gives the test or run that covers
 each finding. `make crossings` runs each block's shortest bench at the remaining crossings of the
 supply, temperature and passive ranges (`doc/crossings.rst`).
