@@ -1,7 +1,6 @@
 """Whole-loop bench"""
 
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -149,7 +148,7 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     lines += [f".ic v(xpll.xlf.c1)={vctrl:.4f}",
               f".nodeset v(xpll.xlf.sense)={vctrl:.4f} v(xpll.xlf.fout)={vctrl:.4f}"]
     if hold:
-        lines += hold_lines(hold, "\n".join(lines))
+        lines += ngspice.nodeset_lines(hold, "\n".join(lines), card=".ic")
     if start:
         lines += ngspice.nodeset_lines(start, "\n".join(lines))
     lines += [f".options {OPTIONS} {options}".rstrip(), f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
@@ -157,15 +156,6 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def hold_lines(levels, deck, per_line=8):
-    """.ic lines that fix a deck's nodes at given levels, leaving out those the deck sets itself."""
-    own = {name.lower() for line in deck.split("\n") if re.match(r"\s*\.(ic|nodeset)\b", line, re.I)
-           for name in re.findall(r"v\(([^)]+)\)", line, re.I)}
-    names = [name for name in levels if name not in own]
-    return [".ic " + " ".join(f"v({name})={levels[name]:.6g}" for name in names[index:index + per_line])
-            for index in range(0, len(names), per_line)]
 
 
 def filter_error(solution):

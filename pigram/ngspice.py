@@ -308,13 +308,14 @@ def initial_solution(log):
     return solution
 
 
-def nodeset_lines(solution, deck, per_line=8):
-    """.nodeset lines that start a deck's operating point at an earlier solution of the same circuit.
+def nodeset_lines(solution, deck, per_line=8, card=".nodeset"):
+    """.nodeset lines that start a deck's operating point at an earlier solution of the same circuit, or
+    with card ".ic" lines that fix those nodes there.
 
     Nodes that the deck sets with its own .ic or .nodeset keep those values.
     """
     own = {name.lower() for line in deck.split("\n") if re.match(r"\s*\.(ic|nodeset)\b", line, re.I)
            for name in re.findall(r"v\(([^)]+)\)", line, re.I)}
     names = [name for name in solution if name not in own]
-    return [".nodeset " + " ".join(f"v({name})={solution[name]:.6g}" for name in names[index:index + per_line])
+    return [f"{card} " + " ".join(f"v({name})={solution[name]:.6g}" for name in names[index:index + per_line])
             for index in range(0, len(names), per_line)]
