@@ -37,8 +37,8 @@ DRIFT_CYCLES = 1000
 DRIFT_HOLD = 200
 
 # A loop that stays unlocked for UNLOCKED_LIMIT cycles is searched again, which may take SEARCH_LIMIT more
-UNLOCKED_LIMIT = 64
-RELOCK_LIMIT = UNLOCKED_LIMIT + SEARCH_LIMIT
+UNLOCKED_LIMIT = {800: 64, 600: 64, 200: 128}
+RELOCK_LIMIT = {rate: cycles + SEARCH_LIMIT for rate, cycles in UNLOCKED_LIMIT.items()}
 
 
 def drift_parameters(corner):
@@ -371,11 +371,11 @@ class Bench:
         if h.searches:
             case.note(f"counts {h.searches[-1]['trace']}")
 
-    async def watch_lock(self, case, cycles, move=None):
+    async def watch_lock(self, case, cycles, rate, move=None):
         """Run whole cycles, calling move(cycle) before each, and hold every fall of lock to its limits.
 
-        Lock must return within RELOCK_LIMIT cycles of each fall and hold over the last DRIFT_HOLD. After
-        a fall that took a restart, lock must follow within RESTART_LIMIT cycles of the last pump-on.
+        Lock must return within the rate's RELOCK_LIMIT cycles of each fall and hold over the last DRIFT_HOLD.
+        After a fall that took a restart, lock must follow within RESTART_LIMIT cycles of the last pump-on.
         """
         h = self.harness
         first = h.cycle
@@ -393,7 +393,7 @@ class Bench:
                 case.check(False, f"lock low from cycle {fell - first} to the end, {h.cycle - fell} cycles")
                 continue
             case.note(f"lock low from cycle {fell - first} for {returned - fell} cycles")
-            case.check(returned - fell <= RELOCK_LIMIT, f"lock took {returned - fell} cycles to return")
+            case.check(returned - fell <= RELOCK_LIMIT[rate], f"lock took {returned - fell} cycles to return")
             case.check(returned <= h.cycle - DRIFT_HOLD, f"lock was still low at cycle {returned - first}")
             pump_on = max((on for on in h.pump_ons if fell <= on <= returned), default=None)
             if pump_on is not None:
@@ -424,7 +424,7 @@ class Bench:
         def move(cycle):
             moving.four = start.four + (end.four - start.four) * min(cycle / DRIFT_CYCLES, 1.0)
 
-        await self.watch_lock(case, DRIFT_CYCLES + RELOCK_LIMIT + DRIFT_HOLD, move)
+        await self.watch_lock(case, DRIFT_CYCLES + RELOCK_LIMIT[rate] + DRIFT_HOLD, rate, move)
         self.end_band(case, vmid_counts(end, rate), searches)
 
     async def drift_in_refresh(self, case, start, end, rate):
@@ -435,7 +435,7 @@ class Bench:
         moving.four = end.four.copy()
         await h.cycles(100)
         await h.write_now(CTRL, ctrl(rate))
-        await self.watch_lock(case, RELOCK_LIMIT + DRIFT_HOLD)
+        await self.watch_lock(case, RELOCK_LIMIT[rate] + DRIFT_HOLD, rate)
         self.end_band(case, vmid_counts(end, rate), searches)
 
     async def unreachable_band(self, case, parameters, counts, rate, code):
@@ -445,7 +445,7 @@ class Bench:
         await h.write_now(BAND_REGISTERS[rate], 0x80 | code)
         await h.write_now(CTRL, ctrl(rate))
         await h.until(lambda: not h.lock, 2)
-        await self.watch_lock(case, PRESET_CYCLES + 4 + RELOCK_LIMIT + DRIFT_HOLD)
+        await self.watch_lock(case, PRESET_CYCLES + 4 + RELOCK_LIMIT[rate] + DRIFT_HOLD, rate)
         case.check(len(h.searches) == searches + 1, f"{len(h.searches) - searches} searches after the rate change")
         self.end_band(case, counts[rate], searches)
 
@@ -536,6 +536,7 @@ async def logic(dut):
 
     # A stored band that no vctrl takes to the rate
     await bench.run("unreachable_band_800", bench.unreachable_band, typical, counts, 800, 0)
+    await bench.run("unreachable_band_200", bench.unreachable_band, typical, counts, 200, 0)
 
     bench.log.info("bench CPU %.1f s", time.process_time() - started)
     bench.save(complete=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bands, measure, model, modelbench, ngspice, offset
+from . import bands, measure, model, modelbench, ngspice, offset, replay
 from .restart import CYCLES, FINAL_CYCLES, HOLD_CYCLES, LEADS, REF_PERIOD, SETTLE_TOLERANCE, STEP_ERROR, TARGET_HZ
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,6 +35,7 @@ PASS_PMOS = "sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1
 
 # Controls the loop bench drives, with their levels in the 800 MHz mode
 STATIC = {"ring_en": 1, "sel14": 0, "div3": 0, "bypass34": 0}
+RATE_800 = 0
 
 # Nodes that a held start takes from the loop solved with the ring disabled: bias generator, pump and
 # filter, but not the ring enable's own inverter, which differs once the ring is on
@@ -95,13 +96,15 @@ def buffer_starts(prefix, vco=ROOT / "cells" / "vco.sp"):
 
 
 def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick, output, parents=PARENTS, options="",
-         start=None, hold=None, ring=True):
+         start=None, hold=None, ring=True, controls=STATIC, vmid_preset=False, max_step=MAX_STEP):
     """The whole transistor loop, preset to a band and vctrl, dividers released at release.
 
     hold, node voltages of the same deck solved with the ring disabled (held_levels), fixes those nodes
     in the operating point with .ic, so stepping has only the ring and the logic to solve. start, the
     initial solution of an earlier deck of the same loop, steers every other node there, so Newton can
-    solve the operating point without stepping. ring False holds the ring disabled.
+    solve the operating point without stepping. ring False holds the ring disabled. controls gives the
+    mode's static controls. vmid_preset holds vctrl at vmid through the core's own preset until release,
+    as the controller does on a rate change, in place of the bench's preset to vctrl.
     """
     lines = [f"* PIGRAM loop, band {code}, vctrl {vctrl:.4f} V",
              f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents),
@@ -115,9 +118,9 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     bits = [(code >> index) & 1 for index in range(4)]
     for index, bit in enumerate(bits):
         lines += driven(f"b{index}", f"dc {bit * vdd}")
-    for name, level in STATIC.items():
+    for name, level in controls.items():
         lines += driven(name, f"dc {(level if ring or name != 'ring_en' else 0) * vdd}")
-    lines += driven("vc_preset", "dc 0")
+    lines += driven("vc_preset", f"pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)" if vmid_preset else "dc 0")
     lines += driven("div_rst", f"pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)")
     if pump:
         lines += driven("cp_en", step_high(release, vdd))
@@ -136,10 +139,11 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
     # An operating point that falls back to its transient search drops every .ic, so the preset must
     # come from the circuit itself. The pass gate opens at PRESET_RELEASE, long before the dividers
     # start, and its injected charge spreads onto C1.
-    lines += [f"vpreset preset_src 0 {vctrl:.4f}", f"rpreset preset_src preset {PRESET_OHMS:g}",
-              f"xpreset_n vctrl preset_on preset 0 {PASS_NMOS}", f"xpreset_p vctrl preset_off preset vbench {PASS_PMOS}"]
-    lines += driven("preset_on", f"pwl(0 {vdd} {PRESET_RELEASE:.4e} {vdd} {PRESET_RELEASE + EDGE:.4e} 0)")
-    lines += driven("preset_off", step_high(PRESET_RELEASE, vdd))
+    if not vmid_preset:
+        lines += [f"vpreset preset_src 0 {vctrl:.4f}", f"rpreset preset_src preset {PRESET_OHMS:g}",
+                  f"xpreset_n vctrl preset_on preset 0 {PASS_NMOS}", f"xpreset_p vctrl preset_off preset vbench {PASS_PMOS}"]
+        lines += driven("preset_on", f"pwl(0 {vdd} {PRESET_RELEASE:.4e} {vdd} {PRESET_RELEASE + EDGE:.4e} 0)")
+        lines += driven("preset_off", step_high(PRESET_RELEASE, vdd))
     lines += [*kick]
 
     # Start C1 at the preset and steer the hold follower there
@@ -151,7 +155,7 @@ def deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, pump, kick
         lines += ngspice.nodeset_lines(hold, "\n".join(lines), card=".ic")
     if start:
         lines += ngspice.nodeset_lines(start, "\n".join(lines))
-    lines += [f".options {OPTIONS} {options}".rstrip(), f".tran 5p {stop:.4e} 0 {MAX_STEP:.1e}",
+    lines += [f".options {OPTIONS} {options}".rstrip(), f".tran 5p {stop:.4e} 0 {max_step:.1e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {output} v(xpll.refi) v(fb) v(vctrl) v(xpll.xlf.c1) i(vip) v(win) v(fbc) v(clk0)",
               "quit", ".endc", ".end"]
@@ -169,7 +173,7 @@ def filter_error(solution):
     return abs(solution[REFERENCE_FILTER[1]] - solution[REFERENCE_FILTER[0]])
 
 
-def held_levels(header, netlist, vdd, code, vctrl, kick, folder, name, start=None, options=""):
+def held_levels(header, netlist, vdd, code, vctrl, kick, folder, name, start=None, options="", **mode):
     """Levels of the bias generator, pump and filter with the loop preset at vctrl and the ring disabled,
     the whole solution, and the options for the next such run, from the initial solution of a run of
     HELD_STOP.
@@ -185,7 +189,7 @@ def held_levels(header, netlist, vdd, code, vctrl, kick, folder, name, start=Non
     for attempt, choice in enumerate(tries):
         run = f"{name}_again" if attempt else name
         text = deck(header, netlist, vdd, code, vctrl, WARMUP, WARMUP + 1e-9, HELD_STOP, False, kick, f"{run}.txt",
-                    options=choice, start=start, ring=False)
+                    options=choice, start=start, ring=False, **mode)
         log = ngspice.run(text, folder, run)
         solution = ngspice.initial_solution(log)
         error = filter_error(solution)
@@ -267,14 +271,14 @@ def worse(by_sign):
 
 
 def run_signs(header, netlist, vdd, code, vctrl, release, first_fb, ref_delay, kick, folder, options="", start=None,
-              hold=None):
-    """Both signs of the step, each its own 45-cycle run, side by side in two ngspice processes."""
+              hold=None, cycles=CYCLES, **mode):
+    """Both signs of the step, each its own run of cycles, side by side in two ngspice processes."""
     decks = {}
     for lead in LEADS:
         ref_start = reference_start(first_fb, ref_delay, lead, release)
-        stop = ref_start + (CYCLES - 0.5) * REF_PERIOD
+        stop = ref_start + (cycles - 0.5) * REF_PERIOD
         decks[lead] = deck(header, netlist, vdd, code, vctrl, release, ref_start, stop, True, kick, f"loop_{lead}.txt",
-                           options=options, start=start, hold=hold)
+                           options=options, start=start, hold=hold, **mode)
     with ThreadPoolExecutor(max_workers=len(LEADS)) as pool:
         logs = {lead: pool.submit(ngspice.run, decks[lead], folder, f"loop_{lead}", 30) for lead in LEADS}
         return {lead: logs[lead].result() for lead in LEADS}
@@ -389,6 +393,29 @@ def main():
         print(f"preset_error_mv_{lead} = {(vctrl - figures['final_vctrl_v']) * 1e3:.1f}")
         if "step_error_pct" in figures:
             print(f"step_error_pct_{lead} = {figures['step_error_pct']:.2f}")
+
+    # Replay each sign's win flag through the controller, from the pump-on of a restart on the stored band
+    # A replay that fails or never holds lock leaves flag_cycles out, so the lock_flag row fails and the others stand.
+    flagged = {}
+    try:
+        image = replay.build(folder)
+        for lead in LEADS:
+            flags = replay.win_flags(signs[lead]["table"], vdd, release)
+            for clean, setting in replay.LOCK_SETTINGS.items():
+                figures = replay.run(image, flags, RATE_800, code, setting, folder, f"replay_{lead}_{clean}")
+                print(f"{lead} leading, {clean} clean cycles: lock from edge {figures['lock_edge']} of the pump-on, "
+                      f"{figures['lock_falls']} falls, band dropped at edge {figures['band_dropped_edge']}", flush=True)
+                if figures["lock_edge"] > 0 and figures["final_lock"] == 1 and figures["band_dropped_edge"] < 0:
+                    flagged[(lead, clean)] = figures["lock_edge"]
+    except measure.MeasurementError as error:
+        print(f"controller replay failed: {error}", flush=True)
+    for clean, name in zip(replay.LOCK_SETTINGS, ("flag_cycles", "flag_cycles_most_clean")):
+        if all((lead, clean) in flagged for lead in LEADS):
+            lead = max(LEADS, key=lambda lead: flagged[(lead, clean)])
+            print(f"{name} = {flagged[(lead, clean)]}")
+            print(f"{name} from the {lead}-leading run, {clean} clean cycles", flush=True)
+        else:
+            print(f"{name} not printed: a sign did not hold lock by the end of its run", flush=True)
 
     # Run the mismatch offset once, at the final vctrl of the sign with the larger matched error
     # A run that fails leaves static_phase_error_ps unprinted, so its row fails and the others stand.

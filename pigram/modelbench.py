@@ -132,9 +132,9 @@ REFERENCE = ("pref",)
 
 # Band search at vmid, counted as the controller counts
 
-def point_deck(header, netlist, vdd, code, points, run):
+def point_deck(header, netlist, vdd, code, points, run, mode="four"):
     """The band deck for (vctrl, step, stop) points of one code, each also writing stage 1's outputs."""
-    text = bands.deck(header, netlist, vdd, "four", [(code, vctrl, step, stop) for vctrl, step, stop in points], run)
+    text = bands.deck(header, netlist, vdd, mode, [(code, vctrl, step, stop) for vctrl, step, stop in points], run)
     levels = " ".join(f"v(xvco.xbias.{node})" for node in own_nodes(netlist))
     for index in range(len(points)):
         probes = f"wrdata {run}_{index}.txt v(clk0)"
@@ -163,8 +163,8 @@ def point_plan(guess_hz):
             SETTLE_TIME + bands.MEASURE_PERIODS / (bands.GUESS_PROBE_MARGIN * guess_hz))
 
 
-def band_point(folder, code, vctrl, guess_hz, name):
-    """Frequency of the four-stage ring at one code and vctrl, over its last periods after SETTLE_TIME.
+def band_point(folder, code, vctrl, guess_hz, name, mode="four"):
+    """Frequency of the ring at one code and vctrl, over its last periods after SETTLE_TIME.
 
     The ring starts fast from its kick and reaches its frequency only as the bias generator's trim loop
     settles, which took about 15 ns at ss_hot (879 MHz falling to 781 MHz), so a band point of six
@@ -176,7 +176,7 @@ def band_point(folder, code, vctrl, guess_hz, name):
     step, stop = point_plan(guess_hz)
     for attempt in range(3):
         run = f"{name}_{attempt}" if attempt else name
-        ngspice.run(point_deck(header, netlist, vdd, code, [(vctrl, step, stop)], run), folder, run)
+        ngspice.run(point_deck(header, netlist, vdd, code, [(vctrl, step, stop)], run, mode), folder, run)
         try:
             hertz = point_frequency(Path(folder) / f"{run}_0.txt")
         except measure.MeasurementError:
@@ -220,23 +220,25 @@ def band_points(folder, code, targets, name):
 class SearchPoints(dict):
     """Frequency of each code at vmid, run the first time the search reads it."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, mode="four"):
         super().__init__()
         self.folder = folder
+        self.mode = mode
         self.scale = 1.0
 
     def __missing__(self, code):
-        guess = self.scale * bands.guess_hz("four", code, VMID)
-        hertz = band_point(self.folder, code, VMID, guess, f"search_{code}")
-        self.scale = hertz / bands.guess_hz("four", code, VMID)
+        guess = self.scale * bands.guess_hz(self.mode, code, VMID)
+        name = f"search_{code}" if self.mode == "four" else f"search_{self.mode}_{code}"
+        hertz = band_point(self.folder, code, VMID, guess, name, self.mode)
+        self.scale = hertz / bands.guess_hz(self.mode, code, VMID)
         self[code] = hertz
         return hertz
 
 
-def search_band(folder):
+def search_band(folder, mode="four", ratio=restart.RATIO):
     """The controller's binary search on counts at vmid (restart.search), run in at most five ring runs."""
-    points = SearchPoints(folder)
-    code = restart.search(points)
+    points = SearchPoints(folder, mode)
+    code = restart.search(points, ratio)
     return code, dict(points)
 
 

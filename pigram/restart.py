@@ -18,18 +18,18 @@ FINAL_CYCLES = 5
 LEADS = ("fb", "ref")
 
 
-def count(frequency):
+def count(frequency, ratio=RATIO):
     """Feedback cycles in the search window, counted as the controller does."""
-    return int(np.floor(COUNT_WINDOW * frequency / (RATIO / REF_PERIOD)))
+    return int(np.floor(COUNT_WINDOW * frequency / (ratio / REF_PERIOD)))
 
 
-def search(at_vmid):
+def search(at_vmid, ratio=RATIO):
     """Binary band search on counts at vmid, then the nearer of codes c and c+1."""
     code = 0
     for bit in (8, 4, 2, 1):
-        if count(at_vmid[code | bit]) <= COUNT_WINDOW:
+        if count(at_vmid[code | bit], ratio) <= COUNT_WINDOW:
             code |= bit
-    if code < 15 and abs(count(at_vmid[code + 1]) - COUNT_WINDOW) < abs(count(at_vmid[code]) - COUNT_WINDOW):
+    if code < 15 and abs(count(at_vmid[code + 1], ratio) - COUNT_WINDOW) < abs(count(at_vmid[code], ratio) - COUNT_WINDOW):
         code += 1
     return code
 

@@ -59,8 +59,11 @@ module sequencer (
     localparam int REFRESH_BITS = 10;
 
     // A loop that stays unlocked for 64 cycles in TRACK is on a band that no longer reaches the rate, as
-    // after a temperature change. A restart from a stored band locks within about 35 cycles of pump-on.
-    localparam int UNLOCKED_BITS = 6;
+    // after a temperature change. The 200 MHz loop waits 128 cycles, because from the vmid preset it can
+    // take over 90 cycles to flag lock on a correct band at ss and 125 C with 15 clean cycles.
+    localparam int UNLOCKED_BITS = 7;
+    localparam logic [UNLOCKED_BITS-1:0] UNLOCKED_LAST     = 7'd63;
+    localparam logic [UNLOCKED_BITS-1:0] UNLOCKED_LAST_200 = 7'd127;
 
     localparam logic [1:0] RATE_600 = 2'd1;
     localparam logic [1:0] RATE_200 = 2'd2;
@@ -99,8 +102,9 @@ module sequencer (
     assign count_loss = state == TRACK && checking && check_clean && locked && count_done
                      && (count > 8'd34 || count < 8'd30);
 
-    // No lock for 64 cycles in TRACK, except on a band written by hand
-    assign relock_loss = state == TRACK && !locked && !band_override && &unlocked;
+    // No lock for the wait in TRACK, except on a band written by hand
+    assign relock_loss = state == TRACK && !locked && !band_override
+                      && unlocked == (rate_applied == RATE_200 ? UNLOCKED_LAST_200 : UNLOCKED_LAST);
 
     // Either drops the band and searches the rate again
     assign band_loss = count_loss || relock_loss;

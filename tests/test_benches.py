@@ -46,6 +46,20 @@ def test_search_prefers_the_upper_code_when_it_counts_nearer():
     assert restart.search(frequencies) == 6
 
 
+def test_count_of_the_200_mhz_mode_divides_by_two():
+    assert restart.count(200e6, ratio=2) == 32
+    assert restart.count(193.7e6, ratio=2) == 30
+    assert restart.count(TARGET, ratio=2) == 128
+
+
+def test_search_of_the_200_mhz_mode_counts_at_its_ratio():
+    # Counts 26 to 31 for codes 10 to 15 at vmid, as at ss and 125 C, keep code 15
+    frequencies = {code: 150e6 + 3.1e6 * code for code in range(16)}
+    print({code: restart.count(hertz, ratio=2) for code, hertz in frequencies.items()})
+    assert restart.search(frequencies, ratio=2) == 15
+    assert restart.search({code: 180e6 + 3e6 * code for code in range(16)}, ratio=2) == 8
+
+
 def test_search_stays_at_the_ends():
     assert restart.search({code: TARGET * 1.5 for code in range(16)}) == 0
     assert restart.search({code: TARGET * 0.5 + code for code in range(16)}) == 15

@@ -95,6 +95,25 @@ def test_deck_holds_vctrl_through_a_pass_gate_that_opens_before_the_release():
     assert not any(line.startswith((".ic", ".nodeset")) and "v(vctrl)" in line for line in lines)
 
 
+def test_deck_with_the_vmid_preset_holds_vctrl_through_the_core_until_the_release():
+    text = loop.deck("h.spice", "n.spice", 1.71, 15, 0.8078, 160e-9, 166e-9, 1.35e-6, True, [], "loop.txt",
+                     controls={"ring_en": 1, "sel14": 1, "div3": 0, "bypass34": 1}, vmid_preset=True, max_step=100e-12)
+    lines = text.split("\n")
+    print("\n".join(line for line in lines if "preset" in line or "sel14" in line or ".tran" in line))
+    assert "vvc_preset vc_preset_src 0 pwl(0 1.71 1.6000e-07 1.71 1.6010e-07 0)" in lines
+    assert not any(line.startswith(("vpreset", "xpreset")) for line in lines)
+    assert "vsel14 sel14_src 0 dc 1.71" in lines and "vbypass34 bypass34_src 0 dc 1.71" in lines
+    assert "vdiv3 div3_src 0 dc 0.0" in lines
+    assert ".tran 5p 1.3500e-06 0 1.0e-10" in lines
+    assert ".ic v(xpll.xlf.c1)=0.8078" in lines
+
+
+def test_deck_keeps_the_core_preset_off_in_the_800_mhz_restart():
+    lines = loop.deck("h.spice", "n.spice", 1.8, 8, 0.8149, 20e-9, 24e-9, 470e-9, True, [], "loop.txt").split("\n")
+    assert "vvc_preset vc_preset_src 0 dc 0" in lines
+    assert "vsel14 sel14_src 0 dc 0.0" in lines and "vbypass34 bypass34_src 0 dc 0.0" in lines
+
+
 def test_deck_clamps_only_c1_and_steers_the_follower():
     text = loop.deck("h.spice", "n.spice", 1.71, 11, 0.7862, 20e-9, 24e-9, 470e-9, True, [], "loop.txt")
     lines = text.split("\n")

@@ -155,8 +155,8 @@ def test_load_deck_holds_pump_and_bias_on_vctrl():
 def fake_ring(monkeypatch, at_vmid, slope=0.38):
     runs = []
 
-    def band_point(folder, code, vctrl, guess_hz, name):
-        runs.append((code, vctrl))
+    def band_point(folder, code, vctrl, guess_hz, name, mode="four"):
+        runs.append((code, vctrl, mode))
         return at_vmid[code] * (1 + slope * (vctrl - modelbench.VMID))
 
     monkeypatch.setattr(modelbench, "band_point", band_point)
@@ -171,6 +171,15 @@ def test_search_keeps_the_controller_code(monkeypatch):
     assert code == restart.search(at_vmid)
     assert len(runs) <= 5
     assert found[code] == at_vmid[code]
+
+
+def test_search_of_the_200_mhz_mode_runs_the_fourteen_stage_ring_at_its_ratio(monkeypatch):
+    at_vmid = {code: 150e6 + 3.1e6 * code for code in range(16)}
+    runs = fake_ring(monkeypatch, at_vmid)
+    code, _ = modelbench.search_band("unused", "fourteen", 2)
+    print(f"runs {runs}, code {code}")
+    assert code == restart.search(at_vmid, 2) == 15
+    assert {mode for _, _, mode in runs} == {"fourteen"}
 
 
 @pytest.mark.parametrize("shift, expected", [(-5e6, 8), (-30e6, 9)])
@@ -188,7 +197,7 @@ def test_lock_point_on_a_straight_tuning(monkeypatch, at_mid, slope):
     vctrl, curve = modelbench.lock_point("unused", 6, {6: at_mid})
     assert vctrl == pytest.approx(modelbench.VMID + (800e6 / at_mid - 1) / slope, abs=1e-6)
     assert len(runs) == 2
-    assert all(abs(volts - vctrl) < 0.05 for _, volts in runs)
+    assert all(abs(volts - vctrl) < 0.05 for _, volts, _ in runs)
     assert min(curve.values()) < 800e6 < max(curve.values())
 
 

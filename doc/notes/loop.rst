@@ -1078,5 +1078,98 @@ cycle 21 and returns slowly, to -57 ps at cycle 44. The ring is off during self-
 REF cycles before the first compared edge, and the slow tail points to the bias generator still settling
 after the ring's restart. That is not yet shown by a run. The co-simulation also costs about 745 accepted
 time points a REF cycle against 515 without it, and the whole bench about 1,200 CPU s a corner against
-423 to 523 s. The loop bench therefore keeps its restart from a preset band and vctrl, and ``lock_flag``
-is open.
+423 to 523 s. The loop bench therefore keeps its restart from a preset band and vctrl, and runs the
+controller's RTL afterwards on the detector's ``win`` flag of each sign (``dv/win_replay.sv``), which
+gives ``flag_cycles``. During a restart no output of the controller depends on ``win`` until ``lock``
+rises, so the replay flags lock at the cycle that the closed co-simulation would.
+
+The 200 MHz mode from the vmid preset
+-------------------------------------
+
+The ``training`` bench runs the whole transistor loop in the 200 MHz mode as the controller restarts it
+after a rate change. The band is the one that the search keeps from counts at 0.85 V, vctrl and C1 are
+held at ``vmid`` through the core's own preset until the pump-on, the hold lasts 6 cycles, and REF leads
+or trails the first feedback edge by 2.5 ns. Each sign runs for 120 REF cycles. The controller's RTL then
+runs on each sign's ``win`` flag at LOCK_CFG 0x68 (8 clean cycles) and 0x6F (15), and a second copy of
+``lock_detect`` that keeps tracking shows where lock would come if the controller dropped the band first.
+Cycles are counted as REF edges from the pump-on edge.
+
+Failures on this bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss_hot, on band 15 with ``vmid`` at 0.808 V, the phase error swung to +2.98, -0.68, +0.94,
+       -0.29 and +0.31 ns about every 15 cycles, and ``win`` stayed low only from cycle 73. The detector
+       alone flagged lock at edges 81 to 95, but the controller dropped the band 64 cycles after the
+       pump-on in both signs at both settings, searched, and found band 15 again (design runs on
+       827e0b6).
+     - The fourteen-stage ring's frequency follows ``vbp`` more than ``vbn``, and ``vbp`` moves mostly
+       through the bias generator's trim loop. At ss_hot the feed-forward device XM42 and the trim
+       device XM43 both sit in triode with ``vbp`` at 0.40 V, and the trim loop's unity gain at code 15
+       is 1.2 to 4.0 MHz (``bias`` bench). After a 20 mV step at code 15 and 0.94 V the ring reaches 12%
+       of its final gain at 10 ns, 54% at 50 ns and 81% at 100 ns. With that path and the measured
+       vctrl node the 200 MHz loop keeps 10.8 degrees at 3.46 MHz. At ss_cold the path peaks instead
+       (259% at 10 ns) and keeps 19.8 degrees at 20.9 MHz, at tt 32.1 and at ff_cold 35.0 degrees.
+     - The controller waits 128 cycles without lock in the 200 MHz mode before it drops the band, and
+       64 in the other modes, where the drift case of self-refresh needs the shorter wait. No correct
+       band is dropped in the bench at any corner. The control path is not mended (attempts below), so
+       ``training_lock`` is open.
+   * - At tt the detector missed the first REF edge, which came 0.42 ns after the divider release, so it
+       compared the first feedback edge with the second REF edge, 7.5 ns later, and drove vctrl to
+       0.18 V in the hold.
+     - The first feedback edge comes 2.9 ns after the release at tt, so a REF edge 2.5 ns ahead of it
+       falls inside the detector's recovery from reset.
+     - When REF would lead by less than 1 ns after the release, the bench moves the release to the
+       probe's first feedback edge and probes again. The divider then starts a ring period later (4.83
+       ns after the release at tt).
+   * - A replay whose flag file was not found read every flag as 0 and flagged lock after the clean
+       cycles.
+     - ``$readmemb`` only warns about a missing or short file.
+     - The testbench opens the file first and refuses any flag that is not 0 or 1, and the bench fails a
+       replay that prints a warning.
+
+Attempts on the control path, from design runs outside CI on the cells of 827e0b6 (schematic blocks
+with the extracted ring core). The 200 MHz margins come from the ring's step in fourteen-stage mode at
+the searched band and 200 MHz, the vctrl node's AC run and the pump current, sampled as in the model
+bench's measured loop. The 800 MHz figures come from the ``model`` bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 200 MHz loop, measured path
+     - 800 MHz loop and trim loop
+     - Kept
+   * - 1. Trim loop three times faster: XC1 8.7 um square, XR10 78 squares so the zero stays near 40 MHz
+     - 31.3 degrees at ss_hot, 47.5 at tt, 14.5 at ss_cold
+     - ``measured_phase_margin`` 54.71 degrees at ss_hot (at least 55), trim margin 68.2 to 90.5 degrees
+     - No, ss_hot misses the 800 MHz margin and ss_cold peaks more
+   * - 2. Ring enable pass gate 16 um each half, so ``vbn`` follows ``vbn_on`` at ss_cold
+     - not run alone
+     - ``measured_phase_margin`` 54.31 degrees at ss_hot
+     - No, ss_hot misses the 800 MHz margin
+   * - 3. Attempts 1 and 2 together
+     - 24.2 degrees at ss_hot, 42.9 at ss_cold. The ``training`` bench at ss_hot flags lock at edges
+       46 to 63, with no band dropped at the 64-cycle wait
+     - 53.93 degrees and 5.19 MHz at ss_hot; 57.84 degrees and 7.76 MHz at ss_cold
+     - No, ss_hot misses the 800 MHz margin
+   * - 4. Attempt 3 with XC1 7.5 um square and XR10 104 squares
+     - 26.6 degrees at ss_hot, 44.0 at tt, 46.1 at ff_cold, 41.6 at ss_cold
+     - trim margin 55.3 degrees at ss_cold, code 0 and 0.5 V (at least 60)
+     - No
+   * - Lower pump current in the 200 MHz mode, estimated in the measured loop of the present cells and
+       not built
+     - at 0.5, 0.35 and 0.25 times the current, 23.8, 29.6 and 33.0 degrees at ss_hot and 46.9, 59.6
+       and 72.4 at ss_cold
+     - unchanged
+     - No, the filter zero at 0.74 MHz takes back what the slower loop gains at ss_hot
+
+Every faster trim loop raises the 800 MHz loop's gain at ss_hot, whose measured margin sits at 55.1
+degrees, so the shared path cannot move there without another margin. The 200 MHz loop needs ``vbp`` to
+follow vctrl within a few nanoseconds at every corner. That needs a ``vbp`` driver whose gain holds with
+``vbp`` between 0.16 and 0.40 V, where every NMOS on that node is in triode today, which is the redesign
+of the control path that design review D7 also asks for.
