@@ -313,13 +313,18 @@ def sign_figures(table, vdd, release, parameters):
     return figures
 
 
-def main():
-    started = time.process_time()
+def bench_inputs(title):
+    """The corner's model header, netlist, run folder and supply, announced under title."""
     header, netlist = ngspice.signoff_files()
     folder = ngspice.run_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"loop bench at {corner}, vdd {vdd} V", flush=True)
+    print(f"{title} at {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V", flush=True)
+    return header, netlist, folder, vdd
+
+
+def main():
+    started = time.process_time()
+    header, netlist, folder, vdd = bench_inputs("loop bench")
 
     # Measure the blocks as the model bench does: band search, lock voltage, gains, pump, detector, filter
     parameters, blocks = modelbench.block_work(folder)
@@ -411,8 +416,8 @@ def main():
         print(f"controller replay failed: {error}", flush=True)
     for clean, name in zip(replay.LOCK_SETTINGS, ("flag_cycles", "flag_cycles_most_clean")):
         if all((lead, clean) in flagged for lead in LEADS):
-            lead = max(LEADS, key=lambda lead: flagged[(lead, clean)])
-            print(f"{name} = {flagged[(lead, clean)]}")
+            lead, value = worse({lead: flagged[(lead, clean)] for lead in LEADS})
+            print(f"{name} = {value}")
             print(f"{name} from the {lead}-leading run, {clean} clean cycles", flush=True)
         else:
             print(f"{name} not printed: a sign did not hold lock by the end of its run", flush=True)

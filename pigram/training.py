@@ -1,6 +1,5 @@
 """Whole-loop bench in the 200 MHz mode"""
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -73,11 +72,7 @@ def wrapped_errors(ref_edges, fb_edges):
 
 def main():
     started = time.process_time()
-    header, netlist = ngspice.signoff_files()
-    folder = ngspice.run_folder()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"200 MHz loop bench at {corner}, vdd {vdd} V", flush=True)
+    header, netlist, folder, vdd = loop.bench_inputs("200 MHz loop bench")
 
     # Search the band as the controller does, counting the feedback clock at vmid
     code, found = modelbench.search_band(folder, MODE, RATIO)
