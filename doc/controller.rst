@@ -188,7 +188,7 @@ are held in reset until you write recalibrate, change the rate or clear enable.
    * - Clean cycles for lock (LOCK_CFG)
      - 8
    * - Tracking without lock before a new search
-     - 64
+     - 64, or 128 at 200 MHz
 
 The stop handshake adds about 6 REF cycles to each count, so a cold lock takes 2.1 to 2.3 us in the
 bench and 2.6 to 2.7 us when code 0 must be counted. The cold-lock budget of 2.4 us in the Controller
@@ -219,11 +219,50 @@ asserts ``lock`` after the clean cycles of LOCK_CFG. In lock two things drop it 
   longer holds the target, so the band is marked invalid and the rate is restarted through the
   rate-change path with a new search.
 
-A restart from a stored band locks within about 35 cycles of pump-on. When ``lock`` stays low for 64
-consecutive cycles of tracking, whether after a restart or after a loss of lock, the band is taken to
-no longer reach the rate. The controller then does as for a count far off target: it marks the band
+When ``lock`` stays low for 64 consecutive cycles of tracking (128 in the 200 MHz mode), whether after
+a restart or after a loss of lock, the band is taken to no longer reach the rate. The controller then does as for a count far off target: it marks the band
 invalid, sets loss_of_lock and restarts the rate with a new search. With band_override set this check
 is off.
+
+The time to ``lock`` depends on the mode and on where the restart leaves ``vctrl``. The figures below
+count REF edges from the pump-on edge to the edge that raises ``lock`` for good, with the controller's
+RTL on the detector's flag of the whole transistor loop (extracted ring core, schematic blocks) with a
+2.5 ns phase error of either sign, the worse sign at each corner, in the CI run of b3973a7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Restart
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - 800 MHz, ``vctrl`` at the lock voltage as after a short self-refresh exit, 8 clean cycles
+       (``loop`` bench)
+     - 15
+     - 23
+     - 15
+     - 17
+   * - the same, 15 clean cycles
+     - 22
+     - 30
+     - 22
+     - 24
+   * - 200 MHz after a rate change, ``vctrl`` at ``vmid``, 8 clean cycles (``training`` bench)
+     - 37
+     - 88
+     - 28
+     - 29
+   * - the same, 15 clean cycles
+     - 44
+     - 95
+     - 35
+     - 36
+
+The 200 MHz loop is slow at ss_hot because its fourteen-stage control path follows the bias generator's
+trim loop, and its lock there stays outside the 35 cycles that a restart should take (loop notes). The
+wait of 128 cycles keeps its band. Against the loop model, the rate changes from a stored band lock 39
+to 51 cycles after the write, of which 16 are the preset (Verification below).
 
 Rate change
 ~~~~~~~~~~~
@@ -259,7 +298,7 @@ much as a band tunes from ``vmid`` to either end of the ``vctrl`` window, so a d
 most of the range since its search can hold its rate outside the window. In the drift runs three of
 twelve held codes do so (ring bench page, Temperature drift). The loop then follows the drift with ``vctrl`` outside the
 window, or loses lock and gets it back by itself on the same band, as long as the band still reaches
-the rate. When it does not, or the loop hunts for longer than 64 cycles, the controller drops the band,
+the rate. When it does not, or the loop hunts for longer than the wait, the controller drops the band,
 sets loss_of_lock and searches the rate again at the present temperature. The bands of the other rates
 stay stored, and each is checked in the same way when its rate is next used.
 
@@ -345,10 +384,10 @@ Besides the checks of each case, the bench checks throughout:
 
 The limits are 3 us for a cold lock from the release of ``rst_n``, 35 cycles from pump-on to ``lock``
 on a restart from a stored band, and 300 cycles from a write to ``lock`` when a search runs. After the
-tuning has moved, every fall of ``lock`` must end within 364 cycles (the 64-cycle wait and a search),
+tuning has moved, every fall of ``lock`` must end within the rate's wait and a search (364 cycles, or 428 at 200 MHz),
 within 35 cycles of the last pump-on when the controller restarted the loop, and ``lock`` must then hold
 for the last 200 cycles of the case. The results below come from the ``logic`` bench in the CI run of
-d58143e, in which all 40 cases passed, ``reset_unknowns`` was 0, and the bench took 48 s of CPU time.
+b3973a7, in which all 41 cases passed, ``reset_unknowns`` was 0, and the simulator took 79 s of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -445,10 +484,10 @@ d58143e, in which all 40 cases passed, ``reset_unknowns`` was 0, and the bench t
      - cold lock at ss and 125 C, then self-refresh, the tuning of -40 C, and a short exit after 100
        cycles
      - one new search, lock on band 11 273 cycles after the exit
-   * - ``unreachable_band_800``
-     - cold lock at 600 MHz, a valid code 0 written for 800 MHz, where no ``vctrl`` reaches the rate, then
-       the rate change
-     - one new search, lock on band 7 297 cycles after the write
+   * - ``unreachable_band_800``, ``unreachable_band_200``
+     - cold lock at 600 MHz, a valid code 0 written for 800 or 200 MHz, where no ``vctrl`` reaches the
+       rate, then the rate change
+     - one new search each, lock on band 7 297 cycles and on band 11 359 cycles after the write
 
 The restart cases take their starting error from the plant's ``first_edge_delay``. The rate changes from
 a stored band restart from ``vmid``, and the loop then needs about 30 cycles from pump-on to lock.

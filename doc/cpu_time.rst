@@ -81,6 +81,16 @@ Newton iterations instead of a 3-minute limit, and gave the same rows, the stati
 0.07 ps. The loop bench took 6,251 CPU s (1,439, 1,290, 1,893 and 1,630 s at tt, ss_hot, ff_cold and
 ss_cold), the band bench 1,257 s and the model bench 1,370 s.
 
+The run of b3973a7 took 360.7 CPU minutes (356.4 user, 4.3 system) and 49 minutes 59 s. It added the
+``training`` bench, the whole transistor loop in the 200 MHz mode for two runs of 120 REF cycles a corner
+(loop bench page, The 200 MHz mode), which took 8,820 CPU s (2,218, 1,856, 2,487 and 2,259 s at tt,
+ss_hot, ff_cold and ss_cold). Each of its runs covers 136 REF periods (the 160 ns preset and 120 cycles)
+against 47 in the 800 MHz loop runs, and takes 32,363 to 40,593 time points (240 to 300 a period) against
+19,916 to 27,298 (420 to 580 a period). signoff started the ``training`` corners after the
+``loop`` corners, so the two benches ran one after the other and set the wall time. The loop bench's
+replay of the controller adds a second per run, and it took 5,999 CPU s (1,277, 1,162, 2,048 and
+1,512 s). The other benches did the same work as in the run of 52dd69f.
+
 The run of 52dd69f took 221.9 CPU minutes (218.5 user, 3.3 system) and 31 minutes 41 s, over both the
 budget and the 30 minutes of wall time. It added three pieces of work. The model bench runs the
 oscillator 200 ns past its step instead of 50 ns and an AC run of the loaded vctrl node (model page,

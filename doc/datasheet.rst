@@ -125,7 +125,7 @@ The bias generator runs whenever vdd is up, and its constant reference settles t
 low-pass. Set enable no sooner than 10 us after vdd has reached 1.71 V. A band searched earlier is
 counted on a ring that still runs slow, and it is stored as valid. In the bias testbench a ring tail
 comes within 1% of its settled current 9.0 us after a supply step at ss_hot and 8.7 us at ss_cold, with
-code 8 and ``vctrl`` at ``vmid`` (project row ``powerup_settle``, schematic, CI run of 52dd69f).
+code 8 and ``vctrl`` at ``vmid`` (project row ``powerup_settle``, schematic, CI run of b3973a7).
 
 You release ``rst_n`` with REF running, write the rate to CTRL and set enable. The controller turns the
 ring on with ``vctrl`` preset to ``vmid`` and waits 20 REF cycles for ``vbn`` and the preset. With no
@@ -143,7 +143,11 @@ Rate change and self-refresh
 
 A write of another rate drops ``lock``, holds the dividers and detector, switches the ring length and
 divider, loads the stored band of the new rate and presets ``vctrl`` for 16 cycles. A rate with no
-valid band is searched first. The restart then follows.
+valid band is searched first. The restart then follows. After a rate change to 200 MHz the whole
+transistor loop flags lock 21 to 88 cycles after the pump-on with 8 clean cycles and 28 to 95 with 15
+(``training`` bench, transistors, CI run of b3973a7), the longest at
+ss_hot, where the fourteen-stage loop rings for about 70 cycles. The controller page lists the lock times
+of each mode.
 
 Setting self_refresh turns the pump and ring off and holds the dividers. The filter keeps ``vctrl``.
 Clearing it turns the ring on with the stored band and restarts after one cycle, without a preset. A
@@ -157,7 +161,8 @@ A band is searched at the temperature that the die has at that moment. From -40 
 of one code falls by 10 to 14% (``make drift`` on 7be57dc, extracted ring core), about as much as a band tunes from ``vmid`` to either end of the
 ``vctrl`` window, so after a change over most of the range the loop can hold its rate with ``vctrl``
 outside the 0.5 to 1.2 V window. While the stored band still reaches the rate, the loop follows the
-drift in lock or relocks by itself on the same band. When ``lock`` stays low for 64 cycles, the
+drift in lock or relocks by itself on the same band. When ``lock`` stays low for 64 cycles (128 at
+200 MHz), the
 controller drops the band, sets loss_of_lock and searches the rate again. In the logic bench of the CI
 run of d58143e (the controller against the loop model, with loops measured at both ends of the range),
 that relock took 273 cycles (2.7 us) after a self-refresh exit from
@@ -170,7 +175,7 @@ Results
 
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its extracted
 netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire
-loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of 52dd69f, at tt
+loads. Every figure below is from ``signoff run signoff/pigram.toml`` in the CI run of b3973a7, at tt
 (1.8 V, 25 C), ss_hot (slow transistors, high resistors and capacitors, 1.71 V, 125 C), ff_cold (fast
 transistors, low resistors and capacitors, 1.89 V, -40 C) and ss_cold (slow transistors, high resistors
 and capacitors, 1.71 V, -40 C). The source column says whether a figure comes from the transistors
@@ -234,13 +239,21 @@ sensitivity and device noise, not measurements of a noisy transient.
      - 8
      - 11
      - transistors, ``loop``
-   * - Lock flagged
+   * - Lock flagged, 8 clean cycles, worse sign
      - at most 35 cycles
-     - open
-     - open
-     - open
-     - open
-     - transistors with the controller
+     - 15
+     - 23
+     - 15
+     - 17
+     - transistors with the controller's RTL on ``win``, ``loop``
+   * - Lock flagged after a rate change to 200 MHz from ``vmid``, 8 or 15 clean cycles, worse sign
+       (project row)
+     - at most 35 cycles
+     - 44
+     - 95
+     - 35
+     - 36
+     - transistors with the controller's RTL on ``win``, ``training``
    * - Static phase error with mismatch
      - at most 80 ps
      - 31.6
@@ -341,7 +354,7 @@ sensitivity and device noise, not measurements of a noisy transient.
      - stock OpenROAD flow, ``flow``
    * - Controller worst slack, 5% derate, slow and fast
      - at least 0 ns
-     - 0.340 and 0.121
+     - 0.529 and 0.125
      -
      -
      -
@@ -420,9 +433,10 @@ Known limits
   eight periods after the ring's start kick. ``pump_lock_offset`` misses at ss_cold (27.4 ps against
   15 ps).
 - ``relock_self_refresh`` (stretch) takes 16 cycles at tt, ss_hot and ss_cold in the model against 15.
-- The controller does not run inside the transistor loop bench, so ``lock_flag`` has no figure there.
-  A design run with it through d_cosim, on the cells before the V-to-I gate was made smaller, flagged
-  lock 15 cycles after a self-refresh exit at tt and 22 at ss_hot, but settled in 27 cycles at ss_hot.
+- After a rate change to 200 MHz the loop misses the project row ``training_lock`` (at most 35
+  cycles) at tt (44 cycles), ss_hot (95) and ss_cold (36). Its fourteen-stage control path follows the bias generator's slow trim loop, so the
+  200 MHz loop has little phase margin at ss_hot. The controller keeps the band there because it waits
+  128 cycles at 200 MHz.
 - A return to a rate locked before presets ``vctrl`` to ``vmid`` and relocks in 39 to 51 cycles after
   the write in the logic bench. A held voltage for each rate is not built.
 - A band searched at one end of the temperature range and held at the other leaves its rate outside the
@@ -431,8 +445,8 @@ Known limits
   were not measured at those points (ring bench page, Temperature drift).
 - At ss with low passives and 125 C the bias generator's replica loop saturates at code 15 and 1.2 V, so
   the trim margin is not measured there and code 15 misses ``end_code_reach`` (-10.49%, crossings page).
-- The whole CI run of 52dd69f took 221.9 CPU minutes and 31 minutes 41 s, over its budgets of 150 CPU
-  minutes and 30 minutes. The loop bench is 6,277 CPU s of it, and machine load moves both figures by
-  more than a tenth between runs of the same work (CPU record).
+- The whole CI run of b3973a7 took 360.7 CPU minutes and 50 minutes, over its budgets of 150 CPU
+  minutes and 30 minutes. The ``training`` bench is 8,820 CPU s of it and the loop bench 5,999 s, and
+  machine load moves both figures by more than a tenth between runs of the same work (CPU record).
 
 ``signoff/pending`` lists every open row and part with its reason.

@@ -41,8 +41,9 @@ yet. A row that says no stays open until its figure can be pointed to.
      - ``win`` is high when the rising edges of REF and FB lie more than 200 ps apart, sensed from the
        edges and never from pulse width.
      - The ``pfd`` bench at skews of 0, 150 and 250 ps of either sign, at three corners (expect ``win``
-       low, low, high). The ``loop`` bench prints ``flag_cycles`` once the controller runs in it.
-     - ``pfd`` yes, ``flag_cycles`` no.
+       low, low, high). The ``loop`` bench prints ``flag_cycles`` from the controller's RTL on its
+       ``win`` flag.
+     - Yes.
    * - R3
      - The binary search stops on the band at or below the target, up to a whole band step plus one count
        away. At ff_cold and 600 MHz code 1 counts 32.16, reads 33 and is dropped, and code 0 tops out at
@@ -423,7 +424,7 @@ revision, and until then the rows they name stay in the open list with their fig
    * - T1
      - A band kept across a temperature change can miss its rate, and is never searched again.
      - Blocks a locked clock after the change.
-     - A new search after 64 cycles without lock.
+     - A new search after 64 cycles without lock, 128 at 200 MHz.
      - ``logic`` drift cases and ``make drift``.
      - Yes.
    * - P1
@@ -438,4 +439,11 @@ revision, and until then the rows they name stay in the open list with their fig
      - Blocks ``phase_margin``.
      - A 48/0.3 um V-to-I gate.
      - Rows ``measured_phase_margin`` and ``measured_bandwidth``.
+     - Yes.
+   * - F1
+     - From ``vmid`` the 200 MHz loop rings 70 cycles at ss_hot, its path following the slow trim loop,
+       and a 64-cycle wait dropped its band.
+     - Blocks the 200 MHz clock.
+     - A 128-cycle wait at 200 MHz.
+     - ``training`` bench.
      - Yes.

@@ -114,7 +114,7 @@ against ``ref_clk``:
 Results
 -------
 
-The figures below come from the ``flow`` bench in the CI run of d58143e, with the layout routed and
+The figures below come from the ``flow`` bench in the CI run of b3973a7, with the layout routed and
 extracted by the flow. The analysis of the derate comes from an earlier ``signoff sim`` run of the bench
 on the controller before its pump-on moved half a cycle earlier.
 
@@ -126,16 +126,16 @@ on the controller before its pump-on moved half a cycle earlier.
      - Fast corner
      - Limit
    * - Worst setup slack
-     - 0.739 ns
+     - 1.216 ns
      - 2.350 ns
      -
    * - Worst hold slack
-     - 0.340 ns
-     - 0.121 ns
+     - 0.529 ns
+     - 0.125 ns
      -
    * - Worst slack (``slow_slack_ns``, ``fast_slack_ns``)
-     - 0.340 ns
-     - 0.121 ns
+     - 0.529 ns
+     - 0.125 ns
      - at least 0
    * - Routing violations (``route_violations``)
      - 0
@@ -146,7 +146,7 @@ on the controller before its pump-on moved half a cycle earlier.
 after routing (0). The bench checks the router's DRC count against the violations listed in its DRC
 report. The final report also shows no slew, capacitance or fanout violation.
 
-The slow setup path is the band search's path from ``below`` to ``fail``. The fast hold paths are the
+In the CI run of d58143e the slow setup path was the band search's path from ``below`` to ``fail``. The fast hold paths are the
 removal check of the synchronised reset at the register block and the synchroniser of an ``fbc``
 counter's open flag, both at 0.12 ns. In the earlier run, with the derate removed, the same
 routed design gave 1.369 and 0.424 ns at the slow corner and 2.368 and 0.135 ns at the fast one
@@ -158,17 +158,17 @@ against 1.297, 0.328, 2.346 and 0.114 ns with it, so the derate is active in the
    * - Size
      - Value
    * - Standard cells (fill cells left out)
-     - 1383
+     - 1375
    * - Flip-flops
-     - 181
+     - 182
    * - Cell area
-     - 11,250 um2
+     - 11,300 um2
    * - Core area
-     - 23,753 um2 (47% used)
+     - 23,753 um2 (48% used)
 
-The run took 392 s of CPU time (user and system, every tool included) and 259 s of wall time with four
-threads, beside the other benches of the CI run. Global routing took 98 s of CPU and detailed routing
-185 s, three optimisation iterations to reach no violation.
+The run took 509 s of CPU time (user and system, every tool included) and 365 s of wall time with four
+threads, beside the other benches of the CI run. In the CI run of d58143e global routing took 98 s of CPU
+and detailed routing 185 s, three optimisation iterations to reach no violation.
 
 Design failures
 ---------------

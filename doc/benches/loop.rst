@@ -4,8 +4,9 @@ Whole-loop bench
 The ``loop`` bench runs the whole PLL on transistors at one corner: ``refbuf``, ``pfd``, ``cpump``,
 ``loop_filter``, ``vco`` (``bias_gen``, the four-stage core with its splice, the ten-stage sub-ring and
 eight ``buf_d2s``), ``div2``, ``div34`` and ``div2c``, wired by ``pll_core``. No behavioural block is in
-the deck. The controller does not run in this bench, so the bench drives the controller's outputs itself, each
-through a kit ``sky130_fd_sc_hd__buf_2`` with its own supply, so the core sees real edges. REF comes from
+the deck. The bench drives the controller's outputs itself, each through a kit ``sky130_fd_sc_hd__buf_2``
+with its own supply, so the core sees real edges, and runs the controller's RTL afterwards on the
+detector's ``win`` flag of each run. REF comes from
 a pulse source with 150 ps edges through 200 Ohm into ``refbuf``. Each clock output is loaded with
 30 fF.
 
@@ -29,6 +30,10 @@ The bench works as the controller will on a restart in the 800 MHz mode:
    before (REF leading). The two runs are separate ngspice processes that run side by side. ``cp_en``
    and ``int_hold`` rise with the divider release, and ``int_hold`` falls after the sixth compared
    reference edge. Each run lasts 45 reference cycles.
+#. The controller's RTL runs in Icarus on each run's ``win`` flag, read 1 ns before every compared REF
+   edge, after a rate change to 800 MHz on the stored band (``dv/win_replay.sv``), at LOCK_CFG 0x68 and
+   0x6F. During a restart no output of the controller depends on ``win`` until ``lock`` rises, so the
+   replay flags lock at the cycle that the controller in the loop would.
 #. The lock offset with mismatch is run once, at the final vctrl of the sign with the larger matched
    static error, and added to the static error of each sign.
 
@@ -120,6 +125,9 @@ within the 1 mV that ends the probes.
      - vctrl at the last reference edge, and the preset less that
    * - ``initial_error_ps``
      - phase error of cycle 0
+   * - ``flag_cycles``, ``flag_cycles_most_clean``
+     - REF edges from the pump-on edge to the edge that raises ``lock`` for good, worse sign, at 8 and
+       15 clean cycles; not printed when a run has no lock at its end or the band is dropped
    * - ``cpu_s``
      - CPU time of the bench, ngspice included
 
@@ -130,7 +138,123 @@ judge. A figure that one sign lacks is not printed without its suffix, so its ro
 prints the time points, Newton iterations and rejected points of each loop run. The loop model is
 stepped from each run's own first error, for the same 45 cycles with the same hold, and
 ``step_error_pct`` is the largest difference of the two responses in any cycle, as a share of that
-first error. ``flag_cycles`` needs the controller's lock detector, so it is not printed yet.
+first error.
+
+The 200 MHz mode
+----------------
+
+The ``training`` bench (``pigram.training``) runs the same deck in the 200 MHz mode (``sel14`` and
+``bypass34`` high) as the controller restarts it after a rate change:
+
+#. The band search runs on the fourteen-stage ring at 0.85 V, counted at the 200 MHz ratio.
+#. Ring-off runs find ``vmid`` as the core makes it, and hold the bias generator, pump and filter at
+   their levels there, as above.
+#. The core's own preset holds ``vctrl`` and C1 at ``vmid`` from the start to the pump-on at 160 ns,
+   the 16-cycle preset of a rate change. A probe with the pump off finds the first feedback edge. When
+   REF would lead it by 2.5 ns less than 1 ns after the divider release, inside the detector's recovery
+   from reset, the release moves to that feedback edge and the probe runs again, and the divider's first
+   edge then comes a ring period later.
+#. Both signs of the 2.5 ns error run for 120 REF cycles, with the hold of 6 cycles and a largest step
+   of 100 ps (50 steps a ring cycle).
+#. The controller's RTL runs on each run's ``win`` flag after a rate change to 200 MHz on the stored
+   band, at LOCK_CFG 0x68 and 0x6F, with a second ``lock_detect`` that keeps tracking when the
+   controller drops the band.
+
+The phase errors of this bench pair each REF edge with the nearest feedback edge, so an error past half
+a period, where the detector slips a cycle, reads from the next edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``flag_cycles``
+     - REF edges from the pump-on edge to the edge that raises ``lock`` for good, worst of both signs at
+       both settings, which the project row ``training_lock`` holds to 35; not printed when a run has no
+       lock at its end or the band is dropped
+   * - ``flag_cycles_fb_8``, ``flag_cycles_ref_15`` and the like
+     - the same for one sign and setting
+   * - ``detector_flag_cycles``
+     - the worst lock edge of the detector that keeps tracking
+   * - ``bands_dropped``
+     - runs in which the controller dropped the band, which the project row ``training_band_kept``
+       holds to 0
+   * - ``stored_band``, ``vmid_v``, ``settle_cycles_fb``, ``settle_cycles_ref``, ``final_vctrl_v_fb``,
+       ``final_vctrl_v_ref``, ``initial_error_ps_fb``, ``initial_error_ps_ref``, ``cpu_s``
+     - as in the loop bench; a run that has not settled reports 120
+
+You run it at one corner with ``signoff sim signoff/pigram.toml training --corner ss_hot``. It runs two
+ngspice processes side by side during the loop runs.
+
+In the CI run of b3973a7 (schematic blocks with the extracted ring core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``stored_band`` (``vmid_v``)
+     -
+     - 12 (0.8503)
+     - 15 (0.8078)
+     - 8 (0.8928)
+     - 15 (0.8102)
+   * - release moved to the first feedback edge
+     -
+     - yes, 162.930 ns
+     - no
+     - no
+     - no
+   * - lock edge, fb leading, 8 and 15 clean cycles
+     -
+     - 34, 41
+     - 88, 95
+     - 28, 35
+     - 27, 34
+   * - lock edge, REF leading, 8 and 15 clean cycles
+     -
+     - 37, 44
+     - 81, 88
+     - 21, 28
+     - 29, 36
+   * - ``flag_cycles``
+     - at most 35
+     - 44
+     - 95
+     - 35
+     - 36
+   * - ``bands_dropped``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``settle_cycles``, fb and REF leading
+     -
+     - 50, 44
+     - 113, 104
+     - 35, 28
+     - 24, 35
+   * - ``final_vctrl_v``, fb and REF leading
+     -
+     - 0.7750, 0.7752
+     - 0.9096, 0.9103
+     - 0.8420, 0.8421
+     - 0.8049, 0.8050
+   * - ``cpu_s``
+     -
+     - 2218.2
+     - 1855.6
+     - 2486.9
+     - 2259.3
+
+The detector that keeps tracking locks at the same edge as the controller in every run. Lock fell once
+before the edge given, at tt with REF leading and 8 clean cycles. ``training_lock`` misses at tt, ss_hot and ss_cold, and the loop notes give the
+cause and the attempts.
 
 Running it
 ----------
@@ -146,7 +270,7 @@ during the loop runs and the offset run, so give it two cores.
 Results
 -------
 
-Every figure below comes from the ``loop`` bench in the CI run of 52dd69f, on schematic blocks with the
+Every figure below comes from the ``loop`` bench in the CI run of b3973a7, on schematic blocks with the
 extracted ring core, with signoff running the four corners side by side with the other benches.
 
 .. list-table::
@@ -278,18 +402,37 @@ extracted ring core, with signoff running the four corners side by side with the
      - 19,916, 88,521, 453
      - 27,144, 134,969, 4,870
      - 20,487, 99,881, 735
-   * - CPU of the block work, the probes with their ring-off runs, the two loop runs and the offset run (s)
+   * - ``flag_cycles``, 8 clean cycles, fb and REF leading
      -
-     - 184, 121, 987, 165
-     - 142, 87, 954, 125
-     - 208, 209, 1338, 164
-     - 179, 165, 1051, 197
+     - 15, 15
+     - 23, 17
+     - 15, 15
+     - 17, 14
+   * - ``flag_cycles``
+     - at most 35
+     - 15
+     - 23
+     - 15
+     - 17
+   * - ``flag_cycles_most_clean``, 15 clean cycles
+     -
+     - 22
+     - 30
+     - 22
+     - 24
+   * - CPU of the block work, the probes with their ring-off runs, the two loop runs, and the offset run
+       with the replays (s)
+     -
+     - 147, 109, 871, 151
+     - 138, 82, 805, 137
+     - 177, 193, 1369, 309
+     - 153, 146, 949, 264
    * - ``cpu_s``
      -
-     - 1457.6
-     - 1308.1
-     - 1918.7
-     - 1592.6
+     - 1277.2
+     - 1161.8
+     - 2048.0
+     - 1511.5
 
 The rows hold at every corner but two. ``step_error_pct`` misses at ss_hot (20.56% with REF leading),
 where the transistors still correct the first cycles more slowly than the model (design review D4 and

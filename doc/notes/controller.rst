@@ -30,3 +30,15 @@ These failures were met in the controller after its first routed version. The ru
      - The drift run takes each end's ``vmid``, pump and filter from the model bench at the same end. At
        ss and -40 C the search then keeps code 11, as in the transistor loop bench, and that code reaches
        800 MHz at 125 C with ``vctrl`` at 1.139 V in the model.
+   * - In the 200 MHz mode at ss and 125 C, on its correct band 15 after a rate change, the whole
+       transistor loop rang for about 70 cycles, and the controller dropped the band 64 cycles after the
+       pump-on in all four runs of the ``training`` bench (both signs, 8 and 15 clean cycles), then found
+       band 15 again. The detector alone would have flagged lock at edges 81 to 95.
+     - The 64-cycle wait was set from the 800 MHz restarts, which flag lock in 15 to 30 cycles. The
+       fourteen-stage loop starts from ``vmid`` on a rate change and has little phase margin at ss_hot
+       (loop notes).
+     - The sequencer waits 128 cycles in the 200 MHz mode. With 128 cycles in every mode the self-refresh
+       drift case at 800 MHz hunted on band 15 for 171 cycles and then held lock at 0.438 V, outside the
+       window, without a search, so the 800 and 600 MHz modes keep 64. The logic bench judges each rate
+       against its own wait and adds ``unreachable_band_200``, and the ``training`` bench drops no band
+       at any corner.

@@ -31,7 +31,7 @@ detects lock, switches modes and keeps one band code for each rate.
 The four-stage ring core is drawn in Magic, and every bench that holds the ring simulates its
 extracted netlist (capacitance only). Every other block is simulated from its schematic, with junction
 areas on every transistor and estimated wire loads. The rows were measured by
-`signoff run signoff/pigram.toml` in the CI run of 52dd69f, at four corners: tt (1.8 V, 25 C),
+`signoff run signoff/pigram.toml` in the CI run of b3973a7, at four corners: tt (1.8 V, 25 C),
 ss_hot (1.71 V, 125 C), ff_cold (1.89 V, -40 C) and ss_cold (slow transistors, high passives, 1.71 V,
 -40 C). Rows of the model come from the loop model, whose parameters the model bench measures on the
 transistor blocks at the same corner. `doc/datasheet.rst` gives the same results as a user guide.
@@ -45,7 +45,7 @@ transistor blocks at the same corner. `doc/datasheet.rst` gives the same results
 | Least band overlap (`band_overlap`) | at least 5% | 21.3 | 21.4 | 20.0 | 25.7 | met |
 | Whole-loop settling from the lock voltage, typical (`lock_typical`) | at most 25 cycles | 11 | | | | met |
 | Whole-loop settling from the lock voltage, worse sign (`lock_settle`) | at most 25 cycles | 11 | 18 | 8 | 11 | met |
-| Lock flagged on transistors (`lock_flag`) | at most 35 cycles | | | | | open |
+| Lock flagged on transistors, controller's RTL on the detector's flag (`lock_flag`) | at most 35 cycles | 15 | 23 | 15 | 17 | met |
 | Static phase error with mismatch (`static_phase_error`) | at most 80 ps | 31.6 | 39.0 | 29.2 | 76.3 | met |
 | Power in lock at 800 MHz (`power_typical`) | at most 9 mW | 6.55 | | | | met |
 | Model against transistors, worse sign (`model_agreement`) | at most 20% | 13.2 | 20.6 | 9.7 | 9.4 | open at ss_hot |
@@ -57,8 +57,8 @@ transistor blocks at the same corner. `doc/datasheet.rst` gives the same results
 | Controller bench failures (`logic_bench`) | 0 | 0 | | | | met |
 | Controller outputs unknown after reset (`logic_reset`) | 0 | 0 | | | | met |
 | Controller routed through the stock flow, violations (`flow_routed`) | 0 | 0 | | | | met |
-| Worst slack at the slow corner, 5% derate (`flow_slack_slow`) | at least 0 ns | 0.340 | | | | met |
-| Worst slack at the fast corner, 5% derate (`flow_slack_fast`) | at least 0 ns | 0.121 | | | | met |
+| Worst slack at the slow corner, 5% derate (`flow_slack_slow`) | at least 0 ns | 0.529 | | | | met |
+| Worst slack at the fast corner, 5% derate (`flow_slack_fast`) | at least 0 ns | 0.125 | | | | met |
 | Reference spur, model, stretch (`reference_spur`) | at most -30 dBc | -67.9 | -70.2 | -67.8 | -53.2 | met |
 | Relock after self-refresh, model, stretch (`relock_self_refresh`) | at most 15 cycles | 16 | 16 | 15 | 16 | missed |
 
@@ -77,14 +77,14 @@ The whole-loop run starts from the band that the controller's own search finds (
 ss_hot, 3 at ff_cold, 11 at ss_cold) with vctrl and C1 preset to its lock voltage, as after a short
 self-refresh exit, and `int_hold` for the first 6 cycles. It runs 45 reference cycles on transistors,
 with no behavioural block. A rate change presets vctrl to `vmid` instead, up to a band's tuning from
-`vmid` away from the lock point, so the same step settles more slowly after it. The controller does not
-run inside the transistor loop bench, so `lock_flag` is open. A design run with the controller in the
-loop through d_cosim, on the cells before the V-to-I gate was made smaller, flagged lock 15 cycles after a
-self-refresh exit at tt and 22 at ss_hot, but settled too slowly at ss_hot (see the loop notes). The
-controller flags lock against the loop model in the logic bench, and cold lock in the model bench takes
-2.05 to 2.11 us. A band kept across a temperature change can
-hold its rate outside the vctrl window in three of twelve cases, and when the loop has not locked on it
-for 64 cycles the controller searches the band again (controller page, Temperature change).
+`vmid` away from the lock point, so the same step settles more slowly after it. The controller's RTL
+then runs on each run's detector flag, and flags lock 15 to 23 cycles after the pump-on. The `training`
+bench runs the same loop in the 200 MHz mode after a rate change, from `vmid`, for 120 cycles, and its
+lock comes 35 to 95 cycles after the pump-on at 15 clean cycles, which misses the project row `training_lock`
+at tt, ss_hot and ss_cold (loop notes, The 200 MHz mode). Cold lock in the model bench takes 2.05 to 2.11 us. A band kept across a
+temperature change can hold its rate outside the vctrl window in three of twelve cases, and when the
+loop has not locked on it for 64 cycles (128 at 200 MHz) the controller searches the band again
+(controller page, Temperature change).
 
 The ring core has its own configuration, `signoff/ring_core.toml`. Its layout is clean in the kit's
 KLayout DRC deck and in Magic's full rules, it matches its schematic in LVS, and its `core` bench
@@ -114,6 +114,8 @@ The project holds its own rows beside the specification's, from the findings of 
 | End codes reach what they keep (`end_code_reach`) | at least 0% | 1.76 | 1.48 | 0.99 | 2.89 | met |
 | Phase margin of the loop from the measured vctrl node and control path (`measured_phase_margin`) | at least 55 deg | 56.7 | 55.1 | 58.2 | 56.4 | met |
 | Unity-gain frequency of that loop (`measured_bandwidth`) | 4 to 8 MHz | 5.98 | 4.50 | 6.54 | 8.39 | open at ss_cold |
+| Lock after a rate change to 200 MHz from `vmid`, worse sign, 8 or 15 clean cycles (`training_lock`) | at most 35 cycles | 44 | 95 | 35 | 36 | open at tt, ss_hot, ss_cold |
+| Runs of `training_lock` whose band the controller dropped (`training_band_kept`) | 0 | 0 | 0 | 0 | 0 | met |
 
 `powerup_settle` sets the wait from power-up to enable in the datasheet's Start-up section.
 
@@ -150,8 +152,7 @@ Run the main job, the whole transistor loop locking at the typical corner, with 
 
     make lock
 
-It writes `doc/plots/lock_tt.png`, and it exits with an error while a row that it judges is open
-(`lock_flag` until the controller runs in the transistor loop).
+It writes `doc/plots/lock_tt.png`, and it exits with an error when a row that it judges is missed.
 
 Run the tests (the pytest cases of the measurement code, the model and the controller's lint and
 synthesis, then `signoff run` whole on every configuration in `signoff/`):
