@@ -91,6 +91,12 @@ against 47 in the 800 MHz loop runs, and takes 32,363 to 40,593 time points (240
 replay of the controller adds a second per run, and it took 5,999 CPU s (1,277, 1,162, 2,048 and
 1,512 s). The other benches did the same work as in the run of 52dd69f.
 
+In the next CI run, of 35537ea, signoff ran the ``training`` corners beside the ``loop`` corners, each
+with two ngspice processes, and the ff_cold loop bench was still in its offset run when its time-out of
+30 minutes ended it (1,832 CPU s at the end of its loop runs), so that run failed. The loop bench's
+time-out is now 45 minutes and the training bench's 60. They guard against a hung run only, and the
+work of each corner is unchanged.
+
 The run of 52dd69f took 221.9 CPU minutes (218.5 user, 3.3 system) and 31 minutes 41 s, over both the
 budget and the 30 minutes of wall time. It added three pieces of work. The model bench runs the
 oscillator 200 ns past its step instead of 50 ns and an AC run of the loaded vctrl node (model page,
